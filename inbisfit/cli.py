@@ -1,0 +1,62 @@
+import argparse
+import sys
+from pathlib import Path
+
+from .build import BuildError, build
+from .extract import ExtractionError
+from .ibis import check
+from .kit import KitError
+from .measure import MeasurementError
+from .ngspice import NgspiceError
+from .runner import SimulationError
+
+FAILURES = (BuildError, ExtractionError, KitError, MeasurementError, NgspiceError, SimulationError)
+
+
+def _build(arguments):
+    build(arguments.cell, arguments.out, arguments.jobs, arguments.cache)
+    return 0
+
+
+def _check(arguments):
+    failed = 0
+    for name in arguments.files:
+        path = Path(name)
+        if not path.is_file():
+            print(f"{path}: no such file", file=sys.stderr)
+            failed += 1
+            continue
+        messages = check.check_file(path)
+        peer = check.peer_messages(path.read_text(errors="replace"))
+        for message in messages:
+            print(f"{path}:{message.line}: {message.rule}: {message.text}")
+        for text in peer:
+            print(f"{path}: peer reader: {text}")
+        failed += bool(messages or peer)
+        if not messages and not peer:
+            print(f"{path}: no message")
+    return 1 if failed else 0
+
+
+def parser():
+    top = argparse.ArgumentParser(prog="inbisfit", description="IBIS models of the IHP SG13G2 I/O pads from ngspice")
+    commands = top.add_subparsers(dest="command", required=True)
+    one = commands.add_parser("build", help="simulate a cell at the typ, min and max conditions and write its model")
+    one.add_argument("cell", help="cell name, such as sg13g2_IOPadOut16mA or out16ma")
+    one.add_argument("--out", default="build", help="output folder (default: build)")
+    one.add_argument("--jobs", type=int, default=None, help="worker processes (default: the number of cores)")
+    one.add_argument("--cache", default=None, help="run cache (default: $INBISFIT_CACHE or ~/.cache/inbisfit)")
+    one.set_defaults(run=_build)
+    two = commands.add_parser("check", help="check IBIS files with the project's checker and the peer reader")
+    two.add_argument("files", nargs="+")
+    two.set_defaults(run=_check)
+    return top
+
+
+def main(argv=None):
+    arguments = parser().parse_args(argv)
+    try:
+        return arguments.run(arguments)
+    except FAILURES as error:
+        print(f"inbisfit: {error}", file=sys.stderr)
+        return 2

@@ -1,0 +1,174 @@
+import hashlib
+import os
+import re
+from dataclasses import dataclass
+from pathlib import Path
+
+from .tables import Condition
+
+KIT = "ihp-sg13g2"
+IOVDD_RANGE = (3.0, 3.6)
+TEMPERATURE_RANGE = (-40.0, 125.0)
+PROCESSES = ("tt", "ss", "ff")
+SWEEP_MARGIN = 1.2
+
+
+class KitError(RuntimeError):
+    pass
+
+
+@dataclass(frozen=True)
+class Cell:
+    name: str
+    model_type: str
+    enable: bool
+    output: bool
+    window: float
+    twin: str | None = None
+
+    @property
+    def short(self):
+        return self.name.removeprefix("sg13g2_IOPad").lower()
+
+
+CELLS = {
+    cell.name: cell
+    for cell in (
+        Cell("sg13g2_IOPadOut4mA", "Output", False, True, 100e-9, "sg13g2_IOPadTriOut4mA"),
+        Cell("sg13g2_IOPadOut16mA", "Output", False, True, 20e-9, "sg13g2_IOPadTriOut16mA"),
+        Cell("sg13g2_IOPadOut30mA", "Output", False, True, 20e-9, "sg13g2_IOPadTriOut30mA"),
+        Cell("sg13g2_IOPadTriOut16mA", "3-state", True, True, 20e-9),
+        Cell("sg13g2_IOPadInOut30mA", "I/O", True, True, 20e-9),
+        Cell("sg13g2_IOPadIn", "Input", False, False, 20e-9),
+    )
+}
+BUILT = ("sg13g2_IOPadOut16mA",)
+
+COLUMN_CONDITIONS = {
+    "typ": ("tt", 3.3, 25.0),
+    "min": ("ss", 3.0, 125.0),
+    "max": ("ff", 3.6, -40.0),
+}
+
+
+def core_supply(iovdd):
+    """The core supply that follows iovdd along the kit's three Liberty conditions."""
+    return round(1.08 + 0.4 * (iovdd - 3.0), 6)
+
+
+def condition(process, iovdd, temperature, clip=False):
+    if process not in PROCESSES:
+        raise KitError(f"process corner {process} is not one of {', '.join(PROCESSES)}")
+    low, high = IOVDD_RANGE
+    cold, hot = TEMPERATURE_RANGE
+    if not clip and not (low - 1e-9 <= iovdd <= high + 1e-9 and cold - 1e-9 <= temperature <= hot + 1e-9):
+        raise KitError(
+            f"condition {process} {iovdd} V {temperature} C is outside the fit domain "
+            f"(iovdd {low} to {high} V, temperature {cold:g} to {hot:g} C)"
+        )
+    iovdd = min(max(iovdd, low), high)
+    temperature = min(max(temperature, cold), hot)
+    return Condition(process, iovdd, core_supply(iovdd), temperature)
+
+
+def column_conditions():
+    return {column: condition(*values) for column, values in COLUMN_CONDITIONS.items()}
+
+
+def cell(name):
+    if name in CELLS:
+        return CELLS[name]
+    for known in CELLS.values():
+        if name.lower() in (known.name.lower(), known.short):
+            return known
+    raise KitError(f"unknown cell {name}: the sg13g2_io cells modelled here are {', '.join(CELLS)}")
+
+
+class Kit:
+    """The ihp-sg13g2 kit under $PDK_ROOT, with PDK set to it whatever the machine default is."""
+
+    def __init__(self, root=None, name=KIT):
+        if name != KIT:
+            raise KitError(f"kit {name} is not supported: inbisfit models the sg13g2_io pads of {KIT}")
+        root = root or os.environ.get("PDK_ROOT")
+        if not root:
+            raise KitError("PDK_ROOT is not set: point it at the folder that holds ihp-sg13g2")
+        self.root = Path(root) / name
+        if not self.root.is_dir():
+            raise KitError(f"kit {name} not found under PDK_ROOT={root}")
+        os.environ["PDK_ROOT"] = str(Path(root))
+        os.environ["PDK"] = name
+        self.models = self.root / "libs.tech/ngspice/models"
+        self.spiceinit = self.root / "libs.tech/ngspice/.spiceinit"
+        self.netlist = self.root / "libs.ref/sg13g2_io/spice/sg13g2_io.spi"
+        self.document = self.root / "libs.ref/sg13g2_io/doc/DriveStrengthSim.html"
+        for path in (self.models / "diodes.lib", self.models / "cornerMOShv.lib", self.spiceinit, self.netlist):
+            if not path.is_file():
+                raise KitError(f"the kit file {path} is missing")
+
+    def version(self):
+        """The kit's release as its change log heads it, and the digest of the pad netlist."""
+        changelog = self.root / "CHANGELOG.md"
+        match = re.search(r"^## (.+)$", changelog.read_text(), re.M) if changelog.is_file() else None
+        if not match:
+            raise KitError(f"the release of {self.root} could not be read from its CHANGELOG.md")
+        digest = hashlib.sha256(self.netlist.read_bytes()).hexdigest()[:12]
+        return f"{KIT} {match.group(1).strip()}, sg13g2_io.spi sha256 {digest}"
+
+    def osdi_files(self):
+        files = []
+        for line in self.spiceinit.read_text().splitlines():
+            match = re.match(r"\s*osdi\s+'?([^']+)'?", line)
+            if match:
+                path = Path(os.path.expandvars(match.group(1)))
+                if not path.is_file():
+                    raise KitError(f"the OSDI file {path} named in {self.spiceinit} is missing")
+                files.append(path)
+        if not files:
+            raise KitError(f"{self.spiceinit} loads no OSDI model")
+        return files
+
+    def corner_lines(self, process):
+        return [
+            f".lib {self.models / 'cornerMOSlv.lib'} mos_{process}",
+            f".lib {self.models / 'cornerMOShv.lib'} mos_{process}",
+            f".lib {self.models / 'cornerRES.lib'} res_typ",
+            f".lib {self.models / 'cornerDIO.lib'} dio_{process}",
+        ]
+
+    def diode_copy(self, folder):
+        """Write the kit's diodes.lib with a zero transit time in darea and dperim, and return its path.
+
+        ngspice-45 cannot finish a pad transient with the kit's 0.7 us; include the copy ahead of the
+        corner libraries, where ngspice keeps the first definition.
+        """
+        text = (self.models / "diodes.lib").read_text()
+        changed, count = re.subn(
+            r"(?im)^(\.model\s+(?:darea|dperim)\s+d\s*\(.*?\btt\s*=\s*)([0-9.eE+-]+)", r"\g<1>0", text
+        )
+        if count != 2:
+            raise KitError(f"expected the transit time of darea and dperim in {self.models / 'diodes.lib'}, found {count}")
+        path = Path(folder) / "diodes_tt0.lib"
+        path.parent.mkdir(parents=True, exist_ok=True)
+        if not path.is_file() or path.read_text() != changed:
+            path.write_text(changed)
+        return path
+
+
+def ports(netlist, name, depth=0):
+    """The ports of a cell in the order of its .subckt line, found in the netlist or the files it includes."""
+    netlist = Path(netlist)
+    text = netlist.read_text(errors="replace")
+    match = re.search(rf"^\.subckt\s+{re.escape(name)}\s+(.*)$", text, re.I | re.M)
+    if match:
+        return match.group(1).split()
+    if depth < 4:
+        for word in re.findall(r"^\.include\s+(\"[^\"]+\"|'[^']+'|\S+)", text, re.I | re.M):
+            path = Path(word.strip("\"'"))
+            path = path if path.is_absolute() else netlist.parent / path
+            if path.is_file():
+                try:
+                    return ports(path, name, depth + 1)
+                except KitError:
+                    continue
+    raise KitError(f"{netlist} has no .subckt {name}")

@@ -1,0 +1,200 @@
+from dataclasses import dataclass, field
+
+import numpy as np
+
+from .kit import SWEEP_MARGIN, ports
+from .runner import Job, Run, deck
+
+SWEEP_STEP = 0.025
+EDGE_MIDDLE = 1.0e-9
+EDGE_LENGTH = 0.1e-9
+LEAD = 0.5e-9
+TRANSIENT_STEP = 10e-12
+AC_BAND = (1e6, 1e9)
+FIXTURE = 50.0
+
+
+class MeasurementError(RuntimeError):
+    pass
+
+
+@dataclass
+class Sweep:
+    voltage: np.ndarray
+    current: np.ndarray
+
+
+@dataclass
+class Capture:
+    time: np.ndarray
+    voltage: np.ndarray
+    r_fixture: float
+    v_fixture: float
+
+
+@dataclass
+class Raw:
+    """What the benches measured at one condition, before extraction."""
+
+    condition: object
+    sweeps: dict = field(default_factory=dict)
+    captures: dict = field(default_factory=dict)
+    c_comp: dict = field(default_factory=dict)
+
+
+def libraries(kit, process, folder, header=None, netlist=None):
+    """Deck lines ahead of the circuit: the diode copy first, then the corner sections and the netlist."""
+    lines = [f".include {kit.diode_copy(folder)}"]
+    lines += [f".include {header}"] if header else kit.corner_lines(process)
+    lines.append(f".include {netlist or kit.netlist}")
+    return "\n".join(lines)
+
+
+def states(cell):
+    """The DC states of a cell as (name, c2p high, enabled)."""
+    if not cell.output:
+        return [("disabled", False, False)]
+    driven = [("low", False, True), ("high", True, True)]
+    return driven + [("disabled", False, False)] if cell.enable else driven
+
+
+def sweep_range(iovdd):
+    return -SWEEP_MARGIN, iovdd + SWEEP_MARGIN
+
+
+def _cell_values(cell, netlist):
+    names = ports(netlist, cell.name)
+    return {"ports": " ".join(names), "cell": cell.name, "p2c_load": "cp2c p2c 0 10f" if "p2c" in names else ""}
+
+
+def _sources(condition, **values):
+    base = {"vvdd": condition.vdd, "viovdd": condition.iovdd}
+    return tuple(sorted({**base, **values}.items()))
+
+
+def dc_job(cell, process, conditions, libraries_text, netlist, offset=0.0):
+    text = deck("dc", libraries=libraries_text, vdd=conditions[0].vdd, iovdd=conditions[0].iovdd,
+                **_cell_values(cell, netlist))
+    job = Job(f"{cell.name} {process} I-V", text)
+    for condition in conditions:
+        low, high = sweep_range(condition.iovdd)
+        for name, c2p, enabled in states(cell):
+            sources = _sources(condition, vc2p=condition.vdd if c2p else 0.0,
+                               ven=condition.vdd if enabled else 0.0, vpad=0.0)
+            analysis = f"dc vpad {low + offset:.6g} {high + offset:.6g} {SWEEP_STEP:g}"
+            job.runs.append(Run(sources, condition.temperature, analysis, ("v-sweep", "vpad#branch")))
+    return job
+
+
+def tran_job(cell, process, conditions, libraries_text, netlist):
+    text = deck("tran", libraries=libraries_text, vdd=conditions[0].vdd, iovdd=conditions[0].iovdd,
+                **_cell_values(cell, netlist),
+                edge_start=f"{EDGE_MIDDLE - EDGE_LENGTH / 2:.6g}", edge_end=f"{EDGE_MIDDLE + EDGE_LENGTH / 2:.6g}")
+    job = Job(f"{cell.name} {process} V-t", text)
+    stop = EDGE_MIDDLE - LEAD + cell.window
+    for condition in conditions:
+        for sense in (1.0, 0.0):
+            for fixture in (0.0, condition.iovdd):
+                sources = _sources(condition, vsense=sense, ven=condition.vdd, vfixture=fixture)
+                job.runs.append(Run(sources, condition.temperature, f"tran {TRANSIENT_STEP:g} {stop:.6g}",
+                                    ("time", "v(pad)")))
+    return job
+
+
+def ac_job(cell, process, conditions, libraries_text, netlist):
+    text = deck("ac", libraries=libraries_text, vdd=conditions[0].vdd, iovdd=conditions[0].iovdd,
+                **_cell_values(cell, netlist))
+    job = Job(f"{cell.name} {process} C_comp", text)
+    for condition in conditions:
+        for name, c2p, enabled in states(cell):
+            pad = condition.iovdd if c2p else 0.0
+            sources = _sources(condition, vc2p=condition.vdd if c2p else 0.0,
+                               ven=condition.vdd if enabled else 0.0, vpad=pad)
+            job.runs.append(Run(sources, condition.temperature, f"ac dec 10 {AC_BAND[0]:g} {AC_BAND[1]:g}",
+                                ("frequency", "vpad#branch")))
+    return job
+
+
+def sweep(vectors):
+    voltage = np.real(vectors["v-sweep"])
+    current = -np.real(vectors["vpad#branch"])
+    if voltage.size < 3 or not np.all(np.isfinite(current)):
+        raise MeasurementError("an I-V sweep is empty or not finite")
+    return Sweep(voltage, current)
+
+
+def capture(vectors, r_fixture, v_fixture):
+    """The pad voltage from LEAD before the stimulus's 50% point, on the common time reference."""
+    time = np.real(vectors["time"])
+    voltage = np.real(vectors["v(pad)"])
+    start = EDGE_MIDDLE - LEAD
+    if time.size < 10 or time[-1] <= start or not np.all(np.isfinite(voltage)):
+        raise MeasurementError("a V-t capture is empty, too short or not finite")
+    keep = time > start
+    table_time = np.concatenate([[0.0], time[keep] - start])
+    table_voltage = np.concatenate([[np.interp(start, time, voltage)], voltage[keep]])
+    distinct = np.concatenate([[True], np.diff(table_time) > 0])
+    return Capture(table_time[distinct], table_voltage[distinct], r_fixture, v_fixture)
+
+
+def c_comp(vectors):
+    """C_comp from the imaginary part of the pad admittance, averaged over the flat band.
+
+    The flat band is where C(f) stays within 2% of its median over the sweep; fewer than three such
+    points is a failed measurement.
+    """
+    frequency = np.real(vectors["frequency"])
+    admittance = -vectors["vpad#branch"]
+    capacitance = np.imag(admittance) / (2 * np.pi * frequency)
+    median = np.median(capacitance)
+    if not np.isfinite(median) or median <= 0:
+        raise MeasurementError(f"the pad admittance gives no positive capacitance (median {median:g} F)")
+    flat = np.abs(capacitance / median - 1) <= 0.02
+    if flat.sum() < 3:
+        raise MeasurementError("the pad capacitance has no flat band between 1 MHz and 1 GHz")
+    return float(np.mean(capacitance[flat]))
+
+
+def measure(cell, process, conditions, pool, folder, header=None, netlist=None, offset=0.0, kinds=None):
+    """Run the I-V, V-t and C_comp benches of one cell at one process corner, for every condition."""
+    kit = pool.kit
+    netlist = netlist or kit.netlist
+    text = libraries(kit, process, folder, header, netlist)
+    jobs = {"dc": dc_job(cell, process, conditions, text, netlist, offset)}
+    if cell.output:
+        jobs["tran"] = tran_job(cell, process, conditions, text, netlist)
+    jobs["ac"] = ac_job(cell, process, conditions, text, netlist)
+    return {kind: job for kind, job in jobs.items() if kinds is None or kind in kinds}
+
+
+def collect(cell, conditions, jobs, results):
+    """Sort the vectors of measure()'s jobs, given as kind to job and kind to results, into one Raw per condition."""
+    raws = [Raw(condition) for condition in conditions]
+    for kind, job in jobs.items():
+        runs = iter(zip(job.runs, results[kind]))
+        for raw in raws:
+            if kind == "dc":
+                for name, _, _ in states(cell):
+                    raw.sweeps[name] = sweep(next(runs)[1])
+            elif kind == "tran":
+                for edge in ("rising", "falling"):
+                    for fixture in ("ground", "supply"):
+                        run, result = next(runs)
+                        raw.captures[(edge, fixture)] = capture(result, FIXTURE, dict(run.sources)["vfixture"])
+            else:
+                for name, _, _ in states(cell):
+                    raw.c_comp[name] = c_comp(next(runs)[1])
+    return raws
+
+
+def run(cell, conditions, pool, folder, header=None, netlist=None, offset=0.0, kinds=None, progress=False):
+    """Measure one cell at each named condition and return name to Raw."""
+    jobs = {name: measure(cell, condition.process, [condition], pool, folder, header, netlist, offset, kinds)
+            for name, condition in conditions.items()}
+    flat = [(name, kind, job) for name, by_kind in jobs.items() for kind, job in by_kind.items()]
+    results = pool.map([job for _, _, job in flat], progress=progress)
+    raws = {}
+    for name, by_kind in jobs.items():
+        mine = {kind: result for (owner, kind, _), result in zip(flat, results) if owner == name}
+        raws[name] = collect(cell, [conditions[name]], by_kind, mine)[0]
+    return raws

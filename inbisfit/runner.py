@@ -1,0 +1,239 @@
+import hashlib
+import io
+import json
+import multiprocessing
+import os
+import re
+import sys
+from concurrent.futures import ProcessPoolExecutor
+from concurrent.futures.process import BrokenProcessPool
+from dataclasses import dataclass, field
+from pathlib import Path
+from string import Template
+
+import numpy as np
+
+from .ngspice import Ngspice, NgspiceError
+
+DECKS = Path(__file__).parent / "decks"
+INCLUDE = re.compile(r"^\s*\.(include|inc|lib)\s+(\"[^\"]+\"|'[^']+'|\S+)(?:\s+(\S+))?", re.I)
+
+
+class SimulationError(RuntimeError):
+    pass
+
+
+@dataclass(frozen=True)
+class Run:
+    """One analysis at a complete alter state: every source value and the temperature."""
+
+    sources: tuple
+    temperature: float
+    analysis: str
+    names: tuple
+
+    def lines(self):
+        return ([f"alter {name} dc={float(value)!r}" for name, value in self.sources]
+                + [f"option temp={float(self.temperature)!r}"])
+
+
+@dataclass
+class Job:
+    """A deck loaded once, then altered and run for each of its runs."""
+
+    title: str
+    deck: str
+    runs: list = field(default_factory=list)
+
+
+def deck(name, **values):
+    return Template((DECKS / f"{name}.sp").read_text()).substitute(values)
+
+
+def _reference(line):
+    """The file that a line pulls in, or None. A .lib line with one word opens a section and pulls in nothing."""
+    match = INCLUDE.match(line)
+    if not match or match.group(1).lower() == "lib" and not match.group(3):
+        return None
+    return match.group(2)
+
+
+def _included(path, seen, digest):
+    path = Path(path)
+    if path in seen:
+        return
+    seen.add(path)
+    if not path.is_file():
+        raise SimulationError(f"the deck includes {path}, which is missing")
+    data = path.read_bytes()
+    digest.update(str(path).encode() + b"\0" + hashlib.sha256(data).digest())
+    for line in data.decode(errors="replace").splitlines():
+        word = _reference(line)
+        if word:
+            _included(_resolve(word, path.parent), seen, digest)
+
+
+def _resolve(word, folder):
+    name = os.path.expandvars(word.strip("\"'"))
+    path = Path(name)
+    return path if path.is_absolute() else folder / path
+
+
+def deck_digest(text, folder):
+    """Digest of the deck text and of the bytes of every file that it reaches through .include and .lib."""
+    digest = hashlib.sha256(text.encode())
+    seen = set()
+    for line in text.splitlines():
+        word = _reference(line)
+        if word:
+            path = _resolve(word, Path(folder))
+            if not Path(os.path.expandvars(word.strip("\"'"))).is_absolute():
+                raise SimulationError(f"the deck includes {word} by a relative path")
+            _included(path, seen, digest)
+    return digest.hexdigest()
+
+
+def environment_digest(spiceinit, osdi_files, version):
+    digest = hashlib.sha256(version.encode())
+    for path in [Path(spiceinit), *map(Path, osdi_files)]:
+        digest.update(str(path).encode() + b"\0" + hashlib.sha256(path.read_bytes()).digest())
+    return digest.hexdigest()
+
+
+def run_key(deck_key, environment_key, run):
+    state = {"sources": [[name, float(value)] for name, value in run.sources],
+             "temperature": float(run.temperature), "analysis": run.analysis,
+             "names": list(run.names)}
+    text = json.dumps([deck_key, environment_key, state], sort_keys=True)
+    return hashlib.sha256(text.encode()).hexdigest()
+
+
+class Cache:
+    """Compressed numpy archives of run vectors, keyed by run_key. A garbled entry is dropped and rerun."""
+
+    def __init__(self, folder):
+        self.folder = Path(folder)
+        self.hits = 0
+        self.misses = 0
+
+    def path(self, key):
+        return self.folder / key[:2] / f"{key}.npz"
+
+    def get(self, key, names=()):
+        path = self.path(key)
+        if not path.is_file():
+            self.misses += 1
+            return None
+        try:
+            with np.load(path, allow_pickle=False) as archive:
+                if str(archive["__key__"]) != key:
+                    raise ValueError("key mismatch")
+                vectors = {name: archive[name] for name in archive.files if name != "__key__"}
+            if not {name.lower() for name in names} <= set(vectors):
+                raise ValueError("vector missing")
+        except Exception:
+            path.unlink(missing_ok=True)
+            self.misses += 1
+            return None
+        self.hits += 1
+        return vectors
+
+    def put(self, key, vectors):
+        path = self.path(key)
+        path.parent.mkdir(parents=True, exist_ok=True)
+        buffer = io.BytesIO()
+        np.savez_compressed(buffer, __key__=np.array(key), **vectors)
+        partial = path.with_suffix(f".{os.getpid()}.part")
+        partial.write_bytes(buffer.getvalue())
+        partial.replace(path)
+
+
+def cache_folder():
+    named = os.environ.get("INBISFIT_CACHE")
+    if named:
+        return Path(named)
+    home = os.environ.get("HOME") or "."
+    return Path(home) / ".cache" / "inbisfit"
+
+
+_worker = {}
+
+
+def _start(folder, spiceinit, osdi_files, cache):
+    os.environ.setdefault("PDK", "ihp-sg13g2")
+    # Keep a failure for the first job to raise, since one raised here only breaks the pool without its cause.
+    try:
+        engine = Ngspice(Path(folder) / f"worker{os.getpid()}", spiceinit)
+        version = engine.version()
+        _worker.update(engine=engine, cache=Cache(cache), version=version,
+                       environment=environment_digest(spiceinit, osdi_files, version))
+    except Exception as error:
+        _worker["error"] = error
+
+
+def _execute(job):
+    if "error" in _worker:
+        raise _worker["error"]
+    engine, cache = _worker["engine"], _worker["cache"]
+    deck_key = deck_digest(job.deck, engine.folder)
+    hits, misses = cache.hits, cache.misses
+    results = []
+    loaded = False
+    for run in job.runs:
+        key = run_key(deck_key, _worker["environment"], run)
+        vectors = cache.get(key, run.names)
+        if vectors is None:
+            try:
+                if not loaded:
+                    engine.load(job.deck)
+                    loaded = True
+                for line in run.lines():
+                    engine.checked(line)
+                vectors = engine.run(run.analysis, run.names)
+            except NgspiceError as error:
+                raise SimulationError(f"{job.title}: {run.analysis} at {dict(run.sources)}, "
+                                      f"{run.temperature} C failed: {error}") from None
+            engine.forget()
+            cache.put(key, vectors)
+        results.append(vectors)
+    return results, cache.hits - hits, cache.misses - misses, _worker["version"]
+
+
+class Pool:
+    """Worker processes, each with one libngspice instance in a run folder of its own."""
+
+    def __init__(self, kit, folder, jobs=None, cache=None):
+        self.jobs = max(1, jobs or os.cpu_count() or 1)
+        self.folder = Path(folder)
+        self.cache = Path(cache) if cache else cache_folder()
+        self.kit = kit
+        self.hits = 0
+        self.misses = 0
+        self.engine_version = None
+
+    def map(self, jobs, progress=None):
+        jobs = list(jobs)
+        context = multiprocessing.get_context("spawn")
+        arguments = (str(self.folder), str(self.kit.spiceinit), [str(p) for p in self.kit.osdi_files()], str(self.cache))
+        results = [None] * len(jobs)
+        try:
+            with ProcessPoolExecutor(max_workers=min(self.jobs, len(jobs)) or 1, mp_context=context,
+                                     initializer=_start, initargs=arguments) as pool:
+                futures = {pool.submit(_execute, job): index for index, job in enumerate(jobs)}
+                done = 0
+                try:
+                    for future in futures:
+                        index = futures[future]
+                        results[index], hits, misses, self.engine_version = future.result()
+                        self.hits += hits
+                        self.misses += misses
+                        done += 1
+                        if progress:
+                            print(f"  {done}/{len(jobs)} {jobs[index].title}", file=sys.stderr)
+                except BaseException:
+                    # Drop the jobs not yet started, since the build fails anyway; finished runs stay cached.
+                    pool.shutdown(cancel_futures=True)
+                    raise
+        except BrokenProcessPool as error:
+            raise SimulationError(f"an ngspice worker process ended abruptly: {error}") from None
+        return results

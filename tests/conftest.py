@@ -1,0 +1,35 @@
+import multiprocessing
+import os
+from concurrent.futures import ProcessPoolExecutor
+from pathlib import Path
+
+import pytest
+
+from inbisfit import kit as kits
+
+CASES = Path(__file__).parent / "cases"
+
+
+def run_in_worker(function, *arguments):
+    """Call a function in a fresh spawned process, which may hold the one libngspice instance of a process."""
+    context = multiprocessing.get_context("spawn")
+    with ProcessPoolExecutor(max_workers=1, mp_context=context) as pool:
+        return pool.submit(function, *arguments).result(timeout=600)
+
+
+@pytest.fixture
+def worker():
+    return run_in_worker
+
+
+@pytest.fixture
+def kit(monkeypatch):
+    # Kit() sets PDK_ROOT and PDK for the whole process; register both so that they are restored.
+    for name in ("PDK_ROOT", "PDK"):
+        monkeypatch.setenv(name, os.environ.get(name, ""))
+    return kits.Kit()
+
+
+@pytest.fixture
+def cases():
+    return CASES

@@ -1,0 +1,125 @@
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from inbisfit import cli, kit as kits, measure
+from inbisfit.runner import Pool
+
+ROOT = Path(__file__).parent.parent
+DOMAIN = "(iovdd 3.0 to 3.6 V, temperature -40 to 125 C)"
+
+
+def inbisfit(*arguments, **environment):
+    variables = {**os.environ, **environment}
+    variables["PYTHONPATH"] = os.pathsep.join(filter(None, [str(ROOT), os.environ.get("PYTHONPATH")]))
+    variables = {name: value for name, value in variables.items() if value is not None}
+    return subprocess.run([sys.executable, "-m", "inbisfit", *arguments], capture_output=True, text=True,
+                          env=variables, timeout=900)
+
+
+def broken_kit(kit, folder):
+    """A copy of the kit, linked file by file, whose ss section of cornerMOShv.lib places an unknown diode model."""
+    source = kit.root
+    copy = Path(folder) / kits.KIT
+    models = copy / "libs.tech" / "ngspice" / "models"
+    models.mkdir(parents=True)
+    for name in ("libs.tech/ngspice/.spiceinit", "libs.tech/ngspice/osdi", "libs.ref", "CHANGELOG.md"):
+        (copy / name).symlink_to(source / name)
+    for path in (source / "libs.tech" / "ngspice" / "models").iterdir():
+        if path.name != "cornerMOShv.lib":
+            (models / path.name).symlink_to(path)
+    text, count = re.subn(r"(?m)^(\.LIB mos_ss)$", r"\1\ndbroken iovdd 0 nosuchdiode",
+                          (source / "libs.tech" / "ngspice" / "models" / "cornerMOShv.lib").read_text())
+    assert count == 1
+    (models / "cornerMOShv.lib").write_text(text)
+    return Path(folder)
+
+
+def test_unknown_cell_exits_two(kit, tmp_path):
+    done = inbisfit("build", "nosuchcell", "--out", str(tmp_path / "out"), "--cache", str(tmp_path / "cache"))
+    assert done.returncode == 2
+    assert "inbisfit: unknown cell nosuchcell: the sg13g2_io cells modelled here are" in done.stderr
+    assert "Traceback" not in done.stderr
+
+
+def test_cell_not_built_exits_two(kit, tmp_path):
+    done = inbisfit("build", "sg13g2_IOPadIn", "--out", str(tmp_path / "out"), "--cache", str(tmp_path / "cache"))
+    assert done.returncode == 2
+    assert "inbisfit: sg13g2_IOPadIn is not built yet" in done.stderr
+
+
+def test_empty_kit_root_exits_two(tmp_path):
+    (tmp_path / "pdk").mkdir()
+    done = inbisfit("build", "out16ma", "--out", str(tmp_path / "out"), "--cache", str(tmp_path / "cache"),
+                    PDK_ROOT=str(tmp_path / "pdk"))
+    assert done.returncode == 2
+    assert f"inbisfit: kit ihp-sg13g2 not found under PDK_ROOT={tmp_path / 'pdk'}" in done.stderr
+
+
+def test_unset_kit_root_exits_two(tmp_path):
+    done = inbisfit("build", "out16ma", "--out", str(tmp_path / "out"), "--cache", str(tmp_path / "cache"),
+                    PDK_ROOT=None)
+    assert done.returncode == 2
+    assert "inbisfit: PDK_ROOT is not set" in done.stderr
+
+
+def test_unsupported_kit_is_named(kit):
+    with pytest.raises(kits.KitError, match="kit nokit is not supported"):
+        kits.Kit(name="nokit")
+
+
+@pytest.mark.parametrize("iovdd, temperature", [(3.61, 25.0), (3.7, 25.0), (2.99, 25.0), (3.3, 125.01),
+                                                (3.3, 130.0), (3.3, -40.01)])
+def test_condition_outside_the_domain_fails(iovdd, temperature):
+    with pytest.raises(kits.KitError) as raised:
+        kits.condition("tt", iovdd, temperature)
+    assert f"condition tt {iovdd} V {temperature} C is outside the fit domain {DOMAIN}" == str(raised.value)
+
+
+@pytest.mark.parametrize("iovdd, temperature", [(3.6, 125.0), (3.0, -40.0), (3.6, -40.0), (3.0, 125.0)])
+def test_condition_at_the_domain_edge_passes(iovdd, temperature):
+    condition = kits.condition("tt", iovdd, temperature)
+    assert (condition.iovdd, condition.temperature) == (iovdd, temperature)
+
+
+@pytest.mark.parametrize("column, values", [("min", ("ss", 3.0, 130.0)), ("max", ("ff", 3.7, -40.0))])
+def test_build_outside_the_domain_exits_two(kit, tmp_path, monkeypatch, capsys, column, values):
+    monkeypatch.setitem(kits.COLUMN_CONDITIONS, column, values)
+    status = cli.main(["build", "out16ma", "--out", str(tmp_path / "out"), "--cache", str(tmp_path / "cache")])
+    assert status == 2
+    assert f"is outside the fit domain {DOMAIN}" in capsys.readouterr().err
+
+
+@pytest.mark.ngspice
+def test_failed_run_exits_two_and_keeps_the_cache(kit, tmp_path, monkeypatch):
+    root = broken_kit(kit, tmp_path / "pdk")
+    out, cache = tmp_path / "out", tmp_path / "cache"
+    done = inbisfit("build", "out16ma", "--out", str(out), "--cache", str(cache), "--jobs", "1",
+                    PDK_ROOT=str(root))
+    assert done.returncode == 2
+    assert "inbisfit: sg13g2_IOPadOut16mA ss I-V: dc vpad" in done.stderr
+    assert "nosuchdiode" in done.stderr
+    assert "Traceback" not in done.stderr
+    # The 8 typ runs precede the failure. The ff I-V job, already queued to the worker when ss failed,
+    # may add its 2 runs, and the 6 runs of the later ff jobs are dropped.
+    entries = list(cache.rglob("*.npz"))
+    assert 8 <= len(entries) <= 10
+    for entry in entries:
+        with np.load(entry) as archive:
+            assert str(archive["__key__"]) == entry.stem
+
+    # the typ runs again, all from the cache
+    monkeypatch.setenv("PDK_ROOT", str(root))
+    copy = kits.Kit()
+    typ = kits.column_conditions()["typ"]
+    pool = Pool(copy, out / "run", jobs=1, cache=cache)
+    jobs = measure.measure(kits.cell("out16ma"), typ.process, [typ], pool, out / "run",
+                           netlist=(out / "netlist" / copy.netlist.name).resolve())
+    assert sorted(jobs) == ["ac", "dc", "tran"]
+    pool.map(list(jobs.values()))
+    assert (pool.hits, pool.misses) == (8, 0)

@@ -1,0 +1,223 @@
+import dataclasses
+
+import numpy as np
+import pytest
+
+from inbisfit.ibis.check import check_text, peer_messages, read_text
+from inbisfit.ibis.write import format_number, write_file, write_model
+from inbisfit.tables import Column, Condition, IVTable, ModelData, Ramp, Waveform
+
+SPAN = 3.6
+CONDITIONS = {
+    "typ": (Condition("tt", 3.3, 1.2, 25.0), 1.0),
+    "min": (Condition("ss", 3.0, 1.08, 125.0), 0.8),
+    "max": (Condition("ff", 3.6, 1.32, -40.0), 1.25),
+}
+IV_ATTRIBUTES = {"pulldown": "pulldown", "pullup": "pullup", "gnd clamp": "gnd_clamp", "power clamp": "power_clamp"}
+PULLDOWN_END = 0.016
+
+
+def edge(time, vcc, strength, level, swing, delay):
+    return level + swing / (1 + np.exp(-(time - delay) * strength / 0.15e-9))
+
+
+def column(condition, strength, points):
+    vcc = condition.iovdd
+    drive = np.linspace(-SPAN, 2 * SPAN, points)
+    shape = np.tanh(drive / (0.9 / strength)) + 0.05 * drive
+    pulldown = PULLDOWN_END * shape / shape[-1] * strength
+    pullup = -0.9 * PULLDOWN_END * np.tanh(drive / (1.1 / strength)) * strength
+    gnd = np.linspace(-SPAN, SPAN, points // 2)
+    power = np.linspace(-SPAN, 0, points // 3)
+    time = np.linspace(0, 8e-9, 1601 + int(100 * strength))
+    low, high = vcc * 0.15 / strength, vcc * (1 - 0.15 / strength)
+    return Column(
+        condition=condition,
+        pulldown=IVTable(drive, pulldown),
+        pullup=IVTable(drive, pullup),
+        gnd_clamp=IVTable(gnd, -0.05 * strength * np.logaddexp(0, -(gnd + 0.7) / 0.04) * 0.04),
+        power_clamp=IVTable(power, 0.04 * strength * np.logaddexp(0, -(power + 0.7) / 0.05) * 0.05),
+        rising=[
+            Waveform(time, edge(time, vcc, strength, 0.0, high * 0.5, 1.5e-9), 50.0, 0.0),
+            Waveform(time, edge(time, vcc, strength, low + vcc * 0.4, high - low - vcc * 0.4, 1.6e-9), 50.0, vcc),
+        ],
+        falling=[
+            Waveform(time, edge(time, vcc, -strength, 0.0, high * 0.5, 1.5e-9), 50.0, 0.0),
+            Waveform(time, edge(time, vcc, -strength, vcc * 0.5, vcc * 0.5, 1.7e-9), 50.0, vcc),
+        ],
+        ramp_rise=Ramp(0.6 * vcc, 0.35e-9 / strength),
+        ramp_fall=Ramp(0.6 * vcc, 0.4e-9 / strength),
+        c_comp=2.5e-12 * strength,
+        vinl=0.35 * vcc * strength,
+        vinh=0.62 * vcc / strength,
+    )
+
+
+def model_data(model_type="I/O", points=217, columns=None):
+    if columns is None:
+        columns = {name: column(condition, strength, points) for name, (condition, strength) in CONDITIONS.items()}
+    if model_type == "Input":
+        for item in columns.values():
+            item.pulldown = item.pullup = item.ramp_rise = item.ramp_fall = None
+            item.rising, item.falling = [], []
+    return ModelData(
+        cell="sg13g2_IOPadOut16mA",
+        model_type=model_type,
+        columns=columns,
+        pins=[("1", "pad", "sg13g2_iopadout16ma"), ("2", "iovdd", "POWER"), ("3", "iovss", "GND")],
+        source="ngspice simulation of the sg13g2_io netlist of the ihp-sg13g2 kit, " * 3,
+        notes=["The typ column is tt at 3.3 V and 25 C, the min column ss at 3.0 V and 125 C, and the max "
+               "column ff at 3.6 V and -40 C.", "Synthetic curves for the writer tests."],
+        date="test date",
+    )
+
+
+@pytest.mark.parametrize("model_type", ["Output", "3-state", "I/O", "Input"])
+def test_written_file_passes_both_readers(model_type):
+    model = model_data(model_type)
+    text = write_model(model)
+    assert check_text(text, model.file_name) == []
+    assert peer_messages(text) == []
+
+
+def test_values_differ_between_columns():
+    model = model_data()
+    ibis, _ = read_text(write_model(model))
+    rows = ibis.models[0].tables["pulldown"].rows
+    assert all(len({*row.values[1:]}) == 3 for row in rows if row.values[0] != 0)
+
+
+def check_interpolation(points, own_x, own_y, scale):
+    x = np.array([point[0] for point in points])
+    y = np.array([point[1] for point in points])
+    error = np.abs(np.interp(own_x, x, y) - own_y)
+    assert error.max() <= 1e-3 * scale
+
+
+def test_tables_interpolate_back_within_tolerance():
+    model = model_data(points=613)
+    ibis, messages = read_text(write_model(model))
+    assert messages == []
+    written = ibis.models[0]
+    for key, attribute in IV_ATTRIBUTES.items():
+        table = written.tables[key]
+        assert 2 <= len(table.rows) <= 100
+        assert any(row.values[0] == 0 for row in table.rows)
+        for position, name in enumerate(("typ", "min", "max"), start=1):
+            own = getattr(model.columns[name], attribute)
+            points = [(row.values[0], row.values[position]) for row in table.rows]
+            check_interpolation(points, own.voltage, own.current, np.max(np.abs(own.current)))
+    waveforms = [table for table in written.waveforms]
+    own_waveforms = [wave for name in ("rising", "falling") for wave in zip(
+        *(getattr(model.columns[column_name], name) for column_name in ("typ", "min", "max")))]
+    assert len(waveforms) == len(own_waveforms) == 4
+    for table, waves in zip(waveforms, own_waveforms):
+        assert len(table.rows) <= 1000
+        assert table.fixtures["V_fixture"] == waves[0].v_fixture
+        assert table.fixtures["V_fixture_min"] == waves[1].v_fixture
+        assert table.fixtures["V_fixture_max"] == waves[2].v_fixture
+        for position, wave in enumerate(waves, start=1):
+            points = [(row.values[0], row.values[position]) for row in table.rows]
+            check_interpolation(points, wave.time, wave.voltage, np.ptp(wave.voltage))
+
+
+def test_sixteen_milliamps_reads_back():
+    from pyibisami.ibis.parser import parse_ibis_file
+
+    model = model_data("Output")
+    text = write_model(model)
+    pulldown = text[text.index("[Pulldown]"): text.index("[Pullup]")].strip().split("\n")
+    assert pulldown[-1].split()[:2] == ["7.2", "16m"]
+    status, result = parse_ibis_file(text)
+    assert status == "Success!"
+    curve = result["models"]["sg13g2_iopadout16ma"].iv_data.curves["pulldown"]
+    assert curve.v[-1] == pytest.approx(7.2)
+    assert curve.i_typ[-1] == pytest.approx(PULLDOWN_END, rel=1e-9)
+    ibis, _ = read_text(text)
+    assert ibis.models[0].tables["pulldown"].rows[-1].values[1] == pytest.approx(PULLDOWN_END, rel=1e-9)
+
+
+@pytest.mark.parametrize(
+    "value, text",
+    [
+        (0.0, "0"),
+        (0.016, "16m"),
+        (16.0, "16"),
+        (1.6e-5, "16u"),
+        (-3.6, "-3.6"),
+        (0.41e-9, "410p"),
+        (1.5e7, "15000k"),
+        (2.2e9, "2.2G"),
+        (1.2345678e-18, "1.23457e-18"),
+        (999.9999, "1k"),
+        (-0.000999999, "-999.999u"),
+    ],
+)
+def test_number_format(value, text):
+    assert format_number(value) == text
+
+
+def test_numbers_read_back_with_six_digits():
+    generator = np.random.default_rng(7)
+    values = generator.choice([-1, 1], 400) * 10.0 ** generator.uniform(-17, 13, 400)
+    rows = "\n".join(f"{format_number(index)} {format_number(value)} NA NA" for index, value in enumerate(values))
+    assert "M" not in rows and "meg" not in rows
+    ibis, _ = read_text(
+        "[IBIS Ver] 5.0\n[Component] x\n[Model] x\n[Voltage Range] 1 1 1\n[Pulldown]\n" + rows + "\n[End]\n"
+    )
+    read = np.array([row.values[1] for row in ibis.models[0].tables["pulldown"].rows])
+    assert np.allclose(read, values, rtol=5e-6, atol=0)
+
+
+def test_mismatched_iv_ranges_raise():
+    model = model_data()
+    short = model.columns["min"].pulldown
+    model.columns["min"].pulldown = IVTable(short.voltage * 3.0 / 3.6, short.current)
+    with pytest.raises(ValueError, match="span"):
+        write_model(model)
+
+
+def test_mismatched_waveform_ends_raise():
+    model = model_data()
+    wave = model.columns["max"].rising[1]
+    model.columns["max"].rising[1] = dataclasses.replace(wave, time=wave.time * 1.1)
+    with pytest.raises(ValueError, match="span"):
+        write_model(model)
+
+
+def test_too_many_rows_raise():
+    model = model_data()
+    noise = np.random.default_rng(3).normal(0.0, 1e-3, 600)
+    voltage = np.linspace(-SPAN, 2 * SPAN, 600)
+    for name in ("typ", "min", "max"):
+        model.columns[name].gnd_clamp = IVTable(np.linspace(-SPAN, SPAN, 600), noise)
+    model.columns["typ"].pulldown = IVTable(voltage, noise)
+    with pytest.raises(ValueError, match="more than 100 rows"):
+        write_model(model)
+
+
+def test_missing_min_column_is_na():
+    model = model_data()
+    model.columns["min"].gnd_clamp = None
+    model.columns["max"].c_comp = None
+    text = write_model(model)
+    assert check_text(text, model.file_name) == []
+    assert peer_messages(text) == []
+    ibis, _ = read_text(text)
+    assert all(row.values[2] is None and row.values[3] is not None for row in ibis.models[0].tables["gnd clamp"].rows)
+    assert "C_comp" in text and text.split("C_comp", 1)[1].split("\n")[0].split()[-1] == "NA"
+
+
+def test_long_model_name_raises():
+    model = dataclasses.replace(
+        model_data(), cell="sg13g2_IOPadTriOut16mA", pins=[("1", "pad", "sg13g2_iopadtriout16ma")]
+    )
+    with pytest.raises(ValueError, match="over 20"):
+        write_model(model)
+
+
+def test_write_file_uses_the_file_name(tmp_path):
+    model = model_data("Output")
+    path = write_file(model, tmp_path)
+    assert path == tmp_path / "sg13g2_iopadout16ma.ibs"
+    assert path.read_bytes().decode("ascii") == write_model(model)

@@ -1,0 +1,41 @@
+# inbisfit
+
+inbisfit builds IBIS models of the IHP SG13G2 I/O pads (library sg13g2_io of the ihp-sg13g2 kit) from ngspice runs of the kit's transistor netlist. It simulates each pad the way the Teraspeed measurement process measures a part on the bench, turns the runs into the IBIS tables, writes a checked IBIS 5.0 file with typ, min and max columns, and reads it back with its own checker and with a peer parser.
+
+This release builds sg13g2_IOPadOut16mA at the three IBIS columns. The other cells, the surrogate that predicts models at conditions never simulated, playback in ngspice and the comparison with the kit's tables are listed in signoff/pending.
+
+## On a fresh machine
+
+Build and check the Out16mA model:
+
+    python3 -m venv build/venv && . build/venv/bin/activate && pip install -e ".[test]"
+    inbisfit build sg13g2_IOPadOut16mA
+
+Run the tests:
+
+    python -m pytest -q
+
+The first command writes build/models/sg13g2_iopadout16ma.ibs and a verbatim copy of the kit netlist in build/netlist/. `inbisfit check FILE` runs the project's checker and the peer reader on any IBIS file. `.ci/run` does all of this in a fresh environment with an empty cache and then runs the sign-off.
+
+## What the machine needs
+
+| tool | use |
+|---|---|
+| ngspice 45 with libngspice | every simulation, in process through ctypes |
+| the ihp-sg13g2 kit under $PDK_ROOT | the pad netlist, the corner libraries and the OSDI models; the tool sets PDK=ihp-sg13g2 itself |
+| Python 3.11 | the package, with numpy and pyibis-ami |
+| signoff | the project's sign-off command |
+
+The peer reader is the IBIS parser of pyibis-ami. The package named pybis on the package index is an unrelated project.
+
+## Sign-off
+
+`signoff run signoff/sg13g2_io.toml` judges what the build wrote. Its command benches simulate the kit netlist again at each corner and compare the written model with the direct runs. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands on signoff/pending, the list of rows, cells, tables and faults that are not met yet.
+
+## Diode workaround
+
+The kit's antenna diode models darea and dperim carry a transit time of 0.7 us, with which ngspice-45 cannot finish a transient of any output pad. Every run therefore includes, ahead of the corner libraries, a copy of the kit's diodes.lib with that transit time set to 0. The copy is generated from the kit file at run time and never committed. Every written model says so in its [Notes], and every accuracy figure of the project is against a reference that used the same copy.
+
+## Agreement with the kit
+
+The pulldown current of the typ column at Vcc is compared in the tests with the sink current that the kit's drive strength document gives at its NOM condition, read from the document at test time. In the build of .ci/run the written value was 16.009 mA against 16.0 mA.
