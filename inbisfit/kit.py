@@ -120,7 +120,8 @@ class Kit:
         for line in self.spiceinit.read_text().splitlines():
             match = re.match(r"\s*osdi\s+'?([^']+)'?", line)
             if match:
-                path = Path(os.path.expandvars(match.group(1)))
+                word = match.group(1).replace("$PDK_ROOT", str(self.root.parent)).replace("$PDK", self.root.name)
+                path = Path(os.path.expandvars(word))
                 if not path.is_file():
                     raise KitError(f"the OSDI file {path} named in {self.spiceinit} is missing")
                 files.append(path)

@@ -13,7 +13,7 @@ from string import Template
 
 import numpy as np
 
-from .ngspice import Ngspice, NgspiceError
+from .ngspice import Ngspice, NgspiceError, library_path
 
 DECKS = Path(__file__).parent / "decks"
 INCLUDE = re.compile(r"^\s*\.(include|inc|lib)\s+(\"[^\"]+\"|'[^']+'|\S+)(?:\s+(\S+))?", re.I)
@@ -93,9 +93,10 @@ def deck_digest(text, folder):
     return digest.hexdigest()
 
 
-def environment_digest(spiceinit, osdi_files, version):
+def environment_digest(spiceinit, osdi_files, version, library=None):
+    """Digest of the ngspice version, the shared library, the .spiceinit and the OSDI files it loads."""
     digest = hashlib.sha256(version.encode())
-    for path in [Path(spiceinit), *map(Path, osdi_files)]:
+    for path in [Path(spiceinit), *map(Path, osdi_files), *([Path(library)] if library else [])]:
         digest.update(str(path).encode() + b"\0" + hashlib.sha256(path.read_bytes()).digest())
     return digest.hexdigest()
 
@@ -159,14 +160,15 @@ def cache_folder():
 _worker = {}
 
 
-def _start(folder, spiceinit, osdi_files, cache):
-    os.environ.setdefault("PDK", "ihp-sg13g2")
+def _start(folder, spiceinit, osdi_files, cache, kit_root):
+    # The kit's .spiceinit names its OSDI files through $PDK_ROOT and $PDK, whatever the machine default.
+    os.environ["PDK_ROOT"], os.environ["PDK"] = str(Path(kit_root).parent), Path(kit_root).name
     # Keep a failure for the first job to raise, since one raised here only breaks the pool without its cause.
     try:
         engine = Ngspice(Path(folder) / f"worker{os.getpid()}", spiceinit)
         version = engine.version()
         _worker.update(engine=engine, cache=Cache(cache), version=version,
-                       environment=environment_digest(spiceinit, osdi_files, version))
+                       environment=environment_digest(spiceinit, osdi_files, version, library_path()))
     except Exception as error:
         _worker["error"] = error
 
@@ -214,7 +216,8 @@ class Pool:
     def map(self, jobs, progress=None):
         jobs = list(jobs)
         context = multiprocessing.get_context("spawn")
-        arguments = (str(self.folder), str(self.kit.spiceinit), [str(p) for p in self.kit.osdi_files()], str(self.cache))
+        arguments = (str(self.folder), str(self.kit.spiceinit), [str(path) for path in self.kit.osdi_files()],
+                     str(self.cache), str(self.kit.root))
         results = [None] * len(jobs)
         try:
             with ProcessPoolExecutor(max_workers=min(self.jobs, len(jobs)) or 1, mp_context=context,
@@ -231,7 +234,7 @@ class Pool:
                         if progress:
                             print(f"  {done}/{len(jobs)} {jobs[index].title}", file=sys.stderr)
                 except BaseException:
-                    # Drop the jobs not yet started, since the build fails anyway; finished runs stay cached.
+                    # Drop the jobs not yet started, because the map fails anyway. Finished runs stay in the cache.
                     pool.shutdown(cancel_futures=True)
                     raise
         except BrokenProcessPool as error:

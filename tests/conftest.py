@@ -24,7 +24,7 @@ def worker():
 
 @pytest.fixture
 def kit(monkeypatch):
-    # Kit() sets PDK_ROOT and PDK for the whole process; register both so that they are restored.
+    # Register PDK_ROOT and PDK for restoring, because Kit() sets both for the whole process.
     for name in ("PDK_ROOT", "PDK"):
         monkeypatch.setenv(name, os.environ.get(name, ""))
     return kits.Kit()

@@ -273,6 +273,7 @@ def test_missing_library_fails_the_pool(kit, tmp_path, monkeypatch):
 def test_missing_spiceinit_fails_the_pool(kit, tmp_path):
     class Moved:
         spiceinit = tmp_path / "kit" / ".spiceinit"
+        root = kit.root
 
         def osdi_files(self):
             return kit.osdi_files()

@@ -130,6 +130,7 @@ class Model:
     parameters: dict = field(default_factory=dict)
     model_type: str | None = None
     voltage_range: tuple | None = None
+    temperature_range: tuple | None = None
     tables: dict = field(default_factory=dict)
     ramp: Table | None = None
     waveforms: list = field(default_factory=list)
@@ -393,7 +394,7 @@ class Reader:
         self.stray(key, rows)
 
     def read_temperature_range(self, key, line, argument, rows):
-        self.typ_min_max(argument.split(), line, NAMES[key])
+        self.model.temperature_range = self.typ_min_max(argument.split(), line, NAMES[key])
         self.stray(key, rows)
 
     def table_row(self, line, tokens, what, abscissa):

@@ -1,9 +1,8 @@
-import re
+import math
 
 from ..tables import COLUMNS, IVTable
+from .check import read_text
 
-SCALE = {"T": 1e12, "G": 1e9, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
-NUMBER = re.compile(r"^([+-]?(?:\d+\.?\d*|\.\d+)(?:[eE][+-]?\d+)?)([TGkmunpf]?)[a-zA-Z]*$")
 TABLES = {"pulldown": "pulldown", "pullup": "pullup", "gnd clamp": "gnd_clamp", "power clamp": "power_clamp"}
 
 
@@ -11,47 +10,39 @@ class ReadError(ValueError):
     pass
 
 
-def number(text):
-    """A number with an IBIS scale suffix; trailing unit letters are ignored, as IBIS allows."""
-    match = NUMBER.match(text)
-    if not match or text.lower().startswith("meg") or re.search(r"\d(meg|M)", text):
-        raise ReadError(f"not an IBIS number: {text}")
-    return float(match.group(1)) * SCALE.get(match.group(2), 1.0)
+def _complete(values, what):
+    if values is None or len(values) != 3 or not all(value is not None and math.isfinite(value) for value in values):
+        raise ReadError(f"the file has no complete {what}")
+    return dict(zip(COLUMNS, values))
 
 
 def read_model(text):
-    """The I-V tables, voltage and temperature ranges and C_comp of the one [Model] of a file, by column."""
-    model = {"tables": {}, "voltage_range": None, "temperature_range": None, "c_comp": None}
-    keyword = None
-    rows = {}
-    for number_of_line, raw in enumerate(text.splitlines(), 1):
-        line = raw.split("|", 1)[0].strip()
-        if not line:
+    """The I-V tables, voltage and temperature ranges and C_comp of the one [Model] of a file, by column.
+
+    The file is read by the checker's reader, so both see the same numbers; a value that it could not read
+    or that is NA fails here.
+    """
+    ibis, _ = read_text(text)
+    if len(ibis.models) != 1:
+        raise ReadError(f"the file has {len(ibis.models)} models, not one")
+    model = ibis.models[0]
+    c_comp = model.parameters.get("c_comp", (None, 0))[0]
+    result = {
+        "voltage_range": _complete(model.voltage_range, "[Voltage Range]"),
+        "temperature_range": _complete(model.temperature_range, "[Temperature Range]"),
+        "c_comp": _complete(c_comp, "C_comp"),
+        "tables": {},
+    }
+    for key, name in TABLES.items():
+        if key not in model.tables:
             continue
+        rows = [_complete(row.values[1:], f"row on line {row.line}") | {"voltage": row.values[0]}
+                if row.values is not None else None for row in model.tables[key].rows]
+        if not rows or any(row is None or not math.isfinite(row["voltage"]) for row in rows):
+            raise ReadError(f"the table {key} has a row that could not be read")
         try:
-            if line.startswith("["):
-                keyword = line[1:line.index("]")].strip().lower()
-                rest = line[line.index("]") + 1:].split()
-                if keyword in TABLES:
-                    rows[TABLES[keyword]] = []
-                elif keyword in ("voltage range", "temperature range"):
-                    model[keyword.replace(" ", "_")] = dict(zip(COLUMNS, map(number, rest)))
-                continue
-            words = line.split()
-            if words[0].lower() == "c_comp" and keyword == "model":
-                model["c_comp"] = dict(zip(COLUMNS, map(number, words[1:4])))
-            elif keyword in TABLES:
-                if len(words) != 4:
-                    raise ReadError(f"a table row needs 4 columns, found {len(words)}")
-                rows[TABLES[keyword]].append([number(word) for word in words])
-        except (ReadError, ValueError, IndexError) as error:
-            raise ReadError(f"line {number_of_line}: {error}") from None
-    for name, table in rows.items():
-        model["tables"][name] = {
-            column: IVTable([row[0] for row in table], [row[index + 1] for row in table])
-            for index, column in enumerate(COLUMNS)
-        }
-    for key in ("voltage_range", "temperature_range", "c_comp"):
-        if not model[key] or len(model[key]) != 3:
-            raise ReadError(f"the file has no complete {key.replace('_', ' ')}")
-    return model
+            result["tables"][name] = {column: IVTable([row["voltage"] for row in rows], [row[column] for row in rows])
+                                      for column in COLUMNS}
+        except ValueError as error:
+            raise ReadError(f"the table {key}: {error}") from None
+    return result

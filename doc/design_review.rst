@@ -1,0 +1,135 @@
+Design review findings
+======================
+
+This table records each finding on the plan, the fix and what covers it. The findings R1 to R10 come from the review of the first plan. S1 to S3 are the cases of the second review of the plan, each run here as the shortest simulation that shows it. F1 to F5 come from the review of the changed plan, which took the fix of S1 into the design.
+
+A finding is covered when its test or run exists and passes. An open finding names the part whose build covers it and stands on ``signoff/pending`` until then.
+
+First plan
+----------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 27 25
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - R1
+     - ngspice starts two OpenMP threads per run whatever OMP_NUM_THREADS says. Two workers on two cores took 51 s each for a capture that takes 0.7 s alone.
+     - high
+     - Every worker sends ``set num_threads=1`` before it loads a circuit.
+     - Covered for the setting by test_ngspice, which reads num_threads back after loading. The two-worker benchmark is open and stands on the pending list as study_cost.
+   * - R2
+     - The clamp extraction from the pulldown curve gives a ground clamp of the wrong sign for every output-only pad, so a 2% gate against the disabled twin fails every landing.
+     - high
+     - Superseded by S1. The clamps now come from the state whose driver is saturated at the rail. The comparison with the disabled twin stays a reported study figure, and the gate is the total current of each state.
+     - Covered by test_extract and the model_out16ma rows out16ma_total_current and out16ma_off_transistor. The study figure of Out16mA is 1.76% at typ, 0.98% at min and 4.59% at max (.ci/run).
+   * - R3
+     - The planted wrong-sign clamp changes only the pulldown table, and no passing item turns failing.
+     - high
+     - The model bench sums the written tables and compares them with a direct sweep without the extraction code. With the S1 extraction a wrong sign in the shared subtraction moves the low state by twice the ground clamp, about 8.7 mA at -1.2 V for Out16mA at typ.
+     - Open. The bench exists; the fault entry comes with the writer's planted faults.
+   * - R4
+     - A fixed Vcc / 2 threshold has no crossing into 40 ohm to ground, and falls on a plateau of the open line.
+     - high
+     - Terminated lines and thresholds at the midpoint of the first step, moved off plateaus.
+     - Open, with playback.
+   * - R5
+     - The tri-state low-state table extended from Vcc draws 17.2 mA where the pad draws 111.5 mA at Vcc + 1.2 V.
+     - high
+     - Both enabled states swept over -1.2 V to Vcc + 1.2 V and subtracted point by point before the extension. Output-only pads now use the same range and the same subtraction.
+     - Open, with TriOut16mA.
+   * - R6
+     - Relative figures of an end level near 0 V, and crossings in the settling tail, are ill-conditioned.
+     - high
+     - Crossings between 10% and 90% only, levels in % of the swing.
+     - Open, with the held-out benches.
+   * - R7
+     - A cache keyed on paths reuses stale runs, and a warm cache lets CI write models without running ngspice.
+     - medium
+     - The key hashes every included file's bytes, the complete alter state, the .spiceinit and the OSDI files. CI and the benches use an empty cache.
+     - Covered by test_runner, where one changed byte, one source value and the temperature each miss, and a garbled entry is rerun.
+   * - R8
+     - The kit's 0.7 us transit time can't be simulated, and the copy also changes the pad's ESD diodes.
+     - medium
+     - The copy is used in characterisation and reference alike, and its effect is to be bounded by a transit time sweep.
+     - Open. The copy is in use everywhere. The sweep stands on the pending list as study_diode_workaround.
+   * - R9
+     - A request at 3.3 V with 10% tolerance silently reaches 3.0 and 3.6 V, and a min/max order rule rejects every clamp table.
+     - medium
+     - A condition outside the domain is refused. The order rule covers drive currents and timing only.
+     - Partly covered. The refusal is tested in test_cli. The clip option and the order rule come with the surrogate and the physical checker rules.
+   * - R10
+     - The budget left out playback, the kit's Liberty points and the fault reruns.
+     - medium
+     - Budget recounted from single-thread measurements.
+     - Partly covered. .ci/run prints its elapsed time. The benchmark stands on the pending list as study_cost.
+
+Second review
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 27 25
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - S1
+     - Held. Out16mA at typ driven high draws -20.83 mA at -1.2 V in a direct sweep. The plan's model gives its pullup extended from 0 V, about -16.4 mA, because the ground clamp from the pulldown curve is zeroed and the pullup sweep starts at 0 V. The off NMOS and the ESD diode, -4.4 mA, are lost, about 20% of the current.
+     - high
+     - Both driven states are swept from -1.2 V to Vcc + 1.2 V. The ground clamp is taken from the high state and the power clamp from the low state by the line method, and both are subtracted from both states. The model row judges each state over the whole sweep.
+     - test_extract (test_high_state_below_ground_is_kept, test_each_state_adds_up_to_its_sweep), the project row out16ma_off_transistor and the locked row out16ma_total_current. The worst error of the off-transistor regions is 0.29% at typ (.ci/run).
+   * - S2
+     - Held for the plan, not simulated, because the I/O pad is not built. InOut30mA's rows hold no input thresholds, so its model could pass with none and a reader would assume 0.8 V and 2.0 V.
+     - medium
+     - Vinl and Vinh of the I/O pad with c2p_en low are to be measured, fitted and compared at the held-out conditions. The checker already makes their absence from an Input or I/O model an error.
+     - The checker's input rule is covered by test_ibis_check. The project row inout30ma_heldout_input_threshold stands on the pending list.
+   * - S3
+     - Held for the plan. Out16mA's typ pulldown extended from -1.2 V to -3.6 V by the raw sweep's end slope (17.8 mA/V) reaches about -64 mA, so 2% of that peak lets a drive current at Vcc be 8% wrong.
+     - medium
+     - The model row takes each driven state's point against the peak of its own region (below 0 V, 0 to Vcc, above Vcc) and judges only simulated points. The held-out row is to judge points from 0 to Vcc against the peak there, sweep points against the sweep's peak, and only extension points against the whole table.
+     - test_compare. The held-out rule stands with its row on the pending list.
+
+Review of the changed plan
+--------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 27 25
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - F1
+     - A regional peak near zero (a clamp between the rails, or a clamp-only state) makes any error a huge percentage, and a peak of exactly zero gives NaN, which passes a bound.
+     - high
+     - Regional peaks for driven states only. A clamp-only state is taken against its sweep's peak. A current that isn't finite or a region with no current fails the bench.
+     - test_compare (test_garbled_currents_fail, test_drive_error_just_past_two_percent_is_not_hidden_by_the_clamp_peak).
+   * - F2
+     - The total-current rows can't see how the current is split between driver and clamp tables, and the off-transistor row is a subset of the total-current row.
+     - medium
+     - The off-transistor row now takes each region's own peak. The split is seen by the clamp study figure at every column and will be gated by playback, where a clamp current wrongly scaled by Ku shows in the edge.
+     - Open. Playback stands on the pending list.
+   * - F3
+     - If the line difference were computed by the shared subtraction, the planted wrong sign could flip the clamp, zero it by the sign rule and cancel itself.
+     - medium
+     - The line difference is computed in line_clamp, apart from the shared subtraction that the fault patches.
+     - Open until the fault entry exists. The expected figure is in R3.
+   * - F4
+     - Vinl and Vinh taken as the last low and first high reading of hysteretic sweeps can be inverted, and IBIS 5.0 gives [Model] one value for each.
+     - medium
+     - Vinl is to be the lower switch point and Vinh the upper one. The typ value goes into [Model], and min and max into [Model Spec]. The checker already requires Vinl below Vinh.
+     - Open, with the input pads.
+   * - F5
+     - The wider sweep was not recorded, and the zero rule read inverted.
+     - low
+     - Recorded here and in the method manual, with the zero rule in the project's sign convention.
+     - doc/method.rst, section Extraction.

@@ -1,0 +1,252 @@
+The inbisfit method
+===================
+
+inbisfit turns ngspice runs of the sg13g2_io transistor netlist into IBIS 5.0 models. It follows the Teraspeed measurement process ("Measurement Based IBIS Modeling Process", pages 5, 7 and 9) with a simulated fixture in place of the bench. This manual describes the method as built. It covers sg13g2_IOPadOut16mA at the three IBIS columns.
+
+Data flow
+---------
+
+.. list-table::
+   :header-rows: 1
+
+   * - stage
+     - module
+     - output
+   * - kit
+     - inbisfit/kit.py
+     - cell records, corner library lines, the diode copy, the conditions of the columns
+   * - decks
+     - inbisfit/decks/dc.sp, tran.sp, ac.sp
+     - SPICE deck templates, filled per cell and process corner
+   * - simulate
+     - inbisfit/ngspice.py, inbisfit/runner.py
+     - vectors of each run, cached
+   * - measure
+     - inbisfit/measure.py
+     - I-V sweeps, V-t captures and C_comp at each condition
+   * - extract
+     - inbisfit/extract.py
+     - the I-V tables, waveforms and [Ramp] of one IBIS column
+   * - write
+     - inbisfit/ibis/write.py
+     - the .ibs file
+   * - check
+     - inbisfit/ibis/check.py
+     - the checker's messages with line numbers, and the peer reader's
+
+``inbisfit build CELL`` runs all stages for the typ, min and max columns, writes ``build/models/CELL.ibs`` in lower case, checks it and fails on any message. It also copies the kit netlist verbatim to ``build/netlist/sg13g2_io.spi``, characterises from that copy, and leaves the copy for the sign-off. ``inbisfit check FILE`` runs the checker and the peer reader on any file.
+
+Conditions
+----------
+
+A condition is a process corner, the I/O supply iovdd and a junction temperature. The core supply follows iovdd as vdd = 1.08 V + 0.4 (iovdd - 3.0 V).
+
+.. list-table::
+   :header-rows: 1
+
+   * - column
+     - process
+     - iovdd
+     - vdd
+     - temperature
+   * - typ
+     - tt
+     - 3.3 V
+     - 1.2 V
+     - 25 C
+   * - min
+     - ss
+     - 3.0 V
+     - 1.08 V
+     - 125 C
+   * - max
+     - ff
+     - 3.6 V
+     - 1.32 V
+     - -40 C
+
+The process corner selects the sections mos_tt, mos_ss or mos_ff of cornerMOSlv.lib and cornerMOShv.lib and dio_tt, dio_ss or dio_ff of cornerDIO.lib. The resistor section is res_typ at every corner, as in the sign-off header, because the locked corners name no resistor corner. A condition outside iovdd 3.0 to 3.6 V or -40 to 125 C is refused with a message that states the domain.
+
+Simulation
+----------
+
+ngspice runs in process through libngspice and ctypes. A worker process holds one instance, because the shared library keeps global state. Each worker has its own run folder, into which the kit's .spiceinit is copied before ngSpice_Init so that the OSDI models load. The worker sends ``set num_threads=1`` before it loads a circuit, because ngspice on this machine starts two OpenMP threads per run otherwise. The tool sets PDK to ihp-sg13g2 itself and takes the kit from $PDK_ROOT.
+
+A job is one deck of one cell at one process corner. The worker loads the deck once and then, for each run, alters every source to its value and sets ``option temp``, and runs the analysis. The complete state is applied every time, never a change from the run before. An ngspice message that reports an error, a failed convergence or a too small time step voids the job, and the command fails. No run ever gets a default value. The number of time points of a transient is bounded by the 10 ps step and the window.
+
+The pool is a concurrent.futures process pool started with spawn. ``--jobs`` sets its size, and the default is the number of cores.
+
+Run cache
+~~~~~~~~~
+
+Each run's vectors are stored as a compressed numpy archive in $INBISFIT_CACHE, or ``~/.cache/inbisfit`` by default. The key is the SHA-256 of the deck text, of the bytes of every file that the deck reaches through .include and .lib (recursively, with the whole file of each .lib), of the complete source state and temperature, the analysis line, the saved vector names, the ngspice version string, and the bytes of the .spiceinit and of the OSDI files it loads. An archive that can't be read or that stores another key is deleted and the run is repeated. A deck that includes a missing file or a relative path fails. .ci/run and every sign-off bench use an empty cache of their own.
+
+Diode copy
+~~~~~~~~~~
+
+The kit's diode models darea and dperim carry a transit time of 0.7 us, and ngspice-45 stops every transient of an output pad with "timestep too small" at the first edge. The run folder therefore gets a copy of the kit's diodes.lib in which the transit time of these two models is 0, generated from the kit file at run time. Every deck includes the copy ahead of the corner libraries, because ngspice keeps the first definition. The copy is never committed. Every model says so in its [Notes]. The study that bounds the effect of the copy is not built yet and stands on the pending list.
+
+Measurement
+-----------
+
+Current is positive into the pad.
+
+.. list-table::
+   :header-rows: 1
+
+   * - capture
+     - state
+     - stimulus at the pad
+     - range
+   * - low state
+     - c2p low
+     - DC sweep in 25 mV steps
+     - -1.2 V to Vcc + 1.2 V
+   * - high state
+     - c2p high
+     - DC sweep in 25 mV steps
+     - -1.2 V to Vcc + 1.2 V
+   * - rising and falling into 50 ohm to ground
+     - 100 ps ramp on c2p, 50% point at 1 ns
+     - 50 ohm to iovss
+     - 0.5 ns before the 50% point, for the cell's window (20 ns for Out16mA)
+   * - rising and falling into 50 ohm to Vcc
+     - as above
+     - 50 ohm to iovdd
+     - as above
+   * - C_comp
+     - output held low and held high
+     - AC source at the pad, 10 points a decade
+     - 1 MHz to 1 GHz
+
+Both driven states are swept over the same range, which is wider than the Teraspeed ranges of page 7 (0 to Vcc + 1.2 V for the high state and -1.2 V to Vcc for the low state). The transistor that is off in a state still conducts past the rails, and the Teraspeed ranges leave exactly that current out.
+
+All four captures share one time reference, the 50% point of the c2p ramp. Each waveform table starts 0.5 ns before it and has the cell's window as its length, so the relative timing of the four tables is kept.
+
+C_comp is the imaginary part of the pad admittance over 2 pi f, averaged over the points where it lies within 2% of its median over the sweep. Fewer than three such points fail the measurement. The written C_comp of each column is the mean of the held-low and held-high values.
+
+Extraction
+----------
+
+For an output-only pad the clamps are extracted with the line method of the Teraspeed process (page 9), each from the state whose driver is saturated at that rail.
+
+* The ground clamp comes from the high state. A line through the high state's curve at 0 V, with its slope fitted over 0.2 V above ground, is carried below ground. The difference between the curve and the line below 0 V is the ground clamp.
+* The power clamp comes from the low state in the same way at Vcc, with the slope fitted over 0.2 V below Vcc.
+* A clamp is set to zero where its difference is positive below 0 V or negative above Vcc, so that no clamp conducts backwards.
+* Both clamps are subtracted from both driven states, point by point on the common sweep, by one shared subtraction. The sum of each state's table and both clamps therefore equals that state's sweep over the whole swept range.
+
+Each table is then continued from its end points to -Vcc and 2 Vcc with the slope fitted to its last three points at each end. Vcc here is the largest iovdd of the three columns, 3.6 V, so that all columns of a keyword share one voltage range. The pullup and power clamp tables use the IBIS axis Vcc minus the pad voltage, with the column's own Vcc.
+
+[Ramp] is 60% of the swing over the time from the 20% to the 80% point, from the rising waveform into 50 ohm to ground and the falling waveform into 50 ohm to Vcc, with R_load = 50 ohm.
+
+IBIS file
+---------
+
+One file is written for each cell, named in lower case with [File Name] equal to it. It holds [IBIS Ver] 5.0, [File Rev], [Date] of the run, [Source] with the kit's change log heading, the digest of its pad netlist and the ngspice version, [Notes] with the condition of each column, the diode copy and the command that made the file, and [Disclaimer]. [Component] lists [Manufacturer], a zero [Package] and [Pin] with the pad, iovdd, iovss, vdd and vss. [Model] gives Model_type, C_comp, [Voltage Range], [Temperature Range], the four I-V tables, [Ramp] and the four waveforms.
+
+The writer keeps lines within 80 characters of 7-bit ASCII and writes numbers with 6 significant digits and the IBIS suffixes T, G, k, m, u, n, p and f, never M or meg. The three columns of a table share one voltage or time column. The writer chooses the rows from the union of the columns' own points so that linear interpolation of each column stays within 0.1% of that column's largest current or swing, with at most 100 rows for an I-V table and 1000 for a waveform. It always keeps both end points and 0 V.
+
+Checker
+-------
+
+The project's checker reads a file back and reports each broken rule with its line. Every message counts.
+
+.. list-table::
+   :header-rows: 1
+
+   * - rule
+     - reports
+   * - ascii
+     - a byte that is not 7-bit ASCII, a tab or a control character
+   * - line_length
+     - a line over 80 characters
+   * - keyword
+     - an unknown or repeated keyword, a missing required keyword, a keyword out of order, [IBIS Ver] other than 5.0
+   * - file_name
+     - [File Name] not equal to the file's name, not in lower case or over 40 characters
+   * - columns
+     - a row with the wrong number of columns, a pin or model name that is too long, a [Pin] model that the file doesn't define
+   * - number
+     - a number that doesn't parse, or that uses M or meg
+   * - na
+     - NA in a typ column or where the format allows none
+   * - rows
+     - an I-V table over 100 rows, a waveform over 1000, either under 2
+   * - monotonic
+     - a voltage or time column that doesn't rise strictly
+   * - range
+     - [Pulldown] and [Pullup] short of -Vcc to 2 Vcc, [GND Clamp] short of -Vcc to Vcc, [POWER Clamp] short of -Vcc to 0 on its own axis, with Vcc the largest [Voltage Range] column and 1 mV allowed
+   * - input
+     - an Input or I/O model without Vinl and Vinh, with Vinl not below Vinh, or with either outside 0 to Vcc
+   * - ramp
+     - a model with a driver but no [Ramp] or no R_load
+   * - waveform
+     - a waveform without R_fixture or V_fixture
+
+The checker never passes a file that it could not read. A garbled or empty file gives messages, and a crash of a rule is a message of its own. The physical rules are not built yet.
+
+The peer reader is the IBIS parser of pyibis-ami. A parse failure is one message and each warning it returns is one more. The package named pybis on the package index is an unrelated project.
+
+Sign-off
+--------
+
+``signoff/sg13g2_io.toml`` includes the locked limits, names the verbatim netlist copy ``build/netlist/sg13g2_io.spi`` and holds the command bench model_out16ma and the project's own rows. The bench runs at the typ, min and max corners. It includes $SIGNOFF_HEADER and $SIGNOFF_NETLIST in its decks, with the diode copy ahead of them, and uses an empty cache under $SIGNOFF_DIR.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - meaning
+     - bound
+   * - checker_messages
+     - messages of the project's checker on the written file
+     - 0
+   * - reader_errors
+     - messages of the peer reader
+     - 0
+   * - total_current_error_pct_of_peak
+     - worst error of each driven state of the written model, table plus both clamps, against a direct sweep from -1.2 V to Vcc + 1.2 V
+     - 2
+   * - off_transistor_error_pct_of_peak
+     - the same error for the high state below 0 V and the low state above Vcc (project row out16ma_off_transistor)
+     - 2
+   * - clamp_extraction_error_pct_of_peak
+     - the written clamps against a direct sweep of the disabled TriOut16mA, in % of its peak
+     - 2, reported only
+
+The direct sweep lies half a step off the build's grid, so that the written table is judged between its rows too. The bench sums the written tables without the extraction code. A driven state's point is taken in % of that state's peak in its own region, below 0 V, from 0 to Vcc or above Vcc, so that the large currents past the rails don't hide an error of the drive current. A clamp-only state is taken in % of its peak over the sweep. A current that is not finite or a region with no current fails the bench. The bench also refuses a file whose column lies at another condition than the corner.
+
+.ci/run fails when a specification row whose bench exists stands on ``signoff/pending``, unless the row is a stretch row. An item that is no row of the specification may stand only with a reason that starts with 'tool:', because signoff fails a pending row under which nothing fails.
+
+Results
+-------
+
+The figures below come from ``.ci/run`` on the commit that added this manual.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - typ
+     - min
+     - max
+   * - total_current_error_pct_of_peak
+     - 0.29
+     - 0.35
+     - 0.26
+   * - clamp_extraction_error_pct_of_peak
+     - 1.76
+     - 0.98
+     - 4.59
+   * - pulldown at Vcc
+     - 16.009 mA
+     - 9.466 mA
+     - 24.262 mA
+   * - C_comp
+     - 254.3 fF
+     - 265.7 fF
+     - 247.2 fF
+
+The kit's drive strength document gives 16.0 mA of sink current for Out16mA at its NOM condition. The document doesn't state NOM's supply and temperature, and the project takes it as the typ column. The clamp extraction misses the specification's 2% at max and stands on the pending list with its figure.
+
+C_comp of the held-low state at typ was also measured from the charge of a 10 mV step at the pad, less the driver's conductive current (test_c_comp_charge). It gave 206.15 fF against 203.82 fF from the admittance.
