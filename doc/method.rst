@@ -221,7 +221,7 @@ The direct sweep lies half a step off the build's grid, so that the written tabl
 Results
 -------
 
-The figures below come from ``.ci/run`` on the commit that added this manual.
+The figures below come from one run of ``.ci/run`` on a clean clone of main, the run that built the sample model in ``models/``. The tests and the model bench give the same figures on a rerun, because every run is deterministic.
 
 .. list-table::
    :header-rows: 1
@@ -249,4 +249,7 @@ The figures below come from ``.ci/run`` on the commit that added this manual.
 
 The kit's drive strength document gives 16.0 mA of sink current for Out16mA at its NOM condition. The document doesn't state NOM's supply and temperature, and the project takes it as the typ column. The clamp extraction misses the specification's 2% at max and stands on the pending list with its figure.
 
-C_comp of the held-low state at typ was also measured from the charge of a 10 mV step at the pad, less the driver's conductive current (test_c_comp_charge). It gave 206.15 fF against 203.82 fF from the admittance.
+Two figures of the file that the sign-off does not simulate again are checked by a second calculation in the tests.
+
+* C_comp of the held-low state at typ was measured again from the charge of a 10 mV step at the pad, less the driver's conductive current (test_c_comp_charge). It gave 206.15 fF against 203.82 fF from the admittance.
+* The end level of each of the four waveforms in each column was compared with the point where the written I-V tables of its state meet its fixture's load line (test_load_line). The worst difference was 0.07% of the swing.

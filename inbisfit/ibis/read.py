@@ -1,6 +1,6 @@
 import math
 
-from ..tables import COLUMNS, IVTable
+from ..tables import COLUMNS, IVTable, Waveform
 from .check import read_text
 
 TABLES = {"pulldown": "pulldown", "pullup": "pullup", "gnd clamp": "gnd_clamp", "power clamp": "power_clamp"}
@@ -17,10 +17,10 @@ def _complete(values, what):
 
 
 def read_model(text):
-    """The I-V tables, voltage and temperature ranges and C_comp of the one [Model] of a file, by column.
+    """The I-V tables, waveforms, voltage and temperature ranges and C_comp of the one [Model] of a file.
 
-    The file is read by the checker's reader, so both see the same numbers; a value that it could not read
-    or that is NA fails here.
+    Tables are given by column, and waveforms as a list of (edge, column to Waveform). The file is read by
+    the checker's reader, so that both see the same numbers. A value that it could not read, or NA, fails.
     """
     ibis, _ = read_text(text)
     if len(ibis.models) != 1:
@@ -32,17 +32,36 @@ def read_model(text):
         "temperature_range": _complete(model.temperature_range, "[Temperature Range]"),
         "c_comp": _complete(c_comp, "C_comp"),
         "tables": {},
+        "waveforms": [],
     }
-    for key, name in TABLES.items():
-        if key not in model.tables:
-            continue
-        rows = [_complete(row.values[1:], f"row on line {row.line}") | {"voltage": row.values[0]}
-                if row.values is not None else None for row in model.tables[key].rows]
-        if not rows or any(row is None or not math.isfinite(row["voltage"]) for row in rows):
-            raise ReadError(f"the table {key} has a row that could not be read")
-        try:
-            result["tables"][name] = {column: IVTable([row["voltage"] for row in rows], [row[column] for row in rows])
-                                      for column in COLUMNS}
-        except ValueError as error:
-            raise ReadError(f"the table {key}: {error}") from None
+    try:
+        _tables(model, result)
+    except ReadError:
+        raise
+    except ValueError as error:
+        raise ReadError(str(error)) from None
     return result
+
+
+def _tables(model, result):
+    for key, name in TABLES.items():
+        if key in model.tables:
+            result["tables"][name] = {column: IVTable(*pair) for column, pair in _columns(model.tables[key]).items()}
+    for table in model.waveforms:
+        fixtures = table.fixtures
+        v_fixture = (fixtures.get("V_fixture"), fixtures.get("V_fixture_min", fixtures.get("V_fixture")),
+                     fixtures.get("V_fixture_max", fixtures.get("V_fixture")))
+        r_fixture = _complete((fixtures.get("R_fixture"),) * 3, "R_fixture")["typ"]
+        v_fixture = _complete(v_fixture, "V_fixture")
+        edge = table.key.split()[0]
+        result["waveforms"].append((edge, {column: Waveform(*pair, r_fixture, v_fixture[column])
+                                           for column, pair in _columns(table).items()}))
+
+
+def _columns(table):
+    """Column name to (abscissa, values) of a table whose every row reads completely."""
+    rows = [_complete(row.values[1:], f"row on line {row.line}") | {"x": row.values[0]}
+            if row.values is not None else None for row in table.rows]
+    if not rows or any(row is None or row["x"] is None or not math.isfinite(row["x"]) for row in rows):
+        raise ReadError(f"the table on line {table.line} has a row that could not be read")
+    return {column: ([row["x"] for row in rows], [row[column] for row in rows]) for column in COLUMNS}
