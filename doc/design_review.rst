@@ -86,7 +86,7 @@ Second review
      - Both driven states are swept from -1.2 V to Vcc + 1.2 V. The ground clamp is taken from the high state and the power clamp from the low state by the line method, and both are subtracted from both states. The model row judges each state over the whole sweep.
      - test_extract (test_high_state_below_ground_is_kept, test_each_state_adds_up_to_its_sweep), the project row out16ma_off_transistor and the locked row out16ma_total_current. The worst error of the off-transistor regions is 0.29% at typ (.ci/run).
    * - S2
-     - Held for the plan, not simulated, because the I/O pad is not built. InOut30mA's rows hold no input thresholds, so its model could pass with none and a reader would assume 0.8 V and 2.0 V.
+     - Held for the plan. InOut30mA's rows hold no input thresholds, so its model could pass with none and a reader would assume 0.8 V and 2.0 V. A DC sweep of InOut30mA with c2p_en low at typ, up and down in 5 mV steps, shows p2c at 10% of vdd at 0.586 V and at 90% at 0.590 V of the pad, with no hysteresis, because the receiver is an inverter on the 1.2 V core supply. Both assumed values would be wrong.
      - medium
      - Vinl and Vinh of the I/O pad with c2p_en low are to be measured, fitted and compared at the held-out conditions. The checker already makes their absence from an Input or I/O model an error.
      - The checker's input rule is covered by test_ibis_check. The project row inout30ma_heldout_input_threshold stands on the pending list.
@@ -124,9 +124,9 @@ Review of the changed plan
      - The line difference is computed in line_clamp, apart from the shared subtraction that the fault patches.
      - Open until the fault entry exists. The expected figure is in R3.
    * - F4
-     - Vinl and Vinh taken as the last low and first high reading of hysteretic sweeps can be inverted, and IBIS 5.0 gives [Model] one value for each.
+     - Vinl and Vinh taken as the last low and first high reading of hysteretic sweeps can be inverted, and IBIS 5.0 gives [Model] one value for each. The I/O pad has no hysteresis (S2), so its two switch points coincide.
      - medium
-     - Vinl is to be the lower switch point and Vinh the upper one. The typ value goes into [Model], and min and max into [Model Spec]. The checker already requires Vinl below Vinh.
+     - Vinl is to be the pad voltage at which p2c leaves its low level and Vinh the one at which it reaches its high level, with the levels set at 10% and 90% of vdd, so that Vinl lies below Vinh without hysteresis too. The typ value goes into [Model], and min and max into [Model Spec]. The checker already requires Vinl below Vinh.
      - Open, with the input pads.
    * - F5
      - The wider sweep was not recorded, and the zero rule read inverted.
