@@ -18,7 +18,7 @@ def test_c_comp_against_the_charge_of_a_small_step(tmp_path):
     ac = measure.ac_job(cell, "tt", [condition], libraries, kit.netlist)
     ac.runs = ac.runs[:1]
     deck = measure.deck("ac", libraries=libraries, vdd=condition.vdd, iovdd=condition.iovdd,
-                        ports="vss vdd iovss iovdd c2p pad", cell=cell.name, p2c_load="")
+                        **measure._cell_values(cell, kit.netlist))
     deck = deck.replace("vpad pad 0 dc 0 ac 1", f"vpad pad 0 pwl(0 0 1n 0 1.01n {STEP})")
     deck = deck.replace(".save vpad#branch", ".save vpad#branch v(pad)")
     sources = tuple((name, value) for name, value in ac.runs[0].sources if name != "vpad")

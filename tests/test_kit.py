@@ -1,14 +1,8 @@
-import os
 import re
 
 import pytest
 
 from inbisfit import kit as kits
-
-
-@pytest.fixture()
-def kit():
-    return kits.Kit()
 
 
 def transit_times(text):
@@ -24,10 +18,7 @@ def test_diode_copy_zeroes_darea_and_dperim_only(kit, tmp_path):
     assert copy["dparea"] == original["dparea"] and copy["dpperim"] == original["dpperim"]
 
 
-def test_diode_copy_fails_when_a_model_is_missing(kit, tmp_path, monkeypatch):
-    # Kit() points PDK_ROOT at the fake kit; monkeypatch puts the real one back afterwards.
-    monkeypatch.setenv("PDK_ROOT", os.environ["PDK_ROOT"])
-    monkeypatch.setenv("PDK", os.environ["PDK"])
+def test_diode_copy_fails_when_a_model_is_missing(kit, tmp_path):
     fake = tmp_path / "kit" / "ihp-sg13g2"
     for path in (kit.models / "diodes.lib", kit.models / "cornerMOShv.lib", kit.spiceinit, kit.netlist):
         target = fake / path.relative_to(kit.root)
