@@ -30,7 +30,7 @@ The peer reader is the IBIS parser of pyibis-ami. The package named pybis on the
 
 ## Sign-off
 
-`signoff run signoff/sg13g2_io.toml` judges what the build wrote. Its command benches simulate the kit netlist again at each corner and compare the written model with the direct runs. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands on signoff/pending, the list of rows, cells, tables and faults that are not met yet.
+`signoff run signoff/sg13g2_io.toml` judges what the build wrote. Its command benches simulate the kit netlist again at each corner and compare the written model with the direct runs. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands on signoff/pending, the list of rows, cells, tables and faults that are not met yet. A row keyed sg13g2_io:spec:ROW is a row of the specification. A row keyed inbisfit:KIND:NAME is an item with no row of its own, such as a cell, a study or a stretch figure, which signoff leaves to the project.
 
 ## Diode workaround
 
