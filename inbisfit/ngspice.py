@@ -13,6 +13,9 @@ FAILURE = re.compile(
 )
 # Lines that carry a failure word but report nothing wrong.
 BENIGN = re.compile(r"redefinition of \.subckt|^\s*warning: m=xx on \.subckt", re.I)
+# ngspice falls back to a transient operating point when gmin and source stepping have failed.
+# Its result is no DC solution, so it voids the run whatever else was printed.
+TRANSIENT_OPERATING_POINT = re.compile(r"transient op started", re.I)
 
 
 class NgspiceError(RuntimeError):
@@ -128,6 +131,10 @@ class Ngspice:
 
     def checked(self, text):
         said = self.command(text)
+        if any(TRANSIENT_OPERATING_POINT.search(line) for line in said):
+            told = [line for line in said if line.startswith("stderr")]
+            raise NgspiceError(f"ngspice failed on '{text}' with a transient operating point, which is no "
+                               "DC solution:\n" + "\n".join(told[:20]))
         bad = [line for line in said if line.startswith("stderr") and FAILURE.search(line) and not BENIGN.search(line)]
         if bad:
             raise NgspiceError(f"ngspice failed on '{text}':\n" + "\n".join(bad[:20]))
