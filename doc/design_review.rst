@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-This table records each finding on the plan, the fix and what covers it. The findings R1 to R10 come from the review of the first plan. S1 to S3 are the cases of the second review of the plan, each run here as the shortest simulation that shows it. F1 to F5 come from the review of the changed plan, which took the fix of S1 into the design.
+This table records each finding on the plan, the fix and what covers it. The findings R1 to R10 come from the review of the first plan. S1 to S3 are the cases of the second review of the plan, each run here as the shortest simulation that shows it. F1 to F5 come from the review of the changed plan, which took the fix of S1 into the design. R11 to R16 come from the review of the plan after the first landing.
 
 A finding is covered when its test or run exists and passes. An open finding names the part whose build covers it and stands on ``signoff/pending`` until then.
 
@@ -21,7 +21,7 @@ First plan
      - ngspice starts two OpenMP threads per run whatever OMP_NUM_THREADS says. Two workers on two cores took 51 s each for a capture that takes 0.7 s alone.
      - high
      - Every worker sends ``set num_threads=1`` before it loads a circuit.
-     - Covered for the setting by test_ngspice, which reads num_threads back after loading. The two-worker benchmark is open and stands on the pending list as study_cost.
+     - Covered for the setting by test_ngspice, which reads num_threads back after loading. The two-worker benchmark is open and stands on the pending list as inbisfit:study:cost.
    * - R2
      - The clamp extraction from the pulldown curve gives a ground clamp of the wrong sign for every output-only pad, so a 2% gate against the disabled twin fails every landing.
      - high
@@ -56,7 +56,7 @@ First plan
      - The kit's 0.7 us transit time can't be simulated, and the copy also changes the pad's ESD diodes.
      - medium
      - The copy is used in characterisation and reference alike, and its effect is to be bounded by a transit time sweep.
-     - Open. The copy is in use everywhere. The sweep stands on the pending list as study_diode_workaround.
+     - Open. The copy is in use everywhere. The sweep stands on the pending list as inbisfit:study:diode_workaround.
    * - R9
      - A request at 3.3 V with 10% tolerance silently reaches 3.0 and 3.6 V, and a min/max order rule rejects every clamp table.
      - medium
@@ -66,7 +66,7 @@ First plan
      - The budget left out playback, the kit's Liberty points and the fault reruns.
      - medium
      - Budget recounted from single-thread measurements.
-     - Partly covered. .ci/run prints its elapsed time. The benchmark stands on the pending list as study_cost.
+     - Partly covered. .ci/run prints its elapsed time. The benchmark stands on the pending list as inbisfit:study:cost.
 
 Second review
 -------------
@@ -133,3 +133,46 @@ Review of the changed plan
      - low
      - Recorded here and in the method manual, with the zero rule in the project's sign convention.
      - doc/method.rst, section Extraction.
+
+Review after the first landing
+------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 27 25
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - R11
+     - The rppd bulk node sub! is local to each subcircuit instance, so it floats in the secondary protection of the input level shifter. Out4mA at ss, 3.0 V, 125 C driving the In pad through a 50 ohm, 2 ns line gets a singular operating point, both steppings fail, and the transient operating point leaves the driver at 0.118 V and the far end at 0 V.
+     - high
+     - Every deck declares ``.global sub!`` ahead of the netlist and ties sub! to ground. A transient operating point voids the run, and the error names the cell and the condition.
+     - Covered by test_substrate. Every deck of every cell, with and without a sign-off header, carries both lines. At R11's condition the line reaches its operating point with both ends at iovdd. The same deck without the global, and an In pad sweep without it, are refused by the runner.
+   * - R12
+     - The plan had no timed path, so the specification's bound over whole paths had no row, and a driver model that is wrong only into a receiver passed.
+     - high
+     - The path bench times each driver through a 50 ohm, 2 ns line into the In pad, models against transistors, at typ, min and max. The locked rows are CELL_path_time.
+     - Open. The five path rows stand on the pending list until the path benches exist.
+   * - R13
+     - The locked pending list allowed only sg13g2_io rows, so unbuilt cells, faults, studies and stretch rows were listed as 'tool:' rows, although signoff was not wrong.
+     - medium
+     - Such items are keyed inbisfit:KIND:NAME, which signoff leaves to the project. A 'tool:' reason stands only where signoff itself is wrong, and .ci/run prints those rows apart.
+     - Covered by test_pending, which takes inbisfit rows and refuses a specification item with no row, a binding row whose bench exists, an inbisfit row without a kind or name or with a 'tool:' reason, and a garbled line.
+   * - R14
+     - With a kit pad on its far end, the T element stops with "timestep too small" in 6 of 18 path runs and in the In pad's playback deck.
+     - high
+     - Every lossless line that ends in a kit pad is LTRA with r = g = 0.
+     - Open until playback and the path benches exist. The test deck of R11 already uses LTRA.
+   * - R15
+     - The In pad has no hysteresis, and on a reflecting line a far-end plateau close to the threshold makes the path delay ill-conditioned. Out4mA at max rising has its first plateau 8.3 mV above the threshold, so a model 8.3 mV low crosses a round trip later.
+     - high
+     - Where a plateau of the transistor path lies within 5% of the step of the threshold, the path is timed at the midpoint of the edge that crosses it, and the margin and the model's plateau error are reported.
+     - Open until the path benches exist.
+   * - R16
+     - A test of R11 that forbids every stepping message fails at ss, 125 C, where Out4mA alone needs dynamic gmin stepping, which then completes.
+     - low
+     - The test asserts no transient operating point, no failed stepping and both line ends at iovdd.
+     - Covered by test_substrate (test_driver_and_receiver_reach_the_operating_point_at_r11, test_completed_gmin_stepping_passes).

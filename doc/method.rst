@@ -81,6 +81,13 @@ Run cache
 
 Each run's vectors are stored as a compressed numpy archive in $INBISFIT_CACHE, or ``~/.cache/inbisfit`` by default. The key is the SHA-256 of the deck text, of the bytes of every file that the deck reaches through .include and .lib (recursively, with the whole file of each .lib), of the complete source state and temperature, the analysis line, the saved vector names, the ngspice version string, and the bytes of the .spiceinit and of the OSDI files it loads. An archive that can't be read or that stores another key is deleted and the run is repeated. A deck that includes a missing file or a relative path fails. .ci/run and every sign-off bench use an empty cache of their own.
 
+Substrate node
+~~~~~~~~~~~~~~
+
+The kit's rppd resistors connect their bulk terminal to sub!, the substrate node of the kit's schematics. ngspice keeps a name that ends in ! local to each subcircuit instance unless the deck declares it global. In the secondary protection of the input level shifter, which sg13g2_IOPadIn and sg13g2_IOPadInOut30mA hold, that node then floats and the operating point is singular. Every deck therefore declares ``.global sub!`` ahead of the kit netlist and ties sub! to ground with the source vsubstrate. The lines come from the function that writes the include lines of every deck, so the sign-off benches get them too. The output-only pads hold no sub! node.
+
+When gmin stepping and source stepping have both failed, ngspice falls back to a transient operating point, whose result is no DC solution. Such a run is void, and the error names the job's cell and process corner, every source value and the temperature. In test_substrate at ss, 3.0 V and 125 C, an In pad sweep without the global fails in this way, and so does Out4mA driving the In pad through a 50 ohm, 2 ns line. With the global the line reaches its operating point and both of its ends stand within 1 mV of 3.0 V. A dynamic gmin stepping that completes is accepted, because the driver needs it at that condition.
+
 Diode copy
 ~~~~~~~~~~
 
@@ -216,7 +223,38 @@ Sign-off
 
 The direct sweep lies half a step off the build's grid, so that the written table is judged between its rows too. The bench sums the written tables without the extraction code. A driven state's point is taken in % of that state's peak in its own region, below 0 V, from 0 to Vcc or above Vcc, so that the large currents past the rails don't hide an error of the drive current. A clamp-only state is taken in % of its peak over the sweep. A current that is not finite or a region with no current fails the bench. The bench also refuses a file whose column lies at another condition than the corner.
 
-.ci/run fails when a specification row whose bench exists stands on ``signoff/pending``, unless the row is a stretch row. An item that is no row of the specification may stand only with a reason that starts with 'tool:', because signoff fails a pending row under which nothing fails.
+Pending list
+~~~~~~~~~~~~
+
+``signoff/pending`` holds one row for each item that is not met, with its reason or measured figure. A row of the specification that fails is keyed ``sg13g2_io:spec:ROW``. An item with no row of its own is keyed ``inbisfit:KIND:NAME``, which signoff leaves to the project.
+
+.. list-table::
+   :header-rows: 1
+
+   * - kind
+     - items
+   * - cell
+     - a cell that is not characterised yet
+   * - stretch
+     - a stretch row that is not built or misses its bound, because signoff fails no stretch row and would fail a pending row under which nothing fails
+   * - table
+     - a table, measurement or checker part that is not built yet
+   * - fault
+     - a planted fault before its [[fault]] entry exists
+   * - study
+     - a study that is not run yet
+   * - release
+     - a part of the next release
+
+A reason starts with 'tool:' only where signoff itself is wrong or can't serve the design. ``python -m inbisfit.pending`` checks the list against the configuration, and .ci/run runs it before the sign-off and fails on any problem that it reports.
+
+* A line that is not a key and a reason is a problem.
+* A ``sg13g2_io:spec`` row must name a row of the specification.
+* A binding row whose bench exists must not stand on the list, because an accuracy gate must fail CI when it misses.
+* An ``inbisfit`` row needs a kind and a name, and its reason can't start with 'tool:', because signoff does not judge it.
+* A key that names neither the configuration nor inbisfit is a problem.
+
+At its end .ci/run prints the list with the 'tool:' rows apart from the rest, so that each of them can be read.
 
 Results
 -------
