@@ -75,26 +75,18 @@ def test_project_rows_may_stand(config):
     assert pending.problems(config, text) == []
 
 
-@pytest.mark.parametrize("key", ["inbisfit:cell", "inbisfit:cell:*", "inbisfit:*:sg13g2_IOPadIn"])
-def test_project_row_needs_a_kind_and_a_name(config, key):
-    found = pending.problems(config, f"{key}  not built yet\n")
-    assert len(found) == 1 and "inbisfit:KIND:NAME" in found[0]
-
-
-def test_project_row_with_a_tool_reason_fails(config):
-    found = pending.problems(config, "inbisfit:cell:sg13g2_IOPadIn  tool: signoff fails a row\n")
-    assert len(found) == 1 and "tool:" in found[0]
-
-
-def test_specification_item_of_no_row_fails_whatever_its_reason(config):
-    for reason in ("tool: signoff fails it", "not built yet"):
-        found = pending.problems(config, f"own:spec:cells_sg13g2_IOPadIn  {reason}\n")
-        assert len(found) == 1 and "no row of the specification" in found[0]
-
-
-def test_other_configuration_name_fails(config):
-    found = pending.problems(config, "nokit:spec:out4ma_total_current  not built yet\n")
-    assert len(found) == 1 and "names neither" in found[0]
+@pytest.mark.parametrize("line, says", [
+    ("inbisfit:cell  not built yet", "inbisfit:KIND:NAME"),
+    ("inbisfit:cell:*  not built yet", "inbisfit:KIND:NAME"),
+    ("inbisfit:*:sg13g2_IOPadIn  not built yet", "inbisfit:KIND:NAME"),
+    ("inbisfit:cell:sg13g2_IOPadIn  tool: signoff fails a row", "can't start with 'tool:'"),
+    ("own:spec:cells_sg13g2_IOPadIn  tool: signoff fails it", "no row of the specification"),
+    ("own:spec:cells_sg13g2_IOPadIn  not built yet", "no row of the specification"),
+    ("nokit:spec:out4ma_total_current  not built yet", "names neither"),
+])
+def test_one_problem(config, line, says):
+    found = pending.problems(config, f"{line}\n")
+    assert len(found) == 1 and says in found[0]
 
 
 def test_signoff_checks_and_patterns_are_left_to_signoff(config):
