@@ -10,11 +10,6 @@ R11 = kits.condition("ss", 3.0, 125.0)
 GLOBAL_LINES = (".global sub!\n", "vsubstrate sub! 0 0\n")
 
 
-class Holder:
-    def __init__(self, kit):
-        self.kit = kit
-
-
 def without_global(deck):
     for line in GLOBAL_LINES:
         assert deck.count(line) == 1
@@ -53,7 +48,7 @@ class Printed(ngspice.Ngspice):
 def test_every_deck_declares_and_ties_the_substrate(kit, tmp_path, header):
     header = header and tmp_path / header
     for cell in kits.CELLS.values():
-        jobs = measure.measure(cell, "ss", [R11], Holder(kit), tmp_path, header, kit.netlist)
+        jobs = measure.measure(cell, "ss", [R11], Pool(kit, tmp_path / "run"), tmp_path, header, kit.netlist)
         assert set(jobs) == ({"dc", "tran", "ac"} if cell.output else {"dc", "ac"})
         for job in jobs.values():
             lines = job.deck.splitlines()
@@ -95,9 +90,9 @@ def test_line_deck_without_the_global_is_refused(kit, tmp_path, cases):
 
 @pytest.mark.ngspice
 def test_input_pad_sweep_without_the_global_names_cell_and_condition(kit, tmp_path):
-    job = measure.measure(kits.cell("sg13g2_IOPadIn"), "ss", [R11], Holder(kit), tmp_path, kinds=("dc",))["dc"]
-    job.deck = without_global(job.deck)
     pool = Pool(kit, tmp_path / "run", jobs=1, cache=tmp_path / "cache")
+    job = measure.measure(kits.cell("sg13g2_IOPadIn"), "ss", [R11], pool, tmp_path, kinds=("dc",))["dc"]
+    job.deck = without_global(job.deck)
     cause = (r"sg13g2_IOPadIn ss I-V: dc vpad .* at .*'viovdd': 3\.0.*'vvdd': 1\.08.*, 125\.0 C failed: "
              "ngspice failed on 'dc vpad .*' with a transient operating point")
     with pytest.raises(SimulationError, match=cause):
