@@ -3,7 +3,7 @@ import dataclasses
 import numpy as np
 import pytest
 
-from inbisfit.ibis.check import check_text, peer_messages, read_text
+from inbisfit.ibis.check import FORMAT_RULES, peer_messages, read_text
 from inbisfit.ibis.write import format_number, write_file, write_model
 from inbisfit.tables import Column, Condition, IVTable, ModelData, Ramp, Waveform
 
@@ -53,6 +53,15 @@ def column(condition, strength, points):
     )
 
 
+def format_messages(text, file_name):
+    # The synthetic columns are shaped for the writer and don't agree with each other physically, so only
+    # the format rules apply. test_models runs every rule on the written sample models.
+    ibis, messages = read_text(text)
+    for rule in FORMAT_RULES:
+        messages += rule(ibis, file_name)
+    return messages
+
+
 def model_data(model_type="I/O", points=217, columns=None):
     if columns is None:
         columns = {name: column(condition, strength, points) for name, (condition, strength) in CONDITIONS.items()}
@@ -76,7 +85,7 @@ def model_data(model_type="I/O", points=217, columns=None):
 def test_written_file_passes_both_readers(model_type):
     model = model_data(model_type)
     text = write_model(model)
-    assert check_text(text, model.file_name) == []
+    assert format_messages(text, model.file_name) == []
     assert peer_messages(text) == []
 
 
@@ -201,19 +210,37 @@ def test_missing_min_column_is_na():
     model.columns["min"].gnd_clamp = None
     model.columns["max"].c_comp = None
     text = write_model(model)
-    assert check_text(text, model.file_name) == []
+    assert format_messages(text, model.file_name) == []
     assert peer_messages(text) == []
     ibis, _ = read_text(text)
     assert all(row.values[2] is None and row.values[3] is not None for row in ibis.models[0].tables["gnd clamp"].rows)
     assert "C_comp" in text and text.split("C_comp", 1)[1].split("\n")[0].split()[-1] == "NA"
 
 
-def test_long_model_name_raises():
-    model = dataclasses.replace(
-        model_data(), cell="sg13g2_IOPadTriOut16mA", pins=[("1", "pad", "sg13g2_iopadtriout16ma")]
-    )
-    with pytest.raises(ValueError, match="over 20"):
-        write_model(model)
+@pytest.mark.parametrize("length, fails", [(41, True), (40, False)])
+def test_signal_name_length(length, fails):
+    signal = "s" * length
+    model = model_data()
+    model.pins = model.pins + [("4", signal, "GND")]
+    if fails:
+        with pytest.raises(ValueError, match="over 40"):
+            write_model(model)
+    else:
+        text = write_model(model)
+        assert f"4      {signal} GND" in text
+        assert format_messages(text, model.file_name) == []
+
+
+@pytest.mark.parametrize("length, fails", [(37, True), (36, False)])
+def test_model_name_length(length, fails):
+    # The file is named after the model, and [File Name] allows 40 characters with ".ibs".
+    name = "sg13g2_iopadtriout16ma".ljust(length, "x")
+    model = dataclasses.replace(model_data(), cell=name, pins=[("1", "pad", name)])
+    if fails:
+        with pytest.raises(ValueError, match="over 40"):
+            write_model(model)
+    else:
+        assert f"[Model]         {name}" in write_model(model)
 
 
 def test_write_file_uses_the_file_name(tmp_path):

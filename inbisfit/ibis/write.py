@@ -15,7 +15,7 @@ TOLERANCE = 1e-3
 # Choose rows against 99% of the tolerance, so that the rounding of the written digits never uses up the rest.
 SELECTION_SHARE = 0.99
 PIN_NAME_LENGTH = 5
-NAME_LENGTH = 20
+NAME_LENGTH = 40
 FILE_NAME_LENGTH = 40
 MODEL_TYPES = ("Output", "3-state", "I/O", "Input")
 RESERVED_MODELS = ("POWER", "GND", "NC")
@@ -179,7 +179,7 @@ def component_lines(model):
             raise ValueError(f"the [Pin] row {pin} has a signal or model name over {NAME_LENGTH} characters")
         if model_name != model.name and model_name not in RESERVED_MODELS:
             raise ValueError(f"the [Pin] row {pin} names {model_name}, which is no model of this file")
-        lines.append(f"{pin:<7}{signal:<21}{model_name}")
+        lines.append(f"{pin:<6} {signal:<20} {model_name}")
     return lines
 
 

@@ -2,8 +2,8 @@
 [File Name]     good.ibs
 [File Rev]      1.0
 [Date]          case for the checker tests
-[Source]        Written by hand for the checker tests. The values are well
-                formed and carry no physical meaning.
+[Source]        Written by hand for the checker tests. The waveforms and ramps
+                agree with the linear tables and the fixtures.
 [Notes]         Every rule of the checker passes on this file.
 [Disclaimer]    No warranty.
 
@@ -48,7 +48,7 @@ C_comp          2p        1.5p      NA
 | voltage       I(typ)    I(min)    I(max)
 -3.6            -100m     -80m      -120m
 -600m           0         0         0
-3.6             0         0         NA
+3.6             0         0         0
 
 [POWER Clamp]
 | voltage       I(typ)    I(min)    I(max)
@@ -57,9 +57,9 @@ C_comp          2p        1.5p      NA
 0               0         0         0
 
 [Ramp]
-| variable      typ       min       max
-dV/dt_r         1.2/300p  1.0/400p  1.4/200p
-dV/dt_f         1.2/300p  1.0/400p  NA
+| variable      typ            min            max
+dV/dt_r         618.75m/600p   418.605m/900p  815.094m/300p
+dV/dt_f         618.75m/600p   418.605m/900p  NA
 R_load = 50
 
 [Rising Waveform]
@@ -69,8 +69,10 @@ V_fixture_min = 0
 V_fixture_max = 0
 | time          V(typ)    V(min)    V(max)
 0               0         0         0
-1n              1.5       1.2       1.8
-2n              1.6       1.4       1.9
+500p            515.625m  232.558m  1.35849
+1n              1.03125   465.116m  1.35849
+1.5n            1.03125   697.674m  1.35849
+2n              1.03125   697.674m  1.35849
 
 [Falling Waveform]
 R_fixture = 50
@@ -79,7 +81,9 @@ V_fixture_min = 3.0
 V_fixture_max = 3.6
 | time          V(typ)    V(min)    V(max)
 0               3.3       3.0       3.6
-1n              1.8       1.8       1.8
-2n              1.7       1.6       1.7
+500p            2.78438   2.76744   2.24151
+1n              2.26875   2.53488   2.24151
+1.5n            2.26875   2.30233   2.24151
+2n              2.26875   2.30233   2.24151
 
 [End]
