@@ -73,6 +73,35 @@ def output_only(low, high, iovdd):
     return voltage, subtract(low.current, ground, power), subtract(high.current, ground, power), ground, power
 
 
+def split_clamps(voltage, disabled, iovdd):
+    """Ground and power clamps of a disabled sweep, split at Vcc.
+
+    The ground clamp is the sweep up to Vcc, leakage between the rails included, and holds its value at Vcc
+    above it. The power clamp is the rest, zero up to Vcc. Their sum is the sweep at every point.
+    """
+    voltage = np.asarray(voltage, dtype=float)
+    disabled = np.asarray(disabled, dtype=float)
+    if not voltage[0] < iovdd < voltage[-1]:
+        raise ExtractionError(f"the disabled sweep from {voltage[0]:g} to {voltage[-1]:g} V does not reach past Vcc")
+    ground = np.where(voltage <= iovdd, disabled, np.interp(iovdd, voltage, disabled))
+    return ground, disabled - ground
+
+
+def with_disabled(low, high, disabled, iovdd):
+    """Pulldown, pullup, ground clamp and power clamp of a pad with a disabled state, on the pad voltage.
+
+    The clamps are the disabled sweep. The pullup and pulldown are the driven sweeps less it, point by
+    point on the common range, before any extension, so that no clamp current is counted twice and none is
+    taken away that the driven sweep never saw.
+    """
+    for sweep in (high, disabled):
+        if sweep.voltage.shape != low.voltage.shape or np.any(np.abs(sweep.voltage - low.voltage) > 1e-9):
+            raise ExtractionError("the low, high and disabled sweeps must share their points")
+    voltage = low.voltage
+    ground, power = split_clamps(voltage, disabled.current, iovdd)
+    return voltage, subtract(low.current, ground, power), subtract(high.current, ground, power), ground, power
+
+
 def iv_tables(voltage, pulldown, pullup, ground, power, iovdd, span):
     """The four I-V tables on their IBIS axes, each extended to -span and 2 span."""
     order = np.argsort(iovdd - voltage)
@@ -111,9 +140,13 @@ def ramp(capture):
 def column(cell, raw, span):
     """All tables of one IBIS column from the raw measurements at its condition."""
     iovdd = raw.condition.iovdd
-    if cell.enable or not cell.output:
-        raise ExtractionError(f"{cell.name}: only output-only pads are extracted so far")
-    voltage, pulldown, pullup, ground, power = output_only(raw.sweeps["low"], raw.sweeps["high"], iovdd)
+    if not cell.output:
+        raise ExtractionError(f"{cell.name}: only pads with a driver are extracted so far")
+    if cell.enable:
+        parts = with_disabled(raw.sweeps["low"], raw.sweeps["high"], raw.sweeps["disabled"], iovdd)
+    else:
+        parts = output_only(raw.sweeps["low"], raw.sweeps["high"], iovdd)
+    voltage, pulldown, pullup, ground, power = parts
     tables = iv_tables(voltage, pulldown, pullup, ground, power, iovdd, span)
     captures = raw.captures
     waveform = {key: Waveform(c.time, c.voltage, c.r_fixture, c.v_fixture) for key, c in captures.items()}
@@ -123,5 +156,6 @@ def column(cell, raw, span):
         falling=[waveform[("falling", "ground")], waveform[("falling", "supply")]],
         ramp_rise=ramp(captures[("rising", "ground")]),
         ramp_fall=ramp(captures[("falling", "supply")]),
-        c_comp=float(np.mean([raw.c_comp["low"], raw.c_comp["high"]])),
+        c_comp=float(np.mean(list(raw.c_comp.values()))),
+        c_comp_states=dict(raw.c_comp),
     )

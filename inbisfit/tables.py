@@ -80,6 +80,7 @@ class Column:
     ramp_rise: Ramp | None = None
     ramp_fall: Ramp | None = None
     c_comp: float | None = None
+    c_comp_states: dict = field(default_factory=dict)
     vinl: float | None = None
     vinh: float | None = None
 

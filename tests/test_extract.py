@@ -3,7 +3,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from inbisfit import extract, measure
+from inbisfit import extract, kit as kits, measure
 
 CASES = Path(__file__).parent / "cases"
 
@@ -127,3 +127,75 @@ def test_ramp_of_a_flat_waveform_fails():
 def test_crossing_that_never_happens_fails():
     with pytest.raises(extract.ExtractionError):
         extract.crossing(np.array([0.0, 1.0, 2.0]), np.array([0.0, 0.4, 0.45]), 0.5, True)
+
+
+@pytest.fixture(scope="module")
+def tri():
+    voltage, low, high, disabled = np.loadtxt(CASES / "triout16ma_typ_sweeps.csv", delimiter=",", unpack=True)
+    return voltage, *(measure.Sweep(voltage, current) for current in (low, high, disabled))
+
+
+def test_disabled_pad_low_state_past_vcc(tri):
+    # The first plan swept the low state to Vcc only and took the whole clamp from its extension: 17.2 mA
+    # at 6.6 V where the pad draws 111.5 mA. Swept to Vcc + 1.2 V and subtracted first, the sum is the pad.
+    voltage, low, high, disabled = tri
+    tables = extract.iv_tables(*extract.with_disabled(low, high, disabled, 3.3), 3.3, 3.6)
+    total = tables["pulldown"].at(4.5) + tables["gnd_clamp"].at(4.5) + tables["power_clamp"].at(3.3 - 4.5)
+    assert total == pytest.approx(27.718e-3, abs=0.001e-3)
+    assert total == pytest.approx(low.current[-1], rel=1e-12)
+    assert tables["pulldown"].at(4.5) == pytest.approx(16.60e-3, abs=0.01e-3)
+    past = np.linspace(3.3, 6.6, 34)
+    assert np.all(np.diff(tables["pulldown"].at(past)) > 0)
+
+
+def test_disabled_pad_states_add_up(tri):
+    voltage, low, high, disabled = tri
+    _, pulldown, pullup, ground, power = extract.with_disabled(low, high, disabled, 3.3)
+    assert np.max(np.abs(pulldown + ground + power - low.current)) < 1e-15
+    assert np.max(np.abs(pullup + ground + power - high.current)) < 1e-15
+    assert np.max(np.abs(ground + power - disabled.current)) < 1e-15
+    assert at(voltage, ground, -1.2) == pytest.approx(-4.533e-3, abs=0.001e-3)
+    assert at(voltage, pullup, -1.2) == pytest.approx(-16.30e-3, abs=0.01e-3)
+
+
+def test_split_clamps_off_the_grid_in_the_last_interval():
+    voltage = np.array([-1.2, 0.0, 1.5, 3.0, 3.5])
+    disabled = np.array([-4.0, -0.1, 0.2, 0.5, 6.0]) * 1e-3
+    ground, power = extract.split_clamps(voltage, disabled, 3.3)
+    held = 0.5e-3 + 0.6 * 5.5e-3
+    assert ground == pytest.approx([-4.0e-3, -0.1e-3, 0.2e-3, 0.5e-3, held])
+    assert power == pytest.approx([0, 0, 0, 0, 6.0e-3 - held])
+
+
+def test_split_clamps_needs_a_sweep_past_vcc():
+    voltage = np.linspace(-1.2, 3.3, 10)
+    with pytest.raises(extract.ExtractionError):
+        extract.split_clamps(voltage, voltage * 1e-3, 3.3)
+
+
+def test_with_disabled_needs_shared_points():
+    voltage = np.linspace(-1.2, 4.5, 10)
+    sweep = measure.Sweep(voltage, voltage * 1e-3)
+    shifted = measure.Sweep(voltage + 0.01, voltage * 1e-3)
+    with pytest.raises(extract.ExtractionError):
+        extract.with_disabled(sweep, sweep, shifted, 3.3)
+    with pytest.raises(extract.ExtractionError):
+        extract.with_disabled(sweep, shifted, sweep, 3.3)
+
+
+def test_column_of_a_disabled_pad_takes_the_mean_c_comp(tri):
+    voltage, low, high, disabled = tri
+    time = np.linspace(0.0, 5e-9, 51)
+    rise = np.clip((time - 1e-9) / 1e-9, 0.0, 1.0)
+    captures = {("rising", "ground"): measure.Capture(time, 0.8 * rise, 50.0, 0.0),
+                ("rising", "supply"): measure.Capture(time, 2.5 + 0.8 * rise, 50.0, 3.3),
+                ("falling", "ground"): measure.Capture(time, 0.8 * (1 - rise), 50.0, 0.0),
+                ("falling", "supply"): measure.Capture(time, 3.3 - 0.8 * rise, 50.0, 3.3)}
+    raw = measure.Raw(kits.condition("tt", 3.3, 25.0), {"low": low, "high": high, "disabled": disabled},
+                      captures, {"low": 200e-15, "high": 300e-15, "disabled": 160e-15})
+    column = extract.column(kits.cell("sg13g2_IOPadTriOut16mA"), raw, 3.6)
+    assert column.c_comp == pytest.approx(220e-15)
+    assert column.c_comp_states == {"low": 200e-15, "high": 300e-15, "disabled": 160e-15}
+    assert column.gnd_clamp.at(-1.2) == pytest.approx(disabled.current[0])
+    with pytest.raises(extract.ExtractionError):
+        extract.column(kits.cell("sg13g2_IOPadIn"), raw, 3.6)
