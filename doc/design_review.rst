@@ -41,7 +41,7 @@ First plan
      - The tri-state low-state table extended from Vcc draws 17.2 mA where the pad draws 111.5 mA at Vcc + 1.2 V.
      - high
      - Both enabled states swept over -1.2 V to Vcc + 1.2 V and subtracted point by point before the extension. Output-only pads now use the same range and the same subtraction.
-     - Open, with TriOut16mA.
+     - Covered by test_extract (test_disabled_pad_low_state_past_vcc), where the TriOut16mA low-state model gives the swept 27.718 mA at Vcc + 1.2 V at typ, and by the locked row triout16ma_total_current, 0.73% at worst (.ci/run). The checker's double_count rule reports a driver table that follows or mirrors the clamp past the opposite rail.
    * - R6
      - Relative figures of an end level near 0 V, and crossings in the settling tail, are ill-conditioned.
      - high
@@ -61,7 +61,7 @@ First plan
      - A request at 3.3 V with 10% tolerance silently reaches 3.0 and 3.6 V, and a min/max order rule rejects every clamp table.
      - medium
      - A condition outside the domain is refused. The order rule covers drive currents and timing only.
-     - Partly covered. The refusal is tested in test_cli. The clip option and the order rule come with the surrogate and the physical checker rules.
+     - Covered for the refusal by test_cli and for the order rule by test_ibis_check (test_clamps_are_not_ordered, with these clamp values, and the drive, ramp and waveform order in both senses). The clip option belongs to the model command, which comes with the surrogate.
    * - R10
      - The budget left out playback, the kit's Liberty points and the fault reruns.
      - medium

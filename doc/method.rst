@@ -1,7 +1,7 @@
 The inbisfit method
 ===================
 
-inbisfit turns ngspice runs of the sg13g2_io transistor netlist into IBIS 5.0 models. It follows the Teraspeed measurement process ("Measurement Based IBIS Modeling Process", pages 5, 7 and 9) with a simulated fixture in place of the bench. This manual describes the method as built. It covers sg13g2_IOPadOut16mA at the three IBIS columns.
+inbisfit turns ngspice runs of the sg13g2_io transistor netlist into IBIS 5.0 models. It follows the Teraspeed measurement process ("Measurement Based IBIS Modeling Process", pages 5, 7 and 9) with a simulated fixture in place of the bench. This manual describes the method as built. It covers sg13g2_IOPadOut16mA (Model_type Output) and sg13g2_IOPadTriOut16mA (Model_type 3-state) at the three IBIS columns.
 
 Data flow
 ---------
@@ -113,6 +113,10 @@ Current is positive into the pad.
      - c2p high
      - DC sweep in 25 mV steps
      - -1.2 V to Vcc + 1.2 V
+   * - disabled state (TriOut16mA)
+     - c2p_en low
+     - DC sweep in 25 mV steps
+     - -1.2 V to Vcc + 1.2 V
    * - rising and falling into 50 ohm to ground
      - 100 ps ramp on c2p, 50% point at 1 ns
      - 50 ohm to iovss
@@ -122,7 +126,7 @@ Current is positive into the pad.
      - 50 ohm to iovdd
      - as above
    * - C_comp
-     - output held low and held high
+     - output held low and held high, and disabled where the pad has that state
      - AC source at the pad, 10 points a decade
      - 1 MHz to 1 GHz
 
@@ -130,10 +134,13 @@ Both driven states are swept over the same range, which is wider than the Terasp
 
 All four captures share one time reference, the 50% point of the c2p ramp. Each waveform table starts 0.5 ns before it and has the cell's window as its length, so the relative timing of the four tables is kept.
 
-C_comp is the imaginary part of the pad admittance over 2 pi f, averaged over the points where it lies within 2% of its median over the sweep. Fewer than three such points fail the measurement. The written C_comp of each column is the mean of the held-low and held-high values.
+C_comp is the imaginary part of the pad admittance over 2 pi f, averaged over the points where it lies within 2% of its median over the sweep. Fewer than three such points fail the measurement. The pad is held at 0 V in the low and disabled states and at Vcc in the high state. The written C_comp of each column is the mean over the states, and [Notes] gives each state's value.
 
 Extraction
 ----------
+
+Output-only pads
+~~~~~~~~~~~~~~~~
 
 For an output-only pad the clamps are extracted with the line method of the Teraspeed process (page 9), each from the state whose driver is saturated at that rail.
 
@@ -141,6 +148,19 @@ For an output-only pad the clamps are extracted with the line method of the Tera
 * The power clamp comes from the low state in the same way at Vcc, with the slope fitted over 0.2 V below Vcc.
 * A clamp is set to zero where its difference is positive below 0 V or negative above Vcc, so that no clamp conducts backwards.
 * Both clamps are subtracted from both driven states, point by point on the common sweep, by one shared subtraction. The sum of each state's table and both clamps therefore equals that state's sweep over the whole swept range.
+
+Pads with a disabled state
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+For a pad with a disabled state the clamps are the disabled sweep itself.
+
+* The ground clamp is the disabled sweep up to Vcc, with the leakage between the rails, and holds its value at Vcc above it. The power clamp is the rest of the sweep, zero up to Vcc.
+* The pulldown and pullup are the low and high sweeps less the disabled sweep, point by point on the common range from -1.2 V to Vcc + 1.2 V, by the same shared subtraction.
+
+Every table is extended only after the subtraction. No clamp current is then counted twice, and none is taken away that the driven sweep never saw. At typ the TriOut16mA pulldown rises from 16.01 mA at Vcc to 16.60 mA at Vcc + 1.2 V, where the power clamp carries 11.11 mA (tests/cases/triout16ma_typ_sweeps.csv, made by tests/cases/generate_sweeps.py).
+
+Extension and [Ramp]
+~~~~~~~~~~~~~~~~~~~~
 
 Each table is then continued from its end points to -Vcc and 2 Vcc with the slope fitted to its last three points at each end. Vcc here is the largest iovdd of the three columns, 3.6 V, so that all columns of a keyword share one voltage range. The pullup and power clamp tables use the IBIS axis Vcc minus the pad voltage, with the column's own Vcc.
 
@@ -172,7 +192,7 @@ The project's checker reads a file back and reports each broken rule with its li
    * - file_name
      - [File Name] not equal to the file's name, not in lower case or over 40 characters
    * - columns
-     - a row with the wrong number of columns, a pin or model name that is too long, a [Pin] model that the file doesn't define
+     - a row with the wrong number of columns, a pin name over 5 characters, a signal or model name over 40, a [Pin] model that the file doesn't define
    * - number
      - a number that doesn't parse, or that uses M or meg
    * - na
@@ -189,15 +209,29 @@ The project's checker reads a file back and reports each broken rule with its li
      - a model with a driver but no [Ramp] or no R_load
    * - waveform
      - a waveform without R_fixture or V_fixture
+   * - sign
+     - a state's total current that is negative above its upper rail or positive below its lower rail by more than the leakage allowance, with the rails at 0 V for the low state, at Vcc for the high state, and at 0 V and Vcc for the disabled state
+   * - zero
+     - a current of [Pulldown] or [Pullup] at 0 V on its own axis that exceeds the leakage allowance
+   * - double_count
+     - [Pulldown] that changes from Vcc to 2 Vcc, or [Pullup] from 0 V to -Vcc, by more than half the change of the clamp of that rail, as when the clamp is also in the driver or was taken from a sweep that never saw it
+   * - load_line
+     - a waveform whose first or last value lies more than 1% of the DC swing from the level of its state on the load line of its own R_fixture and V_fixture, a state that doesn't meet the load line between -Vcc and 2 Vcc, or a DC swing of zero
+   * - ramp_rate
+     - a dv or dt of [Ramp] more than 2% from the waveform that it is measured on, the rising waveform into R_load to 0 V or the falling waveform into R_load to Vcc, measured as in Extraction
+   * - order
+     - min above typ or typ above max in the drive of [Pulldown] with the pad at Vcc and of [Pullup] with the pad at 0 V, or in the rate of a [Ramp] edge, and min before typ or typ before max in the 50% time of a waveform
 
-The checker never passes a file that it could not read. A garbled or empty file gives messages, and a crash of a rule is a message of its own. The physical rules are not built yet.
+The physical rules check each column at its own Vcc, the [Voltage Range] value of that column, with current positive into the pad. A column that is NA on every row is absent and skipped. A table is interpolated linearly between its rows and holds its end values past its ends. The low state is [Pulldown] with both clamps and the high state is [Pullup] with both clamps. The disabled state is the clamps alone and is checked for Model_type 3-state, I/O and Input. An absent clamp adds no current. A state is evaluated at the rows of its tables on the pad voltage from -Vcc to 2 Vcc and at both ends. The leakage allowance is 0.1% of the peak current over those points, of the state for the sign rule and of the table on its own axis for the zero rule. A load line level is found by bisection in 60 steps. R_load is 50 ohm where [Ramp] doesn't give it, and a [Ramp] edge without a matching waveform is not compared. The clamps are never ordered, because a clamp's current at typ may lie outside those at min and max. The disabled TriOut16mA at -0.8 V draws -0.70 mA at typ, -1.08 mA at min and -0.99 mA at max.
+
+The checker never passes a file that it could not read. A garbled or empty file gives messages, and a crash of a rule is a message of its own. A physical rule that cannot evaluate, because a row it needs didn't parse, a column mixes NA with numbers, [Voltage Range] can't be read or a waveform needs a table that is absent, reports what it could not check in a message of its own.
 
 The peer reader is the IBIS parser of pyibis-ami. A parse failure is one message and each warning it returns is one more. The package named pybis on the package index is an unrelated project.
 
 Sign-off
 --------
 
-``signoff/sg13g2_io.toml`` includes the locked limits, names the verbatim netlist copy ``build/netlist/sg13g2_io.spi`` and holds the command bench model_out16ma and the project's own rows. The bench runs at the typ, min and max corners. It includes $SIGNOFF_HEADER and $SIGNOFF_NETLIST in its decks, with the diode copy ahead of them, and uses an empty cache under $SIGNOFF_DIR.
+``signoff/sg13g2_io.toml`` includes the locked limits, names the verbatim netlist copy ``build/netlist/sg13g2_io.spi`` and holds the command benches model_out16ma and model_triout16ma and the project's own rows. Both run ``benches/model.py`` with the cell's name. A bench runs at the typ, min and max corners. It includes $SIGNOFF_HEADER and $SIGNOFF_NETLIST in its decks, with the diode copy ahead of them, and uses an empty cache under $SIGNOFF_DIR.
 
 .. list-table::
    :header-rows: 1
@@ -212,13 +246,13 @@ Sign-off
      - messages of the peer reader
      - 0
    * - total_current_error_pct_of_peak
-     - worst error of each driven state of the written model, table plus both clamps, against a direct sweep from -1.2 V to Vcc + 1.2 V
+     - worst error of each state of the written model, its table plus both clamps, against a direct sweep from -1.2 V to Vcc + 1.2 V. The disabled state of TriOut16mA is the clamps alone.
      - 2
    * - off_transistor_error_pct_of_peak
-     - the same error for the high state below 0 V and the low state above Vcc (project row out16ma_off_transistor)
+     - the same error for the high state below 0 V and the low state above Vcc, for an output-only pad (project row out16ma_off_transistor)
      - 2
    * - clamp_extraction_error_pct_of_peak
-     - the written clamps against a direct sweep of the disabled TriOut16mA, in % of its peak
+     - the written clamps of an output-only pad against a direct sweep of its disabled twin, in % of the twin's peak
      - 2, reported only
 
 The direct sweep lies half a step off the build's grid, so that the written table is judged between its rows too. The bench sums the written tables without the extraction code. A driven state's point is taken in % of that state's peak in its own region, below 0 V, from 0 to Vcc or above Vcc, so that the large currents past the rails don't hide an error of the drive current. A clamp-only state is taken in % of its peak over the sweep. A current that is not finite or a region with no current fails the bench. The bench also refuses a file whose column lies at another condition than the corner.

@@ -13,7 +13,8 @@ class BuildError(RuntimeError):
     pass
 
 
-def notes(cell, conditions, command):
+def notes(cell, columns, command):
+    conditions = {name: column.condition for name, column in columns.items()}
     lines = [f"{column}: {conditions[column].process}, iovdd {conditions[column].iovdd:g} V, "
              f"vdd {conditions[column].vdd:g} V, {conditions[column].temperature:g} C." for column in COLUMNS]
     lines += [
@@ -27,27 +28,40 @@ def notes(cell, conditions, command):
     if cell.output and not cell.enable:
         lines.append("The ground clamp is extracted from the high state and the power clamp from the low state "
                      "by the line method, and both are subtracted from both driven states.")
+    if cell.output and cell.enable:
+        lines.append("The clamps are the sweep with c2p_en low, split at Vcc into the ground clamp below and the "
+                     "power clamp above. The pulldown and pullup are the low and high sweeps less it, point by "
+                     f"point from {-kits.SWEEP_MARGIN:g} V to Vcc + {kits.SWEEP_MARGIN:g} V, before the tables "
+                     "are extended.")
+    *first, last = columns["typ"].c_comp_states
+    lines.append(f"C_comp is the mean of the {', '.join(first)} and {last} states. In fF, for typ, min and max:")
+    lines += [f"{state}: " + ", ".join(f"{columns[name].c_comp_states[state] * 1e15:.1f}" for name in COLUMNS) + "."
+              for state in columns["typ"].c_comp_states]
     lines.append(f"Made by: {command}")
     return lines
 
 
 def model_data(cell, columns, kit, engine_version, command):
-    conditions = {name: column.condition for name, column in columns.items()}
     pins = [("pad", "pad", cell.name.lower()), ("iovdd", "iovdd", "POWER"), ("iovss", "iovss", "GND"),
             ("vdd", "vdd", "POWER"), ("vss", "vss", "GND")]
     return ModelData(
         cell=cell.name, model_type=cell.model_type, columns=columns, pins=pins,
         source=f"inbisfit {__version__} from {engine_version} runs of {kit.version()}",
-        notes=notes(cell, conditions, command), date=datetime.date.today().isoformat(),
+        notes=notes(cell, columns, command), date=datetime.date.today().isoformat(),
     )
+
+
+def built_cell(name):
+    cell = kits.cell(name)
+    if cell.name not in kits.BUILT:
+        raise BuildError(f"{cell.name} is not built yet: the cells built so far are {', '.join(kits.BUILT)}")
+    return cell
 
 
 def build(name, folder, jobs=None, cache=None, progress=True):
     """Simulate one cell at the typ, min and max conditions, write its IBIS file and check it."""
     kit = kits.Kit()
-    cell = kits.cell(name)
-    if cell.name not in kits.BUILT:
-        raise BuildError(f"{cell.name} is not built yet: the cells built so far are {', '.join(kits.BUILT)}")
+    cell = built_cell(name)
     folder = Path(folder).resolve()
     netlist = folder / "netlist" / kit.netlist.name
     netlist.parent.mkdir(parents=True, exist_ok=True)

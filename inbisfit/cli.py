@@ -2,7 +2,7 @@ import argparse
 import sys
 from pathlib import Path
 
-from .build import BuildError, build
+from .build import BuildError, build, built_cell
 from .extract import ExtractionError
 from .ibis import check
 from .kit import KitError
@@ -14,7 +14,10 @@ FAILURES = (BuildError, ExtractionError, KitError, MeasurementError, NgspiceErro
 
 
 def _build(arguments):
-    build(arguments.cell, arguments.out, arguments.jobs, arguments.cache)
+    for cell in arguments.cells:
+        built_cell(cell)
+    for cell in arguments.cells:
+        build(cell, arguments.out, arguments.jobs, arguments.cache)
     return 0
 
 
@@ -41,8 +44,8 @@ def _check(arguments):
 def parser():
     top = argparse.ArgumentParser(prog="inbisfit", description="IBIS models of the IHP SG13G2 I/O pads from ngspice")
     commands = top.add_subparsers(dest="command", required=True)
-    one = commands.add_parser("build", help="simulate a cell at the typ, min and max conditions and write its model")
-    one.add_argument("cell", help="cell name, such as sg13g2_IOPadOut16mA or out16ma")
+    one = commands.add_parser("build", help="simulate cells at the typ, min and max conditions and write their models")
+    one.add_argument("cells", nargs="+", metavar="cell", help="cell name, such as sg13g2_IOPadOut16mA or out16ma")
     one.add_argument("--out", default="build", help="output folder (default: build)")
     one.add_argument("--jobs", type=int, default=None, help="worker processes (default: the number of cores)")
     one.add_argument("--cache", default=None, help="run cache (default: $INBISFIT_CACHE or ~/.cache/inbisfit)")

@@ -42,7 +42,7 @@ CELLS = {
         Cell("sg13g2_IOPadIn", "Input", False, False, 20e-9),
     )
 }
-BUILT = ("sg13g2_IOPadOut16mA",)
+BUILT = ("sg13g2_IOPadOut16mA", "sg13g2_IOPadTriOut16mA")
 
 COLUMN_CONDITIONS = {
     "typ": ("tt", 3.3, 25.0),

@@ -53,6 +53,14 @@ def test_cell_not_built_exits_two(kit, tmp_path):
     assert "inbisfit: sg13g2_IOPadIn is not built yet" in done.stderr
 
 
+def test_every_cell_is_looked_up_before_a_build(kit, tmp_path):
+    done = inbisfit("build", "out16ma", "sg13g2_IOPadIn", "--out", str(tmp_path / "out"),
+                    "--cache", str(tmp_path / "cache"))
+    assert done.returncode == 2
+    assert "inbisfit: sg13g2_IOPadIn is not built yet" in done.stderr
+    assert not (tmp_path / "out").exists()
+
+
 def test_empty_kit_root_exits_two(tmp_path):
     (tmp_path / "pdk").mkdir()
     done = inbisfit("build", "out16ma", "--out", str(tmp_path / "out"), "--cache", str(tmp_path / "cache"),
