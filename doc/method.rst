@@ -293,7 +293,7 @@ At its end .ci/run prints the list with the 'tool:' rows apart from the rest, so
 Results
 -------
 
-The figures below come from one run of ``.ci/run`` on a clean clone of main, the run that built the sample model in ``models/``. The tests and the model bench give the same figures on a rerun, because every run is deterministic.
+The figures below come from one run of ``.ci/run`` on a clean clone of main, the run that built the sample models in ``models/``. The tests and the model benches give the same figures on a rerun, because every run is deterministic.
 
 .. list-table::
    :header-rows: 1
@@ -302,26 +302,38 @@ The figures below come from one run of ``.ci/run`` on a clean clone of main, the
      - typ
      - min
      - max
-   * - total_current_error_pct_of_peak
+   * - Out16mA total_current_error_pct_of_peak
      - 0.29
      - 0.35
      - 0.26
-   * - clamp_extraction_error_pct_of_peak
+   * - Out16mA clamp_extraction_error_pct_of_peak
      - 1.76
      - 0.98
      - 4.59
-   * - pulldown at Vcc
+   * - Out16mA swept pulldown at Vcc
      - 16.009 mA
      - 9.466 mA
      - 24.262 mA
-   * - C_comp
+   * - Out16mA C_comp
      - 254.3 fF
      - 265.7 fF
      - 247.2 fF
+   * - TriOut16mA total_current_error_pct_of_peak
+     - 0.73
+     - 0.58
+     - 0.47
+   * - TriOut16mA written pulldown at Vcc
+     - 16.007 mA
+     - 9.466 mA
+     - 24.263 mA
+   * - TriOut16mA C_comp
+     - 225.8 fF
+     - 237.1 fF
+     - 218.3 fF
 
-The kit's drive strength document gives 16.0 mA of sink current for Out16mA at its NOM condition. The document doesn't state NOM's supply and temperature, and the project takes it as the typ column. The clamp extraction misses the specification's 2% at max and stands on the pending list with its figure.
+The worst TriOut16mA state is the disabled one in every column. Its clamps rise steeply past the rails, and the bench takes them half a step off the written rows. The kit's drive strength document gives 16.0 mA of sink current for Out16mA at its NOM condition. The document doesn't state NOM's supply and temperature, and the project takes it as the typ column. The clamp extraction misses the specification's 2% at max and stands on the pending list with its figure.
 
 Two figures of the file that the sign-off does not simulate again are checked by a second calculation in the tests.
 
-* C_comp of the held-low state at typ was measured again from the charge of a 10 mV step at the pad, less the driver's conductive current (test_c_comp_charge). It gave 206.15 fF against 203.82 fF from the admittance.
-* The end level of each of the four waveforms in each column was compared with the point where the written I-V tables of its state meet its fixture's load line (test_load_line). The worst difference was 0.07% of the swing.
+* C_comp at typ was measured again from the charge of a 10 mV step at the pad from its held level, less the state's conductive current (test_c_comp_charge, which prints both). For Out16mA held low and TriOut16mA held low it gave 206.15 fF against 203.82 fF from the admittance, for TriOut16mA held high 301.70 fF against 304.79 fF, and disabled 168.84 fF against 168.68 fF.
+* The end level of each of the four waveforms in each column of each sample model was compared with the point where the written I-V tables of its state meet its fixture's load line (test_load_line, by a bisection of its own). The worst difference was 0.07% of the swing for Out16mA and 0.11% for TriOut16mA.

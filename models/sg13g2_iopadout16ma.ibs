@@ -19,6 +19,10 @@
          The ground clamp is extracted from the high state and the power clamp
            from the low state by the line method, and both are subtracted from
            both driven states.
+         C_comp is the mean of the low and high states. In fF, for typ, min and
+           max:
+         low: 203.8, 213.9, 196.9.
+         high: 304.8, 317.5, 297.6.
          Made by: inbisfit build sg13g2_IOPadOut16mA
 [Disclaimer] This model is simulated from the open kit netlist with ngspice. It
          is provided as is and carries no warranty of any kind.

@@ -6,7 +6,7 @@ import pytest
 from inbisfit.compare import state_total
 from inbisfit.ibis import read
 
-MODEL = Path(__file__).resolve().parents[1] / "models" / "sg13g2_iopadout16ma.ibs"
+MODELS = sorted((Path(__file__).resolve().parents[1] / "models").glob("*.ibs"))
 
 
 def load_line_level(tables, column, state, iovdd, r_fixture, v_fixture):
@@ -23,9 +23,10 @@ def load_line_level(tables, column, state, iovdd, r_fixture, v_fixture):
     return (low + high) / 2
 
 
-def test_waveform_end_levels_against_the_dc_load_line():
+@pytest.mark.parametrize("path", MODELS, ids=lambda path: path.name)
+def test_waveform_end_levels_against_the_dc_load_line(path):
     # The end of each V-t capture comes from a transient; the load line from the DC sweeps of the same file.
-    model = read.read_model(MODEL.read_text())
+    model = read.read_model(path.read_text())
     assert len(model["waveforms"]) == 4
     for edge, columns in model["waveforms"]:
         state = "high" if edge == "rising" else "low"
