@@ -36,6 +36,14 @@ def subtract(current, *clamps):
     return total
 
 
+def shared_voltage(first, *others):
+    """The voltage of sweeps that must share their points, point by point."""
+    for other in others:
+        if other.voltage.shape != first.voltage.shape or np.any(np.abs(other.voltage - first.voltage) > 1e-9):
+            raise ExtractionError("the sweeps of a pad's states must share their points")
+    return first.voltage
+
+
 def line_clamp(voltage, current, rail, side):
     """The clamp that a driven curve shows past a rail, on the Teraspeed line method.
 
@@ -65,9 +73,7 @@ def output_only(low, high, iovdd):
     pulldown transistor is off and whose pullup is saturated at ground, and the power clamp from the low
     state in the same way at Vcc. Both clamps are then subtracted from both states.
     """
-    if low.voltage.shape != high.voltage.shape or np.any(np.abs(low.voltage - high.voltage) > 1e-9):
-        raise ExtractionError("the low and high sweeps must share their points")
-    voltage = low.voltage
+    voltage = shared_voltage(low, high)
     ground = line_clamp(voltage, high.current, 0.0, -1)
     power = line_clamp(voltage, low.current, iovdd, +1)
     return voltage, subtract(low.current, ground, power), subtract(high.current, ground, power), ground, power
@@ -94,10 +100,7 @@ def with_disabled(low, high, disabled, iovdd):
     point on the common range, before any extension, so that no clamp current is counted twice and none is
     taken away that the driven sweep never saw.
     """
-    for sweep in (high, disabled):
-        if sweep.voltage.shape != low.voltage.shape or np.any(np.abs(sweep.voltage - low.voltage) > 1e-9):
-            raise ExtractionError("the low, high and disabled sweeps must share their points")
-    voltage = low.voltage
+    voltage = shared_voltage(low, high, disabled)
     ground, power = split_clamps(voltage, disabled.current, iovdd)
     return voltage, subtract(low.current, ground, power), subtract(high.current, ground, power), ground, power
 
