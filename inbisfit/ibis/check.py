@@ -5,6 +5,8 @@ from pathlib import Path
 
 import numpy as np
 
+from ..tables import COLUMNS
+
 LINE_LENGTH = 80
 IBIS_VERSION = "5.0"
 FILE_NAME_LENGTH = 40
@@ -94,7 +96,6 @@ FIXTURES = {
 PACKAGE = ("R_pkg", "L_pkg", "C_pkg")
 PIN_HEADINGS = (["signal_name", "model_name"], ["signal_name", "model_name", "r_pin", "l_pin", "c_pin"])
 RESERVED_MODELS = ("POWER", "GND", "NC")
-COLUMNS = ("typ", "min", "max")
 RAMP_NAMES = {"dv/dt_r": "dV/dt_r", "dv/dt_f": "dV/dt_f"}
 MODEL_SPANS = {"pulldown": (-1.0, 2.0), "pullup": (-1.0, 2.0), "gnd clamp": (-1.0, 1.0), "power clamp": (-1.0, 0.0)}
 DRIVERS = {"low": "pulldown", "high": "pullup"}
