@@ -441,6 +441,96 @@ def test_output_needs_no_thresholds():
     assert found(text) == []
 
 
+# model spec
+
+
+TEMPERATURE_RANGE = "[Temperature Range]     25        125       -40"
+VINL = "Vinl            1.0       0.9       1.1"
+VINH = "Vinh            2.0       1.9       2.1"
+SPEC = edited((TEMPERATURE_RANGE, f"{TEMPERATURE_RANGE}\n\n[Model Spec]\n| variable      typ       min       max\n"
+                                  f"{VINL}\n{VINH}"))
+
+
+def spec_edited(*replacements):
+    return edited(*replacements, text=SPEC)
+
+
+def test_model_spec_passes_both_readers():
+    assert found(SPEC) == []
+    assert peer_messages(SPEC) == []
+    spec = read_text(SPEC)[0].models[0].spec
+    assert spec == {"vinl": (1.0, 0.9, 1.1, line_of(SPEC, VINL)), "vinh": (2.0, 1.9, 2.1, line_of(SPEC, VINH))}
+
+
+def test_model_spec_na_and_missing_threshold():
+    text = spec_edited(
+        (VINL, "Vinl            1.0       NA        1.1"),
+        (VINH, "Vinh            2.0       1.9       NA"),
+    )
+    assert found(text) == []
+    assert found(spec_edited((VINH, "Vinh+           2.1       2.0       2.2"))) == []
+
+
+@pytest.mark.parametrize("old, new, rule", [
+    (VINH, f"{VINH}\nVswing          1.0       1.0       1.0", "keyword"),
+    (VINH, f"{VINH}\nVinl            1.0       0.8       1.1", "keyword"),
+    (VINH, f"{VINH}\n[Model_Spec]", "keyword"),
+    (VINL, "Vinl            1.0       0.59M     1.1", "number"),
+    (VINL, "Vinl            1.0       590meg    1.1", "number"),
+    (VINL, "Vinl            NA        0.9       1.1", "na"),
+    (VINL, "Vinl            1.0       0.9", "columns"),
+])
+def test_model_spec_row_faults(old, new, rule):
+    text = spec_edited((old, new))
+    assert found(text) == [(rule, line_of(text, new.split("\n")[-1]))]
+
+
+def test_model_spec_outside_a_model():
+    text = edited(("[Model]         buffer", f"[Model Spec]\n{VINL}\n{VINH}\n\n[Model]         buffer"))
+    assert found(text) == [("keyword", line_of(text, "[Model Spec]"))]
+
+
+@pytest.mark.parametrize("vinl, expected", [
+    ("1.0       0.9       2.2", True),
+    ("1.0       0.9       2.0", False),
+    ("1.0       1.95      1.1", True),
+    ("1.0       1.85      1.1", False),
+    ("1.0       1.9       1.1", True),
+])
+def test_model_spec_vinl_not_below_vinh(vinl, expected):
+    text = spec_edited((VINL, f"Vinl            {vinl}"))
+    assert found(text) == ([("input", line_of(text, VINH))] if expected else [])
+
+
+@pytest.mark.parametrize("old, new, expected", [
+    (VINH, "Vinh            2.0       3.001     2.1", True),
+    (VINH, "Vinh            2.0       3.0       2.1", False),
+    (VINH, "Vinh            2.0       1.9       3.601", True),
+    (VINH, "Vinh            2.0       1.9       3.6", False),
+    (VINL, "Vinl            1.0       -1m       1.1", True),
+    (VINL, "Vinl            1.0       0         1.1", False),
+])
+def test_model_spec_outside_the_voltage_range(old, new, expected):
+    text = spec_edited((old, new))
+    assert found(text) == ([("input", line_of(text, new))] if expected else [])
+
+
+def test_model_spec_without_a_voltage_range_column():
+    text = spec_edited(("Range]         3.3       3.0       3.6", "Range]         3.3       NA        3.6"))
+    assert {("input", line_of(text, VINL)), ("input", line_of(text, VINH))} <= set(found(text))
+
+
+@pytest.mark.parametrize("typ, expected", [
+    ("1.000006", True),
+    ("1.000004", False),
+    ("0.999994", True),
+    ("0.999996", False),
+])
+def test_model_spec_typ_against_the_model(typ, expected):
+    text = spec_edited((VINL, f"Vinl            {typ:<10}0.9       1.1"))
+    assert found(text) == ([("input", line_of(text, typ))] if expected else [])
+
+
 # ramp
 
 

@@ -217,6 +217,36 @@ def test_missing_min_column_is_na():
     assert "C_comp" in text and text.split("C_comp", 1)[1].split("\n")[0].split()[-1] == "NA"
 
 
+@pytest.mark.parametrize("model_type, written", [
+    ("Input", True), ("I/O", True), ("Output", False), ("3-state", False),
+])
+def test_model_spec_for_receivers(model_type, written):
+    model = model_data(model_type)
+    model.columns["min"].vinl = None
+    text = write_model(model)
+    assert ("[Model Spec]" in text) == written
+    spec = read_text(text)[0].models[0].spec
+    if written:
+        assert text.index("[Temperature Range]") < text.index("[Model Spec]") < text.index("[GND Clamp]")
+        typ, low, high = (model.columns[name] for name in ("typ", "min", "max"))
+        assert spec["vinl"][1] is None
+        assert [spec["vinl"][0], spec["vinl"][2]] == pytest.approx([typ.vinl, high.vinl], rel=5e-6)
+        assert spec["vinh"][:3] == pytest.approx([typ.vinh, low.vinh, high.vinh], rel=5e-6)
+    else:
+        assert spec == {}
+
+
+@pytest.mark.parametrize("offset, fails", [(0.01, True), (0.0, True), (-0.01, False)])
+def test_model_spec_vinl_not_below_vinh(offset, fails):
+    model = model_data("Input")
+    model.columns["min"].vinl = model.columns["min"].vinh + offset
+    if fails:
+        with pytest.raises(ValueError, match="not below Vinh .* min column"):
+            write_model(model)
+    else:
+        assert format_messages(write_model(model), model.file_name) == []
+
+
 @pytest.mark.parametrize("length, fails", [(41, True), (40, False)])
 def test_signal_name_length(length, fails):
     signal = "s" * length

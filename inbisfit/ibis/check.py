@@ -15,6 +15,9 @@ NAME_LENGTH = 40
 IV_ROWS = 100
 WAVEFORM_ROWS = 1000
 RANGE_ALLOWANCE = 1e-3
+# Allow half a unit in the sixth significant digit between the [Model] thresholds and the typ column of
+# [Model Spec], because each may be rounded on its own.
+SPEC_ROUNDING = 5e-6
 # Compare against the allowance with a little room, so that a table exactly at the limit passes.
 ROUNDING = 1e-9
 INVALID = math.nan
@@ -34,7 +37,7 @@ HEADER = ("ibis ver", "file name", "file rev", "date", "source", "notes", "discl
 COMPONENT = ("component", "manufacturer", "package", "pin")
 IV_TABLES = ("pulldown", "pullup", "gnd clamp", "power clamp")
 WAVEFORMS = ("rising waveform", "falling waveform")
-MODEL = ("model", "voltage range", "temperature range", *IV_TABLES, "ramp", *WAVEFORMS)
+MODEL = ("model", "voltage range", "temperature range", "model spec", *IV_TABLES, "ramp", *WAVEFORMS)
 NAMES = {
     "ibis ver": "[IBIS Ver]",
     "file name": "[File Name]",
@@ -53,6 +56,7 @@ NAMES = {
     "c_comp": "C_comp",
     "voltage range": "[Voltage Range]",
     "temperature range": "[Temperature Range]",
+    "model spec": "[Model Spec]",
     "pulldown": "[Pulldown]",
     "pullup": "[Pullup]",
     "gnd clamp": "[GND Clamp]",
@@ -80,6 +84,17 @@ PARAMETERS = {
     "cref": "Cref",
     "rref": "Rref",
     "c_comp": "C_comp",
+}
+SPEC_NAMES = {
+    name.lower(): name
+    for name in (
+        "Vinh", "Vinl", "Vinh+", "Vinh-", "Vinl+", "Vinl-",
+        "S_overshoot_high", "S_overshoot_low", "D_overshoot_high", "D_overshoot_low", "D_overshoot_time",
+        "D_overshoot_area_h", "D_overshoot_area_l", "D_overshoot_ampl_h", "D_overshoot_ampl_l",
+        "Pulse_high", "Pulse_low", "Pulse_time",
+        "Vmeas", "Vref", "Cref", "Rref", "Cref_rising", "Cref_falling", "Rref_rising", "Rref_falling",
+        "Vref_rising", "Vref_falling", "Vmeas_rising", "Vmeas_falling", "Rref_diff", "Cref_diff",
+    )
 }
 CHOICES = {"polarity": ("Non-Inverting", "Inverting"), "enable": ("Active-High", "Active-Low")}
 FIXTURES = {
@@ -168,12 +183,19 @@ class Table:
 
 @dataclass
 class Model:
+    """One [Model].
+
+    spec holds the rows of [Model Spec] by lower-case subparameter name as (typ, min, max, line), with None
+    for NA and INVALID for a value that did not read.
+    """
+
     name: str
     line: int
     parameters: dict = field(default_factory=dict)
     model_type: str | None = None
     voltage_range: tuple | None = None
     temperature_range: tuple | None = None
+    spec: dict = field(default_factory=dict)
     tables: dict = field(default_factory=dict)
     ramp: Table | None = None
     waveforms: list = field(default_factory=list)
@@ -444,6 +466,23 @@ class Reader:
         self.model.temperature_range = self.typ_min_max(argument.split(), line, NAMES[key])
         self.stray(key, rows)
 
+    def read_model_spec(self, key, line, argument, rows):
+        if argument:
+            self.report(line, "columns", "[Model Spec] takes its values on the lines below it")
+        seen = set()
+        for number, content in rows:
+            tokens = content.split()
+            name = tokens[0].lower()
+            if name not in SPEC_NAMES:
+                self.report(number, "keyword", f"{tokens[0]} is no [Model Spec] subparameter")
+                continue
+            if name in seen:
+                self.report(number, "keyword", f"{SPEC_NAMES[name]} is repeated in [Model Spec]")
+                continue
+            seen.add(name)
+            values = self.typ_min_max(tokens[1:], number, f"{SPEC_NAMES[name]} of [Model Spec]")
+            self.model.spec[name] = (*(values or (INVALID,) * 3), number)
+
     def table_row(self, line, tokens, what, abscissa):
         if len(tokens) != 4:
             self.report(line, "columns", f"the {what} row has {len(tokens)} columns, not 4")
@@ -580,7 +619,7 @@ def keyword_order(ibis, file_name):
             rank = MODEL_RANKS.get(key, -1)
             if rank >= 0 and rank < model_highest.get(id(model), -1):
                 messages.append(Message(line, "keyword", f"{name} is out of order in the model {model.name}"))
-            elif key in ("voltage range", "temperature range") and (id(model), key) in model_seen:
+            elif key in ("voltage range", "temperature range", "model spec") and (id(model), key) in model_seen:
                 messages.append(Message(line, "keyword", f"{name} is repeated in the model {model.name}"))
             model_highest[id(model)] = max(model_highest.get(id(model), -1), rank)
             model_seen.add((id(model), key))
@@ -667,23 +706,57 @@ def range_rule(ibis, file_name):
 def input_rule(ibis, file_name):
     messages = []
     for model in ibis.models:
-        if model.model_type not in ("Input", "I/O"):
-            continue
-        missing = [PARAMETERS[key] for key in ("vinl", "vinh") if key not in model.parameters]
-        if missing:
-            text = f"the {model.model_type} model lacks {' and '.join(missing)}"
-            messages.append(Message(model.line, "input", text))
-            continue
-        (vinl, vinl_line), (vinh, vinh_line) = model.parameters["vinl"], model.parameters["vinh"]
-        if usable(vinl) and usable(vinh) and vinl >= vinh:
-            text = f"Vinl {vinl:g} V is not below Vinh {vinh:g} V"
-            messages.append(Message(max(vinl_line, vinh_line), "input", text))
-        vcc = model.vcc_typ()
-        if vcc is None:
-            continue
-        for name, value, line in (("Vinl", vinl, vinl_line), ("Vinh", vinh, vinh_line)):
-            if usable(value) and not 0 <= value <= vcc:
-                messages.append(Message(line, "input", f"{name} {value:g} V is outside 0 to {vcc:g} V"))
+        if model.model_type in ("Input", "I/O"):
+            messages += model_thresholds(model)
+        messages += spec_thresholds(model)
+    return messages
+
+
+def model_thresholds(model):
+    """The Vinl and Vinh of [Model] against each other and the typ [Voltage Range]."""
+    missing = [PARAMETERS[key] for key in ("vinl", "vinh") if key not in model.parameters]
+    if missing:
+        return [Message(model.line, "input", f"the {model.model_type} model lacks {' and '.join(missing)}")]
+    messages = []
+    (vinl, vinl_line), (vinh, vinh_line) = model.parameters["vinl"], model.parameters["vinh"]
+    if usable(vinl) and usable(vinh) and vinl >= vinh:
+        text = f"Vinl {vinl:g} V is not below Vinh {vinh:g} V"
+        messages.append(Message(max(vinl_line, vinh_line), "input", text))
+    vcc = model.vcc_typ()
+    if vcc is None:
+        return messages
+    for name, value, line in (("Vinl", vinl, vinl_line), ("Vinh", vinh, vinh_line)):
+        if usable(value) and not 0 <= value <= vcc:
+            messages.append(Message(line, "input", f"{name} {value:g} V is outside 0 to {vcc:g} V"))
+    return messages
+
+
+def spec_thresholds(model):
+    """The Vinl and Vinh of [Model Spec] in each column, and its typ column against [Model]."""
+    messages = []
+    rows = {name: model.spec[key] for key, name in (("vinl", "Vinl"), ("vinh", "Vinh")) if key in model.spec}
+    for index, column in enumerate(COLUMNS):
+        values = {name: (row[index], row[3]) for name, row in rows.items() if usable(row[index])}
+        if "Vinl" in values and "Vinh" in values:
+            (vinl, vinl_line), (vinh, vinh_line) = values["Vinl"], values["Vinh"]
+            if vinl >= vinh:
+                text = f"Vinl {vinl:g} V is not below Vinh {vinh:g} V in the {column} column of [Model Spec]"
+                messages.append(Message(max(vinl_line, vinh_line), "input", text))
+        for name, (value, line) in values.items():
+            what = f"{name} in the {column} column of [Model Spec]"
+            try:
+                vcc = supply(model, column)
+            except Unchecked as error:
+                messages.append(unchecked("input", error, line, what))
+                continue
+            if not 0 <= value <= vcc:
+                messages.append(Message(line, "input", f"{what} is {value:g} V, outside 0 to {vcc:g} V"))
+    for name, row in rows.items():
+        value, line = model.parameters.get(name.lower(), (None, None))
+        if usable(row[0]) and usable(value) and not math.isclose(row[0], value, rel_tol=SPEC_ROUNDING):
+            text = (f"{name} in the typ column of [Model Spec] is {row[0]:.7g} V, not {value:.7g} V as in [Model], "
+                    f"beyond the rounding of six significant digits")
+            messages.append(Message(row[3], "input", text))
     return messages
 
 

@@ -17,7 +17,8 @@ def _complete(values, what):
 
 
 def read_model(text):
-    """The I-V tables, waveforms, voltage and temperature ranges and C_comp of the one [Model] of a file.
+    """The I-V tables, waveforms, voltage and temperature ranges, C_comp and, for a receiver, Vinl and Vinh
+    of the one [Model] of a file.
 
     Tables are given by column, and waveforms as a list of (edge, column to Waveform). The file is read by
     the checker's reader, so that both see the same numbers. A value that it could not read, or NA, fails.
@@ -33,7 +34,12 @@ def read_model(text):
         "c_comp": _complete(c_comp, "C_comp"),
         "tables": {},
         "waveforms": [],
+        "thresholds": {},
     }
+    if model.model_type in ("Input", "I/O"):
+        for key in ("vinl", "vinh"):
+            values = model.spec.get(key, (None,) * 4)[:3]
+            result["thresholds"][key] = _complete(values, f"[Model Spec] {key.capitalize()}")
     try:
         _tables(model, result)
     except ReadError:

@@ -203,7 +203,23 @@ def model_lines(model, columns):
         row("[Voltage Range]", *(format_number(columns[name].condition.iovdd) for name in COLUMNS)),
         row("[Temperature Range]", *(format_number(columns[name].condition.temperature) for name in COLUMNS)),
     ]
+    if model.model_type in ("Input", "I/O"):
+        lines += spec_lines(columns)
     return lines
+
+
+def spec_lines(columns):
+    for name in COLUMNS:
+        vinl, vinh = columns[name].vinl, columns[name].vinh
+        if vinl is not None and vinh is not None and written([vinl])[0] >= written([vinh])[0]:
+            raise ValueError(f"Vinl {vinl:g} V is not below Vinh {vinh:g} V in the {name} column")
+    return [
+        "",
+        "[Model Spec]",
+        row("| variable", "typ", "min", "max"),
+        row("Vinl", *(optional_number(columns[name].vinl) for name in COLUMNS)),
+        row("Vinh", *(optional_number(columns[name].vinh) for name in COLUMNS)),
+    ]
 
 
 def iv_lines(columns):
