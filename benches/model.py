@@ -8,7 +8,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from inbisfit import kit as kits, measure  # noqa: E402
+from inbisfit import extract, kit as kits, measure  # noqa: E402
 from inbisfit.compare import error_pct, state_total  # noqa: E402
 from inbisfit.ibis import check, read  # noqa: E402
 from inbisfit.runner import Pool  # noqa: E402
@@ -51,11 +51,12 @@ def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
     pool = Pool(kits.Kit(), folder / "run", jobs=1, cache=folder / "cache")
     netlist, header = os.environ["SIGNOFF_NETLIST"], os.environ["SIGNOFF_HEADER"]
-    cells = [cell] + ([kits.cell(cell.twin)] if cell.twin else [])
+    cells = [cell] + ([kits.twin(cell)] if cell.twin else [])
     raws = {}
     for one in cells:
+        kinds = ("dc", "transfer") if one is cell else ("dc",)
         raws[one.name] = measure.run(one, {column: condition}, pool, folder / "run", header, netlist,
-                                          OFFSET, kinds=("dc",))[column]
+                                          OFFSET, kinds=kinds)[column]
     iovdd = condition.iovdd
     tables = model["tables"]
     errors = {}
@@ -66,6 +67,14 @@ def main():
     print(f"checker_messages = {len(messages)}")
     print(f"reader_errors = {len(peer)}")
     print(f"total_current_error_pct_of_peak = {max(error.max() for error in errors.values()):.4f}")
+    if cell.receiver:
+        direct = extract.thresholds(list(raws[cell.name].transfers.values()))
+        worst = 0.0
+        for key, value in zip(("vinl", "vinh"), direct):
+            error = abs(model["thresholds"][key][column] - value) / value * 100
+            print(f"{key}_error_pct = {error:.4f}")
+            worst = max(worst, error)
+        print(f"threshold_error_pct = {worst:.4f}")
     if cell.output and not cell.enable:
         voltage = raws[cell.name].sweeps["low"].voltage
         off = max(errors["high"][voltage < 0].max(), errors["low"][voltage > iovdd].max())

@@ -2,10 +2,10 @@ import argparse
 import sys
 from pathlib import Path
 
-from .build import BuildError, build, built_cell
+from .build import BuildError, build
 from .extract import ExtractionError
 from .ibis import check
-from .kit import KitError
+from .kit import KitError, cell as find_cell
 from .measure import MeasurementError
 from .ngspice import NgspiceError
 from .runner import SimulationError
@@ -15,7 +15,7 @@ FAILURES = (BuildError, ExtractionError, KitError, MeasurementError, NgspiceErro
 
 def _build(arguments):
     for cell in arguments.cells:
-        built_cell(cell)
+        find_cell(cell)
     for cell in arguments.cells:
         build(cell, arguments.out, arguments.jobs, arguments.cache)
     return 0

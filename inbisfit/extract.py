@@ -4,6 +4,7 @@ from .tables import Column, IVTable, Ramp, Waveform
 
 END_POINTS = 3
 LINE_WINDOW = 0.2
+THRESHOLD_SHARES = (0.1, 0.9)
 
 
 class ExtractionError(RuntimeError):
@@ -106,15 +107,18 @@ def with_disabled(low, high, disabled, iovdd):
 
 
 def iv_tables(voltage, pulldown, pullup, ground, power, iovdd, span):
-    """The four I-V tables on their IBIS axes, each extended to -span and 2 span."""
+    """The I-V tables on their IBIS axes, each extended to -span and 2 span. A pad with no driver has
+    pulldown and pullup None and gets clamps only."""
     order = np.argsort(iovdd - voltage)
     relative = (iovdd - voltage)[order]
-    return {
-        "pulldown": IVTable(*extend(voltage, pulldown, -span, 2 * span)),
+    tables = {
         "gnd_clamp": IVTable(*extend(voltage, ground, -span, 2 * span)),
-        "pullup": IVTable(*extend(relative, pullup[order], -span, 2 * span)),
         "power_clamp": IVTable(*extend(relative, power[order], -span, 2 * span)),
     }
+    if pulldown is not None:
+        tables["pulldown"] = IVTable(*extend(voltage, pulldown, -span, 2 * span))
+        tables["pullup"] = IVTable(*extend(relative, pullup[order], -span, 2 * span))
+    return tables
 
 
 def crossing(time, voltage, level, rising):
@@ -140,25 +144,71 @@ def ramp(capture):
     return Ramp(0.6 * abs(swing), t80 - t20, capture.r_fixture)
 
 
+def thresholds(transfers):
+    """Vinl and Vinh from the p2c transfer of the sweeps up and down.
+
+    Vinl is the largest pad voltage below which p2c stays under the first of THRESHOLD_SHARES of vdd, and
+    Vinh the smallest above which it stays over the second, each taken at the linearly interpolated
+    crossing and over the worse of the two directions.
+    """
+    if not transfers:
+        raise ExtractionError("no p2c transfer sweep to read Vinl and Vinh from")
+    low_share, high_share = THRESHOLD_SHARES
+    vinl, vinh = [], []
+    for sweep in transfers:
+        order = np.argsort(sweep.voltage, kind="stable")
+        voltage, p2c = sweep.voltage[order], sweep.p2c[order]
+        low, high = low_share * sweep.vdd, high_share * sweep.vdd
+        if not (p2c[0] < low and p2c[-1] > high):
+            raise ExtractionError(
+                f"p2c goes from {p2c[0]:.4g} V to {p2c[-1]:.4g} V over the sweep, not from below "
+                f"{low:.4g} V to above {high:.4g} V")
+        vinl.append(_leaves(voltage, p2c, low))
+        vinh.append(_leaves(voltage[::-1], p2c[::-1], high))
+    return min(vinl), max(vinh)
+
+
+def _leaves(voltage, p2c, level):
+    """The voltage at which p2c first reaches level, walking the sweep from its first point."""
+    start = p2c[0] < level
+    index = np.flatnonzero((p2c < level) != start)[0]
+    before, after = index - 1, index
+    return float(voltage[before] + (level - p2c[before]) * (voltage[after] - voltage[before])
+                 / (p2c[after] - p2c[before]))
+
+
+def input_only(disabled, iovdd):
+    """Ground clamp and power clamp of a pad with no driver, on the pad voltage."""
+    ground, power = split_clamps(disabled.voltage, disabled.current, iovdd)
+    return disabled.voltage, None, None, ground, power
+
+
 def column(cell, raw, span):
     """All tables of one IBIS column from the raw measurements at its condition."""
     iovdd = raw.condition.iovdd
     if not cell.output:
-        raise ExtractionError(f"{cell.name}: only pads with a driver are extracted so far")
-    if cell.enable:
+        parts = input_only(raw.sweeps["disabled"], iovdd)
+    elif cell.enable:
         parts = with_disabled(raw.sweeps["low"], raw.sweeps["high"], raw.sweeps["disabled"], iovdd)
     else:
         parts = output_only(raw.sweeps["low"], raw.sweeps["high"], iovdd)
     voltage, pulldown, pullup, ground, power = parts
     tables = iv_tables(voltage, pulldown, pullup, ground, power, iovdd, span)
-    captures = raw.captures
-    waveform = {key: Waveform(c.time, c.voltage, c.r_fixture, c.v_fixture) for key, c in captures.items()}
+    edges = {}
+    if cell.output:
+        captures = raw.captures
+        waveform = {key: Waveform(c.time, c.voltage, c.r_fixture, c.v_fixture) for key, c in captures.items()}
+        edges = dict(
+            rising=[waveform[("rising", "ground")], waveform[("rising", "supply")]],
+            falling=[waveform[("falling", "ground")], waveform[("falling", "supply")]],
+            ramp_rise=ramp(captures[("rising", "ground")]),
+            ramp_fall=ramp(captures[("falling", "supply")]),
+        )
+    levels = {}
+    if cell.receiver:
+        levels = dict(zip(("vinl", "vinh"), thresholds(list(raw.transfers.values()))))
     return Column(
-        raw.condition, **tables,
-        rising=[waveform[("rising", "ground")], waveform[("rising", "supply")]],
-        falling=[waveform[("falling", "ground")], waveform[("falling", "supply")]],
-        ramp_rise=ramp(captures[("rising", "ground")]),
-        ramp_fall=ramp(captures[("falling", "supply")]),
+        raw.condition, **tables, **edges, **levels,
         c_comp=float(np.mean(list(raw.c_comp.values()))),
         c_comp_states=dict(raw.c_comp),
     )

@@ -27,6 +27,10 @@ class Cell:
     twin: str | None = None
 
     @property
+    def receiver(self):
+        return self.model_type in ("Input", "I/O")
+
+    @property
     def short(self):
         return self.name.removeprefix("sg13g2_IOPad").lower()
 
@@ -42,7 +46,14 @@ CELLS = {
         Cell("sg13g2_IOPadIn", "Input", False, False, 20e-9),
     )
 }
-BUILT = ("sg13g2_IOPadOut16mA", "sg13g2_IOPadTriOut16mA")
+# The tri-state pads that serve only as the disabled reference of an output-only pad's clamps.
+REFERENCE_CELLS = {
+    cell.name: cell
+    for cell in (
+        Cell("sg13g2_IOPadTriOut4mA", "3-state", True, True, 100e-9),
+        Cell("sg13g2_IOPadTriOut30mA", "3-state", True, True, 20e-9),
+    )
+}
 
 COLUMN_CONDITIONS = {
     "typ": ("tt", 3.3, 25.0),
@@ -73,6 +84,13 @@ def condition(process, iovdd, temperature, clip=False):
 
 def column_conditions():
     return {column: condition(*values) for column, values in COLUMN_CONDITIONS.items()}
+
+
+def twin(cell):
+    """The disabled tri-state pad with the same output stage as an output-only pad."""
+    if cell.twin is None:
+        raise KitError(f"{cell.name} has no disabled twin")
+    return CELLS.get(cell.twin) or REFERENCE_CELLS[cell.twin]
 
 
 def cell(name):

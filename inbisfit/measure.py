@@ -12,6 +12,7 @@ LEAD = 0.5e-9
 TRANSIENT_STEP = 10e-12
 AC_BAND = (1e6, 1e9)
 FIXTURE = 50.0
+TRANSFER_STEP = 1e-3
 
 
 class MeasurementError(RuntimeError):
@@ -33,6 +34,15 @@ class Capture:
 
 
 @dataclass
+class Transfer:
+    """p2c against the pad voltage in one direction of a DC sweep, in the order of the sweep."""
+
+    voltage: np.ndarray
+    p2c: np.ndarray
+    vdd: float
+
+
+@dataclass
 class Raw:
     """What the benches measured at one condition, before extraction."""
 
@@ -40,6 +50,7 @@ class Raw:
     sweeps: dict = field(default_factory=dict)
     captures: dict = field(default_factory=dict)
     c_comp: dict = field(default_factory=dict)
+    transfers: dict = field(default_factory=dict)
 
 
 def libraries(kit, process, folder, header=None, netlist=None):
@@ -106,6 +117,19 @@ def tran_job(cell, process, conditions, libraries_text, netlist):
     return job
 
 
+def transfer_job(cell, process, conditions, libraries_text, netlist, offset=0.0):
+    """Slow DC sweeps of the pad up and down with the driver disabled, reading p2c."""
+    text = deck("transfer", libraries=libraries_text, vdd=conditions[0].vdd, iovdd=conditions[0].iovdd,
+                **_cell_values(cell, netlist))
+    job = Job(f"{cell.name} {process} p2c transfer", text)
+    for condition in conditions:
+        sources = _sources(condition, vc2p=0.0, ven=0.0, vpad=0.0)
+        bottom, top = f"{offset:.6g}", f"{condition.iovdd + offset:.6g}"
+        for analysis in (f"dc vpad {bottom} {top} {TRANSFER_STEP:g}", f"dc vpad {top} {bottom} {-TRANSFER_STEP:g}"):
+            job.runs.append(Run(sources, condition.temperature, analysis, ("v-sweep", "v(p2c)")))
+    return job
+
+
 def ac_job(cell, process, conditions, libraries_text, netlist):
     text = deck("ac", libraries=libraries_text, vdd=conditions[0].vdd, iovdd=conditions[0].iovdd,
                 **_cell_values(cell, netlist))
@@ -142,6 +166,14 @@ def capture(vectors, r_fixture, v_fixture):
     return Capture(table_time[distinct], table_voltage[distinct], r_fixture, v_fixture)
 
 
+def transfer(vectors, vdd):
+    voltage = np.real(vectors["v-sweep"])
+    p2c = np.real(vectors["v(p2c)"])
+    if voltage.size < 3 or voltage.shape != p2c.shape or not np.all(np.isfinite(p2c)):
+        raise MeasurementError("a p2c transfer sweep is empty or not finite")
+    return Transfer(voltage, p2c, vdd)
+
+
 def c_comp(vectors):
     """C_comp from the imaginary part of the pad admittance, averaged over the flat band.
 
@@ -161,13 +193,15 @@ def c_comp(vectors):
 
 
 def measure(cell, process, conditions, pool, folder, header=None, netlist=None, offset=0.0, kinds=None):
-    """Run the I-V, V-t and C_comp benches of one cell at one process corner, for every condition."""
+    """Run the I-V, V-t, p2c transfer and C_comp benches of one cell at one process corner, for every condition."""
     kit = pool.kit
     netlist = netlist or kit.netlist
     text = libraries(kit, process, folder, header, netlist)
     jobs = {"dc": dc_job(cell, process, conditions, text, netlist, offset)}
     if cell.output:
         jobs["tran"] = tran_job(cell, process, conditions, text, netlist)
+    if cell.receiver:
+        jobs["transfer"] = transfer_job(cell, process, conditions, text, netlist, offset)
     jobs["ac"] = ac_job(cell, process, conditions, text, netlist)
     return {kind: job for kind, job in jobs.items() if kinds is None or kind in kinds}
 
@@ -186,6 +220,9 @@ def collect(cell, conditions, jobs, results):
                     for fixture in ("ground", "supply"):
                         run, result = next(runs)
                         raw.captures[(edge, fixture)] = capture(result, FIXTURE, dict(run.sources)["vfixture"])
+            elif kind == "transfer":
+                for direction in ("up", "down"):
+                    raw.transfers[direction] = transfer(next(runs)[1], raw.condition.vdd)
             else:
                 for name, _, _ in states(cell):
                     raw.c_comp[name] = c_comp(next(runs)[1])

@@ -6,7 +6,7 @@ from inbisfit.runner import Job, Pool, Run
 
 STEP = 0.01
 CASES = [("sg13g2_IOPadOut16mA", "low"), ("sg13g2_IOPadTriOut16mA", "low"), ("sg13g2_IOPadTriOut16mA", "high"),
-         ("sg13g2_IOPadTriOut16mA", "disabled")]
+         ("sg13g2_IOPadTriOut16mA", "disabled"), ("sg13g2_IOPadIn", "disabled")]
 
 
 @pytest.mark.ngspice

@@ -47,17 +47,18 @@ def test_unknown_cell_exits_two(kit, tmp_path):
     assert "Traceback" not in done.stderr
 
 
-def test_cell_not_built_exits_two(kit, tmp_path):
-    done = inbisfit("build", "sg13g2_IOPadIn", "--out", str(tmp_path / "out"), "--cache", str(tmp_path / "cache"))
+def test_reference_cell_is_no_model_and_exits_two(kit, tmp_path):
+    done = inbisfit("build", "sg13g2_IOPadTriOut4mA", "--out", str(tmp_path / "out"),
+                    "--cache", str(tmp_path / "cache"))
     assert done.returncode == 2
-    assert "inbisfit: sg13g2_IOPadIn is not built yet" in done.stderr
+    assert "inbisfit: unknown cell sg13g2_IOPadTriOut4mA" in done.stderr
 
 
 def test_every_cell_is_looked_up_before_a_build(kit, tmp_path):
-    done = inbisfit("build", "out16ma", "sg13g2_IOPadIn", "--out", str(tmp_path / "out"),
+    done = inbisfit("build", "out16ma", "sg13g2_IOPadTriOut4mA", "--out", str(tmp_path / "out"),
                     "--cache", str(tmp_path / "cache"))
     assert done.returncode == 2
-    assert "inbisfit: sg13g2_IOPadIn is not built yet" in done.stderr
+    assert "inbisfit: unknown cell sg13g2_IOPadTriOut4mA" in done.stderr
     assert not (tmp_path / "out").exists()
 
 

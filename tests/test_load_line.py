@@ -6,7 +6,8 @@ import pytest
 from inbisfit.compare import state_total
 from inbisfit.ibis import read
 
-MODELS = sorted((Path(__file__).resolve().parents[1] / "models").glob("*.ibs"))
+MODELS = [path for path in sorted((Path(__file__).resolve().parents[1] / "models").glob("*.ibs"))
+          if "[Rising Waveform]" in path.read_text()]
 
 
 def load_line_level(tables, column, state, iovdd, r_fixture, v_fixture):

@@ -49,7 +49,8 @@ def test_every_deck_declares_and_ties_the_substrate(kit, tmp_path, header):
     header = header and tmp_path / header
     for cell in kits.CELLS.values():
         jobs = measure.measure(cell, "ss", [R11], Pool(kit, tmp_path / "run"), tmp_path, header, kit.netlist)
-        assert set(jobs) == ({"dc", "tran", "ac"} if cell.output else {"dc", "ac"})
+        expected = {"dc", "ac"} | ({"tran"} if cell.output else set()) | ({"transfer"} if cell.receiver else set())
+        assert set(jobs) == expected
         for job in jobs.values():
             lines = job.deck.splitlines()
             netlist = lines.index(f".include {kit.netlist}")
