@@ -5,7 +5,7 @@ from pathlib import Path
 from .build import BuildError, build
 from .extract import ExtractionError
 from .ibis import check
-from .kit import KitError, cell as find_cell
+from .kit import CELLS, KitError, cell as find_cell
 from .measure import MeasurementError
 from .ngspice import NgspiceError
 from .runner import SimulationError
@@ -14,9 +14,10 @@ FAILURES = (BuildError, ExtractionError, KitError, MeasurementError, NgspiceErro
 
 
 def _build(arguments):
-    for cell in arguments.cells:
+    cells = arguments.cells or list(CELLS)
+    for cell in cells:
         find_cell(cell)
-    for cell in arguments.cells:
+    for cell in cells:
         build(cell, arguments.out, arguments.jobs, arguments.cache)
     return 0
 
@@ -45,7 +46,8 @@ def parser():
     top = argparse.ArgumentParser(prog="inbisfit", description="IBIS models of the IHP SG13G2 I/O pads from ngspice")
     commands = top.add_subparsers(dest="command", required=True)
     one = commands.add_parser("build", help="simulate cells at the typ, min and max conditions and write their models")
-    one.add_argument("cells", nargs="+", metavar="cell", help="cell name, such as sg13g2_IOPadOut16mA or out16ma")
+    one.add_argument("cells", nargs="*", metavar="cell",
+                     help="cell name, such as sg13g2_IOPadOut16mA or out16ma (default: every cell)")
     one.add_argument("--out", default="build", help="output folder (default: build)")
     one.add_argument("--jobs", type=int, default=None, help="worker processes (default: the number of cores)")
     one.add_argument("--cache", default=None, help="run cache (default: $INBISFIT_CACHE or ~/.cache/inbisfit)")

@@ -132,3 +132,10 @@ def test_failed_run_exits_two_and_keeps_the_cache(kit, tmp_path, monkeypatch):
     assert sorted(jobs) == ["ac", "dc", "tran"]
     pool.map(list(jobs.values()))
     assert (pool.hits, pool.misses) == (8, 0)
+
+
+def test_build_without_a_cell_builds_every_cell(monkeypatch):
+    built = []
+    monkeypatch.setattr(cli, "build", lambda cell, *arguments: built.append(cell))
+    assert cli.main(["build", "--out", "unused"]) == 0
+    assert built == list(kits.CELLS)
