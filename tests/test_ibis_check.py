@@ -229,7 +229,8 @@ def test_model_name_length(length, expected):
         ("1      pad          buffer", f"1      pad          {model}"),
         ("[Model]         buffer", f"[Model]         {model}"),
     )
-    assert found(text) == ([("columns", line_of(text, "1      pad"))] if expected else [])
+    lines = [line_of(text, "1      pad"), line_of(text, "[Model]")]
+    assert found(text) == ([("columns", line) for line in sorted(lines)] if expected else [])
 
 
 def test_pin_model_not_in_file():

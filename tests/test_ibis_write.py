@@ -261,6 +261,18 @@ def test_signal_name_length(length, fails):
         assert format_messages(text, model.file_name) == []
 
 
+@pytest.mark.parametrize("length, fails", [(6, True), (5, False)])
+def test_pin_name_length(length, fails):
+    pin = "p" * length
+    model = model_data()
+    model.pins = model.pins + [(pin, "spare", "GND")]
+    if fails:
+        with pytest.raises(ValueError, match="over 5"):
+            write_model(model)
+    else:
+        assert format_messages(write_model(model), model.file_name) == []
+
+
 @pytest.mark.parametrize("length, fails", [(37, True), (36, False)])
 def test_model_name_length(length, fails):
     # The file is named after the model, and [File Name] allows 40 characters with ".ibs".

@@ -413,6 +413,8 @@ class Reader:
         if len(tokens) != 1:
             self.report(line, "columns", f"[Model] has {len(tokens)} names, not one")
         name = tokens[0] if tokens else ""
+        if len(name) > NAME_LENGTH:
+            self.report(line, "columns", f"the model name {name} is over {NAME_LENGTH} characters")
         if any(model.name == name for model in self.ibis.models):
             self.report(line, "keyword", f"the model {name} is repeated")
         self.model = Model(name, line)
