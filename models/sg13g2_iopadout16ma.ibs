@@ -10,9 +10,9 @@
          max: ff, iovdd 3.6 V, vdd 1.32 V, -40 C.
          Every table comes from ngspice runs of the kit netlist at the condition
            of its own column.
-         Transient runs include a copy of the kit's diodes.lib with the transit
-           time of darea and dperim set to 0, because ngspice-45 cannot finish a
-           pad transient with the kit's 0.7 us.
+         Every run includes a copy of the kit's diodes.lib with the transit time
+           of darea and dperim set to 0, because ngspice-45 cannot finish a pad
+           transient with the kit's 0.7 us.
          Waveform time 0 lies 0.5 ns before the 50% point of a 100 ps ramp on
            c2p.
          Package parasitics are not modelled yet and are zero.

@@ -7,7 +7,8 @@ import pytest
 from inbisfit import kit as kits
 from inbisfit.ibis import read
 
-MODEL = Path(__file__).resolve().parents[1] / "models" / "sg13g2_iopadout16ma.ibs"
+MODELS = Path(__file__).resolve().parents[1] / "models"
+DRIVERS = [cell for cell in kits.CELLS.values() if cell.output]
 
 
 def document_table(text, heading):
@@ -38,10 +39,12 @@ def test_document_parser_fails_on_a_garbled_table():
         document_table("<html></html>", "Sink-current")
 
 
-def test_typ_pulldown_at_vcc_against_the_kit_document():
+@pytest.mark.parametrize("cell", DRIVERS, ids=lambda cell: cell.short)
+def test_typ_pulldown_at_vcc_against_the_kit_document(cell):
     kit = kits.Kit()
-    sink = document_table(kit.document.read_text(), "Sink-current")["sg13g2_IOPadOut16mA"]["NOM"] * 1e-3
-    model = read.read_model(MODEL.read_text())
+    sink = document_table(kit.document.read_text(), "Sink-current")[cell.name]["NOM"] * 1e-3
+    model = read.read_model((MODELS / f"{cell.name.lower()}.ibs").read_text())
     vcc = model["voltage_range"]["typ"]
     written = model["tables"]["pulldown"]["typ"].at(vcc)
+    print(f"{cell.name}: pulldown at Vcc {written * 1e3:.3f} mA, document NOM sink {sink * 1e3:g} mA")
     assert written == pytest.approx(sink, rel=0.05)

@@ -29,6 +29,7 @@ def test_waveform_end_levels_against_the_dc_load_line(path):
     # The end of each V-t capture comes from a transient; the load line from the DC sweeps of the same file.
     model = read.read_model(path.read_text())
     assert len(model["waveforms"]) == 4
+    worst = 0.0
     for edge, columns in model["waveforms"]:
         state = "high" if edge == "rising" else "low"
         for column, waveform in columns.items():
@@ -36,6 +37,8 @@ def test_waveform_end_levels_against_the_dc_load_line(path):
             level = load_line_level(model["tables"], column, state, iovdd, waveform.r_fixture, waveform.v_fixture)
             swing = np.ptp(waveform.voltage)
             assert waveform.voltage[-1] == pytest.approx(level, abs=0.01 * swing), (edge, column, waveform.v_fixture)
+            worst = max(worst, abs(waveform.voltage[-1] - level) / swing * 100)
+    print(f"{path.name}: end levels at most {worst:.3f}% of the swing off the load line")
 
 
 def test_load_line_by_hand():

@@ -88,9 +88,9 @@ RAMP = (0.4, 0.8, 200e-6)
 @pytest.mark.ngspice
 @pytest.mark.parametrize("name", ["sg13g2_IOPadIn", "sg13g2_IOPadInOut30mA"])
 def test_thresholds_against_a_slow_transient_ramp(tmp_path, name):
-    # Ramp the pad at 2 mV/us up and back down. The receiver lags a faster ramp by tens of millivolts
-    # (24 mV at 1.65 V/us), because near its threshold its gain node slews slowly. Half a millivolt is a
-    # third of the 1.65 mV between Vinl and Vinh at typ, so an exchange of the two fails too.
+    # Ramp the pad at 2 mV/us up and back down, because the receiver lags a faster ramp by far more than
+    # the allowance. Half a millivolt is a third of the 1.65 mV between Vinl and Vinh at typ, so an
+    # exchange of the two fails too.
     kit = kits.Kit()
     cell = kits.cell(name)
     condition = kits.column_conditions()["typ"]
