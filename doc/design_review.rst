@@ -31,7 +31,7 @@ First plan
      - The planted wrong-sign clamp changes only the pulldown table, and no passing item turns failing.
      - high
      - The model bench sums the written tables and compares them with a direct sweep without the extraction code. With the S1 extraction a wrong sign in the shared subtraction moves the low state by twice the ground clamp, about 8.7 mA at -1.2 V for Out16mA at typ.
-     - Open. The bench exists; the fault entry comes with the writer's planted faults.
+     - Covered by the [[fault]] entry clamp_sign, whose patch tests/faults/clamp_sign.patch adds the clamps in the shared subtraction. It turns out16ma_total_current from passing to failing at every corner, with 82.7% at typ, 119.7% at min and 63.9% at max (.ci/run). The ground clamp of the sample Out16mA model is -4.33 mA at -1.2 V at typ, so the low state moves by 8.65 mA there.
    * - R4
      - A fixed Vcc / 2 threshold has no crossing into 40 ohm to ground, and falls on a plateau of the open line.
      - high
@@ -89,7 +89,7 @@ Second review
      - Held for the plan. InOut30mA's rows hold no input thresholds, so its model could pass with none and a reader would assume 0.8 V and 2.0 V. A DC sweep of InOut30mA with c2p_en low at typ, up and down in 5 mV steps, shows p2c at 10% of vdd at 0.586 V and at 90% at 0.590 V of the pad, with no hysteresis, because the receiver is an inverter on the 1.2 V core supply. Both assumed values would be wrong.
      - medium
      - Vinl and Vinh of the I/O pad with c2p_en low are to be measured, fitted and compared at the held-out conditions. The checker already makes their absence from an Input or I/O model an error.
-     - The checker's input rule is covered by test_ibis_check. The project row inout30ma_heldout_input_threshold stands on the pending list.
+     - The checker's input rule is covered by test_ibis_check. The InOut30mA model carries Vinl and Vinh of each column, measured as F4 gives them (test_thresholds). The project row inout30ma_heldout_input_threshold stands on the pending list until the held-out benches exist.
    * - S3
      - Held for the plan. Out16mA's typ pulldown extended from -1.2 V to -3.6 V by the raw sweep's end slope (17.8 mA/V) reaches about -64 mA, so 2% of that peak lets a drive current at Vcc be 8% wrong.
      - medium
@@ -122,12 +122,12 @@ Review of the changed plan
      - If the line difference were computed by the shared subtraction, the planted wrong sign could flip the clamp, zero it by the sign rule and cancel itself.
      - medium
      - The line difference is computed in line_clamp, apart from the shared subtraction that the fault patches.
-     - Open until the fault entry exists. The expected figure is in R3.
+     - Covered by the fault entry clamp_sign of R3. line_clamp computes its own difference, and the patched subtraction leaves the clamps as they were.
    * - F4
      - Vinl and Vinh taken as the last low and first high reading of hysteretic sweeps can be inverted, and IBIS 5.0 gives [Model] one value for each. The I/O pad has no hysteresis (S2), so its two switch points coincide.
      - medium
      - Vinl is to be the pad voltage at which p2c leaves its low level and Vinh the one at which it reaches its high level, with the levels set at 10% and 90% of vdd, so that Vinl lies below Vinh without hysteresis too. The typ value goes into [Model], and min and max into [Model Spec]. The checker already requires Vinl below Vinh.
-     - Open, with the input pads.
+     - Covered by test_thresholds. The DC sweeps of the In and InOut30mA pads at typ give Vinl 0.58804 V and Vinh 0.58969 V, and a ramp of 2 mV/us up and down gives 0.58787 V and 0.58960 V. Both models carry [Model Spec], and the checker's input rule checks each of its columns.
    * - F5
      - The wider sweep was not recorded, and the zero rule read inverted.
      - low

@@ -1,7 +1,32 @@
 The inbisfit method
 ===================
 
-inbisfit turns ngspice runs of the sg13g2_io transistor netlist into IBIS 5.0 models. It follows the Teraspeed measurement process ("Measurement Based IBIS Modeling Process", pages 5, 7 and 9) with a simulated fixture in place of the bench. This manual describes the method as built. It covers sg13g2_IOPadOut16mA (Model_type Output) and sg13g2_IOPadTriOut16mA (Model_type 3-state) at the three IBIS columns.
+inbisfit turns ngspice runs of the sg13g2_io transistor netlist into IBIS 5.0 models. It follows the Teraspeed measurement process ("Measurement Based IBIS Modeling Process", pages 5, 7 and 9) with a simulated fixture in place of the bench. This manual describes the method as built. It covers the six first cells at the three IBIS columns.
+
+.. list-table::
+   :header-rows: 1
+
+   * - cell
+     - Model_type
+     - clamps from
+   * - sg13g2_IOPadOut4mA
+     - Output
+     - the driven sweeps, by the line method
+   * - sg13g2_IOPadOut16mA
+     - Output
+     - the driven sweeps, by the line method
+   * - sg13g2_IOPadOut30mA
+     - Output
+     - the driven sweeps, by the line method
+   * - sg13g2_IOPadTriOut16mA
+     - 3-state
+     - the sweep with c2p_en low
+   * - sg13g2_IOPadInOut30mA
+     - I/O
+     - the sweep with c2p_en low
+   * - sg13g2_IOPadIn
+     - Input
+     - the pad sweep
 
 Data flow
 ---------
@@ -16,17 +41,17 @@ Data flow
      - inbisfit/kit.py
      - cell records, corner library lines, the diode copy, the conditions of the columns
    * - decks
-     - inbisfit/decks/dc.sp, tran.sp, ac.sp
+     - inbisfit/decks/dc.sp, tran.sp, ac.sp, transfer.sp
      - SPICE deck templates, filled per cell and process corner
    * - simulate
      - inbisfit/ngspice.py, inbisfit/runner.py
      - vectors of each run, cached
    * - measure
      - inbisfit/measure.py
-     - I-V sweeps, V-t captures and C_comp at each condition
+     - I-V sweeps, V-t captures, p2c transfers and C_comp at each condition
    * - extract
      - inbisfit/extract.py
-     - the I-V tables, waveforms and [Ramp] of one IBIS column
+     - the I-V tables, waveforms, [Ramp], C_comp, Vinl and Vinh of one IBIS column
    * - write
      - inbisfit/ibis/write.py
      - the .ibs file
@@ -34,7 +59,7 @@ Data flow
      - inbisfit/ibis/check.py
      - the checker's messages with line numbers, and the peer reader's
 
-``inbisfit build CELL`` runs all stages for the typ, min and max columns, writes ``build/models/CELL.ibs`` in lower case, checks it and fails on any message. It also copies the kit netlist verbatim to ``build/netlist/sg13g2_io.spi``, characterises from that copy, and leaves the copy for the sign-off. ``inbisfit check FILE`` runs the checker and the peer reader on any file.
+``inbisfit build CELL`` runs all stages for the typ, min and max columns of each named cell, or of every cell when none is named. It writes ``build/models/CELL.ibs`` in lower case, checks it and fails on any message. The file stays in place when the check fails, so that its messages can be read against it. It also copies the kit netlist verbatim to ``build/netlist/sg13g2_io.spi``, characterises from that copy, and leaves the copy for the sign-off. ``inbisfit check FILE`` runs the checker and the peer reader on any file.
 
 Conditions
 ----------
@@ -113,20 +138,24 @@ Current is positive into the pad.
      - c2p high
      - DC sweep in 25 mV steps
      - -1.2 V to Vcc + 1.2 V
-   * - disabled state (TriOut16mA)
-     - c2p_en low
+   * - disabled state
+     - c2p_en low (TriOut16mA, InOut30mA), or the In pad
      - DC sweep in 25 mV steps
      - -1.2 V to Vcc + 1.2 V
+   * - p2c transfer (InOut30mA with c2p_en low, In)
+     - c2p low
+     - DC sweeps up and down in 1 mV steps, p2c loaded with 10 fF
+     - 0 V to Vcc
    * - rising and falling into 50 ohm to ground
      - 100 ps ramp on c2p, 50% point at 1 ns
      - 50 ohm to iovss
-     - 0.5 ns before the 50% point, for the cell's window (20 ns for Out16mA)
+     - 0.5 ns before the 50% point, for the cell's window (100 ns for Out4mA, 20 ns for the others)
    * - rising and falling into 50 ohm to Vcc
      - as above
      - 50 ohm to iovdd
      - as above
    * - C_comp
-     - output held low and held high, and disabled where the pad has that state
+     - output held low and held high, and disabled where the pad has that state. The In pad has only the last.
      - AC source at the pad, 10 points a decade
      - 1 MHz to 1 GHz
 
@@ -134,7 +163,7 @@ Both driven states are swept over the same range, which is wider than the Terasp
 
 All four captures share one time reference, the 50% point of the c2p ramp. Each waveform table starts 0.5 ns before it and has the cell's window as its length, so the relative timing of the four tables is kept.
 
-C_comp is the imaginary part of the pad admittance over 2 pi f, averaged over the points where it lies within 2% of its median over the sweep. Fewer than three such points fail the measurement. The pad is held at 0 V in the low and disabled states and at Vcc in the high state. The written C_comp of each column is the mean over the states, and [Notes] gives each state's value.
+C_comp is the imaginary part of the pad admittance over 2 pi f, averaged over the points where it lies within 2% of its median over the sweep. Fewer than three such points fail the measurement. The pad is held at 0 V in the low and disabled states and at Vcc in the high state. The written C_comp of each column is the mean over the states, and [Notes] gives each state's value where there is more than one.
 
 Extraction
 ----------
@@ -157,7 +186,16 @@ For a pad with a disabled state the clamps are the disabled sweep itself.
 * The ground clamp is the disabled sweep up to Vcc, with the leakage between the rails, and holds its value at Vcc above it. The power clamp is the rest of the sweep, zero up to Vcc.
 * The pulldown and pullup are the low and high sweeps less the disabled sweep, point by point on the common range from -1.2 V to Vcc + 1.2 V, by the same shared subtraction.
 
+The clamps of the In pad, which has no driver, are its pad sweep split at Vcc in the same way.
+
 Every table is extended only after the subtraction. No clamp current is then counted twice, and none is taken away that the driven sweep never saw. At typ the TriOut16mA pulldown rises from 16.01 mA at Vcc to 16.60 mA at Vcc + 1.2 V, where the power clamp carries 11.11 mA (tests/cases/triout16ma_typ_sweeps.csv, made by tests/cases/generate_sweeps.py).
+
+Input thresholds
+~~~~~~~~~~~~~~~~
+
+Vinl and Vinh of a pad with a receiver come from its p2c transfer, with the driver disabled. Vinl is the pad voltage below which p2c stays under 10% of vdd, and Vinh the one above which it stays over 90%. Each is the crossing interpolated linearly between the sweep points, and the worse of the sweeps up and down, the lower for Vinl and the higher for Vinh. A sweep in which p2c does not run from under 10% to over 90% of vdd fails the extraction, and so does an inverting receiver. Vinl lies below Vinh with no hysteresis too. The receivers of both pads have none, and their thresholds are 1.65 mV apart at typ.
+
+The thresholds are slow DC values. A faster edge switches the receiver later, because near its threshold the receiver's gain node slews slowly. test_thresholds ramps the pad of both pads at typ at 2 mV/us up and back down and reads the thresholds from the ramp in the same way. It gives Vinl 0.58787 V and Vinh 0.58960 V against 0.58804 V and 0.58969 V from the DC sweeps, and allows 0.5 mV.
 
 Extension and [Ramp]
 ~~~~~~~~~~~~~~~~~~~~
@@ -169,7 +207,7 @@ Each table is then continued from its end points to -Vcc and 2 Vcc with the slop
 IBIS file
 ---------
 
-One file is written for each cell, named in lower case with [File Name] equal to it. It holds [IBIS Ver] 5.0, [File Rev], [Date] of the run, [Source] with the kit's change log heading, the digest of its pad netlist and the ngspice version, [Notes] with the condition of each column, the diode copy and the command that made the file, and [Disclaimer]. [Component] lists [Manufacturer], a zero [Package] and [Pin] with the pad, iovdd, iovss, vdd and vss. [Model] gives Model_type, C_comp, [Voltage Range], [Temperature Range], the four I-V tables, [Ramp] and the four waveforms.
+One file is written for each cell, named in lower case with [File Name] equal to it. It holds [IBIS Ver] 5.0, [File Rev], [Date] of the run, [Source] with the kit's change log heading, the digest of its pad netlist and the ngspice version, [Notes] with the condition of each column, the diode copy and the command that made the file, and [Disclaimer]. [Component] lists [Manufacturer], a zero [Package] and [Pin] with the pad, iovdd, iovss, vdd and vss. [Model] gives Model_type, C_comp, [Voltage Range], [Temperature Range], the I-V tables, and for a pad with a driver [Ramp] and the four waveforms. An Input or I/O model gives the typ Vinl and Vinh in [Model] and the values of all three columns in [Model Spec], which follows [Temperature Range]. The In pad has [GND Clamp] and [POWER Clamp] only.
 
 The writer keeps lines within 80 characters of 7-bit ASCII and writes numbers with 6 significant digits and the IBIS suffixes T, G, k, m, u, n, p and f, never M or meg. The three columns of a table share one voltage or time column. The writer chooses the rows from the union of the columns' own points so that linear interpolation of each column stays within 0.1% of that column's largest current or swing, with at most 100 rows for an I-V table and 1000 for a waveform. It always keeps both end points and 0 V.
 
@@ -188,7 +226,7 @@ The project's checker reads a file back and reports each broken rule with its li
    * - line_length
      - a line over 80 characters
    * - keyword
-     - an unknown or repeated keyword, a missing required keyword, a keyword out of order, [IBIS Ver] other than 5.0
+     - an unknown or repeated keyword or [Model Spec] subparameter, a missing required keyword, a keyword out of order, [IBIS Ver] other than 5.0
    * - file_name
      - [File Name] not equal to the file's name, not in lower case or over 40 characters
    * - columns
@@ -204,7 +242,7 @@ The project's checker reads a file back and reports each broken rule with its li
    * - range
      - [Pulldown] and [Pullup] short of -Vcc to 2 Vcc, [GND Clamp] short of -Vcc to Vcc, [POWER Clamp] short of -Vcc to 0 on its own axis, with Vcc the largest [Voltage Range] column and 1 mV allowed
    * - input
-     - an Input or I/O model without Vinl and Vinh, with Vinl not below Vinh, or with either outside 0 to Vcc
+     - an Input or I/O model without Vinl and Vinh in [Model], Vinl not below Vinh, either outside 0 V to Vcc of its column, or a typ column of [Model Spec] that differs from [Model] by more than the rounding of six significant digits
    * - ramp
      - a model with a driver but no [Ramp] or no R_load
    * - waveform
@@ -231,7 +269,7 @@ The peer reader is the IBIS parser of pyibis-ami. A parse failure is one message
 Sign-off
 --------
 
-``signoff/sg13g2_io.toml`` includes the locked limits, names the verbatim netlist copy ``build/netlist/sg13g2_io.spi`` and holds the command benches model_out16ma and model_triout16ma and the project's own rows. Both run ``benches/model.py`` with the cell's name. A bench runs at the typ, min and max corners. It includes $SIGNOFF_HEADER and $SIGNOFF_NETLIST in its decks, with the diode copy ahead of them, and uses an empty cache under $SIGNOFF_DIR.
+``signoff/sg13g2_io.toml`` includes the locked limits, names the verbatim netlist copy ``build/netlist/sg13g2_io.spi`` and holds a command bench model_CELL for each of the six cells, the project's own rows and the planted faults. Each bench runs ``benches/model.py`` with the cell's name. A bench runs at the typ, min and max corners. It includes $SIGNOFF_HEADER and $SIGNOFF_NETLIST in its decks, with the diode copy ahead of them, and uses an empty cache under $SIGNOFF_DIR.
 
 .. list-table::
    :header-rows: 1
@@ -252,10 +290,50 @@ Sign-off
      - the same error for the high state below 0 V and the low state above Vcc, for an output-only pad (project row out16ma_off_transistor)
      - 2
    * - clamp_extraction_error_pct_of_peak
-     - the written clamps of an output-only pad against a direct sweep of its disabled twin, in % of the twin's peak
+     - the written clamps of an output-only pad against a direct sweep of its disabled twin (TriOut4mA, TriOut16mA or TriOut30mA), in % of the twin's peak
      - 2, reported only
+   * - threshold_error_pct
+     - the worse of Vinl and Vinh of [Model Spec] in the corner's column against a direct p2c transfer, in %, for InOut30mA and In. vinl_error_pct and vinh_error_pct give each.
+     - reported only
 
-The direct sweep lies half a step off the build's grid, so that the written table is judged between its rows too. The bench sums the written tables without the extraction code. A driven state's point is taken in % of that state's peak in its own region, below 0 V, from 0 to Vcc or above Vcc, so that the large currents past the rails don't hide an error of the drive current. A clamp-only state is taken in % of its peak over the sweep. A current that is not finite or a region with no current fails the bench. The bench also refuses a file whose column lies at another condition than the corner.
+The direct sweep lies half a step off the build's grid, so that the written table is judged between its rows too. The bench sums the written tables without the extraction code. A driven state's point is taken in % of that state's peak in its own region, below 0 V, from 0 to Vcc or above Vcc, so that the large currents past the rails don't hide an error of the drive current. A clamp-only state is taken in % of its peak over the sweep. A current that is not finite or a region with no current fails the bench. The bench also refuses a file whose column lies at another condition than the corner. The direct p2c transfer also lies half a step off the build's grid. The bench reads its thresholds with the extraction's own function, which test_thresholds checks against a slow ramp.
+
+Planted faults
+~~~~~~~~~~~~~~
+
+Each planted fault is a [[fault]] entry of ``signoff/sg13g2_io.toml``. signoff applies its patch from ``tests/faults/`` to a copy of the project, runs ``tests/faults/build.sh sg13g2_IOPadOut16mA`` there, and runs the row that the entry names, which must then fail. The script rebuilds the model in the copy with the copy's cache. It keeps the file that the build wrote when only the checker objected, because the build exits with 2 after writing a file that breaks a rule and the row must judge that file. A build that writes no file fails the entry.
+
+.. list-table::
+   :header-rows: 1
+
+   * - entry
+     - patch
+     - row that must fail
+     - worst figure
+   * - clamp_sign
+     - the shared subtraction of extract.py adds the clamps
+     - out16ma_total_current
+     - 119.7%
+   * - swapped_pullup_pulldown_current
+     - the writer puts the pullup under [Pulldown] and the pulldown under [Pullup]
+     - out16ma_total_current
+     - 203.3%
+   * - swapped_pullup_pulldown_checker
+     - the same patch
+     - out16ma_checker
+     - 22 messages
+   * - exchanged_fixtures
+     - the writer gives each waveform the V_fixture of the other waveform of its edge
+     - out16ma_checker
+     - 30 messages
+   * - milliampere_as_ampere
+     - the writer puts every I-V current in mA into columns that IBIS reads in A
+     - out16ma_total_current
+     - 99901.6%
+
+The figures are from the same run of .ci/run as the results below. Each row fails at all three corners.
+
+The build's own check refuses all four patched files too, so a user never gets such a file without messages. The fault "output stage NMOS length doubled" comes with playback and stands on the pending list.
 
 Pending list
 ~~~~~~~~~~~~
@@ -295,45 +373,126 @@ Results
 
 The figures below come from one run of ``.ci/run`` on a clean clone of main, the run that built the sample models in ``models/``. The tests and the model benches give the same figures on a rerun, because every run is deterministic.
 
+The bench figures are errors in %, each the worst of its bench at that corner, and the names leave out the suffixes _error_pct_of_peak and _error_pct.
+
 .. list-table::
    :header-rows: 1
 
-   * - figure
+   * - bench figure
      - typ
      - min
      - max
-   * - Out16mA total_current_error_pct_of_peak
+   * - Out4mA total_current
+     - 0.29
+     - 0.35
+     - 0.27
+   * - Out16mA total_current
      - 0.29
      - 0.35
      - 0.26
-   * - Out16mA clamp_extraction_error_pct_of_peak
+   * - Out30mA total_current
+     - 0.29
+     - 0.35
+     - 0.26
+   * - TriOut16mA total_current
+     - 0.73
+     - 0.58
+     - 0.47
+   * - InOut30mA total_current
+     - 0.73
+     - 0.58
+     - 0.47
+   * - In total_current
+     - 0.55
+     - 0.42
+     - 0.72
+   * - Out4mA clamp_extraction
+     - 1.66
+     - 0.92
+     - 4.42
+   * - Out16mA clamp_extraction
      - 1.76
      - 0.98
      - 4.59
-   * - Out16mA swept pulldown at Vcc
-     - 16.009 mA
+   * - Out30mA clamp_extraction
+     - 1.77
+     - 0.98
+     - 4.62
+   * - InOut30mA threshold
+     - 0.049
+     - 0.062
+     - 0.041
+   * - In threshold
+     - 0.049
+     - 0.062
+     - 0.041
+
+The written values are read from the sample models.
+
+.. list-table::
+   :header-rows: 1
+
+   * - written value
+     - typ
+     - min
+     - max
+   * - Out4mA pulldown at Vcc
+     - 4.001 mA
+     - 2.366 mA
+     - 6.065 mA
+   * - Out16mA pulldown at Vcc
+     - 16.004 mA
      - 9.466 mA
      - 24.262 mA
+   * - Out30mA pulldown at Vcc
+     - 30.008 mA
+     - 17.748 mA
+     - 45.491 mA
+   * - TriOut16mA pulldown at Vcc
+     - 16.007 mA
+     - 9.466 mA
+     - 24.263 mA
+   * - InOut30mA pulldown at Vcc
+     - 30.014 mA
+     - 17.748 mA
+     - 45.494 mA
+   * - Out4mA C_comp
+     - 140.7 fF
+     - 149.4 fF
+     - 134.6 fF
    * - Out16mA C_comp
      - 254.3 fF
      - 265.7 fF
      - 247.2 fF
-   * - TriOut16mA total_current_error_pct_of_peak
-     - 0.73
-     - 0.58
-     - 0.47
-   * - TriOut16mA written pulldown at Vcc
-     - 16.007 mA
-     - 9.466 mA
-     - 24.263 mA
+   * - Out30mA C_comp
+     - 386.7 fF
+     - 401.3 fF
+     - 378.6 fF
    * - TriOut16mA C_comp
      - 225.8 fF
      - 237.1 fF
      - 218.3 fF
+   * - InOut30mA C_comp
+     - 352.1 fF
+     - 366.2 fF
+     - 343.6 fF
+   * - In C_comp
+     - 120.8 fF
+     - 128.0 fF
+     - 115.5 fF
+   * - Vinl of In and InOut30mA
+     - 0.58804 V
+     - 0.56001 V
+     - 0.61280 V
+   * - Vinh of In and InOut30mA
+     - 0.58969 V
+     - 0.56135 V
+     - 0.61479 V
 
-The worst TriOut16mA state is the disabled one in every column. Its clamps rise steeply past the rails, and the bench takes them half a step off the written rows. The kit's drive strength document gives 16.0 mA of sink current for Out16mA at its NOM condition. The document doesn't state NOM's supply and temperature, and the project takes it as the typ column. The clamp extraction misses the specification's 2% at max and stands on the pending list with its figure.
+The worst state of TriOut16mA and InOut30mA is the disabled one in every column. Its clamps rise steeply past the rails, and the bench takes them half a step off the written rows. The three output-only pads give total-current figures within 0.01 of each other at each corner. Their output stages differ only in the number of equal output transistors, 2, 8 and 15 NMOS fingers of 4.4 um, and the cause of the near match has not been studied. The kit's drive strength document gives 4.0, 16.0 and 30.0 mA of sink current at its NOM condition for the pads of those strengths, and test_kit_document compares the written typ pulldown at Vcc of each driver with it. The document doesn't state NOM's supply and temperature, and the project takes it as the typ column. The clamp extraction misses the specification's 2% at max for all three output-only pads and stands on the pending list with its figures. The In pad and the receiver of InOut30mA give the same thresholds to the last digit.
 
-Two figures of the file that the sign-off does not simulate again are checked by a second calculation in the tests.
+Three kinds of figure of the file that the sign-off does not simulate again are checked by a second calculation in the tests.
 
-* C_comp at typ was measured again from the charge of a 10 mV step at the pad from its held level, less the state's conductive current (test_c_comp_charge, which prints both). For Out16mA held low and TriOut16mA held low it gave 206.15 fF against 203.82 fF from the admittance, for TriOut16mA held high 301.70 fF against 304.79 fF, and disabled 168.84 fF against 168.68 fF.
-* The end level of each of the four waveforms in each column of each sample model was compared with the point where the written I-V tables of its state meet its fixture's load line (test_load_line, by a bisection of its own). The worst difference was 0.07% of the swing for Out16mA and 0.11% for TriOut16mA.
+* C_comp at typ was measured again from the charge of a 10 mV step at the pad from its held level, less the state's conductive current (test_c_comp_charge, which prints both). For Out16mA held low and TriOut16mA held low it gave 206.15 fF against 203.82 fF from the admittance, for TriOut16mA held high 301.70 fF against 304.79 fF, disabled 168.84 fF against 168.68 fF, and for the In pad 120.84 fF against 120.79 fF.
+* The end level of each of the four waveforms in each column of each sample model with a driver was compared with the point where the written I-V tables of its state meet its fixture's load line (test_load_line, by a bisection of its own, which prints the worst). The worst difference was 0.073% of the swing for Out4mA, 0.070% for Out16mA, 0.097% for Out30mA, 0.111% for TriOut16mA and 0.127% for InOut30mA.
+* Vinl and Vinh at typ were read again from a slow transient ramp, as given under Input thresholds (test_thresholds).

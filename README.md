@@ -2,20 +2,20 @@
 
 inbisfit builds IBIS models of the IHP SG13G2 I/O pads (library sg13g2_io of the ihp-sg13g2 kit) from ngspice runs of the kit's transistor netlist. It simulates each pad the way the Teraspeed measurement process measures a part on the bench, turns the runs into the IBIS tables, writes a checked IBIS 5.0 file with typ, min and max columns, and reads it back with its own checker and with a peer parser.
 
-This release builds sg13g2_IOPadOut16mA (Output) and sg13g2_IOPadTriOut16mA (3-state) at the three IBIS columns. The other cells, the surrogate that predicts models at conditions never simulated, playback in ngspice and the comparison with the kit's tables are listed in signoff/pending.
+This release builds the six first cells at the three IBIS columns: sg13g2_IOPadOut4mA, sg13g2_IOPadOut16mA and sg13g2_IOPadOut30mA (Output), sg13g2_IOPadTriOut16mA (3-state), sg13g2_IOPadInOut30mA (I/O) and sg13g2_IOPadIn (Input). The other cells, the surrogate that predicts models at conditions never simulated, playback in ngspice and the comparison with the kit's tables are listed in signoff/pending.
 
 ## On a fresh machine
 
-Build and check the Out16mA and TriOut16mA models:
+Build and check the models of all six cells:
 
     python3 -m venv build/venv && . build/venv/bin/activate && pip install -e ".[test]"
-    inbisfit build sg13g2_IOPadOut16mA sg13g2_IOPadTriOut16mA
+    inbisfit build
 
 Run the tests:
 
     python -m pytest -q
 
-The first command writes build/models/sg13g2_iopadout16ma.ibs and sg13g2_iopadtriout16ma.ibs and a verbatim copy of the kit netlist in build/netlist/. `inbisfit check FILE` runs the project's checker and the peer reader on any IBIS file. `.ci/run` does all of this in a fresh environment with an empty cache and then runs the sign-off.
+The first command writes one file for each cell in build/models/, such as sg13g2_iopadout16ma.ibs, and a verbatim copy of the kit netlist in build/netlist/. `inbisfit build out16ma in` builds only the cells named. `inbisfit check FILE` runs the project's checker and the peer reader on any IBIS file. `.ci/run` does all of this in a fresh environment with an empty cache and then runs the sign-off.
 
 ## What the machine needs
 
