@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-This table records each finding on the plan, the fix and what covers it. The findings R1 to R10 come from the review of the first plan. S1 to S3 are the cases of the second review of the plan, each run here as the shortest simulation that shows it. F1 to F5 come from the review of the changed plan, which took the fix of S1 into the design. R11 to R16 come from the review of the plan after the first landing.
+This table records each finding on the plan, the fix and what covers it. The findings R1 to R10 come from the review of the first plan. S1 to S3 are the cases of the second review of the plan, each run here as the shortest simulation that shows it. F1 to F5 come from the review of the changed plan, which took the fix of S1 into the design. R11 to R16 come from the review of the plan after the first landing, and R17 from the review after the six cells.
 
 A finding is covered when its test or run exists and passes. An open finding names the part whose build covers it and stands on ``signoff/pending`` until then.
 
@@ -176,3 +176,21 @@ Review after the first landing
      - low
      - The test asserts no transient operating point, no failed stepping and both line ends at iovdd.
      - Covered by test_substrate (test_driver_and_receiver_reach_the_operating_point_at_r11, test_completed_gmin_stepping_passes).
+
+Review after the six cells
+--------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 27 25
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - R17
+     - The cache key hashed the deck text with the absolute paths of the output folder's netlist copy and of the run folder's diode copy in it. A build of a cell into a second output folder with the same cache simulated every run again. A cache path that is a file stopped the build with a traceback.
+     - medium
+     - Each file name that a deck or an included file gives is replaced in the key by the digest of the file it names. A cache path that is not a writable folder stops the build before any run with a message that names it and exit status 1.
+     - Covered by test_cli (test_second_output_folder_simulates_nothing, where the In pad's second build simulates none of its 12 runs and writes the same file, and test_cache_that_is_no_folder_exits_one) and test_runner (the same digest in another folder, a changed byte of each kind of named file, a changed source value and temperature, which still miss, and a cache path that is a file or lies below one).

@@ -8,7 +8,7 @@ from .ibis import check
 from .kit import CELLS, KitError, cell as find_cell
 from .measure import MeasurementError
 from .ngspice import NgspiceError
-from .runner import SimulationError
+from .runner import CacheError, SimulationError, cache_folder, prepare_cache
 
 FAILURES = (BuildError, ExtractionError, KitError, MeasurementError, NgspiceError, SimulationError)
 
@@ -17,6 +17,7 @@ def _build(arguments):
     cells = arguments.cells or list(CELLS)
     for cell in cells:
         find_cell(cell)
+    prepare_cache(arguments.cache or cache_folder())
     for cell in cells:
         build(cell, arguments.out, arguments.jobs, arguments.cache)
     return 0
@@ -62,6 +63,9 @@ def main(argv=None):
     arguments = parser().parse_args(argv)
     try:
         return arguments.run(arguments)
+    except CacheError as error:
+        print(f"inbisfit: {error}", file=sys.stderr)
+        return 1
     except FAILURES as error:
         print(f"inbisfit: {error}", file=sys.stderr)
         return 2

@@ -5,6 +5,7 @@ import multiprocessing
 import os
 import re
 import sys
+import tempfile
 from concurrent.futures import ProcessPoolExecutor
 from concurrent.futures.process import BrokenProcessPool
 from dataclasses import dataclass, field
@@ -17,9 +18,14 @@ from .ngspice import Ngspice, NgspiceError, library_path
 
 DECKS = Path(__file__).parent / "decks"
 INCLUDE = re.compile(r"^\s*\.(include|inc|lib)\s+(\"[^\"]+\"|'[^']+'|\S+)(?:\s+(\S+))?", re.I)
+FILE = re.compile(r"\bfile\s*=\s*(\"[^\"]+\"|'[^']+'|[^\s)]+)", re.I)
 
 
 class SimulationError(RuntimeError):
+    pass
+
+
+class CacheError(RuntimeError):
     pass
 
 
@@ -51,26 +57,12 @@ def deck(name, **values):
 
 
 def _reference(line):
-    """The file that a line pulls in, or None. A .lib line with one word opens a section and pulls in nothing."""
+    """The span of the file name that a line pulls in, or None. A .lib line with one word opens a section
+    and pulls in nothing."""
     match = INCLUDE.match(line)
     if not match or match.group(1).lower() == "lib" and not match.group(3):
         return None
-    return match.group(2)
-
-
-def _included(path, seen, digest):
-    path = Path(path)
-    if path in seen:
-        return
-    seen.add(path)
-    if not path.is_file():
-        raise SimulationError(f"the deck includes {path}, which is missing")
-    data = path.read_bytes()
-    digest.update(str(path).encode() + b"\0" + hashlib.sha256(data).digest())
-    for line in data.decode(errors="replace").splitlines():
-        word = _reference(line)
-        if word:
-            _included(_resolve(word, path.parent), seen, digest)
+    return match.span(2)
 
 
 def _resolve(word, folder):
@@ -79,25 +71,51 @@ def _resolve(word, folder):
     return path if path.is_absolute() else folder / path
 
 
-def deck_digest(text, folder):
-    """Digest of the deck text and of the bytes of every file that it reaches through .include and .lib."""
-    digest = hashlib.sha256(text.encode())
-    seen = set()
-    for line in text.splitlines():
-        word = _reference(line)
-        if word:
-            path = _resolve(word, Path(folder))
-            if not Path(os.path.expandvars(word.strip("\"'"))).is_absolute():
+def _spans(line):
+    if line.lstrip().startswith("*"):
+        return []
+    span = _reference(line)
+    return ([span] if span else []) + [match.span(1) for match in FILE.finditer(line)]
+
+
+def _named(text, folder, stack, deck=False):
+    """The text with each file name that it gives replaced by the digest of the file named."""
+    lines = []
+    for line in text.splitlines(keepends=True):
+        for start, end in sorted(_spans(line), reverse=True):
+            word = line[start:end]
+            if deck and not Path(os.path.expandvars(word.strip("\"'"))).is_absolute():
                 raise SimulationError(f"the deck includes {word} by a relative path")
-            _included(path, seen, digest)
-    return digest.hexdigest()
+            line = line[:start] + _file_digest(_resolve(word, folder), stack) + line[end:]
+        lines.append(line)
+    return "".join(lines)
+
+
+def _file_digest(path, stack):
+    # A file that pulls in one of the files that pull it in, such as a library opening a section of
+    # itself, names it by how many levels up it stands, which no folder changes.
+    if path in stack:
+        return f"<up {len(stack) - stack.index(path)}>"
+    if not path.is_file():
+        raise SimulationError(f"the deck includes {path}, which is missing")
+    text = path.read_bytes().decode("latin-1")
+    named = _named(text, path.parent, [*stack, path])
+    return hashlib.sha256(named.encode("latin-1")).hexdigest()
+
+
+def deck_digest(text, folder):
+    """Digest of the deck text with each file that it names through .include, .lib or file= replaced by the
+    digest of that file's bytes, taken the same way. The same run made in another folder has the same digest.
+    """
+    return hashlib.sha256(_named(text, Path(folder), [], deck=True).encode()).hexdigest()
 
 
 def environment_digest(spiceinit, osdi_files, version, library=None):
-    """Digest of the ngspice version, the shared library, the .spiceinit and the OSDI files it loads."""
+    """Digest of the ngspice version and of the bytes of the .spiceinit, the OSDI files it loads and the
+    shared library. No path enters it."""
     digest = hashlib.sha256(version.encode())
     for path in [Path(spiceinit), *map(Path, osdi_files), *([Path(library)] if library else [])]:
-        digest.update(str(path).encode() + b"\0" + hashlib.sha256(path.read_bytes()).digest())
+        digest.update(hashlib.sha256(path.read_bytes()).digest())
     return digest.hexdigest()
 
 
@@ -157,6 +175,20 @@ def cache_folder():
     return Path(home) / ".cache" / "inbisfit"
 
 
+def prepare_cache(folder):
+    """Create the cache folder if need be and prove that a file can be written in it."""
+    folder = Path(folder)
+    if folder.exists() and not folder.is_dir():
+        raise CacheError(f"the run cache {folder} is not a folder")
+    try:
+        folder.mkdir(parents=True, exist_ok=True)
+        with tempfile.NamedTemporaryFile(dir=folder, prefix=".probe"):
+            pass
+    except OSError as error:
+        raise CacheError(f"the run cache {folder} can't be used: {error.strerror or error}") from None
+    return folder
+
+
 _worker = {}
 
 
@@ -207,7 +239,7 @@ class Pool:
     def __init__(self, kit, folder, jobs=None, cache=None):
         self.jobs = max(1, jobs or os.cpu_count() or 1)
         self.folder = Path(folder)
-        self.cache = Path(cache) if cache else cache_folder()
+        self.cache = prepare_cache(cache if cache else cache_folder())
         self.kit = kit
         self.hits = 0
         self.misses = 0

@@ -139,3 +139,29 @@ def test_build_without_a_cell_builds_every_cell(monkeypatch):
     monkeypatch.setattr(cli, "build", lambda cell, *arguments: built.append(cell))
     assert cli.main(["build", "--out", "unused"]) == 0
     assert built == list(kits.CELLS)
+
+
+def test_second_output_folder_simulates_nothing(kit, tmp_path):
+    cache = tmp_path / "cache"
+    first = inbisfit("build", "in", "--out", str(tmp_path / "first"), "--cache", str(cache), "--jobs", "1")
+    assert first.returncode == 0, first.stderr
+    assert "sg13g2_iopadin.ibs: 12 runs simulated, 0 from the cache" in first.stderr
+    second = inbisfit("build", "in", "--out", str(tmp_path / "second"), "--cache", str(cache), "--jobs", "1")
+    assert second.returncode == 0, second.stderr
+    assert "sg13g2_iopadin.ibs: 0 runs simulated, 12 from the cache" in second.stderr
+    models = [[line for line in (tmp_path / name / "models" / "sg13g2_iopadin.ibs").read_text().splitlines()
+               if not line.startswith("[Date]")] for name in ("first", "second")]
+    assert models[0] == models[1]
+
+
+@pytest.mark.parametrize("where", ["file", "below a file"])
+def test_cache_that_is_no_folder_exits_one(tmp_path, where):
+    plain = tmp_path / "plain"
+    plain.write_text("not a cache\n")
+    cache = plain if where == "file" else plain / "cache"
+    done = inbisfit("build", "in", "--out", str(tmp_path / "out"), "--cache", str(cache))
+    assert done.returncode == 1
+    assert f"inbisfit: the run cache {cache}" in done.stderr
+    assert "Traceback" not in done.stderr
+    assert plain.read_text() == "not a cache\n"
+    assert not (tmp_path / "out").exists()

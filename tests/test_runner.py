@@ -6,7 +6,8 @@ import numpy as np
 import pytest
 
 from inbisfit import kit as kits, measure, ngspice
-from inbisfit.runner import Cache, Job, Pool, Run, SimulationError, deck_digest, run_key
+from inbisfit.runner import (Cache, CacheError, Job, Pool, Run, SimulationError, deck_digest, prepare_cache,
+                             run_key)
 
 SWEEP = "dc v1 0 1 0.5"
 NAMES = ("v-sweep", "v(b)")
@@ -56,6 +57,50 @@ def test_digest_follows_nested_include_and_lib_section(tmp_path):
     first = deck_digest(text, tmp_path)
     nested.write_text(".lib typical\nr3 b 0 2meg\n.endl\n")
     assert deck_digest(text, tmp_path) != first
+
+
+def nested_deck(folder, value="1meg"):
+    models = Path(folder) / "models"
+    models.mkdir(parents=True)
+    (models / "corner.lib").write_text(f".lib typical\n.lib corner.lib base\nr3 b 0 {value}\n.endl\n"
+                                       ".lib base\nr4 b 0 1k\n.endl\n")
+    (models / "top.inc").write_text(".lib corner.lib typical\n")
+    (models / "wave.txt").write_text("0 0\n1n 1\n")
+    return (f"nested\n.include {models / 'top.inc'}\n.model wave filesource (file=\"{models / 'wave.txt'}\")\n"
+            f".end\n")
+
+
+def test_digest_is_the_same_in_another_folder(tmp_path):
+    for name in ("one", "two"):
+        (tmp_path / name).mkdir()
+    assert deck_digest(divider(tmp_path / "one"), tmp_path / "one") == \
+        deck_digest(divider(tmp_path / "two"), tmp_path / "three")
+    one = deck_digest(nested_deck(tmp_path / "one"), tmp_path)
+    assert deck_digest(nested_deck(tmp_path / "two"), tmp_path) == one
+    assert deck_digest(nested_deck(tmp_path / "changed", "2meg"), tmp_path) != one
+
+
+@pytest.mark.parametrize("change", [("wave.txt", b"1n 1", b"1n 2"), ("corner.lib", b"1k", b"2k"),
+                                    ("top.inc", b"\n", b"\r\n")])
+def test_digest_follows_each_byte_of_a_named_file(tmp_path, change):
+    text = nested_deck(tmp_path)
+    first = deck_digest(text, tmp_path)
+    name, old, new = change
+    path = tmp_path / "models" / name
+    path.write_bytes(path.read_bytes().replace(old, new))
+    assert deck_digest(text, tmp_path) != first
+
+
+def test_digest_follows_the_deck_text(tmp_path):
+    text = divider(tmp_path)
+    assert deck_digest(text.replace("v1 a 0 1", "v1 a 0 2"), tmp_path) != deck_digest(text, tmp_path)
+
+
+def test_missing_file_of_a_model_fails(tmp_path):
+    text = nested_deck(tmp_path)
+    (tmp_path / "models" / "wave.txt").unlink()
+    with pytest.raises(SimulationError, match="wave.txt, which is missing"):
+        deck_digest(text, tmp_path)
 
 
 def test_missing_include_fails(tmp_path):
@@ -192,6 +237,32 @@ def test_cache_hits_only_the_same_run(kit, tmp_path):
     assert np.allclose(source[0]["v(b)"], [0.0, 0.375, 0.75], rtol=1e-12, atol=1e-15)
     assert np.allclose(include[0]["v(b)"], [0.0, 0.4, 0.8], rtol=1e-12, atol=1e-15)
     assert len(list(cache.rglob("*.npz"))) == 4
+
+
+@pytest.mark.ngspice
+def test_same_run_in_other_folders_hits(kit, tmp_path):
+    cache = tmp_path / "cache"
+    for name in ("one", "two"):
+        (tmp_path / name).mkdir()
+    Pool(kit, tmp_path / "one" / "run", jobs=1, cache=cache).map(
+        [Job("divider", divider(tmp_path / "one"), [divider_run()])])
+    pool = Pool(kit, tmp_path / "two" / "run", jobs=1, cache=cache)
+    pool.map([Job("divider", divider(tmp_path / "two"), [divider_run()])])
+    assert (pool.hits, pool.misses) == (1, 0)
+
+
+@pytest.mark.parametrize("where", ["file", "below a file"])
+def test_cache_that_is_no_folder_fails(tmp_path, where):
+    plain = tmp_path / "plain"
+    plain.write_text("")
+    cache = plain if where == "file" else plain / "cache"
+    with pytest.raises(CacheError, match=f"the run cache {cache}"):
+        prepare_cache(cache)
+
+
+def test_cache_folder_is_made(tmp_path):
+    assert prepare_cache(tmp_path / "new" / "cache").is_dir()
+    assert list((tmp_path / "new" / "cache").iterdir()) == []
 
 
 @pytest.mark.ngspice

@@ -17,6 +17,8 @@ Run the tests:
 
 The first command writes one file for each cell in build/models/, such as sg13g2_iopadout16ma.ibs, and a verbatim copy of the kit netlist in build/netlist/. `inbisfit build out16ma in` builds only the cells named. `inbisfit check FILE` runs the project's checker and the peer reader on any IBIS file. `.ci/run` does all of this in a fresh environment with an empty cache and then runs the sign-off.
 
+The vectors of every run are kept in the run cache, the folder that `--cache` or $INBISFIT_CACHE names (default ~/.cache/inbisfit). A later build at the same conditions reads them from there, into any output folder, and simulates only the runs whose deck, files or conditions changed.
+
 ## What the machine needs
 
 | tool | use |
