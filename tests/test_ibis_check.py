@@ -3,8 +3,9 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from inbisfit.ibis import check
-from inbisfit.ibis.check import Message, check_file, check_text, peer_messages, read_text
+from inbisfit.ibis import physics
+from inbisfit.ibis.check import check_file, check_text, peer_messages
+from inbisfit.ibis.parse import Message, read_text
 
 CASES = Path(__file__).parent / "cases" / "ibis"
 GOOD = (CASES / "good.ibs").read_text(encoding="ascii")
@@ -643,7 +644,7 @@ def test_load_line_by_hand():
         ("7.2", "72m", "35m", "55m"),
     ])
     model = read_text(pulldown)[0].models[0]
-    assert check.load_level(model, "low", "typ", 3.3, 50.0, 3.3) == pytest.approx(2.2, abs=1e-9)
+    assert physics.load_level(model, "low", "typ", 3.3, 50.0, 3.3) == pytest.approx(2.2, abs=1e-9)
     assert found(pulldown) == [("load_line", line_of(pulldown, "2n              2.26875"))]
     settled = edited(
         ("500p            2.78438", "500p            2.75   "),

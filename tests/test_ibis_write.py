@@ -3,7 +3,8 @@ import dataclasses
 import numpy as np
 import pytest
 
-from inbisfit.ibis.check import FORMAT_RULES, peer_messages, read_text
+from inbisfit.ibis.check import FORMAT_RULES, peer_messages
+from inbisfit.ibis.parse import read_text
 from inbisfit.ibis.write import format_number, write_file, write_model
 from inbisfit.tables import Column, Condition, IVTable, ModelData, Ramp, Waveform
 

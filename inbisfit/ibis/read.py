@@ -1,7 +1,7 @@
 import math
 
 from ..tables import COLUMNS, IVTable, Waveform
-from .check import read_text
+from .parse import read_text
 
 TABLES = {"pulldown": "pulldown", "pullup": "pullup", "gnd clamp": "gnd_clamp", "power clamp": "power_clamp"}
 
@@ -21,7 +21,8 @@ def read_model(text):
     of the one [Model] of a file.
 
     Tables are given by column, and waveforms as a list of (edge, column to Waveform). The file is read by
-    the checker's reader, so that both see the same numbers. A value that it could not read, or NA, fails.
+    the reader that the checker uses too, so that both see the same numbers. A value that it could not read,
+    or NA, fails.
     """
     ibis, _ = read_text(text)
     if len(ibis.models) != 1:
