@@ -55,8 +55,11 @@ Data flow
    * - write
      - inbisfit/ibis/write.py
      - the .ibs file
+   * - read
+     - inbisfit/ibis/parse.py, inbisfit/ibis/read.py
+     - keywords, tables and parameters with their line numbers, and a model's tables by column
    * - check
-     - inbisfit/ibis/check.py
+     - inbisfit/ibis/check.py (format rules), inbisfit/ibis/physics.py (physical rules)
      - the checker's messages with line numbers, and the peer reader's
 
 ``inbisfit build CELL`` runs all stages for the typ, min and max columns of each named cell, or of every cell when none is named. It writes ``build/models/CELL.ibs`` in lower case, checks it and fails on any message. The file stays in place when the check fails, so that its messages can be read against it. It also copies the kit netlist verbatim to ``build/netlist/sg13g2_io.spi``, characterises from that copy, and leaves the copy for the sign-off. ``inbisfit check FILE`` runs the checker and the peer reader on any file.
@@ -104,7 +107,7 @@ The pool is a concurrent.futures process pool started with spawn. ``--jobs`` set
 Run cache
 ~~~~~~~~~
 
-Each run's vectors are stored as a compressed numpy archive in $INBISFIT_CACHE, or ``~/.cache/inbisfit`` by default. The key is the SHA-256 of the deck text, of the bytes of every file that the deck reaches through .include and .lib (recursively, with the whole file of each .lib), of the complete source state and temperature, the analysis line, the saved vector names, the ngspice version string, and the bytes of the .spiceinit and of the OSDI files it loads. An archive that can't be read or that stores another key is deleted and the run is repeated. A deck that includes a missing file or a relative path fails. .ci/run and every sign-off bench use an empty cache of their own.
+Each run's vectors are stored as a compressed numpy archive in $INBISFIT_CACHE, or ``~/.cache/inbisfit`` by default. The key is the SHA-256 of the deck text, of the complete source state and temperature, the analysis line, the saved vector names, the ngspice version string, and the bytes of the .spiceinit, of the OSDI files it loads and of libngspice. Before the deck text enters the key, each file name that it gives in an .include or .lib line or as a ``file=`` value is replaced by the digest of that file. The digest of a file is taken the same way, from its bytes with the files that it names replaced by their digests, and a file that names one of the files that pull it in names it by how many levels up that file stands. The key therefore depends on every byte of every file that a deck reaches, with the whole file of each .lib, and on no path, so a build into another output folder finds the runs of the first. An archive that can't be read or that stores another key is deleted and the run is repeated. A deck that includes a missing file or a relative path fails. A cache path that is a file, or a folder that can't be created or written, stops ``inbisfit build`` before any run with a message that names the path and exit status 1. .ci/run and every sign-off bench use an empty cache of their own.
 
 Substrate node
 ~~~~~~~~~~~~~~
@@ -363,7 +366,7 @@ A reason starts with 'tool:' only where signoff itself is wrong or can't serve t
 * A line that is not a key and a reason is a problem.
 * A ``sg13g2_io:spec`` row must name a row of the specification.
 * A binding row whose bench exists must not stand on the list, because an accuracy gate must fail CI when it misses.
-* An ``inbisfit`` row needs a kind and a name, and its reason can't start with 'tool:', because signoff does not judge it.
+* An ``inbisfit`` row needs a kind from the table above and a name, and its reason can't start with 'tool:', because signoff does not judge it.
 * A key that names neither the configuration nor inbisfit is a problem.
 
 At its end .ci/run prints the list with the 'tool:' rows apart from the rest, so that each of them can be read.

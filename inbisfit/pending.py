@@ -9,6 +9,7 @@ from pathlib import Path
 KEY = re.compile(r"^([\w*-]+):([\w*-]+)(?::(\S+))?$")
 PROJECT = "inbisfit"
 TOOL = "tool:"
+KINDS = ("cell", "stretch", "table", "fault", "study", "release")
 
 
 @dataclass
@@ -73,6 +74,8 @@ def problems(config, text):
         if owner == PROJECT:
             if item is None or "*" in check + item:
                 found.append(f"{where} is not of the form {PROJECT}:KIND:NAME")
+            elif check not in KINDS:
+                found.append(f"{where} has the kind {check}, which is none of {', '.join(KINDS)}")
             elif row.tool:
                 found.append(f"{where} is the project's own item, which signoff does not judge, "
                              "so its reason can't start with 'tool:'")

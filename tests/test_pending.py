@@ -71,7 +71,10 @@ def test_stretch_row_with_its_bench_passes_this_check(config):
 def test_project_rows_may_stand(config):
     text = ("inbisfit:cell:sg13g2_IOPadIn  not built yet\n"
             "inbisfit:stretch:out16ma_clamp_extraction  missed at max, 4.59% of the clamp peak\n"
-            "inbisfit:fault:clamp_sign  not built yet\n")
+            "inbisfit:fault:clamp_sign  not built yet\n"
+            "inbisfit:table:surrogate  not built yet\n"
+            "inbisfit:study:cost  not built yet\n"
+            "inbisfit:release:package_parasitics  next release\n")
     assert pending.problems(config, text) == []
 
 
@@ -80,6 +83,8 @@ def test_project_rows_may_stand(config):
     ("inbisfit:cell:*  not built yet", "inbisfit:KIND:NAME"),
     ("inbisfit:*:sg13g2_IOPadIn  not built yet", "inbisfit:KIND:NAME"),
     ("inbisfit:cell:sg13g2_IOPadIn  tool: signoff fails a row", "can't start with 'tool:'"),
+    ("inbisfit:wish:sg13g2_IOPadIn  not built yet", "the kind wish, which is none of"),
+    ("inbisfit:Cell:sg13g2_IOPadIn  not built yet", "the kind Cell, which is none of"),
     ("own:spec:cells_sg13g2_IOPadIn  tool: signoff fails it", "no row of the specification"),
     ("own:spec:cells_sg13g2_IOPadIn  not built yet", "no row of the specification"),
     ("nokit:spec:out4ma_total_current  not built yet", "names neither"),
