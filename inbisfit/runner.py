@@ -78,36 +78,47 @@ def _spans(line):
     return ([span] if span else []) + [match.span(1) for match in FILE.finditer(line)]
 
 
-def _named(text, folder, stack, deck=False):
-    """The text with each file name that it gives replaced by the digest of the file named."""
+def _named(text, folder, stack, memo, deck=False):
+    """The text with each file name that it gives replaced by the digest of the file named, and the
+    highest level of the stack that those digests name."""
     lines = []
+    reach = len(stack)
     for line in text.splitlines(keepends=True):
         for start, end in sorted(_spans(line), reverse=True):
             word = line[start:end]
             if deck and not Path(os.path.expandvars(word.strip("\"'"))).is_absolute():
                 raise SimulationError(f"the deck includes {word} by a relative path")
-            line = line[:start] + _file_digest(_resolve(word, folder), stack) + line[end:]
+            digest, level = _file_digest(_resolve(word, folder), stack, memo)
+            reach = min(reach, level)
+            line = line[:start] + digest + line[end:]
         lines.append(line)
-    return "".join(lines)
+    return "".join(lines), reach
 
 
-def _file_digest(path, stack):
+def _file_digest(path, stack, memo):
     # A file that pulls in one of the files that pull it in, such as a library opening a section of
     # itself, names it by how many levels up it stands, which no folder changes.
+    if path in memo:
+        return memo[path], len(stack)
     if path in stack:
-        return f"<up {len(stack) - stack.index(path)}>"
+        level = stack.index(path)
+        return f"<up {len(stack) - level}>", level
     if not path.is_file():
         raise SimulationError(f"the deck includes {path}, which is missing")
-    text = path.read_bytes().decode("latin-1")
-    named = _named(text, path.parent, [*stack, path])
-    return hashlib.sha256(named.encode("latin-1")).hexdigest()
+    named, reach = _named(path.read_bytes().decode("latin-1"), path.parent, [*stack, path], memo)
+    digest = hashlib.sha256(named.encode("latin-1")).hexdigest()
+    # keep digests that name nothing above the file
+    if reach >= len(stack):
+        memo[path] = digest
+    return digest, reach
 
 
 def deck_digest(text, folder):
     """Digest of the deck text with each file that it names through .include, .lib or file= replaced by the
     digest of that file's bytes, taken the same way. The same run made in another folder has the same digest.
     """
-    return hashlib.sha256(_named(text, Path(folder), [], deck=True).encode()).hexdigest()
+    named, _ = _named(text, Path(folder), [], {}, deck=True)
+    return hashlib.sha256(named.encode()).hexdigest()
 
 
 def environment_digest(spiceinit, osdi_files, version, library=None):
