@@ -68,11 +68,11 @@ def build(name, folder, jobs=None, cache=None, progress=True):
     kit = kits.Kit()
     cell = kits.cell(name)
     folder = Path(folder).resolve()
+    pool = Pool(kit, folder / "run", jobs, cache)
     netlist = folder / "netlist" / kit.netlist.name
     netlist.parent.mkdir(parents=True, exist_ok=True)
     shutil.copyfile(kit.netlist, netlist)
     conditions = kits.column_conditions()
-    pool = Pool(kit, folder / "run", jobs, cache)
     raws = measure.run(cell, conditions, pool, folder / "run", netlist=netlist.resolve(), progress=progress)
     span = max(condition.iovdd for condition in conditions.values())
     columns = {column: extract.column(cell, raws[column], span) for column in COLUMNS}

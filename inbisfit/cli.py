@@ -8,7 +8,7 @@ from .ibis import check
 from .kit import CELLS, KitError, cell as find_cell
 from .measure import MeasurementError
 from .ngspice import NgspiceError
-from .runner import CacheError, SimulationError, cache_folder, prepare_cache
+from .runner import CacheError, SimulationError
 
 FAILURES = (BuildError, ExtractionError, KitError, MeasurementError, NgspiceError, SimulationError)
 
@@ -17,7 +17,6 @@ def _build(arguments):
     cells = arguments.cells or list(CELLS)
     for cell in cells:
         find_cell(cell)
-    prepare_cache(arguments.cache or cache_folder())
     for cell in cells:
         build(cell, arguments.out, arguments.jobs, arguments.cache)
     return 0
