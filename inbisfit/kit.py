@@ -155,19 +155,30 @@ class Kit:
             f".lib {self.models / 'cornerDIO.lib'} dio_{process}",
         ]
 
-    def diode_copy(self, folder):
-        """Write the kit's diodes.lib with a zero transit time in darea and dperim, and return its path.
+    def transit_time(self):
+        """The kit's own transit time of darea, in seconds."""
+        match = re.search(r"(?im)^\.model\s+darea\s+d\s*\(.*?\btt\s*=\s*([0-9.eE+-]+)",
+                          (self.models / "diodes.lib").read_text())
+        if not match:
+            raise KitError(f"the transit time of darea could not be read from {self.models / 'diodes.lib'}")
+        return float(match.group(1))
 
-        ngspice-45 cannot finish a pad transient with the kit's 0.7 us; include the copy ahead of the
-        corner libraries, where ngspice keeps the first definition.
+    def diode_copy(self, folder, transit_time=0.0):
+        """Write the kit's diodes.lib with the transit time of darea and dperim set to transit_time, and return
+        its path.
+
+        ngspice-45 cannot finish a pad transient with the kit's 0.7 us, so every run takes the copy with 0 and
+        only the diode study asks for other values. Include the copy ahead of the corner libraries, where
+        ngspice keeps the first definition.
         """
+        value = f"{transit_time:g}"
         text = (self.models / "diodes.lib").read_text()
         changed, count = re.subn(
-            r"(?im)^(\.model\s+(?:darea|dperim)\s+d\s*\(.*?\btt\s*=\s*)([0-9.eE+-]+)", r"\g<1>0", text
+            r"(?im)^(\.model\s+(?:darea|dperim)\s+d\s*\(.*?\btt\s*=\s*)([0-9.eE+-]+)", rf"\g<1>{value}", text
         )
         if count != 2:
             raise KitError(f"expected the transit time of darea and dperim in {self.models / 'diodes.lib'}, found {count}")
-        path = Path(folder) / "diodes_tt0.lib"
+        path = Path(folder) / f"diodes_tt{value}.lib"
         path.parent.mkdir(parents=True, exist_ok=True)
         if not path.is_file() or path.read_text() != changed:
             path.write_text(changed)

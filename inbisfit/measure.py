@@ -53,14 +53,14 @@ class Raw:
     transfers: dict = field(default_factory=dict)
 
 
-def libraries(kit, process, folder, header=None, netlist=None):
+def libraries(kit, process, folder, header=None, netlist=None, transit_time=0.0):
     """Deck lines ahead of the circuit: the diode copy first, then the corner sections and the netlist.
 
     The kit's rppd resistors take their bulk from sub!, which ngspice keeps local to each subcircuit
     instance unless it is global. Declare it global and tie it to ground, or the input level shifter's
     secondary protection floats and the operating point is singular.
     """
-    lines = [".global sub!", f".include {kit.diode_copy(folder)}"]
+    lines = [".global sub!", f".include {kit.diode_copy(folder, transit_time)}"]
     lines += [f".include {header}"] if header else kit.corner_lines(process)
     lines += [f".include {netlist or kit.netlist}", "vsubstrate sub! 0 0"]
     return "\n".join(lines)

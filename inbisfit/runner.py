@@ -256,7 +256,12 @@ class Pool:
         self.misses = 0
         self.engine_version = None
 
-    def map(self, jobs, progress=None):
+    def map(self, jobs, progress=None, execute=_execute):
+        """Run each job in a worker and return the results in the order of the jobs.
+
+        execute is a module-level function of one job that works with the worker's engine. The default runs
+        the job through the cache. The diode study and the cost benchmark pass their own.
+        """
         jobs = list(jobs)
         context = multiprocessing.get_context("spawn")
         arguments = (str(self.folder), str(self.kit.spiceinit), [str(path) for path in self.kit.osdi_files()],
@@ -265,7 +270,7 @@ class Pool:
         try:
             with ProcessPoolExecutor(max_workers=min(self.jobs, len(jobs)) or 1, mp_context=context,
                                      initializer=_start, initargs=arguments) as pool:
-                futures = {pool.submit(_execute, job): index for index, job in enumerate(jobs)}
+                futures = {pool.submit(execute, job): index for index, job in enumerate(jobs)}
                 done = 0
                 try:
                     for future in futures:

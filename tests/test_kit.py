@@ -18,6 +18,19 @@ def test_diode_copy_zeroes_darea_and_dperim_only(kit, tmp_path):
     assert copy["dparea"] == original["dparea"] and copy["dpperim"] == original["dpperim"]
 
 
+def test_diode_copy_takes_another_transit_time(kit, tmp_path):
+    zero = kit.diode_copy(tmp_path)
+    path = kit.diode_copy(tmp_path, 1e-9)
+    copy = transit_times(path.read_text())
+    assert (zero.name, path.name) == ("diodes_tt0.lib", "diodes_tt1e-09.lib")
+    assert copy["darea"] == "1e-09" and copy["dperim"] == "1e-09"
+    assert copy["dparea"] == transit_times(zero.read_text())["dparea"]
+
+
+def test_kit_transit_time_is_read_from_the_kit(kit):
+    assert kit.transit_time() == pytest.approx(0.7009e-6)
+
+
 def test_diode_copy_fails_when_a_model_is_missing(kit, tmp_path):
     fake = tmp_path / "kit" / "ihp-sg13g2"
     for path in (kit.models / "diodes.lib", kit.models / "cornerMOShv.lib", kit.spiceinit, kit.netlist):
