@@ -8,7 +8,7 @@ import numpy as np
 
 FAILURE = re.compile(
     r"error|timestep too small|aborted|singular matrix|gmin stepping failed|source stepping failed"
-    r"|no convergence|iteration limit|fatal|not found|unknown|no such|can't find|could not find",
+    r"|no convergence|iteration limit|fatal|not found|unknown|no such|can't find|could not find|not a valid",
     re.I,
 )
 # Lines that carry a failure word but report nothing wrong.
@@ -160,19 +160,23 @@ class Ngspice:
 
     def run(self, analysis, names):
         """Run one analysis line and return the named vectors of the plot that it made."""
-        before = self.lib.ngSpice_CurPlot()
+        before = self.plot()
         here = os.getcwd()
         os.chdir(self.folder)
         try:
             self.checked(analysis)
         finally:
             os.chdir(here)
-        if self.lib.ngSpice_CurPlot() == before:
+        if self.plot() == before:
             raise NgspiceError(f"'{analysis}' made no plot")
         return self.vectors(names)
 
+    def plot(self):
+        """The name of the current plot, which a run that made no plot leaves unchanged."""
+        return self.lib.ngSpice_CurPlot().decode()
+
     def vectors(self, names):
-        plot = self.lib.ngSpice_CurPlot().decode()
+        plot = self.plot()
         out = {}
         for name in names:
             info = self.lib.ngGet_Vec_Info(f"{plot}.{name}".encode())

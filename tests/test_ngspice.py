@@ -128,6 +128,12 @@ def test_unknown_model_fails_naming_it(kit, worker, tmp_path, cases):
 
 
 @pytest.mark.ngspice
+def test_garbled_element_line_fails_naming_it(kit, worker, tmp_path, cases):
+    with pytest.raises(ngspice.NgspiceError, match="could not load the deck(.|\\n)*r2 b"):
+        worker(load_and_run, str(tmp_path), str(cases / "garbled_element.sp"), ["dc v1 0 1 0.5"], ["v-sweep"])
+
+
+@pytest.mark.ngspice
 def test_singular_matrix_fails(kit, worker, tmp_path, cases):
     with pytest.raises(ngspice.NgspiceError, match="failed on 'dc v1 0 1 0.5'(.|\\n)*singular matrix"):
         worker(load_and_run, str(tmp_path), str(cases / "floating_node.sp"), ["dc v1 0 1 0.5"], ["v-sweep"])
