@@ -2,15 +2,18 @@ import argparse
 import sys
 from pathlib import Path
 
+from . import cost, diode
 from .build import BuildError, build
 from .extract import ExtractionError
 from .ibis import check
-from .kit import CELLS, KitError, cell as find_cell
+from .kit import CELLS, Kit, KitError, cell as find_cell
 from .measure import MeasurementError
 from .ngspice import NgspiceError
-from .runner import CacheError, SimulationError
+from .runner import CacheError, Pool, SimulationError
+from .waveform import FigureError
 
-FAILURES = (BuildError, ExtractionError, KitError, MeasurementError, NgspiceError, SimulationError)
+FAILURES = (BuildError, ExtractionError, FigureError, KitError, MeasurementError, NgspiceError, SimulationError,
+            cost.CostError, diode.StudyError)
 
 
 def _build(arguments):
@@ -42,6 +45,20 @@ def _check(arguments):
     return 1 if failed else 0
 
 
+def _study(arguments):
+    folder = Path(arguments.out).resolve() / "study"
+    if arguments.topic == "diode":
+        pool = Pool(Kit(), folder / "run", arguments.jobs, arguments.cache)
+        lines, _ = diode.study(pool, folder)
+    else:
+        lines = cost.benchmark(folder / "cost")
+    path = folder / f"{arguments.topic}.txt"
+    path.write_text("\n".join(lines) + "\n")
+    print("\n".join(lines))
+    print(f"{path} written", file=sys.stderr)
+    return 0
+
+
 def parser():
     top = argparse.ArgumentParser(prog="inbisfit", description="IBIS models of the IHP SG13G2 I/O pads from ngspice")
     commands = top.add_subparsers(dest="command", required=True)
@@ -55,6 +72,16 @@ def parser():
     two = commands.add_parser("check", help="check IBIS files with the project's checker and the peer reader")
     two.add_argument("files", nargs="+")
     two.set_defaults(run=_check)
+    three = commands.add_parser("study", help="run a study of the method and write its report")
+    three.add_argument("topic", choices=["diode", "cost"],
+                       help="diode: the effect of the diode transit time on the captures and the open line; "
+                            "cost: the simulation cost benchmark on two cores")
+    three.add_argument("--out", default="build", help="output folder; the report goes to OUT/study (default: build)")
+    three.add_argument("--jobs", type=int, default=None,
+                       help="worker processes of the diode study (default: the number of cores)")
+    three.add_argument("--cache", default=None,
+                       help="run cache of the diode study (default: $INBISFIT_CACHE or ~/.cache/inbisfit)")
+    three.set_defaults(run=_study)
     return top
 
 

@@ -102,10 +102,13 @@ def dc_job(cell, process, conditions, libraries_text, netlist, offset=0.0):
     return job
 
 
+def _edge_values():
+    return {"edge_start": f"{EDGE_MIDDLE - EDGE_LENGTH / 2:.6g}", "edge_end": f"{EDGE_MIDDLE + EDGE_LENGTH / 2:.6g}"}
+
+
 def tran_job(cell, process, conditions, libraries_text, netlist):
     text = deck("tran", libraries=libraries_text, vdd=conditions[0].vdd, iovdd=conditions[0].iovdd,
-                **_cell_values(cell, netlist),
-                edge_start=f"{EDGE_MIDDLE - EDGE_LENGTH / 2:.6g}", edge_end=f"{EDGE_MIDDLE + EDGE_LENGTH / 2:.6g}")
+                **_cell_values(cell, netlist), **_edge_values())
     job = Job(f"{cell.name} {process} V-t", text)
     stop = EDGE_MIDDLE - LEAD + cell.window
     for condition in conditions:
@@ -114,6 +117,20 @@ def tran_job(cell, process, conditions, libraries_text, netlist):
                 sources = _sources(condition, vsense=sense, ven=condition.vdd, vfixture=fixture)
                 job.runs.append(Run(sources, condition.temperature, f"tran {TRANSIENT_STEP:g} {stop:.6g}",
                                     ("time", "v(pad)")))
+    return job
+
+
+def line_job(cell, process, conditions, libraries_text, netlist):
+    """The rising and falling edge of the pad into a 50 ohm line of 1 ns left open at the far end."""
+    text = deck("line", libraries=libraries_text, vdd=conditions[0].vdd, iovdd=conditions[0].iovdd,
+                **_cell_values(cell, netlist), **_edge_values())
+    job = Job(f"{cell.name} {process} open line", text)
+    stop = EDGE_MIDDLE - LEAD + cell.window
+    for condition in conditions:
+        for sense in (1.0, 0.0):
+            sources = _sources(condition, vsense=sense, ven=condition.vdd)
+            job.runs.append(Run(sources, condition.temperature, f"tran {TRANSIENT_STEP:g} {stop:.6g}",
+                                ("time", "v(pad)", "v(far)")))
     return job
 
 

@@ -259,8 +259,9 @@ class Pool:
     def map(self, jobs, progress=None, execute=_execute):
         """Run each job in a worker and return the results in the order of the jobs.
 
-        execute is a module-level function of one job that works with the worker's engine. The default runs
-        the job through the cache. The diode study and the cost benchmark pass their own.
+        execute is a module-level function of one job that works with the worker's engine and returns the
+        job's results, its cache hits and misses and the engine version. The default runs the job through the
+        cache. The diode study and the cost benchmark pass their own.
         """
         jobs = list(jobs)
         context = multiprocessing.get_context("spawn")
