@@ -131,11 +131,12 @@ def waveforms(key, run, vectors):
 
 
 def figures(judged, pads, conditions):
-    """The changes against tt = 0 of each case whose run and reference both completed, as (case, transit time)
-    to the crossing, level and rail changes. Only the open line has a rail change."""
+    """The changes against tt = 0 of each case whose run and reference both completed, at every other transit
+    time, as (case, transit time) to the crossing, level and rail changes. Only the open line has a rail
+    change."""
     out = {}
     for (case, value), wave in judged.items():
-        if value not in TRANSIT_TIMES[1:] or (case, 0.0) not in judged:
+        if value == 0 or (case, 0.0) not in judged:
             continue
         rail = None
         if case.load == "open line":
@@ -182,7 +183,7 @@ def report(changes, stops, conditions, pads, values, version):
              "from the stimulus, 2 ps). Level: % of the swing before the 10% and after the 90% crossing, with the "
              "end levels. Rail: % of the swing where the pad lies below 0 V or above iovdd.",
              f"Every run is limited to {POINT_LIMIT} time points.", ""]
-    compared = TRANSIT_TIMES[1:]
+    compared = values[1:]
     lines.append("Largest change against tt = 0")
     lines.append(f"{'figure':<10}" + "".join(f"{transit_text(value):>12}" for value in compared)
                  + f"{'quarter of bound':>18}   worst case")
