@@ -47,15 +47,23 @@ def _check(arguments):
 
 def _study(arguments):
     folder = Path(arguments.out).resolve() / "study"
+    problems = []
     if arguments.topic == "diode":
         pool = Pool(Kit(), folder / "run", arguments.jobs, arguments.cache)
-        lines, _ = diode.study(pool, folder)
+        lines, flagged, unmeasured = diode.study(pool, folder)
+        problems = [f"{len(flagged)} changes above a quarter of their bound"] if flagged else []
+        problems += [f"{len(unmeasured)} runs of the sweep that did not complete"] if unmeasured else []
     else:
-        lines = cost.benchmark(folder / "cost")
+        lines, missed = cost.benchmark(folder / "cost")
+        problems = [verdict.line() for verdict in missed]
     path = folder / f"{arguments.topic}.txt"
+    folder.mkdir(parents=True, exist_ok=True)
     path.write_text("\n".join(lines) + "\n")
     print("\n".join(lines))
     print(f"{path} written", file=sys.stderr)
+    if problems:
+        print(f"inbisfit: the {arguments.topic} study is not met: {'; '.join(problems)}", file=sys.stderr)
+        return 1
     return 0
 
 

@@ -403,11 +403,11 @@ def report(figures, condition):
 
 
 def benchmark(folder):
-    """Measure the cost of simulation on two cores and return the lines of the report."""
+    """Measure the cost of simulation on two cores and return the lines of the report and the goals missed."""
     had = pin()
     try:
         figures, condition = measure_cost(folder, sorted(os.sched_getaffinity(0)))
-        return report(figures, condition)
+        return report(figures, condition), misses(figures)
     except CostError:
         raise
     except Exception as error:

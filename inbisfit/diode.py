@@ -71,13 +71,29 @@ def ended(vectors, message, stop_time):
     return Stop("completed", int(time.size), last, float(pad[-1]), "")
 
 
+def transit_times(lines):
+    """The transit times of darea and dperim in a loaded circuit, from what 'showmod all : tt' printed."""
+    rows = [line.removeprefix("stdout").split() for line in lines if line.startswith("stdout")]
+    found = {}
+    for head, values in zip(rows, rows[1:]):
+        if head[:1] == ["model"] and values[:1] == ["tt"] and len(head) == len(values):
+            found.update({name: value for name, value in zip(head[1:], values[1:]) if name in ("darea", "dperim")})
+    try:
+        return {name: float(found[name]) for name in ("darea", "dperim")}
+    except (KeyError, ValueError):
+        raise StudyError(f"ngspice printed no transit time of darea and dperim, only {found}") from None
+
+
 def _limited(job):
-    """Run each run of a job with the point limit, giving (vectors or None, Stop) for each, as Pool.map needs
-    them. Nothing goes to the cache, which keeps only completed runs."""
+    """Run each run of a job with the point limit, giving (vectors or None, Stop, the transit times that the
+    circuit holds) for each, as Pool.map needs them. Nothing goes to the cache, which keeps only completed runs.
+    """
     if "error" in runner._worker:
         raise runner._worker["error"]
     engine = runner._worker["engine"]
     engine.load(job.deck)
+    # read back the diode models, since ngspice silently keeps the first of two definitions
+    held = transit_times(engine.command("showmod all : tt"))
     out = []
     for run in job.runs:
         for line in run.lines():
@@ -92,7 +108,7 @@ def _limited(job):
             message = (told or [str(error).splitlines()[0]])[0].removeprefix("stderr").strip()
             vectors = engine.vectors(run.names) if engine.plot() != before else None
         stop = ended(vectors, message, float(run.analysis.split()[2]))
-        out.append((vectors if stop.status == "completed" else None, stop))
+        out.append((vectors if stop.status == "completed" else None, stop, held))
         engine.command("delete all")
         engine.forget()
     engine.command("remcirc")
@@ -162,6 +178,12 @@ def over(changes):
             if change[kind] is not None and change[kind].value > limits[kind]]
 
 
+def unmeasured(stops):
+    """The runs at 0, 1 ps, 1 ns and 10 ns that did not complete, whose cases have no change to report."""
+    return sorted((key for key, stop in stops.items() if key[1] in TRANSIT_TIMES and stop.status != "completed"),
+                  key=lambda key: (key[0].name(), key[1]))
+
+
 def describe(kind, change):
     if change is None:
         return "none"
@@ -203,6 +225,8 @@ def report(changes, stops, conditions, pads, values, version):
             lines.append(f"{kind}_{transit_text(value).replace(' ', '')} = "
                          + ("nan" if found is None else f"{found[1].value:.6g}"))
     flagged = over(changes)
+    lines += ["", f"Runs at {', '.join(transit_text(value) for value in TRANSIT_TIMES)} that did not complete: "
+              f"{len(unmeasured(stops))}"]
     lines += ["", f"Changes above a quarter of their bound: {len(flagged)}"]
     lines += [f"  {case.name()} {transit_text(value)} {kind}: {describe(kind, change)}"
               for case, value, kind, change in flagged]
@@ -239,13 +263,16 @@ def where_stopped(stop, reference):
 
 
 def study(pool, folder, progress_lines=True):
-    """Run the diode study and return its report lines and the changes above a quarter of their bound."""
+    """Run the diode study and return its report lines, the changes above a quarter of their bound and the runs
+    at the transit times of the sweep that did not complete."""
     conditions, values, items = plan(pool.kit, Path(folder))
     results = pool.map([job for _, job in items], progress=progress_lines, execute=_limited)
     judged, pads, stops = {}, {}, {}
-    for (key, job), ((vectors, stop),) in zip(items, results):
+    for (key, job), ((vectors, stop, held),) in zip(items, results):
+        if any(abs(value - key[1]) > 1e-6 * key[1] for value in held.values()):
+            raise StudyError(f"the run of {job.title} holds the transit times {held}")
         stops[key] = stop
         if vectors is not None:
             judged[key], pads[key] = waveforms(key, job.runs[0], vectors)
     changes = figures(judged, pads, conditions)
-    return report(changes, stops, conditions, pads, values, pool.engine_version), over(changes)
+    return report(changes, stops, conditions, pads, values, pool.engine_version), over(changes), unmeasured(stops)

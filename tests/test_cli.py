@@ -165,3 +165,23 @@ def test_cache_that_is_no_folder_exits_one(tmp_path, where):
     assert "Traceback" not in done.stderr
     assert plain.read_text() == "not a cache\n"
     assert not (tmp_path / "out").exists()
+
+
+def test_study_exits_one_when_the_sweep_is_incomplete_or_over_a_quarter(monkeypatch, tmp_path, capsys):
+    case = cli.diode.Case("sg13g2_IOPadOut16mA", "min", "ground", "rising")
+    outcomes = [([], [], 0), ([], [(case, 1e-8)], 1), ([(case, 1e-9, "crossing", None)], [], 1)]
+    monkeypatch.setattr(cli, "Pool", lambda *arguments: None)
+    monkeypatch.setattr(cli, "Kit", lambda: None)
+    for flagged, unmeasured, status in outcomes:
+        monkeypatch.setattr(cli.diode, "study", lambda pool, folder: (["report"], flagged, unmeasured))
+        assert cli.main(["study", "diode", "--out", str(tmp_path)]) == status
+        assert (tmp_path / "study" / "diode.txt").read_text() == "report\n"
+    assert "1 runs of the sweep that did not complete" in capsys.readouterr().err
+
+
+def test_cost_study_exits_one_on_a_missed_goal(monkeypatch, tmp_path, capsys):
+    missed = cli.cost.Verdict("V-t ratio fresh / loop with load", 1.19, "at least", 3.0)
+    for misses, status in (([], 0), ([missed], 1)):
+        monkeypatch.setattr(cli.cost, "benchmark", lambda folder: (["report"], misses))
+        assert cli.main(["study", "cost", "--out", str(tmp_path)]) == status
+    assert "goal missed: V-t ratio fresh / loop with load = 1.190" in capsys.readouterr().err

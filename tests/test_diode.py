@@ -101,7 +101,9 @@ def study_runs(kit, folder, wanted):
     chosen = [(key, job) for key, job in items if key in wanted]
     pool = Pool(kit, Path(folder) / "run", jobs=2, cache=Path(folder) / "cache")
     results = pool.map([job for _, job in chosen], execute=diode._limited)
-    return {key: (job, result[0]) for (key, job), result in zip(chosen, results)}
+    for (key, _), ((_, _, held),) in zip(chosen, results):
+        assert held == pytest.approx({"darea": key[1], "dperim": key[1]})
+    return {key: (job, result[0][:2]) for (key, job), result in zip(chosen, results)}
 
 
 def fresh_run(kit, folder, deck, alters, measures):
@@ -159,3 +161,37 @@ def test_study_figures_agree_with_a_fresh_process(kit, tmp_path):
     stopped = re.search(r"timestep too small; time = ([-+0-9.eE]+)", said, re.I)
     assert stop.status == "stopped" and stopped, said
     assert stop.time == pytest.approx(float(stopped.group(1)) - measure.EDGE_MIDDLE, abs=1e-12)
+
+
+SHOWMOD = """stdout Diode models (Junction Diode model)
+stdout model              dpcorner               dpperim                dparea
+stdout tt                     0                 1e-12                 1e-12
+stdout Diode models (Junction Diode model)
+stdout model               dcorner                dperim                 darea
+stdout tt                     0                 1e-09                 1e-09
+stdout PSP103VA models (A simulator independent device loaded with OSDI)
+stdout model xpad.xgatelu.xpgate_l xpad.xgatelu.xpgate_l xpad.xgatelu.xpgate_l
+stdout tt             ?????????             ?????????             ?????????""".splitlines()
+
+
+def test_transit_times_are_read_from_showmod():
+    assert diode.transit_times(SHOWMOD) == {"darea": 1e-9, "dperim": 1e-9}
+
+
+@pytest.mark.parametrize("lines", [
+    SHOWMOD[:3],
+    [line.replace("1e-09                 1e-09", "?????????             ?????????") for line in SHOWMOD],
+    [],
+])
+def test_missing_or_garbled_transit_times_fail(lines):
+    with pytest.raises(diode.StudyError, match="no transit time"):
+        diode.transit_times(lines)
+
+
+def test_unmeasured_keeps_the_sweep_runs_that_did_not_complete():
+    done = diode.Stop("completed", 2000, 2e-8, 3.3, "")
+    stopped = diode.Stop("stopped", 300, 2e-9, 1.0, "Timestep too small")
+    stops = {(case(), 1e-8): stopped, (case("falling"), 1e-8): done, (case(), 0.1e-6): stopped,
+             (case(), 0.0): done}
+    assert diode.unmeasured(stops) == [(case(), 1e-8)]
+    assert diode.unmeasured({**stops, (case(), 0.0): stopped}) == [(case(), 0.0), (case(), 1e-8)]
