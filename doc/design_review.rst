@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-This table records each finding on the plan, the fix and what covers it. The findings R1 to R10 come from the review of the first plan. S1 to S3 are the cases of the second review of the plan, each run here as the shortest simulation that shows it. F1 to F5 come from the review of the changed plan, which took the fix of S1 into the design. R11 to R16 come from the review of the plan after the first landing, and R17 from the review after the six cells.
+This table records each finding on the plan, the fix and what covers it. The findings R1 to R10 come from the review of the first plan. S1 to S3 are the cases of the second review of the plan, each run here as the shortest simulation that shows it. F1 to F5 come from the review of the changed plan, which took the fix of S1 into the design. R11 to R16 come from the review of the plan after the first landing, and R17 from the review after the six cells. R18 to R21 come from the diode study and from one fresh reviewer's reading of the plan that it changed.
 
 A finding is covered when its test or run exists and passes. An open finding names the part whose build covers it and stands on ``signoff/pending`` until then.
 
@@ -21,7 +21,7 @@ First plan
      - ngspice starts two OpenMP threads per run whatever OMP_NUM_THREADS says. Two workers on two cores took 51 s each for a capture that takes 0.7 s alone.
      - high
      - Every worker sends ``set num_threads=1`` before it loads a circuit.
-     - Covered for the setting by test_ngspice, which reads num_threads back after loading. The two-worker benchmark is open and stands on the pending list as inbisfit:study:cost.
+     - Covered by test_ngspice, which reads num_threads back after loading, and by ``inbisfit study cost`` at commit 39c4933, where each of two workers on two cores took 1.040 and 1.028 times the seconds per capture of one worker alone (the simulation cost manual).
    * - R2
      - The clamp extraction from the pulldown curve gives a ground clamp of the wrong sign for every output-only pad, so a 2% gate against the disabled twin fails every landing.
      - high
@@ -56,7 +56,7 @@ First plan
      - The kit's 0.7 us transit time can't be simulated, and the copy also changes the pad's ESD diodes.
      - medium
      - The copy is used in characterisation and reference alike, and its effect is to be bounded by a transit time sweep.
-     - Open. The copy is in use everywhere. The sweep stands on the pending list as inbisfit:study:diode_workaround.
+     - Covered by ``inbisfit study diode`` at commit 6847eda, whose figures the accuracy manual gives, and by test_diode and test_waveform. Where the runs complete, no gated figure changes by more than 0.0014 of its bound. The edges whose runs do not complete stay unbounded, as R19 and R20 describe.
    * - R9
      - A request at 3.3 V with 10% tolerance silently reaches 3.0 and 3.6 V, and a min/max order rule rejects every clamp table.
      - medium
@@ -194,3 +194,36 @@ Review after the six cells
      - medium
      - Each file name that a deck or an included file gives is replaced in the key by the digest of the file it names. A cache path that is not a writable folder stops the build before any run with a message that names it and exit status 1.
      - Covered by test_cli (test_second_output_folder_simulates_nothing, where the In pad's second build simulates none of its 12 runs and writes the same file, and test_cache_that_is_no_folder_exits_one) and test_runner (the same digest in another folder, a changed byte of each kind of named file, a changed source value and temperature, which still miss, and a cache path that is a file or lies below one).
+
+Diode study
+-----------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 27 25
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - R18
+     - The pad driving a 50 ohm LTRA line of 1 ns left open at the far end (r = g = 0, l = 50 nH, c = 20 pF, len = 1, ``tran 10p 20.5n``, a 100 ps edge on c2p) stops with "timestep too small" at the iovdd source with tt = 0, on Out16mA at typ falling (14.35 ns) and Out30mA at min falling (17.6 ns). LTRA with lininterp finishes these and stops Out16mA at max falling. The reviewer's bench with other settings finished all 12 cases with LTRA, so the stop depends on the step settings.
+     - medium
+     - The open line with the pad at its near end is a T element, which finishes all 12 cases at tt = 0 and agrees with LTRA within 0.9 mV where both finish. Lines with a kit pad at the far end stay LTRA, as R14 requires.
+     - Covered by test_diode (test_study_figures_agree_with_a_fresh_process runs Out16mA at typ falling into the open line to the end of its window) and by the diode study, whose 12 open-line runs at tt = 0 all complete.
+   * - R19
+     - The plan held that transit times up to 10 ns complete and that no run with the kit's value passes 40% of a rising edge. With 10 ns, 14 of the 36 study cases stop or crawl (all 12 at min and Out30mA rising at typ into 50 ohm to iovss and into the open line), with 1 ns one case stops, and with the kit's value rising edges into 50 ohm to iovdd reach 99 to 100% of their swing before they stop.
+     - medium
+     - Every run of the study is limited to 20,000 time points, and each run that does not complete is reported with where it ended. The study exits with status 1 while a run at 0 to 10 ns does not complete, and signoff/pending lists those cases as a known limit of the reference.
+     - Covered by test_diode (ended, unmeasured and the fresh-process check of a stop) and test_cli (the exit status). The cases stand on the pending list as inbisfit:study:diode_unbounded.
+   * - R20
+     - The rail figure takes the pad voltage below 0 V or above iovdd on the open line as the time when the ESD diodes conduct. The pad goes at most 193 mV past a rail, where the ESD diode built from darea and dperim carries under 30 fA, and the diode to iovdd uses dparea and dpperim, which the copy does not change. No case of the study makes an ESD diode conduct.
+     - medium
+     - The accuracy manual says that the rail figure bounds no conducting diode. A load that drives the pad far enough past iovss is not in the study.
+     - Open. It stands on the pending list as inbisfit:study:diode_rail.
+   * - R21
+     - ngspice-45 keeps the first definition of a model without a word. A diode copy that lands behind the corner libraries would leave the kit's value in force, and the study would compare a run with itself.
+     - medium
+     - After loading each circuit the study reads back the transit time of darea and dperim with showmod and fails on any value other than the one planned.
+     - Covered by test_diode (test_transit_times_are_read_from_showmod, the garbled cases, and the read-back in the fresh-process check).

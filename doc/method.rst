@@ -41,7 +41,7 @@ Data flow
      - inbisfit/kit.py
      - cell records, corner library lines, the diode copy, the conditions of the columns
    * - decks
-     - inbisfit/decks/dc.sp, tran.sp, ac.sp, transfer.sp
+     - inbisfit/decks/dc.sp, tran.sp, ac.sp, transfer.sp, and line.sp for the diode study
      - SPICE deck templates, filled per cell and process corner
    * - simulate
      - inbisfit/ngspice.py, inbisfit/runner.py
@@ -62,7 +62,7 @@ Data flow
      - inbisfit/ibis/check.py (format rules), inbisfit/ibis/physics.py (physical rules)
      - the checker's messages with line numbers, and the peer reader's
 
-``inbisfit build CELL`` runs all stages for the typ, min and max columns of each named cell, or of every cell when none is named. It writes ``build/models/CELL.ibs`` in lower case, checks it and fails on any message. The file stays in place when the check fails, so that its messages can be read against it. It also copies the kit netlist verbatim to ``build/netlist/sg13g2_io.spi``, characterises from that copy, and leaves the copy for the sign-off. ``inbisfit check FILE`` runs the checker and the peer reader on any file.
+``inbisfit build CELL`` runs all stages for the typ, min and max columns of each named cell, or of every cell when none is named. It writes ``build/models/CELL.ibs`` in lower case, checks it and fails on any message. The file stays in place when the check fails, so that its messages can be read against it. It also copies the kit netlist verbatim to ``build/netlist/sg13g2_io.spi``, characterises from that copy, and leaves the copy for the sign-off. ``inbisfit check FILE`` runs the checker and the peer reader on any file. ``inbisfit study diode`` and ``inbisfit study cost`` run the studies of the accuracy and simulation cost manuals and write their reports to ``build/study/``.
 
 Conditions
 ----------
@@ -119,7 +119,7 @@ When gmin stepping and source stepping have both failed, ngspice falls back to a
 Diode copy
 ~~~~~~~~~~
 
-The kit's diode models darea and dperim carry a transit time of 0.7 us, and ngspice-45 stops every transient of an output pad with "timestep too small" at the first edge. The run folder therefore gets a copy of the kit's diodes.lib in which the transit time of these two models is 0, generated from the kit file at run time. Every deck includes the copy ahead of the corner libraries, because ngspice keeps the first definition. The copy is never committed. Every model says so in its [Notes]. The study that bounds the effect of the copy is not built yet and stands on the pending list.
+The kit's diode models darea and dperim carry a transit time of 0.7 us, and ngspice-45 stops every transient of an output pad with "timestep too small" at the first edge. The run folder therefore gets a copy of the kit's diodes.lib in which the transit time of these two models is 0, generated from the kit file at run time. Every deck includes the copy ahead of the corner libraries, because ngspice keeps the first definition. The copy is never committed. Every model says so in its [Notes]. ``inbisfit study diode`` bounds the effect of the copy, and the accuracy manual gives its figures. The study asks the copy for other transit times.
 
 Measurement
 -----------
@@ -376,7 +376,7 @@ Results
 
 The figures below come from one run of ``.ci/run`` on a clean clone of main, the run that built the sample models in ``models/``. The tests and the model benches give the same figures on a rerun, because every run is deterministic.
 
-The bench figures are errors in %, each the worst of its bench at that corner, and the names leave out the suffixes _error_pct_of_peak and _error_pct.
+The bench figures are errors in %, each the worst of its bench at that corner, and the names leave out the suffixes _error_pct_of_peak and _error_pct. The benches' reference runs include the diode copy, like the build's runs. Their figures are DC figures, which the transit time of a diode does not change.
 
 .. list-table::
    :header-rows: 1

@@ -1,0 +1,127 @@
+Accuracy
+========
+
+This manual gives what limits the accuracy of the models beyond the model benches, whose figures are in the method manual, section Results. Every reference run of the project, in the build, in the benches and in the studies below, includes the diode copy that the method manual describes under Diode copy.
+
+Diode workaround
+----------------
+
+The kit's diode models darea and dperim carry a transit time of 0.7009 us. ngspice-45 cannot simulate a pad transient with it, so the kit's value has no reference run, and every run of the project uses a copy of diodes.lib with a transit time of 0 in these two models. ``inbisfit study diode`` measures what the transit time changes.
+
+Study
+~~~~~
+
+.. list-table::
+   :header-rows: 1
+
+   * - item
+     - values
+   * - cells
+     - sg13g2_IOPadOut16mA, sg13g2_IOPadOut30mA
+   * - conditions
+     - typ (tt, 3.3 V, 25 C), min (ss, 3.0 V, 125 C), max (ff, 3.6 V, -40 C)
+   * - cases
+     - the four V-t captures into 50 ohm to iovss and to iovdd, and the pad driving a 50 ohm line of 1 ns left open at the far end, rising and falling
+   * - transit times
+     - 0, 1 ps, 1 ns, 10 ns, 0.1 us and the kit's 0.7009 us
+   * - limit
+     - 20,000 time points for every run, twice the most that a completed run takes
+
+A run ends as completed, stopped by ngspice with "timestep too small", or halted at the point limit. After loading each circuit the study reads back the transit time that darea and dperim hold and fails on any other value, because ngspice keeps the first of two definitions of a model without a word. The study halts runs by count because a run at ss, 125 C with a slow diode crawls for minutes without stopping. For each case whose run completes both with 0 and with another transit time, the study reports the largest change of each figure kind that the project gates.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - where
+     - change
+     - bound
+   * - crossing
+     - each capture at the pad, the open line at its far end
+     - of the crossings at 10% to 90% of the swing of the run with 0
+     - max(5% of the time from the stimulus, 2 ps)
+   * - level
+     - the same nodes
+     - of the voltage before the 10% and after the 90% crossing, with both end levels
+     - 5% of the swing
+   * - rail
+     - the pad on the open line
+     - of the voltage where the run with 0 lies below 0 V or above iovdd, so that the ESD diodes are forward biased
+     - 5% of the swing
+
+Results
+~~~~~~~
+
+The figures come from one run of ``inbisfit study diode --jobs 7`` at commit 6847eda on this machine, on 2026-12-22. An earlier run of the study before commit 39c4933, which compared 1 ps, 1 ns and 10 ns only, gave the same figures for those. The crossing change is a share of its bound and the voltage changes are in % of the swing.
+
+.. list-table::
+   :header-rows: 1
+
+   * - transit time
+     - cases completed of 36
+     - crossing
+     - level
+     - rail
+   * - 1 ps
+     - 36
+     - 0.0000
+     - 0.0000%
+     - 0.0000%
+   * - 1 ns
+     - 35
+     - 0.0013
+     - 0.0046%
+     - 0.0000%
+   * - 10 ns
+     - 22
+     - 0.0001
+     - 0.0004%
+     - 0.0000%
+   * - 0.1 us
+     - 11
+     - 0.0001
+     - 0.0020%
+     - 0.0001%
+   * - 0.7009 us
+     - 6
+     - 0.0009
+     - 0.0059%
+     - 0.0029%
+
+No change reaches a quarter of its bound. The largest crossing change is Out30mA at min rising into 50 ohm to iovss with 1 ns. The largest voltage changes are Out30mA at max falling into the open line with the kit's value.
+
+The open line drives the pad at most 193 mV past a rail with a transit time of 0 (Out30mA at max falling), 147 mV at max rising and 83 mV at typ falling. Out16mA stays within 34 mV of the rails, and both pads at min within 8 mV. Of the pad's ESD diodes only the one from iovss to the pad uses darea and dperim. The one from the pad to iovdd uses dparea and dpperim, whose transit time of 1 ps the copy leaves as it is. By the kit's darea, dperim and dcorner models the two diodes of 35.0 um2 each in the first carry under 30 fA at 193 mV and 27 C, and less when cold. The ESD diodes therefore do not conduct on this load, and the rail figure bounds no conducting diode.
+
+Runs that do not complete
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+.. list-table::
+   :header-rows: 1
+
+   * - transit time
+     - typ
+     - min
+     - max
+   * - 1 ns
+     - all complete
+     - Out16mA rising into the open line stops
+     - all complete
+   * - 10 ns
+     - Out30mA rising into 50 ohm to iovss and into the open line stop
+     - all 6 rising edges stop and all 6 falling edges are halted
+     - all complete
+   * - 0.1 us
+     - all 6 rising edges stop and all 6 falling edges are halted
+     - all 6 rising edges stop and all 6 falling edges are halted
+     - Out16mA rising into 50 ohm to iovss stops
+   * - 0.7009 us
+     - all 6 rising edges stop and all 6 falling edges are halted
+     - 4 rising edges stop, 2 are halted, and all 6 falling edges are halted
+     - all 6 rising edges stop
+
+Every stopped run but two stops at the gate antenna diode inside the pad's N clamp (``d.xpad.xnclamp.xdgate.d1``). The two others are Out30mA at min rising with the kit's value, which stop at the iovss source. With the kit's value the rising edges stop between 1.32 and 3.17 ns after the stimulus. Into 50 ohm to iovdd they get to 99 to 100% of their swing, into 50 ohm to iovss to 29 to 96%, and into the open line to 8 to 46%. The falling edges at typ and min are halted between 0.48 and 1.73 ns after the stimulus, at no more than 44% of their swing. The study's report, ``build/study/diode.txt``, gives each run with the time, pad voltage and share of the swing where it ended. The command exits with status 1 when a run at 0, 1 ps, 1 ns or 10 ns does not complete or a change passes a quarter of its bound, and so it does today.
+
+Limits
+~~~~~~
+
+Where the runs complete, the transit time changes no gated figure measurably, up to the kit's own value at max falling. The runs that do not complete are the edges in which the gate antenna diode of the N clamp conducts, and there the study can't measure the change. The copy's effect on those edges, which include every rising edge and every edge at min with 10 ns or more, is therefore not bounded. signoff/pending lists this as a known limit of the reference.

@@ -15,7 +15,7 @@ Run the tests:
 
     python -m pytest -q
 
-The first command writes one file for each cell in build/models/, such as sg13g2_iopadout16ma.ibs, and a verbatim copy of the kit netlist in build/netlist/. `inbisfit build out16ma in` builds only the cells named. `inbisfit check FILE` runs the project's checker and the peer reader on any IBIS file. `.ci/run` does all of this in a fresh environment with an empty cache and then runs the sign-off.
+The first command writes one file for each cell in build/models/, such as sg13g2_iopadout16ma.ibs, and a verbatim copy of the kit netlist in build/netlist/. `inbisfit build out16ma in` builds only the cells named. `inbisfit check FILE` runs the project's checker and the peer reader on any IBIS file. `.ci/run` does all of this in a fresh environment with an empty cache and then runs the sign-off. `inbisfit study cost` times the simulation on two cores, as doc/performance.rst describes.
 
 The vectors of every run are kept in the run cache, the folder that `--cache` or $INBISFIT_CACHE names (default ~/.cache/inbisfit). A later build at the same conditions reads them from there, into any output folder, and simulates only the runs whose deck, files or conditions changed.
 
@@ -36,7 +36,7 @@ The peer reader is the IBIS parser of pyibis-ami. The package named pybis on the
 
 ## Diode workaround
 
-The kit's antenna diode models darea and dperim carry a transit time of 0.7 us, with which ngspice-45 cannot finish a transient of any output pad. Every run therefore includes, ahead of the corner libraries, a copy of the kit's diodes.lib with that transit time set to 0. The copy is generated from the kit file at run time and never committed. Every written model says so in its [Notes], and every accuracy figure of the project is against a reference that used the same copy.
+The kit's antenna diode models darea and dperim carry a transit time of 0.7 us, with which ngspice-45 cannot finish a transient of any output pad. Every run therefore includes, ahead of the corner libraries, a copy of the kit's diodes.lib with that transit time set to 0. The copy is generated from the kit file at run time and never committed. Every written model says so in its [Notes], and every accuracy figure of the project is against a reference that used the same copy. `inbisfit study diode` reruns the captures and an open line with other transit times and reports what the copy changes. doc/accuracy.rst gives its figures.
 
 ## Agreement with the kit
 
