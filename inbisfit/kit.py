@@ -11,6 +11,7 @@ IOVDD_RANGE = (3.0, 3.6)
 TEMPERATURE_RANGE = (-40.0, 125.0)
 PROCESSES = ("tt", "ss", "ff")
 SWEEP_MARGIN = 1.2
+DIODE_TRANSIT_TIME = re.compile(r"(?im)^(\.model\s+(darea|dperim)\s+d\s*\(.*?\btt\s*=\s*)([0-9.eE+-]+)")
 
 
 class KitError(RuntimeError):
@@ -157,11 +158,11 @@ class Kit:
 
     def transit_time(self):
         """The kit's own transit time of darea, in seconds."""
-        match = re.search(r"(?im)^\.model\s+darea\s+d\s*\(.*?\btt\s*=\s*([0-9.eE+-]+)",
-                          (self.models / "diodes.lib").read_text())
-        if not match:
+        found = {match.group(2).lower(): float(match.group(3))
+                 for match in DIODE_TRANSIT_TIME.finditer((self.models / "diodes.lib").read_text())}
+        if "darea" not in found:
             raise KitError(f"the transit time of darea could not be read from {self.models / 'diodes.lib'}")
-        return float(match.group(1))
+        return found["darea"]
 
     def diode_copy(self, folder, transit_time=0.0):
         """Write the kit's diodes.lib with the transit time of darea and dperim set to transit_time, and return
@@ -173,9 +174,7 @@ class Kit:
         """
         value = f"{transit_time:g}"
         text = (self.models / "diodes.lib").read_text()
-        changed, count = re.subn(
-            r"(?im)^(\.model\s+(?:darea|dperim)\s+d\s*\(.*?\btt\s*=\s*)([0-9.eE+-]+)", rf"\g<1>{value}", text
-        )
+        changed, count = DIODE_TRANSIT_TIME.subn(rf"\g<1>{value}", text)
         if count != 2:
             raise KitError(f"expected the transit time of darea and dperim in {self.models / 'diodes.lib'}, found {count}")
         path = Path(folder) / f"diodes_tt{value}.lib"
