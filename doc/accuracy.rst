@@ -124,4 +124,4 @@ Every stopped run but two stops at the gate antenna diode inside the pad's N cla
 Limits
 ~~~~~~
 
-Where the runs complete, the transit time changes no gated figure measurably, up to the kit's own value at max falling. The runs that do not complete are the edges in which the gate antenna diode of the N clamp conducts, and there the study can't measure the change. The copy's effect on those edges, which include every rising edge and every edge at min with 10 ns or more, is therefore not bounded. signoff/pending lists this as a known limit of the reference.
+Where the runs complete, the transit time changes no gated figure measurably, up to the kit's own value at max falling. The runs that do not complete stop, all but two at the gate antenna diode of the N clamp, or crawl to the point limit, and there the study can't measure the change. The study did not find whether that diode conducts on those edges or the solver fails on it without conduction. The copy's effect on those edges, which include every rising edge with the kit's value and every edge at min with 10 ns or more, is therefore not bounded. signoff/pending lists this as a known limit of the reference.
