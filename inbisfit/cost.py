@@ -200,9 +200,7 @@ def fresh(kit, text, folder, names=None, name="fresh"):
 
 def timed(job):
     """Time the load and each run of a job with the worker's engine, bypassing the cache."""
-    if "error" in runner._worker:
-        raise runner._worker["error"]
-    engine = runner._worker["engine"]
+    engine, version = runner.worker_engine()
     start = time.clock_gettime(time.CLOCK_MONOTONIC)
     try:
         begin = time.perf_counter()
@@ -221,7 +219,7 @@ def timed(job):
     except NgspiceError as error:
         raise SimulationError(f"{job.title}: {error}") from None
     end = time.clock_gettime(time.CLOCK_MONOTONIC)
-    return Timing(os.getpid(), load, tuple(runs), start, end), 0, 0, runner._worker["version"]
+    return Timing(os.getpid(), load, tuple(runs), start, end), 0, 0, version
 
 
 def fresh_version():

@@ -88,9 +88,7 @@ def _limited(job):
     """Run each run of a job with the point limit, giving (vectors or None, Stop, the transit times that the
     circuit holds) for each, as Pool.map needs them. Nothing goes to the cache, which keeps only completed runs.
     """
-    if "error" in runner._worker:
-        raise runner._worker["error"]
-    engine = runner._worker["engine"]
+    engine, version = runner.worker_engine()
     engine.load(job.deck)
     # read back the diode models, since ngspice silently keeps the first of two definitions
     held = transit_times(engine.command("showmod all : tt"))
@@ -112,7 +110,7 @@ def _limited(job):
         engine.command("delete all")
         engine.forget()
     engine.command("remcirc")
-    return out, 0, 0, runner._worker["version"]
+    return out, 0, 0, version
 
 
 def plan(kit, folder):

@@ -216,10 +216,16 @@ def _start(folder, spiceinit, osdi_files, cache, kit_root):
         _worker["error"] = error
 
 
-def _execute(job):
+def worker_engine():
+    """The ngspice engine of this worker process and its version, or the error that the worker's start kept."""
     if "error" in _worker:
         raise _worker["error"]
-    engine, cache = _worker["engine"], _worker["cache"]
+    return _worker["engine"], _worker["version"]
+
+
+def _execute(job):
+    engine, _ = worker_engine()
+    cache = _worker["cache"]
     deck_key = deck_digest(job.deck, engine.folder)
     hits, misses = cache.hits, cache.misses
     results = []
