@@ -2,6 +2,8 @@ from dataclasses import dataclass
 
 import numpy as np
 
+from . import extract
+
 FRACTIONS = tuple(round(0.1 * step, 1) for step in range(1, 10))
 TIME_SHARE = 0.05
 TIME_FLOOR = 2e-12
@@ -45,15 +47,14 @@ def levels(voltage):
 
 
 def crossing(time, voltage, level, rising):
-    """The first time that the waveform reaches level in the sense of its edge, interpolated linearly."""
-    past = voltage >= level if rising else voltage <= level
-    if not past.any():
-        raise FigureError(f"the waveform never reaches {level:.6g} V")
-    index = int(np.argmax(past))
-    if index == 0:
+    """The first time that the waveform reaches level in the sense of its edge, interpolated linearly, as the
+    extraction times [Ramp]. A waveform that starts at or past level has no crossing to time."""
+    if (voltage[0] >= level) if rising else (voltage[0] <= level):
         raise FigureError(f"the waveform starts past {level:.6g} V")
-    before, after = voltage[index - 1], voltage[index]
-    return float(time[index - 1] + (level - before) / (after - before) * (time[index] - time[index - 1]))
+    try:
+        return float(extract.crossing(time, voltage, level, rising))
+    except extract.ExtractionError:
+        raise FigureError(f"the waveform never reaches {level:.6g} V") from None
 
 
 def crossing_times(time, voltage, start, end):
