@@ -17,14 +17,30 @@ from inbisfit.runner import Pool  # noqa: E402
 OFFSET = measure.SWEEP_STEP / 2
 
 
-def corner():
+def corner(bench="model bench"):
     names = ("SIGNOFF_CORNER", "SIGNOFF_PROCESS", "SIGNOFF_IOVDD", "SIGNOFF_TEMP", "SIGNOFF_HEADER",
              "SIGNOFF_NETLIST", "SIGNOFF_DIR")
     missing = [name for name in names if not os.environ.get(name)]
     if missing:
-        raise SystemExit(f"model bench: {', '.join(missing)} not set; signoff starts this bench")
+        raise SystemExit(f"{bench}: {', '.join(missing)} not set; signoff starts this bench")
     return kits.condition(os.environ["SIGNOFF_PROCESS"], float(os.environ["SIGNOFF_IOVDD"]),
                           float(os.environ["SIGNOFF_TEMP"]))
+
+
+def model_path(cell, bench="model bench"):
+    path = ROOT / "build" / "models" / f"{cell.name.lower()}.ibs"
+    if not path.is_file():
+        raise SystemExit(f"{bench}: {path} not found; run the build first")
+    return path
+
+
+def column_model(path, text, column, condition, bench="model bench"):
+    """The contents of a written model, whose column must lie at the corner's condition."""
+    model = read.read_model(text)
+    found = kits.condition(condition.process, model["voltage_range"][column], model["temperature_range"][column])
+    if found != condition:
+        raise SystemExit(f"{bench}: the {column} column of {path.name} is at {found}, the corner at {condition}")
+    return model
 
 
 def main():
@@ -33,9 +49,7 @@ def main():
     cell = kits.cell(sys.argv[1])
     condition = corner()
     column = os.environ["SIGNOFF_CORNER"]
-    path = ROOT / "build" / "models" / f"{cell.name.lower()}.ibs"
-    if not path.is_file():
-        raise SystemExit(f"model bench: {path} not found; run the build first")
+    path = model_path(cell)
     text = path.read_text(errors="replace")
     messages = check.check_file(path)
     peer = check.peer_messages(text)
@@ -43,10 +57,7 @@ def main():
         print(f"checker: {path.name}:{message.line}: {message.rule}: {message.text}")
     for message in peer:
         print(f"peer reader: {message}")
-    model = read.read_model(text)
-    written = kits.condition(condition.process, model["voltage_range"][column], model["temperature_range"][column])
-    if written != condition:
-        raise SystemExit(f"model bench: the {column} column of {path.name} is at {written}, the corner at {condition}")
+    model = column_model(path, text, column, condition)
 
     folder = Path(os.environ["SIGNOFF_DIR"])
     pool = Pool(kits.Kit(), folder / "run", jobs=1, cache=folder / "cache")

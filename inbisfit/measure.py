@@ -78,43 +78,43 @@ def sweep_range(iovdd):
     return -SWEEP_MARGIN, iovdd + SWEEP_MARGIN
 
 
-def _cell_values(cell, netlist):
+def cell_values(cell, netlist):
     names = ports(netlist, cell.name)
     return {"ports": " ".join(names), "cell": cell.name, "p2c_load": "cp2c p2c 0 10f" if "p2c" in names else ""}
 
 
-def _sources(condition, **values):
+def source_values(condition, **values):
     base = {"vvdd": condition.vdd, "viovdd": condition.iovdd}
     return tuple(sorted({**base, **values}.items()))
 
 
 def dc_job(cell, process, conditions, libraries_text, netlist, offset=0.0):
     text = deck("dc", libraries=libraries_text, vdd=conditions[0].vdd, iovdd=conditions[0].iovdd,
-                **_cell_values(cell, netlist))
+                **cell_values(cell, netlist))
     job = Job(f"{cell.name} {process} I-V", text)
     for condition in conditions:
         low, high = sweep_range(condition.iovdd)
         for name, c2p, enabled in states(cell):
-            sources = _sources(condition, vc2p=condition.vdd if c2p else 0.0,
+            sources = source_values(condition, vc2p=condition.vdd if c2p else 0.0,
                                ven=condition.vdd if enabled else 0.0, vpad=0.0)
             analysis = f"dc vpad {low + offset:.6g} {high + offset:.6g} {SWEEP_STEP:g}"
             job.runs.append(Run(sources, condition.temperature, analysis, ("v-sweep", "vpad#branch")))
     return job
 
 
-def _edge_values():
+def edge_values():
     return {"edge_start": f"{EDGE_MIDDLE - EDGE_LENGTH / 2:.6g}", "edge_end": f"{EDGE_MIDDLE + EDGE_LENGTH / 2:.6g}"}
 
 
 def tran_job(cell, process, conditions, libraries_text, netlist):
     text = deck("tran", libraries=libraries_text, vdd=conditions[0].vdd, iovdd=conditions[0].iovdd,
-                **_cell_values(cell, netlist), **_edge_values())
+                **cell_values(cell, netlist), **edge_values())
     job = Job(f"{cell.name} {process} V-t", text)
     stop = EDGE_MIDDLE - LEAD + cell.window
     for condition in conditions:
         for sense in (1.0, 0.0):
             for fixture in (0.0, condition.iovdd):
-                sources = _sources(condition, vsense=sense, ven=condition.vdd, vfixture=fixture)
+                sources = source_values(condition, vsense=sense, ven=condition.vdd, vfixture=fixture)
                 job.runs.append(Run(sources, condition.temperature, f"tran {TRANSIENT_STEP:g} {stop:.6g}",
                                     ("time", "v(pad)")))
     return job
@@ -123,12 +123,12 @@ def tran_job(cell, process, conditions, libraries_text, netlist):
 def line_job(cell, process, conditions, libraries_text, netlist):
     """The rising and falling edge of the pad into a 50 ohm line of 1 ns left open at the far end."""
     text = deck("line", libraries=libraries_text, vdd=conditions[0].vdd, iovdd=conditions[0].iovdd,
-                **_cell_values(cell, netlist), **_edge_values())
+                **cell_values(cell, netlist), **edge_values())
     job = Job(f"{cell.name} {process} open line", text)
     stop = EDGE_MIDDLE - LEAD + cell.window
     for condition in conditions:
         for sense in (1.0, 0.0):
-            sources = _sources(condition, vsense=sense, ven=condition.vdd)
+            sources = source_values(condition, vsense=sense, ven=condition.vdd)
             job.runs.append(Run(sources, condition.temperature, f"tran {TRANSIENT_STEP:g} {stop:.6g}",
                                 ("time", "v(pad)", "v(far)")))
     return job
@@ -137,10 +137,10 @@ def line_job(cell, process, conditions, libraries_text, netlist):
 def transfer_job(cell, process, conditions, libraries_text, netlist, offset=0.0):
     """Slow DC sweeps of the pad up and down with the driver disabled, reading p2c."""
     text = deck("transfer", libraries=libraries_text, vdd=conditions[0].vdd, iovdd=conditions[0].iovdd,
-                **_cell_values(cell, netlist))
+                **cell_values(cell, netlist))
     job = Job(f"{cell.name} {process} p2c transfer", text)
     for condition in conditions:
-        sources = _sources(condition, vc2p=0.0, ven=0.0, vpad=0.0)
+        sources = source_values(condition, vc2p=0.0, ven=0.0, vpad=0.0)
         bottom, top = f"{offset:.6g}", f"{condition.iovdd + offset:.6g}"
         for analysis in (f"dc vpad {bottom} {top} {TRANSFER_STEP:g}", f"dc vpad {top} {bottom} {-TRANSFER_STEP:g}"):
             job.runs.append(Run(sources, condition.temperature, analysis, ("v-sweep", "v(p2c)")))
@@ -149,12 +149,12 @@ def transfer_job(cell, process, conditions, libraries_text, netlist, offset=0.0)
 
 def ac_job(cell, process, conditions, libraries_text, netlist):
     text = deck("ac", libraries=libraries_text, vdd=conditions[0].vdd, iovdd=conditions[0].iovdd,
-                **_cell_values(cell, netlist))
+                **cell_values(cell, netlist))
     job = Job(f"{cell.name} {process} C_comp", text)
     for condition in conditions:
         for name, c2p, enabled in states(cell):
             pad = condition.iovdd if c2p else 0.0
-            sources = _sources(condition, vc2p=condition.vdd if c2p else 0.0,
+            sources = source_values(condition, vc2p=condition.vdd if c2p else 0.0,
                                ven=condition.vdd if enabled else 0.0, vpad=pad)
             job.runs.append(Run(sources, condition.temperature, f"ac dec 10 {AC_BAND[0]:g} {AC_BAND[1]:g}",
                                 ("frequency", "vpad#branch")))

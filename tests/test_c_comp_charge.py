@@ -24,7 +24,7 @@ def test_c_comp_against_the_charge_of_a_small_step(tmp_path, name, state):
     sources = dict(ac.runs[0].sources)
     level = sources.pop("vpad")
     deck = measure.deck("ac", libraries=libraries, vdd=condition.vdd, iovdd=condition.iovdd,
-                        **measure._cell_values(cell, kit.netlist))
+                        **measure.cell_values(cell, kit.netlist))
     deck = deck.replace("vpad pad 0 dc 0 ac 1", f"vpad pad 0 pwl(0 {level} 1n {level} 1.01n {level + STEP})")
     deck = deck.replace(".save vpad#branch", ".save vpad#branch v(pad)")
     run = Run(tuple(sorted(sources.items())), condition.temperature, "tran 0.5p 3n", ("time", "vpad#branch", "v(pad)"))

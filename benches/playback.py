@@ -1,0 +1,47 @@
+import os
+import sys
+from pathlib import Path
+
+# Import the package beside this bench, not an installed one, so that a planted fault in a copy is seen.
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(ROOT / "benches"))
+
+from inbisfit import kit as kits, playback  # noqa: E402
+from inbisfit.runner import Pool, SimulationError  # noqa: E402
+from model import column_model, corner, model_path  # noqa: E402
+
+BENCH = "playback bench"
+
+
+def main():
+    if len(sys.argv) != 2:
+        raise SystemExit("usage: playback.py CELL")
+    cell = kits.cell(sys.argv[1])
+    condition = corner(BENCH)
+    column = os.environ["SIGNOFF_CORNER"]
+    path = model_path(cell, BENCH)
+    model = column_model(path, path.read_text(errors="replace"), column, condition, BENCH)
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    pool = Pool(kits.Kit(), folder / "run", jobs=1, cache=folder / "cache")
+    try:
+        comparisons = playback.run(cell, column, model, condition, pool, folder / "run",
+                                   os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"])
+    except (playback.PlaybackError, SimulationError) as error:
+        raise SystemExit(f"{BENCH}: {error}") from None
+    for comparison in comparisons:
+        name = f"{comparison.load}_{comparison.edge}"
+        print(f"{name}_crossing_error_ratio = {comparison.ratio:.4f}")
+        print(f"{name}_voltage_error_pct_of_step = {max(comparison.errors.values()):.4f}")
+    (ratio, _), (error, _) = playback.worst(comparisons)
+    print(f"crossing_error_ratio = {ratio:.4f}")
+    print(f"voltage_error_pct_of_step = {error:.4f}")
+    reports = ROOT / "build" / "playback"
+    reports.mkdir(parents=True, exist_ok=True)
+    stem = f"{cell.short}_{column}"
+    (reports / f"{stem}.txt").write_text(playback.report(cell, column, condition, comparisons))
+    playback.plot(reports / f"{stem}.png", cell, column, comparisons)
+
+
+if __name__ == "__main__":
+    main()
