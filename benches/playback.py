@@ -25,21 +25,20 @@ def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
     pool = Pool(kits.Kit(), folder / "run", jobs=1, cache=folder / "cache")
     try:
-        comparisons = playback.run(cell, column, model, condition, pool, folder / "run",
-                                   os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"])
+        comparisons, edges = playback.run(cell, column, model, condition, pool, folder / "run",
+                                          os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"])
     except (playback.PlaybackError, SimulationError) as error:
         raise SystemExit(f"{BENCH}: {error}") from None
     for comparison in comparisons:
         name = f"{comparison.load}_{comparison.edge}"
         print(f"{name}_crossing_error_ratio = {comparison.ratio:.4f}")
         print(f"{name}_voltage_error_pct_of_step = {max(comparison.errors.values()):.4f}")
-    (ratio, _), (error, _) = playback.worst(comparisons)
-    print(f"crossing_error_ratio = {ratio:.4f}")
-    print(f"voltage_error_pct_of_step = {error:.4f}")
+    for name, (value, _) in playback.worst(comparisons).items():
+        print(f"{name} = {value:.4f}")
     reports = ROOT / "build" / "playback"
     reports.mkdir(parents=True, exist_ok=True)
     stem = f"{cell.short}_{column}"
-    (reports / f"{stem}.txt").write_text(playback.report(cell, column, condition, comparisons))
+    (reports / f"{stem}.txt").write_text(playback.report(cell, column, condition, comparisons, edges))
     playback.plot(reports / f"{stem}.png", cell, column, comparisons)
 
 

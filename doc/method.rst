@@ -269,10 +269,76 @@ The checker never passes a file that it could not read. A garbled or empty file 
 
 The peer reader is the IBIS parser of pyibis-ami. A parse failure is one message and each warning it returns is one more. The package named pybis on the package index is an unrelated project.
 
+Playback
+--------
+
+Each written model is played back in ngspice as a behavioural driver and compared with the kit pad in loads that it was not built from. ``inbisfit/playback.py`` does both, and the sign-off bench playback_CELL calls it at each corner with the written file's column of that corner.
+
+Switching coefficients
+~~~~~~~~~~~~~~~~~~~~~~
+
+The model's pad current, positive into the pad, is Ku(t) Ipu(Vcc - V) + Kd(t) Ipd(V) + Igc(V) + Ipc(Vcc - V) + C_comp dV/dt. The two waveforms of an edge, into 50 ohm to 0 V and into 50 ohm to Vcc, give two equations at each time point, because in each fixture the pad current equals the fixture current (V - V_fixture) / R_fixture with the sign reversed. Ku and Kd are their solution. The waveforms are put on the union of their time points, dV/dt is taken by central differences, and Ku and Kd are neither clipped nor smoothed. A point where the two fixtures load the pad alike, with a determinant under 1e-9 of the sum of its terms' magnitudes, fails the solve. The SI-LIST thread "Re: Question on IBIS: rising/falling waveform - How complete waveform created?" explains why coefficients found in two fixtures reproduce other loads.
+
+The solve reads the written file, so the tables of 100 rows and the waveforms of up to 1000 rows are what is judged, and not the build's runs.
+
+Behavioural deck
+~~~~~~~~~~~~~~~~
+
+The deck ``decks/model.sp`` holds one B source from the pad to ground. Its current is ``v(up)*pwl(v(iovdd)-v(pad), ...) + v(down)*pwl(v(pad), ...)`` with both clamps added as pwl() functions of their own axes. ngspice's pwl() interpolates linearly between rows and continues the end segments. C_comp is a capacitor from the pad to ground. Ku and Kd are PWL voltage sources on the nodes up and down, on waveform time shifted by 0.5 ns, because waveform time 0 lies 0.5 ns before the 50% point of the c2p ramp. Before their first point they hold their first value. The deck has no subcircuit of its own. An input model has the clamps and C_comp only.
+
+Loads
+~~~~~
+
+.. list-table::
+   :header-rows: 1
+
+   * - load
+     - network
+     - cells
+   * - line40
+     - a lossless 40 ohm line of 1 ns from the pad, terminated at the far end by 40 ohm to Vcc / 2
+     - the five drivers
+   * - line65
+     - the same at 65 ohm
+     - the five drivers
+   * - open50
+     - a lossless 50 ohm line of 1 ns from the pad, left open at the far end
+     - the five drivers
+   * - source50
+     - an ideal source from 0 V to Vcc, or back, through 50 ohm into a 50 ohm line of 1 ns whose far end is the pad
+     - sg13g2_IOPadIn
+
+The kit pad runs in ``decks/playback.sp`` with the same c2p ramp as the captures, 100 ps with its 50% point at 1 ns, and with c2p_en at vdd. The input source has the same ramp shape. Each run lasts 0.5 ns plus the cell's capture window, 20 ns or 100 ns for Out4mA, with a print step of 10 ps. Every run of a case, transistor or model, must complete, and a run that ngspice stops fails the bench.
+
+Every line is a T element with ``abs=1e8`` and every run has a maximum step of 15 ps. The T element sets a breakpoint one delay later wherever the slope at a port changes by more than its own size plus abs, whose default of 1 V/s lets simulator noise on a settled pad set breakpoints in a cascade that cuts the step below its minimum. LTRA stops mid-run on four falling edges into the open line. The design review, R22, gives the runs.
+
+Thresholds
+~~~~~~~~~~
+
+A plateau is a stretch of at least 0.2 ns in which the slope over 50 ps, on a 10 ps grid, stays under 10% of the waveform's steepest slope. Its level is the median voltage over it. The first step of a node's transistor waveform runs from its initial plateau, which must start at time 0, to its next plateau. Each node is timed at the midpoint of its first step. Where that level lies within 5% of the first step of any voltage of a plateau, it moves to the middle of the nearest rise, the midpoint of two consecutive plateau levels that is itself clear of every plateau. The margin is taken of the first step and not of the swing, because Out4mA at min climbs the open line in steps of 0.11 to 0.23 V against a swing of 3.0 V, where no rise clears a margin of 150 mV.
+
+Figures
+~~~~~~~
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - meaning
+     - bound
+   * - crossing_error_ratio
+     - the worst over loads and edges of the difference of the model's and the transistor's first crossing of the transistor's far-end threshold, over max(5% of the transistor's delay, 2 ps). The delay runs from the 50% point of the stimulus.
+     - 1
+   * - voltage_error_pct_of_step
+     - the worst difference of the model's voltage from the transistor's at the transistor run's time points over the whole run, at both ends of the line, in % of that end's first step
+     - 5, stretch
+
+The bench prints each case's figures under the names LOAD_EDGE_crossing_error_ratio and LOAD_EDGE_voltage_error_pct_of_step too. A far end that starts past its threshold or never crosses it fails the bench. The bench writes a text report and a PNG per cell and column to ``build/playback/``, with each case and a histogram of the voltage error at each end, sampled every 10 ps. Neither is committed.
+
 Sign-off
 --------
 
-``signoff/sg13g2_io.toml`` includes the locked limits, names the verbatim netlist copy ``build/netlist/sg13g2_io.spi`` and holds a command bench model_CELL for each of the six cells, the project's own rows and the planted faults. Each bench runs ``benches/model.py`` with the cell's name. A bench runs at the typ, min and max corners. It includes $SIGNOFF_HEADER and $SIGNOFF_NETLIST in its decks, with the diode copy ahead of them, and uses an empty cache under $SIGNOFF_DIR.
+``signoff/sg13g2_io.toml`` includes the locked limits, names the verbatim netlist copy ``build/netlist/sg13g2_io.spi`` and holds two command benches for each of the six cells, the project's own rows and the planted faults. The bench model_CELL runs ``benches/model.py`` and the bench playback_CELL runs ``benches/playback.py``, each with the cell's name. Section Playback gives the figures of the second. A bench runs at the typ, min and max corners. It includes $SIGNOFF_HEADER and $SIGNOFF_NETLIST in its decks, with the diode copy ahead of them, and uses an empty cache under $SIGNOFF_DIR.
 
 .. list-table::
    :header-rows: 1
@@ -304,7 +370,7 @@ The direct sweep lies half a step off the build's grid, so that the written tabl
 Planted faults
 ~~~~~~~~~~~~~~
 
-Each planted fault is a [[fault]] entry of ``signoff/sg13g2_io.toml``. signoff applies its patch from ``tests/faults/`` to a copy of the project, runs ``tests/faults/build.sh sg13g2_IOPadOut16mA`` there, and runs the row that the entry names, which must then fail. The script rebuilds the model in the copy with the copy's cache. It keeps the file that the build wrote when only the checker objected, because the build exits with 2 after writing a file that breaks a rule and the row must judge that file. A build that writes no file fails the entry.
+Each planted fault is a [[fault]] entry of ``signoff/sg13g2_io.toml``. For a code fault signoff applies its patch from ``tests/faults/`` to a copy of the project, runs ``tests/faults/build.sh sg13g2_IOPadOut16mA`` there, and runs the row that the entry names, which must then fail. The script rebuilds the model in the copy with the copy's cache. It keeps the file that the build wrote when only the checker objected, because the build exits with 2 after writing a file that breaks a rule and the row must judge that file. A build that writes no file fails the entry.
 
 .. list-table::
    :header-rows: 1
@@ -333,10 +399,20 @@ Each planted fault is a [[fault]] entry of ``signoff/sg13g2_io.toml``. signoff a
      - the writer puts every I-V current in mA into columns that IBIS reads in A
      - out16ma_total_current
      - 99901.6%
+   * - nmos_length_doubled_total_current
+     - none, the build step below
+     - out16ma_total_current
+     - 86.1%
+   * - nmos_length_doubled_playback
+     - none, the build step below
+     - out16ma_playback_time
+     - 3.38
 
 The figures are from the same run of .ci/run as the results below. Each row fails at all three corners.
 
-The build's own check refuses all four patched files too, so a user never gets such a file without messages. The fault "output stage NMOS length doubled" comes with playback and stands on the pending list.
+The build's own check refuses all four patched files too, so a user never gets such a file without messages.
+
+The fault "output stage NMOS length doubled" damages the kit netlist and not the code. Its build step ``tests/faults/nmos_length_doubled.py`` doubles the length of the eight sg13_hv_nmos of sg13g2_Clamp_N8N8D, the output NMOS of Out16mA, in the copy's ``build/netlist/sg13g2_io.spi``, after the models were written from the undamaged netlist. The benches then simulate a pad with half the pulldown, against an unchanged model. signoff runs the model bench and the playback bench of Out16mA for its two entries.
 
 Pending list
 ~~~~~~~~~~~~
@@ -493,6 +569,66 @@ The written values are read from the sample models.
      - 0.61479 V
 
 The worst state of TriOut16mA and InOut30mA is the disabled one in every column. Its clamps rise steeply past the rails, and the bench takes them half a step off the written rows. The three output-only pads give total-current figures within 0.01 of each other at each corner. Their output stages differ only in the number of equal output transistors, 2, 8 and 15 NMOS fingers of 4.4 um, and the cause of the near match has not been studied. The kit's drive strength document gives 4.0, 16.0 and 30.0 mA of sink current at its NOM condition for the pads of those strengths, and test_kit_document compares the written typ pulldown at Vcc of each driver with it. The document doesn't state NOM's supply and temperature, and the project takes it as the typ column. The clamp extraction misses the specification's 2% at max for all three output-only pads and stands on the pending list with its figures. The In pad and the receiver of InOut30mA give the same thresholds to the last digit.
+
+The playback benches give these figures. The crossing figure is the worst ratio to its bound, and the voltage figure is in % of the first step.
+
+.. list-table::
+   :header-rows: 1
+
+   * - bench figure
+     - typ
+     - min
+     - max
+   * - Out4mA crossing_error_ratio
+     - 0.251
+     - 0.306
+     - 0.211
+   * - Out16mA crossing_error_ratio
+     - 0.209
+     - 0.163
+     - 0.258
+   * - Out30mA crossing_error_ratio
+     - 0.497
+     - 0.387
+     - 0.477
+   * - TriOut16mA crossing_error_ratio
+     - 0.188
+     - 0.174
+     - 0.237
+   * - InOut30mA crossing_error_ratio
+     - 0.475
+     - 0.370
+     - 0.456
+   * - In crossing_error_ratio
+     - 0.076
+     - 0.084
+     - 0.070
+   * - Out4mA voltage_error_pct_of_step
+     - 33.07
+     - 29.18
+     - 35.61
+   * - Out16mA voltage_error_pct_of_step
+     - 5.83
+     - 4.71
+     - 6.68
+   * - Out30mA voltage_error_pct_of_step
+     - 7.18
+     - 6.60
+     - 6.99
+   * - TriOut16mA voltage_error_pct_of_step
+     - 6.19
+     - 5.04
+     - 7.02
+   * - InOut30mA voltage_error_pct_of_step
+     - 7.53
+     - 6.95
+     - 7.21
+   * - In voltage_error_pct_of_step
+     - 10.07
+     - 10.80
+     - 9.50
+
+Every crossing lies within half its bound. The worst is the falling edge of Out30mA and InOut30mA into the 65 ohm line, where the model crosses 2.5% of the delay early. The voltage figure misses its stretch bound of 5% everywhere but at min for Out16mA, and the pending list gives each miss. Out4mA climbs the open line in steps of 0.2 to 0.6 V, and its figure counts the error of every later step against the first. The accuracy manual gives the histograms.
 
 Three kinds of figure of the file that the sign-off does not simulate again are checked by a second calculation in the tests.
 

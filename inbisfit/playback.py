@@ -7,13 +7,10 @@ from .runner import Job, Run, deck
 
 LINE_DELAY = 1e-9
 SOURCE_RESISTANCE = 50.0
-# With a maximum step of 10 or 20 ps, ngspice stops 5 or 14 of Out4mA's 18 runs of 100 ns with "timestep too
-# small" at their very last step. 7, 12, 15 and 25 ps complete them all.
+OPEN_END = 1e9
+# LTRA stops 5 of the 90 driver runs with "timestep too small" when the maximum step is the print step of 10 ps,
+# four of them on falling edges into the open line. With 12 or 15 ps all 90 and the input pad's 6 complete.
 MAXIMUM_STEP = 15e-12
-# The T element sets a breakpoint one delay later wherever the slope at an end changes by more than its own
-# size plus abs, 1 V/s by default. Simulator noise on a settled pad then sets breakpoints in a cascade that
-# shrinks the step below its minimum (Out16mA at max, falling into the open line, at 16.65 ns), so raise abs.
-LINE_BREAK_SLOPE = 1e8
 SLOPE_SPAN = 50e-12
 PLATEAU_SLOPE = 0.1
 PLATEAU_TIME = 0.2e-9
@@ -27,7 +24,7 @@ class PlaybackError(RuntimeError):
 
 @dataclass(frozen=True)
 class Load:
-    """A lossless line of LINE_DELAY, terminated at its far end by its impedance to Vcc / 2 or left open.
+    """A lossless LTRA line of LINE_DELAY, terminated at its far end by its impedance to Vcc / 2 or left open.
 
     The input load drives the pad through SOURCE_RESISTANCE and the line instead, so that the pad is the open
     end. near and far name the nodes at the line's two ends.
@@ -48,10 +45,15 @@ class Load:
         if self.source:
             lines += ["bsource source 0 v=v(iovdd)*(v(sense)*v(edge)+(1-v(sense))*(1-v(edge)))",
                       f"rsource source near {SOURCE_RESISTANCE:g}"]
-        lines.append(f"tline {near} 0 {far} 0 z0={self.impedance:g} td={LINE_DELAY:g} abs={LINE_BREAK_SLOPE:g}")
+        lines += [f"oline {near} 0 {far} 0 {self.name}",
+                  f".model {self.name} ltra r=0 g=0 l={self.impedance * LINE_DELAY:.9g} "
+                  f"c={LINE_DELAY / self.impedance:.9g} len=1"]
         if self.terminated:
             lines += [f"rtermination far termination {self.impedance:g}",
                       f"vtermination termination 0 {iovdd / 2:.9g}"]
+        elif not self.source:
+            # An open LTRA end leaves the behavioural deck's operating point singular at the pad, so leak 1 Gohm.
+            lines.append(f"rleak far 0 {OPEN_END:g}")
         return "\n".join(lines)
 
 
@@ -161,11 +163,14 @@ def transistor_jobs(cell, condition, libraries_text, netlist):
     return jobs
 
 
-def model_jobs(cell, model, column):
-    """The jobs of the written model's column, in the order of transistor_jobs' runs: one job a run."""
+def _column(model, column):
     tables = {name: by_column[column] for name, by_column in model["tables"].items()}
-    iovdd = model["voltage_range"][column]
-    c_comp = model["c_comp"][column]
+    return tables, model["voltage_range"][column], model["c_comp"][column]
+
+
+def switchings(cell, model, column):
+    """Ku and Kd of each edge of the written model's column, none for a pad without a driver."""
+    tables, iovdd, c_comp = _column(model, column)
     edges = {}
     if cell.output:
         for edge in EDGES:
@@ -173,6 +178,13 @@ def model_jobs(cell, model, column):
             if len(pair) != 2:
                 raise PlaybackError(f"the model has {len(pair)} {edge} waveforms, not two")
             edges[edge] = switching(*pair, tables, c_comp, iovdd)
+    return edges
+
+
+def model_jobs(cell, model, column, edges):
+    """The jobs of the written model's column with the Ku and Kd of switchings(), in the order of
+    transistor_jobs' runs, one job a run."""
+    tables, iovdd, c_comp = _column(model, column)
     jobs = []
     for load in loads(cell):
         near, far = load.nodes
@@ -236,10 +248,10 @@ def plateaus(time, voltage):
     return found
 
 
-def threshold(time, voltage):
+def threshold(time, voltage, whole=False):
     """The midpoint of the waveform's first step, from its initial level to its first plateau, moved to the
-    middle of the nearest rise between two plateaus where it lies within PLATEAU_MARGIN of the step of a
-    plateau.
+    middle of the nearest rise between two plateaus where it lies within PLATEAU_MARGIN of the first step of a
+    plateau. With whole, the step runs to the last plateau instead, which must last to the end of the window.
 
     The margin is taken of the first step, not of the whole swing, because a weak pad climbs the open line in
     steps of under 5% of the swing (Out4mA at min, 117 mV of 3.0 V at the near end), so that no rise would clear
@@ -249,9 +261,12 @@ def threshold(time, voltage):
     found = plateaus(time, voltage)
     if len(found) < 2 or found[0].start > time[0]:
         raise PlaybackError("the waveform has no initial level followed by a plateau in its window")
-    initial, first = found[0].level, found[1].level
-    step = first - initial
-    margin = PLATEAU_MARGIN * abs(step)
+    if whole and found[-1].end < time[-1] - SLOPE_SPAN:
+        raise PlaybackError(f"the waveform has not settled {(time[-1] - found[-1].end) * 1e9:.3g} ns before the end "
+                            "of its window")
+    initial = found[0].level
+    step = found[-1 if whole else 1].level - initial
+    margin = PLATEAU_MARGIN * abs(found[1].level - initial)
 
     def near(level):
         return any(plateau.low - margin <= level <= plateau.high + margin for plateau in found)
@@ -262,7 +277,7 @@ def threshold(time, voltage):
     rises = [(before.level + after.level) / 2 for before, after in zip(found, found[1:])]
     clear = [rise for rise in rises if not near(rise)]
     if not clear:
-        raise PlaybackError(f"every rise of the waveform lies within {PLATEAU_MARGIN:.0%} of the step of a plateau")
+        raise PlaybackError(f"every rise of the waveform lies within {PLATEAU_MARGIN:.0%} of the first step of a plateau")
     return Threshold(min(clear, key=lambda rise: abs(rise - level)), initial, step, True)
 
 
@@ -270,7 +285,11 @@ def threshold(time, voltage):
 class Comparison:
     """The model against the transistor pad in one load and edge. delay and model_delay run from the stimulus
     to the far end's crossing of the transistor's threshold there, ratio is their difference over the time
-    bound, and errors and samples give the voltage error at each end in % of that end's first step."""
+    bound, and errors and samples give the voltage error at each end in % of that end's first step.
+
+    Two reported ratios judge the same difference with the line's delay taken out of the bound
+    (line_free_ratio), and the far end's crossing of the midpoint of its whole swing (swing_ratio).
+    """
 
     load: str
     edge: str
@@ -280,6 +299,9 @@ class Comparison:
     ratio: float
     errors: dict
     samples: dict
+    line_free_ratio: float
+    swing_ratio: float
+    millivolts: dict
 
 
 def _node(vectors, node, what):
@@ -291,14 +313,16 @@ def _node(vectors, node, what):
 
 def compare(load, edge, transistor, model):
     """Judge one case from the vectors of its transistor and model runs, both on deck time."""
-    errors, samples = {}, {}
+    errors, samples, millivolts = {}, {}, {}
     for end, node in zip(("near", "far"), load.nodes):
         time, voltage = _node(transistor, node, "transistor")
         model_time, model_voltage = _node(model, node, "model")
         if model_time[0] > time[0] or model_time[-1] < time[-1] * (1 - 1e-9):
             raise PlaybackError(f"the model run does not cover the transistor run's window at the {end} end")
         step = abs(threshold(time, voltage).step)
-        errors[end] = float(np.max(np.abs(np.interp(time, model_time, model_voltage) - voltage)) / step * 100)
+        difference = np.abs(np.interp(time, model_time, model_voltage) - voltage)
+        errors[end] = float(difference.max() / step * 100)
+        millivolts[end] = float(difference.max() * 1e3)
         grid = np.arange(time[0], time[-1], measure.TRANSIENT_STEP)
         samples[end] = np.abs(np.interp(grid, model_time, model_voltage) - np.interp(grid, time, voltage)) / step * 100
     time, voltage = _node(transistor, load.nodes[1], "transistor")
@@ -308,7 +332,13 @@ def compare(load, edge, transistor, model):
     delay = _crossing(time, voltage, far.level, rising, "transistor") - measure.EDGE_MIDDLE
     model_delay = _crossing(model_time, model_voltage, far.level, rising, "model") - measure.EDGE_MIDDLE
     ratio = abs(model_delay - delay) / waveform.time_bound(delay)
-    return Comparison(load.name, edge, far, delay, model_delay, float(ratio), errors, samples)
+    line_free_ratio = abs(model_delay - delay) / waveform.time_bound(delay - LINE_DELAY)
+    whole = threshold(time, voltage, whole=True)
+    swing_delay = _crossing(time, voltage, whole.level, whole.step > 0, "transistor") - measure.EDGE_MIDDLE
+    swing_model = _crossing(model_time, model_voltage, whole.level, whole.step > 0, "model") - measure.EDGE_MIDDLE
+    swing_ratio = abs(swing_model - swing_delay) / waveform.time_bound(swing_delay)
+    return Comparison(load.name, edge, far, delay, model_delay, float(ratio), errors, samples,
+                      float(line_free_ratio), float(swing_ratio), millivolts)
 
 
 def _crossing(time, voltage, level, rising, what):
@@ -319,17 +349,23 @@ def _crossing(time, voltage, level, rising, what):
 
 
 def run(cell, column, model, condition, pool, folder, header=None, netlist=None):
-    """Play back one column of a written model and the kit pad at its condition in every load, and compare."""
+    """Play back one column of a written model and the kit pad at its condition in every load, and compare.
+    Gives the comparisons and the Ku and Kd of each edge."""
     kit = pool.kit
     netlist = netlist or kit.netlist
     text = measure.libraries(kit, condition.process, folder, header, netlist)
+    edges = switchings(cell, model, column)
     transistor = transistor_jobs(cell, condition, text, netlist)
-    behavioural = model_jobs(cell, model, column)
+    behavioural = model_jobs(cell, model, column, edges)
     results = pool.map(transistor + behavioural)
     direct = [vectors for result in results[:len(transistor)] for vectors in result]
     played = [result[0] for result in results[len(transistor):]]
+    for vectors in direct:
+        end = float(np.real(vectors["time"])[-1])
+        if end < stop_time(cell) * (1 - 1e-9):
+            raise PlaybackError(f"a transistor run ended at {end * 1e9:.4g} ns, before the end of its window")
     cases = [(load, edge) for load in loads(cell) for edge in EDGES]
-    return [compare(load, edge, one, other) for (load, edge), one, other in zip(cases, direct, played)]
+    return [compare(load, edge, one, other) for (load, edge), one, other in zip(cases, direct, played)], edges
 
 
 def histogram(comparisons, end):
@@ -343,19 +379,29 @@ def _bin(low, high):
     return f"{low:g} to {high:g}%" if np.isfinite(high) else f"over {low:g}%"
 
 
-def report(cell, column, condition, comparisons):
-    """The text report of one cell and column: each case, then the error histogram of each end."""
+def report(cell, column, condition, comparisons, edges):
+    """The text report of one cell and column: each case, the range of Ku and Kd, and the error histogram of
+    each end."""
     lines = [f"Playback of {cell.name}, column {column} ({condition.label()}), against the kit pad.",
-             f"Voltage error samples are taken every {measure.TRANSIENT_STEP * 1e12:g} ps over the whole run, in % of "
-             "the first step at their end.", "",
+             "Ratios are the difference of the far end's crossing over max(5% of the delay, 2 ps), of the delay less "
+             f"the line's {LINE_DELAY * 1e9:g} ns, and at the midpoint of the whole swing. Voltage errors are the worst "
+             "over the run in % of the first step at their end and in mV.", "",
              f"{'load':9}{'edge':9}{'threshold V':>12}{'moved':>7}{'delay ns':>10}{'model ns':>10}{'ratio':>8}"
-             f"{'near %':>9}{'far %':>9}"]
+             f"{'no line':>9}{'swing':>8}{'near %':>9}{'far %':>8}{'near mV':>9}{'far mV':>8}"]
     for comparison in comparisons:
         lines.append(f"{comparison.load:9}{comparison.edge:9}{comparison.threshold.level:12.4f}"
                      f"{'yes' if comparison.threshold.moved else 'no':>7}{comparison.delay * 1e9:10.4f}"
-                     f"{comparison.model_delay * 1e9:10.4f}{comparison.ratio:8.3f}{comparison.errors['near']:9.2f}"
-                     f"{comparison.errors['far']:9.2f}")
-    lines += ["", f"{'error':16}{'near end':>10}{'far end':>10}"]
+                     f"{comparison.model_delay * 1e9:10.4f}{comparison.ratio:8.3f}{comparison.line_free_ratio:9.3f}"
+                     f"{comparison.swing_ratio:8.3f}{comparison.errors['near']:9.2f}{comparison.errors['far']:8.2f}"
+                     f"{comparison.millivolts['near']:9.1f}{comparison.millivolts['far']:8.1f}")
+    if edges:
+        lines.append("")
+        for edge, coefficients in edges.items():
+            lines.append(f"{edge}: Ku from {coefficients.up.min():.4f} to {coefficients.up.max():.4f}, Kd from "
+                         f"{coefficients.down.min():.4f} to {coefficients.down.max():.4f}, "
+                         f"{coefficients.time.size} points")
+    lines += ["", f"Voltage error samples every {measure.TRANSIENT_STEP * 1e12:g} ps, in % of the first step:", "",
+              f"{'error':16}{'near end':>10}{'far end':>10}"]
     near, far = histogram(comparisons, "near"), histogram(comparisons, "far")
     for low, high, first, second in zip(HISTOGRAM_EDGES, HISTOGRAM_EDGES[1:], near, far):
         lines.append(f"{_bin(low, high):16}{first:10d}{second:10d}")
@@ -384,10 +430,20 @@ def plot(path, cell, column, comparisons):
     pyplot.close(figure)
 
 
+FIGURES = {
+    "crossing_error_ratio": lambda comparison: comparison.ratio,
+    "voltage_error_pct_of_step": lambda comparison: max(comparison.errors.values()),
+    "line_free_crossing_error_ratio": lambda comparison: comparison.line_free_ratio,
+    "swing_crossing_error_ratio": lambda comparison: comparison.swing_ratio,
+}
+
+
 def worst(comparisons):
-    """The worst crossing ratio and the worst voltage error of all cases, each with the case that gives it."""
+    """Each figure's worst value over all cases, with the case that gives it."""
     if not comparisons:
         raise PlaybackError("no case to judge")
-    crossing = max(comparisons, key=lambda comparison: comparison.ratio)
-    voltage = max(comparisons, key=lambda comparison: max(comparison.errors.values()))
-    return (crossing.ratio, crossing), (max(voltage.errors.values()), voltage)
+    found = {}
+    for name, figure in FIGURES.items():
+        case = max(comparisons, key=figure)
+        found[name] = (figure(case), case)
+    return found

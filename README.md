@@ -2,7 +2,7 @@
 
 inbisfit builds IBIS models of the IHP SG13G2 I/O pads (library sg13g2_io of the ihp-sg13g2 kit) from ngspice runs of the kit's transistor netlist. It simulates each pad the way the Teraspeed measurement process measures a part on the bench, turns the runs into the IBIS tables, writes a checked IBIS 5.0 file with typ, min and max columns, and reads it back with its own checker and with a peer parser.
 
-This release builds the six first cells at the three IBIS columns: sg13g2_IOPadOut4mA, sg13g2_IOPadOut16mA and sg13g2_IOPadOut30mA (Output), sg13g2_IOPadTriOut16mA (3-state), sg13g2_IOPadInOut30mA (I/O) and sg13g2_IOPadIn (Input). The other cells, the surrogate that predicts models at conditions never simulated, playback in ngspice and the comparison with the kit's tables are listed in signoff/pending.
+This release builds the six first cells at the three IBIS columns: sg13g2_IOPadOut4mA, sg13g2_IOPadOut16mA and sg13g2_IOPadOut30mA (Output), sg13g2_IOPadTriOut16mA (3-state), sg13g2_IOPadInOut30mA (I/O) and sg13g2_IOPadIn (Input). The sign-off plays each model back in ngspice as a behavioural driver and compares it with the kit pad in lines that the model was not built from. The other cells, the surrogate that predicts models at conditions never simulated, the timed paths and the comparison with the kit's tables are listed in signoff/pending.
 
 ## On a fresh machine
 
@@ -25,14 +25,14 @@ The vectors of every run are kept in the run cache, the folder that `--cache` or
 |---|---|
 | ngspice 45 with libngspice | every simulation, in process through ctypes |
 | the ihp-sg13g2 kit under $PDK_ROOT | the pad netlist, the corner libraries and the OSDI models; the tool sets PDK=ihp-sg13g2 itself |
-| Python 3.11 | the package, with numpy and pyibis-ami |
+| Python 3.11 | the package, with numpy, pyibis-ami and matplotlib |
 | signoff | the project's sign-off command |
 
 The peer reader is the IBIS parser of pyibis-ami. The package named pybis on the package index is an unrelated project.
 
 ## Sign-off
 
-`signoff run signoff/sg13g2_io.toml` judges what the build wrote. Its command benches simulate the kit netlist again at each corner and compare the written model with the direct runs. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands on signoff/pending, the list of rows, cells, tables and faults that are not met yet. A row keyed sg13g2_io:spec:ROW is a row of the specification. A row keyed inbisfit:KIND:NAME is an item with no row of its own, such as a cell, a study or a stretch figure, which signoff leaves to the project.
+`signoff run signoff/sg13g2_io.toml` judges what the build wrote. Its command benches simulate the kit netlist again at each corner and compare the written model with the direct runs, as DC sweeps and as the played-back model against the kit pad in 40 and 65 ohm terminated lines and an open 50 ohm line. The playback benches write a text report and a PNG histogram of the voltage error for each cell and column to build/playback/. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands on signoff/pending, the list of rows, cells, tables and faults that are not met yet. A row keyed sg13g2_io:spec:ROW is a row of the specification. A row keyed inbisfit:KIND:NAME is an item with no row of its own, such as a cell, a study or a stretch figure, which signoff leaves to the project.
 
 ## Diode workaround
 
