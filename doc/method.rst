@@ -310,12 +310,12 @@ Loads
 
 The kit pad runs in ``decks/playback.sp`` with the same c2p ramp as the captures, 100 ps with its 50% point at 1 ns, and with c2p_en at vdd. The input source has the same ramp shape. Each run lasts 0.5 ns plus the cell's capture window, 20 ns or 100 ns for Out4mA, with a print step of 10 ps. Every run of a case, transistor or model, must complete, and a run that ngspice stops fails the bench.
 
-Every line is a T element with ``abs=1e8`` and every run has a maximum step of 15 ps. The T element sets a breakpoint one delay later wherever the slope at a port changes by more than its own size plus abs, whose default of 1 V/s lets simulator noise on a settled pad set breakpoints in a cascade that cuts the step below its minimum. LTRA stops mid-run on four falling edges into the open line. The design review, R22, gives the runs.
+Every line is an LTRA line with r = g = 0, l = Z0 td and c = td / Z0 per unit length and len = 1, and every run has a maximum step of 15 ps. With the print step of 10 ps as the maximum step, ngspice stops five of the 90 driver runs with "timestep too small". The open end of the 50 ohm line leaks 1 Gohm to ground, because without it the behavioural deck's operating point is singular at the pad. The design review, R22, gives the runs.
 
 Thresholds
 ~~~~~~~~~~
 
-A plateau is a stretch of at least 0.2 ns in which the slope over 50 ps, on a 10 ps grid, stays under 10% of the waveform's steepest slope. Its level is the median voltage over it. The first step of a node's transistor waveform runs from its initial plateau, which must start at time 0, to its next plateau. Each node is timed at the midpoint of its first step. Where that level lies within 5% of the first step of any voltage of a plateau, it moves to the middle of the nearest rise, the midpoint of two consecutive plateau levels that is itself clear of every plateau. The margin is taken of the first step and not of the swing, because Out4mA at min climbs the open line in steps of 0.11 to 0.23 V against a swing of 3.0 V, where no rise clears a margin of 150 mV.
+A plateau is a stretch of at least 0.2 ns in which the slope over 50 ps, on a 10 ps grid, stays under 10% of the waveform's steepest slope. Its level is the median voltage over it. The first step of a node's transistor waveform runs from its initial plateau, which must start at time 0, to its next plateau. Each node is timed at the midpoint of its first step. Where that level lies within 5% of the first step of any voltage of a plateau, it moves to the middle of the nearest rise, the midpoint of two consecutive plateau levels that is itself clear of every plateau. A node with no such rise fails the bench. The margin is taken of the first step and not of the swing, because Out4mA at min climbs the open line in steps of 0.11 to 0.23 V against a swing of 3.0 V, where no rise clears a margin of 150 mV.
 
 Figures
 ~~~~~~~
@@ -332,8 +332,14 @@ Figures
    * - voltage_error_pct_of_step
      - the worst difference of the model's voltage from the transistor's at the transistor run's time points over the whole run, at both ends of the line, in % of that end's first step
      - 5, stretch
+   * - line_free_crossing_error_ratio
+     - the same difference as crossing_error_ratio over max(5% of the delay less the line's 1 ns, 2 ps)
+     - reported only
+   * - swing_crossing_error_ratio
+     - the same as crossing_error_ratio at the midpoint of the far end's whole swing, from its initial plateau to its voltage at the end of the run
+     - reported only
 
-The bench prints each case's figures under the names LOAD_EDGE_crossing_error_ratio and LOAD_EDGE_voltage_error_pct_of_step too. A far end that starts past its threshold or never crosses it fails the bench. The bench writes a text report and a PNG per cell and column to ``build/playback/``, with each case and a histogram of the voltage error at each end, sampled every 10 ps. Neither is committed.
+The bound of crossing_error_ratio is the specification's and includes the line's delay, which no model error changes. line_free_crossing_error_ratio shows the difference against the driver's own delay. swing_crossing_error_ratio times a weak pad on the open line where a receiver would switch, several round trips after its first step. The bench prints each case's crossing_error_ratio and voltage_error_pct_of_step under the names LOAD_EDGE_crossing_error_ratio and LOAD_EDGE_voltage_error_pct_of_step too. A far end that starts past its threshold or never crosses it fails the bench. The bench writes a text report and a PNG per cell and column to ``build/playback/``. The report gives each case with its thresholds, delays, ratios and voltage errors in % and mV, the range of Ku and Kd of each edge, and a histogram of the voltage error at each end, sampled every 10 ps. The PNG shows the histograms. Neither is committed.
 
 Sign-off
 --------

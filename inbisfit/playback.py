@@ -251,7 +251,7 @@ def plateaus(time, voltage):
 def threshold(time, voltage, whole=False):
     """The midpoint of the waveform's first step, from its initial level to its first plateau, moved to the
     middle of the nearest rise between two plateaus where it lies within PLATEAU_MARGIN of the first step of a
-    plateau. With whole, the step runs to the last plateau instead, which must last to the end of the window.
+    plateau. With whole, the step runs to the waveform's last value instead, the end of its whole swing.
 
     The margin is taken of the first step, not of the whole swing, because a weak pad climbs the open line in
     steps of under 5% of the swing (Out4mA at min, 117 mV of 3.0 V at the near end), so that no rise would clear
@@ -261,11 +261,8 @@ def threshold(time, voltage, whole=False):
     found = plateaus(time, voltage)
     if len(found) < 2 or found[0].start > time[0]:
         raise PlaybackError("the waveform has no initial level followed by a plateau in its window")
-    if whole and found[-1].end < time[-1] - SLOPE_SPAN:
-        raise PlaybackError(f"the waveform has not settled {(time[-1] - found[-1].end) * 1e9:.3g} ns before the end "
-                            "of its window")
     initial = found[0].level
-    step = found[-1 if whole else 1].level - initial
+    step = (voltage[-1] if whole else found[1].level) - initial
     margin = PLATEAU_MARGIN * abs(found[1].level - initial)
 
     def near(level):
