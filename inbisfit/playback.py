@@ -11,6 +11,7 @@ OPEN_END = 1e9
 # LTRA stops 5 of the 90 driver runs with "timestep too small" when the maximum step is the print step of 10 ps,
 # four of them on falling edges into the open line. With 12 or 15 ps all 90 and the input pad's 6 complete.
 MAXIMUM_STEP = 15e-12
+SAME_INSTANT = 1e-15
 SLOPE_SPAN = 50e-12
 PLATEAU_SLOPE = 0.1
 PLATEAU_TIME = 0.2e-9
@@ -93,6 +94,8 @@ def switching(first, second, tables, c_comp, iovdd):
     end = min(first.time[-1], second.time[-1])
     time = np.union1d(first.time, second.time)
     time = time[time <= end]
+    # merge instants that two grids hold in two roundings, which would turn rounding into C_comp current
+    time = time[np.concatenate([[True], np.diff(time) > SAME_INSTANT])]
     rows = []
     for table in (first, second):
         voltage = np.interp(time, table.time, table.voltage)
