@@ -1,7 +1,136 @@
 Accuracy
 ========
 
-This manual gives what limits the accuracy of the models beyond the model benches, whose figures are in the method manual, section Results. Every reference run of the project, in the build, in the benches and in the studies below, includes the diode copy that the method manual describes under Diode copy.
+This manual gives what limits the accuracy of the models beyond the model benches, whose figures are in the method manual, section Results. Every reference run of the project, in the build, in the benches and in the studies below, includes the diode copy that the method manual describes under Diode copy. The first section gives how the played-back models follow the kit pad in lines, the second what the diode copy changes.
+
+Playback
+--------
+
+The playback benches play each model back in ngspice and compare it with the kit pad in a 40 ohm and a 65 ohm line terminated to Vcc / 2 and an open 50 ohm line, or for the In pad at the end of a 50 ohm line driven through 50 ohm. The method manual, section Playback, gives the decks, thresholds and figures, and its section Results the gated crossing figure and the worst voltage error of each bench. Every crossing lies within half its bound.
+
+The voltage error is taken every 10 ps over the whole run at both ends of the line, in % of the first step at that end. The table gives the share of those samples within 2% and within 5% of the first step, at the far end and at the near end, over all loads and both edges of each bench.
+
+.. list-table::
+   :header-rows: 1
+
+   * - cell
+     - column
+     - far end within 2%
+     - far end within 5%
+     - near end within 2%
+     - near end within 5%
+   * - Out4mA
+     - typ
+     - 98.6%
+     - 99.6%
+     - 97.7%
+     - 99.0%
+   * - Out4mA
+     - min
+     - 97.1%
+     - 99.0%
+     - 95.1%
+     - 97.9%
+   * - Out4mA
+     - max
+     - 99.2%
+     - 99.8%
+     - 98.8%
+     - 99.5%
+   * - Out16mA
+     - typ
+     - 98.5%
+     - 99.8%
+     - 97.9%
+     - 99.8%
+   * - Out16mA
+     - min
+     - 97.1%
+     - 100.0%
+     - 94.7%
+     - 100.0%
+   * - Out16mA
+     - max
+     - 98.9%
+     - 99.8%
+     - 98.7%
+     - 99.8%
+   * - Out30mA
+     - typ
+     - 97.6%
+     - 99.6%
+     - 97.6%
+     - 99.6%
+   * - Out30mA
+     - min
+     - 95.8%
+     - 99.5%
+     - 95.8%
+     - 99.5%
+   * - Out30mA
+     - max
+     - 98.3%
+     - 99.7%
+     - 98.3%
+     - 99.7%
+   * - TriOut16mA
+     - typ
+     - 98.4%
+     - 99.8%
+     - 97.6%
+     - 99.8%
+   * - TriOut16mA
+     - min
+     - 96.9%
+     - 100.0%
+     - 94.1%
+     - 100.0%
+   * - TriOut16mA
+     - max
+     - 98.7%
+     - 99.8%
+     - 98.5%
+     - 99.8%
+   * - InOut30mA
+     - typ
+     - 97.6%
+     - 99.5%
+     - 97.4%
+     - 99.5%
+   * - InOut30mA
+     - min
+     - 95.8%
+     - 99.4%
+     - 95.8%
+     - 99.4%
+   * - InOut30mA
+     - max
+     - 98.2%
+     - 99.7%
+     - 98.2%
+     - 99.7%
+   * - In
+     - typ
+     - 99.5%
+     - 100.0%
+     - 99.0%
+     - 99.5%
+   * - In
+     - min
+     - 99.4%
+     - 100.0%
+     - 99.0%
+     - 99.5%
+   * - In
+     - max
+     - 99.5%
+     - 100.0%
+     - 99.0%
+     - 99.6%
+
+Most of the error lies on the edges, where a time shift of a few ps is a large voltage difference. The drivers of 16 and 30 mA are worst on falling edges into the 65 ohm line, where the model falls up to 2.5% of the delay early. Out4mA on the open line climbs in steps of 0.1 to 0.6 V, and the error of each later step is counted against the first, so that its worst voltage error reaches 35.2% of that step, 106 mV. At the midpoint of its whole swing its model crosses within 0.067 of the bound. The In pad's model, C_comp and the clamps, meets the pad within 0.084 of the bound, and its worst error, about 10% of the step, lies at the source end, where the reflection from the pad returns.
+
+The figures come from the run of .ci/run named in the method manual's section Results. The text reports and PNG histograms of that run lie in its build/playback/ and are not committed.
 
 Diode workaround
 ----------------

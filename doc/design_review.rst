@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-This table records each finding on the plan, the fix and what covers it. The findings R1 to R10 come from the review of the first plan. S1 to S3 are the cases of the second review of the plan, each run here as the shortest simulation that shows it. F1 to F5 come from the review of the changed plan, which took the fix of S1 into the design. R11 to R16 come from the review of the plan after the first landing, and R17 from the review after the six cells. R18 to R21 come from the diode study and from one fresh reviewer's reading of the plan that it changed.
+This table records each finding on the plan, the fix and what covers it. The findings R1 to R10 come from the review of the first plan. S1 to S3 are the cases of the second review of the plan, each run here as the shortest simulation that shows it. F1 to F5 come from the review of the changed plan, which took the fix of S1 into the design. R11 to R16 come from the review of the plan after the first landing, and R17 from the review after the six cells. R18 to R21 come from the diode study and from one fresh reviewer's reading of the plan that it changed. R22 to R30 come from building playback and from one fresh reviewer's reading of its changed plan.
 
 A finding is covered when its test or run exists and passes. An open finding names the part whose build covers it and stands on ``signoff/pending`` until then.
 
@@ -36,7 +36,7 @@ First plan
      - A fixed Vcc / 2 threshold has no crossing into 40 ohm to ground, and falls on a plateau of the open line.
      - high
      - Terminated lines and thresholds at the midpoint of the first step, moved off plateaus.
-     - Open, with playback.
+     - Covered by test_playback (test_line_terminated_to_ground_is_timed_under_vcc_half and test_open_line_plateau_near_vcc_half_is_cleared, on runs of both cases in tests/cases, and the threshold tests) and by the playback rows at typ, min and max (.ci/run). Out16mA into 40 ohm to ground settles at 0.626 V, and Out30mA at 3.6 V and -40 C rests at 1.752 V at tt, where Vcc / 2 lies within the margin of that plateau.
    * - R5
      - The tri-state low-state table extended from Vcc draws 17.2 mA where the pad draws 111.5 mA at Vcc + 1.2 V.
      - high
@@ -116,8 +116,8 @@ Review of the changed plan
    * - F2
      - The total-current rows can't see how the current is split between driver and clamp tables, and the off-transistor row is a subset of the total-current row.
      - medium
-     - The off-transistor row now takes each region's own peak. The split is seen by the clamp study figure at every column and will be gated by playback, where a clamp current wrongly scaled by Ku shows in the edge.
-     - Open. Playback stands on the pending list.
+     - The off-transistor row now takes each region's own peak. The split is seen by the clamp study figure at every column and is gated by playback, where a clamp current wrongly scaled by Ku shows in the edge.
+     - Covered by the playback rows CELL_playback_time at typ, min and max (.ci/run).
    * - F3
      - If the line difference were computed by the shared subtraction, the planted wrong sign could flip the clamp, zero it by the sign rule and cancel itself.
      - medium
@@ -165,7 +165,7 @@ Review after the first landing
      - With a kit pad on its far end, the T element stops with "timestep too small" in 6 of 18 path runs and in the In pad's playback deck.
      - high
      - Every lossless line that ends in a kit pad is LTRA with r = g = 0.
-     - Open until playback and the path benches exist. The test deck of R11 already uses LTRA.
+     - Covered for playback, whose lines are all LTRA and whose input pad runs complete at every corner (R22). With the playback stimulus, a 50 ohm source into the line, the T element completed the input pad's six runs too. Open for the path benches. The test deck of R11 already uses LTRA.
    * - R15
      - The In pad has no hysteresis, and on a reflecting line a far-end plateau close to the threshold makes the path delay ill-conditioned. Out4mA at max rising has its first plateau 8.3 mV above the threshold, so a model 8.3 mV low crosses a round trip later.
      - high
@@ -227,3 +227,61 @@ Diode study
      - medium
      - After loading each circuit the study reads back the transit time of darea and dperim with showmod and fails on any value other than the one planned.
      - Covered by test_diode (test_transit_times_are_read_from_showmod, the garbled cases, and the read-back in the fresh-process check).
+
+Playback
+--------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 27 25
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - R22
+     - The 90 driver runs of playback (five cells, three columns, three loads, two edges) with the kit pad at the near end, each run once per setting while building playback: LTRA with the print step of 10 ps as the maximum step stops 5 with "timestep too small" at the iovdd source (four falling edges into the open line mid-run, and Out4mA at min rising into it at its last step), with 20 ps 10 of Out4mA's runs stop at their last step, and with 25 ps Out30mA at min falling into the open line stops at 14.2 ns. The T element with its defaults stops 4, all Out4mA at typ at their last step. With a maximum step of 20 ps it stops Out16mA at max falling into the open line at 16.65 ns, where the step shrinks in a cascade on a settled pad, because the T element sets a breakpoint one delay later wherever a port's slope changes by more than its size plus abs, 1 V/s by default. With LTRA the behavioural deck's operating point is singular at the pad when the far end is open.
+     - high
+     - LTRA, as the plan requires, with a maximum step of 15 ps, with which all 90 driver runs and the input pad's 6 complete. 12 ps completes them too. The open end leaks 1 Gohm to ground. A stopped run fails the bench, and a transistor run that ends before its window fails it too. A run that crawls without stopping is ended by the bench's time-out of 15 minutes in signoff, which fails the bench. The script of the runs was not committed.
+     - Covered by the playback benches, whose 192 runs at typ, min and max complete (.ci/run), and by test_playback (test_ltra_line_times_the_far_end_as_the_t_element, where the far ends cross within 0.5 ps, and test_transistor_run_that_ends_before_its_window_fails).
+   * - R23
+     - The plan's threshold moved where it lay within 5% of the swing of a plateau. Out4mA at min climbs the open line in about 18 steps of 0.11 to 0.23 V against a swing of 3.0 V, so every rise lies within 150 mV of a plateau and no threshold exists.
+     - high
+     - The margin is 5% of the node's first step.
+     - Covered by test_playback (test_threshold_moves_off_a_plateau_within_the_margin, 1 mV either side of the margin) and by the playback bench of Out4mA at min.
+   * - R24
+     - The reviewer found that the crossing bound, 5% of the delay from the stimulus, includes the line's 1 ns, which no model error changes, so that against the driver's own delay the allowance is about three times wider.
+     - medium
+     - The gate stays as the locked row defines it. The bench reports line_free_crossing_error_ratio, the same difference over 5% of the delay less the line's delay. It reaches 1.10 for Out30mA and 1.02 for InOut30mA at max, falling into the 65 ohm line, and 2.09 for the input pad, whose own delay of a few ps meets the 2 ps floor.
+     - Reported by the playback benches (.ci/run). No bound is set on it.
+   * - R25
+     - The reviewer found that the gate times Out4mA on the open line at the midpoint of its first step, 0.12 to 0.31 V at the far end, while a receiver switches several round trips later, where the model's voltage error reaches 35% of that step.
+     - medium
+     - The bench reports swing_crossing_error_ratio, the crossing at the midpoint of the far end's whole swing. For Out4mA on the open line it is at most 0.067 of the bound. The path benches will gate the receiver's threshold.
+     - Reported by the playback benches (.ci/run). Open for the path benches.
+   * - R26
+     - The reviewer found that with the first step's midpoint the plateau rule seldom moves a threshold, because the next plateau lies half a step away. In the benches no threshold moves.
+     - low
+     - The rule stays as a guard, as the plan gives it. The two plateau cases of R4 test it.
+     - Covered by test_playback (the R4 cases and the threshold tests).
+   * - R27
+     - The reviewer found that doubling the output NMOS length is a coarse fault, which shows that the gate works but not how finely it resolves.
+     - low
+     - The fault is the one that the specification names. No finer fault was planted.
+     - The entries nmos_length_doubled_total_current and nmos_length_doubled_playback (86.1% and 3.38 at worst, .ci/run). A finer fault was not run.
+   * - R28
+     - The reviewer found that a determinant limit of 1e-9 seldom stops a badly conditioned solve, and that Ku and Kd are not clipped, so a spike would go unseen.
+     - low
+     - The report gives the range of Ku and Kd of each edge. In the benches they lie between -0.047 and 1.016.
+     - Reported in build/playback/ (.ci/run). test_playback checks the solve by hand and the fixtures that load the pad alike.
+   * - R29
+     - The reviewer found that the voltage figure mixes a time shift on steep edges with level errors, and that a small first step inflates it (Out4mA's 35.2% at max is 106 mV).
+     - low
+     - The report gives each case's voltage error in mV too, and the accuracy manual the histograms.
+     - Reported in build/playback/ (.ci/run).
+   * - R30
+     - Two time grids that hold one instant in two roundings gave two points under 1e-24 s apart, across which numpy.gradient turned rounding into C_comp current, and Ku and Kd came out 0.044 off. The written waveforms are never closer than 5 ps.
+     - low
+     - The solve merges instants under 1 fs apart.
+     - Covered by test_playback (test_switching_on_grids_that_hold_one_instant_in_two_roundings).

@@ -310,7 +310,7 @@ Loads
 
 The kit pad runs in ``decks/playback.sp`` with the same c2p ramp as the captures, 100 ps with its 50% point at 1 ns, and with c2p_en at vdd. The input source has the same ramp shape. Each run lasts 0.5 ns plus the cell's capture window, 20 ns or 100 ns for Out4mA, with a print step of 10 ps. Every run of a case, transistor or model, must complete, and a run that ngspice stops fails the bench.
 
-Every line is an LTRA line with r = g = 0, l = Z0 td and c = td / Z0 per unit length and len = 1, and every run has a maximum step of 15 ps. With the print step of 10 ps as the maximum step, ngspice stops five of the 90 driver runs with "timestep too small". The open end of the 50 ohm line leaks 1 Gohm to ground, because without it the behavioural deck's operating point is singular at the pad. The design review, R22, gives the runs.
+Every line is an LTRA line with r = g = 0, l = Z0 td and c = td / Z0 per unit length and len = 1, and every run has a maximum step of 15 ps. With the print step of 10 ps as the maximum step, ngspice stops five of the 90 driver runs with "timestep too small". The open end of the 50 ohm line leaks 1 Gohm to ground, because without it the behavioural deck's operating point is singular at the pad. The design review findings give the runs under R22.
 
 Thresholds
 ~~~~~~~~~~
@@ -586,7 +586,7 @@ The playback benches give these figures. The crossing figure is the worst ratio 
      - min
      - max
    * - Out4mA crossing_error_ratio
-     - 0.251
+     - 0.250
      - 0.306
      - 0.211
    * - Out16mA crossing_error_ratio
@@ -612,7 +612,7 @@ The playback benches give these figures. The crossing figure is the worst ratio 
    * - Out4mA voltage_error_pct_of_step
      - 33.07
      - 29.18
-     - 35.61
+     - 35.21
    * - Out16mA voltage_error_pct_of_step
      - 5.83
      - 4.71
@@ -634,7 +634,7 @@ The playback benches give these figures. The crossing figure is the worst ratio 
      - 10.80
      - 9.50
 
-Every crossing lies within half its bound. The worst is the falling edge of Out30mA and InOut30mA into the 65 ohm line, where the model crosses 2.5% of the delay early. The voltage figure misses its stretch bound of 5% everywhere but at min for Out16mA, and the pending list gives each miss. Out4mA climbs the open line in steps of 0.2 to 0.6 V, and its figure counts the error of every later step against the first. The accuracy manual gives the histograms.
+Every crossing lies within half its bound. The worst is the falling edge of Out30mA and InOut30mA into the 65 ohm line, where the model crosses 2.5% of the delay early. The voltage figure misses its stretch bound of 5% everywhere but at min for Out16mA, and the pending list gives each miss. Out4mA climbs the open line in steps of 0.1 to 0.6 V, and its figure counts the error of every later step against the first. The accuracy manual gives the histograms.
 
 Three kinds of figure of the file that the sign-off does not simulate again are checked by a second calculation in the tests.
 
