@@ -8,8 +8,8 @@ from .runner import Job, Run, deck
 LINE_DELAY = 1e-9
 SOURCE_RESISTANCE = 50.0
 OPEN_END = 1e9
-# LTRA stops 5 of the 90 driver runs with "timestep too small" when the maximum step is the print step of 10 ps,
-# four of them on falling edges into the open line. With 12 or 15 ps all 90 and the input pad's 6 complete.
+# Give the transient a maximum step of 15 ps, since with the print step of 10 ps LTRA stops 5 of the 90 driver runs
+# with "timestep too small", four of them falling into the open line. With 12 or 15 ps all runs complete.
 MAXIMUM_STEP = 15e-12
 SAME_INSTANT = 1e-15
 SLOPE_SPAN = 50e-12
@@ -53,7 +53,7 @@ class Load:
             lines += [f"rtermination far termination {self.impedance:g}",
                       f"vtermination termination 0 {iovdd / 2:.9g}"]
         elif not self.source:
-            # An open LTRA end leaves the behavioural deck's operating point singular at the pad, so leak 1 Gohm.
+            # Leak 1 Gohm at the open end, or the behavioural deck's operating point is singular at the pad.
             lines.append(f"rleak far 0 {OPEN_END:g}")
         return "\n".join(lines)
 
@@ -94,7 +94,7 @@ def switching(first, second, tables, c_comp, iovdd):
     end = min(first.time[-1], second.time[-1])
     time = np.union1d(first.time, second.time)
     time = time[time <= end]
-    # merge instants that two grids hold in two roundings, which would turn rounding into C_comp current
+    # Merge instants that two grids hold in two roundings, or np.gradient turns the rounding into C_comp current.
     time = time[np.concatenate([[True], np.diff(time) > SAME_INSTANT])]
     rows = []
     for table in (first, second):
@@ -160,7 +160,7 @@ def transistor_jobs(cell, condition, libraries_text, netlist):
         job = Job(f"{cell.name} {condition.label()} {load.name}", text)
         for edge in EDGES:
             sources = measure.source_values(condition, vsense=1.0 if edge == "rising" else 0.0,
-                                       ven=condition.vdd if cell.output else 0.0)
+                                            ven=condition.vdd if cell.output else 0.0)
             job.runs.append(Run(sources, condition.temperature, analysis(cell), ("time", f"v({near})", f"v({far})")))
         jobs.append(job)
     return jobs
@@ -277,7 +277,8 @@ def threshold(time, voltage, whole=False):
     rises = [(before.level + after.level) / 2 for before, after in zip(found, found[1:])]
     clear = [rise for rise in rises if not near(rise)]
     if not clear:
-        raise PlaybackError(f"every rise of the waveform lies within {PLATEAU_MARGIN:.0%} of the first step of a plateau")
+        raise PlaybackError(f"every rise of the waveform lies within {PLATEAU_MARGIN:.0%} of the first step of a "
+                            "plateau")
     return Threshold(min(clear, key=lambda rise: abs(rise - level)), initial, step, True)
 
 
@@ -324,7 +325,8 @@ def compare(load, edge, transistor, model):
         errors[end] = float(difference.max() / step * 100)
         millivolts[end] = float(difference.max() * 1e3)
         grid = np.arange(time[0], time[-1], measure.TRANSIENT_STEP)
-        samples[end] = np.abs(np.interp(grid, model_time, model_voltage) - np.interp(grid, time, voltage)) / step * 100
+        sampled = np.interp(grid, model_time, model_voltage) - np.interp(grid, time, voltage)
+        samples[end] = np.abs(sampled) / step * 100
     time, voltage = _node(transistor, load.nodes[1], "transistor")
     model_time, model_voltage = _node(model, load.nodes[1], "model")
     far = threshold(time, voltage)
@@ -383,9 +385,9 @@ def report(cell, column, condition, comparisons, edges):
     """The text report of one cell and column: each case, the range of Ku and Kd, and the error histogram of
     each end."""
     lines = [f"Playback of {cell.name}, column {column} ({condition.label()}), against the kit pad.",
-             "Ratios are the difference of the far end's crossing over max(5% of the delay, 2 ps), of the delay less "
-             f"the line's {LINE_DELAY * 1e9:g} ns, and at the midpoint of the whole swing. Voltage errors are the worst "
-             "over the run in % of the first step at their end and in mV.", "",
+             "Ratios are the difference of the far end's crossing over max(5% of the delay, 2 ps), of the delay "
+             f"less the line's {LINE_DELAY * 1e9:g} ns, and at the midpoint of the whole swing. Voltage errors are the "
+             "worst over the run in % of the first step at their end and in mV.", "",
              f"{'load':9}{'edge':9}{'threshold V':>12}{'moved':>7}{'delay ns':>10}{'model ns':>10}{'ratio':>8}"
              f"{'no line':>9}{'swing':>8}{'near %':>9}{'far %':>8}{'near mV':>9}{'far mV':>8}"]
     for comparison in comparisons:
