@@ -96,10 +96,15 @@ def dc_job(cell, process, conditions, libraries_text, netlist, offset=0.0):
         low, high = sweep_range(condition.iovdd)
         for name, c2p, enabled in states(cell):
             sources = source_values(condition, vc2p=condition.vdd if c2p else 0.0,
-                               ven=condition.vdd if enabled else 0.0, vpad=0.0)
+                                    ven=condition.vdd if enabled else 0.0, vpad=0.0)
             analysis = f"dc vpad {low + offset:.6g} {high + offset:.6g} {SWEEP_STEP:g}"
             job.runs.append(Run(sources, condition.temperature, analysis, ("v-sweep", "vpad#branch")))
     return job
+
+
+def stop_time(cell):
+    """The end of a transient of the cell, its window after the start of the waveform tables."""
+    return EDGE_MIDDLE - LEAD + cell.window
 
 
 def edge_values():
@@ -110,7 +115,7 @@ def tran_job(cell, process, conditions, libraries_text, netlist):
     text = deck("tran", libraries=libraries_text, vdd=conditions[0].vdd, iovdd=conditions[0].iovdd,
                 **cell_values(cell, netlist), **edge_values())
     job = Job(f"{cell.name} {process} V-t", text)
-    stop = EDGE_MIDDLE - LEAD + cell.window
+    stop = stop_time(cell)
     for condition in conditions:
         for sense in (1.0, 0.0):
             for fixture in (0.0, condition.iovdd):
@@ -125,7 +130,7 @@ def line_job(cell, process, conditions, libraries_text, netlist):
     text = deck("line", libraries=libraries_text, vdd=conditions[0].vdd, iovdd=conditions[0].iovdd,
                 **cell_values(cell, netlist), **edge_values())
     job = Job(f"{cell.name} {process} open line", text)
-    stop = EDGE_MIDDLE - LEAD + cell.window
+    stop = stop_time(cell)
     for condition in conditions:
         for sense in (1.0, 0.0):
             sources = source_values(condition, vsense=sense, ven=condition.vdd)
@@ -155,7 +160,7 @@ def ac_job(cell, process, conditions, libraries_text, netlist):
         for name, c2p, enabled in states(cell):
             pad = condition.iovdd if c2p else 0.0
             sources = source_values(condition, vc2p=condition.vdd if c2p else 0.0,
-                               ven=condition.vdd if enabled else 0.0, vpad=pad)
+                                    ven=condition.vdd if enabled else 0.0, vpad=pad)
             job.runs.append(Run(sources, condition.temperature, f"ac dec 10 {AC_BAND[0]:g} {AC_BAND[1]:g}",
                                 ("frequency", "vpad#branch")))
     return job

@@ -67,12 +67,8 @@ def loads(cell):
     return DRIVER_LOADS if cell.output else INPUT_LOADS
 
 
-def stop_time(cell):
-    return measure.EDGE_MIDDLE - measure.LEAD + cell.window
-
-
 def analysis(cell):
-    return f"tran {measure.TRANSIENT_STEP:g} {stop_time(cell):.6g} 0 {MAXIMUM_STEP:g}"
+    return f"tran {measure.TRANSIENT_STEP:g} {measure.stop_time(cell):.6g} 0 {MAXIMUM_STEP:g}"
 
 
 @dataclass
@@ -364,7 +360,7 @@ def run(cell, column, model, condition, pool, folder, header=None, netlist=None)
     played = [result[0] for result in results[len(transistor):]]
     for vectors in direct:
         end = float(np.real(vectors["time"])[-1])
-        if end < stop_time(cell) * (1 - 1e-9):
+        if end < measure.stop_time(cell) * (1 - 1e-9):
             raise PlaybackError(f"a transistor run ended at {end * 1e9:.4g} ns, before the end of its window")
     cases = [(load, edge) for load in loads(cell) for edge in EDGES]
     return [compare(load, edge, one, other) for (load, edge), one, other in zip(cases, direct, played)], edges
