@@ -336,7 +336,7 @@ Figures
      - the same difference as crossing_error_ratio over max(5% of the delay less the line's 1 ns, 2 ps)
      - reported only
    * - swing_crossing_error_ratio
-     - the same as crossing_error_ratio at the midpoint of the far end's whole swing, from its initial plateau to its voltage at the end of the run
+     - the same as crossing_error_ratio at the midpoint of the far end's whole swing, from its initial plateau to its voltage at the end of the run, moved off plateaus with the same margin
      - reported only
 
 The bound of crossing_error_ratio is the specification's and includes the line's delay, which no model error changes. line_free_crossing_error_ratio shows the difference against the driver's own delay. swing_crossing_error_ratio times a weak pad on the open line where a receiver would switch, several round trips after its first step. The bench prints each case's crossing_error_ratio and voltage_error_pct_of_step under the names LOAD_EDGE_crossing_error_ratio and LOAD_EDGE_voltage_error_pct_of_step too. A far end that starts past its threshold or never crosses it fails the bench. The bench writes a text report and a PNG per cell and column to ``build/playback/``. The report gives each case with its thresholds, delays, ratios and voltage errors in % and mV, the range of Ku and Kd of each edge, and a histogram of the voltage error at each end, sampled every 10 ps. The PNG shows the histograms. Neither is committed.
