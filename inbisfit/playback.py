@@ -216,13 +216,10 @@ class Threshold:
 
 
 def checked(time, voltage):
-    time = np.asarray(time, dtype=float)
-    voltage = np.asarray(voltage, dtype=float)
-    if time.ndim != 1 or time.shape != voltage.shape or time.size < 2:
-        raise PlaybackError("a waveform needs time and voltage of the same length, at least two points")
-    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(voltage))) or np.any(np.diff(time) <= 0):
-        raise PlaybackError("a waveform is not finite or its time does not rise")
-    return time, voltage
+    try:
+        return waveform.checked(time, voltage)
+    except waveform.FigureError as error:
+        raise PlaybackError(str(error)) from None
 
 
 def plateaus(time, voltage):
