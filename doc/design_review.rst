@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-This table records each finding on the plan, the fix and what covers it. The findings R1 to R10 come from the review of the first plan. S1 to S3 are the cases of the second review of the plan, each run here as the shortest simulation that shows it. F1 to F5 come from the review of the changed plan, which took the fix of S1 into the design. R11 to R16 come from the review of the plan after the first landing, and R17 from the review after the six cells. R18 to R21 come from the diode study and from one fresh reviewer's reading of the plan that it changed. R22 to R30 come from building playback and from one fresh reviewer's reading of its changed plan.
+This table records each finding on the plan, the fix and what covers it. The findings R1 to R10 come from the review of the first plan. S1 to S3 are the cases of the second review of the plan, each run here as the shortest simulation that shows it. F1 to F5 come from the review of the changed plan, which took the fix of S1 into the design. R11 to R16 come from the review of the plan after the first landing, and R17 from the review after the six cells. R18 to R21 come from the diode study and from one fresh reviewer's reading of the plan that it changed. R22 to R30 come from building playback and from one fresh reviewer's reading of its changed plan. R32 comes from the review after playback, which tried the command line as a new user would.
 
 A finding is covered when its test or run exists and passes. An open finding names the part whose build covers it and stands on ``signoff/pending`` until then.
 
@@ -285,3 +285,21 @@ Playback
      - low
      - The solve merges instants under 1 fs apart.
      - Covered by test_playback (test_switching_on_grids_that_hold_one_instant_in_two_roundings).
+
+Review after playback
+---------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 27 25
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - R32
+     - ``inbisfit build --out F`` with F a file ended in a traceback, and ``--jobs -3`` ran silently with one worker and ``--jobs 0`` with every core.
+     - low
+     - An output folder that is a file, lies below a file, or can't be created or written stops ``inbisfit build`` and ``inbisfit study`` before any run, with one line that names the path and exit status 1. The argument parser refuses a worker count below one, or one that is no whole number, with exit status 2. The pool refuses such a count too.
+     - Covered by test_cli (test_output_that_is_no_folder_exits_one_before_any_run for a file, a folder below a file and /proc, test_study_into_a_file_exits_one_before_any_run, test_worker_count_below_one_or_garbled_exits_two for -1, 0, 1.5 and a word in the build and the diode study, and test_one_worker_is_taken) and test_runner (test_folder_without_write_access_fails and test_pool_below_one_worker_fails).

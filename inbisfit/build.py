@@ -5,7 +5,7 @@ from pathlib import Path
 
 from . import __version__, extract, kit as kits, measure
 from .ibis import check, write
-from .runner import Pool
+from .runner import Pool, prepare_folder
 from .tables import COLUMNS, ModelData
 
 
@@ -67,8 +67,8 @@ def build(name, folder, jobs=None, cache=None, progress=True):
     """Simulate one cell at the typ, min and max conditions, write its IBIS file and check it."""
     kit = kits.Kit()
     cell = kits.cell(name)
-    folder = Path(folder).resolve()
-    pool = Pool(kit, folder / "run", jobs, cache)
+    pool = Pool(kit, Path(folder).resolve() / "run", jobs, cache)
+    folder = prepare_folder(folder, "output folder").resolve()
     netlist = folder / "netlist" / kit.netlist.name
     netlist.parent.mkdir(parents=True, exist_ok=True)
     shutil.copyfile(kit.netlist, netlist)

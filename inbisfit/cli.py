@@ -9,7 +9,7 @@ from .ibis import check
 from .kit import CELLS, Kit, KitError, cell as find_cell
 from .measure import MeasurementError
 from .ngspice import NgspiceError
-from .runner import CacheError, Pool, SimulationError
+from .runner import FolderError, Pool, SimulationError, prepare_folder
 from .waveform import FigureError
 
 FAILURES = (BuildError, ExtractionError, FigureError, KitError, MeasurementError, NgspiceError, SimulationError,
@@ -46,7 +46,7 @@ def _check(arguments):
 
 
 def _study(arguments):
-    folder = Path(arguments.out).resolve() / "study"
+    folder = prepare_folder(arguments.out, "output folder").resolve() / "study"
     problems = []
     if arguments.topic == "diode":
         pool = Pool(Kit(), folder / "run", arguments.jobs, arguments.cache)
@@ -67,6 +67,16 @@ def _study(arguments):
     return 0
 
 
+def worker_count(text):
+    try:
+        count = int(text)
+    except ValueError:
+        raise argparse.ArgumentTypeError(f"{text!r} is no whole number") from None
+    if count < 1:
+        raise argparse.ArgumentTypeError(f"{count} is below one worker")
+    return count
+
+
 def parser():
     top = argparse.ArgumentParser(prog="inbisfit", description="IBIS models of the IHP SG13G2 I/O pads from ngspice")
     commands = top.add_subparsers(dest="command", required=True)
@@ -74,7 +84,7 @@ def parser():
     one.add_argument("cells", nargs="*", metavar="cell",
                      help="cell name, such as sg13g2_IOPadOut16mA or out16ma (default: every cell)")
     one.add_argument("--out", default="build", help="output folder (default: build)")
-    one.add_argument("--jobs", type=int, default=None, help="worker processes (default: the number of cores)")
+    one.add_argument("--jobs", type=worker_count, default=None, help="worker processes (default: the number of cores)")
     one.add_argument("--cache", default=None, help="run cache (default: $INBISFIT_CACHE or ~/.cache/inbisfit)")
     one.set_defaults(run=_build)
     two = commands.add_parser("check", help="check IBIS files with the project's checker and the peer reader")
@@ -85,7 +95,7 @@ def parser():
                        help="diode: the effect of the diode transit time on the captures and the open line; "
                             "cost: the simulation cost benchmark on two cores")
     three.add_argument("--out", default="build", help="output folder; the report goes to OUT/study (default: build)")
-    three.add_argument("--jobs", type=int, default=None,
+    three.add_argument("--jobs", type=worker_count, default=None,
                        help="worker processes of the diode study (default: the number of cores)")
     three.add_argument("--cache", default=None,
                        help="run cache of the diode study (default: $INBISFIT_CACHE or ~/.cache/inbisfit)")
@@ -97,7 +107,7 @@ def main(argv=None):
     arguments = parser().parse_args(argv)
     try:
         return arguments.run(arguments)
-    except CacheError as error:
+    except FolderError as error:
         print(f"inbisfit: {error}", file=sys.stderr)
         return 1
     except FAILURES as error:

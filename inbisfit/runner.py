@@ -25,7 +25,7 @@ class SimulationError(RuntimeError):
     pass
 
 
-class CacheError(RuntimeError):
+class FolderError(RuntimeError):
     pass
 
 
@@ -186,18 +186,22 @@ def cache_folder():
     return Path(home) / ".cache" / "inbisfit"
 
 
-def prepare_cache(folder):
-    """Create the cache folder if need be and prove that a file can be written in it."""
+def prepare_folder(folder, role):
+    """Create a folder if need be and prove that a file can be written in it, or fail naming it by its role."""
     folder = Path(folder)
     if folder.exists() and not folder.is_dir():
-        raise CacheError(f"the run cache {folder} is not a folder")
+        raise FolderError(f"the {role} {folder} is not a folder")
     try:
         folder.mkdir(parents=True, exist_ok=True)
         with tempfile.NamedTemporaryFile(dir=folder, prefix=".probe"):
             pass
     except OSError as error:
-        raise CacheError(f"the run cache {folder} can't be used: {error.strerror or error}") from None
+        raise FolderError(f"the {role} {folder} can't be used: {error.strerror or error}") from None
     return folder
+
+
+def prepare_cache(folder):
+    return prepare_folder(folder, "run cache")
 
 
 _worker = {}
@@ -254,7 +258,9 @@ class Pool:
     """Worker processes, each with one libngspice instance in a run folder of its own."""
 
     def __init__(self, kit, folder, jobs=None, cache=None):
-        self.jobs = max(1, jobs or os.cpu_count() or 1)
+        self.jobs = jobs if jobs is not None else os.cpu_count() or 1
+        if self.jobs < 1:
+            raise ValueError(f"a pool of {self.jobs} workers")
         self.folder = Path(folder)
         self.cache = prepare_cache(cache if cache else cache_folder())
         self.kit = kit

@@ -167,6 +167,46 @@ def test_cache_that_is_no_folder_exits_one(tmp_path, where):
     assert not (tmp_path / "out").exists()
 
 
+@pytest.mark.parametrize("where", ["file", "below a file", "without write access"])
+def test_output_that_is_no_folder_exits_one_before_any_run(tmp_path, where):
+    plain = tmp_path / "plain"
+    plain.write_text("not an output folder\n")
+    out = {"file": plain, "below a file": plain / "out", "without write access": Path("/proc")}[where]
+    cache = tmp_path / "cache"
+    done = inbisfit("build", "in", "--out", str(out), "--cache", str(cache))
+    assert done.returncode == 1
+    assert done.stderr.splitlines() == [f"inbisfit: the output folder {out} "
+                                        + ("is not a folder" if where == "file" else "can't be used: ")
+                                        + {"file": "", "below a file": "Not a directory",
+                                           "without write access": "No such file or directory"}[where]]
+    assert plain.read_text() == "not an output folder\n"
+    assert list(cache.iterdir()) == []
+
+
+@pytest.mark.parametrize("topic", ["diode", "cost"])
+def test_study_into_a_file_exits_one_before_any_run(monkeypatch, tmp_path, capsys, topic):
+    plain = tmp_path / "plain"
+    plain.write_text("")
+    monkeypatch.setattr(cli, "Pool", lambda *arguments: pytest.fail("a pool was made"))
+    monkeypatch.setattr(cli.cost, "benchmark", lambda folder: pytest.fail("the benchmark ran"))
+    assert cli.main(["study", topic, "--out", str(plain / "out")]) == 1
+    assert capsys.readouterr().err == f"inbisfit: the output folder {plain / 'out'} can't be used: Not a directory\n"
+
+
+@pytest.mark.parametrize("command", [["build"], ["study", "diode"]])
+@pytest.mark.parametrize("jobs", ["-1", "0", "1.5", "many"])
+def test_worker_count_below_one_or_garbled_exits_two(capsys, command, jobs):
+    with pytest.raises(SystemExit) as exit:
+        cli.parser().parse_args([*command, "--jobs", jobs])
+    assert exit.value.code == 2
+    assert "argument --jobs: " in capsys.readouterr().err
+
+
+@pytest.mark.parametrize("command", [["build"], ["study", "diode"]])
+def test_one_worker_is_taken(command):
+    assert cli.parser().parse_args([*command, "--jobs", "1"]).jobs == 1
+
+
 def test_study_exits_one_when_the_sweep_is_incomplete_or_over_a_quarter(monkeypatch, tmp_path, capsys):
     case = cli.diode.Case("sg13g2_IOPadOut16mA", "min", "ground", "rising")
     outcomes = [([], [], 0), ([], [(case, 1e-8)], 1), ([(case, 1e-9, "crossing", None)], [], 1)]

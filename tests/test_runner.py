@@ -6,7 +6,7 @@ import numpy as np
 import pytest
 
 from inbisfit import kit as kits, measure, ngspice
-from inbisfit.runner import (Cache, CacheError, Job, Pool, Run, SimulationError, deck_digest, prepare_cache,
+from inbisfit.runner import (Cache, FolderError, Job, Pool, Run, SimulationError, deck_digest, prepare_cache, prepare_folder,
                              run_key)
 
 SWEEP = "dc v1 0 1 0.5"
@@ -256,8 +256,20 @@ def test_cache_that_is_no_folder_fails(tmp_path, where):
     plain = tmp_path / "plain"
     plain.write_text("")
     cache = plain if where == "file" else plain / "cache"
-    with pytest.raises(CacheError, match=f"the run cache {cache}"):
+    with pytest.raises(FolderError, match=f"the run cache {cache}"):
         prepare_cache(cache)
+
+
+def test_folder_without_write_access_fails():
+    with pytest.raises(FolderError, match="the output folder /proc can't be used"):
+        prepare_folder("/proc", "output folder")
+
+
+@pytest.mark.parametrize("jobs", [-1, 0])
+def test_pool_below_one_worker_fails(kit, tmp_path, jobs):
+    with pytest.raises(ValueError, match=f"a pool of {jobs} workers"):
+        Pool(kit, tmp_path / "run", jobs=jobs, cache=tmp_path / "cache")
+    assert Pool(kit, tmp_path / "run", jobs=1, cache=tmp_path / "cache").jobs == 1
 
 
 def test_cache_folder_is_made(tmp_path):
