@@ -130,7 +130,7 @@ The voltage error is taken every 10 ps over the whole run at both ends of the li
 
 Most of the error lies on the edges, where a time shift of a few ps is a large voltage difference. The drivers of 16 and 30 mA are worst on falling edges into the 65 ohm line, where the model falls up to 2.5% of the delay early. Out4mA on the open line climbs in steps of 0.1 to 0.6 V, and the error of each later step is counted against the first, so that its worst voltage error reaches 35.2% of that step, 106 mV. At the midpoint of its whole swing its model crosses within 0.067 of the bound. The In pad's model, C_comp and the clamps, meets the pad within 0.084 of the bound, and its worst error, about 10% of the step, lies at the source end, where the reflection from the pad returns.
 
-The figures come from the run of .ci/run named in the method manual's section Results. The text reports and PNG histograms of that run lie in its build/playback/ and are not committed.
+The figures come from the run of .ci/run at commit 5158f8d that the method manual's section Results names. The text reports and PNG histograms of that run lie in its build/playback/ and are not committed.
 
 Diode workaround
 ----------------

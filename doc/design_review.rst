@@ -26,22 +26,22 @@ First plan
      - The clamp extraction from the pulldown curve gives a ground clamp of the wrong sign for every output-only pad, so a 2% gate against the disabled twin fails every landing.
      - high
      - Superseded by S1. The clamps now come from the state whose driver is saturated at the rail. The comparison with the disabled twin stays a reported study figure, and the gate is the total current of each state.
-     - Covered by test_extract and the model_out16ma rows out16ma_total_current and out16ma_off_transistor. The study figure of Out16mA is 1.76% at typ, 0.98% at min and 4.59% at max (.ci/run).
+     - Covered by test_extract and the model_out16ma rows out16ma_total_current and out16ma_off_transistor. The study figure of Out16mA is 1.76% at typ, 0.98% at min and 4.59% at max (.ci/run at 5158f8d).
    * - R3
      - The planted wrong-sign clamp changes only the pulldown table, and no passing item turns failing.
      - high
      - The model bench sums the written tables and compares them with a direct sweep without the extraction code. With the S1 extraction a wrong sign in the shared subtraction moves the low state by twice the ground clamp, about 8.7 mA at -1.2 V for Out16mA at typ.
-     - Covered by the [[fault]] entry clamp_sign, whose patch tests/faults/clamp_sign.patch adds the clamps in the shared subtraction. It turns out16ma_total_current from passing to failing at every corner, with 82.7% at typ, 119.7% at min and 63.9% at max (.ci/run). The ground clamp of the sample Out16mA model is -4.33 mA at -1.2 V at typ, so the low state moves by 8.65 mA there.
+     - Covered by the [[fault]] entry clamp_sign, whose patch tests/faults/clamp_sign.patch adds the clamps in the shared subtraction. It turns out16ma_total_current from passing to failing at every corner, with 82.7% at typ, 119.7% at min and 63.9% at max (.ci/run at 5158f8d). The ground clamp of the sample Out16mA model is -4.33 mA at -1.2 V at typ, so the low state moves by 8.65 mA there.
    * - R4
      - A fixed Vcc / 2 threshold has no crossing into 40 ohm to ground, and falls on a plateau of the open line.
      - high
      - Terminated lines and thresholds at the midpoint of the first step, moved off plateaus.
-     - Covered by test_playback (test_line_terminated_to_ground_is_timed_under_vcc_half and test_open_line_plateau_near_vcc_half_is_cleared, on runs of both cases in tests/cases, and the threshold tests) and by the playback rows at typ, min and max (.ci/run). Out16mA into 40 ohm to ground settles at 0.626 V, and Out30mA at 3.6 V and -40 C rests at 1.752 V at tt, where Vcc / 2 lies within the margin of that plateau.
+     - Covered by test_playback (test_line_terminated_to_ground_is_timed_under_vcc_half and test_open_line_plateau_near_vcc_half_is_cleared, on runs of both cases in tests/cases, and the threshold tests) and by the playback rows at typ, min and max (.ci/run at 5158f8d). Out16mA into 40 ohm to ground settles at 0.626 V, and Out30mA at 3.6 V and -40 C rests at 1.752 V at tt, where Vcc / 2 lies within the margin of that plateau.
    * - R5
      - The tri-state low-state table extended from Vcc draws 17.2 mA where the pad draws 111.5 mA at Vcc + 1.2 V.
      - high
      - Both enabled states swept over -1.2 V to Vcc + 1.2 V and subtracted point by point before the extension. Output-only pads now use the same range and the same subtraction.
-     - Covered by test_extract (test_disabled_pad_low_state_past_vcc), where the TriOut16mA low-state model gives the swept 27.718 mA at Vcc + 1.2 V at typ, and by the locked row triout16ma_total_current, 0.73% at worst (.ci/run). The checker's double_count rule reports a driver table that follows or mirrors the clamp past the opposite rail.
+     - Covered by test_extract (test_disabled_pad_low_state_past_vcc), where the TriOut16mA low-state model gives the swept 27.718 mA at Vcc + 1.2 V at typ, and by the locked row triout16ma_total_current, 0.73% at worst (.ci/run at 5158f8d). The checker's double_count rule reports a driver table that follows or mirrors the clamp past the opposite rail.
    * - R6
      - Relative figures of an end level near 0 V, and crossings in the settling tail, are ill-conditioned.
      - high
@@ -84,7 +84,7 @@ Second review
      - Held. Out16mA at typ driven high draws -20.83 mA at -1.2 V in a direct sweep. The plan's model gives its pullup extended from 0 V, about -16.4 mA, because the ground clamp from the pulldown curve is zeroed and the pullup sweep starts at 0 V. The off NMOS and the ESD diode, -4.4 mA, are lost, about 20% of the current.
      - high
      - Both driven states are swept from -1.2 V to Vcc + 1.2 V. The ground clamp is taken from the high state and the power clamp from the low state by the line method, and both are subtracted from both states. The model row judges each state over the whole sweep.
-     - test_extract (test_high_state_below_ground_is_kept, test_each_state_adds_up_to_its_sweep), the project row out16ma_off_transistor and the locked row out16ma_total_current. The worst error of the off-transistor regions is 0.29% at typ (.ci/run).
+     - test_extract (test_high_state_below_ground_is_kept, test_each_state_adds_up_to_its_sweep), the project row out16ma_off_transistor and the locked row out16ma_total_current. The worst error of the off-transistor regions is 0.29% at typ (.ci/run at 5158f8d).
    * - S2
      - Held for the plan. InOut30mA's rows hold no input thresholds, so its model could pass with none and a reader would assume 0.8 V and 2.0 V. A DC sweep of InOut30mA with c2p_en low at typ, up and down in 5 mV steps, shows p2c at 10% of vdd at 0.586 V and at 90% at 0.590 V of the pad, with no hysteresis, because the receiver is an inverter on the 1.2 V core supply. Both assumed values would be wrong.
      - medium
@@ -117,7 +117,7 @@ Review of the changed plan
      - The total-current rows can't see how the current is split between driver and clamp tables, and the off-transistor row is a subset of the total-current row.
      - medium
      - The off-transistor row now takes each region's own peak. The split is seen by the clamp study figure at every column and is gated by playback, where a clamp current wrongly scaled by Ku shows in the edge.
-     - Covered by the playback rows CELL_playback_time at typ, min and max (.ci/run).
+     - Covered by the playback rows CELL_playback_time at typ, min and max (.ci/run at 5158f8d).
    * - F3
      - If the line difference were computed by the shared subtraction, the planted wrong sign could flip the clamp, zero it by the sign rule and cancel itself.
      - medium
@@ -244,7 +244,7 @@ Playback
      - The 90 driver runs of playback (five cells, three columns, three loads, two edges) with the kit pad at the near end, each run once per setting while building playback: LTRA with the print step of 10 ps as the maximum step stops 5 with "timestep too small" at the iovdd source (four falling edges into the open line mid-run, and Out4mA at min rising into it at its last step), with 20 ps 10 of Out4mA's runs stop at their last step, and with 25 ps Out30mA at min falling into the open line stops at 14.2 ns. The T element with its defaults stops 4, all Out4mA at typ at their last step. With a maximum step of 20 ps it stops Out16mA at max falling into the open line at 16.65 ns, where the step shrinks in a cascade on a settled pad, because the T element sets a breakpoint one delay later wherever a port's slope changes by more than its size plus abs, 1 V/s by default. With LTRA the behavioural deck's operating point is singular at the pad when the far end is open.
      - high
      - LTRA, as the plan requires, with a maximum step of 15 ps, with which all 90 driver runs and the input pad's 6 complete. 12 ps completes them too. The open end leaks 1 Gohm to ground. A stopped run fails the bench, and a transistor run that ends before its window fails it too. A run that crawls without stopping is ended by the bench's time-out of 15 minutes in signoff, which fails the bench. The script of the runs was not committed.
-     - Covered by the playback benches, whose 192 runs at typ, min and max complete (.ci/run), and by test_playback (test_ltra_line_times_the_far_end_as_the_t_element, where the far ends cross within 0.5 ps, and test_transistor_run_that_ends_before_its_window_fails).
+     - Covered by the playback benches, whose 192 runs at typ, min and max complete (.ci/run at 5158f8d), and by test_playback (test_ltra_line_times_the_far_end_as_the_t_element, where the far ends cross within 0.5 ps, and test_transistor_run_that_ends_before_its_window_fails).
    * - R23
      - The plan's threshold moved where it lay within 5% of the swing of a plateau. Out4mA at min climbs the open line in about 18 steps of 0.11 to 0.23 V against a swing of 3.0 V, so every rise lies within 150 mV of a plateau and no threshold exists.
      - high
@@ -254,12 +254,12 @@ Playback
      - The reviewer found that the crossing bound, 5% of the delay from the stimulus, includes the line's 1 ns, which no model error changes, so that against the driver's own delay the allowance is about three times wider.
      - medium
      - The gate stays as the locked row defines it. The bench reports line_free_crossing_error_ratio, the same difference over 5% of the delay less the line's delay. It reaches 1.10 for Out30mA and 1.02 for InOut30mA at max, falling into the 65 ohm line, and 2.09 for the input pad, whose own delay of a few ps meets the 2 ps floor.
-     - Reported by the playback benches (.ci/run). No bound is set on it.
+     - Reported by the playback benches (.ci/run at 5158f8d). No bound is set on it.
    * - R25
      - The reviewer found that the gate times Out4mA on the open line at the midpoint of its first step, 0.12 to 0.31 V at the far end, while a receiver switches several round trips later, where the model's voltage error reaches 35% of that step.
      - medium
      - The bench reports swing_crossing_error_ratio, the crossing at the midpoint of the far end's whole swing. For Out4mA on the open line it is at most 0.067 of the bound. The path benches will gate the receiver's threshold.
-     - Reported by the playback benches (.ci/run). Open for the path benches.
+     - Reported by the playback benches (.ci/run at 5158f8d). Open for the path benches.
    * - R26
      - The reviewer found that with the first step's midpoint the plateau rule seldom moves a threshold, because the next plateau lies half a step away. In the benches no threshold moves.
      - low
@@ -269,17 +269,17 @@ Playback
      - The reviewer found that doubling the output NMOS length is a coarse fault, which shows that the gate works but not how finely it resolves.
      - low
      - The fault is the one that the specification names. No finer fault was planted.
-     - The entries nmos_length_doubled_total_current and nmos_length_doubled_playback (86.1% and 3.38 at worst, .ci/run). A finer fault was not run.
+     - The entries nmos_length_doubled_total_current and nmos_length_doubled_playback (86.1% and 3.38 at worst, .ci/run at 5158f8d). A finer fault was not run.
    * - R28
      - The reviewer found that a determinant limit of 1e-9 seldom stops a badly conditioned solve, and that Ku and Kd are not clipped, so a spike would go unseen.
      - low
      - The report gives the range of Ku and Kd of each edge. In the benches they lie between -0.047 and 1.016.
-     - Reported in build/playback/ (.ci/run). test_playback checks the solve by hand and the fixtures that load the pad alike.
+     - Reported in build/playback/ (.ci/run at 5158f8d). test_playback checks the solve by hand and the fixtures that load the pad alike.
    * - R29
      - The reviewer found that the voltage figure mixes a time shift on steep edges with level errors, and that a small first step inflates it (Out4mA's 35.2% at max is 106 mV).
      - low
      - The report gives each case's voltage error in mV too, and the accuracy manual the histograms.
-     - Reported in build/playback/ (.ci/run).
+     - Reported in build/playback/ (.ci/run at 5158f8d).
    * - R30
      - Two time grids that hold one instant in two roundings gave two points under 1e-24 s apart, across which numpy.gradient turned rounding into C_comp current, and Ku and Kd came out 0.044 off. The written waveforms are never closer than 5 ps.
      - low

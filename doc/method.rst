@@ -458,7 +458,7 @@ At its end .ci/run prints the list with the 'tool:' rows apart from the rest, so
 Results
 -------
 
-The figures below come from one run of ``.ci/run`` on a clean clone of main, the run that built the sample models in ``models/``. The tests and the model benches give the same figures on a rerun, because every run is deterministic.
+The figures below come from one run of ``.ci/run`` on a clean clone of main at commit 5158f8d, on cores 0 and 1 of this machine. The sample models in ``models/`` were committed with 68f15c5 from an earlier run of ``.ci/run``, and the run at 5158f8d wrote the same six files byte for byte. The tests and the model benches give the same figures on a rerun, because every run is deterministic.
 
 The bench figures are errors in %, each the worst of its bench at that corner, and the names leave out the suffixes _error_pct_of_peak and _error_pct. The benches' reference runs include the diode copy, like the build's runs. Their figures are DC figures, which the transit time of a diode does not change.
 
