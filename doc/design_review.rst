@@ -66,7 +66,7 @@ First plan
      - The budget left out playback, the kit's Liberty points and the fault reruns.
      - medium
      - Budget recounted from single-thread measurements.
-     - Partly covered. .ci/run prints its elapsed time. The benchmark stands on the pending list as inbisfit:study:cost.
+     - Partly covered. .ci/run prints its elapsed time, and ``inbisfit study cost`` gives the cost of the build's runs on two cores in the performance manual. The benchmark's missed goal for the alter loop stands on the pending list as inbisfit:study:alter_loop. The kit's Liberty points are not built yet.
 
 Second review
 -------------
