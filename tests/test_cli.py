@@ -167,18 +167,17 @@ def test_cache_that_is_no_folder_exits_one(tmp_path, where):
     assert not (tmp_path / "out").exists()
 
 
-@pytest.mark.parametrize("where", ["file", "below a file", "without write access"])
-def test_output_that_is_no_folder_exits_one_before_any_run(tmp_path, where):
+@pytest.mark.parametrize("where, reason", [("file", "is not a folder"),
+                                           ("below a file", "can't be used: Not a directory"),
+                                           ("without write access", "can't be used: No such file or directory")])
+def test_output_that_is_no_folder_exits_one_before_any_run(tmp_path, where, reason):
     plain = tmp_path / "plain"
     plain.write_text("not an output folder\n")
     out = {"file": plain, "below a file": plain / "out", "without write access": Path("/proc")}[where]
     cache = tmp_path / "cache"
     done = inbisfit("build", "in", "--out", str(out), "--cache", str(cache))
     assert done.returncode == 1
-    assert done.stderr.splitlines() == [f"inbisfit: the output folder {out} "
-                                        + ("is not a folder" if where == "file" else "can't be used: ")
-                                        + {"file": "", "below a file": "Not a directory",
-                                           "without write access": "No such file or directory"}[where]]
+    assert done.stderr.splitlines() == [f"inbisfit: the output folder {out} {reason}"]
     assert plain.read_text() == "not an output folder\n"
     assert list(cache.iterdir()) == []
 

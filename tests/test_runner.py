@@ -6,8 +6,8 @@ import numpy as np
 import pytest
 
 from inbisfit import kit as kits, measure, ngspice
-from inbisfit.runner import (Cache, FolderError, Job, Pool, Run, SimulationError, deck_digest, prepare_cache, prepare_folder,
-                             run_key)
+from inbisfit.runner import (Cache, FolderError, Job, Pool, Run, SimulationError, deck_digest, prepare_cache,
+                             prepare_folder, run_key)
 
 SWEEP = "dc v1 0 1 0.5"
 NAMES = ("v-sweep", "v(b)")
