@@ -6,7 +6,8 @@ import os
 import re
 import sys
 import tempfile
-from concurrent.futures import ProcessPoolExecutor
+import time
+from concurrent.futures import ProcessPoolExecutor, as_completed
 from concurrent.futures.process import BrokenProcessPool
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -254,6 +255,14 @@ def _execute(job):
     return results, cache.hits - hits, cache.misses - misses, _worker["version"]
 
 
+def _measured(execute, job):
+    """execute(job) and the CPU time that the worker spent on it, ngspice included, which runs in the worker's own
+    thread."""
+    start = time.process_time()
+    result = execute(job)
+    return result, time.process_time() - start
+
+
 class Pool:
     """Worker processes, each with one libngspice instance in a run folder of its own."""
 
@@ -266,6 +275,8 @@ class Pool:
         self.kit = kit
         self.hits = 0
         self.misses = 0
+        self.seconds = 0.0
+        self.job_seconds = []
         self.engine_version = None
 
     def map(self, jobs, progress=None, execute=_execute):
@@ -273,27 +284,33 @@ class Pool:
 
         execute is a module-level function of one job that works with the worker's engine and returns the
         job's results, its cache hits and misses and the engine version. The default runs the job through the
-        cache. The diode study and the cost benchmark pass their own.
+        cache. The diode study and the cost benchmark pass their own. The CPU time of each job is kept in
+        job_seconds, in the order of the jobs, and added to seconds. Progress is printed as jobs finish, with the
+        count done and left.
         """
         jobs = list(jobs)
         context = multiprocessing.get_context("spawn")
         arguments = (str(self.folder), str(self.kit.spiceinit), [str(path) for path in self.kit.osdi_files()],
                      str(self.cache), str(self.kit.root))
         results = [None] * len(jobs)
+        self.job_seconds = [0.0] * len(jobs)
         try:
             with ProcessPoolExecutor(max_workers=min(self.jobs, len(jobs)) or 1, mp_context=context,
                                      initializer=_start, initargs=arguments) as pool:
-                futures = {pool.submit(execute, job): index for index, job in enumerate(jobs)}
+                futures = {pool.submit(_measured, execute, job): index for index, job in enumerate(jobs)}
                 done = 0
                 try:
-                    for future in futures:
+                    for future in as_completed(futures):
                         index = futures[future]
-                        results[index], hits, misses, self.engine_version = future.result()
+                        (results[index], hits, misses, self.engine_version), seconds = future.result()
                         self.hits += hits
                         self.misses += misses
+                        self.job_seconds[index] = seconds
+                        self.seconds += seconds
                         done += 1
                         if progress:
-                            print(f"  {done}/{len(jobs)} {jobs[index].title}", file=sys.stderr)
+                            print(f"  {done}/{len(jobs)} done, {len(jobs) - done} left: {jobs[index].title}",
+                                  file=sys.stderr)
                 except BaseException:
                     # Drop the jobs not yet started, because the map fails anyway. Finished runs stay in the cache.
                     pool.shutdown(cancel_futures=True)
