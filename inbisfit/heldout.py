@@ -1,0 +1,129 @@
+import numpy as np
+
+from . import measure, waveform
+from .kit import SWEEP_MARGIN
+
+# The specification's bounds of the held-out rows.
+BOUNDS = {
+    "current_error_pct_of_peak": 2.0,
+    "crossing_error_ratio": 1.0,
+    "level_error_pct_of_swing": 5.0,
+    "c_comp_error_pct": 5.0,
+    "threshold_error_pct": 5.0,
+}
+DRIVES = ("pulldown", "pullup")
+CLAMPS = ("gnd_clamp", "power_clamp")
+EDGES = ("rising", "falling")
+FIXTURES = ("ground", "supply")
+
+
+class FigureError(ValueError):
+    pass
+
+
+def peak_scale(voltage, current, iovdd, driven):
+    """The current against which each point of a direct I-V table is judged, on the table's own axis.
+
+    A point of a driven table between 0 V and Vcc is taken against the table's peak there, any other point of
+    the sweep against the sweep's peak, and a point that the extension added against the whole table's peak. A
+    clamp table carries only leakage between the rails, so its sweep points are all taken against the sweep's
+    peak.
+    """
+    voltage = np.asarray(voltage, dtype=float)
+    magnitude = np.abs(np.asarray(current, dtype=float))
+    swept = (voltage >= -SWEEP_MARGIN - 1e-9) & (voltage <= iovdd + SWEEP_MARGIN + 1e-9)
+    inside = (voltage >= -1e-9) & (voltage <= iovdd + 1e-9)
+    scale = np.full(voltage.shape, magnitude.max())
+    if swept.any():
+        scale[swept] = magnitude[swept].max()
+    if driven and inside.any():
+        scale[inside] = magnitude[inside].max()
+    return scale
+
+
+def table_error_pct(direct, predicted, iovdd, driven):
+    """Error of the predicted I-V table at each point of the direct one, in % of that point's peak."""
+    scale = peak_scale(direct.voltage, direct.current, iovdd, driven)
+    if np.any(scale <= 0):
+        raise FigureError("a region of a direct I-V table carries no current")
+    model = predicted.at(direct.voltage)
+    if not (np.all(np.isfinite(model)) and np.all(np.isfinite(direct.current))):
+        raise FigureError("an I-V table is not finite")
+    if direct.voltage[0] < predicted.voltage[0] - 1e-9 or direct.voltage[-1] > predicted.voltage[-1] + 1e-9:
+        raise FigureError("the predicted I-V table does not span the direct one")
+    return np.abs(model - direct.current) / scale * 100
+
+
+def stimulus_time(wave):
+    """A waveform's time from the 50% point of its stimulus, and its voltage."""
+    return wave.time - measure.LEAD, wave.voltage
+
+
+def current_figure(cell, direct, predicted):
+    """current_error_pct_of_peak over the I-V tables, as (value, where)."""
+    iovdd = direct.condition.iovdd
+    current = []
+    for name in (DRIVES if cell.output else ()) + CLAMPS:
+        if getattr(direct, name) is None or getattr(predicted, name) is None:
+            raise FigureError(f"the {name} table is missing")
+        error = table_error_pct(getattr(direct, name), getattr(predicted, name), iovdd, name in DRIVES)
+        worst = int(np.argmax(error))
+        current.append((float(error[worst]), f"{name} at {getattr(direct, name).voltage[worst]:.4g} V"))
+    return {"current_error_pct_of_peak": max(current)}
+
+
+def waveform_figures(cell, direct, predicted):
+    """crossing_error_ratio and level_error_pct_of_swing over the waveforms of an output, as (value, where)."""
+    if not cell.output:
+        return {}
+    crossings, levels = [], []
+    for edge in EDGES:
+        pairs = list(zip(getattr(direct, edge), getattr(predicted, edge)))
+        if not len(getattr(direct, edge)) == len(getattr(predicted, edge)) == len(FIXTURES):
+            raise FigureError(f"the {edge} waveforms are missing")
+        for fixture, (reference, other) in zip(FIXTURES, pairs):
+            try:
+                change = waveform.crossing_change(stimulus_time(reference), stimulus_time(other))
+                level = waveform.level_change(stimulus_time(reference), stimulus_time(other))
+            except waveform.FigureError as error:
+                raise FigureError(f"{edge} into {fixture}: {error}") from None
+            crossings.append((change.value, f"{edge} into {fixture} at {change.fraction:.0%}"))
+            levels.append((level.value, f"{edge} into {fixture} at {level.time * 1e9:.4g} ns"))
+    return {"crossing_error_ratio": max(crossings), "level_error_pct_of_swing": max(levels)}
+
+
+def capacitance_figure(cell, direct, predicted):
+    if not direct.c_comp or direct.c_comp <= 0 or predicted.c_comp is None:
+        raise FigureError("C_comp is missing")
+    return {"c_comp_error_pct": (abs(predicted.c_comp - direct.c_comp) / direct.c_comp * 100, "C_comp")}
+
+
+def threshold_figure(cell, direct, predicted):
+    if not cell.receiver:
+        return {}
+    thresholds = []
+    for name in ("vinl", "vinh"):
+        value, reference = getattr(predicted, name), getattr(direct, name)
+        if value is None or not reference:
+            raise FigureError(f"{name} is missing")
+        thresholds.append((abs(value - reference) / abs(reference) * 100, name))
+    return {"threshold_error_pct": max(thresholds)}
+
+
+PARTS = (current_figure, waveform_figures, capacitance_figure, threshold_figure)
+
+
+def figures(cell, direct, predicted, parts=PARTS):
+    """The held-out figures of one column, name to (value, where), the worst over its tables and waveforms."""
+    result = {}
+    for part in parts:
+        result.update(part(cell, direct, predicted))
+    for name, (value, _) in result.items():
+        if not np.isfinite(value):
+            raise FigureError(f"{name} is not finite")
+    return result
+
+
+def share_of_bound(values):
+    """The worst of a column's figures as a share of its bound."""
+    return max(value / BOUNDS[name] for name, (value, _) in values.items())

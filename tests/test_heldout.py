@@ -1,0 +1,192 @@
+import tomllib
+from dataclasses import replace
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from inbisfit import heldout, kit as kits, measure
+from inbisfit.tables import Column, IVTable, Waveform
+
+LIMITS = Path(__file__).resolve().parents[1] / "signoff" / "sg13g2_io.limits.toml"
+PS = 1e-12
+IOVDD = 3.3
+INOUT = kits.cell("inout30ma")
+IN = kits.cell("in")
+
+# 0 V, iovdd and the sweep ends at -1.2 and iovdd + 1.2 V, each with a point just past it
+EDGES_VOLTAGE = np.array([-3.3, -1.201, -1.2, -0.001, 0.0, 1.65, 3.3, 3.301, 4.5, 4.501, 6.6])
+EDGES_CURRENT = np.array([-60.0, -20.5, -20.0, -1.0, 0.0, 14.0, 16.0, 16.1, 28.0, 28.1, 90.0]) * 1e-3
+DRIVEN_SCALE = np.array([90.0, 90.0, 28.0, 28.0, 16.0, 16.0, 16.0, 28.0, 28.0, 90.0, 90.0]) * 1e-3
+CLAMP_SCALE = np.array([90.0, 90.0, 28.0, 28.0, 28.0, 28.0, 28.0, 28.0, 28.0, 90.0, 90.0]) * 1e-3
+
+
+@pytest.mark.parametrize("driven, scale", [(True, DRIVEN_SCALE), (False, CLAMP_SCALE)])
+def test_peak_scale_takes_each_region_against_its_own_peak(driven, scale):
+    assert heldout.peak_scale(EDGES_VOLTAGE, EDGES_CURRENT, IOVDD, driven) == pytest.approx(scale, rel=1e-12)
+
+
+@pytest.mark.parametrize("driven, scale", [(True, DRIVEN_SCALE), (False, CLAMP_SCALE)])
+@pytest.mark.parametrize("index", range(len(EDGES_VOLTAGE)))
+def test_table_error_just_past_each_region_limit(driven, scale, index):
+    direct = IVTable(EDGES_VOLTAGE, EDGES_CURRENT)
+    current = EDGES_CURRENT.copy()
+    current[index] += 0.1e-3
+    error = heldout.table_error_pct(direct, IVTable(EDGES_VOLTAGE, current), IOVDD, driven)
+    expected = np.zeros(len(EDGES_VOLTAGE))
+    expected[index] = 0.1e-3 / scale[index] * 100
+    assert error == pytest.approx(expected, abs=1e-9)
+
+
+VOLTAGE = np.array([-3.3, -1.2, -0.6, 0.0, 1.65, 3.3, 3.9, 4.5, 6.6])
+CURRENTS = {
+    "pulldown": np.array([-70.0, -25.0, -12.0, 0.0, 30.0, 40.0, 48.0, 60.0, 110.0]) * 1e-3,
+    "pullup": np.array([75.0, 27.0, 13.0, 0.0, -31.0, -42.0, -50.0, -62.0, -115.0]) * 1e-3,
+    "gnd_clamp": np.array([-90.0, -30.0, -2.0, 0.0, 1e-6, 2e-6, 3e-6, 4e-6, 5e-6]) * 1e-3,
+    "power_clamp": np.array([-95.0, -32.0, -3.0, 0.0, 1e-6, 2e-6, 3e-6, 4e-6, 5e-6]) * 1e-3,
+}
+WINDOW = 3e-9
+TIME = np.linspace(0.0, WINDOW, 3001)
+BEGIN = measure.LEAD + 100 * PS
+LEVELS = {("rising", "ground"): (0.0, 2.9), ("rising", "supply"): (0.4, 3.3),
+          ("falling", "ground"): (2.9, 0.0), ("falling", "supply"): (3.3, 0.4)}
+
+
+def wave(edge, fixture, shift=0.0, offset=0.0):
+    """A 200 ps linear edge from 100 ps after the stimulus, moved by shift, its end level moved by offset."""
+    start, end = LEVELS[(edge, fixture)]
+    voltage = np.interp(TIME, [BEGIN + shift, BEGIN + shift + 200 * PS], [start, end])
+    voltage[TIME > BEGIN + shift + 200 * PS] += offset
+    return Waveform(TIME, voltage, measure.FIXTURE, 0.0 if fixture == "ground" else IOVDD)
+
+
+def column(errors=None, shifts=None, offsets=None, **fields):
+    """A column of the InOut30mA pad at 3.3 V, with errors (name to index and current) added to its tables and
+    its waveforms shifted and offset by (edge, fixture)."""
+    tables = {}
+    for name, current in CURRENTS.items():
+        current = current.copy()
+        if errors and name in errors:
+            index, error = errors[name]
+            current[index] += error
+        tables[name] = IVTable(VOLTAGE, current)
+    edges = {edge: [wave(edge, fixture, (shifts or {}).get((edge, fixture), 0.0),
+                         (offsets or {}).get((edge, fixture), 0.0)) for fixture in heldout.FIXTURES]
+             for edge in heldout.EDGES}
+    values = dict(c_comp=1e-12, c_comp_states={"low": 1e-12, "high": 1e-12, "disabled": 1e-12}, vinl=1.1, vinh=2.0)
+    values.update(fields)
+    return Column(kits.condition("tt", IOVDD, 25.0), **tables, **edges, **values)
+
+
+def test_prediction_equal_to_the_direct_run_has_no_error():
+    result = heldout.figures(INOUT, column(), column())
+    assert set(result) == set(heldout.BOUNDS)
+    assert all(value == pytest.approx(0.0, abs=1e-9) for value, _ in result.values())
+
+
+def test_input_pad_has_no_drive_or_waveform_figures():
+    direct = replace(column(), pulldown=None, pullup=None, rising=[], falling=[])
+    predicted = replace(column(errors={"power_clamp": (1, 0.32e-3)}), pulldown=None, pullup=None, rising=[],
+                        falling=[])
+    result = heldout.figures(IN, direct, predicted)
+    assert set(result) == {"current_error_pct_of_peak", "c_comp_error_pct", "threshold_error_pct"}
+    assert result["current_error_pct_of_peak"] == (pytest.approx(1.0), "power_clamp at -1.2 V")
+
+
+# pulldown at 1.65 V against its 40 mA peak between the rails, gnd_clamp at -0.6 V against its 30 mA sweep peak
+@pytest.mark.parametrize("errors, expected", [
+    ({"pulldown": (4, 0.4e-3), "gnd_clamp": (2, 0.15e-3)}, "pulldown at 1.65 V"),
+    ({"pulldown": (4, 0.2e-3), "gnd_clamp": (2, 0.3e-3)}, "gnd_clamp at -0.6 V"),
+])
+def test_current_takes_the_worst_table_in_both_orders(errors, expected):
+    value, where = heldout.figures(INOUT, column(), column(errors=errors))["current_error_pct_of_peak"]
+    assert value == pytest.approx(1.0)
+    assert where == expected
+
+
+# the 10% crossing is 120 ps after the stimulus, where the bound is 6 ps
+@pytest.mark.parametrize("shifts, expected", [
+    ({("rising", "ground"): 3 * PS, ("falling", "supply"): 6 * PS}, "falling into supply at 10%"),
+    ({("rising", "ground"): 6 * PS, ("falling", "supply"): 3 * PS}, "rising into ground at 10%"),
+])
+def test_crossing_takes_the_worst_waveform_in_both_orders(shifts, expected):
+    value, where = heldout.figures(INOUT, column(), column(shifts=shifts))["crossing_error_ratio"]
+    assert value == pytest.approx(1.0, rel=1e-6)
+    assert where == expected
+
+
+@pytest.mark.parametrize("offsets, expected", [
+    ({("rising", "supply"): 0.029, ("falling", "ground"): 0.058}, "falling into ground"),
+    ({("rising", "supply"): 0.058, ("falling", "ground"): 0.029}, "rising into supply"),
+])
+def test_level_takes_the_worst_waveform_in_both_orders(offsets, expected):
+    value, where = heldout.figures(INOUT, column(), column(offsets=offsets))["level_error_pct_of_swing"]
+    assert value == pytest.approx(2.0, rel=1e-9)
+    assert where.startswith(f"{expected} at ")
+
+
+@pytest.mark.parametrize("vinl, vinh, expected", [(1.111, 2.06, "vinh"), (1.133, 2.02, "vinl")])
+def test_threshold_takes_the_worse_of_vinl_and_vinh_in_both_orders(vinl, vinh, expected):
+    result = heldout.figures(INOUT, column(), column(vinl=vinl, vinh=vinh))
+    assert result["threshold_error_pct"] == (pytest.approx(3.0), expected)
+
+
+def test_c_comp_error_against_the_direct_run():
+    result = heldout.figures(INOUT, column(), column(c_comp=0.97e-12))
+    assert result["c_comp_error_pct"] == (pytest.approx(3.0), "C_comp")
+
+
+NARROW = IVTable(VOLTAGE[1:], CURRENTS["power_clamp"][1:])
+SHORT = Waveform(TIME[:-10], wave("rising", "ground").voltage[:-10], measure.FIXTURE, 0.0)
+NOT_FINITE = Waveform(TIME, np.where(TIME > BEGIN, np.nan, 0.0), measure.FIXTURE, 0.0)
+
+
+@pytest.mark.parametrize("side, fields, match", [
+    ("predicted", {"pullup": None}, "pullup table is missing"),
+    ("direct", {"gnd_clamp": None}, "gnd_clamp table is missing"),
+    ("predicted", {"rising": [wave("rising", "ground")]}, "rising waveforms are missing"),
+    ("direct", {"falling": []}, "falling waveforms are missing"),
+    ("predicted", {"c_comp": None}, "C_comp is missing"),
+    ("direct", {"c_comp": 0.0}, "C_comp is missing"),
+    ("predicted", {"vinh": None}, "vinh is missing"),
+    ("direct", {"vinl": None}, "vinl is missing"),
+    ("predicted", {"c_comp": float("nan")}, "not finite"),
+    ("predicted", {"vinl": float("inf")}, "not finite"),
+    ("predicted", {"pulldown": IVTable(VOLTAGE, np.full(len(VOLTAGE), np.nan))}, "not finite"),
+    ("predicted", {"falling": [wave("falling", "ground"), NOT_FINITE]}, "falling into supply"),
+    ("predicted", {"rising": [SHORT, wave("rising", "supply")]}, "cover"),
+    ("predicted", {"power_clamp": NARROW}, "does not span"),
+])
+def test_missing_or_garbled_pieces_fail(side, fields, match):
+    direct, predicted = column(), column()
+    if side == "direct":
+        direct = replace(direct, **fields)
+    else:
+        predicted = replace(predicted, **fields)
+    with pytest.raises(heldout.FigureError, match=match):
+        heldout.figures(INOUT, direct, predicted)
+
+
+@pytest.mark.parametrize("values, expected", [
+    ({"current_error_pct_of_peak": (1.0, ""), "crossing_error_ratio": (0.8, ""), "level_error_pct_of_swing": (3.0, ""),
+      "c_comp_error_pct": (0.5, ""), "threshold_error_pct": (1.0, "")}, 0.8),
+    ({"current_error_pct_of_peak": (1.8, ""), "crossing_error_ratio": (0.3, ""), "level_error_pct_of_swing": (3.0, ""),
+      "c_comp_error_pct": (4.0, ""), "threshold_error_pct": (1.0, "")}, 0.9),
+    ({"c_comp_error_pct": (4.5, ""), "current_error_pct_of_peak": (0.2, "")}, 0.9),
+])
+def test_share_of_bound_takes_the_worst_share(values, expected):
+    assert heldout.share_of_bound(values) == pytest.approx(expected)
+
+
+def test_bounds_are_the_locked_heldout_rows():
+    with open(LIMITS, "rb") as handle:
+        rows = tomllib.load(handle)["spec"]
+    suffixes = {"current_error_pct_of_peak": "_heldout_current", "crossing_error_ratio": "_heldout_time",
+                "level_error_pct_of_swing": "_heldout_level", "c_comp_error_pct": "_heldout_c_comp",
+                "threshold_error_pct": "_heldout_threshold"}
+    assert set(suffixes) == set(heldout.BOUNDS)
+    for figure, suffix in suffixes.items():
+        locked = [row for row in rows if row["name"].endswith(suffix)]
+        assert locked, suffix
+        assert all(row["figure"].endswith(f".{figure}") for row in locked)
+        assert heldout.BOUNDS[figure] == max(row["max"] for row in locked)
