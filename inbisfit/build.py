@@ -1,9 +1,15 @@
 import datetime
+import multiprocessing
 import shutil
 import sys
+import time
+from concurrent.futures import ProcessPoolExecutor
+from dataclasses import astuple
 from pathlib import Path
 
-from . import __version__, extract, kit as kits, measure
+from threadpoolctl import threadpool_limits
+
+from . import __version__, extract, kit as kits, measure, surrogate
 from .ibis import check, write
 from .runner import Pool, prepare_folder
 from .tables import COLUMNS, ModelData
@@ -63,20 +69,8 @@ def model_data(cell, columns, kit, engine_version, command):
     )
 
 
-def build(name, folder, jobs=None, cache=None, progress=True):
-    """Simulate one cell at the typ, min and max conditions, write its IBIS file and check it."""
-    kit = kits.Kit()
-    cell = kits.cell(name)
-    pool = Pool(kit, Path(folder).resolve() / "run", jobs, cache)
-    folder = prepare_folder(folder, "output folder").resolve()
-    netlist = folder / "netlist" / kit.netlist.name
-    netlist.parent.mkdir(parents=True, exist_ok=True)
-    shutil.copyfile(kit.netlist, netlist)
-    conditions = kits.column_conditions()
-    raws = measure.run(cell, conditions, pool, folder / "run", netlist=netlist.resolve(), progress=progress)
-    span = max(condition.iovdd for condition in conditions.values())
-    columns = {column: extract.column(cell, raws[column], span) for column in COLUMNS}
-    data = model_data(cell, columns, kit, pool.engine_version, f"inbisfit build {cell.name}")
+def write_model(cell, columns, kit, engine_version, folder):
+    data = model_data(cell, columns, kit, engine_version, f"inbisfit build {cell.name}")
     (folder / "models").mkdir(parents=True, exist_ok=True)
     path = write.write_file(data, folder / "models")
     messages = check.check_file(path)
@@ -84,5 +78,100 @@ def build(name, folder, jobs=None, cache=None, progress=True):
         print(f"{path}:{message.line}: {message.rule}: {message.text}", file=sys.stderr)
     if messages:
         raise BuildError(f"{path} breaks {len(messages)} rule(s) of the checker")
-    print(f"{path}: {pool.misses} runs simulated, {pool.hits} from the cache", file=sys.stderr)
     return path
+
+
+def _fit(cell_name, columns):
+    # one thread for the linear algebra, since the fits of all cells and corners already fill the workers
+    start = time.process_time()
+    with threadpool_limits(1):
+        fit = surrogate.ProcessFit.from_columns(kits.cell(cell_name), columns)
+        shares = fit.leave_one_out()
+    return fit, shares, time.process_time() - start
+
+
+def fit_all(items, jobs):
+    """Fit each (cell, process, columns) item in its own process, and return (cell name, process) to the fit, its
+    leave-one-out shares and the CPU time that it took."""
+    context = multiprocessing.get_context("spawn")
+    with ProcessPoolExecutor(max_workers=max(1, min(jobs, len(items))), mp_context=context) as pool:
+        futures = {(cell.name, process): pool.submit(_fit, cell.name, columns) for cell, process, columns in items}
+        return {key: future.result() for key, future in futures.items()}
+
+
+def build(names, folder, jobs=None, cache=None, progress=True, training=True):
+    """Simulate cells at the typ, min and max conditions, write their IBIS files and check them, and fit and
+    save their surrogates over the training conditions. Every job of every cell goes into one pool."""
+    kit = kits.Kit()
+    cells = [kits.cell(name) for name in ([names] if isinstance(names, str) else names)]
+    pool = Pool(kit, Path(folder).resolve() / "run", jobs, cache)
+    folder = prepare_folder(folder, "output folder").resolve()
+    netlist = folder / "netlist" / kit.netlist.name
+    netlist.parent.mkdir(parents=True, exist_ok=True)
+    shutil.copyfile(kit.netlist, netlist)
+    columns = kits.column_conditions()
+    sizes = {(cell.name, process): surrogate.TRAINING_SIZE for cell in cells for process in kits.PROCESSES}
+    wanted = {cell.name: set(columns.values()) for cell in cells}
+    if training:
+        for cell in cells:
+            for process in kits.PROCESSES:
+                wanted[cell.name].update(surrogate.training_conditions(process))
+    raws = {cell.name: {} for cell in cells}
+    seconds = {}
+    fits = {}
+    fitting = 0.0
+    paths = None
+    started = time.time()
+    while True:
+        requests = [(cell, {condition: condition for condition in sorted(wanted[cell.name] - set(raws[cell.name]),
+                                                                          key=astuple)}) for cell in cells]
+        found = measure.run_many([request for request in requests if request[1]], pool, folder / "run",
+                                 netlist=netlist.resolve(), progress=progress, seconds=seconds)
+        for name, by_condition in found.items():
+            raws[name].update(by_condition)
+        if paths is None:
+            span = max(condition.iovdd for condition in columns.values())
+            paths = [write_model(cell, {column: extract.column(cell, raws[cell.name][condition], span)
+                                        for column, condition in columns.items()},
+                                 kit, pool.engine_version, folder) for cell in cells]
+        if not training:
+            break
+        items = []
+        for cell in cells:
+            for process in kits.PROCESSES:
+                if (cell.name, process) in fits and fits[cell.name, process][2] == sizes[cell.name, process]:
+                    continue
+                conditions = surrogate.training_conditions(process, sizes[cell.name, process])
+                items.append((cell, process, [extract.column(cell, raws[cell.name][condition], condition.iovdd)
+                                              for condition in conditions]))
+        for key, (fit, shares, spent) in fit_all(items, pool.jobs).items():
+            fits[key] = (fit, shares, sizes[key])
+            fitting += spent
+        grow = [key for key, (_, shares, size) in fits.items()
+                if max(shares.values()) > surrogate.LOO_LIMIT and size < surrogate.MAXIMUM_SIZE]
+        if not grow:
+            break
+        for key in grow:
+            sizes[key] += surrogate.BLOCK
+            cell_name, process = key
+            wanted[cell_name].update(surrogate.training_conditions(process, sizes[key]))
+            print(f"{cell_name} at {process}: leave-one-out worst {max(fits[key][1].values()):.3f} of its bound, "
+                  f"{surrogate.BLOCK} more conditions", file=sys.stderr)
+    if training:
+        digests = surrogate.inputs(kit)
+        for cell in cells:
+            model = surrogate.Surrogate(cell, {process: fits[cell.name, process][0] for process in kits.PROCESSES},
+                                        digests)
+            path = model.save(surrogate.location(folder, cell))
+            for process in kits.PROCESSES:
+                fit, shares, _ = fits[cell.name, process]
+                worst = max(shares, key=shares.get)
+                print(f"{path}: {process} from {len(fit.conditions)} conditions, leave-one-out worst "
+                      f"{shares[worst]:.3f} of its bound at {worst}", file=sys.stderr)
+    column_seconds = sum(spent for (_, condition), spent in seconds.items() if condition in columns.values())
+    count = sum(len(by_condition) for by_condition in raws.values())
+    print(f"{len(cells)} cell(s) at {count} conditions took {pool.seconds:.0f} CPU s in the ngspice workers, "
+          f"{column_seconds:.0f} s of them for the three columns, {fitting:.0f} CPU s of fitting, and "
+          f"{time.time() - started:.0f} s on {pool.jobs} workers", file=sys.stderr)
+    print(f"{folder}: {pool.misses} runs simulated, {pool.hits} from the cache", file=sys.stderr)
+    return paths

@@ -10,18 +10,18 @@ from .kit import CELLS, Kit, KitError, cell as find_cell
 from .measure import MeasurementError
 from .ngspice import NgspiceError
 from .runner import FolderError, Pool, SimulationError, prepare_folder
+from .surrogate import SurrogateError
 from .waveform import FigureError
 
 FAILURES = (BuildError, ExtractionError, FigureError, KitError, MeasurementError, NgspiceError, SimulationError,
-            cost.CostError, diode.StudyError)
+            SurrogateError, cost.CostError, diode.StudyError)
 
 
 def _build(arguments):
     cells = arguments.cells or list(CELLS)
     for cell in cells:
         find_cell(cell)
-    for cell in cells:
-        build(cell, arguments.out, arguments.jobs, arguments.cache)
+    build(cells, arguments.out, arguments.jobs, arguments.cache, training=not arguments.no_surrogate)
     return 0
 
 
@@ -86,6 +86,8 @@ def parser():
     one.add_argument("--out", default="build", help="output folder (default: build)")
     one.add_argument("--jobs", type=worker_count, default=None, help="worker processes (default: the number of cores)")
     one.add_argument("--cache", default=None, help="run cache (default: $INBISFIT_CACHE or ~/.cache/inbisfit)")
+    one.add_argument("--no-surrogate", action="store_true",
+                     help="write the models of the three columns only, without the training set and the surrogate")
     one.set_defaults(run=_build)
     two = commands.add_parser("check", help="check IBIS files with the project's checker and the peer reader")
     two.add_argument("files", nargs="+")

@@ -298,7 +298,7 @@ def _built(out, cache):
     said = io.StringIO()
     start = time.perf_counter()
     with contextlib.redirect_stderr(said):
-        builds.build(CELL, out, jobs=CORES, cache=cache, progress=False)
+        builds.build(CELL, out, jobs=CORES, cache=cache, progress=False, training=False)
     seconds = time.perf_counter() - start
     match = SUMMARY.search(said.getvalue())
     if not match:

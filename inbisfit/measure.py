@@ -251,14 +251,36 @@ def collect(cell, conditions, jobs, results):
     return raws
 
 
+ORDER = ("tran", "transfer", "dc", "ac")
+
+
+def run_many(requests, pool, folder, header=None, netlist=None, offset=0.0, kinds=None, progress=False, seconds=None):
+    """Measure several cells, each at its named conditions, in one map of the pool, and return cell name to
+    condition name to Raw. Requests are (cell, name to condition) pairs. The longest jobs go first, the
+    captures of the cell with the longest window before all others, so that no long job starts last. A seconds
+    dictionary, where given, gets the CPU time of each (cell name, condition name)."""
+    jobs = []
+    for cell, conditions in requests:
+        for name, condition in conditions.items():
+            by_kind = measure(cell, condition.process, [condition], pool, folder, header, netlist, offset, kinds)
+            jobs += [(cell, name, kind, job) for kind, job in by_kind.items()]
+    jobs.sort(key=lambda item: (ORDER.index(item[2]), -item[0].window))
+    results = pool.map([job for *_, job in jobs], progress=progress)
+    found = {}
+    for (cell, name, kind, job), result, spent in zip(jobs, results, pool.job_seconds):
+        found.setdefault((cell.name, name), {})[kind] = (job, result)
+        if seconds is not None:
+            seconds[(cell.name, name)] = seconds.get((cell.name, name), 0.0) + spent
+    raws = {}
+    for cell, conditions in requests:
+        for name, condition in conditions.items():
+            parts = found[(cell.name, name)]
+            raws.setdefault(cell.name, {})[name] = collect(
+                cell, [condition], {kind: job for kind, (job, _) in parts.items()},
+                {kind: result for kind, (_, result) in parts.items()})[0]
+    return raws
+
+
 def run(cell, conditions, pool, folder, header=None, netlist=None, offset=0.0, kinds=None, progress=False):
     """Measure one cell at each named condition and return name to Raw."""
-    jobs = {name: measure(cell, condition.process, [condition], pool, folder, header, netlist, offset, kinds)
-            for name, condition in conditions.items()}
-    flat = [(name, kind, job) for name, by_kind in jobs.items() for kind, job in by_kind.items()]
-    results = pool.map([job for _, _, job in flat], progress=progress)
-    raws = {}
-    for name, by_kind in jobs.items():
-        mine = {kind: result for (owner, kind, _), result in zip(flat, results) if owner == name}
-        raws[name] = collect(cell, [conditions[name]], by_kind, mine)[0]
-    return raws
+    return run_many([(cell, conditions)], pool, folder, header, netlist, offset, kinds, progress)[cell.name]

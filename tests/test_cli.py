@@ -108,47 +108,50 @@ def test_build_outside_the_domain_exits_two(kit, tmp_path, monkeypatch, capsys, 
 def test_failed_run_exits_two_and_keeps_the_cache(kit, tmp_path, monkeypatch):
     root = broken_kit(kit, tmp_path / "pdk")
     out, cache = tmp_path / "out", tmp_path / "cache"
-    done = inbisfit("build", "out16ma", "--out", str(out), "--cache", str(cache), "--jobs", "1",
+    done = inbisfit("build", "out16ma", "--out", str(out), "--cache", str(cache), "--jobs", "1", "--no-surrogate",
                     PDK_ROOT=str(root))
     assert done.returncode == 2
-    assert "inbisfit: sg13g2_IOPadOut16mA ss I-V: dc vpad" in done.stderr
+    assert "inbisfit: sg13g2_IOPadOut16mA ss V-t: tran" in done.stderr
     assert "nosuchdiode" in done.stderr
     assert "Traceback" not in done.stderr
-    # The 8 typ runs precede the failure. The ff I-V job, already queued to the worker when ss failed,
-    # may add its 2 runs, and the 6 runs of the later ff jobs are dropped.
+    # The 4 ff captures precede the failure, since the captures go first and ff sorts first. The tt captures
+    # and the ff sweeps, already queued to the worker when ss failed, may add 4 and 2 runs, and the later jobs
+    # are dropped.
     entries = list(cache.rglob("*.npz"))
-    assert 8 <= len(entries) <= 10
+    assert 4 <= len(entries) <= 10
     for entry in entries:
         with np.load(entry) as archive:
             assert str(archive["__key__"]) == entry.stem
 
-    # the typ runs again, all from the cache
+    # the ff captures again, all from the cache
     monkeypatch.setenv("PDK_ROOT", str(root))
     copy = kits.Kit()
-    typ = kits.column_conditions()["typ"]
+    top = kits.column_conditions()["max"]
     pool = Pool(copy, out / "run", jobs=1, cache=cache)
-    jobs = measure.measure(kits.cell("out16ma"), typ.process, [typ], pool, out / "run",
-                           netlist=(out / "netlist" / copy.netlist.name).resolve())
-    assert sorted(jobs) == ["ac", "dc", "tran"]
+    jobs = measure.measure(kits.cell("out16ma"), top.process, [top], pool, out / "run",
+                           netlist=(out / "netlist" / copy.netlist.name).resolve(), kinds=("tran",))
     pool.map(list(jobs.values()))
-    assert (pool.hits, pool.misses) == (8, 0)
+    assert (pool.hits, pool.misses) == (4, 0)
 
 
 def test_build_without_a_cell_builds_every_cell(monkeypatch):
     built = []
-    monkeypatch.setattr(cli, "build", lambda cell, *arguments: built.append(cell))
+    monkeypatch.setattr(cli, "build", lambda cells, *arguments, training: built.append((cells, training)))
     assert cli.main(["build", "--out", "unused"]) == 0
-    assert built == list(kits.CELLS)
+    assert cli.main(["build", "in", "--out", "unused", "--no-surrogate"]) == 0
+    assert built == [(list(kits.CELLS), True), (["in"], False)]
 
 
 def test_second_output_folder_simulates_nothing(kit, tmp_path):
     cache = tmp_path / "cache"
-    first = inbisfit("build", "in", "--out", str(tmp_path / "first"), "--cache", str(cache), "--jobs", "1")
+    first = inbisfit("build", "in", "--out", str(tmp_path / "first"), "--cache", str(cache), "--jobs", "1",
+                     "--no-surrogate")
     assert first.returncode == 0, first.stderr
-    assert "sg13g2_iopadin.ibs: 12 runs simulated, 0 from the cache" in first.stderr
-    second = inbisfit("build", "in", "--out", str(tmp_path / "second"), "--cache", str(cache), "--jobs", "1")
+    assert f"{tmp_path / 'first'}: 12 runs simulated, 0 from the cache" in first.stderr
+    second = inbisfit("build", "in", "--out", str(tmp_path / "second"), "--cache", str(cache), "--jobs", "1",
+                      "--no-surrogate")
     assert second.returncode == 0, second.stderr
-    assert "sg13g2_iopadin.ibs: 0 runs simulated, 12 from the cache" in second.stderr
+    assert f"{tmp_path / 'second'}: 0 runs simulated, 12 from the cache" in second.stderr
     models = [[line for line in (tmp_path / name / "models" / "sg13g2_iopadin.ibs").read_text().splitlines()
                if not line.startswith("[Date]")] for name in ("first", "second")]
     assert models[0] == models[1]

@@ -162,8 +162,8 @@ def test_timed_loop_bypasses_the_cache(kit, tmp_path):
 
 
 def counted(simulated, served):
-    def build(name, out, jobs, cache, progress):
-        print(f"{out}/models/x.ibs: {simulated.pop(0)} runs simulated, {served.pop(0)} from the cache",
+    def build(name, out, jobs, cache, progress, training):
+        print(f"{out}: {simulated.pop(0)} runs simulated, {served.pop(0)} from the cache",
               file=sys.stderr)
     return build
 

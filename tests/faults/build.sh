@@ -6,7 +6,7 @@ set -u
 cell=$1
 model=build/models/$(echo "$cell" | tr '[:upper:]' '[:lower:]').ibs
 rm -f "$model"
-python -m inbisfit build "$cell" --out build --cache build/cache
+python -m inbisfit build "$cell" --out build --cache build/cache --no-surrogate
 status=$?
 if [ "$status" -ne 0 ] && [ "$status" -ne 2 ]; then
     exit "$status"
