@@ -18,13 +18,18 @@ OFFSET = measure.SWEEP_STEP / 2
 
 
 def corner(bench="model bench"):
-    names = ("SIGNOFF_CORNER", "SIGNOFF_PROCESS", "SIGNOFF_IOVDD", "SIGNOFF_TEMP", "SIGNOFF_HEADER",
+    names = ("SIGNOFF_CORNER", "SIGNOFF_PROCESS", "SIGNOFF_IOVDD", "SIGNOFF_VDD", "SIGNOFF_TEMP", "SIGNOFF_HEADER",
              "SIGNOFF_NETLIST", "SIGNOFF_DIR")
     missing = [name for name in names if not os.environ.get(name)]
     if missing:
         raise SystemExit(f"{bench}: {', '.join(missing)} not set; signoff starts this bench")
-    return kits.condition(os.environ["SIGNOFF_PROCESS"], float(os.environ["SIGNOFF_IOVDD"]),
-                          float(os.environ["SIGNOFF_TEMP"]))
+    condition = kits.condition(os.environ["SIGNOFF_PROCESS"], float(os.environ["SIGNOFF_IOVDD"]),
+                               float(os.environ["SIGNOFF_TEMP"]))
+    # The benches set vdd from iovdd, so a corner whose vdd lies off that line would be judged at another one.
+    if abs(float(os.environ["SIGNOFF_VDD"]) - condition.vdd) > 1e-3:
+        raise SystemExit(f"{bench}: the corner's vdd of {os.environ['SIGNOFF_VDD']} V is not the {condition.vdd:g} V "
+                         f"that iovdd {condition.iovdd:g} V sets")
+    return condition
 
 
 def model_path(cell, bench="model bench"):
