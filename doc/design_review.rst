@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-This table records each finding on the plan, the fix and what covers it. The findings R1 to R10 come from the review of the first plan. S1 to S3 are the cases of the second review of the plan, each run here as the shortest simulation that shows it. F1 to F5 come from the review of the changed plan, which took the fix of S1 into the design. R11 to R16 come from the review of the plan after the first landing, and R17 from the review after the six cells. R18 to R21 come from the diode study and from one fresh reviewer's reading of the plan that it changed. R22 to R30 come from building playback and from one fresh reviewer's reading of its changed plan. R32 comes from the review after playback, which tried the command line as a new user would.
+This table records each finding on the plan, the fix and what covers it. The findings R1 to R10 come from the review of the first plan. S1 to S3 are the cases of the second review of the plan, each run here as the shortest simulation that shows it. F1 to F5 come from the review of the changed plan, which took the fix of S1 into the design. R11 to R16 come from the review of the plan after the first landing, and R17 from the review after the six cells. R18 to R21 come from the diode study and from one fresh reviewer's reading of the plan that it changed. R22 to R30 come from building playback and from one fresh reviewer's reading of its changed plan. R31 and R32 come from the review after playback, which timed the build and tried the command line as a new user would. R34 to R37 come from building the surrogate, and R38 to R54 from one fresh reviewer's reading of its changed plan.
 
 A finding is covered when its test or run exists and passes. An open finding names the part whose build covers it and stands on ``signoff/pending`` until then.
 
@@ -46,7 +46,7 @@ First plan
      - Relative figures of an end level near 0 V, and crossings in the settling tail, are ill-conditioned.
      - high
      - Crossings between 10% and 90% only, levels in % of the swing.
-     - Open, with the held-out benches.
+     - Covered by the held-out rows CELL_heldout_time and CELL_heldout_level of the five output cells at the nine held-out corners, worst 0.37 and 0.50 of their bounds (.ci/run at RUNREF), and by test_heldout (test_crossing_takes_the_worst_waveform_in_both_orders, test_level_takes_the_worst_waveform_in_both_orders) and test_waveform for the figure definitions with a tail case.
    * - R7
      - A cache keyed on paths reuses stale runs, and a warm cache lets CI write models without running ngspice.
      - medium
@@ -89,12 +89,12 @@ Second review
      - Held for the plan. InOut30mA's rows hold no input thresholds, so its model could pass with none and a reader would assume 0.8 V and 2.0 V. A DC sweep of InOut30mA with c2p_en low at typ, up and down in 5 mV steps, shows p2c at 10% of vdd at 0.586 V and at 90% at 0.590 V of the pad, with no hysteresis, because the receiver is an inverter on the 1.2 V core supply. Both assumed values would be wrong.
      - medium
      - Vinl and Vinh of the I/O pad with c2p_en low are to be measured, fitted and compared at the held-out conditions. The checker already makes their absence from an Input or I/O model an error.
-     - The checker's input rule is covered by test_ibis_check. The InOut30mA model carries Vinl and Vinh of each column, measured as F4 gives them (test_thresholds). The project row inout30ma_heldout_input_threshold stands on the pending list until the held-out benches exist.
+     - The checker's input rule is covered by test_ibis_check. The InOut30mA model carries Vinl and Vinh of each column, measured as F4 gives them (test_thresholds). The surrogate fits them, and the project row inout30ma_heldout_input_threshold judges them at the nine held-out corners on heldout_inout30ma, worst 0.09% (.ci/run at RUNREF).
    * - S3
      - Held for the plan. Out16mA's typ pulldown extended from -1.2 V to -3.6 V by the raw sweep's end slope (17.8 mA/V) reaches about -64 mA, so 2% of that peak lets a drive current at Vcc be 8% wrong.
      - medium
      - The model row takes each driven state's point against the peak of its own region (below 0 V, 0 to Vcc, above Vcc) and judges only simulated points. The held-out row is to judge points from 0 to Vcc against the peak there, sweep points against the sweep's peak, and only extension points against the whole table.
-     - test_compare. The held-out rule stands with its row on the pending list.
+     - test_compare for the model row. The held-out rows CELL_heldout_current follow the held-out rule, with the clamps, which carry only leakage between the rails, taken against their sweep's peak at every sweep point. Covered by test_heldout (test_peak_scale_takes_each_region_against_its_own_peak, test_table_error_just_past_each_region_limit) and the held-out rows, worst 1.64% (.ci/run at RUNREF).
 
 Review of the changed plan
 --------------------------
@@ -298,8 +298,133 @@ Review after playback
      - severity
      - fix
      - test or run
+   * - R31
+     - The build ran the cells one after another, each as its own pool of 9 to 12 jobs, so 8 workers idled at the end of every cell. Six cells cold took 45.9 s on 8 workers, and the training set multiplies the jobs.
+     - medium
+     - One pool for every job of every cell and condition of a build, the longest jobs first. The fits of the cells and process corners run in a second pool of the same size after it.
+     - The performance manual's section Training set, with the CPU time of the training set against its wall time (.ci/run at RUNREF). test_surrogate_runs (test_build_fits_and_saves_a_surrogate) checks the count of jobs done and left.
    * - R32
      - ``inbisfit build --out F`` with F a file ended in a traceback, and ``--jobs -3`` ran silently with one worker and ``--jobs 0`` with every core.
      - low
      - An output folder that is a file, lies below a file, or can't be created or written stops ``inbisfit build`` and ``inbisfit study`` before any run, with one line that names the path and exit status 1. The argument parser refuses a worker count below one, or one that is no whole number, with exit status 2. The pool refuses such a count too.
      - Covered by test_cli (test_output_that_is_no_folder_exits_one_before_any_run for a file, a folder below a file and /proc, test_study_into_a_file_exits_one_before_any_run, test_worker_count_below_one_or_garbled_exits_two for -1, 0, 1.5 and a word in the build and the diode study, and test_one_worker_is_taken) and test_runner (test_folder_without_write_access_fails and test_pool_below_one_worker_fails).
+
+Review of the surrogate
+-----------------------
+
+R34 to R37 were found while the surrogate was built. The first three come from leave-one-out on the first training sets, 9 conditions a process corner with the four corners, the centre, the build's column and a hypercube, run with the build's own code for this review. R37 comes from the held-out conditions, which the accuracy manual says in its section Held-out conditions.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 27 25
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - R34
+     - The crossing times of fixed fractions of the swing hold nothing of a dip against the edge before it. Out4mA's rising edge into 50 ohm to iovss at ss, 3.0 V, -40 C dips 5.24% of its swing first, so that representation alone was 5.24% of the swing off, past the 5% bound of the level row, before any fit.
+     - high
+     - The voltage travel in three parts that meet at the extremes against and along the edge, with shares of the travel in place of fractions of the swing. A waveform of the six cells now comes back from its vector within 0.27% of its swing.
+     - test_surrogate (test_dip_and_overshoot_round_trip, test_deep_dip_round_trips) and the held-out level rows. A synthetic overshoot of 30% of the swing comes back 0.58% off, listed as inbisfit:table:deep_overshoot.
+   * - R35
+     - On a grid of V / Vcc the knee of a clamp, which lies at a fixed voltage past its rail, falls on another grid point at each supply. Leave-one-out put Out16mA's ground clamp at ss 5.9% of its sweep's peak off with the Gaussian process and 7.7% with the quadratic, and its power clamp 6.3% and 5.9%.
+     - high
+     - A grid in volts from -3.6 V to 7.2 V in 5 mV steps for all four I-V tables, on the scale asinh(I / 1 mA), which leave-one-out favoured over a linear scale for the drive tables too. The same clamps then gave 0.53% and 0.98%.
+     - test_surrogate (test_iv_vector_interpolates_between_points, test_iv_vector_continues_along_the_end_segments) and the held-out current rows.
+   * - R36
+     - With the times in ns, the settling tail of up to tens of nanoseconds set the principal components, and the edge, which moves by 0.56 ns over the domain, was left to the small ones. Leave-one-out of Out4mA's falling edge into 50 ohm to iovss at ff was 6.58 times the bound with the Gaussian process and 0.65 with the quadratic.
+     - high
+     - Times from the stimulus in units of the waveform's 50% delay, and the natural logarithm of that delay as a quantity of its own. The same edge gave 0.56 and 0.52.
+     - test_surrogate (test_monotone_edge_round_trips_its_crossings) and the held-out time and level rows.
+   * - R37
+     - A Latin hypercube puts no point on an edge of the domain, and leave-one-out, which leaves out no corner, judged no point there. At the held-out corner ss_3v00_m2c on the 3.0 V edge, Out16mA's falling edge into 50 ohm to iovdd was 8.2% of its swing off, with its 50% delay predicted 65 ps early (1.651 ns against 1.716 ns), and at tt_3v03_66c Out4mA's power clamp was 2.95% of its sweep's peak off.
+     - high
+     - The middles of the four edges join the training set, which then starts at 12 conditions. Leave-one-out judges them, since they are no corners.
+     - The held-out rows, within their bounds at every corner (.ci/run at RUNREF).
+   * - R38
+     - The changed plan gave no evidence for its departures from the requirements, and did not say which came from the held-out conditions.
+     - high
+     - The method manual's section Surrogate and R34 to R37 give each departure with its case, and the accuracy manual says which came from the held-out conditions.
+     - Those manuals.
+   * - R39
+     - A dip or overshoot that grows from nothing moves the boundary of its part, so the vector jumps between two conditions where one has a tiny overshoot and the other none.
+     - medium
+     - The extremes are taken through a dead band of 0.1% of the swing, so that an overshoot within it moves no boundary. One that grows through the band still moves the end of the edge part, which changes only points within about 0.1% of the end level.
+     - test_surrogate (test_overshoot_within_the_dead_band_moves_no_part).
+   * - R40
+     - The travel adds up ripple. A ripple of 10 uV a time step over a settled tail of 2000 steps adds 20 mV and moves the shares.
+     - high
+     - The same dead band. Ripple smaller than it adds no travel.
+     - test_surrogate (test_ripple_adds_no_travel).
+   * - R41
+     - Components fitted one by one can put two close shares out of order in time at an unseen condition, which gives a table whose time does not rise.
+     - high
+     - A predicted point earlier than the one before it takes that one's time plus 0.1 fs, and a point at or past the window is dropped. A share outside 0 to 1 is an overshoot or a dip and stays.
+     - test_surrogate (test_waveform_from_keeps_time_rising_and_drops_the_tail).
+   * - R42
+     - The plan said nothing of a fit whose leave-one-out still exceeds its bound at 18 conditions, or of a cell that misses at the held-out conditions.
+     - high
+     - The build keeps the fit of 18 conditions and prints its leave-one-out figure. The held-out rows are the gate, and a miss fails CI. No cell misses. The model command of the next step refuses a cell whose held-out rows miss.
+     - The build's log and the held-out rows.
+   * - R43
+     - Leave-one-out uses the whole fit's components, scaling and kernel parameters, so it may be optimistic.
+     - high
+     - Kept for its closed form. The accuracy manual gives the leave-one-out figure of each cell beside its held-out figure. Here leave-one-out is the more pessimistic, because it leaves out the middles of the edges.
+     - The accuracy manual's section Held-out conditions.
+   * - R44
+     - The CPU time of the training set and of the fits on two cores had no estimate, and growth could add rounds.
+     - high
+     - The build prints the CPU time of the ngspice workers, of the three columns and of the fits, and CI prints it in its log. Growth stops at 18 conditions a process corner, a count.
+     - The performance manual's section Training set (.ci/run at RUNREF).
+   * - R45
+     - The chosen size may differ between machines, and random_state does nothing without optimizer restarts. scipy's hypercube stream may change between releases.
+     - medium
+     - The optimizer starts once from length scales of 1, C of 1 and white noise of 1e-8. The fits run with one BLAS thread. A test holds the drawn points to the ones that the method manual lists, so a changed stream fails it. The build prints each chosen size.
+     - test_surrogate (test_hypercube_draws_the_points_that_the_method_manual_lists).
+   * - R46
+     - A saved file stood only on the kit and the decks, so a file written by other code loaded. Loading did the principal component analysis again and gave the saved kernel parameters to components by position, which rounding could reorder.
+     - medium
+     - The file holds a format number, the digests of measure.py, extract.py and surrogate.py beside the kit's files and the decks, and each quantity's mean and components.
+     - test_surrogate (test_changed_input_fails_naming_the_file, test_save_then_load_keeps_the_predictions).
+   * - R47
+     - The bench took vdd from iovdd and never read SIGNOFF_VDD, so a corner with vdd off that line would be judged at another vdd.
+     - medium
+     - Every bench refuses a corner whose SIGNOFF_VDD lies more than 1 mV from the vdd that its iovdd sets.
+     - The model, playback and held-out benches at every locked corner.
+   * - R48
+     - A quantity that does not vary, such as a share of an edge with neither dip nor overshoot, has a spread of zero.
+     - medium
+     - A component is kept only above 1e-12 of the values' norm, so such a quantity predicts its mean. A spread of zero divides by 1.
+     - test_surrogate (test_quantity_without_spread_predicts_its_mean).
+   * - R49
+     - The plan gave neither the shares nor what the delay of an edge that crosses 50% twice is.
+     - medium
+     - The method manual gives the shares of each part, and the delay is the first crossing.
+     - The method manual's section Surrogate.
+   * - R50
+     - A held-out condition 0.5 mV from a training condition would count as unseen.
+     - medium
+     - A test holds every held-out condition more than a tenth of the half domain, 30 mV or 8.25 C, from every training condition. The nearest is tt_3v30_12c, 0.158 from the typ column.
+     - test_surrogate (test_held_out_conditions_keep_a_distance_from_every_training_condition).
+   * - R51
+     - The grid in volts runs past the table of a lower supply, and it was not said how.
+     - low
+     - Each table is continued along its end segments, linear in current, before the asinh scale. The extension of the extraction is linear too, so the continuation lies on it.
+     - test_surrogate (test_iv_vector_continues_along_the_end_segments).
+   * - R52
+     - The baselines share the surrogate's representation and so hide its error, and the triangulation of a square grid may split it either way.
+     - low
+     - The bench also prints the direct column through the representation and back, round_trip_FIGURE. The triangulation works on the scaled coordinates, and its split of a square is that of scipy's Delaunay for a given release.
+     - The held-out benches.
+   * - R53
+     - A growing training set makes the count of jobs left jump, and a build stopped while it writes leaves a truncated file.
+     - low
+     - The build says which cell and process corner grows and why. The surrogate is written to a partial file and renamed.
+     - The build's log.
+   * - R54
+     - A question: which corner of each library goes with a process corner, in the build and in the bench.
+     - low
+     - The method manual's section Conditions gives it. The bench takes the corner's libraries from $SIGNOFF_HEADER.
+     - No change.

@@ -52,6 +52,12 @@ Data flow
    * - extract
      - inbisfit/extract.py
      - the I-V tables, waveforms, [Ramp], C_comp, Vinl and Vinh of one IBIS column
+   * - fit
+     - inbisfit/surrogate.py
+     - the training conditions, the representation of a column, the fit of each quantity over supply and temperature, and the saved surrogate
+   * - held-out figures
+     - inbisfit/heldout.py
+     - the figures of a predicted column against a simulated one
    * - write
      - inbisfit/ibis/write.py
      - the .ibs file
@@ -62,7 +68,7 @@ Data flow
      - inbisfit/ibis/check.py (format rules), inbisfit/ibis/physics.py (physical rules)
      - the checker's messages with line numbers, and the peer reader's
 
-``inbisfit build CELL`` runs all stages for the typ, min and max columns of each named cell, or of every cell when none is named. It writes ``build/models/CELL.ibs`` in lower case, checks it and fails on any message. The file stays in place when the check fails, so that its messages can be read against it. It also copies the kit netlist verbatim to ``build/netlist/sg13g2_io.spi``, characterises from that copy, and leaves the copy for the sign-off. ``inbisfit check FILE`` runs the checker and the peer reader on any file. ``inbisfit study diode`` and ``inbisfit study cost`` run the studies of the accuracy and simulation cost manuals and write their reports to ``build/study/``.
+``inbisfit build CELL`` runs all stages for the typ, min and max columns of each named cell, or of every cell when none is named, and fits the cell's surrogate over its training conditions, as section Surrogate describes. It writes ``build/models/CELL.ibs`` in lower case, checks it and fails on any message. The file stays in place when the check fails, so that its messages can be read against it. It also copies the kit netlist verbatim to ``build/netlist/sg13g2_io.spi``, characterises from that copy, and leaves the copy for the sign-off. ``inbisfit check FILE`` runs the checker and the peer reader on any file. ``inbisfit study diode`` and ``inbisfit study cost`` run the studies of the accuracy and simulation cost manuals and write their reports to ``build/study/``.
 
 Conditions
 ----------
@@ -271,6 +277,121 @@ The checker never passes a file that it could not read. A garbled or empty file 
 
 The peer reader is the IBIS parser of pyibis-ami. A parse failure is one message and each warning it returns is one more. The package named pybis on the package index is an unrelated project.
 
+Surrogate
+---------
+
+``inbisfit build`` also fits a surrogate of each cell, which predicts every table of an IBIS column at any condition of the domain, iovdd 3.0 to 3.6 V and -40 to 125 C at each process corner. It saves the fit to ``build/surrogate/CELL.npz`` in lower case. The benches heldout_CELL judge it at the held-out conditions of the locked limits. ``inbisfit build --no-surrogate`` writes the three columns only.
+
+Training set
+~~~~~~~~~~~~
+
+Each process corner has its own training set. It holds the four corners of the domain, the middles of its four edges, its centre and the build's own column at that process, and a Latin hypercube that fills the set to 12 conditions. The hypercube is drawn by scipy with seed 1, and its supplies are rounded to 1 mV and its temperatures to 0.1 C. The build's columns at ss and ff are corners of the domain, so the hypercube holds 3 points there and 2 at tt.
+
+.. list-table::
+   :header-rows: 1
+
+   * - process
+     - hypercube points of the first set
+   * - tt
+     - 3.39 V 28.1 C, 3.106 V 98.6 C
+   * - ss, ff
+     - 3.06 V 115.4 C, 3.271 V 52.4 C, 3.581 V -29.7 C
+
+The size of each set is chosen by leave-one-out on the set alone. Where the worst leave-one-out figure of a cell at a process corner exceeds its bound, the build says so, adds a block of three points, a Latin hypercube of its own drawn with the next seed, and fits again, up to 18 conditions. A fit of 18 conditions is kept whatever its leave-one-out figure, and the held-out rows judge it. A larger set holds every point of a smaller one. The held-out conditions never enter a training set, and test_surrogate reads the locked limits to prove it for every size up to 18.
+
+The build puts every job of every cell at every condition into one pool, the captures of Out4mA first and the captures, transfers, sweeps and AC runs of the other cells after them in that order, so that no long job starts last. The three columns of the written models are training conditions and are simulated once. Progress gives the count of jobs done and left across the whole build. At its end the build prints the CPU time of the ngspice workers, the part of it for the three columns, and the CPU time of the fits.
+
+Representation
+~~~~~~~~~~~~~~
+
+Each table of a simulated column is turned into a vector of fixed length.
+
+.. list-table::
+   :header-rows: 1
+
+   * - quantity
+     - vector
+   * - [Pulldown], [Pullup], [GND Clamp], [POWER Clamp]
+     - the current on a fixed grid of the table's own voltage from -3.6 V to 7.2 V in 5 mV steps, continued along the table's end segments, as asinh(I / 1 mA)
+   * - each of the four waveforms, times
+     - the time from the stimulus at fixed shares of the voltage travel, in units of the time from the stimulus to the 50% crossing
+   * - each of the four waveforms, shares
+     - the voltage at the same shares of the travel, as a share of the swing
+   * - each of the four waveforms, levels
+     - the start and end levels in V
+   * - each of the four waveforms, delay
+     - the natural logarithm of the time from the stimulus to the 50% crossing in ns
+   * - C_comp
+     - the capacitance of each state in fF
+   * - thresholds
+     - Vinl and Vinh in V
+
+The voltage travel of a waveform is the sum of its voltage changes taken positive, through a dead band of 0.1% of the swing, so that ripple smaller than that adds none. It is taken in three parts, which meet at the waveform's extreme against its edge before its first 50% crossing and its extreme along its edge after it, both found through the same dead band. The first part holds a dip against the edge and the last an overshoot that settles back. For an edge with neither, the shares of the middle part are fractions of the swing, within half the dead band, and its times are the crossings of those fractions. The 50% delay is the time from the stimulus to the first 50% crossing.
+
+.. list-table::
+   :header-rows: 1
+
+   * - part
+     - shares of its travel
+   * - up to the extreme against the edge
+     - 0.002, 0.005, 0.01, 0.02, 0.05 to 0.95 in steps of 0.05, 0.98, 0.99, 0.995 and 1
+   * - the edge
+     - 0.001 to 0.004 in steps of 0.001, 0.006, 0.008, 0.01 to 0.3 in steps of 0.005, 0.3 to 0.9 in steps of 0.0125, 0.9 to 0.99 in steps of 0.005, 0.992 to 0.998 in steps of 0.002, and 1
+   * - after the extreme along the edge
+     - 0.002, 0.005, 0.01, 0.02, 0.05 to 0.95 in steps of 0.05, 0.98, 0.99 and 0.995
+
+A predicted waveform runs from its start level at time 0 through the predicted points to its end level at the end of the window. A point that the fit puts before the one ahead of it takes that one's time, so that the time rises, and a point at or past the end of the window is dropped. [Ramp] is taken from the predicted waveforms as the extraction takes it. C_comp is the mean of the predicted states.
+
+The grid is in volts and not in V / Vcc, because a clamp's knee lies at a fixed voltage past its rail and a V / Vcc grid moves it to another grid point at each supply. The times are in units of the 50% delay, because the delay of one edge varies by a factor of two over the domain and a settling tail of many nanoseconds would otherwise set the principal components. R34 to R37 of the design review give the cases.
+
+Fit
+~~~
+
+The vectors of one quantity at the training conditions of one process corner are reduced by principal component analysis. The components whose singular value exceeds 1e-4 of the first and 1e-12 of the norm of the vectors are kept, so that a quantity that does not vary keeps none and predicts its mean. Each component's score is fitted over the supply and the temperature, both scaled to -1 to 1 over the domain, by one of two methods.
+
+.. list-table::
+   :header-rows: 1
+
+   * - method
+     - form
+   * - Gaussian process
+     - scikit-learn's GaussianProcessRegressor with the kernel C x RBF + White, anisotropic length scales from 0.05 to 50, C from 1e-4 to 1e4 and the white noise from 1e-12 to 1e-2, on the score less its mean and divided by its spread over the training conditions. The optimizer starts once, from length scales of 1, C of 1 and white noise of 1e-8, and random_state is 1.
+   * - quadratic
+     - the six terms 1, v, t, v^2, v t, t^2 by least squares
+
+Leave-one-out chooses the method of each quantity. For each training condition that is not a corner of the domain, the quantity is predicted from the other conditions and put into the simulated column in place of its own, and the held-out figures of that column against the simulated one are taken as shares of their bounds. The method whose worst share is the lesser wins, and the Gaussian process wins a tie. The prediction with one condition left out uses the components and kernel parameters of the whole fit and is computed in closed form. A corner of the domain is never left out, because no condition of the domain lies beyond it. The worst share with every quantity predicted at once decides the size of the training set.
+
+The fits of all cells and process corners run in a second pool of the same size as the first, each with one BLAS thread. A prediction outside the domain or at a process corner that the fit lacks fails with a message. The file holds a format number, the vectors at the training conditions, the training conditions, the seed, each quantity's mean, components, method and kernel parameters, the leave-one-out shares and the SHA-256 of the netlist, the corner libraries cornerMOSlv.lib, cornerMOShv.lib, cornerRES.lib and cornerDIO.lib, the kit's diodes.lib, each deck template and the code of measure.py, extract.py and surrogate.py. Loading it fits each component again with its saved kernel parameters. A file that is missing, truncated or garbled, or whose digests differ from the files of the kit and the package, fails with a message that names the file and the build that makes it. Nothing of the surrogate is committed.
+
+Held-out benches
+~~~~~~~~~~~~~~~~
+
+The bench heldout_CELL runs ``benches/heldout.py`` with the cell's name at the nine held-out corners of the locked limits. It takes the condition from the SIGNOFF_* variables alone, so that it runs unchanged at any condition of the domain. Like every bench of the project it refuses a corner whose SIGNOFF_VDD lies more than 1 mV from the vdd that its iovdd sets. It measures the cell at that condition through $SIGNOFF_HEADER and $SIGNOFF_NETLIST with the diode copy and ``.global sub!``, as the build measures it, extracts the column with the build's own code, predicts the column from the saved surrogate and prints the figures of the locked rows. A missing or stale surrogate, a condition outside the domain, a failed run or a figure that can't be taken makes it exit non-zero.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - meaning
+     - bound
+   * - current_error_pct_of_peak
+     - the worst point of the four I-V tables, at the points of the direct table. A point of [Pulldown] or [Pullup] from 0 V to Vcc on the table's own axis is taken in % of the direct table's peak there, any other point of the sweep from -1.2 V to Vcc + 1.2 V in % of the sweep's peak, and an extension point in % of the whole table's peak. A clamp carries only leakage between the rails, so all its sweep points are taken against the sweep's peak.
+     - 2
+   * - crossing_error_ratio
+     - the worst crossing of the four waveforms at 10% to 90% of the direct waveform's swing, over max(5% of the direct crossing's time from the stimulus, 2 ps)
+     - 1
+   * - level_error_pct_of_swing
+     - the worst voltage of the four waveforms at the direct waveform's time points before its 10% and after its 90% crossing, end levels included, in % of its swing
+     - 5
+   * - c_comp_error_pct
+     - C_comp, the mean over the states, in %
+     - 5
+   * - threshold_error_pct
+     - the worse of Vinl and Vinh in %, for InOut30mA and In
+     - 5
+
+Beside each figure the bench prints three figures that are not gated, under the names linear_FIGURE, nearest_FIGURE and round_trip_FIGURE. The first two are baselines. Both work on the surrogate's representation, so that they differ from it only in how they carry values from the training conditions to the corner. The linear baseline blends the vectors of the three training conditions of the Delaunay triangle around the corner, on the scaled coordinates, with its barycentric weights. The nearest baseline takes the vectors of the nearest training condition. The round trip is the direct column through the representation and back, the floor under every prediction. A part of these figures that can't be taken is printed as a line of text with its reason.
+
 Playback
 --------
 
@@ -346,7 +467,7 @@ The bound of crossing_error_ratio is the specification's and includes the line's
 Sign-off
 --------
 
-``signoff/sg13g2_io.toml`` includes the locked limits, names the verbatim netlist copy ``build/netlist/sg13g2_io.spi`` and holds two command benches for each of the six cells, the project's own rows and the planted faults. The bench model_CELL runs ``benches/model.py`` and the bench playback_CELL runs ``benches/playback.py``, each with the cell's name. Section Playback gives the figures of the second. A bench runs at the typ, min and max corners. It includes $SIGNOFF_HEADER and $SIGNOFF_NETLIST in its decks, with the diode copy ahead of them, and uses an empty cache under $SIGNOFF_DIR.
+``signoff/sg13g2_io.toml`` includes the locked limits, names the verbatim netlist copy ``build/netlist/sg13g2_io.spi`` and holds three command benches for each of the six cells, the project's own rows and the planted faults. The bench model_CELL runs ``benches/model.py``, the bench playback_CELL runs ``benches/playback.py`` and the bench heldout_CELL runs ``benches/heldout.py``, each with the cell's name. Sections Playback and Surrogate give the figures of the second and the third. The first two run at the typ, min and max corners and the third at the nine held-out corners. It includes $SIGNOFF_HEADER and $SIGNOFF_NETLIST in its decks, with the diode copy ahead of them, and uses an empty cache under $SIGNOFF_DIR.
 
 .. list-table::
    :header-rows: 1
@@ -378,7 +499,7 @@ The direct sweep lies half a step off the build's grid, so that the written tabl
 Planted faults
 ~~~~~~~~~~~~~~
 
-Each planted fault is a [[fault]] entry of ``signoff/sg13g2_io.toml``. For a code fault signoff applies its patch from ``tests/faults/`` to a copy of the project, runs ``tests/faults/build.sh sg13g2_IOPadOut16mA`` there, and runs the row that the entry names, which must then fail. The script rebuilds the model in the copy with the copy's cache. It keeps the file that the build wrote when only the checker objected, because the build exits with 2 after writing a file that breaks a rule and the row must judge that file. A build that writes no file fails the entry.
+Each planted fault is a [[fault]] entry of ``signoff/sg13g2_io.toml``. For a code fault signoff applies its patch from ``tests/faults/`` to a copy of the project, runs ``tests/faults/build.sh sg13g2_IOPadOut16mA`` there, and runs the row that the entry names, which must then fail. The script rebuilds the model in the copy with the copy's cache and with --no-surrogate, because the rows of the planted faults judge the written model only. It keeps the file that the build wrote when only the checker objected, because the build exits with 2 after writing a file that breaks a rule and the row must judge that file. A build that writes no file fails the entry.
 
 .. list-table::
    :header-rows: 1

@@ -2,7 +2,7 @@
 
 inbisfit builds IBIS models of the IHP SG13G2 I/O pads (library sg13g2_io of the ihp-sg13g2 kit) from ngspice runs of the kit's transistor netlist. It simulates each pad the way the Teraspeed measurement process measures a part on the bench, turns the runs into the IBIS tables, writes a checked IBIS 5.0 file with typ, min and max columns, and reads it back with its own checker and with a peer parser.
 
-This release builds the six first cells at the three IBIS columns: sg13g2_IOPadOut4mA, sg13g2_IOPadOut16mA and sg13g2_IOPadOut30mA (Output), sg13g2_IOPadTriOut16mA (3-state), sg13g2_IOPadInOut30mA (I/O) and sg13g2_IOPadIn (Input). The sign-off plays each model back in ngspice as a behavioural driver and compares it with the kit pad in lines that the model was not built from. The other cells, the surrogate that predicts models at conditions never simulated, the timed paths and the comparison with the kit's tables are listed in signoff/pending.
+This release builds the six first cells at the three IBIS columns: sg13g2_IOPadOut4mA, sg13g2_IOPadOut16mA and sg13g2_IOPadOut30mA (Output), sg13g2_IOPadTriOut16mA (3-state), sg13g2_IOPadInOut30mA (I/O) and sg13g2_IOPadIn (Input). The sign-off plays each model back in ngspice as a behavioural driver and compares it with the kit pad in lines that the model was not built from. The build also fits a surrogate of each cell over supply and temperature at each process corner, and the sign-off compares its predictions with the kit pad simulated at nine held-out conditions. The command that writes a model at a user's own condition from the surrogate, the other cells, the timed paths and the comparison with the kit's tables are listed in signoff/pending.
 
 ## On a fresh machine
 
@@ -15,7 +15,7 @@ Run the tests:
 
     python -m pytest -q
 
-The first command writes one file for each cell in build/models/, such as sg13g2_iopadout16ma.ibs, and a verbatim copy of the kit netlist in build/netlist/. `inbisfit build out16ma in` builds only the cells named. `inbisfit check FILE` runs the project's checker and the peer reader on any IBIS file. `.ci/run` does all of this in a fresh environment with an empty cache and then runs the sign-off. `inbisfit study cost` times the simulation on two cores, as doc/performance.rst describes.
+The first command writes one file for each cell in build/models/, such as sg13g2_iopadout16ma.ibs, a verbatim copy of the kit netlist in build/netlist/, and the fitted surrogate of each cell in build/surrogate/. It simulates each cell at 12 to 18 conditions of each process corner, which takes several CPU minutes. `inbisfit build out16ma in` builds only the cells named, and `--no-surrogate` writes the three columns of the models only. `inbisfit check FILE` runs the project's checker and the peer reader on any IBIS file. `.ci/run` does all of this in a fresh environment with an empty cache and then runs the sign-off. `inbisfit study cost` times the simulation on two cores, as doc/performance.rst describes.
 
 The vectors of every run are kept in the run cache, the folder that `--cache` or $INBISFIT_CACHE names (default ~/.cache/inbisfit). A later build at the same conditions reads them from there, into any output folder, and simulates only the runs whose deck, files or conditions changed.
 
@@ -25,7 +25,7 @@ The vectors of every run are kept in the run cache, the folder that `--cache` or
 |---|---|
 | ngspice 45 with libngspice | every simulation, in process through ctypes |
 | the ihp-sg13g2 kit under $PDK_ROOT | the pad netlist, the corner libraries and the OSDI models; the tool sets PDK=ihp-sg13g2 itself |
-| Python 3.11 | the package, with numpy, pyibis-ami and matplotlib |
+| Python 3.11 | the package, with numpy, scikit-learn, pyibis-ami and matplotlib |
 | signoff | the project's sign-off command |
 
 The peer reader is the IBIS parser of pyibis-ami. The package named pybis on the package index is an unrelated project.
