@@ -55,12 +55,12 @@ def training_conditions(process, size=TRAINING_SIZE, seed=TRAINING_SEED):
 
 IV_GRID = np.round(np.arange(-3.6, 7.2 + 1e-9, 0.005), 3)
 CURRENT_SCALE = 1e-3
-EDGE = tuple(np.unique(np.round(np.concatenate([[0.001, 0.002, 0.003, 0.004, 0.006, 0.008], np.arange(0.01, 0.3, 0.005),
-                                        np.arange(0.3, 0.9, 0.0125), np.arange(0.9, 0.99, 0.005),
-                                        [0.99, 0.992, 0.994, 0.996, 0.998, 1.0]]), 4)).tolist())
 TRAVEL_BAND = 1e-3
 DIP = tuple(np.round(np.concatenate([[0.002, 0.005, 0.01, 0.02], np.arange(0.05, 0.951, 0.05),
                                      [0.98, 0.99, 0.995, 1.0]]), 3).tolist())
+EDGE = tuple(np.unique(np.round(np.concatenate([
+    [0.001, 0.002, 0.003, 0.004, 0.006, 0.008], np.arange(0.01, 0.3, 0.005), np.arange(0.3, 0.9, 0.0125),
+    np.arange(0.9, 0.99, 0.005), [0.99, 0.992, 0.994, 0.996, 0.998, 1.0]]), 4)).tolist())
 SETTLE = tuple(np.round(np.concatenate([[0.002, 0.005, 0.01, 0.02], np.arange(0.05, 0.951, 0.05),
                                         [0.98, 0.99, 0.995]]), 3).tolist())
 DRIVES = ("pulldown", "pullup")
@@ -116,12 +116,13 @@ def play(voltage, band):
 
 
 def travel_vectors(waveform):
-    """A waveform as the times in ns at which its voltage travel reaches fixed shares of its travel, its voltage
-    there as a share of its swing, and its two end levels.
+    """A waveform as the times from its stimulus, in units of its 50% delay, at which its voltage travel reaches
+    fixed shares of its travel, its voltage there as a share of its swing, its two end levels, and the natural
+    logarithm of its 50% delay in ns.
 
     The travel is the sum of the voltage changes taken positive, through a dead band of TRAVEL_BAND of the swing
-    so that ripple adds none. It is taken in three parts, which meet at the
-    waveform's extremes against its edge before its 50% crossing and along its edge after it: DIP shares of
+    so that ripple adds none. It is taken in three parts, which meet at the waveform's extremes against its edge
+    before its first 50% crossing and along its edge after it, found through the same dead band: DIP shares of
     the travel up to the first, EDGE shares of the travel from there to the second, and SETTLE shares of the
     travel after it. A dip against the edge and an overshoot past the end level then each keep a part of their
     own, whatever their depth, and a share of the edge part means the same point of the edge at every
@@ -134,7 +135,10 @@ def travel_vectors(waveform):
     if abs(swing) < 1e-3:
         raise SurrogateError(f"a waveform swings only {swing:.3g} V")
     sense = np.sign(swing)
-    half = extract.crossing(time, voltage, start + 0.5 * swing, swing > 0)
+    try:
+        half = extract.crossing(time, voltage, start + 0.5 * swing, swing > 0)
+    except extract.ExtractionError as error:
+        raise SurrogateError(f"a waveform has no 50% crossing: {error}") from None
     played = play(voltage, TRAVEL_BAND * abs(swing))
     turn = int(np.argmin(sense * played[time <= half]))
     after = np.flatnonzero(time >= half)
@@ -153,9 +157,9 @@ def travel_vectors(waveform):
 
 
 def waveform_from(times, shares, levels, delay, window, r_fixture, v_fixture):
-    """The waveform through the times in ns and the shares of its swing of travel_vectors, held at its start level
-    from time 0 and reaching its end level at window. Points that a fit puts out of order take the time of the
-    point before them, and points at or past the window are dropped."""
+    """The waveform through the times, shares, levels and delay of travel_vectors, held at its start level from
+    time 0 and reaching its end level at window. Points that a fit puts out of order take the time of the point
+    before them, and points at or past the window are dropped."""
     start, end = levels
     times = measure.LEAD + np.asarray(times, dtype=float) * np.exp(float(np.ravel(delay)[0])) * NANOSECOND
     shares = np.asarray(shares, dtype=float)
@@ -312,6 +316,10 @@ class Quantity:
         return self.mean + scores @ self.basis
 
 
+def name_of(condition):
+    return f"{condition.process} {condition.iovdd:g} V {condition.temperature:g} C"
+
+
 def corners(conditions):
     """Which conditions are corners of the domain, where leaving one out would extrapolate."""
     x = coordinates(conditions)
@@ -376,18 +384,22 @@ class ProcessFit:
 
     def left_out(self, index, predicted):
         """The worst figure of the training column at index, as a share of its bound, with the quantities named in
-        predicted taking the values given and the rest as simulated."""
+        predicted taking the values given and the rest as simulated. A column that can't be built or judged is
+        infinitely far off."""
         values = {name: value[index] for name, value in self.values.items()}
         values.update(predicted)
-        column = self.column(self.conditions[index], values)
-        return heldout.share_of_bound(heldout.figures(self.cell, self.columns[index], column))
+        try:
+            column = self.column(self.conditions[index], values)
+            return heldout.share_of_bound(heldout.figures(self.cell, self.columns[index], column))
+        except (SurrogateError, heldout.FigureError):
+            return float("inf")
 
     def leave_one_out(self):
         """The worst figure of each inner training column, as a share of its bound, with every quantity predicted
         from the other columns."""
         predicted = {name: quantity.left_out() for name, quantity in self.quantities.items()}
-        return {self.conditions[index].label(): self.left_out(index, {name: value[index]
-                                                                      for name, value in predicted.items()})
+        return {name_of(self.conditions[index]): self.left_out(index, {name: value[index]
+                                                                       for name, value in predicted.items()})
                 for index in self.inner()}
 
     def column(self, condition, values):
@@ -428,7 +440,8 @@ def inputs(kit):
     files.update({f"library {name}": kit.models / name
                   for name in ("cornerMOSlv.lib", "cornerMOShv.lib", "cornerRES.lib", "cornerDIO.lib", "diodes.lib")})
     files.update({f"deck {path.name}": path for path in sorted(DECKS.glob("*.sp"))})
-    files.update({f"code {name}": Path(__file__).parent / name for name in ("measure.py", "extract.py", "surrogate.py")})
+    files.update({f"code {name}": Path(__file__).parent / name
+                  for name in ("measure.py", "extract.py", "surrogate.py")})
     digests = {}
     for role, path in files.items():
         if not path.is_file():
@@ -448,7 +461,8 @@ class Surrogate:
 
     def fit(self, condition):
         if condition.process not in self.fits:
-            raise SurrogateError(f"the surrogate of {self.cell.name} holds no fit at process corner {condition.process}")
+            raise SurrogateError(f"the surrogate of {self.cell.name} holds no fit at process corner "
+                                 f"{condition.process}")
         try:
             kits.condition(condition.process, condition.iovdd, condition.temperature)
         except kits.KitError as error:
@@ -496,7 +510,8 @@ class Surrogate:
                     raise ValueError(f"format {metadata['format']}")
                 fits = {}
                 for process, fit in metadata["fits"].items():
-                    conditions = [kits.condition(process, iovdd, temperature) for iovdd, temperature in fit["conditions"]]
+                    conditions = [kits.condition(process, iovdd, temperature)
+                                  for iovdd, temperature in fit["conditions"]]
                     values = {name: archive[f"{process}.{name}"] for name in fit["quantities"]}
                     reductions = {name: (archive[f"{process}.{name}.mean"], archive[f"{process}.{name}.basis"])
                                   for name in fit["quantities"]}

@@ -464,3 +464,13 @@ def test_quantity_without_spread_predicts_its_mean():
         assert quantity.components == []
         assert quantity([[0.3, -0.2]])[0] == pytest.approx([0.7, 0.7, 0.7])
         assert quantity.left_out() == pytest.approx(np.full((len(x), 3), 0.7))
+
+
+def test_left_out_column_that_cannot_be_judged_is_infinitely_far_off():
+    values = in_values(SQUARE)
+    fit = in_fit(SQUARE, values)
+    fit.columns = [fit.column(condition, {name: value[index] for name, value in values.items()})
+                   for index, condition in enumerate(SQUARE)]
+    assert fit.left_out(4, {}) == pytest.approx(0.0, abs=1e-9)
+    assert fit.left_out(4, {"thresholds": np.array([np.nan, 0.6])}) == np.inf
+    assert fit.left_out(4, {"thresholds": values["thresholds"][4] * 1.02}) == pytest.approx(0.4)

@@ -40,7 +40,8 @@ def test_left_out_condition_against_a_second_simulation(kit, tmp_path):
 
 def test_build_fits_and_saves_a_surrogate(kit, tmp_path, monkeypatch, capsys):
     # corners and centre alone, so that the test runs 5 conditions a process corner
-    monkeypatch.setattr(surrogate, "training_conditions", lambda process, size=None: grid(process)[:4] + grid(process)[8:])
+    monkeypatch.setattr(surrogate, "training_conditions",
+                        lambda process, size=None: grid(process)[:4] + grid(process)[8:])
     monkeypatch.setattr(surrogate, "MAXIMUM_SIZE", surrogate.TRAINING_SIZE)
     paths = builds.build(["in"], tmp_path / "out", jobs=2, cache=tmp_path / "cache")
     assert [path.name for path in paths] == ["sg13g2_iopadin.ibs"]
