@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-This table records each finding on the plan, the fix and what covers it. The findings R1 to R10 come from the review of the first plan. S1 to S3 are the cases of the second review of the plan, each run here as the shortest simulation that shows it. F1 to F5 come from the review of the changed plan, which took the fix of S1 into the design. R11 to R16 come from the review of the plan after the first landing, and R17 from the review after the six cells. R18 to R21 come from the diode study and from one fresh reviewer's reading of the plan that it changed. R22 to R30 come from building playback and from one fresh reviewer's reading of its changed plan. R31 and R32 come from the review after playback, which timed the build and tried the command line as a new user would. R34 to R37 come from building the surrogate, and R38 to R54 from one fresh reviewer's reading of its changed plan.
+This table records each finding on the plan, the fix and what covers it. The findings R1 to R10 come from the review of the first plan. S1 to S3 are the cases of the second review of the plan, each run here as the shortest simulation that shows it. F1 to F5 come from the review of the changed plan, which took the fix of S1 into the design. R11 to R16 come from the review of the plan after the first landing, and R17 from the review after the six cells. R18 to R21 come from the diode study and from one fresh reviewer's reading of the plan that it changed. R22 to R30 come from building playback and from one fresh reviewer's reading of its changed plan. R31 and R32 come from the review after playback, which timed the build and tried the command line as a new user would. R34 to R37 come from building the surrogate, R38 to R54 from one fresh reviewer's reading of its changed plan, and R55 from timing its build in .ci/run.
 
 A finding is covered when its test or run exists and passes. An open finding names the part whose build covers it and stands on ``signoff/pending`` until then.
 
@@ -428,3 +428,8 @@ R34 to R37 were found while the surrogate was built. The first three come from l
      - low
      - The method manual's section Conditions gives it. The bench takes the corner's libraries from $SIGNOFF_HEADER.
      - No change.
+   * - R55
+     - The pool's default size was the machine's count of cores, 8, while .ci/run pins itself to 2 cores with taskset. The first build of the training sets in .ci/run ran 8 ngspice workers and 8 fits on 2 cores, 3176 CPU s of ngspice in 1695 s.
+     - low
+     - The default is the count of cores that the process may use, from its affinity mask.
+     - test_runner (test_pool_takes_the_cores_this_process_may_use).

@@ -108,7 +108,7 @@ ngspice runs in process through libngspice and ctypes. A worker process holds on
 
 A job is one deck of one cell at one process corner. The worker loads the deck once and then, for each run, alters every source to its value and sets ``option temp``, and runs the analysis. The complete state is applied every time, never a change from the run before. An ngspice message that reports an error, a failed convergence or a too small time step voids the job, and the command fails. No run ever gets a default value. The number of time points of a transient is bounded by the 10 ps step and the window.
 
-The pool is a concurrent.futures process pool started with spawn. ``--jobs`` sets its size, and the default is the number of cores. The argument parser refuses a count below one with exit status 2.
+The pool is a concurrent.futures process pool started with spawn. ``--jobs`` sets its size, and the default is the number of cores that the process may use, which taskset or a container may set below the machine's. The argument parser refuses a count below one with exit status 2.
 
 An output folder that is a file, lies below a file, or can't be created or written stops ``inbisfit build`` and ``inbisfit study`` before any run, with one line that names the path and exit status 1.
 

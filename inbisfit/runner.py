@@ -255,6 +255,11 @@ def _execute(job):
     return results, cache.hits - hits, cache.misses - misses, _worker["version"]
 
 
+def usable_cores():
+    """The cores that this process may run on, which taskset or a container may set below the machine's count."""
+    return len(os.sched_getaffinity(0)) if hasattr(os, "sched_getaffinity") else os.cpu_count() or 1
+
+
 def _measured(execute, job):
     """execute(job) and the CPU time that the worker spent on it, ngspice included, which runs in the worker's own
     thread."""
@@ -267,7 +272,7 @@ class Pool:
     """Worker processes, each with one libngspice instance in a run folder of its own."""
 
     def __init__(self, kit, folder, jobs=None, cache=None):
-        self.jobs = jobs if jobs is not None else os.cpu_count() or 1
+        self.jobs = jobs if jobs is not None else usable_cores()
         if self.jobs < 1:
             raise ValueError(f"a pool of {self.jobs} workers")
         self.folder = Path(folder)

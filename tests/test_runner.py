@@ -5,7 +5,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from inbisfit import kit as kits, measure, ngspice
+from inbisfit import kit as kits, measure, ngspice, runner
 from inbisfit.runner import (Cache, FolderError, Job, Pool, Run, SimulationError, deck_digest, prepare_cache,
                              prepare_folder, run_key)
 
@@ -382,3 +382,14 @@ def test_worker_death_raises(kit, tmp_path):
     job = Job("fatal", Fatal("fatal\n.end\n"), [divider_run()])
     with pytest.raises(SimulationError, match="ngspice worker process ended abruptly"):
         Pool(kit, tmp_path / "run", jobs=1, cache=tmp_path / "cache").map([job])
+
+
+def test_pool_takes_the_cores_this_process_may_use(kit, tmp_path):
+    allowed = os.sched_getaffinity(0)
+    try:
+        os.sched_setaffinity(0, sorted(allowed)[:1])
+        assert runner.usable_cores() == 1
+        assert Pool(kit, tmp_path / "run", cache=tmp_path / "cache").jobs == 1
+    finally:
+        os.sched_setaffinity(0, allowed)
+    assert Pool(kit, tmp_path / "run", cache=tmp_path / "cache").jobs == len(allowed)
