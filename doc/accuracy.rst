@@ -1,7 +1,7 @@
 Accuracy
 ========
 
-This manual gives what limits the accuracy of the models beyond the model benches, whose figures are in the method manual, section Results. Every reference run of the project, in the build, in the benches and in the studies below, includes the diode copy that the method manual describes under Diode copy. The first section gives how the played-back models follow the kit pad in lines, the second what the diode copy changes.
+This manual gives what limits the accuracy of the models beyond the model benches, whose figures are in the method manual, section Results. Every reference run of the project, in the build, in the benches and in the studies below, includes the diode copy that the method manual describes under Diode copy. The first section gives how the played-back models follow the kit pad in lines, the second what the diode copy changes, and the third how the surrogate predicts the tables at conditions that no training set holds.
 
 Playback
 --------
@@ -254,3 +254,372 @@ Limits
 ~~~~~~
 
 Where the runs complete, the transit time changes no gated figure measurably, up to the kit's own value at max falling. The runs that do not complete stop, all but two at the gate antenna diode of the N clamp, or crawl to the point limit, and there the study can't measure the change. The study did not find whether that diode conducts on those edges or the solver fails on it without conduction. The copy's effect on those edges, which include every rising edge with the kit's value and every edge at min with 10 ns or more, is therefore not bounded. signoff/pending lists this as a known limit of the reference.
+
+Held-out conditions
+-------------------
+
+The benches heldout_CELL compare the surrogate of each cell with the kit pad simulated directly at the nine held-out corners of the locked limits, three at each process corner. The method manual, section Surrogate, gives the training set, the fit, the bench and its figures. The figures below come from the run of .ci/run at a3ef062, whose build trained the surrogates.
+
+Results
+~~~~~~~
+
+Each table gives the worst of each figure over the nine corners for the surrogate, with the corner where it occurs, for the two baselines, and for the direct column through the representation and back. The current is in % of the peak that the method manual gives for each point, the crossing a share of its time bound, the level in % of the swing, and C_comp, Vinl and Vinh in %.
+
+sg13g2_IOPadOut4mA
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - bound
+     - surrogate
+     - at
+     - linear
+     - nearest
+     - round trip
+   * - current, % of peak
+     - 2
+     - 1.296
+     - ff_3v59_100c
+     - 2.090
+     - 11.511
+     - 0.000
+   * - crossing, share of the time bound
+     - 1
+     - 0.152
+     - ss_3v00_m2c
+     - 1.209
+     - 21.072
+     - 0.004
+   * - level, % of swing
+     - 5
+     - 1.051
+     - ss_3v00_m2c
+     - 11.706
+     - 65.081
+     - 0.288
+   * - C_comp, %
+     - 5
+     - 0.025
+     - ss_3v00_m2c
+     - 0.073
+     - 2.314
+     - 0.000
+
+sg13g2_IOPadOut16mA
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - bound
+     - surrogate
+     - at
+     - linear
+     - nearest
+     - round trip
+   * - current, % of peak
+     - 2
+     - 1.540
+     - ff_3v59_100c
+     - 1.910
+     - 11.511
+     - 0.000
+   * - crossing, share of the time bound
+     - 1
+     - 0.432
+     - ss_3v11_m39c
+     - 1.067
+     - 8.233
+     - 0.007
+   * - level, % of swing
+     - 5
+     - 2.052
+     - ss_3v11_m39c
+     - 8.515
+     - 26.779
+     - 0.176
+   * - C_comp, %
+     - 5
+     - 0.037
+     - ff_3v59_100c
+     - 0.037
+     - 1.477
+     - 0.000
+
+sg13g2_IOPadOut30mA
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - bound
+     - surrogate
+     - at
+     - linear
+     - nearest
+     - round trip
+   * - current, % of peak
+     - 2
+     - 1.593
+     - ff_3v59_100c
+     - 1.934
+     - 11.511
+     - 0.000
+   * - crossing, share of the time bound
+     - 1
+     - 0.351
+     - ss_3v11_m39c
+     - 0.976
+     - 5.989
+     - 0.002
+   * - level, % of swing
+     - 5
+     - 1.258
+     - ss_3v11_m39c
+     - 5.800
+     - 28.976
+     - 0.177
+   * - C_comp, %
+     - 5
+     - 0.081
+     - ss_3v36_16c
+     - 0.088
+     - 1.128
+     - 0.000
+
+sg13g2_IOPadTriOut16mA
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - bound
+     - surrogate
+     - at
+     - linear
+     - nearest
+     - round trip
+   * - current, % of peak
+     - 2
+     - 1.587
+     - ff_3v59_100c
+     - 1.847
+     - 11.511
+     - 0.000
+   * - crossing, share of the time bound
+     - 1
+     - 0.352
+     - ss_3v11_m39c
+     - 1.102
+     - 8.153
+     - 0.003
+   * - level, % of swing
+     - 5
+     - 2.009
+     - ss_3v11_m39c
+     - 8.239
+     - 27.928
+     - 0.178
+   * - C_comp, %
+     - 5
+     - 0.020
+     - ss_3v00_m2c
+     - 0.023
+     - 1.581
+     - 0.000
+
+sg13g2_IOPadInOut30mA
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - bound
+     - surrogate
+     - at
+     - linear
+     - nearest
+     - round trip
+   * - current, % of peak
+     - 2
+     - 1.454
+     - ff_3v59_100c
+     - 1.868
+     - 11.511
+     - 0.000
+   * - crossing, share of the time bound
+     - 1
+     - 0.343
+     - ss_3v11_m39c
+     - 1.019
+     - 5.877
+     - 0.002
+   * - level, % of swing
+     - 5
+     - 1.256
+     - ss_3v11_m39c
+     - 5.748
+     - 30.066
+     - 0.179
+   * - C_comp, %
+     - 5
+     - 0.068
+     - tt_3v06_m33c
+     - 0.048
+     - 1.194
+     - 0.000
+   * - Vinl and Vinh, %
+     - 5
+     - 0.090
+     - ff_3v36_57c
+     - 0.147
+     - 4.026
+     - 0.000
+
+sg13g2_IOPadIn
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - bound
+     - surrogate
+     - at
+     - linear
+     - nearest
+     - round trip
+   * - current, % of peak
+     - 2
+     - 1.090
+     - ss_3v00_m2c
+     - 2.467
+     - 12.886
+     - 0.000
+   * - C_comp, %
+     - 5
+     - 0.002
+     - ss_3v00_m2c
+     - 0.106
+     - 2.523
+     - 0.000
+   * - Vinl and Vinh, %
+     - 5
+     - 0.090
+     - ff_3v36_57c
+     - 0.147
+     - 4.026
+     - 0.000
+
+Every figure of the surrogate lies within its bound at every corner. The worst share of a bound is the current, at most 0.80 of it, and each cell's worst current lies on its power clamp. For the four pads with a 16 mA or 30 mA output stage it is the power clamp at ff_3v59_100c, 0.835 V to 0.86 V above Vcc near the clamp's knee. The worst waveform figures are 0.43 of the crossing bound and 0.41 of the level bound. The linear baseline misses the level bound for all five output cells, the crossing bound for all but Out30mA, and the current bound for Out4mA and In. The nearest baseline misses the current, crossing and level bounds for every cell and meets only those of C_comp and the thresholds. The round trip stays within 0.29% of the swing and 0.007 of the crossing bound, so nearly all of the surrogate's error lies in the fit.
+
+Leave-one-out
+~~~~~~~~~~~~~
+
+The build chooses the size of each training set by leave-one-out, as the method manual describes. The table gives the size that it chose and the worst leave-one-out figure as a share of its bound, beside the worst held-out figure as a share of its bound, for each cell and process corner.
+
+.. list-table::
+   :header-rows: 1
+
+   * - cell
+     - process
+     - conditions
+     - leave-one-out
+     - held-out
+   * - sg13g2_IOPadOut4mA
+     - tt
+     - 15
+     - 0.62
+     - 0.50
+   * - sg13g2_IOPadOut4mA
+     - ss
+     - 18
+     - 1.84
+     - 0.62
+   * - sg13g2_IOPadOut4mA
+     - ff
+     - 12
+     - 0.36
+     - 0.65
+   * - sg13g2_IOPadOut16mA
+     - tt
+     - 12
+     - 0.96
+     - 0.45
+   * - sg13g2_IOPadOut16mA
+     - ss
+     - 12
+     - 0.81
+     - 0.59
+   * - sg13g2_IOPadOut16mA
+     - ff
+     - 12
+     - 0.44
+     - 0.77
+   * - sg13g2_IOPadOut30mA
+     - tt
+     - 15
+     - 0.61
+     - 0.43
+   * - sg13g2_IOPadOut30mA
+     - ss
+     - 12
+     - 0.72
+     - 0.59
+   * - sg13g2_IOPadOut30mA
+     - ff
+     - 12
+     - 0.46
+     - 0.80
+   * - sg13g2_IOPadTriOut16mA
+     - tt
+     - 12
+     - 0.92
+     - 0.41
+   * - sg13g2_IOPadTriOut16mA
+     - ss
+     - 12
+     - 0.80
+     - 0.44
+   * - sg13g2_IOPadTriOut16mA
+     - ff
+     - 12
+     - 0.43
+     - 0.79
+   * - sg13g2_IOPadInOut30mA
+     - tt
+     - 12
+     - 0.97
+     - 0.42
+   * - sg13g2_IOPadInOut30mA
+     - ss
+     - 12
+     - 0.67
+     - 0.46
+   * - sg13g2_IOPadInOut30mA
+     - ff
+     - 12
+     - 0.42
+     - 0.73
+   * - sg13g2_IOPadIn
+     - tt
+     - 12
+     - 0.40
+     - 0.32
+   * - sg13g2_IOPadIn
+     - ss
+     - 12
+     - 0.34
+     - 0.55
+   * - sg13g2_IOPadIn
+     - ff
+     - 12
+     - 0.34
+     - 0.36
+
+At tt, and at ss for every cell but In, leave-one-out is the more pessimistic of the two. Its worst cases there are the middles of the domain's edges, left out, where the fit must reach the edge from the inside, while the held-out conditions are predicted with those middles in the training set. At ff it is the lesser for every cell, 0.34 to 0.46 against 0.36 to 0.80, because the worst held-out figure there is a power clamp near its knee at ff_3v59_100c, where the fit errs more than at any training condition left out. Leave-one-out therefore sets the size of a training set but does not bound the held-out figures, and the held-out rows stay the gate.
+
+What the held-out conditions changed
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The held-out conditions were simulated while the surrogate was developed, so they are not unseen. Their figures led to one change. With a training set of the four corners, the centre, the build's column and a hypercube, the held-out corners near the 3.0 V edge missed: Out16mA's falling edge into 50 ohm to iovdd at ss_3v00_m2c by 8.2% of its swing against the 5% bound, and Out4mA's power clamp at tt_3v03_66c by 2.95% of its peak against 2%. The middles of the four edges were then added to every training set, finding R37 of the design review. The held-out figures were looked at twice more, after the limit of the size rule was raised from half the bound to the bound to save CPU time, and after the changes of the review of the changed plan, and no change followed from them. The representation and the method choice came from leave-one-out on the training sets, findings R34 to R36.

@@ -46,7 +46,7 @@ First plan
      - Relative figures of an end level near 0 V, and crossings in the settling tail, are ill-conditioned.
      - high
      - Crossings between 10% and 90% only, levels in % of the swing.
-     - Covered by the held-out rows CELL_heldout_time and CELL_heldout_level of the five output cells at the nine held-out corners, worst 0.37 and 0.50 of their bounds (.ci/run at RUNREF), and by test_heldout (test_crossing_takes_the_worst_waveform_in_both_orders, test_level_takes_the_worst_waveform_in_both_orders) and test_waveform for the figure definitions with a tail case.
+     - Covered by the held-out rows CELL_heldout_time and CELL_heldout_level of the five output cells at the nine held-out corners, worst 0.43 and 0.41 of their bounds (.ci/run at a3ef062), and by test_heldout (test_crossing_takes_the_worst_waveform_in_both_orders, test_level_takes_the_worst_waveform_in_both_orders) and test_waveform for the figure definitions with a tail case.
    * - R7
      - A cache keyed on paths reuses stale runs, and a warm cache lets CI write models without running ngspice.
      - medium
@@ -89,12 +89,12 @@ Second review
      - Held for the plan. InOut30mA's rows hold no input thresholds, so its model could pass with none and a reader would assume 0.8 V and 2.0 V. A DC sweep of InOut30mA with c2p_en low at typ, up and down in 5 mV steps, shows p2c at 10% of vdd at 0.586 V and at 90% at 0.590 V of the pad, with no hysteresis, because the receiver is an inverter on the 1.2 V core supply. Both assumed values would be wrong.
      - medium
      - Vinl and Vinh of the I/O pad with c2p_en low are to be measured, fitted and compared at the held-out conditions. The checker already makes their absence from an Input or I/O model an error.
-     - The checker's input rule is covered by test_ibis_check. The InOut30mA model carries Vinl and Vinh of each column, measured as F4 gives them (test_thresholds). The surrogate fits them, and the project row inout30ma_heldout_input_threshold judges them at the nine held-out corners on heldout_inout30ma, worst 0.09% (.ci/run at RUNREF).
+     - The checker's input rule is covered by test_ibis_check. The InOut30mA model carries Vinl and Vinh of each column, measured as F4 gives them (test_thresholds). The surrogate fits them, and the project row inout30ma_heldout_input_threshold judges them at the nine held-out corners on heldout_inout30ma, worst 0.09% (.ci/run at a3ef062).
    * - S3
      - Held for the plan. Out16mA's typ pulldown extended from -1.2 V to -3.6 V by the raw sweep's end slope (17.8 mA/V) reaches about -64 mA, so 2% of that peak lets a drive current at Vcc be 8% wrong.
      - medium
      - The model row takes each driven state's point against the peak of its own region (below 0 V, 0 to Vcc, above Vcc) and judges only simulated points. The held-out row is to judge points from 0 to Vcc against the peak there, sweep points against the sweep's peak, and only extension points against the whole table.
-     - test_compare for the model row. The held-out rows CELL_heldout_current follow the held-out rule, with the clamps, which carry only leakage between the rails, taken against their sweep's peak at every sweep point. Covered by test_heldout (test_peak_scale_takes_each_region_against_its_own_peak, test_table_error_just_past_each_region_limit) and the held-out rows, worst 1.64% (.ci/run at RUNREF).
+     - test_compare for the model row. The held-out rows CELL_heldout_current follow the held-out rule, with the clamps, which carry only leakage between the rails, taken against their sweep's peak at every sweep point. Covered by test_heldout (test_peak_scale_takes_each_region_against_its_own_peak, test_table_error_just_past_each_region_limit) and the held-out rows, worst 1.59% (.ci/run at a3ef062).
 
 Review of the changed plan
 --------------------------
@@ -302,7 +302,7 @@ Review after playback
      - The build ran the cells one after another, each as its own pool of 9 to 12 jobs, so 8 workers idled at the end of every cell. Six cells cold took 45.9 s on 8 workers, and the training set multiplies the jobs.
      - medium
      - One pool for every job of every cell and condition of a build, the longest jobs first. The fits of the cells and process corners run in a second pool of the same size after it.
-     - The performance manual's section Training set, with the CPU time of the training set against its wall time (.ci/run at RUNREF). test_surrogate_runs (test_build_fits_and_saves_a_surrogate) checks the count of jobs done and left.
+     - The performance manual's section Training set, with the CPU time of the training set against its wall time (.ci/run at a3ef062). test_surrogate_runs (test_build_fits_and_saves_a_surrogate) checks the count of jobs done and left.
    * - R32
      - ``inbisfit build --out F`` with F a file ended in a traceback, and ``--jobs -3`` ran silently with one worker and ``--jobs 0`` with every core.
      - low
@@ -312,7 +312,7 @@ Review after playback
 Review of the surrogate
 -----------------------
 
-R34 to R37 were found while the surrogate was built. The first three come from leave-one-out on the first training sets, 9 conditions a process corner with the four corners, the centre, the build's column and a hypercube, run with the build's own code for this review. R37 comes from the held-out conditions, which the accuracy manual says in its section Held-out conditions.
+R34 to R37 were found while the surrogate was built, and R55 when its build was timed in .ci/run. The first three come from leave-one-out on the first training sets, 9 conditions a process corner with the four corners, the centre, the build's column and a hypercube, run with the build's own code for this review. R37 comes from the held-out conditions, which the accuracy manual says in its section Held-out conditions.
 
 .. list-table::
    :header-rows: 1
@@ -326,7 +326,7 @@ R34 to R37 were found while the surrogate was built. The first three come from l
    * - R34
      - The crossing times of fixed fractions of the swing hold nothing of a dip against the edge before it. Out4mA's rising edge into 50 ohm to iovss at ss, 3.0 V, -40 C dips 5.24% of its swing first, so that representation alone was 5.24% of the swing off, past the 5% bound of the level row, before any fit.
      - high
-     - The voltage travel in three parts that meet at the extremes against and along the edge, with shares of the travel in place of fractions of the swing. A waveform of the six cells now comes back from its vector within 0.27% of its swing.
+     - The voltage travel in three parts that meet at the extremes against and along the edge, with shares of the travel in place of fractions of the swing. At the held-out corners a waveform comes back from its vector within 0.29% of its swing (.ci/run at a3ef062).
      - test_surrogate (test_dip_and_overshoot_round_trip, test_deep_dip_round_trips) and the held-out level rows. A synthetic overshoot of 30% of the swing comes back 0.58% off, listed as inbisfit:table:deep_overshoot.
    * - R35
      - On a grid of V / Vcc the knee of a clamp, which lies at a fixed voltage past its rail, falls on another grid point at each supply. Leave-one-out put Out16mA's ground clamp at ss 5.9% of its sweep's peak off with the Gaussian process and 7.7% with the quadratic, and its power clamp 6.3% and 5.9%.
@@ -342,7 +342,7 @@ R34 to R37 were found while the surrogate was built. The first three come from l
      - A Latin hypercube puts no point on an edge of the domain, and leave-one-out, which leaves out no corner, judged no point there. At the held-out corner ss_3v00_m2c on the 3.0 V edge, Out16mA's falling edge into 50 ohm to iovdd was 8.2% of its swing off, with its 50% delay predicted 65 ps early (1.651 ns against 1.716 ns), and at tt_3v03_66c Out4mA's power clamp was 2.95% of its sweep's peak off.
      - high
      - The middles of the four edges join the training set, which then starts at 12 conditions. Leave-one-out judges them, since they are no corners.
-     - The held-out rows, within their bounds at every corner (.ci/run at RUNREF).
+     - The held-out rows, within their bounds at every corner (.ci/run at a3ef062).
    * - R38
      - The changed plan gave no evidence for its departures from the requirements, and did not say which came from the held-out conditions.
      - high
@@ -371,13 +371,13 @@ R34 to R37 were found while the surrogate was built. The first three come from l
    * - R43
      - Leave-one-out uses the whole fit's components, scaling and kernel parameters, so it may be optimistic.
      - high
-     - Kept for its closed form. The accuracy manual gives the leave-one-out figure of each cell beside its held-out figure. Here leave-one-out is the more pessimistic, because it leaves out the middles of the edges.
+     - Kept for its closed form, as the rule for the size of a training set only. The held-out rows are the gate. The accuracy manual gives the leave-one-out figure of each cell and process corner beside its held-out figure. At tt and ss leave-one-out is mostly the more pessimistic, because it leaves out the middles of the edges, and at ff it is the lesser for every cell, 0.34 to 0.46 of the bound against 0.36 to 0.80.
      - The accuracy manual's section Held-out conditions.
    * - R44
      - The CPU time of the training set and of the fits on two cores had no estimate, and growth could add rounds.
      - high
      - The build prints the CPU time of the ngspice workers, of the three columns and of the fits, and CI prints it in its log. Growth stops at 18 conditions a process corner, a count.
-     - The performance manual's section Training set (.ci/run at RUNREF).
+     - The performance manual's section Training set (.ci/run at a3ef062).
    * - R45
      - The chosen size may differ between machines, and random_state does nothing without optimizer restarts. scipy's hypercube stream may change between releases.
      - medium
@@ -429,7 +429,7 @@ R34 to R37 were found while the surrogate was built. The first three come from l
      - The method manual's section Conditions gives it. The bench takes the corner's libraries from $SIGNOFF_HEADER.
      - No change.
    * - R55
-     - The pool's default size was the machine's count of cores, 8, while .ci/run pins itself to 2 cores with taskset. The first build of the training sets in .ci/run ran 8 ngspice workers and 8 fits on 2 cores, 3176 CPU s of ngspice in 1695 s.
+     - The pool's default size was the machine's count of cores, 8, while .ci/run pins itself to 2 cores with taskset. The first build of the training sets in .ci/run at 8f87b14 ran 8 ngspice workers and 8 fits on 2 cores, 3176 CPU s of ngspice in 1695 s.
      - low
      - The default is the count of cores that the process may use, from its affinity mask.
      - test_runner (test_pool_takes_the_cores_this_process_may_use).

@@ -1,7 +1,7 @@
 Simulation cost
 ===============
 
-``inbisfit study cost --out build`` measures what the in-process alter loop saves against a fresh ngspice process for each run, how two workers on two cores slow each other, and what the run cache saves. It writes its report to ``build/study/cost.txt``. It is a benchmark and no test, and CI does not run it.
+This manual gives the cost of the training sets, which every build simulates, and the cost benchmark. ``inbisfit study cost --out build`` measures what the in-process alter loop saves against a fresh ngspice process for each run, how two workers on two cores slow each other, and what the run cache saves. It writes its report to ``build/study/cost.txt``. It is a benchmark and no test, and CI does not run it.
 
 Method
 ------
@@ -84,3 +84,32 @@ The figures come from one run of ``inbisfit study cost`` at commit 39c4933 on th
 Two workers on two cores meet their goal. The alter loop misses its goal for both kinds of run, so the command exits with status 1, and signoff/pending lists the miss.
 
 The loop saves only what a fresh process spends outside the analysis, and most of that is the parse of the kit's corner libraries. Starting ngspice and loading the OSDI files costs under 3% of a fresh run. The loop pays the parse once per job, and the build's jobs hold 2 sweeps or 4 captures. A capture spends 78% of a fresh run in its analysis, which costs the same in both ways, so no job size can bring its ratio to 3. A sweep spends less time in its analysis than in the parse, and even with no load at all its ratio stays near 3.
+
+Training set
+------------
+
+``inbisfit build`` simulates every cell at every condition of its training sets, the three columns of the written models among them, in one pool, and then fits the surrogates in a second pool of the same size. At its end it prints the CPU time that the ngspice workers spent, the part of it for the three columns, the CPU time of the fits and the wall time, and .ci/run shows these lines in its log. The figures below come from the build of .ci/run at a3ef062, which ran with an empty cache on 2 workers pinned to cores 0 and 1.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - three columns
+     - training sets
+   * - cell conditions
+     - 18
+     - 228
+   * - runs simulated
+     - 150
+     - 1896
+   * - CPU time of the ngspice workers
+     - 299 s
+     - 3824 s
+   * - CPU time of the fits
+     -
+     - 142 s
+   * - wall time of the build on 2 workers
+     -
+     - 2019 s
+
+The three columns are 18 of the 228 cell conditions, and the build with ``--no-surrogate`` runs them alone. The training sets cost 12.8 times their CPU time in ngspice. The fits add 4% to it. The CPU time over the two workers is 98% of the wall time, so the one pool leaves them idle for 2% of the build, in the tails of the rounds that the growing training sets of Out4mA at tt and ss and Out30mA at tt add and while the fits start. The whole .ci/run took 3003 s, of which the tests took 195 s and the sign-off's spec check 654 s.
