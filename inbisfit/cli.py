@@ -84,7 +84,8 @@ def parser():
     one.add_argument("cells", nargs="*", metavar="cell",
                      help="cell name, such as sg13g2_IOPadOut16mA or out16ma (default: every cell)")
     one.add_argument("--out", default="build", help="output folder (default: build)")
-    one.add_argument("--jobs", type=worker_count, default=None, help="worker processes (default: the cores this process may use)")
+    one.add_argument("--jobs", type=worker_count, default=None,
+                     help="worker processes (default: the cores this process may use)")
     one.add_argument("--cache", default=None, help="run cache (default: $INBISFIT_CACHE or ~/.cache/inbisfit)")
     one.add_argument("--no-surrogate", action="store_true",
                      help="write the models of the three columns only, without the training set and the surrogate")
