@@ -508,6 +508,9 @@ class Surrogate:
                 cell = kits.cell(metadata["cell"])
                 if metadata["format"] != FORMAT:
                     raise ValueError(f"format {metadata['format']}")
+                digests, seed = metadata["digests"], metadata["seed"]
+                # Refuse a stale file before its fits are built again, which costs a fit per component.
+                _check_digests(path, digests, inputs(kit))
                 fits = {}
                 for process, fit in metadata["fits"].items():
                     conditions = [kits.condition(process, iovdd, temperature)
@@ -518,21 +521,30 @@ class Surrogate:
                     fits[process] = ProcessFit(cell, conditions, values, fit["states"], fit["window"],
                                                fit["methods"], fit["thetas"], reductions=reductions)
                     fits[process].loo = fit["leave_one_out"]
-                digests, seed = metadata["digests"], metadata["seed"]
+        except StaleError:
+            raise
         except SurrogateError as error:
             raise SurrogateError(f"{path}: {error}") from None
-        except (OSError, ValueError, KeyError, TypeError, EOFError, zipfile.BadZipFile, kits.KitError) as error:
+        except (OSError, ValueError, KeyError, TypeError, AttributeError, EOFError, zipfile.BadZipFile,
+                kits.KitError) as error:
             raise SurrogateError(f"{path} is truncated or garbled ({type(error).__name__}: {error}): "
                                  "build it again with inbisfit build") from None
-        now = inputs(kit)
-        for role, (name, digest) in digests.items():
-            if role not in now or now[role][1] != digest:
-                raise SurrogateError(f"{path} was fitted to another {role} than {now.get(role, [name])[0]}: "
-                                     "build it again with inbisfit build")
-        missing = sorted(set(now) - set(digests))
-        if missing:
-            raise SurrogateError(f"{path} names no digest of the {missing[0]}: build it again with inbisfit build")
         return cls(cell, fits, digests, seed)
+
+
+class StaleError(SurrogateError):
+    pass
+
+
+def _check_digests(path, digests, now):
+    """Fail unless the saved digests name the same files with the same bytes as now."""
+    for role, (name, digest) in digests.items():
+        if role not in now or now[role][1] != digest:
+            raise StaleError(f"{path} was fitted to another {role} than {now.get(role, [name])[0]}: "
+                             "build it again with inbisfit build")
+    missing = sorted(set(now) - set(digests))
+    if missing:
+        raise StaleError(f"{path} names no digest of the {missing[0]}: build it again with inbisfit build")
 
 
 def location(folder, cell):
