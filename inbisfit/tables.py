@@ -98,6 +98,8 @@ class ModelData:
     file_rev: str = "1.0"
     date: str = ""
     manufacturer: str = "IHP (sg13g2_io, open source kit)"
+    stem: str = ""
+    disclaimer: str = ""
 
     @property
     def name(self):
@@ -105,4 +107,4 @@ class ModelData:
 
     @property
     def file_name(self):
-        return self.name + ".ibs"
+        return (self.stem or self.name) + ".ibs"

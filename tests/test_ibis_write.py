@@ -291,3 +291,23 @@ def test_write_file_uses_the_file_name(tmp_path):
     path = write_file(model, tmp_path)
     assert path == tmp_path / "sg13g2_iopadout16ma.ibs"
     assert path.read_bytes().decode("ascii") == write_model(model)
+
+
+# A plain wrap within 80 columns puts [Unreleased] and [Model Spec] first on a line of their own.
+BRACKET_SOURCE = "inbisfit 0.1.0 from the surrogate of ngspice-45 runs of ihp-sg13g2 [Unreleased] - 2024-10-14"
+BRACKET_NOTE = "x" * 63 + " abc [Model Spec] gives them for each column."
+
+
+@pytest.mark.parametrize("field, value", [("source", BRACKET_SOURCE), ("notes", [BRACKET_NOTE])])
+def test_no_wrapped_line_opens_with_a_bracket_and_both_readers_pass(field, value):
+    model = dataclasses.replace(model_data(), **{field: value})
+    text = write_model(model)
+    assert "ihp-sg13g2" in text
+    assert not [line for line in text.splitlines() if line.startswith(" ") and line.lstrip().startswith("[")]
+    assert format_messages(text, model.file_name) == []
+    assert peer_messages(text) == []
+
+
+def test_note_that_opens_with_a_bracket_is_refused():
+    with pytest.raises(ValueError, match="must not open with"):
+        write_model(dataclasses.replace(model_data(), notes=["[Model Spec] gives them."]))

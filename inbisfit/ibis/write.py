@@ -109,18 +109,26 @@ def check_text_field(text, what):
         raise ValueError(f"{what} must not contain the comment character |: {text!r}")
 
 
+def wrap(text, initial, subsequent):
+    """Wrap text within LINE_LENGTH at spaces only. A word that opens with [ stays on the line of the word before
+    it, because the peer reader takes a line whose first word opens with [ for a keyword."""
+    glued = text.replace(" [", "\0[")
+    return [line.replace("\0", " ") for line in textwrap.wrap(glued, LINE_LENGTH, initial_indent=initial,
+                                                              subsequent_indent=subsequent, break_on_hyphens=False)]
+
+
 def wrapped(keyword, text):
     check_text_field(text, keyword)
-    return textwrap.wrap(
-        text, LINE_LENGTH, initial_indent=f"{keyword} ".ljust(len(TEXT_INDENT)), subsequent_indent=TEXT_INDENT
-    )
+    return wrap(text, f"{keyword} ".ljust(len(TEXT_INDENT)), TEXT_INDENT)
 
 
 def notes_lines(notes):
     lines = ["[Notes]"]
     for note in notes:
         check_text_field(note, "[Notes]")
-        lines += textwrap.wrap(note, LINE_LENGTH, initial_indent=TEXT_INDENT, subsequent_indent=TEXT_INDENT + "  ")
+        if note.startswith("["):
+            raise ValueError(f"a note must not open with [, which reads as a keyword: {note!r}")
+        lines += wrap(note, TEXT_INDENT, TEXT_INDENT + "  ")
     return lines
 
 
@@ -149,7 +157,7 @@ def header_lines(model):
         lines += wrapped("[Source]", model.source)
     if model.notes:
         lines += notes_lines(model.notes)
-    lines += wrapped("[Disclaimer]", DISCLAIMER)
+    lines += wrapped("[Disclaimer]", model.disclaimer or DISCLAIMER)
     return lines
 
 
