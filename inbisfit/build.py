@@ -19,12 +19,17 @@ class BuildError(RuntimeError):
     pass
 
 
-def notes(cell, columns, command):
+PREDICTED_DISCLAIMER = ("This model is predicted by a surrogate fitted to ngspice simulations of the open kit "
+                        "netlist. It is provided as is and carries no warranty of any kind.")
+
+
+def notes(cell, columns, command, origin=None):
+    """The [Notes] lines of a model. origin replaces the line that says where the tables come from."""
     conditions = {name: column.condition for name, column in columns.items()}
     lines = [f"{column}: {conditions[column].process}, iovdd {conditions[column].iovdd:g} V, "
              f"vdd {conditions[column].vdd:g} V, {conditions[column].temperature:g} C." for column in COLUMNS]
+    lines += origin or ["Every table comes from ngspice runs of the kit netlist at the condition of its own column."]
     lines += [
-        "Every table comes from ngspice runs of the kit netlist at the condition of its own column.",
         "Every run includes a copy of the kit's diodes.lib with the transit time of darea and dperim set to 0, "
         "because ngspice-45 cannot finish a pad transient with the kit's 0.7 us.",
     ]
@@ -59,13 +64,17 @@ def notes(cell, columns, command):
     return lines
 
 
-def model_data(cell, columns, kit, engine_version, command):
+def model_data(cell, columns, kit, engine_version, command, origin=None, stem=""):
+    """The contents of a model file. A model predicted by the surrogate gives the origin of its tables and the
+    stem of its file name."""
     pins = [("pad", "pad", cell.name.lower()), ("iovdd", "iovdd", "POWER"), ("iovss", "iovss", "GND"),
             ("vdd", "vdd", "POWER"), ("vss", "vss", "GND")]
+    how = "from" if origin is None else "from the surrogate of"
     return ModelData(
         cell=cell.name, model_type=cell.model_type, columns=columns, pins=pins,
-        source=f"inbisfit {__version__} from {engine_version} runs of {kit.version()}",
-        notes=notes(cell, columns, command), date=datetime.date.today().isoformat(),
+        source=f"inbisfit {__version__} {how} {engine_version} runs of {kit.version()}",
+        notes=notes(cell, columns, command, origin), date=datetime.date.today().isoformat(), stem=stem,
+        disclaimer="" if origin is None else PREDICTED_DISCLAIMER,
     )
 
 
@@ -161,7 +170,7 @@ def build(names, folder, jobs=None, cache=None, progress=True, training=True):
         digests = surrogate.inputs(kit)
         for cell in cells:
             model = surrogate.Surrogate(cell, {process: fits[cell.name, process][0] for process in kits.PROCESSES},
-                                        digests)
+                                        digests, pool.engine_version)
             path = model.save(surrogate.location(folder, cell))
             for process in kits.PROCESSES:
                 fit, shares, _ = fits[cell.name, process]

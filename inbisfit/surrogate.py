@@ -5,12 +5,6 @@ import zipfile
 from pathlib import Path
 
 import numpy as np
-from scipy.linalg import cho_solve
-from scipy.spatial import Delaunay
-from scipy.stats import qmc
-from sklearn.exceptions import ConvergenceWarning
-from sklearn.gaussian_process import GaussianProcessRegressor
-from sklearn.gaussian_process.kernels import RBF, ConstantKernel, WhiteKernel
 
 from . import extract, heldout, kit as kits, measure
 from .runner import DECKS
@@ -46,6 +40,9 @@ def training_conditions(process, size=TRAINING_SIZE, seed=TRAINING_SEED):
     fixed += [(iovdd, temperature) for corner, iovdd, temperature in kits.COLUMN_CONDITIONS.values()
               if corner == process]
     points = list(dict.fromkeys(fixed))
+    # Import scipy.stats here, because it takes half a second that the model command does not need.
+    from scipy.stats import qmc
+
     counts = [TRAINING_SIZE - len(points)] + [BLOCK] * ((size - TRAINING_SIZE) // BLOCK)
     for block, count in enumerate(counts):
         hypercube = qmc.LatinHypercube(d=2, rng=np.random.default_rng(seed + block)).random(count)
@@ -65,9 +62,13 @@ SETTLE = tuple(np.round(np.concatenate([[0.002, 0.005, 0.01, 0.02], np.arange(0.
                                         [0.98, 0.99, 0.995]]), 3).tolist())
 DRIVES = ("pulldown", "pullup")
 CLAMPS = ("gnd_clamp", "power_clamp")
+# the sign of each clamp's current where it conducts, on its own voltage axis
+FORWARD = {"gnd_clamp": -1.0, "power_clamp": 1.0}
 EDGES = (("rising", 0), ("rising", 1), ("falling", 0), ("falling", 1))
 FIXTURES = ("ground", "supply")
 NANOSECOND = 1e-9
+# Keep waveform points this share of their time apart, which six significant digits in a written model resolve.
+SEPARATION = 1e-5
 FEMTOFARAD = 1e-15
 
 
@@ -158,15 +159,22 @@ def travel_vectors(waveform):
 
 def waveform_from(times, shares, levels, delay, window, r_fixture, v_fixture):
     """The waveform through the times, shares, levels and delay of travel_vectors, held at its start level from
-    time 0 and reaching its end level at window. Points that a fit puts out of order take the time of the point
-    before them, and points at or past the window are dropped."""
+    time 0 and reaching its end level at window.
+
+    A point that does not come SEPARATION of its time later than the last point kept is dropped. Such points
+    are the copies of the turns where the parts of the travel meet, which a fit puts a little apart, and a
+    point that a fit puts out of order. Points at or past the window are dropped too.
+    """
     start, end = levels
     times = measure.LEAD + np.asarray(times, dtype=float) * np.exp(float(np.ravel(delay)[0])) * NANOSECOND
     shares = np.asarray(shares, dtype=float)
     if times.shape != shares.shape:
         raise SurrogateError(f"a waveform of {times.size} times and {shares.size} shares")
-    times = np.maximum.accumulate(np.maximum(times, 0.0)) + np.arange(1, times.size + 1) * 1e-16
-    keep = times < window * (1 - 1e-9)
+    keep, last = [], 0.0
+    for index, moment in enumerate(times):
+        if last * (1 + SEPARATION) < moment < window * (1 - SEPARATION):
+            keep.append(index)
+            last = moment
     time = np.concatenate([[0.0], times[keep], [window]])
     voltage = np.concatenate([[start], start + shares[keep] * (end - start), [end]])
     return Waveform(time, voltage, r_fixture, v_fixture)
@@ -188,11 +196,21 @@ def vectors(cell, column):
     return result
 
 
-def column_from(cell, condition, values, states, window):
-    """An IBIS column at condition from the values of its representation."""
+def column_from(cell, condition, values, states, window, span=None):
+    """An IBIS column at condition from the values of its representation, with I-V tables from -span to 2 span
+    (default: the condition's iovdd).
+
+    Where a clamp is forward biased, below 0 V for the ground clamp and above Vcc for the power clamp, a current
+    against its forward sense is set to 0. Near the knee of a weak clamp such as the In pad's, whose currents lie
+    in the linear part of the asinh scale, a fit otherwise leaves a microampere against the sense there, which
+    the sign rule of the checker refuses.
+    """
     iovdd = condition.iovdd
-    tables = {name: iv_table(values[name], iovdd)
+    tables = {name: iv_table(values[name], span or iovdd)
               for name in (DRIVES if cell.output else ()) + CLAMPS}
+    for name, sense in FORWARD.items():
+        forward = tables[name].voltage < 0
+        tables[name].current[forward] = sense * np.maximum(sense * tables[name].current[forward], 0.0)
     edges = {}
     if cell.output:
         for edge in ("rising", "falling"):
@@ -221,42 +239,65 @@ def features(x):
     return np.column_stack([np.ones_like(a), a, b, a * a, a * b, b * b])
 
 
-def kernel():
-    return (ConstantKernel(1.0, (1e-4, 1e4)) * RBF([1.0, 1.0], (0.05, 50.0))
-            + WhiteKernel(1e-8, (1e-12, 1e-2)))
+# sklearn's GaussianProcessRegressor adds this to the diagonal of every covariance matrix by default
+JITTER = 1e-10
+
+
+def covariance(theta, a, b):
+    """The ConstantKernel times RBF part of kernel() between the rows of a and b, from its log parameters."""
+    constant, lengths = np.exp(theta[0]), np.exp(np.asarray(theta[1:3]))
+    distance = (((np.asarray(a)[:, None, :] - np.asarray(b)[None, :, :]) / lengths) ** 2).sum(axis=2)
+    return constant * np.exp(-0.5 * distance)
+
+
+def hyperparameters(x, target):
+    """The log parameters of kernel() that maximise the marginal likelihood of target over x."""
+    # Import scikit-learn here, because it takes a second that the model command does not need.
+    from sklearn.exceptions import ConvergenceWarning
+    from sklearn.gaussian_process import GaussianProcessRegressor
+    from sklearn.gaussian_process.kernels import RBF, ConstantKernel, WhiteKernel
+
+    kernel = (ConstantKernel(1.0, (1e-4, 1e4)) * RBF([1.0, 1.0], (0.05, 50.0))
+              + WhiteKernel(1e-8, (1e-12, 1e-2)))
+    process = GaussianProcessRegressor(kernel, alpha=JITTER, random_state=TRAINING_SEED)
+    with warnings.catch_warnings():
+        # A length scale at its bound is a plain trend, which is a fit and not a fault.
+        warnings.simplefilter("ignore", ConvergenceWarning)
+        process.fit(x, target)
+    return process.kernel_.theta.tolist()
 
 
 class Component:
     """One principal component's score over the domain, by a Gaussian process or a quadratic polynomial.
 
     The Gaussian process works on the score less its mean over the training conditions and divided by its
-    spread there, both kept fixed, so that a prediction with one condition left out has a closed form.
+    spread there, both kept fixed, so that a prediction with one condition left out has a closed form. Its
+    kernel parameters come from scikit-learn when none are given, and its weights and predictions from the
+    covariance of those parameters here, the same for a fit and for one loaded from a file.
     """
 
     def __init__(self, method, x, score, theta=None):
         self.method = method
+        self.x = np.asarray(x, dtype=float)
         if method == "quadratic":
-            self.coefficients = np.linalg.lstsq(features(x), score, rcond=None)[0]
+            self.coefficients = np.linalg.lstsq(features(self.x), score, rcond=None)[0]
             self.theta = None
             return
         if method != "gaussian_process":
             raise SurrogateError(f"unknown fit method {method}")
         self.offset = float(np.mean(score))
         self.scale = float(np.std(score)) or 1.0
-        if theta is None:
-            process = GaussianProcessRegressor(kernel(), random_state=TRAINING_SEED)
-        else:
-            process = GaussianProcessRegressor(kernel().clone_with_theta(np.asarray(theta)), optimizer=None)
-        with warnings.catch_warnings():
-            # A length scale at its bound is a plain trend, which is a fit and not a fault.
-            warnings.simplefilter("ignore", ConvergenceWarning)
-            self.process = process.fit(x, (score - self.offset) / self.scale)
-        self.theta = self.process.kernel_.theta.tolist()
+        target = (np.asarray(score, dtype=float) - self.offset) / self.scale
+        self.theta = [float(value) for value in (hyperparameters(self.x, target) if theta is None else theta)]
+        if len(self.theta) != 4 or not np.all(np.isfinite(self.theta)):
+            raise SurrogateError(f"the kernel parameters {self.theta} are not four finite numbers")
+        self.matrix = covariance(self.theta, self.x, self.x) + (np.exp(self.theta[3]) + JITTER) * np.eye(len(self.x))
+        self.weights = np.linalg.solve(self.matrix, target)
 
     def __call__(self, x):
         if self.method == "quadratic":
             return features(x) @ self.coefficients
-        return self.offset + self.scale * self.process.predict(x)
+        return self.offset + self.scale * (covariance(self.theta, x, self.x) @ self.weights)
 
     def left_out(self, x, score):
         """The score at each training condition predicted from the others, with the kernel parameters of the
@@ -265,8 +306,7 @@ class Component:
             design = features(x)
             hat = design @ np.linalg.pinv(design)
             return score - (score - hat @ score) / (1 - np.diag(hat))
-        inverse = cho_solve((self.process.L_, True), np.eye(len(x)))
-        return score - self.scale * np.ravel(self.process.alpha_) / np.diag(inverse)
+        return score - self.scale * self.weights / np.diag(np.linalg.inv(self.matrix))
 
 
 class Quantity:
@@ -402,12 +442,12 @@ class ProcessFit:
                                                                        for name, value in predicted.items()})
                 for index in self.inner()}
 
-    def column(self, condition, values):
-        return column_from(self.cell, condition, values, self.states, self.window)
+    def column(self, condition, values, span=None):
+        return column_from(self.cell, condition, values, self.states, self.window, span)
 
-    def predict(self, condition):
+    def predict(self, condition, span=None):
         x = coordinates([condition])
-        return self.column(condition, {name: quantity(x)[0] for name, quantity in self.quantities.items()})
+        return self.column(condition, {name: quantity(x)[0] for name, quantity in self.quantities.items()}, span)
 
     def baseline(self, condition, kind):
         """A baseline on the same representation: linear blending over the triangle of training conditions
@@ -418,6 +458,8 @@ class ProcessFit:
             return self.column(condition, {name: value[index] for name, value in self.values.items()})
         if kind != "linear":
             raise SurrogateError(f"unknown baseline {kind}")
+        from scipy.spatial import Delaunay
+
         triangles = Delaunay(self.x)
         simplex = int(triangles.find_simplex(x)[0])
         if simplex < 0:
@@ -429,7 +471,7 @@ class ProcessFit:
         return self.column(condition, {name: weights @ value[corner] for name, value in self.values.items()})
 
 
-FORMAT = 2
+FORMAT = 3
 
 
 def inputs(kit):
@@ -451,12 +493,14 @@ def inputs(kit):
 
 
 class Surrogate:
-    """A cell's fits at each process corner, with the digests of the files that they stand on."""
+    """A cell's fits at each process corner, with the digests of the files that they stand on and the version of
+    the engine that ran their training sets."""
 
-    def __init__(self, cell, fits, digests, seed=TRAINING_SEED):
+    def __init__(self, cell, fits, digests, engine, seed=TRAINING_SEED):
         self.cell = cell
         self.fits = dict(fits)
         self.digests = digests
+        self.engine = engine
         self.seed = seed
 
     def fit(self, condition):
@@ -469,8 +513,8 @@ class Surrogate:
             raise SurrogateError(str(error)) from None
         return self.fits[condition.process]
 
-    def predict(self, condition):
-        return self.fit(condition).predict(condition)
+    def predict(self, condition, span=None):
+        return self.fit(condition).predict(condition, span)
 
     def baseline(self, condition, kind):
         return self.fit(condition).baseline(condition, kind)
@@ -478,7 +522,7 @@ class Surrogate:
     def save(self, path):
         path = Path(path)
         metadata = {"format": FORMAT, "cell": self.cell.name, "seed": self.seed, "digests": self.digests,
-                    "fits": {}}
+                    "engine": self.engine, "fits": {}}
         arrays = {}
         for process, fit in self.fits.items():
             metadata["fits"][process] = {
@@ -497,20 +541,22 @@ class Surrogate:
         return path
 
     @classmethod
-    def load(cls, path, kit):
-        """Read a saved surrogate, which must stand on the same files as the kit and the decks have now."""
+    def load(cls, path, kit, command="inbisfit build"):
+        """Read a saved surrogate, which must stand on the same files as the kit and the decks have now. command
+        is the build that writes it, which the errors name."""
         path = Path(path)
         if not path.is_file():
-            raise SurrogateError(f"{path} not found: inbisfit build writes it")
+            raise SurrogateError(f"{path} not found: {command} writes it")
         try:
             with np.load(path, allow_pickle=False) as archive:
                 metadata = json.loads(str(archive["metadata"]))
                 cell = kits.cell(metadata["cell"])
                 if metadata["format"] != FORMAT:
-                    raise ValueError(f"format {metadata['format']}")
-                digests, seed = metadata["digests"], metadata["seed"]
+                    raise StaleError(f"{path} is in format {metadata['format']} of an earlier inbisfit, not "
+                                     f"{FORMAT}: build it again with {command}")
+                digests, seed, engine = metadata["digests"], metadata["seed"], str(metadata["engine"])
                 # Refuse a stale file before its fits are built again, which costs a fit per component.
-                _check_digests(path, digests, inputs(kit))
+                _check_digests(path, digests, inputs(kit), command)
                 fits = {}
                 for process, fit in metadata["fits"].items():
                     conditions = [kits.condition(process, iovdd, temperature)
@@ -528,23 +574,23 @@ class Surrogate:
         except (OSError, ValueError, KeyError, TypeError, AttributeError, EOFError, zipfile.BadZipFile,
                 kits.KitError) as error:
             raise SurrogateError(f"{path} is truncated or garbled ({type(error).__name__}: {error}): "
-                                 "build it again with inbisfit build") from None
-        return cls(cell, fits, digests, seed)
+                                 f"build it again with {command}") from None
+        return cls(cell, fits, digests, engine, seed)
 
 
 class StaleError(SurrogateError):
     pass
 
 
-def _check_digests(path, digests, now):
+def _check_digests(path, digests, now, command):
     """Fail unless the saved digests name the same files with the same bytes as now."""
     for role, (name, digest) in digests.items():
         if role not in now or now[role][1] != digest:
             raise StaleError(f"{path} was fitted to another {role} than {now.get(role, [name])[0]}: "
-                             "build it again with inbisfit build")
+                             f"build it again with {command}")
     missing = sorted(set(now) - set(digests))
     if missing:
-        raise StaleError(f"{path} names no digest of the {missing[0]}: build it again with inbisfit build")
+        raise StaleError(f"{path} names no digest of the {missing[0]}: build it again with {command}")
 
 
 def location(folder, cell):

@@ -7,6 +7,7 @@ import numpy as np
 import pytest
 
 from inbisfit import extract, kit as kits, measure, surrogate
+from inbisfit.ibis import write
 from inbisfit.tables import Condition, IVTable, Waveform
 
 LIMITS = Path(__file__).resolve().parents[1] / "signoff" / "sg13g2_io.limits.toml"
@@ -202,11 +203,23 @@ def test_waveform_from_keeps_time_rising_and_drops_the_tail():
     wave = surrogate.waveform_from(times, shares, (0.2, 3.1), [np.log(0.2)], WINDOW, measure.FIXTURE, 3.3)
     assert np.all(np.diff(wave.time) > 0)
     assert wave.time[0] == 0.0 and wave.time[-1] == WINDOW
-    assert wave.time[1:-1] == pytest.approx(measure.LEAD + np.array([0.2, 0.5, 0.5, 0.9, 1.5]) * 0.2e-9, abs=1e-15)
-    assert wave.voltage == pytest.approx([0.2, 0.49, 1.07, 0.925, 1.65, 2.52, 3.1])
+    assert wave.time[1:-1] == pytest.approx(measure.LEAD + np.array([0.2, 0.5, 0.9, 1.5]) * 0.2e-9, abs=1e-15)
+    assert wave.voltage == pytest.approx([0.2, 0.49, 1.07, 1.65, 2.52, 3.1])
     assert (wave.r_fixture, wave.v_fixture) == (measure.FIXTURE, 3.3)
     with pytest.raises(surrogate.SurrogateError):
         surrogate.waveform_from(times, shares[:-1], (0.2, 3.1), [np.log(0.2)], WINDOW, measure.FIXTURE, 3.3)
+
+
+@pytest.mark.parametrize("apart, kept", [(0.9, False), (1.1, True)])
+def test_waveform_from_drops_a_point_within_the_separation(apart, kept):
+    # the second point lies apart times SEPARATION of its time after the first
+    first = measure.LEAD + 0.2e-9
+    second = first * (1 + apart * surrogate.SEPARATION)
+    times = (np.array([first, second, first + 0.1e-9]) - measure.LEAD) / 0.2e-9
+    wave = surrogate.waveform_from(times, [0.3, 0.35, 0.6], (0.0, 1.0), [np.log(0.2)], WINDOW, measure.FIXTURE, 0.0)
+    assert wave.voltage.tolist() == ([0.0, 0.3, 0.35, 0.6, 1.0] if kept else [0.0, 0.3, 0.6, 1.0])
+    # the writer keeps every pair of points apart
+    assert np.all(np.diff(write.written(wave.time)) > 0)
 
 
 TRAINING = surrogate.training_conditions("tt")
@@ -355,7 +368,7 @@ def training_fit():
 
 @pytest.fixture
 def saved(tmp_path, kit, training_fit):
-    model = surrogate.Surrogate(IN, {"tt": training_fit}, surrogate.inputs(kit))
+    model = surrogate.Surrogate(IN, {"tt": training_fit}, surrogate.inputs(kit), "ngspice-45")
     return model, model.save(surrogate.location(tmp_path, IN))
 
 
@@ -364,6 +377,7 @@ def test_save_then_load_keeps_the_predictions(saved, kit):
     loaded = surrogate.Surrogate.load(path, kit)
     assert loaded.fits["tt"].methods == METHODS
     assert loaded.fits["tt"].thetas == model.fits["tt"].thetas
+    assert loaded.engine == "ngspice-45"
     for condition in OFF_GRID:
         before, after = model.predict(condition), loaded.predict(condition)
         assert after.c_comp == pytest.approx(before.c_comp, rel=1e-12, abs=0)
@@ -411,7 +425,7 @@ def test_changed_input_fails_naming_the_file(saved, kit, role, digest):
                                        Condition("tt", 3.3, 1.2, 125.5),
                                        Condition("ff", 3.3, 1.2, 25.0)])
 def test_prediction_outside_the_domain_or_the_processes_fails(training_fit, condition):
-    model = surrogate.Surrogate(IN, {"tt": training_fit}, {})
+    model = surrogate.Surrogate(IN, {"tt": training_fit}, {}, "ngspice-45")
     with pytest.raises(surrogate.SurrogateError):
         model.predict(condition)
 
@@ -474,3 +488,15 @@ def test_left_out_column_that_cannot_be_judged_is_infinitely_far_off():
     assert fit.left_out(4, {}) == pytest.approx(0.0, abs=1e-9)
     assert fit.left_out(4, {"thresholds": np.array([np.nan, 0.6])}) == np.inf
     assert fit.left_out(4, {"thresholds": values["thresholds"][4] * 1.02}) == pytest.approx(0.4)
+
+
+@pytest.mark.parametrize("name, voltage, current, expected", [
+    ("gnd_clamp", -0.005, 1e-6, 0.0), ("gnd_clamp", 0.0, 1e-6, 1e-6), ("gnd_clamp", 0.005, 1e-6, 1e-6),
+    ("gnd_clamp", -0.005, -1e-6, -1e-6), ("power_clamp", -0.005, -1e-6, 0.0), ("power_clamp", 0.0, -1e-6, -1e-6),
+    ("power_clamp", 0.005, -1e-6, -1e-6), ("power_clamp", -0.005, 1e-6, 1e-6)])
+def test_clamp_keeps_no_current_against_its_forward_sense(training_fit, name, voltage, current, expected):
+    # the clamp's own voltage axis, on which both conduct below 0 V
+    values = {key: value[0].copy() for key, value in training_fit.values.items()}
+    values[name][int(np.argmin(np.abs(surrogate.IV_GRID - voltage)))] = np.arcsinh(current / surrogate.CURRENT_SCALE)
+    column = training_fit.column(training_fit.conditions[0], values)
+    assert getattr(column, name).at(voltage) == pytest.approx(expected, rel=1e-9, abs=1e-18)
