@@ -1,20 +1,25 @@
 import argparse
+import math
 import sys
 from pathlib import Path
 
-from . import cost, diode
+from . import cost, diode, model_study
 from .build import BuildError, build
 from .extract import ExtractionError
 from .ibis import check
+from .ibis.read import ReadError
 from .kit import CELLS, Kit, KitError, cell as find_cell
 from .measure import MeasurementError
+from .playback import PlaybackError
 from .ngspice import NgspiceError
+from .request import TEMPERATURES, TOLERANCE, RequestError, write_model
 from .runner import FolderError, Pool, SimulationError, prepare_folder
 from .surrogate import SurrogateError
 from .waveform import FigureError
 
-FAILURES = (BuildError, ExtractionError, FigureError, KitError, MeasurementError, NgspiceError, SimulationError,
-            SurrogateError, cost.CostError, diode.StudyError)
+FAILURES = (BuildError, ExtractionError, FigureError, KitError, MeasurementError, NgspiceError, RequestError,
+            SimulationError, SurrogateError, cost.CostError, diode.StudyError, model_study.StudyError,
+            PlaybackError, ReadError)
 
 
 def _build(arguments):
@@ -22,6 +27,14 @@ def _build(arguments):
     for cell in cells:
         find_cell(cell)
     build(cells, arguments.out, arguments.jobs, arguments.cache, training=not arguments.no_surrogate)
+    return 0
+
+
+def _model(arguments):
+    cell = find_cell(arguments.cell)
+    path, _ = write_model(cell, arguments.build, arguments.supply, arguments.temperature, arguments.tolerance,
+                          arguments.temperature_range, arguments.clip, arguments.out)
+    print(path)
     return 0
 
 
@@ -53,6 +66,8 @@ def _study(arguments):
         lines, flagged, unmeasured = diode.study(pool, folder)
         problems = [f"{len(flagged)} changes above a quarter of their bound"] if flagged else []
         problems += [f"{len(unmeasured)} runs of the sweep that did not complete"] if unmeasured else []
+    elif arguments.topic == "model":
+        lines, problems = model_study.study(Path(arguments.out), arguments.jobs)
     else:
         lines, missed = cost.benchmark(folder / "cost")
         problems = [verdict.line() for verdict in missed]
@@ -77,6 +92,16 @@ def worker_count(text):
     return count
 
 
+def number(text):
+    try:
+        value = float(text)
+    except ValueError:
+        raise argparse.ArgumentTypeError(f"{text!r} is no number") from None
+    if not math.isfinite(value):
+        raise argparse.ArgumentTypeError(f"{text!r} is no finite number")
+    return value
+
+
 def parser():
     top = argparse.ArgumentParser(prog="inbisfit", description="IBIS models of the IHP SG13G2 I/O pads from ngspice")
     commands = top.add_subparsers(dest="command", required=True)
@@ -90,16 +115,38 @@ def parser():
     one.add_argument("--no-surrogate", action="store_true",
                      help="write the models of the three columns only, without the training set and the surrogate")
     one.set_defaults(run=_build)
+    model = commands.add_parser("model", help="write a model at a supply and temperature of your choice from the "
+                                              "surrogate that a build saved")
+    model.add_argument("cell", help="cell name, such as sg13g2_IOPadOut16mA or out16ma")
+    model.add_argument("--supply", type=number, required=True, metavar="V",
+                       help="iovdd of the typ column in V, within 3.0 to 3.6")
+    model.add_argument("--temperature", type=number, required=True, metavar="C",
+                       help="temperature of the typ column in C, within -40 to 125")
+    model.add_argument("--tolerance", type=number, default=TOLERANCE, metavar="PERCENT",
+                       help="supply tolerance in %% of the supply: min lies at the supply less it and max at the "
+                            f"supply plus it (default: {TOLERANCE:g})")
+    model.add_argument("--temperature-range", type=number, nargs=2, default=TEMPERATURES, metavar=("COLD", "HOT"),
+                       help="temperatures of max and min in C (default: "
+                            f"{TEMPERATURES[0]:g} {TEMPERATURES[1]:g})")
+    model.add_argument("--clip", action="store_true",
+                       help="move a column that lies outside the domain to its edge and say so in [Notes], "
+                            "instead of refusing the request")
+    model.add_argument("--build", default="build", help="folder of the build whose surrogate is read (default: build)")
+    model.add_argument("--out", default=None, help="folder for the model (default: BUILD/models)")
+    model.set_defaults(run=_model)
     two = commands.add_parser("check", help="check IBIS files with the project's checker and the peer reader")
     two.add_argument("files", nargs="+")
     two.set_defaults(run=_check)
     three = commands.add_parser("study", help="run a study of the method and write its report")
-    three.add_argument("topic", choices=["diode", "cost"],
+    three.add_argument("topic", choices=["diode", "cost", "model"],
                        help="diode: the effect of the diode transit time on the captures and the open line; "
-                            "cost: the simulation cost benchmark on two cores")
+                            "cost: the simulation cost benchmark on two cores; "
+                            "model: the model command against the build's models, the surrogate and the kit pad, "
+                            "and its speed, from the build in OUT")
     three.add_argument("--out", default="build", help="output folder; the report goes to OUT/study (default: build)")
     three.add_argument("--jobs", type=worker_count, default=None,
-                       help="worker processes of the diode study (default: the cores this process may use)")
+                       help="worker processes of the diode study and of the model study's playback "
+                            "(default: the cores this process may use)")
     three.add_argument("--cache", default=None,
                        help="run cache of the diode study (default: $INBISFIT_CACHE or ~/.cache/inbisfit)")
     three.set_defaults(run=_study)

@@ -1,3 +1,4 @@
+import re
 import tomllib
 from dataclasses import replace
 from pathlib import Path
@@ -190,3 +191,131 @@ def test_bounds_are_the_locked_heldout_rows():
         assert locked, suffix
         assert all(row["figure"].endswith(f".{figure}") for row in locked)
         assert heldout.BOUNDS[figure] == max(row["max"] for row in locked)
+
+
+def values_file(path, rows):
+    lines = ["row,where,value,unit,netlist"] + [f"{row},{where},{value},%,configured" for row, where, value in rows]
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+def all_rows(value="0.5"):
+    with open(LIMITS, "rb") as handle:
+        names = [row["name"] for row in tomllib.load(handle)["spec"] if row["figure"].startswith("heldout_")]
+    return [(name, "tt_3v30_12c", value) for name in names]
+
+
+@pytest.mark.parametrize("first, second, expected", [("1.2", "0.7", ("1.2", "tt_3v03_66c")),
+                                                     ("0.7", "1.2", ("1.2", "ff_3v59_100c"))])
+def test_summary_takes_the_worse_corner_in_both_orders(tmp_path, first, second, expected):
+    rows = all_rows() + [("in_heldout_current", "tt_3v03_66c", first), ("in_heldout_current", "ff_3v59_100c", second)]
+    worst = heldout.worst_of_run(values_file(tmp_path / "values.csv", rows), LIMITS)
+    value, corner, text = worst["sg13g2_IOPadIn", "current_error_pct_of_peak"]
+    assert (text, corner) == expected and value == float(expected[0])
+
+
+@pytest.mark.parametrize("damage, match", [("drop", "holds no value of in_heldout_threshold"),
+                                           ("garble", "in_heldout_threshold at tt_3v30_12c is no number"),
+                                           ("nan", "in_heldout_threshold at tt_3v30_12c is nan")])
+def test_summary_of_a_run_without_a_row_or_with_a_garbled_value_fails(tmp_path, damage, match):
+    rows = [row for row in all_rows() if damage != "drop" or row[0] != "in_heldout_threshold"]
+    if damage != "drop":
+        rows = [(name, where, {"garble": "0.5x", "nan": "nan"}[damage] if name == "in_heldout_threshold" else value)
+                for name, where, value in rows]
+    with pytest.raises(heldout.FigureError, match=match):
+        heldout.worst_of_run(values_file(tmp_path / "values.csv", rows), LIMITS)
+
+
+def test_written_summary_reads_back_in_figure_order(tmp_path):
+    worst = heldout.worst_of_run(values_file(tmp_path / "values.csv", all_rows()), LIMITS)
+    path = tmp_path / "summary.csv"
+    heldout.write_summary(worst, ".ci/run at abc1234", path)
+    found, run = heldout.summary(INOUT, path)
+    assert run == ".ci/run at abc1234"
+    assert list(found) == ["current_error_pct_of_peak", "crossing_error_ratio", "level_error_pct_of_swing",
+                           "c_comp_error_pct"]
+    assert found["crossing_error_ratio"] == (0.5, "tt_3v30_12c")
+
+
+SUMMARY_ROWS = ["sg13g2_IOPadIn,current_error_pct_of_peak,1.09,ss_3v00_m2c,run A",
+                "sg13g2_IOPadIn,c_comp_error_pct,0.0016,ss_3v00_m2c,run A"]
+
+
+@pytest.mark.parametrize("rows, match", [
+    (SUMMARY_ROWS[:1] + ["sg13g2_IOPadIn,c_comp_error_pct,0.0016,ss_3v00_m2c"], "line 3 is garbled"),
+    (SUMMARY_ROWS[:1] + ["sg13g2_IOPadIn,c_comp_error_pct,0.0016,ss_3v00_m2c,run A,more"], "line 3 is garbled"),
+    (SUMMARY_ROWS[:1] + ["sg13g2_IOPadIn,c_comp_error_pct,small,ss_3v00_m2c,run A"], "line 3 holds no number"),
+    (SUMMARY_ROWS[:1] + ["sg13g2_IOPadIn,c_comp_error_pct,inf,ss_3v00_m2c,run A"], "line 3 holds inf"),
+    (SUMMARY_ROWS[:1] + ["sg13g2_IOPadIn,voltage_error,0.1,ss_3v00_m2c,run A"], "line 3 is garbled"),
+    (SUMMARY_ROWS + ["sg13g2_IOPadIn,crossing_error_ratio,0.1,ss_3v00_m2c,run A"], "that it has not or has twice"),
+    (SUMMARY_ROWS + SUMMARY_ROWS[1:], "that it has not or has twice"),
+    (SUMMARY_ROWS[:1] + ["sg13g2_IOPadIn,c_comp_error_pct,0.0016,ss_3v00_m2c,run B"], "from 2 runs"),
+    (["sg13g2_IOPadOut4mA,c_comp_error_pct,0.0016,ss_3v00_m2c,run A"], "holds no held-out figure of sg13g2_IOPadIn"),
+])
+def test_garbled_or_incomplete_summary_fails(tmp_path, rows, match):
+    path = tmp_path / "summary.csv"
+    path.write_text("\n".join([",".join(heldout.SUMMARY_FIELDS)] + rows) + "\n")
+    with pytest.raises(heldout.FigureError, match=match):
+        heldout.summary(IN, path)
+
+
+def test_missing_summary_fails(tmp_path):
+    with pytest.raises(heldout.FigureError, match="can't be read"):
+        heldout.summary(IN, tmp_path / "none.csv")
+
+
+@pytest.mark.parametrize("value, missed", [(2.0, False), (2.002, True)])
+def test_figure_just_past_its_bound_is_a_miss(value, missed):
+    found = {"current_error_pct_of_peak": (value, "ff_3v59_100c"), "c_comp_error_pct": (0.1, "ss_3v00_m2c")}
+    assert heldout.missed(found) == ([("current_error_pct_of_peak", value, "ff_3v59_100c")] if missed else [])
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_misses_come_worst_share_first(order):
+    found = dict(list({"current_error_pct_of_peak": (2.2, "a"), "c_comp_error_pct": (6.0, "b"),
+                       "threshold_error_pct": (5.1, "c")}.items())[::order])
+    assert [name for name, _, _ in heldout.missed(found)] == ["c_comp_error_pct", "current_error_pct_of_peak",
+                                                              "threshold_error_pct"]
+
+
+def test_committed_summary_holds_every_held_out_row_of_the_limits():
+    with open(LIMITS, "rb") as handle:
+        rows = [row["figure"].split(".") for row in tomllib.load(handle)["spec"] if row["figure"].startswith("heldout_")]
+    expected = {(kits.cell(bench.removeprefix("heldout_")).name, figure) for bench, figure in rows}
+    found = set()
+    for cell in kits.CELLS.values():
+        figures, _ = heldout.summary(cell)
+        found |= {(cell.name, figure) for figure in figures}
+    assert found == expected
+
+
+def manual_tables(text):
+    """The rows of each list-table of a manual that follows a line naming a cell, by cell."""
+    found = {}
+    for name, block in re.findall(r"\n(sg13g2_IOPad\w+)\n\n\.\. list-table::\n   :header-rows: 1\n\n(.*?)(?=\n\n|\Z)",
+                                  text, re.S):
+        rows = []
+        for line in block.splitlines():
+            if line.startswith("   * - "):
+                rows.append([line[7:].strip()])
+            elif line.startswith("     - "):
+                rows[-1].append(line[7:].strip())
+        found[name] = rows
+    return found
+
+
+def test_committed_summary_is_what_the_accuracy_manual_gives():
+    text = (Path(__file__).resolve().parents[1] / "doc" / "accuracy.rst").read_text()
+    section = text.split("\nHeld-out conditions\n", 1)[1]
+    labels = {"current, % of peak": "current_error_pct_of_peak", "crossing, share of the time bound":
+              "crossing_error_ratio", "level, % of swing": "level_error_pct_of_swing", "C_comp, %": "c_comp_error_pct",
+              "Vinl and Vinh, %": "threshold_error_pct"}
+    introduction = section.split("\n\n", 2)[1]
+    tables = manual_tables(section)
+    assert set(tables) == set(kits.CELLS)
+    for name, rows in tables.items():
+        figures, run = heldout.summary(kits.cell(name))
+        assert f"the run of {run}" in introduction
+        given = {labels[label]: (value, corner) for label, _, value, corner, *_ in rows[1:]}
+        assert {figure: given[figure] for figure in figures} == {
+            figure: (f"{value:.3f}", corner) for figure, (value, corner) in figures.items()}

@@ -1,7 +1,16 @@
+import contextlib
+import io
+import json
+import os
+import re
+import shutil
+from pathlib import Path
+
 import numpy as np
 import pytest
 
-from inbisfit import build as builds, extract, heldout, kit as kits, measure, surrogate
+from inbisfit import build as builds, cli, extract, heldout, kit as kits, measure, model_study, request, surrogate
+from inbisfit.ibis import check
 from inbisfit.runner import Pool
 
 pytestmark = pytest.mark.ngspice
@@ -38,24 +47,101 @@ def test_left_out_condition_against_a_second_simulation(kit, tmp_path):
     assert heldout.share_of_bound(figures) < 1
 
 
-def test_build_fits_and_saves_a_surrogate(kit, tmp_path, monkeypatch, capsys):
-    # corners and centre alone, so that the test runs 5 conditions a process corner
-    monkeypatch.setattr(surrogate, "training_conditions",
-                        lambda process, size=None: grid(process)[:4] + grid(process)[8:])
-    monkeypatch.setattr(surrogate, "MAXIMUM_SIZE", surrogate.TRAINING_SIZE)
-    paths = builds.build(["in"], tmp_path / "out", jobs=2, cache=tmp_path / "cache")
+def small_training(process, size=None):
+    """The corners and centre of the domain and the build's column at this process, 5 or 6 conditions."""
+    column = next(condition for condition in kits.column_conditions().values() if condition.process == process)
+    return list(dict.fromkeys(grid(process)[:4] + grid(process)[8:] + [column]))
+
+
+@pytest.fixture(scope="module")
+def small_build(tmp_path_factory):
+    """A build of the In pad with small training sets, its folder and what it printed."""
+    folder = tmp_path_factory.mktemp("small")
+    printed = io.StringIO()
+    with pytest.MonkeyPatch.context() as patch:
+        for name in ("PDK_ROOT", "PDK"):
+            patch.setenv(name, os.environ.get(name, ""))
+        patch.setattr(surrogate, "training_conditions", small_training)
+        patch.setattr(surrogate, "MAXIMUM_SIZE", surrogate.TRAINING_SIZE)
+        with contextlib.redirect_stderr(printed):
+            paths = builds.build(["in"], folder / "out", jobs=2, cache=folder / "cache")
+    return folder / "out", paths, printed.getvalue()
+
+
+def test_build_fits_and_saves_a_surrogate(kit, small_build):
+    out, paths, err = small_build
     assert [path.name for path in paths] == ["sg13g2_iopadin.ibs"]
-    saved = surrogate.location(tmp_path / "out", kits.cell("in"))
+    saved = surrogate.location(out, kits.cell("in"))
     model = surrogate.Surrogate.load(saved, kit)
     assert sorted(model.fits) == sorted(kits.PROCESSES)
-    assert all(len(fit.conditions) == 5 for fit in model.fits.values())
+    sizes = {"tt": 6, "ss": 5, "ff": 5}
+    assert {process: len(fit.conditions) for process, fit in model.fits.items()} == sizes
     column = model.predict(kits.condition("ss", 3.2, 30.0))
     assert column.vinl < column.vinh and column.c_comp > 0
     assert column.gnd_clamp.at(-1.0) < 0 < column.power_clamp.at(-1.0)
-    err = capsys.readouterr().err
-    # 5 conditions at each process corner and the typ column
+    # the corners and centre at each process corner and the typ column
     assert "1 cell(s) at 16 conditions took" in err
-    assert f"{tmp_path / 'out'}: 64 runs simulated, 0 from the cache" in err
+    assert f"{out}: 64 runs simulated, 0 from the cache" in err
     assert "done, 0 left:" in err
-    for process in kits.PROCESSES:
-        assert f"{saved}: {process} from 5 conditions, leave-one-out worst" in err
+    for process, size in sizes.items():
+        assert f"{saved}: {process} from {size} conditions, leave-one-out worst" in err
+
+
+def test_model_at_the_build_columns_equals_the_simulated_model(kit, small_build, tmp_path):
+    out, paths, _ = small_build
+    cell = kits.cell("in")
+    arguments = (3.3, 25.0, model_study.column_tolerance(), kits.TEMPERATURE_RANGE)
+    path, _ = request.write_model(cell, out, *arguments, out=tmp_path, kit=kit)
+    chosen = request.placements(*arguments)
+    _, simulated = model_study.written_columns(paths[0], chosen)
+    _, predicted = model_study.written_columns(path, chosen)
+    for name in chosen:
+        assert heldout.share_of_bound(heldout.figures(cell, simulated[name], predicted[name])) <= 1, name
+    assert check.check_file(path) == [] and check.peer_messages(path.read_text()) == []
+
+
+def test_model_at_a_held_out_corner_equals_the_prediction_there(kit, small_build, tmp_path):
+    out, _, _ = small_build
+    cell = kits.cell("in")
+    model = surrogate.Surrogate.load(surrogate.location(out, cell), kit)
+    for corner, (column, iovdd, temperature) in model_study.HELD_OUT.items():
+        arguments = model_study.held_out_request(column, iovdd, temperature)
+        path, _ = request.write_model(cell, out, *arguments, out=tmp_path, kit=kit)
+        chosen = request.placements(*arguments)
+        _, written = model_study.written_columns(path, chosen)
+        condition = chosen[column].condition
+        assert model_study.written_share(cell, model.predict(condition), written[column]) <= 1, corner
+
+
+def test_clipped_model_names_the_request_and_passes_both_readers(small_build, tmp_path, capsys):
+    out, _, _ = small_build
+    status = cli.main(["model", "in", "--supply", "3.1", "--temperature", "130", "--clip", "--build", str(out),
+                       "--out", str(tmp_path)])
+    assert status == 0
+    path = Path(capsys.readouterr().out.strip())
+    assert path == tmp_path / "sg13g2_iopadin_3p1v_130c.ibs"
+    text = path.read_text()
+    notes = " ".join(text.split("[Notes]", 1)[1].split("[Disclaimer]", 1)[0].split())
+    assert "typ: tt, iovdd 3.1 V, vdd 1.12 V, 125 C." in notes
+    assert "min: ss, iovdd 3 V, vdd 1.08 V, 125 C." in notes
+    assert ("typ: the request gives iovdd 3.1 V and 130 C, outside the domain, and --clip moved it to the "
+            "condition above.") in notes
+    assert "min: the request gives iovdd 2.945 V and 125 C" in notes
+    assert "Made by: inbisfit model sg13g2_IOPadIn --supply 3.1 --temperature 130 --tolerance 5" in notes
+    assert check.check_file(path) == [] and check.peer_messages(text) == []
+
+
+def test_stale_surrogate_names_the_build_that_writes_it_again(kit, small_build, tmp_path):
+    out, _, _ = small_build
+    copy = tmp_path / "build"
+    shutil.copytree(out / "surrogate", copy / "surrogate")
+    path = surrogate.location(copy, kits.cell("in"))
+    with np.load(path) as archive:
+        arrays = {name: archive[name] for name in archive.files}
+    metadata = json.loads(str(arrays.pop("metadata")))
+    metadata["digests"]["netlist"][1] = "0" * 64
+    np.savez_compressed(path, metadata=np.array(json.dumps(metadata)), **arrays)
+    with pytest.raises(surrogate.SurrogateError, match=re.escape(
+            f"build it again with inbisfit build sg13g2_IOPadIn --out {copy}")):
+        request.write_model(kits.cell("in"), copy, 3.3, 25.0, kit=kit)
+    assert not (copy / "models").exists()

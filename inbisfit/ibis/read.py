@@ -1,6 +1,6 @@
 import math
 
-from ..tables import COLUMNS, IVTable, Waveform
+from ..tables import COLUMNS, Column, IVTable, Waveform
 from .parse import read_text
 
 TABLES = {"pulldown": "pulldown", "pullup": "pullup", "gnd clamp": "gnd_clamp", "power clamp": "power_clamp"}
@@ -72,3 +72,18 @@ def _columns(table):
     if not rows or any(row is None or row["x"] is None or not math.isfinite(row["x"]) for row in rows):
         raise ReadError(f"the table on line {table.line} has a row that could not be read")
     return {column: ([row["x"] for row in rows], [row[column] for row in rows]) for column in COLUMNS}
+
+
+def column(model, name, condition):
+    """One column of a model that read_model gave, as the Column of a build at condition, with its waveforms of
+    each edge in the order of their fixture voltage, ground first."""
+    waves = {"rising": [], "falling": []}
+    for edge, by_column in model["waveforms"]:
+        if edge not in waves:
+            raise ReadError(f"a waveform of the edge {edge}")
+        waves[edge].append(by_column[name])
+    for edge, found in waves.items():
+        found.sort(key=lambda wave: wave.v_fixture)
+    thresholds = {key: by_column[name] for key, by_column in model["thresholds"].items()}
+    return Column(condition, **{key: by_column[name] for key, by_column in model["tables"].items()}, **waves,
+                  c_comp=model["c_comp"][name], **thresholds)
