@@ -3,7 +3,7 @@ import math
 import sys
 from pathlib import Path
 
-from . import cost, diode, model_study
+from . import cost, diode, heldout, model_study
 from .build import BuildError, build
 from .extract import ExtractionError
 from .ibis import check
@@ -18,8 +18,8 @@ from .surrogate import SurrogateError
 from .waveform import FigureError
 
 FAILURES = (BuildError, ExtractionError, FigureError, KitError, MeasurementError, NgspiceError, RequestError,
-            SimulationError, SurrogateError, cost.CostError, diode.StudyError, model_study.StudyError,
-            PlaybackError, ReadError)
+            SimulationError, SurrogateError, cost.CostError, diode.StudyError, heldout.FigureError,
+            model_study.StudyError, PlaybackError, ReadError)
 
 
 def _build(arguments):

@@ -177,32 +177,36 @@ def write_summary(worst, run, path=SUMMARY):
 
 
 def figure_names(cell):
-    """The held-out figures that a cell has."""
+    """The held-out figures of a cell that rows of the locked limits gate. The bench of InOut30mA prints a
+    threshold figure too, which no row gates."""
     names = ["current_error_pct_of_peak"]
     if cell.output:
         names += ["crossing_error_ratio", "level_error_pct_of_swing"]
     names.append("c_comp_error_pct")
-    if cell.receiver:
+    if cell.receiver and not cell.output:
         names.append("threshold_error_pct")
     return names
 
 
 def summary(cell, path=None):
     """The worst held-out figures of one cell as the summary file (default SUMMARY) gives them, name to (value,
-    corner), in the order of figure_names, and the run that made them. worst_of_run has proved that the file
-    holds every held-out row of the limits."""
+    corner) in the order of figure_names, and the run that made them."""
     path = path or SUMMARY
     try:
-        with open(path, newline="") as handle:
-            lines = [line for line in handle if not line.startswith("#")]
+        text = Path(path).read_text()
     except OSError as error:
         raise FigureError(f"the held-out summary {path} can't be read: {error.strerror}") from None
-    reader = csv.DictReader(lines)
-    if reader.fieldnames != SUMMARY_FIELDS:
+    lines = [(number, line) for number, line in enumerate(text.splitlines(), start=1)
+             if line.strip() and not line.startswith("#")]
+    if not lines or next(csv.reader([lines[0][1]])) != SUMMARY_FIELDS:
         raise FigureError(f"{path} does not have the columns {', '.join(SUMMARY_FIELDS)}")
     found, runs = {}, set()
-    for number, record in enumerate(reader, start=2):
-        if None in record or None in record.values() or record["figure"] not in BOUNDS:
+    for number, line in lines[1:]:
+        fields = next(csv.reader([line]))
+        if len(fields) != len(SUMMARY_FIELDS):
+            raise FigureError(f"{path}: line {number} is garbled")
+        record = dict(zip(SUMMARY_FIELDS, fields))
+        if record["figure"] not in BOUNDS:
             raise FigureError(f"{path}: line {number} is garbled")
         try:
             value = float(record["value"])
@@ -216,11 +220,27 @@ def summary(cell, path=None):
                                   "or has twice")
             found[record["figure"]] = (value, record["corner"])
             runs.add(record["run"])
-    if not found:
-        raise FigureError(f"{path} holds no held-out figure of {cell.name}")
+    missing = [name for name in figure_names(cell) if name not in found]
+    if missing:
+        raise FigureError(f"{path} holds no held-out {', '.join(missing)} of {cell.name}")
     if len(runs) != 1:
         raise FigureError(f"{path} gives the held-out figures of {cell.name} from {len(runs)} runs")
-    return {name: found[name] for name in figure_names(cell) if name in found}, runs.pop()
+    return {name: found[name] for name in figure_names(cell)}, runs.pop()
+
+
+def compare_summary(worst, path=None):
+    """The differences between the worst figures of a run and those of the summary file, one line each."""
+    differences = []
+    for cell in CELLS.values():
+        found, _ = summary(cell, path)
+        for name, (value, corner) in found.items():
+            measured, where, text = worst.get((cell.name, name), (None, None, None))
+            if (measured, where) != (value, corner):
+                differences.append(f"{cell.name} {name}: the run gives {text} at {where}, the summary {value:g} at "
+                                   f"{corner}")
+    extra = sorted(set(worst) - {(cell.name, name) for cell in CELLS.values() for name in figure_names(cell)})
+    differences += [f"{cell} {name}: the run gives a figure that the summary lacks" for cell, name in extra]
+    return differences
 
 
 def missed(found):
@@ -230,14 +250,26 @@ def missed(found):
 
 
 def main(arguments):
+    usage = ("usage: python -m inbisfit.heldout VALUES_CSV LIMITS_TOML RUN\n"
+             "       python -m inbisfit.heldout --check VALUES_CSV LIMITS_TOML\n"
+             f"writes the worst held-out figures of a sign-off run to {SUMMARY}, or checks that it holds them")
+    check = arguments[:1] == ["--check"]
     if len(arguments) != 3:
-        raise SystemExit("usage: python -m inbisfit.heldout VALUES_CSV LIMITS_TOML RUN\n"
-                         "writes the worst held-out figures of a sign-off run to " + str(SUMMARY))
-    values, limits, run = arguments
+        raise SystemExit(usage)
     try:
-        write_summary(worst_of_run(values, limits), run)
-    except (OSError, FigureError) as error:
+        if check:
+            differences = compare_summary(worst_of_run(*arguments[1:]))
+        else:
+            write_summary(worst_of_run(*arguments[:2]), arguments[2])
+    except (OSError, FigureError, tomllib.TOMLDecodeError, KeyError) as error:
         raise SystemExit(f"inbisfit.heldout: {error}") from None
+    if check:
+        for line in differences:
+            print(f"inbisfit.heldout: {line}", file=sys.stderr)
+        if differences:
+            raise SystemExit(f"inbisfit.heldout: {SUMMARY} does not hold the figures of this run: generate it again")
+        print(f"{SUMMARY} holds the figures of this run", file=sys.stderr)
+        return
     print(f"{SUMMARY} written", file=sys.stderr)
 
 

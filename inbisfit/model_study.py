@@ -18,6 +18,9 @@ NEW_TEMPERATURE = 70.0
 # one held-out corner of the locked limits at each process corner, and the column that lies there
 HELD_OUT = {"tt_3v30_12c": ("typ", 3.3, 12.0), "ss_3v36_16c": ("min", 3.36, 16.0), "ff_3v36_57c": ("max", 3.36, 57.0)}
 SPEED_GOAL = 100.0
+# typ conditions from edge to edge of the domain that the default tolerance of 5% leaves
+GRID_SUPPLIES = (3.16, 3.3, 3.42)
+GRID_TEMPERATURES = (-40.0, 42.5, 125.0)
 # the specification's bound of the playback time rows
 PLAYBACK_BOUND = 1.0
 
@@ -113,6 +116,20 @@ def held_out(cell, folder, out, kit, model):
     return found
 
 
+def grid(folder, out, kit):
+    """Write a model of every cell at each condition of the grid, and give the requests that were refused with
+    their reasons."""
+    refused = []
+    for cell in kits.CELLS.values():
+        for supply in GRID_SUPPLIES:
+            for temperature in GRID_TEMPERATURES:
+                try:
+                    request.write_model(cell, folder, supply, temperature, out=out, kit=kit)
+                except request.RequestError as error:
+                    refused.append(f"{cell.name} at {supply:g} V {temperature:g} C: {error}")
+    return refused
+
+
 def timed_command(cell, folder, out):
     """The wall time of the model command at the new condition, run as a user runs it."""
     command = [sys.executable, "-m", "inbisfit", "model", cell.name, "--supply", f"{NEW_SUPPLY:g}",
@@ -142,7 +159,8 @@ def study(folder, jobs=None, kit=None):
     lines.append(f"{'cell':26}{'typ':>8}{'min':>8}{'max':>8}" + "".join(f"{corner:>14}" for corner in HELD_OUT))
     for cell in kits.CELLS.values():
         at_columns = training(cell, folder, out, kit)
-        model = surrogate.Surrogate.load(surrogate.location(folder, cell), kit, f"inbisfit build {cell.name}")
+        model = surrogate.Surrogate.load(surrogate.location(folder, cell), kit,
+                                         f"inbisfit build {cell.name} --out {folder}")
         at_corners = held_out(cell, folder, out, kit, model)
         lines.append(f"{cell.name:26}" + "".join(f"{at_columns[name][0]:8.4f}" for name in at_columns)
                      + "".join(f"{at_corners[corner]:14.4f}" for corner in HELD_OUT))
@@ -153,6 +171,15 @@ def study(folder, jobs=None, kit=None):
             if value > 1:
                 problems.append(f"{cell.name} at {corner} is {value:.3f} of the writer's tolerance off the "
                                 "prediction")
+
+    refused = grid(folder, work / "grid", kit)
+    lines += ["", f"Models with the default tolerance and temperature range at {len(GRID_SUPPLIES)} x "
+                  f"{len(GRID_TEMPERATURES)} conditions of each cell, typ at iovdd "
+                  + ", ".join(f"{supply:g}" for supply in GRID_SUPPLIES) + " V and "
+                  + ", ".join(f"{temperature:g}" for temperature in GRID_TEMPERATURES)
+                  + f" C: {len(refused)} refused"]
+    lines += [f"  {item}" for item in refused]
+    problems += [f"a model was refused: {item}" for item in refused]
 
     cell = kits.cell(NEW_CELL)
     chosen = request.placements(NEW_SUPPLY, NEW_TEMPERATURE)
@@ -174,18 +201,19 @@ def study(folder, jobs=None, kit=None):
     lines += ["", f"{cell.name} at a new condition, {path.name}:", ""]
     for name, placement in chosen.items():
         lines.append(f"{name}: {placement.condition.label()}")
-    lines += ["", f"model command: {command_seconds:.3f} s as a command, {work_seconds:.3f} s of it after the start "
-                  "of Python and its imports",
+    lines += ["", f"model command: {command_seconds:.3f} s as a command, and {work_seconds:.3f} s for the same model "
+                  "again in a process that has started and imported the package",
               f"three columns simulated: {direct_seconds:.1f} s on one worker, {pool.seconds:.1f} CPU s of ngspice, "
               f"{pool.misses} runs",
-              f"ratio: {ratio:.1f}, goal {SPEED_GOAL:g}, {'met' if ratio >= SPEED_GOAL else 'missed'}",
+              f"ratio: {ratio:.1f}, goal {SPEED_GOAL:g}, "
+              + ("met" if ratio >= SPEED_GOAL else "missed, which the study reports and does not fail on"),
               "", f"{'column':8}{'current %':>11}{'crossing':>10}{'level %':>9}{'C_comp %':>10}{'share':>7}"]
     for name in chosen:
         direct = extract.column(cell, raws[name], chosen[name].condition.iovdd)
         value, figures = share(cell, direct, written[name])
-        lines.append(f"{name:8}{figures['current_error_pct_of_peak'][0]:11.3f}{figures['crossing_error_ratio'][0]:10.3f}"
-                     f"{figures['level_error_pct_of_swing'][0]:9.3f}{figures['c_comp_error_pct'][0]:10.3f}"
-                     f"{value:7.3f}")
+        lines.append(f"{name:8}" + "".join(f"{figures[figure][0]:{width}.3f}" for figure, width in (
+            ("current_error_pct_of_peak", 11), ("crossing_error_ratio", 10), ("level_error_pct_of_swing", 9),
+            ("c_comp_error_pct", 10))) + f"{value:7.3f}")
         if value > 1:
             problems.append(f"{cell.name} {name} at the new condition is {value:.3f} of its held-out bound")
     lines += ["", f"Playback against the kit pad at the new condition, crossing ratio and voltage error in % of the "

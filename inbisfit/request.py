@@ -58,10 +58,11 @@ def placements(supply, temperature, tolerance=TOLERANCE, temperatures=TEMPERATUR
         raise RequestError(f"the supply tolerance of {tolerance:g}% is not from 0 up to 100%")
     if cold > hot:
         raise RequestError(f"the temperature range from {cold:g} to {hot:g} C runs backwards")
-    # Round the supplies to 1 uV, so that a tolerance that reaches a limit of the domain is not refused by a
-    # rounding error of the product.
-    supplies = {"typ": supply, "min": round(supply * (1 - tolerance / 100), 6),
+    # Round the supplies to 1 uV and the temperatures to 1 mC, so that a tolerance that reaches a limit of the
+    # domain is not refused by a rounding error of the product.
+    supplies = {"typ": round(supply, 6), "min": round(supply * (1 - tolerance / 100), 6),
                 "max": round(supply * (1 + tolerance / 100), 6)}
+    temperature, cold, hot = (round(value, 3) for value in (temperature, cold, hot))
     low, high = kits.IOVDD_RANGE
     coldest, hottest = kits.TEMPERATURE_RANGE
     result = {}
@@ -81,13 +82,14 @@ def placements(supply, temperature, tolerance=TOLERANCE, temperatures=TEMPERATUR
     return result
 
 
-def stem(cell, supply, temperature):
-    """The file name of a requested model without its extension, with the typ supply to 1 mV and the typ
+def stem(cell, condition):
+    """The file name of a model without its extension, with the supply of its typ condition to 1 mV and the
     temperature to 0.1 C."""
     def spelled(value):
-        return f"{value:g}".replace("-", "m").replace(".", "p")
+        # Add 0.0 so that a value that rounds to -0 is spelled 0.
+        return f"{value + 0.0:g}".replace("-", "m").replace(".", "p")
 
-    return f"{cell.name.lower()}_{spelled(round(supply, 3))}v_{spelled(round(temperature, 1))}c"
+    return f"{cell.name.lower()}_{spelled(round(condition.iovdd, 3))}v_{spelled(round(condition.temperature, 1))}c"
 
 
 def held_out_lines(cell, found, run):
@@ -150,7 +152,7 @@ def write_model(cell, folder, supply, temperature, tolerance=TOLERANCE, temperat
     columns = {column: model.predict(placement.condition, span) for column, placement in chosen.items()}
     data = builds.model_data(cell, columns, kit, model.engine,
                              command_line(cell, supply, temperature, tolerance, temperatures, clip),
-                             origin(cell, chosen, model, found, run), stem(cell, supply, temperature))
+                             origin(cell, chosen, model, found, run), stem(cell, chosen["typ"].condition))
     try:
         text = write.write_model(data)
     except ValueError as error:
@@ -161,8 +163,17 @@ def write_model(cell, folder, supply, temperature, tolerance=TOLERANCE, temperat
     if messages:
         raise RequestError(f"the model of {cell.name} fails its checks and was not written: " + "; ".join(messages))
     models = prepare_folder(folder / "models" if out is None else out, "model folder")
-    path = models / data.file_name
-    partial = path.with_name(path.name + ".part")
-    partial.write_text(text, encoding="ascii", newline="\n")
-    partial.replace(path)
+    path = store(models / data.file_name, text)
     return path, time.perf_counter() - started
+
+
+def store(path, text):
+    """Write text to path through a partial file, which a failure removes."""
+    partial = path.with_name(path.name + ".part")
+    try:
+        partial.write_text(text, encoding="ascii", newline="\n")
+        partial.replace(path)
+    except OSError as error:
+        partial.unlink(missing_ok=True)
+        raise RequestError(f"{path} can't be written: {error.strerror or error}") from None
+    return path

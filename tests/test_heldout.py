@@ -238,7 +238,8 @@ def test_written_summary_reads_back_in_figure_order(tmp_path):
 
 
 SUMMARY_ROWS = ["sg13g2_IOPadIn,current_error_pct_of_peak,1.09,ss_3v00_m2c,run A",
-                "sg13g2_IOPadIn,c_comp_error_pct,0.0016,ss_3v00_m2c,run A"]
+                "sg13g2_IOPadIn,c_comp_error_pct,0.0016,ss_3v00_m2c,run A",
+                "sg13g2_IOPadIn,threshold_error_pct,0.0897,ff_3v36_57c,run A"]
 
 
 @pytest.mark.parametrize("rows, match", [
@@ -249,13 +250,20 @@ SUMMARY_ROWS = ["sg13g2_IOPadIn,current_error_pct_of_peak,1.09,ss_3v00_m2c,run A
     (SUMMARY_ROWS[:1] + ["sg13g2_IOPadIn,voltage_error,0.1,ss_3v00_m2c,run A"], "line 3 is garbled"),
     (SUMMARY_ROWS + ["sg13g2_IOPadIn,crossing_error_ratio,0.1,ss_3v00_m2c,run A"], "that it has not or has twice"),
     (SUMMARY_ROWS + SUMMARY_ROWS[1:], "that it has not or has twice"),
-    (SUMMARY_ROWS[:1] + ["sg13g2_IOPadIn,c_comp_error_pct,0.0016,ss_3v00_m2c,run B"], "from 2 runs"),
-    (["sg13g2_IOPadOut4mA,c_comp_error_pct,0.0016,ss_3v00_m2c,run A"], "holds no held-out figure of sg13g2_IOPadIn"),
+    (SUMMARY_ROWS[:2] + ["sg13g2_IOPadIn,threshold_error_pct,0.0897,ff_3v36_57c,run B"], "from 2 runs"),
+    (["sg13g2_IOPadOut4mA,c_comp_error_pct,0.0016,ss_3v00_m2c,run A"],
+     "holds no held-out current_error_pct_of_peak, c_comp_error_pct, threshold_error_pct of sg13g2_IOPadIn"),
+    (SUMMARY_ROWS[:2], "holds no held-out threshold_error_pct of sg13g2_IOPadIn"),
+    (SUMMARY_ROWS, None),
 ])
 def test_garbled_or_incomplete_summary_fails(tmp_path, rows, match):
+    # The comment line counts, so that a message names the line of the file.
     path = tmp_path / "summary.csv"
-    path.write_text("\n".join([",".join(heldout.SUMMARY_FIELDS)] + rows) + "\n")
-    with pytest.raises(heldout.FigureError, match=match):
+    path.write_text("\n".join(["# a comment", ",".join(heldout.SUMMARY_FIELDS)] + rows) + "\n")
+    if match is None:
+        assert list(heldout.summary(IN, path)[0]) == heldout.figure_names(IN)
+        return
+    with pytest.raises(heldout.FigureError, match=match.replace("line 3", "line 4")):
         heldout.summary(IN, path)
 
 
@@ -319,3 +327,23 @@ def test_committed_summary_is_what_the_accuracy_manual_gives():
         given = {labels[label]: (value, corner) for label, _, value, corner, *_ in rows[1:]}
         assert {figure: given[figure] for figure in figures} == {
             figure: (f"{value:.3f}", corner) for figure, (value, corner) in figures.items()}
+
+
+def test_run_whose_figures_differ_from_the_summary_is_named(tmp_path):
+    path = tmp_path / "summary.csv"
+    worst = heldout.worst_of_run(values_file(tmp_path / "values.csv", all_rows()), LIMITS)
+    heldout.write_summary(worst, ".ci/run at abc1234", path)
+    assert heldout.compare_summary(worst, path) == []
+    changed = heldout.worst_of_run(values_file(tmp_path / "other.csv", all_rows()[:-1] + [
+        (all_rows()[-1][0], "ff_3v16_m30c", "0.5")]), LIMITS)
+    differences = heldout.compare_summary(changed, path)
+    assert len(differences) == 1 and "the run gives 0.5 at ff_3v16_m30c, the summary 0.5 at tt_3v30_12c" in \
+        differences[0]
+
+
+def test_gated_figures_are_the_held_out_rows_of_the_limits():
+    with open(LIMITS, "rb") as handle:
+        rows = {tuple(row["figure"].split(".")) for row in tomllib.load(handle)["spec"]
+                if row["figure"].startswith("heldout_")}
+    assert rows == {(f"heldout_{cell.short}", name) for cell in kits.CELLS.values()
+                    for name in heldout.figure_names(cell)}

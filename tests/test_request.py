@@ -83,14 +83,28 @@ def test_garbled_request_is_refused(arguments, match):
     (3.2, 70.0, "sg13g2_iopadout16ma_3p2v_70c"),
     (3.0, -40.0, "sg13g2_iopadout16ma_3v_m40c"),
     (3.3456, -12.345, "sg13g2_iopadout16ma_3p346v_m12p3c"),
+    (3.3, -0.04, "sg13g2_iopadout16ma_3p3v_0c"),
 ])
 def test_file_stem_names_the_typ_condition(supply, temperature, stem):
-    assert request.stem(OUT16, supply, temperature) == stem
+    assert request.stem(OUT16, kits.condition("tt", supply, temperature)) == stem
+
+
+def test_clipped_file_stem_names_the_condition_used():
+    found = request.placements(3.7, 1e6, clip=True)
+    assert request.stem(OUT16, found["typ"].condition) == "sg13g2_iopadout16ma_3p6v_125c"
 
 
 def test_longest_file_name_fits_the_writer():
     longest = max(kits.CELLS.values(), key=lambda cell: len(cell.name))
-    assert len(request.stem(longest, 3.3333, -33.33) + ".ibs") <= 40
+    assert len(request.stem(longest, kits.condition("tt", 3.3333, -33.33)) + ".ibs") <= 40
+
+
+@pytest.mark.parametrize("supply, temperature", [(3.6000004, 25.0), (3.3, 125.0000004), (2.9999996, -40.0000004)])
+def test_request_within_rounding_of_a_limit_lies_on_it(supply, temperature):
+    found = request.placements(supply, temperature, 0.0, (temperature, temperature))
+    assert {(placement.condition.iovdd, placement.condition.temperature) for placement in found.values()} == {
+        (round(supply, 6), round(temperature, 3))}
+    assert not any(placement.clipped for placement in found.values())
 
 
 def test_notes_give_the_clipped_request_and_the_held_out_figures():
@@ -204,8 +218,7 @@ def test_study_requests_put_one_column_on_each_of_its_held_out_corners(corner):
     condition = found[column].condition
     assert (condition.process, condition.iovdd, condition.vdd, condition.temperature) == (
         limits["process"], limits["params"]["iovdd"], limits["vdd"], limits["temp"])
-    assert all(row["name"] != corner or corner in row["corners"] for row in locked()["spec"]
-               if row["name"].endswith("_heldout_current"))
+    assert all(corner in row["corners"] for row in locked()["spec"] if row["name"].endswith("_heldout_current"))
 
 
 def test_study_new_condition_is_neither_trained_nor_held_out():
@@ -256,3 +269,27 @@ def test_written_share_with_a_missing_table_or_waveform_fails(side):
         pair = (damaged, whole) if side == "predicted" else (whole, damaged)
         with pytest.raises(model_study.StudyError):
             model_study.written_share(OUT16, *pair)
+
+
+def test_study_grid_lies_inside_the_domain_with_the_default_tolerance():
+    for supply in model_study.GRID_SUPPLIES:
+        for temperature in model_study.GRID_TEMPERATURES:
+            found = request.placements(supply, temperature)
+            assert not any(placement.clipped for placement in found.values())
+    with pytest.raises(request.RequestError):
+        request.placements(min(model_study.GRID_SUPPLIES) - 0.01, 25.0)
+    with pytest.raises(request.RequestError):
+        request.placements(max(model_study.GRID_SUPPLIES) + 0.01, 25.0)
+
+
+def test_model_that_can_not_be_written_leaves_no_file(tmp_path, monkeypatch):
+    path = tmp_path / "models" / "sg13g2_iopadin.ibs"
+    path.parent.mkdir()
+
+    def refuse(self, text, **arguments):
+        raise OSError(28, "No space left on device")
+
+    monkeypatch.setattr(Path, "write_text", refuse)
+    with pytest.raises(request.RequestError, match="can't be written: No space left on device"):
+        request.store(path, "text")
+    assert list(path.parent.iterdir()) == []

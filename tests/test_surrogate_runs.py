@@ -119,7 +119,7 @@ def test_clipped_model_names_the_request_and_passes_both_readers(small_build, tm
                        "--out", str(tmp_path)])
     assert status == 0
     path = Path(capsys.readouterr().out.strip())
-    assert path == tmp_path / "sg13g2_iopadin_3p1v_130c.ibs"
+    assert path == tmp_path / "sg13g2_iopadin_3p1v_125c.ibs"
     text = path.read_text()
     notes = " ".join(text.split("[Notes]", 1)[1].split("[Disclaimer]", 1)[0].split())
     assert "typ: tt, iovdd 3.1 V, vdd 1.12 V, 125 C." in notes
