@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-This table records each finding on the plan, the fix and what covers it. The findings R1 to R10 come from the review of the first plan. S1 to S3 are the cases of the second review of the plan, each run here as the shortest simulation that shows it. F1 to F5 come from the review of the changed plan, which took the fix of S1 into the design. R11 to R16 come from the review of the plan after the first landing, and R17 from the review after the six cells. R18 to R21 come from the diode study and from one fresh reviewer's reading of the plan that it changed. R22 to R30 come from building playback and from one fresh reviewer's reading of its changed plan. R31 and R32 come from the review after playback, which timed the build and tried the command line as a new user would. R34 to R37 come from building the surrogate, R38 to R54 from one fresh reviewer's reading of its changed plan, and R55 from timing its build in .ci/run.
+This table records each finding on the plan, the fix and what covers it. The findings R1 to R10 come from the review of the first plan. S1 to S3 are the cases of the second review of the plan, each run here as the shortest simulation that shows it. F1 to F5 come from the review of the changed plan, which took the fix of S1 into the design. R11 to R16 come from the review of the plan after the first landing, and R17 from the review after the six cells. R18 to R21 come from the diode study and from one fresh reviewer's reading of the plan that it changed. R22 to R30 come from building playback and from one fresh reviewer's reading of its changed plan. R31 and R32 come from the review after playback, which timed the build and tried the command line as a new user would. R34 to R37 come from building the surrogate, R38 to R54 from one fresh reviewer's reading of its changed plan, and R55 from timing its build in .ci/run. R56 to R61 come from building the model command.
 
 A finding is covered when its test or run exists and passes. An open finding names the part whose build covers it and stands on ``signoff/pending`` until then.
 
@@ -61,7 +61,7 @@ First plan
      - A request at 3.3 V with 10% tolerance silently reaches 3.0 and 3.6 V, and a min/max order rule rejects every clamp table.
      - medium
      - A condition outside the domain is refused. The order rule covers drive currents and timing only.
-     - Covered for the refusal by test_cli and for the order rule by test_ibis_check (test_clamps_are_not_ordered, with these clamp values, and the drive, ramp and waveform order in both senses). The clip option belongs to the model command, which comes with the surrogate.
+     - Covered for the refusal of a condition by test_cli, for the refusal and the clip option of the model command by test_request (each limit of the domain for typ, min and max, just inside and just past it, test_clip_moves_only_the_columns_outside and the command's exit status) and test_surrogate_runs (test_clipped_model_names_the_request_and_passes_both_readers), and for the order rule by test_ibis_check (test_clamps_are_not_ordered, with these clamp values, and the drive, ramp and waveform order in both senses).
    * - R10
      - The budget left out playback, the kit's Liberty points and the fault reruns.
      - medium
@@ -433,3 +433,44 @@ R34 to R37 were found while the surrogate was built, and R55 when its build was 
      - low
      - The default is the count of cores that the process may use, from its affinity mask.
      - test_runner (test_pool_takes_the_cores_this_process_may_use).
+
+Review of the model command
+---------------------------
+
+R56 to R61 were found while the model command was built. R57 comes from a probe run for this review, which wrote models of every cell at 49 conditions, each with the default temperature range and with min, typ and max at one temperature, 588 requests in all, from the surrogates of a build with the build's own code.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 27 25
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - R56
+     - The [Source] of a predicted model wrapped "[Unreleased]" of the kit's change log heading to the start of its second line. The peer reader took it for a keyword and stopped at line 6, so every request was refused. A note with [Model Spec] near the end of a line would do the same to a build's model.
+     - high
+     - Text wraps at spaces only, and a word that opens with [ stays on the line of the word before it. A note that opens with [ is refused.
+     - test_ibis_write (test_no_wrapped_line_opens_with_a_bracket_and_both_readers_pass for [Source] and [Notes], which fail on the earlier writer, and test_note_that_opens_with_a_bracket_is_refused).
+   * - R57
+     - 17 of the 98 requests of the In pad in the probe were refused by the sign rule. At ss, 3.36 V and 16 C the disabled state carried -1.27 uA at 3.99 V against 0.1% of its peak of 1.17 mA, because the power clamp's knee lies in the linear part of the asinh scale.
+     - high
+     - A predicted clamp current against the clamp's forward sense is set to 0 where the clamp conducts. The probe then refused none of the 588 requests.
+     - test_surrogate (test_clamp_keeps_no_current_against_its_forward_sense, just inside and just past 0 V for both clamps and both signs) and the grid of the model study.
+   * - R58
+     - The writer refused every Out4mA model at a held-out corner. A fit put the two copies of the turn between the dip and the edge of a waveform out of order by 1e-16 s with 0.36 mV between them, which no choice of rows with 6 significant digits stays within 0.1% of.
+     - high
+     - A predicted point that does not come 1e-5 of its time after the last point kept is dropped.
+     - test_surrogate (test_waveform_from_drops_a_point_within_the_separation, at 0.9 and 1.1 of the separation) and the held-out corners of the model study.
+   * - R59
+     - A model written at a held-out corner differs from the prediction there by the rows that the writer drops. For the In pad's clamps the writer's 0.1% of the whole table's peak is a sizeable share of the current bound, which is taken on the sweep region's peak.
+     - low
+     - The study compares a held-out corner in units of the writer's tolerance and the build's columns in shares of the held-out bounds.
+     - test_request (test_written_share_just_inside_and_past_the_writer_tolerance) and the model study.
+   * - R60
+     - The locked limits hold no threshold row for InOut30mA, while its bench prints threshold_error_pct.
+     - low
+     - The summary file holds the held-out rows of the locked limits alone, so the Notes of InOut30mA give no threshold figure. The accuracy manual gives the printed one.
+     - test_heldout (test_committed_summary_holds_every_held_out_row_of_the_limits).
+

@@ -220,7 +220,7 @@ IBIS file
 
 One file is written for each cell, named in lower case with [File Name] equal to it. It holds [IBIS Ver] 5.0, [File Rev], [Date] of the run, [Source] with the kit's change log heading, the digest of its pad netlist and the ngspice version, [Notes] with the condition of each column, the diode copy and the command that made the file, and [Disclaimer]. [Component] lists [Manufacturer], a zero [Package] and [Pin] with the pad, iovdd, iovss, vdd and vss. [Model] gives Model_type, C_comp, [Voltage Range], [Temperature Range], the I-V tables, and for a pad with a driver [Ramp] and the four waveforms. An Input or I/O model gives the typ Vinl and Vinh in [Model] and the values of all three columns in [Model Spec], which follows [Temperature Range]. The In pad has [GND Clamp] and [POWER Clamp] only.
 
-The writer keeps lines within 80 characters of 7-bit ASCII and writes numbers with 6 significant digits and the IBIS suffixes T, G, k, m, u, n, p and f, never M or meg. The three columns of a table share one voltage or time column. The writer chooses the rows from the union of the columns' own points so that linear interpolation of each column stays within 0.1% of that column's largest current or swing, with at most 100 rows for an I-V table and 1000 for a waveform. It always keeps both end points and 0 V.
+The writer keeps lines within 80 characters of 7-bit ASCII and writes numbers with 6 significant digits and the IBIS suffixes T, G, k, m, u, n, p and f, never M or meg. The three columns of a table share one voltage or time column. The writer chooses the rows from the union of the columns' own points so that linear interpolation of each column stays within 0.1% of that column's largest current or swing, with at most 100 rows for an I-V table and 1000 for a waveform. It always keeps both end points and 0 V. Text wraps at spaces only, and a word that opens with [ stays on the line of the word before it, because the peer reader takes an indented line that opens with [ for a keyword. A note that opens with [ is refused.
 
 Checker
 -------
@@ -340,7 +340,9 @@ The voltage travel of a waveform is the sum of its voltage changes taken positiv
    * - after the extreme along the edge
      - 0.002, 0.005, 0.01, 0.02, 0.05 to 0.95 in steps of 0.05, 0.98, 0.99 and 0.995
 
-A predicted waveform runs from its start level at time 0 through the predicted points to its end level at the end of the window. A point that the fit puts before the one ahead of it takes that one's time, so that the time rises, and a point at or past the end of the window is dropped. [Ramp] is taken from the predicted waveforms as the extraction takes it. C_comp is the mean of the predicted states.
+A predicted waveform runs from its start level at time 0 through the predicted points to its end level at the end of the window. A point that does not come 1e-5 of its time after the last point kept is dropped, and so is a point at or past the end of the window. Such points are the copies of the two turns where the parts of the travel meet, which a fit puts a little apart, and points that a fit puts out of order. Six significant digits, which the writer keeps, resolve any two points that are kept. [Ramp] is taken from the predicted waveforms as the extraction takes it. C_comp is the mean of the predicted states.
+
+Where a clamp conducts, below 0 V on its own axis, a predicted current against its forward sense is set to 0. The clamps of the In pad carry about 1 mA at -Vcc, so their knees lie in the linear part of the asinh scale, where a fit leaves currents of about 1 uA against the sense. R57 of the design review gives the case.
 
 The grid is in volts and not in V / Vcc, because a clamp's knee lies at a fixed voltage past its rail and a V / Vcc grid moves it to another grid point at each supply. The times are in units of the 50% delay, because the delay of one edge varies by a factor of two over the domain and a settling tail of many nanoseconds would otherwise set the principal components. R34 to R37 of the design review give the cases.
 
@@ -355,13 +357,13 @@ The vectors of one quantity at the training conditions of one process corner are
    * - method
      - form
    * - Gaussian process
-     - scikit-learn's GaussianProcessRegressor with the kernel C x RBF + White, anisotropic length scales from 0.05 to 50, C from 1e-4 to 1e4 and the white noise from 1e-12 to 1e-2, on the score less its mean and divided by its spread over the training conditions. The optimizer starts once, from length scales of 1, C of 1 and white noise of 1e-8, and random_state is 1.
+     - the kernel C x RBF + White, anisotropic length scales from 0.05 to 50, C from 1e-4 to 1e4 and the white noise from 1e-12 to 1e-2, on the score less its mean and divided by its spread over the training conditions. scikit-learn's GaussianProcessRegressor sets the kernel parameters by maximum likelihood, with one start of the optimizer from length scales of 1, C of 1 and white noise of 1e-8, and random_state 1. The weights and predictions come from the covariance of those parameters with scikit-learn's diagonal jitter of 1e-10, computed with numpy.
    * - quadratic
      - the six terms 1, v, t, v^2, v t, t^2 by least squares
 
 Leave-one-out chooses the method of each quantity. For each training condition that is not a corner of the domain, the quantity is predicted from the other conditions and put into the simulated column in place of its own, and the held-out figures of that column against the simulated one are taken as shares of their bounds. The method whose worst share is the lesser wins, and the Gaussian process wins a tie. The prediction with one condition left out uses the components and kernel parameters of the whole fit and is computed in closed form. A corner of the domain is never left out, because no condition of the domain lies beyond it. The worst share with every quantity predicted at once decides the size of the training set.
 
-The fits of all cells and process corners run in a second pool of the same size as the first, each with one BLAS thread. A prediction outside the domain or at a process corner that the fit lacks fails with a message. The file holds a format number, the vectors at the training conditions, the training conditions, the seed, each quantity's mean, components, method and kernel parameters, the leave-one-out shares and the SHA-256 of the netlist, the corner libraries cornerMOSlv.lib, cornerMOShv.lib, cornerRES.lib and cornerDIO.lib, the kit's diodes.lib, each deck template and the code of measure.py, extract.py and surrogate.py. Loading it fits each component again with its saved kernel parameters. A file that is missing, truncated or garbled, or whose digests differ from the files of the kit and the package, fails with a message that names the file and the build that makes it. Nothing of the surrogate is committed.
+The fits of all cells and process corners run in a second pool of the same size as the first, each with one BLAS thread. A prediction outside the domain or at a process corner that the fit lacks fails with a message. The file holds a format number, the vectors at the training conditions, the training conditions, the seed, each quantity's mean, components, method and kernel parameters, the leave-one-out shares and the SHA-256 of the netlist, the corner libraries cornerMOSlv.lib, cornerMOShv.lib, cornerRES.lib and cornerDIO.lib, the kit's diodes.lib, each deck template and the code of measure.py, extract.py and surrogate.py. The file also holds the ngspice version of the training runs. Loading it computes each component's weights again from its saved kernel parameters, without scikit-learn. A file that is missing, truncated or garbled, or whose digests differ from the files of the kit and the package, fails with a message that names the file and the build that makes it. Nothing of the surrogate is committed.
 
 Held-out benches
 ~~~~~~~~~~~~~~~~
@@ -391,6 +393,68 @@ The bench heldout_CELL runs ``benches/heldout.py`` with the cell's name at the n
      - 5
 
 Beside each figure the bench prints three figures that are not gated, under the names linear_FIGURE, nearest_FIGURE and round_trip_FIGURE. The first two are baselines. Both work on the surrogate's representation, so that they differ from it only in how they carry values from the training conditions to the corner. The linear baseline blends the vectors of the three training conditions of the Delaunay triangle around the corner, on the scaled coordinates, with its barycentric weights. The nearest baseline takes the vectors of the nearest training condition. The round trip is the direct column through the representation and back, the floor under every prediction. A part of these figures that can't be taken is printed as a line of text with its reason.
+
+Models at a user's condition
+----------------------------
+
+``inbisfit model CELL --supply V --temperature T`` writes a model of one cell at a condition of the user's choice from the surrogate that a build saved. The README gives its options and their defaults. Each column lies at its own condition.
+
+.. list-table::
+   :header-rows: 1
+
+   * - column
+     - process corner
+     - iovdd
+     - temperature
+   * - typ
+     - tt
+     - the supply
+     - the temperature
+   * - min
+     - ss
+     - the supply less the tolerance
+     - the hot end of the temperature range
+   * - max
+     - ff
+     - the supply plus the tolerance
+     - the cold end of the temperature range
+
+The supplies of min and max are rounded to 1 uV, so that a tolerance that reaches a limit of the domain is not refused by the rounding of a product. A column whose iovdd or temperature lies outside the domain is refused with exit status 2, a message that names the column and the limit, and nothing written. With ``--clip`` the column moves to the domain's edge instead, and [Notes] give the request and that it was moved. A tolerance outside 0 to 100%, a temperature range whose cold end lies above its hot end, a number that can't be read or is not finite and an unknown cell exit with status 2 too.
+
+The command then reads the cell's worst held-out figures from ``inbisfit/heldout_figures.csv``. ``python -m inbisfit.heldout VALUES LIMITS RUN`` generates that file from the values.csv of a sign-off run and the locked limits, and fails when a held-out row of the limits has no value there or a value is not a number. Each line gives a cell, a figure of its held-out rows, its worst value over the held-out corners, that corner and the run. A missing or garbled file, a cell that it lacks and a figure past the specification's bound refuse the request, the last with its figure, corner and run. The locked limits give InOut30mA no threshold row, so its Vinl and Vinh figure, which the bench prints, is not in the file.
+
+The surrogate comes from BUILD/surrogate. A missing or stale file fails with a message that names ``inbisfit build CELL --out BUILD``, which writes it. Each column is predicted at its condition with I-V tables from -Vcc to 2 Vcc of the largest iovdd of the three columns, because the writer needs one voltage range for all columns of a keyword, as the build's extension gives it. The writer then writes the text as it writes a build's model, and the checker and the peer reader read it. Any message of either refuses the request, and the file is written only after both have passed.
+
+[Source] says that the tables come from the surrogate of runs with the ngspice version of the training runs, and [Disclaimer] that the model is predicted. [Notes] give each column's process corner, supplies and temperature, a line for each column that ``--clip`` moved, that every table is predicted by the surrogate and was not simulated at these conditions, the size of the training set at each process corner and the worst held-out figures of the cell with the run that made them. The notes of the build's model and the command line with every option follow.
+
+Model study
+~~~~~~~~~~~
+
+``inbisfit study model`` judges the command on the build in OUT, and .ci/run runs it after the sign-off. It writes its models and reports to OUT/study/model and exits 1 when a figure misses.
+
+.. list-table::
+   :header-rows: 1
+
+   * - part
+     - what is compared
+     - miss
+   * - the build's columns
+     - for every cell, the model at 3.3 V and 25 C with a tolerance of 100/11%, whose columns lie at the build's three conditions, against the model that the build simulated, both read back, as the held-out figures of each column
+     - a share of a held-out bound above 1
+   * - held-out corners
+     - for every cell, one model at each of tt_3v30_12c, ss_3v36_16c and ff_3v36_57c, one column on the corner, against the surrogate's prediction there, which heldout_CELL judges, as the worst difference in units of the writer's tolerance, 0.1% of each table's peak and waveform's swing and one unit in the sixth digit of C_comp, Vinl and Vinh
+     - above 1
+   * - grid
+     - for every cell, models with the default tolerance and temperature range at typ supplies of 3.16, 3.3 and 3.42 V and temperatures of -40, 42.5 and 125 C
+     - a refused request
+   * - new condition
+     - the Out16mA model at 3.2 V and 70 C, whose three conditions are neither training nor held-out conditions, against the kit pad simulated there, as the held-out figures of each column and by playback into the three loads of section Playback
+     - a share of a held-out bound or a playback crossing ratio above 1
+   * - speed
+     - the wall time of the model command at the new condition, run as a user runs it, against the wall time of the direct simulation of its three columns on one worker with an empty cache
+     - not gated, the goal is 100
+
+A held-out corner is compared in units of the writer's tolerance and not of the held-out bounds, because the writer keeps 0.1% of a table's whole peak, and the In pad's clamps peak at -Vcc at several times the peak of the sweep region on which the current figure is taken.
 
 Playback
 --------

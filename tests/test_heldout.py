@@ -288,7 +288,8 @@ def test_misses_come_worst_share_first(order):
 
 def test_committed_summary_holds_every_held_out_row_of_the_limits():
     with open(LIMITS, "rb") as handle:
-        rows = [row["figure"].split(".") for row in tomllib.load(handle)["spec"] if row["figure"].startswith("heldout_")]
+        rows = [row["figure"].split(".") for row in tomllib.load(handle)["spec"]
+                if row["figure"].startswith("heldout_")]
     expected = {(kits.cell(bench.removeprefix("heldout_")).name, figure) for bench, figure in rows}
     found = set()
     for cell in kits.CELLS.values():

@@ -2,7 +2,7 @@
 
 inbisfit builds IBIS models of the IHP SG13G2 I/O pads (library sg13g2_io of the ihp-sg13g2 kit) from ngspice runs of the kit's transistor netlist. It simulates each pad the way the Teraspeed measurement process measures a part on the bench, turns the runs into the IBIS tables, writes a checked IBIS 5.0 file with typ, min and max columns, and reads it back with its own checker and with a peer parser.
 
-This release builds the six first cells at the three IBIS columns: sg13g2_IOPadOut4mA, sg13g2_IOPadOut16mA and sg13g2_IOPadOut30mA (Output), sg13g2_IOPadTriOut16mA (3-state), sg13g2_IOPadInOut30mA (I/O) and sg13g2_IOPadIn (Input). The sign-off plays each model back in ngspice as a behavioural driver and compares it with the kit pad in lines that the model was not built from. The build also fits a surrogate of each cell over supply and temperature at each process corner, and the sign-off compares its predictions with the kit pad simulated at nine held-out conditions. The command that writes a model at a user's own condition from the surrogate, the other cells, the timed paths and the comparison with the kit's tables are listed in signoff/pending.
+This release builds the six first cells at the three IBIS columns: sg13g2_IOPadOut4mA, sg13g2_IOPadOut16mA and sg13g2_IOPadOut30mA (Output), sg13g2_IOPadTriOut16mA (3-state), sg13g2_IOPadInOut30mA (I/O) and sg13g2_IOPadIn (Input). The sign-off plays each model back in ngspice as a behavioural driver and compares it with the kit pad in lines that the model was not built from. The build also fits a surrogate of each cell over supply and temperature at each process corner, and the sign-off compares its predictions with the kit pad simulated at nine held-out conditions. `inbisfit model` writes a model from the surrogate at a supply and temperature of the user's choice. The other cells, the timed paths and the comparison with the kit's tables are listed in signoff/pending.
 
 ## On a fresh machine
 
@@ -11,11 +11,31 @@ Build and check the models of all six cells:
     python3 -m venv build/venv && . build/venv/bin/activate && pip install -e ".[test]"
     inbisfit build
 
+Write a model of one cell at your own supply and temperature from what the build saved:
+
+    inbisfit model out16ma --supply 3.3 --temperature 85
+
 Run the tests:
 
     python -m pytest -q
 
-The first command writes one file for each cell in build/models/, such as sg13g2_iopadout16ma.ibs, a verbatim copy of the kit netlist in build/netlist/, and the fitted surrogate of each cell in build/surrogate/. It simulates each cell at 12 to 18 conditions of each process corner, which takes several CPU minutes. `inbisfit build out16ma in` builds only the cells named, and `--no-surrogate` writes the three columns of the models only. `inbisfit check FILE` runs the project's checker and the peer reader on any IBIS file. `.ci/run` does all of this in a fresh environment with an empty cache and then runs the sign-off. `inbisfit study cost` times the simulation on two cores, as doc/performance.rst describes.
+The first command writes one file for each cell in build/models/, such as sg13g2_iopadout16ma.ibs, a verbatim copy of the kit netlist in build/netlist/, and the fitted surrogate of each cell in build/surrogate/. It simulates each cell at 12 to 18 conditions of each process corner, which takes several CPU minutes. `inbisfit build out16ma in` builds only the cells named, and `--no-surrogate` writes the three columns of the models only. `inbisfit check FILE` runs the project's checker and the peer reader on any IBIS file.
+
+## Models at your own condition
+
+`inbisfit model CELL --supply V --temperature C` writes a file in build/models named by the cell and the typ condition, such as sg13g2_iopadout16ma_3p3v_85c.ibs, with the supply to 1 mV, the temperature to 0.1 C, the point written as p and a minus sign as m. A second request at the same typ condition writes the file again. Its typ column is the tt corner at the supply and temperature given. The min column is the ss corner at the supply less the tolerance and the hot end of the temperature range, and the max column the ff corner at the supply plus the tolerance and the cold end.
+
+| option | meaning | default |
+|---|---|---|
+| `--supply V` | iovdd of the typ column, 3.0 to 3.6 V | required |
+| `--temperature C` | temperature of the typ column, -40 to 125 C | required |
+| `--tolerance PERCENT` | supply tolerance of min and max | 5 |
+| `--temperature-range COLD HOT` | temperatures of max and min | -40 125 |
+| `--clip` | move a column outside the domain to its edge instead of refusing | off |
+| `--build FOLDER` | the build whose surrogate is read | build |
+| `--out FOLDER` | folder for the model | BUILD/models |
+
+A request whose typ, min or max column lies outside iovdd 3.0 to 3.6 V or -40 to 125 C is refused with exit status 2, and nothing is written. With the default tolerance the typ supply can therefore lie from 3.158 to 3.428 V, and `--tolerance 0` or `--clip` reaches the rest of the domain. The file's [Notes] say that its tables were predicted and not simulated, give each column's condition and any column that `--clip` moved, and give the cell's worst figures at the held-out conditions with the run that made them. The file passes the project's checker and the peer reader before it is written. doc/performance.rst compares the time that the command takes with the time that the direct simulation of the three columns takes. `.ci/run` does all of this in a fresh environment with an empty cache and then runs the sign-off. `inbisfit study cost` times the simulation on two cores, as doc/performance.rst describes.
 
 The vectors of every run are kept in the run cache, the folder that `--cache` or $INBISFIT_CACHE names (default ~/.cache/inbisfit). A later build at the same conditions reads them from there, into any output folder, and simulates only the runs whose deck, files or conditions changed.
 
