@@ -258,7 +258,7 @@ Where the runs complete, the transit time changes no gated figure measurably, up
 Held-out conditions
 -------------------
 
-The benches heldout_CELL compare the surrogate of each cell with the kit pad simulated directly at the nine held-out corners of the locked limits, three at each process corner. The method manual, section Surrogate, gives the training set, the fit, the bench and its figures. The figures below come from the run of .ci/run at e251882, whose build trained the surrogates. The run at a3ef062 gave the same figures.
+The benches heldout_CELL compare the surrogate of each cell with the kit pad simulated directly at the nine held-out corners of the locked limits, three at each process corner. The method manual, section Surrogate, gives the training set, the fit, the bench and its figures. The figures below come from the run of .ci/run at de70a79, whose build trained the surrogates.
 
 Results
 ~~~~~~~
@@ -289,14 +289,14 @@ sg13g2_IOPadOut4mA
      - 0.152
      - ss_3v00_m2c
      - 1.209
-     - 21.072
-     - 0.004
+     - 21.071
+     - 0.003
    * - level, % of swing
      - 5
-     - 1.051
+     - 1.053
      - ss_3v00_m2c
-     - 11.706
-     - 65.081
+     - 11.709
+     - 65.085
      - 0.288
    * - C_comp, %
      - 5
@@ -334,10 +334,10 @@ sg13g2_IOPadOut16mA
      - 0.007
    * - level, % of swing
      - 5
-     - 2.052
+     - 2.051
      - ss_3v11_m39c
-     - 8.515
-     - 26.779
+     - 8.512
+     - 26.781
      - 0.176
    * - C_comp, %
      - 5
@@ -377,8 +377,8 @@ sg13g2_IOPadOut30mA
      - 5
      - 1.258
      - ss_3v11_m39c
-     - 5.800
-     - 28.976
+     - 5.797
+     - 28.974
      - 0.177
    * - C_comp, %
      - 5
@@ -411,15 +411,15 @@ sg13g2_IOPadTriOut16mA
      - 1
      - 0.352
      - ss_3v11_m39c
-     - 1.102
+     - 1.101
      - 8.153
      - 0.003
    * - level, % of swing
      - 5
      - 2.009
      - ss_3v11_m39c
-     - 8.239
-     - 27.928
+     - 8.236
+     - 27.930
      - 0.178
    * - C_comp, %
      - 5
@@ -459,8 +459,8 @@ sg13g2_IOPadInOut30mA
      - 5
      - 1.256
      - ss_3v11_m39c
-     - 5.748
-     - 30.066
+     - 5.745
+     - 30.063
      - 0.179
    * - C_comp, %
      - 5
@@ -491,7 +491,7 @@ sg13g2_IOPadIn
      - round trip
    * - current, % of peak
      - 2
-     - 1.090
+     - 1.041
      - ss_3v00_m2c
      - 2.467
      - 12.886
@@ -605,12 +605,12 @@ The build chooses the size of each training set by leave-one-out, as the method 
      - tt
      - 12
      - 0.40
-     - 0.32
+     - 0.31
    * - sg13g2_IOPadIn
      - ss
      - 12
      - 0.34
-     - 0.55
+     - 0.52
    * - sg13g2_IOPadIn
      - ff
      - 12
@@ -623,3 +623,152 @@ What the held-out conditions changed
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 The held-out conditions were simulated while the surrogate was developed, so they are not unseen. Their figures led to one change. With a training set of the four corners, the centre, the build's column and a hypercube, the held-out corners near the 3.0 V edge missed: Out16mA's falling edge into 50 ohm to iovdd at ss_3v00_m2c by 8.2% of its swing against the 5% bound, and Out4mA's power clamp at tt_3v03_66c by 2.95% of its peak against 2%. The middles of the four edges were then added to every training set, finding R37 of the design review. The held-out figures were looked at twice more, after the limit of the size rule was raised from half the bound to the bound to save CPU time, and after the changes of the review of the changed plan, and no change followed from them. The representation and the method choice came from leave-one-out on the training sets, findings R34 to R36.
+
+Models at a user's condition
+----------------------------
+
+``inbisfit study model`` judges the models that ``inbisfit model`` writes, as the method manual describes in its section Models at a user's condition. The figures below come from the study of .ci/run at de70a79, on the surrogates and models of its own build.
+
+Build's columns and held-out corners
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The first three figures of each cell are the worst shares of the held-out bounds of a model at the build's own columns against the model that the build simulated. The last three are the worst differences of a model with one column on a held-out corner from the surrogate's prediction there, in units of the writer's tolerance.
+
+.. list-table::
+   :header-rows: 1
+
+   * - cell
+     - typ
+     - min
+     - max
+     - tt_3v30_12c
+     - ss_3v36_16c
+     - ff_3v36_57c
+   * - sg13g2_IOPadOut4mA
+     - 0.307
+     - 0.230
+     - 0.178
+     - 0.972
+     - 0.915
+     - 0.985
+   * - sg13g2_IOPadOut16mA
+     - 0.198
+     - 0.125
+     - 0.105
+     - 0.962
+     - 0.977
+     - 0.983
+   * - sg13g2_IOPadOut30mA
+     - 0.117
+     - 0.125
+     - 0.105
+     - 0.984
+     - 0.989
+     - 0.974
+   * - sg13g2_IOPadTriOut16mA
+     - 0.379
+     - 0.118
+     - 0.397
+     - 0.971
+     - 0.977
+     - 0.935
+   * - sg13g2_IOPadInOut30mA
+     - 0.211
+     - 0.117
+     - 0.095
+     - 0.982
+     - 0.961
+     - 0.967
+   * - sg13g2_IOPadIn
+     - 0.440
+     - 0.104
+     - 0.334
+     - 0.838
+     - 0.798
+     - 0.982
+
+At the build's columns, which are training conditions, a model differs from the simulated one by at most 0.44 of a held-out bound. A quadratic fit does not pass through its training conditions, and a Gaussian process passes through them only up to its white noise. At the held-out corners a written model stays within the writer's tolerance of the prediction, which the writer uses up to 99% of when it chooses rows. The 54 models of the study's grid were all written.
+
+New condition
+~~~~~~~~~~~~~
+
+The Out16mA model at 3.2 V and 70 C has its typ column at tt, 3.2 V and 70 C, its min column at ss, 3.04 V and 125 C and its max column at ff, 3.36 V and -40 C. None of these is a training or a held-out condition. Its columns against the kit pad simulated at their conditions give these held-out figures.
+
+.. list-table::
+   :header-rows: 1
+
+   * - column
+     - current, % of peak
+     - crossing, share of the time bound
+     - level, % of swing
+     - C_comp, %
+     - worst share of a bound
+   * - typ
+     - 1.191
+     - 0.030
+     - 0.168
+     - 0.007
+     - 0.595
+   * - min
+     - 0.571
+     - 0.067
+     - 0.500
+     - 0.008
+     - 0.286
+   * - max
+     - 0.667
+     - 0.053
+     - 0.220
+     - 0.006
+     - 0.333
+
+Played back into the 65 ohm line terminated to Vcc / 2 against the kit pad at the same conditions, the model crosses the far end's threshold within 0.233 of the time bound, and its voltage stays within 6.43% of the first step. The table gives the 65 ohm line beside the same figures of the build's simulated model at the build's columns in the sign-off of the same run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - column
+     - edge
+     - crossing ratio
+     - voltage error, % of the first step
+     - crossing ratio of the build's model
+     - its voltage error
+   * - typ
+     - rising
+     - 0.081
+     - 3.38
+     - 0.044
+     - 3.59
+   * - typ
+     - falling
+     - 0.188
+     - 5.47
+     - 0.209
+     - 5.83
+   * - min
+     - rising
+     - 0.078
+     - 2.89
+     - 0.125
+     - 2.52
+   * - min
+     - falling
+     - 0.162
+     - 5.03
+     - 0.127
+     - 4.71
+   * - max
+     - rising
+     - 0.018
+     - 4.36
+     - 0.020
+     - 4.41
+   * - max
+     - falling
+     - 0.233
+     - 6.43
+     - 0.258
+     - 6.68
+
+The predicted model plays back as well as the simulated one, and its worst voltage error lies on the falling edge, as the simulated model's does. Into the 40 ohm line and the open 50 ohm line its crossings lie within 0.126 of the time bound and its voltage within 5.25% of the first step. The voltage error exceeds the stretch bound of 5% on the falling edge into the 65 ohm line at all three columns, with 5.03% to 6.43%, and into the 40 ohm line at max, with 5.25%. The simulated model exceeds it on the falling edge into the 65 ohm line at typ and max.
+

@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-This table records each finding on the plan, the fix and what covers it. The findings R1 to R10 come from the review of the first plan. S1 to S3 are the cases of the second review of the plan, each run here as the shortest simulation that shows it. F1 to F5 come from the review of the changed plan, which took the fix of S1 into the design. R11 to R16 come from the review of the plan after the first landing, and R17 from the review after the six cells. R18 to R21 come from the diode study and from one fresh reviewer's reading of the plan that it changed. R22 to R30 come from building playback and from one fresh reviewer's reading of its changed plan. R31 and R32 come from the review after playback, which timed the build and tried the command line as a new user would. R34 to R37 come from building the surrogate, R38 to R54 from one fresh reviewer's reading of its changed plan, and R55 from timing its build in .ci/run. R56 to R61 come from building the model command.
+This table records each finding on the plan, the fix and what covers it. The findings R1 to R10 come from the review of the first plan. S1 to S3 are the cases of the second review of the plan, each run here as the shortest simulation that shows it. F1 to F5 come from the review of the changed plan, which took the fix of S1 into the design. R11 to R16 come from the review of the plan after the first landing, and R17 from the review after the six cells. R18 to R21 come from the diode study and from one fresh reviewer's reading of the plan that it changed. R22 to R30 come from building playback and from one fresh reviewer's reading of its changed plan. R31 and R32 come from the review after playback, which timed the build and tried the command line as a new user would. R34 to R37 come from building the surrogate, R38 to R54 from one fresh reviewer's reading of its changed plan, and R55 from timing its build in .ci/run. R56 to R60 come from building the model command.
 
 A finding is covered when its test or run exists and passes. An open finding names the part whose build covers it and stands on ``signoff/pending`` until then.
 
@@ -437,7 +437,7 @@ R34 to R37 were found while the surrogate was built, and R55 when its build was 
 Review of the model command
 ---------------------------
 
-R56 to R61 were found while the model command was built. R57 comes from a probe run for this review, which wrote models of every cell at 49 conditions, each with the default temperature range and with min, typ and max at one temperature, 588 requests in all, from the surrogates of a build with the build's own code.
+R56 to R60 were found while the model command was built. R57 comes from a probe run for this review, which wrote models of every cell at 49 conditions, each with the default temperature range and with min, typ and max at one temperature, 588 requests in all, from the surrogates of a build with the build's own code.
 
 .. list-table::
    :header-rows: 1
@@ -469,8 +469,7 @@ R56 to R61 were found while the model command was built. R57 comes from a probe 
      - The study compares a held-out corner in units of the writer's tolerance and the build's columns in shares of the held-out bounds.
      - test_request (test_written_share_just_inside_and_past_the_writer_tolerance) and the model study.
    * - R60
-     - The locked limits hold no threshold row for InOut30mA, while its bench prints threshold_error_pct.
-     - low
-     - The summary file holds the held-out rows of the locked limits alone, so the Notes of InOut30mA give no threshold figure. The accuracy manual gives the printed one.
-     - test_heldout (test_committed_summary_holds_every_held_out_row_of_the_limits).
-
+     - The model command misses the speed goal of 100. At 3.2 V and 70 C the Out16mA model took 1.218 s as a command against 27.0 s for the direct simulation of its three columns on one worker, a ratio of 22.2 (``inbisfit study model`` at de70a79). Before the change below, loading the surrogate with scikit-learn took 0.49 s and importing scikit-learn and scipy 1.3 s.
+     - medium
+     - The weights and predictions of the Gaussian process are computed with numpy, and scikit-learn and scipy are imported only to fit. The checker and the peer reader still read every model before it is written, and the miss is listed.
+     - The performance manual's section Model command and the row inbisfit:study:model_speed of signoff/pending.

@@ -421,7 +421,7 @@ Models at a user's condition
 
 The supplies of min and max are rounded to 1 uV, so that a tolerance that reaches a limit of the domain is not refused by the rounding of a product. A column whose iovdd or temperature lies outside the domain is refused with exit status 2, a message that names the column and the limit, and nothing written. With ``--clip`` the column moves to the domain's edge instead, and [Notes] give the request and that it was moved. A tolerance outside 0 to 100%, a temperature range whose cold end lies above its hot end, a number that can't be read or is not finite and an unknown cell exit with status 2 too.
 
-The command then reads the cell's worst held-out figures from ``inbisfit/heldout_figures.csv``. ``python -m inbisfit.heldout VALUES LIMITS RUN`` generates that file from the values.csv of a sign-off run and the locked limits, and fails when a held-out row of the limits has no value there or a value is not a number. Each line gives a cell, a figure of its held-out rows, its worst value over the held-out corners, that corner and the run. A missing or garbled file, a cell that it lacks and a figure past the specification's bound refuse the request, the last with its figure, corner and run. The locked limits give InOut30mA no threshold row, so its Vinl and Vinh figure, which the bench prints, is not in the file.
+The command then reads the cell's worst held-out figures from ``inbisfit/heldout_figures.csv``. ``python -m inbisfit.heldout VALUES CONFIGURATION RUN`` generates that file from the values.csv of a sign-off run and the sign-off configuration with the limits that it includes, and fails when a held-out row has no value there or a value is not a number. Each line gives a cell, a figure of its held-out rows, its worst value over the held-out corners, that corner and the run. A missing or garbled file, a figure of the cell that it lacks and a figure past its bound refuse the request, the last with its figure, corner and run. ``python -m inbisfit.heldout --check VALUES CONFIGURATION`` compares the file with a run instead, and .ci/run fails when the file does not hold the figures of the sign-off that it has just run.
 
 The surrogate comes from BUILD/surrogate. A missing or stale file fails with a message that names ``inbisfit build CELL --out BUILD``, which writes it. Each column is predicted at its condition with I-V tables from -Vcc to 2 Vcc of the largest iovdd of the three columns, because the writer needs one voltage range for all columns of a keyword, as the build's extension gives it. The writer then writes the text as it writes a build's model, and the checker and the peer reader read it. Any message of either refuses the request, and the file is written only after both have passed.
 

@@ -113,3 +113,27 @@ Training set
      - 2019 s
 
 The three columns are 18 of the 228 cell conditions, and the build with ``--no-surrogate`` runs them alone. The training sets cost 12.8 times their CPU time in ngspice. The fits add 4% to it. The CPU time over the two workers is 98% of the wall time, so the one pool leaves them idle for 2% of the build, in the tails of the rounds that the growing training sets of Out4mA at tt and ss and Out30mA at tt add and while the fits start. The whole .ci/run took 3003 s, of which the tests took 195 s and the sign-off's spec check 654 s.
+
+Model command
+-------------
+
+``inbisfit study model`` times the model command at a new condition, the Out16mA model at 3.2 V and 70 C, against the direct simulation of that model's three columns. It runs the command as a user runs it, in a new Python process, and measures its wall time. It then writes the same model again in its own process, which has started and imported the package, and simulates the three columns on one worker with an empty cache. The figures below come from the study on the build of .ci/run at de70a79, run alone on cores 0 and 1 after that run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - value
+   * - wall time of the model command
+     - 1.218 s
+   * - the same model in a started process
+     - 0.629 s
+   * - direct simulation of the three columns on one worker
+     - 27.0 s
+   * - CPU time of its 24 ngspice runs
+     - 26.6 s
+   * - ratio of the direct simulation to the command
+     - 22.2
+
+The goal of a ratio of 100 is missed, and signoff/pending lists it. The study in .ci/run at de70a79, which shared the machine with other work on its other cores, gave 22.5. Half of the command's time is the start of Python and the import of numpy, the package and the peer reader. In a profile of five models written in one process at de70a79, reading the saved surrogate, the writer's choice of rows and the checker with the peer reader each took about a third of the rest, and the prediction itself 4%. The model study adds about 65 s to .ci/run.
+

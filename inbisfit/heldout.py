@@ -6,7 +6,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import measure, waveform
+from . import measure, pending, waveform
 from .kit import CELLS, SWEEP_MARGIN
 
 # The specification's bounds of the held-out rows.
@@ -139,13 +139,12 @@ SUMMARY = Path(__file__).parent / "heldout_figures.csv"
 SUMMARY_FIELDS = ["cell", "figure", "value", "corner", "run"]
 
 
-def worst_of_run(values, limits):
+def worst_of_run(values, configuration):
     """The worst value of each held-out figure of each cell over its corners, with the corner, from a sign-off's
-    values.csv and the limits that name the figure of each row. A row of the limits that has no value, or a
-    value that is not a number, fails."""
-    with open(limits, "rb") as handle:
-        rows = {row["name"]: row["figure"].split(".") for row in tomllib.load(handle)["spec"]
-                if row["figure"].startswith("heldout_")}
+    values.csv and the sign-off configuration, with the limits that it includes, which names the figure of each
+    row. A held-out row that has no value, or a value that is not a number, fails."""
+    rows = {name: row["figure"].split(".") for name, row in pending.configuration(configuration).rows.items()
+            if row["figure"].startswith("heldout_")}
     cells = {cell.short: cell.name for cell in CELLS.values()}
     worst = {}
     with open(values, newline="") as handle:
@@ -177,13 +176,12 @@ def write_summary(worst, run, path=SUMMARY):
 
 
 def figure_names(cell):
-    """The held-out figures of a cell that rows of the locked limits gate. The bench of InOut30mA prints a
-    threshold figure too, which no row gates."""
+    """The held-out figures of a cell, each of which a row of the sign-off gates."""
     names = ["current_error_pct_of_peak"]
     if cell.output:
         names += ["crossing_error_ratio", "level_error_pct_of_swing"]
     names.append("c_comp_error_pct")
-    if cell.receiver and not cell.output:
+    if cell.receiver:
         names.append("threshold_error_pct")
     return names
 
@@ -250,8 +248,8 @@ def missed(found):
 
 
 def main(arguments):
-    usage = ("usage: python -m inbisfit.heldout VALUES_CSV LIMITS_TOML RUN\n"
-             "       python -m inbisfit.heldout --check VALUES_CSV LIMITS_TOML\n"
+    usage = ("usage: python -m inbisfit.heldout VALUES_CSV CONFIGURATION_TOML RUN\n"
+             "       python -m inbisfit.heldout --check VALUES_CSV CONFIGURATION_TOML\n"
              f"writes the worst held-out figures of a sign-off run to {SUMMARY}, or checks that it holds them")
     check = arguments[:1] == ["--check"]
     if len(arguments) != 3:

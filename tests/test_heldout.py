@@ -6,10 +6,11 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from inbisfit import heldout, kit as kits, measure
+from inbisfit import heldout, kit as kits, measure, pending
 from inbisfit.tables import Column, IVTable, Waveform
 
 LIMITS = Path(__file__).resolve().parents[1] / "signoff" / "sg13g2_io.limits.toml"
+CONFIGURATION = LIMITS.with_name("sg13g2_io.toml")
 PS = 1e-12
 IOVDD = 3.3
 INOUT = kits.cell("inout30ma")
@@ -199,17 +200,21 @@ def values_file(path, rows):
     return path
 
 
+def held_out_rows():
+    """The held-out rows of the sign-off, its own and those of the locked limits, name to (bench, figure)."""
+    return {name: tuple(row["figure"].split(".")) for name, row in pending.configuration(CONFIGURATION).rows.items()
+            if row["figure"].startswith("heldout_")}
+
+
 def all_rows(value="0.5"):
-    with open(LIMITS, "rb") as handle:
-        names = [row["name"] for row in tomllib.load(handle)["spec"] if row["figure"].startswith("heldout_")]
-    return [(name, "tt_3v30_12c", value) for name in names]
+    return [(name, "tt_3v30_12c", value) for name in held_out_rows()]
 
 
 @pytest.mark.parametrize("first, second, expected", [("1.2", "0.7", ("1.2", "tt_3v03_66c")),
                                                      ("0.7", "1.2", ("1.2", "ff_3v59_100c"))])
 def test_summary_takes_the_worse_corner_in_both_orders(tmp_path, first, second, expected):
     rows = all_rows() + [("in_heldout_current", "tt_3v03_66c", first), ("in_heldout_current", "ff_3v59_100c", second)]
-    worst = heldout.worst_of_run(values_file(tmp_path / "values.csv", rows), LIMITS)
+    worst = heldout.worst_of_run(values_file(tmp_path / "values.csv", rows), CONFIGURATION)
     value, corner, text = worst["sg13g2_IOPadIn", "current_error_pct_of_peak"]
     assert (text, corner) == expected and value == float(expected[0])
 
@@ -223,17 +228,17 @@ def test_summary_of_a_run_without_a_row_or_with_a_garbled_value_fails(tmp_path, 
         rows = [(name, where, {"garble": "0.5x", "nan": "nan"}[damage] if name == "in_heldout_threshold" else value)
                 for name, where, value in rows]
     with pytest.raises(heldout.FigureError, match=match):
-        heldout.worst_of_run(values_file(tmp_path / "values.csv", rows), LIMITS)
+        heldout.worst_of_run(values_file(tmp_path / "values.csv", rows), CONFIGURATION)
 
 
 def test_written_summary_reads_back_in_figure_order(tmp_path):
-    worst = heldout.worst_of_run(values_file(tmp_path / "values.csv", all_rows()), LIMITS)
+    worst = heldout.worst_of_run(values_file(tmp_path / "values.csv", all_rows()), CONFIGURATION)
     path = tmp_path / "summary.csv"
     heldout.write_summary(worst, ".ci/run at abc1234", path)
     found, run = heldout.summary(INOUT, path)
     assert run == ".ci/run at abc1234"
     assert list(found) == ["current_error_pct_of_peak", "crossing_error_ratio", "level_error_pct_of_swing",
-                           "c_comp_error_pct"]
+                           "c_comp_error_pct", "threshold_error_pct"]
     assert found["crossing_error_ratio"] == (0.5, "tt_3v30_12c")
 
 
@@ -286,11 +291,8 @@ def test_misses_come_worst_share_first(order):
                                                               "threshold_error_pct"]
 
 
-def test_committed_summary_holds_every_held_out_row_of_the_limits():
-    with open(LIMITS, "rb") as handle:
-        rows = [row["figure"].split(".") for row in tomllib.load(handle)["spec"]
-                if row["figure"].startswith("heldout_")]
-    expected = {(kits.cell(bench.removeprefix("heldout_")).name, figure) for bench, figure in rows}
+def test_committed_summary_holds_every_held_out_row_of_the_sign_off():
+    expected = {(kits.cell(bench.removeprefix("heldout_")).name, figure) for bench, figure in held_out_rows().values()}
     found = set()
     for cell in kits.CELLS.values():
         figures, _ = heldout.summary(cell)
@@ -332,19 +334,16 @@ def test_committed_summary_is_what_the_accuracy_manual_gives():
 
 def test_run_whose_figures_differ_from_the_summary_is_named(tmp_path):
     path = tmp_path / "summary.csv"
-    worst = heldout.worst_of_run(values_file(tmp_path / "values.csv", all_rows()), LIMITS)
+    worst = heldout.worst_of_run(values_file(tmp_path / "values.csv", all_rows()), CONFIGURATION)
     heldout.write_summary(worst, ".ci/run at abc1234", path)
     assert heldout.compare_summary(worst, path) == []
     changed = heldout.worst_of_run(values_file(tmp_path / "other.csv", all_rows()[:-1] + [
-        (all_rows()[-1][0], "ff_3v16_m30c", "0.5")]), LIMITS)
+        (all_rows()[-1][0], "ff_3v16_m30c", "0.5")]), CONFIGURATION)
     differences = heldout.compare_summary(changed, path)
     assert len(differences) == 1 and "the run gives 0.5 at ff_3v16_m30c, the summary 0.5 at tt_3v30_12c" in \
         differences[0]
 
 
-def test_gated_figures_are_the_held_out_rows_of_the_limits():
-    with open(LIMITS, "rb") as handle:
-        rows = {tuple(row["figure"].split(".")) for row in tomllib.load(handle)["spec"]
-                if row["figure"].startswith("heldout_")}
-    assert rows == {(f"heldout_{cell.short}", name) for cell in kits.CELLS.values()
-                    for name in heldout.figure_names(cell)}
+def test_gated_figures_are_the_held_out_rows_of_the_sign_off():
+    assert set(held_out_rows().values()) == {(f"heldout_{cell.short}", name) for cell in kits.CELLS.values()
+                                             for name in heldout.figure_names(cell)}
