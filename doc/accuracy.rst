@@ -1,7 +1,7 @@
 Accuracy
 ========
 
-This manual gives what limits the accuracy of the models beyond the model benches, whose figures are in the method manual, section Results. Every reference run of the project, in the build, in the benches and in the studies below, includes the diode copy that the method manual describes under Diode copy. The first section gives how the played-back models follow the kit pad in lines, the second what the diode copy changes, and the third how the surrogate predicts the tables at conditions that no training set holds.
+This manual gives what limits the accuracy of the models beyond the model benches, whose figures are in the method manual, section Results. Every reference run of the project, in the build, in the benches and in the studies below, includes the diode copy that the method manual describes under Diode copy. The first section gives how the played-back models follow the kit pad in lines, the second what the diode copy changes, the third how the surrogate predicts the tables at conditions that no training set holds, and the fourth how the models that the model command writes from it agree with the build's models, the surrogate and the kit pad.
 
 Playback
 --------

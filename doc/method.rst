@@ -57,7 +57,10 @@ Data flow
      - the training conditions, the representation of a column, the fit of each quantity over supply and temperature, and the saved surrogate
    * - held-out figures
      - inbisfit/heldout.py
-     - the figures of a predicted column against a simulated one
+     - the figures of a predicted column against a simulated one, and the summary of a sign-off's held-out figures
+   * - request
+     - inbisfit/request.py
+     - the conditions of the columns of a model at a user's condition, and the model predicted there
    * - write
      - inbisfit/ibis/write.py
      - the .ibs file
@@ -68,7 +71,7 @@ Data flow
      - inbisfit/ibis/check.py (format rules), inbisfit/ibis/physics.py (physical rules)
      - the checker's messages with line numbers, and the peer reader's
 
-``inbisfit build CELL`` runs all stages for the typ, min and max columns of each named cell, or of every cell when none is named, and fits the cell's surrogate over its training conditions, as section Surrogate describes. It writes ``build/models/CELL.ibs`` in lower case, checks it and fails on any message. The file stays in place when the check fails, so that its messages can be read against it. It also copies the kit netlist verbatim to ``build/netlist/sg13g2_io.spi``, characterises from that copy, and leaves the copy for the sign-off. ``inbisfit check FILE`` runs the checker and the peer reader on any file. ``inbisfit study diode`` and ``inbisfit study cost`` run the studies of the accuracy and simulation cost manuals and write their reports to ``build/study/``.
+``inbisfit build CELL`` runs all stages for the typ, min and max columns of each named cell, or of every cell when none is named, and fits the cell's surrogate over its training conditions, as section Surrogate describes. It writes ``build/models/CELL.ibs`` in lower case, checks it and fails on any message. The file stays in place when the check fails, so that its messages can be read against it. It also copies the kit netlist verbatim to ``build/netlist/sg13g2_io.spi``, characterises from that copy, and leaves the copy for the sign-off. ``inbisfit model CELL --supply V --temperature T`` writes a model at a condition of the user's choice from the saved surrogate, as section Models at a user's condition describes. ``inbisfit check FILE`` runs the checker and the peer reader on any file. ``inbisfit study diode``, ``inbisfit study cost`` and ``inbisfit study model`` run the studies of the accuracy and simulation cost manuals and write their reports to ``build/study/``.
 
 Conditions
 ----------

@@ -1,7 +1,7 @@
 Simulation cost
 ===============
 
-This manual gives the cost of the training sets, which every build simulates, and the cost benchmark. ``inbisfit study cost --out build`` measures what the in-process alter loop saves against a fresh ngspice process for each run, how two workers on two cores slow each other, and what the run cache saves. It writes its report to ``build/study/cost.txt``. It is a benchmark and no test, and CI does not run it.
+This manual gives the cost of the training sets, which every build simulates, the cost benchmark, and the time that the model command takes against a direct simulation. ``inbisfit study cost --out build`` measures what the in-process alter loop saves against a fresh ngspice process for each run, how two workers on two cores slow each other, and what the run cache saves. It writes its report to ``build/study/cost.txt``. It is a benchmark and no test, and CI does not run it.
 
 Method
 ------

@@ -35,7 +35,7 @@ The first command writes one file for each cell in build/models/, such as sg13g2
 | `--build FOLDER` | the build whose surrogate is read | build |
 | `--out FOLDER` | folder for the model | BUILD/models |
 
-A request whose typ, min or max column lies outside iovdd 3.0 to 3.6 V or -40 to 125 C is refused with exit status 2, and nothing is written. With the default tolerance the typ supply can therefore lie from 3.158 to 3.428 V, and `--tolerance 0` or `--clip` reaches the rest of the domain. The file's [Notes] say that its tables were predicted and not simulated, give each column's condition and any column that `--clip` moved, and give the cell's worst figures at the held-out conditions with the run that made them. The file passes the project's checker and the peer reader before it is written. doc/performance.rst compares the time that the command takes with the time that the direct simulation of the three columns takes. `.ci/run` does all of this in a fresh environment with an empty cache and then runs the sign-off. `inbisfit study cost` times the simulation on two cores, as doc/performance.rst describes.
+A request whose typ, min or max column lies outside iovdd 3.0 to 3.6 V or -40 to 125 C is refused with exit status 2, and nothing is written. With the default tolerance the typ supply can therefore lie from 3.158 to 3.428 V, and `--tolerance 0` or `--clip` reaches the rest of the domain. The file's [Notes] say that its tables were predicted and not simulated, give each column's condition and any column that `--clip` moved, and give the cell's worst figures at the held-out conditions with the run that made them. The file passes the project's checker and the peer reader before it is written. doc/performance.rst compares the time that the command takes with the time that the direct simulation of the three columns takes. `.ci/run` does all of this in a fresh environment with an empty cache and then runs the sign-off. `inbisfit study cost` times the simulation on two cores, as doc/performance.rst describes, and `inbisfit study model` judges the model command on the build, as doc/accuracy.rst describes.
 
 The vectors of every run are kept in the run cache, the folder that `--cache` or $INBISFIT_CACHE names (default ~/.cache/inbisfit). A later build at the same conditions reads them from there, into any output folder, and simulates only the runs whose deck, files or conditions changed.
 
