@@ -84,14 +84,14 @@ def share(cell, direct, other):
     return heldout.share_of_bound(figures), figures
 
 
-def training(cell, folder, out, kit):
+def training(cell, folder, out, kit, model):
     """The model at the build's own columns against the model that the build wrote from its simulations."""
     iovdd, temperature = kits.COLUMN_CONDITIONS["typ"][1:]
     arguments = (iovdd, temperature, column_tolerance(), kits.TEMPERATURE_RANGE)
     chosen = request.placements(*arguments)
     if {name: placement.condition for name, placement in chosen.items()} != kits.column_conditions():
         raise StudyError("the request for the build's columns lies elsewhere")
-    path, _ = request.write_model(cell, folder, *arguments, out=out, kit=kit)
+    path, _ = request.write_model(cell, folder, *arguments, out=out, kit=kit, model=model)
     built = folder / "models" / f"{cell.name.lower()}.ibs"
     if not built.is_file():
         raise StudyError(f"{built} not found: inbisfit build {cell.name} --out {folder} writes it")
@@ -110,21 +110,21 @@ def held_out(cell, folder, out, kit, model):
         condition = chosen[column].condition
         if (condition.iovdd, condition.temperature) != (iovdd, temperature):
             raise StudyError(f"the request for {corner} puts its {column} column at {condition.label()}")
-        path, _ = request.write_model(cell, folder, *arguments, out=out, kit=kit)
+        path, _ = request.write_model(cell, folder, *arguments, out=out, kit=kit, model=model)
         _, written = written_columns(path, chosen)
         found[corner] = written_share(cell, model.predict(condition), written[column])
     return found
 
 
-def grid(folder, out, kit):
-    """Write a model of every cell at each condition of the grid, and give the requests that were refused with
-    their reasons."""
+def grid(folder, out, kit, models):
+    """Write a model of every cell at each condition of the grid from its loaded surrogate in models, and give the
+    requests that were refused with their reasons."""
     refused = []
     for cell in kits.CELLS.values():
         for supply in GRID_SUPPLIES:
             for temperature in GRID_TEMPERATURES:
                 try:
-                    request.write_model(cell, folder, supply, temperature, out=out, kit=kit)
+                    request.write_model(cell, folder, supply, temperature, out=out, kit=kit, model=models[cell.name])
                 except request.RequestError as error:
                     refused.append(f"{cell.name} at {supply:g} V {temperature:g} C: {error}")
     return refused
@@ -157,11 +157,10 @@ def study(folder, jobs=None, kit=None):
                  "as the worst share of the writer's tolerance.")
     lines.append("")
     lines.append(f"{'cell':26}{'typ':>8}{'min':>8}{'max':>8}" + "".join(f"{corner:>14}" for corner in HELD_OUT))
+    models = {cell.name: request.load(cell, folder, kit) for cell in kits.CELLS.values()}
     for cell in kits.CELLS.values():
-        at_columns = training(cell, folder, out, kit)
-        model = surrogate.Surrogate.load(surrogate.location(folder, cell), kit,
-                                         f"inbisfit build {cell.name} --out {folder}")
-        at_corners = held_out(cell, folder, out, kit, model)
+        at_columns = training(cell, folder, out, kit, models[cell.name])
+        at_corners = held_out(cell, folder, out, kit, models[cell.name])
         lines.append(f"{cell.name:26}" + "".join(f"{at_columns[name][0]:8.4f}" for name in at_columns)
                      + "".join(f"{at_corners[corner]:14.4f}" for corner in HELD_OUT))
         for name, (value, figures) in at_columns.items():
@@ -172,7 +171,7 @@ def study(folder, jobs=None, kit=None):
                 problems.append(f"{cell.name} at {corner} is {value:.3f} of the writer's tolerance off the "
                                 "prediction")
 
-    refused = grid(folder, work / "grid", kit)
+    refused = grid(folder, work / "grid", kit, models)
     lines += ["", f"Models with the default tolerance and temperature range at {len(GRID_SUPPLIES)} x "
                   f"{len(GRID_TEMPERATURES)} conditions of each cell, typ at iovdd "
                   + ", ".join(f"{supply:g}" for supply in GRID_SUPPLIES) + " V and "

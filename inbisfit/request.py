@@ -129,9 +129,10 @@ def command_line(cell, supply, temperature, tolerance, temperatures, clip):
 
 
 def write_model(cell, folder, supply, temperature, tolerance=TOLERANCE, temperatures=TEMPERATURES, clip=False,
-                out=None, kit=None):
+                out=None, kit=None, model=None):
     """Write the checked model of a cell at a supply and temperature from the surrogate that the build in
-    folder saved, to out (default folder/models). Gives the path and the seconds that it took."""
+    folder saved, to out (default folder/models). model is that surrogate where the caller has loaded it
+    already. Gives the path and the seconds that it took."""
     started = time.perf_counter()
     chosen = placements(supply, temperature, tolerance, temperatures, clip)
     try:
@@ -145,8 +146,7 @@ def write_model(cell, folder, supply, temperature, tolerance=TOLERANCE, temperat
                            f"{heldout.BOUNDS[name]:g} ({run})")
     kit = kit or kits.Kit()
     folder = Path(folder)
-    command = f"inbisfit build {cell.name} --out {folder}"
-    model = surrogate.Surrogate.load(surrogate.location(folder, cell), kit, command)
+    model = model or load(cell, folder, kit)
     # Give every column the same voltage axis, as the writer needs and the build does.
     span = max(placement.condition.iovdd for placement in chosen.values())
     columns = {column: model.predict(placement.condition, span) for column, placement in chosen.items()}
@@ -165,6 +165,12 @@ def write_model(cell, folder, supply, temperature, tolerance=TOLERANCE, temperat
     models = prepare_folder(folder / "models" if out is None else out, "model folder")
     path = store(models / data.file_name, text)
     return path, time.perf_counter() - started
+
+
+def load(cell, folder, kit):
+    """The surrogate of a cell that the build in folder saved."""
+    return surrogate.Surrogate.load(surrogate.location(folder, cell), kit,
+                                    f"inbisfit build {cell.name} --out {folder}")
 
 
 def store(path, text):

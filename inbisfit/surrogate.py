@@ -244,14 +244,15 @@ JITTER = 1e-10
 
 
 def covariance(theta, a, b):
-    """The ConstantKernel times RBF part of kernel() between the rows of a and b, from its log parameters."""
+    """The ConstantKernel times RBF part of the kernel of hyperparameters() between the rows of a and b, from its
+    log parameters."""
     constant, lengths = np.exp(theta[0]), np.exp(np.asarray(theta[1:3]))
     distance = (((np.asarray(a)[:, None, :] - np.asarray(b)[None, :, :]) / lengths) ** 2).sum(axis=2)
     return constant * np.exp(-0.5 * distance)
 
 
 def hyperparameters(x, target):
-    """The log parameters of kernel() that maximise the marginal likelihood of target over x."""
+    """The log parameters of the kernel C x RBF + White that maximise the marginal likelihood of target over x."""
     # Import scikit-learn here, because it takes a second that the model command does not need.
     from sklearn.exceptions import ConvergenceWarning
     from sklearn.gaussian_process import GaussianProcessRegressor
