@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-This table records each finding on the plan, the fix and what covers it. The findings R1 to R10 come from the review of the first plan. S1 to S3 are the cases of the second review of the plan, each run here as the shortest simulation that shows it. F1 to F5 come from the review of the changed plan, which took the fix of S1 into the design. R11 to R16 come from the review of the plan after the first landing, and R17 from the review after the six cells. R18 to R21 come from the diode study and from one fresh reviewer's reading of the plan that it changed. R22 to R30 come from building playback and from one fresh reviewer's reading of its changed plan. R31 and R32 come from the review after playback, which timed the build and tried the command line as a new user would. R34 to R37 come from building the surrogate, R38 to R54 from one fresh reviewer's reading of its changed plan, and R55 from timing its build in .ci/run. R56 to R60 come from building the model command.
+This table records each finding on the plan, the fix and what covers it. The findings R1 to R10 come from the review of the first plan. S1 to S3 are the cases of the second review of the plan, each run here as the shortest simulation that shows it. F1 to F5 come from the review of the changed plan, which took the fix of S1 into the design. R11 to R16 come from the review of the plan after the first landing, and R17 from the review after the six cells. R18 to R21 come from the diode study and from one fresh reviewer's reading of the plan that it changed. R22 to R30 come from building playback and from one fresh reviewer's reading of its changed plan. R31 and R32 come from the review after playback, which timed the build and tried the command line as a new user would. R34 to R37 come from building the surrogate, R38 to R54 from one fresh reviewer's reading of its changed plan, and R55 from timing its build in .ci/run. R56 to R60 come from building the model command. R61 to R70 come from the review after the surrogate, which timed the build and its transients, and R71 from setting the capture windows.
 
 A finding is covered when its test or run exists and passes. An open finding names the part whose build covers it and stands on ``signoff/pending`` until then.
 
@@ -429,7 +429,7 @@ R34 to R37 were found while the surrogate was built, and R55 when its build was 
      - The method manual's section Conditions gives it. The bench takes the corner's libraries from $SIGNOFF_HEADER.
      - No change.
    * - R55
-     - The pool's default size was the machine's count of cores, 8, while .ci/run pins itself to 2 cores with taskset. The first build of the training sets in .ci/run at 8f87b14 ran 8 ngspice workers and 8 fits on 2 cores, 3176 CPU s of ngspice in 1695 s.
+     - The pool's default size was the machine's count of cores, 8, while the run of .ci/run was pinned to 2 cores with taskset from outside. .ci/run does not pin itself. The first build of the training sets in .ci/run at 8f87b14 ran 8 ngspice workers and 8 fits on 2 cores, 3176 CPU s of ngspice in 1695 s.
      - low
      - The default is the count of cores that the process may use, from its affinity mask.
      - test_runner (test_pool_takes_the_cores_this_process_may_use).
@@ -473,3 +473,73 @@ R56 to R60 were found while the model command was built. R57 comes from a probe 
      - medium
      - The weights and predictions of the Gaussian process are computed with numpy, and scikit-learn and scipy are imported only to fit. The checker and the peer reader still read every model before it is written, and the miss is listed.
      - The performance manual's section Model command and the row inbisfit:study:model_speed of signoff/pending.
+
+Review of the simulation cost
+-----------------------------
+
+R61 to R65 come from runs made for the review after the surrogate, and R66 to R70 from one fresh reviewer's reading of the plan that it changed. R71 was found while the capture windows were set.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 27 25
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - R61
+     - The fits ran inside threadpool_limits(1), but a spawned worker imports numpy before any code of the worker runs, and the fit imports scikit-learn and scipy after the limit is entered. ``inbisfit build --jobs 2`` from a warm cache spent 365 CPU s fitting in 74 s on an 8-core machine.
+     - medium
+     - The fit pool starts its workers with OPENBLAS_NUM_THREADS, OMP_NUM_THREADS and MKL_NUM_THREADS set to 1, and each fit keeps threadpool_limits(1).
+     - test_surrogate (test_fit_worker_runs_one_thread_in_every_library, which reads threadpool_info() in a fit worker after a fit and finds 2 threads in each library without the variables on 2 cores) and the fit figures of the simulation cost manual.
+   * - R62
+     - Every transient of a cell had one window, set for the open line's staircase, at a 10 ps step. An Out4mA capture of 100 ns took 10,064 time points, although the pad settles into the 50 ohm fixtures within 2.5 ns of the stimulus.
+     - high
+     - Each kind of transient of each cell has its own window, a count of 10 ps print steps set at ss, 3.0 V, 125 C. A capture ends where the pad has settled, with a margin, and a run that still moves at the end of its window fails.
+     - test_windows (test_captures_against_a_fine_long_run for each cell at min and max, and test_capture_window_of_out4ma_at_min), test_measure for the movement rule, and the CPU time by kind of run in the simulation cost manual.
+   * - R63
+     - The plan budgeted the training set at 14 CPU minutes. As built it took 3824 CPU s on 2 cores, and .ci/run took 47 to 52 of its 60 minutes there.
+     - high
+     - The capture windows, and a study that shrinks the training set before the core-supply buffers are built.
+     - The build's CPU time by kind of run in its log and .ci/run on 2 cores in the simulation cost manual.
+   * - R64
+     - R55 said that .ci/run pins itself to two cores with taskset. It does not, and the runs that it named were pinned from outside.
+     - low
+     - R55 says what was run.
+     - Reading R55.
+   * - R65
+     - The edge middles of the training set were added after the locked held-out conditions showed an error on the 3.0 V edge (R37), so those conditions have been looked at.
+     - medium
+     - Every review draws held-out conditions of its own with a new seed and runs the held-out benches there.
+     - The design review's section Review after the surrogate, which drew 15 conditions with seed 20261223 and found none past its bound.
+   * - R66
+     - A draft of the changed plan took the build to 18 minutes on 2 cores from a fine span of breakpoints and the fit threads alone. The span saves 0 to 6% of a 20 ns capture, so the build would still take about 20 minutes.
+     - high
+     - The capture windows end at settling, and no plan uses a fine span.
+     - The build's time on 2 cores in the simulation cost manual.
+   * - R67
+     - The draft said that the five other buffers of sg13g2_io fit in CI. Its own rows added up to 62 minutes.
+     - high
+     - The budget counts a cell at its measured cost, and the core-supply buffers wait for the training-set study.
+     - The cost of each cell by kind of run in the simulation cost manual.
+   * - R68
+     - A fine span set per cell at typ voids the staircase runs and the slow corners. Out4mA's open line at min moves until 48 ns after the stimulus.
+     - high
+     - Each kind of run of each cell has its own window, set at the condition where its pad moves longest. The open line and the playback loads keep the windows of the staircase.
+     - test_windows at min and max, and the movement rule on every capture and every transistor run of playback.
+   * - R69
+     - A breakpoint costs about 4.5 time points, so a comb over a long span costs more than the plain step.
+     - medium
+     - A comb only where its span is under a fifth of the window. No plan has one, because the captures are short and the staircases move over most of their window.
+     - Reading the plans in inbisfit/kit.py.
+   * - R70
+     - The changed plan set the thread variables in the fit worker's initializer, which runs after the worker has imported numpy.
+     - low
+     - The variables are set in the environment of the process that starts the pool, while it starts its workers.
+     - The test of R61.
+   * - R71
+     - With a capture window of 5 ns and the 10 ps step, Out4mA at max into 50 ohm to iovdd lay 0.176% of its 0.30 V swing off a run at a 2 ps maximum step, at the foot of its edge, 0.5 ns after the stimulus. The capture of 100 ns at the 10 ps step had been 0.255% off there.
+     - medium
+     - Out4mA's captures take a maximum step of 5 ps, which leaves 0.053% and 1,113 time points a capture.
+     - test_windows (test_captures_against_a_fine_long_run[out4ma]).

@@ -111,6 +111,80 @@ ngspice runs in process through libngspice and ctypes. A worker process holds on
 
 A job is one deck of one cell at one process corner. The worker loads the deck once and then, for each run, alters every source to its value and sets ``option temp``, and runs the analysis. The complete state is applied every time, never a change from the run before. An ngspice message that reports an error, a failed convergence or a too small time step voids the job, and the command fails. No run ever gets a default value. The number of time points of a transient is bounded by the 10 ps step and the window.
 
+Transient windows
+~~~~~~~~~~~~~~~~~
+
+Each kind of transient of each cell has its own window, a count of 10 ps print steps after the start of the waveform tables, which lies 0.5 ns before the 50% point of the stimulus. Each window is set at ss, 3.0 V and 125 C, the condition of the domain where the pad moves longest. A capture ends where the pad has settled into the 50 ohm fixtures, with a margin. The open line and the playback loads keep the window that the open line's staircase needs.
+
+.. list-table::
+   :header-rows: 1
+
+   * - cell
+     - capture
+     - open line and playback
+     - last movement of a capture
+     - last movement on the open line of playback
+   * - Out4mA
+     - 500 steps, 5 ps maximum step
+     - 10,000 steps
+     - 2.52 ns
+     - 48.9 ns
+   * - Out16mA
+     - 700 steps
+     - 2,000 steps
+     - 4.17 ns
+     - 15.5 ns
+   * - Out30mA
+     - 1,000 steps
+     - 2,000 steps
+     - 6.09 ns
+     - 14.4 ns
+   * - TriOut16mA
+     - 700 steps
+     - 2,000 steps
+     - 4.26 ns
+     - 15.6 ns
+   * - InOut30mA
+     - 1,000 steps
+     - 2,000 steps
+     - 6.18 ns
+     - 14.5 ns
+   * - In
+     - none
+     - 2,000 steps
+     -
+     -
+
+The last movement is the latest time after the stimulus at which the pad, or the far end of the open 50 ohm line of playback, still moved by more than 0.1% of its swing over 200 ps. It was measured at the four corners of the domain at each process corner with the windows of commit b8e02f7, 20 ns and 100 ns for Out4mA. The latest was at ss, 3.0 V, 125 C in every case but the falling far end of Out30mA and InOut30mA on the open line, which moved longest at ff, 3.6 V, -40 C. A 30 mA pad settles into the fixtures more slowly than a 16 mA pad. At the end of its new window every capture of those runs was within 0.001% of its swing of the level that it reached at the end of its earlier window.
+
+Out4mA's captures take a maximum step of 5 ps, because the pad swings only 0.30 V into the fixtures at max and a 10 ps step put the foot of its edges 0.18% of that swing off a run at a 2 ps maximum step. Every other transient takes the print step as its maximum step, except playback, which takes 15 ps. No window has a fine span of breakpoints. Each breakpoint costs about 4.5 time points, so a comb pays only where its span is under a fifth of the window, and no kind of run has a short movement in a long window.
+
+A transient whose waveform is written or judged over its window still moves too much when its range over the last 200 ps exceeds 0.1% of its swing from its first value to its last. Such a run fails with a message that names the cell, the condition and the run, and never gives a short waveform. The rule is applied to every capture, to both ends of every transistor run of playback and to the runs of the diode study. With the capture window of Out4mA shortened to 300 steps at ss, 3.0 V, 125 C, the rising edge into 50 ohm to iovss moves 0.110% of its swing over the last 200 ps and fails. With 302 steps it moves 0.0995% and passes.
+
+test_windows runs every capture of each driver at its min and max columns twice, with the build's window and at a 2 ps maximum step over 20 ns. Every 10 to 90% crossing of the build's run must lie within 0.05 of the time bound of the second run, and every level before the 10% and after the 90% crossing, with the end level, within 0.1% of the swing. The worst figures were these.
+
+.. list-table::
+   :header-rows: 1
+
+   * - cell
+     - crossing, share of the time bound
+     - level, % of the swing
+   * - Out4mA
+     - 0.0053 (max, falling into 50 ohm to iovss)
+     - 0.053 (max, rising into 50 ohm to iovdd)
+   * - Out16mA
+     - 0.0171 (max, rising into 50 ohm to iovdd)
+     - 0.081 (max, rising into 50 ohm to iovdd)
+   * - Out30mA
+     - 0.0117 (min, rising into 50 ohm to iovdd)
+     - 0.055 (max, rising into 50 ohm to iovdd)
+   * - TriOut16mA
+     - 0.0209 (max, falling into 50 ohm to iovss)
+     - 0.072 (max, rising into 50 ohm to iovdd)
+   * - InOut30mA
+     - 0.0105 (max, rising into 50 ohm to iovdd)
+     - 0.045 (max, rising into 50 ohm to iovdd)
+
 The pool is a concurrent.futures process pool started with spawn. ``--jobs`` sets its size, and the default is the number of cores that the process may use, which taskset or a container may set below the machine's. The argument parser refuses a count below one with exit status 2.
 
 An output folder that is a file, lies below a file, or can't be created or written stops ``inbisfit build`` and ``inbisfit study`` before any run, with one line that names the path and exit status 1.
@@ -163,7 +237,7 @@ Current is positive into the pad.
    * - rising and falling into 50 ohm to ground
      - 100 ps ramp on c2p, 50% point at 1 ns
      - 50 ohm to iovss
-     - 0.5 ns before the 50% point, for the cell's window (100 ns for Out4mA, 20 ns for the others)
+     - 0.5 ns before the 50% point, for the cell's capture window (section Transient windows)
    * - rising and falling into 50 ohm to Vcc
      - as above
      - 50 ohm to iovdd
@@ -175,7 +249,7 @@ Current is positive into the pad.
 
 Both driven states are swept over the same range, which is wider than the Teraspeed ranges of page 7 (0 to Vcc + 1.2 V for the high state and -1.2 V to Vcc for the low state). The transistor that is off in a state still conducts past the rails, and the Teraspeed ranges leave exactly that current out.
 
-All four captures share one time reference, the 50% point of the c2p ramp. Each waveform table starts 0.5 ns before it and has the cell's window as its length, so the relative timing of the four tables is kept.
+All four captures share one time reference, the 50% point of the c2p ramp. Each waveform table starts 0.5 ns before it and has the cell's capture window as its length, so the relative timing of the four tables is kept.
 
 C_comp is the imaginary part of the pad admittance over 2 pi f, averaged over the points where it lies within 2% of its median over the sweep. Fewer than three such points fail the measurement. The pad is held at 0 V in the low and disabled states and at Vcc in the high state. The written C_comp of each column is the mean over the states, and [Notes] gives each state's value where there is more than one.
 
@@ -498,7 +572,7 @@ Loads
      - an ideal source from 0 V to Vcc, or back, through 50 ohm into a 50 ohm line of 1 ns whose far end is the pad
      - sg13g2_IOPadIn
 
-The kit pad runs in ``decks/playback.sp`` with the same c2p ramp as the captures, 100 ps with its 50% point at 1 ns, and with c2p_en at vdd. The input source has the same ramp shape. Each run lasts 0.5 ns plus the cell's capture window, 20 ns or 100 ns for Out4mA, with a print step of 10 ps. Every run of a case, transistor or model, must complete, and a run that ngspice stops fails the bench.
+The kit pad runs in ``decks/playback.sp`` with the same c2p ramp as the captures, 100 ps with its 50% point at 1 ns, and with c2p_en at vdd. The input source has the same ramp shape. Each run lasts 0.5 ns plus the cell's window of the open line and playback, 20 ns or 100 ns for Out4mA, with a print step of 10 ps. A transistor run that still moves at either end of the line at the end of its window fails the bench, as section Transient windows describes. Every run of a case, transistor or model, must complete, and a run that ngspice stops fails the bench.
 
 Every line is an LTRA line with r = g = 0, l = Z0 td and c = td / Z0 per unit length and len = 1, and every run has a maximum step of 15 ps. With the print step of 10 ps as the maximum step, ngspice stops five of the 90 driver runs with "timestep too small". The open end of the 50 ohm line leaks 1 Gohm to ground, because without it the behavioural deck's operating point is singular at the pad. The design review findings give the runs under R22.
 

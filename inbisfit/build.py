@@ -1,5 +1,7 @@
+import contextlib
 import datetime
 import multiprocessing
+import os
 import shutil
 import sys
 import time
@@ -90,6 +92,9 @@ def write_model(cell, columns, kit, engine_version, folder):
     return path
 
 
+THREAD_VARIABLES = ("OPENBLAS_NUM_THREADS", "OMP_NUM_THREADS", "MKL_NUM_THREADS")
+
+
 def _fit(cell_name, columns):
     # one thread for the linear algebra, since the fits of all cells and corners already fill the workers
     start = time.process_time()
@@ -99,13 +104,48 @@ def _fit(cell_name, columns):
     return fit, shares, time.process_time() - start
 
 
+@contextlib.contextmanager
+def fit_pool(jobs):
+    """A pool of spawned processes whose linear algebra runs on one thread.
+
+    Set the thread variables in this process while the pool starts its workers, because a spawned worker imports
+    the package, and numpy with it, before any code of the worker runs. A limit set inside the worker comes too
+    late for numpy, and threadpool_limits misses scikit-learn and scipy, which the fit imports after it.
+    """
+    saved = {name: os.environ.get(name) for name in THREAD_VARIABLES}
+    os.environ.update({name: "1" for name in THREAD_VARIABLES})
+    try:
+        with ProcessPoolExecutor(max_workers=max(1, jobs), mp_context=multiprocessing.get_context("spawn")) as pool:
+            yield pool
+    finally:
+        for name, value in saved.items():
+            if value is None:
+                os.environ.pop(name, None)
+            else:
+                os.environ[name] = value
+
+
 def fit_all(items, jobs):
     """Fit each (cell, process, columns) item in its own process, and return (cell name, process) to the fit, its
     leave-one-out shares and the CPU time that it took."""
-    context = multiprocessing.get_context("spawn")
-    with ProcessPoolExecutor(max_workers=max(1, min(jobs, len(items))), mp_context=context) as pool:
+    with fit_pool(min(jobs, len(items))) as pool:
         futures = {(cell.name, process): pool.submit(_fit, cell.name, columns) for cell, process, columns in items}
         return {key: future.result() for key, future in futures.items()}
+
+
+def cost_lines(seconds):
+    """The CPU time of the ngspice workers by cell and kind of run, from run_many's (cell name, process corner,
+    kind) to seconds, as the lines of a table."""
+    kinds = [kind for kind in measure.KIND_NAMES if any(key[2] == kind for key in seconds)]
+    cells = sorted({key[0] for key in seconds}, key=list(kits.CELLS).index)
+    width = max(len(name) for name in [*cells, "all cells"]) + 2
+    lines = ["CPU s of the ngspice workers by kind of run:",
+             f"{'cell':{width}}" + "".join(f"{measure.KIND_NAMES[kind]:>10}" for kind in kinds) + f"{'all':>10}"]
+    for cell in [*cells, "all cells"]:
+        spent = [sum(value for key, value in seconds.items() if key[2] == kind and cell in (key[0], "all cells"))
+                 for kind in kinds]
+        lines.append(f"{cell:{width}}" + "".join(f"{value:10.1f}" for value in spent) + f"{sum(spent):10.1f}")
+    return lines
 
 
 def build(names, folder, jobs=None, cache=None, progress=True, training=True):
@@ -129,6 +169,7 @@ def build(names, folder, jobs=None, cache=None, progress=True, training=True):
     seconds = {}
     fits = {}
     fitting = 0.0
+    fit_seconds = 0.0
     paths = None
     started = time.time()
     while True:
@@ -153,7 +194,10 @@ def build(names, folder, jobs=None, cache=None, progress=True, training=True):
                 conditions = surrogate.training_conditions(process, sizes[cell.name, process])
                 items.append((cell, process, [extract.column(cell, raws[cell.name][condition], condition.iovdd)
                                               for condition in conditions]))
-        for key, (fit, shares, spent) in fit_all(items, pool.jobs).items():
+        fit_start = time.time()
+        fitted = fit_all(items, pool.jobs)
+        fit_seconds += time.time() - fit_start
+        for key, (fit, shares, spent) in fitted.items():
             fits[key] = (fit, shares, sizes[key])
             fitting += spent
         grow = [key for key, (_, shares, size) in fits.items()
@@ -177,10 +221,10 @@ def build(names, folder, jobs=None, cache=None, progress=True, training=True):
                 worst = max(shares, key=shares.get)
                 print(f"{path}: {process} from {len(fit.conditions)} conditions, leave-one-out worst "
                       f"{shares[worst]:.3f} of its bound at {worst}", file=sys.stderr)
-    column_seconds = sum(spent for (_, condition), spent in seconds.items() if condition in columns.values())
     count = sum(len(by_condition) for by_condition in raws.values())
+    print("\n".join(cost_lines(seconds)), file=sys.stderr)
     print(f"{len(cells)} cell(s) at {count} conditions took {pool.seconds:.0f} CPU s in the ngspice workers, "
-          f"{column_seconds:.0f} s of them for the three columns, {fitting:.0f} CPU s of fitting, and "
-          f"{time.time() - started:.0f} s on {pool.jobs} workers", file=sys.stderr)
+          f"{fitting:.0f} CPU s of fitting in {fit_seconds:.0f} s, and {time.time() - started:.0f} s on {pool.jobs} "
+          "workers", file=sys.stderr)
     print(f"{folder}: {pool.misses} runs simulated, {pool.hits} from the cache", file=sys.stderr)
     return paths

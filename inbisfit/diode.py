@@ -134,8 +134,12 @@ def plan(kit, folder):
 
 def waveforms(key, run, vectors):
     """The judged waveform of a completed run and its pad waveform, each as (time from the stimulus, voltage).
-    A capture is judged at the pad, the open line at its far end."""
+    A capture is judged at the pad, the open line at its far end. A waveform that still moves at the end of its
+    window fails."""
     case = key[0]
+    what = f"{case.name()} {transit_text(key[1])}"
+    for node in ("v(pad)", "v(far)") if case.load == "open line" else ("v(pad)",):
+        measure.settled(np.real(vectors["time"]), np.real(vectors[node]), f"{what} at {node}")
     if case.load == "open line":
         far = measure.capture({"time": vectors["time"], "v(pad)": vectors["v(far)"]}, 0.0, 0.0)
         pad = measure.capture(vectors, 0.0, 0.0)

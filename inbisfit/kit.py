@@ -24,8 +24,10 @@ class Cell:
     model_type: str
     enable: bool
     output: bool
-    window: float
+    capture_steps: int | None
+    line_steps: int
     twin: str | None = None
+    capture_maximum_step: float | None = None
 
     @property
     def receiver(self):
@@ -36,23 +38,27 @@ class Cell:
         return self.name.removeprefix("sg13g2_IOPad").lower()
 
 
+# Windows are counts of 10 ps print steps after the start of the waveform tables, set at ss, 3.0 V, 125 C, where
+# the pad moves longest. A capture ends where the pad has settled into the 50 ohm fixtures, with a margin. The open
+# line and the playback loads hold the staircase of the open line. Out4mA's captures take a maximum step of 5 ps,
+# because its swing into the fixtures is 0.3 V at max and a 10 ps step puts the foot of its edges 0.18% of that off.
 CELLS = {
     cell.name: cell
     for cell in (
-        Cell("sg13g2_IOPadOut4mA", "Output", False, True, 100e-9, "sg13g2_IOPadTriOut4mA"),
-        Cell("sg13g2_IOPadOut16mA", "Output", False, True, 20e-9, "sg13g2_IOPadTriOut16mA"),
-        Cell("sg13g2_IOPadOut30mA", "Output", False, True, 20e-9, "sg13g2_IOPadTriOut30mA"),
-        Cell("sg13g2_IOPadTriOut16mA", "3-state", True, True, 20e-9),
-        Cell("sg13g2_IOPadInOut30mA", "I/O", True, True, 20e-9),
-        Cell("sg13g2_IOPadIn", "Input", False, False, 20e-9),
+        Cell("sg13g2_IOPadOut4mA", "Output", False, True, 500, 10000, "sg13g2_IOPadTriOut4mA", 5e-12),
+        Cell("sg13g2_IOPadOut16mA", "Output", False, True, 700, 2000, "sg13g2_IOPadTriOut16mA"),
+        Cell("sg13g2_IOPadOut30mA", "Output", False, True, 1000, 2000, "sg13g2_IOPadTriOut30mA"),
+        Cell("sg13g2_IOPadTriOut16mA", "3-state", True, True, 700, 2000),
+        Cell("sg13g2_IOPadInOut30mA", "I/O", True, True, 1000, 2000),
+        Cell("sg13g2_IOPadIn", "Input", False, False, None, 2000),
     )
 }
 # The tri-state pads that serve only as the disabled reference of an output-only pad's clamps.
 REFERENCE_CELLS = {
     cell.name: cell
     for cell in (
-        Cell("sg13g2_IOPadTriOut4mA", "3-state", True, True, 100e-9),
-        Cell("sg13g2_IOPadTriOut30mA", "3-state", True, True, 20e-9),
+        Cell("sg13g2_IOPadTriOut4mA", "3-state", True, True, 500, 10000, None, 5e-12),
+        Cell("sg13g2_IOPadTriOut30mA", "3-state", True, True, 1000, 2000),
     )
 }
 

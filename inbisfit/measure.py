@@ -10,6 +10,9 @@ EDGE_MIDDLE = 1.0e-9
 EDGE_LENGTH = 0.1e-9
 LEAD = 0.5e-9
 TRANSIENT_STEP = 10e-12
+MOVEMENT_SPAN = 200e-12
+MOVEMENT_LIMIT = 1e-3
+KINDS = ("capture", "line", "playback")
 AC_BAND = (1e6, 1e9)
 FIXTURE = 50.0
 TRANSFER_STEP = 1e-3
@@ -102,9 +105,56 @@ def dc_job(cell, process, conditions, libraries_text, netlist, offset=0.0):
     return job
 
 
-def stop_time(cell):
-    """The end of a transient of the cell, its window after the start of the waveform tables."""
-    return EDGE_MIDDLE - LEAD + cell.window
+def window(cell, kind):
+    """The window of one kind of transient of the cell after the start of the waveform tables, in seconds. The
+    open line and the playback loads share the window of the open line's staircase."""
+    if kind not in KINDS:
+        raise MeasurementError(f"no transient of kind {kind}: the kinds are {', '.join(KINDS)}")
+    steps = cell.capture_steps if kind == "capture" else cell.line_steps
+    if not steps:
+        raise MeasurementError(f"{cell.name} has no {kind} window")
+    return steps * TRANSIENT_STEP
+
+
+def stop_time(cell, kind):
+    """The end of a transient of the cell in deck time, its window after the start of the waveform tables."""
+    return EDGE_MIDDLE - LEAD + window(cell, kind)
+
+
+def analysis(cell, kind, maximum_step=None):
+    """The transient line of one kind of run of the cell, with the cell's own maximum step for its captures."""
+    maximum_step = maximum_step or (cell.capture_maximum_step if kind == "capture" else None)
+    line = f"tran {TRANSIENT_STEP:g} {stop_time(cell, kind):.6g}"
+    return f"{line} 0 {maximum_step:g}" if maximum_step else line
+
+
+def movement(time, voltage):
+    """How far the waveform moves over the last MOVEMENT_SPAN of its run, as a share of its swing from its first
+    value to its last."""
+    time = np.asarray(time, dtype=float)
+    voltage = np.asarray(voltage, dtype=float)
+    if time.size < 2 or time.shape != voltage.shape or not np.all(np.isfinite(voltage)) \
+            or np.any(np.diff(time) <= 0) or time[-1] - time[0] < MOVEMENT_SPAN:
+        raise MeasurementError("a waveform to judge for movement is garbled or shorter than "
+                               f"{MOVEMENT_SPAN * 1e12:g} ps")
+    swing = abs(voltage[-1] - voltage[0])
+    if swing == 0:
+        raise MeasurementError("a waveform to judge for movement does not swing")
+    start = time[-1] - MOVEMENT_SPAN
+    tail = np.concatenate([[np.interp(start, time, voltage)], voltage[time > start]])
+    return float((tail.max() - tail.min()) / swing)
+
+
+def settled(time, voltage, what):
+    """Fail with what, which names the cell, the condition and the run, where the waveform still moves by more than
+    MOVEMENT_LIMIT of its swing over the last MOVEMENT_SPAN of its window."""
+    try:
+        share = movement(time, voltage)
+    except MeasurementError as error:
+        raise MeasurementError(f"{what}: {error}") from None
+    if share > MOVEMENT_LIMIT:
+        raise MeasurementError(f"{what}: the pad moves {share:.3%} of its swing in the last "
+                               f"{MOVEMENT_SPAN * 1e12:g} ps of its window, more than {MOVEMENT_LIMIT:.1%}")
 
 
 def edge_values():
@@ -115,13 +165,12 @@ def tran_job(cell, process, conditions, libraries_text, netlist):
     text = deck("tran", libraries=libraries_text, vdd=conditions[0].vdd, iovdd=conditions[0].iovdd,
                 **cell_values(cell, netlist), **edge_values())
     job = Job(f"{cell.name} {process} V-t", text)
-    stop = stop_time(cell)
+    line = analysis(cell, "capture")
     for condition in conditions:
         for sense in (1.0, 0.0):
             for fixture in (0.0, condition.iovdd):
                 sources = source_values(condition, vsense=sense, ven=condition.vdd, vfixture=fixture)
-                job.runs.append(Run(sources, condition.temperature, f"tran {TRANSIENT_STEP:g} {stop:.6g}",
-                                    ("time", "v(pad)")))
+                job.runs.append(Run(sources, condition.temperature, line, ("time", "v(pad)")))
     return job
 
 
@@ -130,12 +179,11 @@ def line_job(cell, process, conditions, libraries_text, netlist):
     text = deck("line", libraries=libraries_text, vdd=conditions[0].vdd, iovdd=conditions[0].iovdd,
                 **cell_values(cell, netlist), **edge_values())
     job = Job(f"{cell.name} {process} open line", text)
-    stop = stop_time(cell)
+    line = analysis(cell, "line")
     for condition in conditions:
         for sense in (1.0, 0.0):
             sources = source_values(condition, vsense=sense, ven=condition.vdd)
-            job.runs.append(Run(sources, condition.temperature, f"tran {TRANSIENT_STEP:g} {stop:.6g}",
-                                ("time", "v(pad)", "v(far)")))
+            job.runs.append(Run(sources, condition.temperature, line, ("time", "v(pad)", "v(far)")))
     return job
 
 
@@ -239,8 +287,10 @@ def collect(cell, conditions, jobs, results):
                     raw.sweeps[name] = sweep(next(runs)[1])
             elif kind == "tran":
                 for edge in ("rising", "falling"):
-                    for fixture in ("ground", "supply"):
+                    for fixture, rail in (("ground", "iovss"), ("supply", "iovdd")):
                         run, result = next(runs)
+                        settled(np.real(result["time"]), np.real(result["v(pad)"]),
+                                f"{cell.name} {raw.condition.label()} capture {edge} into 50 ohm to {rail}")
                         raw.captures[(edge, fixture)] = capture(result, FIXTURE, dict(run.sources)["vfixture"])
             elif kind == "transfer":
                 for direction in ("up", "down"):
@@ -252,32 +302,36 @@ def collect(cell, conditions, jobs, results):
 
 
 ORDER = ("tran", "transfer", "dc", "ac")
+KIND_NAMES = {"dc": "DC sweep", "tran": "capture", "ac": "AC", "transfer": "transfer"}
 
 
 def run_many(requests, pool, folder, header=None, netlist=None, offset=0.0, kinds=None, progress=False, seconds=None):
     """Measure several cells, each at its named conditions, in one map of the pool, and return cell name to
-    condition name to Raw. Requests are (cell, name to condition) pairs. The longest jobs go first, the
-    captures of the cell with the longest window before all others, so that no long job starts last. A seconds
-    dictionary, where given, gets the CPU time of each (cell name, condition name)."""
+    condition name to Raw. Requests are (cell, name to condition) pairs.
+
+    A job holds every condition of one cell and process corner for one kind of run, so that each worker loads a
+    deck once for all of them. The captures go first, the jobs with the most time points before the others, so
+    that no long job starts last. A seconds dictionary, where given, gets the CPU time of each (cell name, process
+    corner, kind of job), the kind as a key of KIND_NAMES."""
     jobs = []
     for cell, conditions in requests:
-        for name, condition in conditions.items():
-            by_kind = measure(cell, condition.process, [condition], pool, folder, header, netlist, offset, kinds)
-            jobs += [(cell, name, kind, job) for kind, job in by_kind.items()]
-    jobs.sort(key=lambda item: (ORDER.index(item[2]), -item[0].window))
+        for process in dict.fromkeys(condition.process for condition in conditions.values()):
+            group = {name: condition for name, condition in conditions.items() if condition.process == process}
+            by_kind = measure(cell, process, list(group.values()), pool, folder, header, netlist, offset, kinds)
+            jobs += [(cell, group, kind, job) for kind, job in by_kind.items()]
+    jobs.sort(key=lambda item: (ORDER.index(item[2]), -len(item[3].runs) * (item[0].capture_steps or 0)))
     results = pool.map([job for *_, job in jobs], progress=progress)
-    found = {}
-    for (cell, name, kind, job), result, spent in zip(jobs, results, pool.job_seconds):
-        found.setdefault((cell.name, name), {})[kind] = (job, result)
+    parts = {}
+    for (cell, group, kind, job), result, spent in zip(jobs, results, pool.job_seconds):
+        process = next(iter(group.values())).process
+        parts.setdefault((cell, process), (group, {}))[1][kind] = (job, result)
         if seconds is not None:
-            seconds[(cell.name, name)] = seconds.get((cell.name, name), 0.0) + spent
-    raws = {}
-    for cell, conditions in requests:
-        for name, condition in conditions.items():
-            parts = found[(cell.name, name)]
-            raws.setdefault(cell.name, {})[name] = collect(
-                cell, [condition], {kind: job for kind, (job, _) in parts.items()},
-                {kind: result for kind, (_, result) in parts.items()})[0]
+            seconds[(cell.name, process, kind)] = seconds.get((cell.name, process, kind), 0.0) + spent
+    raws = {cell.name: {} for cell, _ in requests}
+    for (cell, _), (group, by_kind) in parts.items():
+        measured = collect(cell, list(group.values()), {kind: job for kind, (job, _) in by_kind.items()},
+                           {kind: result for kind, (_, result) in by_kind.items()})
+        raws[cell.name].update(zip(group, measured))
     return raws
 
 

@@ -68,7 +68,7 @@ def loads(cell):
 
 
 def analysis(cell):
-    return f"tran {measure.TRANSIENT_STEP:g} {measure.stop_time(cell):.6g} 0 {MAXIMUM_STEP:g}"
+    return measure.analysis(cell, "playback", MAXIMUM_STEP)
 
 
 @dataclass
@@ -355,11 +355,17 @@ def run(cell, column, model, condition, pool, folder, header=None, netlist=None)
     results = pool.map(transistor + behavioural)
     direct = [vectors for result in results[:len(transistor)] for vectors in result]
     played = [result[0] for result in results[len(transistor):]]
-    for vectors in direct:
-        end = float(np.real(vectors["time"])[-1])
-        if end < measure.stop_time(cell) * (1 - 1e-9):
-            raise PlaybackError(f"a transistor run ended at {end * 1e9:.4g} ns, before the end of its window")
     cases = [(load, edge) for load in loads(cell) for edge in EDGES]
+    for (load, edge), vectors in zip(cases, direct):
+        time = np.real(vectors["time"])
+        if time[-1] < measure.stop_time(cell, "playback") * (1 - 1e-9):
+            raise PlaybackError(f"a transistor run ended at {time[-1] * 1e9:.4g} ns, before the end of its window")
+        for end, node in zip(("near", "far"), load.nodes):
+            try:
+                measure.settled(time, np.real(vectors[f"v({node})"]),
+                                f"{cell.name} {condition.label()} playback {load.name} {edge} at the {end} end")
+            except measure.MeasurementError as error:
+                raise PlaybackError(str(error)) from None
     return [compare(load, edge, one, other) for (load, edge), one, other in zip(cases, direct, played)], edges
 
 

@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from inbisfit import measure
+from inbisfit import kit as kits, measure
 
 
 def admittance(capacitance, frequency, conductance=1e-2):
@@ -68,3 +68,75 @@ def test_capture_garbled_fails():
 def test_sweep_sign_is_into_the_pad():
     vectors = {"v-sweep": np.array([0.0, 1.0, 2.0]), "vpad#branch": np.array([0.0, -1e-3, -2e-3])}
     assert measure.sweep(vectors).current == pytest.approx([0.0, 1e-3, 2e-3])
+
+
+def settling(share, span=measure.MOVEMENT_SPAN):
+    """An edge of 2 V that ends with a linear drift of share of its swing over the last span."""
+    time = np.linspace(0.0, 5e-9, 501)
+    voltage = np.where(time < 1e-9, 0.0, 2.0)
+    tail = time > time[-1] - span
+    voltage[tail] += 2.0 * share * (time[tail] - (time[-1] - span)) / span
+    return time, voltage
+
+
+@pytest.mark.parametrize("share", [0.99e-3, 1.01e-3])
+def test_movement_just_inside_and_past_the_limit(share):
+    time, voltage = settling(share)
+    # the drift adds to the swing that it is judged against
+    assert measure.movement(time, voltage) == pytest.approx(share / (1 + share), rel=1e-9)
+    if share < measure.MOVEMENT_LIMIT:
+        measure.settled(time, voltage, "case")
+    else:
+        with pytest.raises(measure.MeasurementError, match=r"^out4ma min rising: the pad moves 0\.101% of its swing"):
+            measure.settled(time, voltage, "out4ma min rising")
+
+
+def test_movement_takes_the_range_of_a_ringing_tail():
+    time = np.linspace(0.0, 5e-9, 501)
+    voltage = np.where(time < 1e-9, 0.0, 1.0)
+    voltage[-10] += 0.004
+    assert measure.movement(time, voltage) == pytest.approx(0.004)
+    assert measure.movement(time, -voltage) == pytest.approx(0.004)
+
+
+def test_movement_before_the_last_span_does_not_count():
+    time = np.linspace(0.0, 5e-9, 501)
+    voltage = np.interp(time, [0.0, 5e-9 - 1.1 * measure.MOVEMENT_SPAN], [0.0, 2.0])
+    assert measure.movement(time, voltage) == 0.0
+    voltage = np.interp(time, [0.0, 5e-9 - 0.9 * measure.MOVEMENT_SPAN], [0.0, 2.0])
+    assert measure.movement(time, voltage) > measure.MOVEMENT_LIMIT
+
+
+@pytest.mark.parametrize("time, voltage, reason", [
+    (np.linspace(0, 5e-9, 11), np.full(11, 1.0), "does not swing"),
+    (np.linspace(0, 0.1e-9, 11), np.linspace(0, 1, 11), "shorter than 200 ps"),
+    (np.linspace(0, 5e-9, 11), np.concatenate([np.linspace(0, 1, 10), [np.nan]]), "garbled"),
+    (np.linspace(5e-9, 0, 11), np.linspace(0, 1, 11), "garbled"),
+    (np.linspace(0, 5e-9, 11), np.linspace(0, 1, 10), "garbled"),
+    (np.array([]), np.array([]), "garbled"),
+])
+def test_waveform_that_cannot_be_judged_fails(time, voltage, reason):
+    with pytest.raises(measure.MeasurementError, match=f"^case: .*{reason}"):
+        measure.settled(time, voltage, "case")
+
+
+@pytest.mark.parametrize("name, kind, steps", [("out4ma", "capture", 500), ("out4ma", "line", 10000),
+                                               ("out4ma", "playback", 10000), ("out30ma", "capture", 1000),
+                                               ("in", "playback", 2000)])
+def test_window_is_its_count_of_print_steps(name, kind, steps):
+    cell = kits.cell(name)
+    assert measure.window(cell, kind) == pytest.approx(steps * 10e-12, rel=1e-12)
+    assert measure.stop_time(cell, kind) == pytest.approx(measure.EDGE_MIDDLE - measure.LEAD + steps * 10e-12)
+
+
+def test_window_of_an_unknown_kind_or_of_no_capture_fails():
+    with pytest.raises(measure.MeasurementError, match="no transient of kind path"):
+        measure.window(kits.cell("out4ma"), "path")
+    with pytest.raises(measure.MeasurementError, match="sg13g2_IOPadIn has no capture window"):
+        measure.window(kits.cell("in"), "capture")
+
+
+def test_capture_windows_are_shorter_than_the_staircase():
+    for cell in kits.CELLS.values():
+        if cell.output:
+            assert measure.window(cell, "capture") < measure.window(cell, "line")

@@ -450,3 +450,29 @@ def test_transistor_run_that_ends_before_its_window_fails(kit, tmp_path):
     with pytest.raises(PlaybackError, match="ended at 10 ns, before the end of its window"):
         playback.run(kits.cell("sg13g2_IOPadOut16mA"), "typ", read_model(MODEL.read_text()), typ, ShortPool(kit),
                      tmp_path)
+
+
+class MovingPool(ShortPool):
+    """A pool whose transistor runs last their window and settle, but for the far end of the 65 ohm line's falling
+    edge, which still falls by 0.2% of its swing over the last 200 ps."""
+
+    def map(self, jobs):
+        time = np.linspace(0.0, playback.measure.stop_time(kits.cell("out16ma"), "playback"), 2051)
+        settled = np.minimum(time / 5e-9, 1.0) * 3.3
+        drifting = settled - np.maximum(time - (time[-1] - 200e-12), 0.0) / 200e-12 * 0.002 * 3.3
+        out = []
+        for job in jobs:
+            runs = []
+            for index, _ in enumerate(job.runs):
+                far = drifting if "line65" in job.title and index == 1 else settled
+                runs.append({"time": time, "v(pad)": settled, "v(far)": far, "v(near)": settled})
+            out.append(runs)
+        return out
+
+
+def test_transistor_run_that_still_moves_at_the_end_of_its_window_fails(kit, tmp_path):
+    typ = kits.column_conditions()["typ"]
+    with pytest.raises(PlaybackError, match=r"^sg13g2_IOPadOut16mA tt 3\.3 V 25 C playback line65 falling at the far "
+                                            r"end: the pad moves 0\.2"):
+        playback.run(kits.cell("sg13g2_IOPadOut16mA"), "typ", read_model(MODEL.read_text()), typ, MovingPool(kit),
+                     tmp_path)

@@ -393,3 +393,23 @@ def test_pool_takes_the_cores_this_process_may_use(kit, tmp_path):
     finally:
         os.sched_setaffinity(0, allowed)
     assert Pool(kit, tmp_path / "run", cache=tmp_path / "cache").jobs == len(allowed)
+
+
+@pytest.mark.ngspice
+def test_conditions_of_one_process_share_a_job_and_equal_jobs_of_their_own(kit, tmp_path):
+    cell = kits.cell("out16ma")
+    conditions = {"a": kits.condition("tt", 3.3, 25.0), "b": kits.condition("ss", 3.0, 125.0),
+                  "c": kits.condition("tt", 3.0, 125.0)}
+    pool = Pool(kit, tmp_path / "run", jobs=2, cache=tmp_path / "cache")
+    seconds = {}
+    together = measure.run_many([(cell, conditions)], pool, tmp_path / "run", kinds=("dc", "ac"),
+                                seconds=seconds)[cell.name]
+    assert len(pool.job_seconds) == 4
+    assert sorted(seconds) == [(cell.name, process, kind) for process in ("ss", "tt") for kind in ("ac", "dc")]
+    for name, condition in conditions.items():
+        alone = measure.run(cell, {name: condition}, pool, tmp_path / "run", kinds=("dc", "ac"))[name]
+        assert len(pool.job_seconds) == 2
+        assert together[name].condition == condition
+        assert together[name].c_comp == alone.c_comp
+        for state, sweep in alone.sweeps.items():
+            assert np.array_equal(together[name].sweeps[state].current, sweep.current)

@@ -1,12 +1,14 @@
 import json
+import os
 import re
 import tomllib
 from pathlib import Path
 
 import numpy as np
 import pytest
+import threadpoolctl
 
-from inbisfit import extract, kit as kits, measure, surrogate
+from inbisfit import build as builds, extract, kit as kits, measure, surrogate
 from inbisfit.ibis import write
 from inbisfit.tables import Condition, IVTable, Waveform
 
@@ -500,3 +502,31 @@ def test_clamp_keeps_no_current_against_its_forward_sense(training_fit, name, vo
     values[name][int(np.argmin(np.abs(surrogate.IV_GRID - voltage)))] = np.arcsinh(current / surrogate.CURRENT_SCALE)
     column = training_fit.column(training_fit.conditions[0], values)
     assert getattr(column, name).at(voltage) == pytest.approx(expected, rel=1e-9, abs=1e-18)
+
+
+def fit_and_count_threads(columns):
+    builds._fit(IN.name, columns)
+    return threadpoolctl.threadpool_info()
+
+
+def test_fit_worker_runs_one_thread_in_every_library():
+    values = in_values(TRAINING)
+    columns = [surrogate.column_from(IN, condition, {name: value[index] for name, value in values.items()},
+                                     ("disabled",), 0.0) for index, condition in enumerate(TRAINING)]
+    with builds.fit_pool(1) as pool:
+        libraries = pool.submit(fit_and_count_threads, columns).result(timeout=600)
+    assert {"blas", "openmp"} <= {library["user_api"] for library in libraries}
+    assert [library["num_threads"] for library in libraries] == [1] * len(libraries)
+
+
+def variable(name):
+    return os.environ.get(name)
+
+
+def test_fit_pool_leaves_the_thread_variables_as_they_were(monkeypatch):
+    monkeypatch.setenv("OMP_NUM_THREADS", "3")
+    monkeypatch.delenv("OPENBLAS_NUM_THREADS", raising=False)
+    with builds.fit_pool(1) as pool:
+        assert pool.submit(variable, "OPENBLAS_NUM_THREADS").result(timeout=600) == "1"
+    assert os.environ["OMP_NUM_THREADS"] == "3"
+    assert "OPENBLAS_NUM_THREADS" not in os.environ
