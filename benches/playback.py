@@ -35,6 +35,10 @@ def main():
         print(f"{name}_voltage_error_pct_of_step = {max(comparison.errors.values()):.4f}")
     for name, (value, _) in playback.worst(comparisons).items():
         print(f"{name} = {value:.4f}")
+    for line in playback.moving(comparisons):
+        print(f"{BENCH}: {cell.name} {condition.label()} playback {line} over the last "
+              f"{playback.measure.MOVEMENT_SPAN * 1e12:g} ps of its window",
+              file=sys.stderr)
     reports = ROOT / "build" / "playback"
     reports.mkdir(parents=True, exist_ok=True)
     stem = f"{cell.short}_{column}"

@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-This table records each finding on the plan, the fix and what covers it. The findings R1 to R10 come from the review of the first plan. S1 to S3 are the cases of the second review of the plan, each run here as the shortest simulation that shows it. F1 to F5 come from the review of the changed plan, which took the fix of S1 into the design. R11 to R16 come from the review of the plan after the first landing, and R17 from the review after the six cells. R18 to R21 come from the diode study and from one fresh reviewer's reading of the plan that it changed. R22 to R30 come from building playback and from one fresh reviewer's reading of its changed plan. R31 and R32 come from the review after playback, which timed the build and tried the command line as a new user would. R34 to R37 come from building the surrogate, R38 to R54 from one fresh reviewer's reading of its changed plan, and R55 from timing its build in .ci/run. R56 to R60 come from building the model command. R61 to R70 come from the review after the surrogate, which timed the build and its transients, and R71 from setting the capture windows.
+This table records each finding on the plan, the fix and what covers it. The findings R1 to R10 come from the review of the first plan. S1 to S3 are the cases of the second review of the plan, each run here as the shortest simulation that shows it. F1 to F5 come from the review of the changed plan, which took the fix of S1 into the design. R11 to R16 come from the review of the plan after the first landing, and R17 from the review after the six cells. R18 to R21 come from the diode study and from one fresh reviewer's reading of the plan that it changed. R22 to R30 come from building playback and from one fresh reviewer's reading of its changed plan. R31 and R32 come from the review after playback, which timed the build and tried the command line as a new user would. R34 to R37 come from building the surrogate, R38 to R54 from one fresh reviewer's reading of its changed plan, and R55 from timing its build in .ci/run. R56 to R60 come from building the model command. R61 to R70 come from the review after the surrogate, which timed the build and its transients, and R71 and R72 from setting the windows.
 
 A finding is covered when its test or run exists and passes. An open finding names the part whose build covers it and stands on ``signoff/pending`` until then.
 
@@ -477,7 +477,7 @@ R56 to R60 were found while the model command was built. R57 comes from a probe 
 Review of the simulation cost
 -----------------------------
 
-R61 to R65 come from runs made for the review after the surrogate, and R66 to R70 from one fresh reviewer's reading of the plan that it changed. R71 was found while the capture windows were set.
+R61 to R65 come from runs made for the review after the surrogate, and R66 to R70 from one fresh reviewer's reading of the plan that it changed. R71 and R72 were found while the windows were set.
 
 .. list-table::
    :header-rows: 1
@@ -543,3 +543,8 @@ R61 to R65 come from runs made for the review after the surrogate, and R66 to R7
      - medium
      - Out4mA's captures take a maximum step of 5 ps, which leaves 0.053% and 1,113 time points a capture.
      - test_windows (test_captures_against_a_fine_long_run[out4ma]).
+   * - R72
+     - The planted fault with the doubled NMOS length of Out16mA's output stage makes the pad fall more slowly. With the movement rule as an error of the playback bench, its open line at min still moved 0.342% of its swing over the last 200 ps, the bench at min gave no figure, and the sign-off counted the crossing row as an error that did not turn from pass to fail, although the bench at typ and max gave crossing ratios of 1.98 and 1.85.
+     - medium
+     - The playback bench gives the movement as its figure movement_pct_of_swing, bounded at 0.1% by the project rows CELL_playback_movement, beside its crossing figures. Captures and the diode study keep the movement rule as an error.
+     - test_playback (test_transistor_run_that_still_moves_at_the_end_of_its_window_is_named and test_movement_takes_the_worst_end_of_the_worst_case) and the [[fault]] entry nmos_length_doubled_playback.

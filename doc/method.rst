@@ -159,7 +159,7 @@ The last movement is the latest time after the stimulus at which the pad, or the
 
 Out4mA's captures take a maximum step of 5 ps, because the pad swings only 0.30 V into the fixtures at max and a 10 ps step put the foot of its edges 0.18% of that swing off a run at a 2 ps maximum step. Every other transient takes the print step as its maximum step, except playback, which takes 15 ps. No window has a fine span of breakpoints. Each breakpoint costs about 4.5 time points, so a comb pays only where its span is under a fifth of the window, and no kind of run has a short movement in a long window.
 
-A transient whose waveform is written or judged over its window still moves too much when its range over the last 200 ps exceeds 0.1% of its swing from its first value to its last. Such a run fails with a message that names the cell, the condition and the run, and never gives a short waveform. The rule is applied to every capture, to both ends of every transistor run of playback and to the runs of the diode study. With the capture window of Out4mA shortened to 300 steps at ss, 3.0 V, 125 C, the rising edge into 50 ohm to iovss moves 0.110% of its swing over the last 200 ps and fails. With 302 steps it moves 0.0995% and passes.
+A transient whose waveform is written or judged over its window still moves too much when its range over the last 200 ps exceeds 0.1% of its swing from its first value to its last. A capture or a run of the diode study that moves too much fails with a message that names the cell, the condition and the run, and never gives a short waveform. The playback bench gives the movement of both ends of each transistor run as the figure movement_pct_of_swing, the worst over its cases, which the project rows CELL_playback_movement bound at 0.1%. It still gives its crossing figures, so that a slower pad, such as the planted fault with the doubled NMOS length, fails its crossing row and its movement row rather than leaving the bench without figures. With the capture window of Out4mA shortened to 300 steps at ss, 3.0 V, 125 C, the rising edge into 50 ohm to iovss moves 0.110% of its swing over the last 200 ps and fails. With 302 steps it moves 0.0995% and passes.
 
 test_windows runs every capture of each driver at its min and max columns twice, with the build's window and at a 2 ps maximum step over 20 ns. Every 10 to 90% crossing of the build's run must lie within 0.05 of the time bound of the second run, and every level before the 10% and after the 90% crossing, with the end level, within 0.1% of the swing. The worst figures were these.
 
@@ -572,7 +572,7 @@ Loads
      - an ideal source from 0 V to Vcc, or back, through 50 ohm into a 50 ohm line of 1 ns whose far end is the pad
      - sg13g2_IOPadIn
 
-The kit pad runs in ``decks/playback.sp`` with the same c2p ramp as the captures, 100 ps with its 50% point at 1 ns, and with c2p_en at vdd. The input source has the same ramp shape. Each run lasts 0.5 ns plus the cell's window of the open line and playback, 20 ns or 100 ns for Out4mA, with a print step of 10 ps. A transistor run that still moves at either end of the line at the end of its window fails the bench, as section Transient windows describes. Every run of a case, transistor or model, must complete, and a run that ngspice stops fails the bench.
+The kit pad runs in ``decks/playback.sp`` with the same c2p ramp as the captures, 100 ps with its 50% point at 1 ns, and with c2p_en at vdd. The input source has the same ramp shape. Each run lasts 0.5 ns plus the cell's window of the open line and playback, 20 ns or 100 ns for Out4mA, with a print step of 10 ps. A transistor run that still moves at either end of the line at the end of its window fails the row CELL_playback_movement, as section Transient windows describes. Every run of a case, transistor or model, must complete, and a run that ngspice stops fails the bench.
 
 Every line is an LTRA line with r = g = 0, l = Z0 td and c = td / Z0 per unit length and len = 1, and every run has a maximum step of 15 ps. With the print step of 10 ps as the maximum step, ngspice stops five of the 90 driver runs with "timestep too small". The open end of the 50 ohm line leaks 1 Gohm to ground, because without it the behavioural deck's operating point is singular at the pad. The design review findings give the runs under R22.
 

@@ -6,7 +6,7 @@ This manual gives the cost of the training sets, which every build simulates, th
 Method
 ------
 
-Every simulation is of sg13g2_IOPadOut16mA at the typ condition, with the build's own decks. The I-V job holds the 2 DC sweeps and the V-t job the 4 captures of 20 ns that the build runs at one condition. The benchmark pins itself to the first two cores that it may use, so that every process it starts inherits them, and every ngspice run has one thread.
+Every simulation is of sg13g2_IOPadOut16mA at the typ condition, with the build's own decks. The I-V job holds the 2 DC sweeps and the V-t job the 4 captures that the build runs at one condition. At commit 39c4933, where the figures below come from, a capture lasted 20 ns and a job of the build held one condition. The benchmark pins itself to the first two cores that it may use, so that every process it starts inherits them, and every ngspice run has one thread.
 
 .. list-table::
    :header-rows: 1
@@ -83,36 +83,87 @@ The figures come from one run of ``inbisfit study cost`` at commit 39c4933 on th
 
 Two workers on two cores meet their goal. The alter loop misses its goal for both kinds of run, so the command exits with status 1, and signoff/pending lists the miss.
 
-The loop saves only what a fresh process spends outside the analysis, and most of that is the parse of the kit's corner libraries. Starting ngspice and loading the OSDI files costs under 3% of a fresh run. The loop pays the parse once per job, and the build's jobs hold 2 sweeps or 4 captures. A capture spends 78% of a fresh run in its analysis, which costs the same in both ways, so no job size can bring its ratio to 3. A sweep spends less time in its analysis than in the parse, and even with no load at all its ratio stays near 3.
+The loop saves only what a fresh process spends outside the analysis, and most of that is the parse of the kit's corner libraries. Starting ngspice and loading the OSDI files costs under 3% of a fresh run. The loop pays the parse once per job, and the study's jobs hold 2 sweeps or 4 captures. The build's jobs now hold every condition of a cell and process corner, as section Training set describes, and the study has not been run again since. A capture spends 78% of a fresh run in its analysis, which costs the same in both ways, so no job size can bring its ratio to 3. A sweep spends less time in its analysis than in the parse, and even with no load at all its ratio stays near 3.
 
 Training set
 ------------
 
-``inbisfit build`` simulates every cell at every condition of its training sets, the three columns of the written models among them, in one pool, and then fits the surrogates in a second pool of the same size. At its end it prints the CPU time that the ngspice workers spent, the part of it for the three columns, the CPU time of the fits and the wall time, and .ci/run shows these lines in its log. The figures below come from the build of .ci/run at a3ef062, which ran with an empty cache on 2 workers pinned to cores 0 and 1.
+``inbisfit build`` simulates every cell at every condition of its training sets, the three columns of the written models among them, in one pool, and then fits the surrogates in a second pool of the same size. A job of the pool holds every condition of one cell and process corner for one kind of run, so that a worker parses the kit's libraries once for all of them. Each capture lasts the cell's capture window, as the method manual's section Transient windows gives it. At its end the build prints the CPU time of the ngspice workers for each cell and kind of run, the CPU time of the fits and their wall time, and the wall time of the build. .ci/run shows these lines in its log.
+
+The figures below come from two builds of all six cells into an empty cache, each pinned to two cores of this machine with 2 workers. The build of commit b8e02f7 ran on cores 0 and 1, and the build of commit abd221c on cores 4 and 5, in one session. Each shared the machine with other runs on its other cores. Both built 228 cell conditions with the same training sets and simulated 1896 runs.
+
+.. list-table::
+   :header-rows: 1
+
+   * - kind of run
+     - b8e02f7, CPU s
+     - abd221c, CPU s
+     - share
+   * - DC sweep
+     - 323.3
+     - 70.1
+     - 0.22
+   * - capture
+     - 1082.2
+     - 382.6
+     - 0.35
+   * - AC
+     - 400.3
+     - 15.9
+     - 0.04
+   * - transfer
+     - 214.1
+     - 164.6
+     - 0.77
+   * - all
+     - 2019.9
+     - 633.2
+     - 0.31
+
+.. list-table::
+   :header-rows: 1
+
+   * - cell
+     - b8e02f7, CPU s
+     - abd221c, CPU s
+   * - Out4mA
+     - 465.1
+     - 58.4
+   * - Out16mA
+     - 228.2
+     - 56.1
+   * - Out30mA
+     - 321.8
+     - 119.6
+   * - TriOut16mA
+     - 283.1
+     - 79.6
+   * - InOut30mA
+     - 557.5
+     - 303.5
+   * - In
+     - 164.2
+     - 16.0
 
 .. list-table::
    :header-rows: 1
 
    * - figure
-     - three columns
-     - training sets
-   * - cell conditions
-     - 18
-     - 228
-   * - runs simulated
-     - 150
-     - 1896
-   * - CPU time of the ngspice workers
-     - 299 s
-     - 3824 s
+     - b8e02f7
+     - abd221c
    * - CPU time of the fits
-     -
-     - 142 s
-   * - wall time of the build on 2 workers
-     -
-     - 2019 s
+     - 107 s
+     - 60 s
+   * - wall time of the fits
+     - 56 s
+     - 37 s
+   * - wall time of the build
+     - 1074 s
+     - 358 s
 
-The three columns are 18 of the 228 cell conditions, and the build with ``--no-surrogate`` runs them alone. The training sets cost 12.8 times their CPU time in ngspice. The fits add 4% to it. The CPU time over the two workers is 98% of the wall time, so the one pool leaves them idle for 2% of the build, in the tails of the rounds that the growing training sets of Out4mA at tt and ss and Out30mA at tt add and while the fits start. The whole .ci/run took 3003 s, of which the tests took 195 s and the sign-off's spec check 654 s.
+The goal of a training set at most half of the CPU time of b8e02f7 is met with 0.31. Two changes make it. At b8e02f7 a job held one condition, so each worker parsed the kit's libraries once for every condition and kind of run, which was most of a DC sweep's and an AC run's cost. A capture of Out4mA lasted 100 ns and 10,064 time points, and a capture of the other cells 20 ns. A capture now ends where the pad has settled, and Out4mA's took 1,113 time points at max. A run of Out16mA, InOut30mA and Out4mA at their 12 training conditions at ss, once with one job for each condition and once with one job for all of them, gave every vector of every kind of run equal bit for bit, and test_runner holds such a case for the DC sweeps and C_comp. The 1 mV transfer sweeps of InOut30mA are now the largest part left, 151 s of the 633 s.
+
+The fits use 60 CPU s in 37 s on 2 workers, within the goal of their wall time times the number of workers. Their worker processes start with OPENBLAS_NUM_THREADS, OMP_NUM_THREADS and MKL_NUM_THREADS set to 1. The effect shows where the cores outnumber the workers. ``inbisfit build --jobs 2`` from a warm cache on cores 4 to 7 spent 201 CPU s fitting at b8e02f7, in a build of 74 s, and 64 CPU s in 38 s at abd221c, in a build of 41 s.
 
 Model command
 -------------

@@ -231,5 +231,6 @@ def study(folder, jobs=None, kit=None):
             if comparison.ratio > PLAYBACK_BOUND:
                 problems.append(f"{cell.name} {name} into {comparison.load} {comparison.edge} crosses "
                                 f"{comparison.ratio:.3f} of the time bound off the kit pad")
+        problems += [f"{cell.name} {name}: the kit pad into {line}" for line in playback.moving(comparisons)]
     lines += ["", f"{os.path.relpath(reports, folder)} holds the playback reports."]
     return lines, problems

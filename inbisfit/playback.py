@@ -282,7 +282,9 @@ class Comparison:
     bound, and errors and samples give the voltage error at each end in % of that end's first step.
 
     Two reported ratios judge the same difference with the line's delay taken out of the bound
-    (line_free_ratio), and the far end's crossing of the midpoint of its whole swing (swing_ratio).
+    (line_free_ratio), and the far end's crossing of the midpoint of its whole swing (swing_ratio). movement gives
+    how far the transistor run still moves at each end over the last MOVEMENT_SPAN of its window, as a share of its
+    swing.
     """
 
     load: str
@@ -296,6 +298,7 @@ class Comparison:
     line_free_ratio: float
     swing_ratio: float
     millivolts: dict
+    movement: dict
 
 
 def _node(vectors, node, what):
@@ -307,9 +310,13 @@ def _node(vectors, node, what):
 
 def compare(load, edge, transistor, model):
     """Judge one case from the vectors of its transistor and model runs, both on deck time."""
-    errors, samples, millivolts = {}, {}, {}
+    errors, samples, millivolts, movement = {}, {}, {}, {}
     for end, node in zip(("near", "far"), load.nodes):
         time, voltage = _node(transistor, node, "transistor")
+        try:
+            movement[end] = measure.movement(time, voltage)
+        except measure.MeasurementError as error:
+            raise PlaybackError(f"the transistor run at the {end} end: {error}") from None
         model_time, model_voltage = _node(model, node, "model")
         if model_time[0] > time[0] or model_time[-1] < time[-1] * (1 - 1e-9):
             raise PlaybackError(f"the model run does not cover the transistor run's window at the {end} end")
@@ -333,7 +340,7 @@ def compare(load, edge, transistor, model):
     swing_model = _crossing(model_time, model_voltage, whole.level, whole.step > 0, "model") - measure.EDGE_MIDDLE
     swing_ratio = abs(swing_model - swing_delay) / waveform.time_bound(swing_delay)
     return Comparison(load.name, edge, far, delay, model_delay, float(ratio), errors, samples,
-                      float(line_free_ratio), float(swing_ratio), millivolts)
+                      float(line_free_ratio), float(swing_ratio), millivolts, movement)
 
 
 def _crossing(time, voltage, level, rising, what):
@@ -355,17 +362,11 @@ def run(cell, column, model, condition, pool, folder, header=None, netlist=None)
     results = pool.map(transistor + behavioural)
     direct = [vectors for result in results[:len(transistor)] for vectors in result]
     played = [result[0] for result in results[len(transistor):]]
+    for vectors in direct:
+        end = float(np.real(vectors["time"])[-1])
+        if end < measure.stop_time(cell, "playback") * (1 - 1e-9):
+            raise PlaybackError(f"a transistor run ended at {end * 1e9:.4g} ns, before the end of its window")
     cases = [(load, edge) for load in loads(cell) for edge in EDGES]
-    for (load, edge), vectors in zip(cases, direct):
-        time = np.real(vectors["time"])
-        if time[-1] < measure.stop_time(cell, "playback") * (1 - 1e-9):
-            raise PlaybackError(f"a transistor run ended at {time[-1] * 1e9:.4g} ns, before the end of its window")
-        for end, node in zip(("near", "far"), load.nodes):
-            try:
-                measure.settled(time, np.real(vectors[f"v({node})"]),
-                                f"{cell.name} {condition.label()} playback {load.name} {edge} at the {end} end")
-            except measure.MeasurementError as error:
-                raise PlaybackError(str(error)) from None
     return [compare(load, edge, one, other) for (load, edge), one, other in zip(cases, direct, played)], edges
 
 
@@ -386,15 +387,18 @@ def report(cell, column, condition, comparisons, edges):
     lines = [f"Playback of {cell.name}, column {column} ({condition.label()}), against the kit pad.",
              "Ratios are the difference of the far end's crossing over max(5% of the delay, 2 ps), of the delay "
              f"less the line's {LINE_DELAY * 1e9:g} ns, and at the midpoint of the whole swing. Voltage errors are the "
-             "worst over the run in % of the first step at their end and in mV.", "",
+             "worst over the run in % of the first step at their end and in mV. The last column is how far the "
+             f"transistor run still moves over the last {measure.MOVEMENT_SPAN * 1e12:g} ps of its window, in % of its "
+             "swing, at the end that moves most.", "",
              f"{'load':9}{'edge':9}{'threshold V':>12}{'moved':>7}{'delay ns':>10}{'model ns':>10}{'ratio':>8}"
-             f"{'no line':>9}{'swing':>8}{'near %':>9}{'far %':>8}{'near mV':>9}{'far mV':>8}"]
+             f"{'no line':>9}{'swing':>8}{'near %':>9}{'far %':>8}{'near mV':>9}{'far mV':>8}{'moves %':>9}"]
     for comparison in comparisons:
         lines.append(f"{comparison.load:9}{comparison.edge:9}{comparison.threshold.level:12.4f}"
                      f"{'yes' if comparison.threshold.moved else 'no':>7}{comparison.delay * 1e9:10.4f}"
                      f"{comparison.model_delay * 1e9:10.4f}{comparison.ratio:8.3f}{comparison.line_free_ratio:9.3f}"
                      f"{comparison.swing_ratio:8.3f}{comparison.errors['near']:9.2f}{comparison.errors['far']:8.2f}"
-                     f"{comparison.millivolts['near']:9.1f}{comparison.millivolts['far']:8.1f}")
+                     f"{comparison.millivolts['near']:9.1f}{comparison.millivolts['far']:8.1f}"
+                     f"{max(comparison.movement.values()) * 100:9.4f}")
     if edges:
         lines.append("")
         for edge, coefficients in edges.items():
@@ -436,7 +440,16 @@ FIGURES = {
     "voltage_error_pct_of_step": lambda comparison: max(comparison.errors.values()),
     "line_free_crossing_error_ratio": lambda comparison: comparison.line_free_ratio,
     "swing_crossing_error_ratio": lambda comparison: comparison.swing_ratio,
+    "movement_pct_of_swing": lambda comparison: max(comparison.movement.values()) * 100,
 }
+
+
+def moving(comparisons):
+    """The cases whose transistor run still moves by more than MOVEMENT_LIMIT of its swing over the last
+    MOVEMENT_SPAN of its window, at either end, as lines that name the load, the edge and the end."""
+    return [f"{comparison.load} {comparison.edge} at the {end} end moves {share:.3%} of its swing"
+            for comparison in comparisons for end, share in comparison.movement.items()
+            if share > measure.MOVEMENT_LIMIT]
 
 
 def worst(comparisons):

@@ -403,7 +403,7 @@ def test_compare_agrees_with_fresh_processes(kit, tmp_path):
 def judged(load, edge, samples):
     return playback.Comparison(load, edge, playback.Threshold(1.65, 0.0, 3.3, False), 2e-9, 2.01e-9, 0.1,
                                {"near": 1.0, "far": 2.0}, {"near": np.array(samples), "far": np.array(samples)},
-                               0.2, 0.1, {"near": 33.0, "far": 66.0})
+                               0.2, 0.1, {"near": 33.0, "far": 66.0}, {"near": 0.0, "far": 0.0})
 
 
 def test_histogram_counts_every_sample_and_puts_edges_in_the_upper_bin():
@@ -453,26 +453,42 @@ def test_transistor_run_that_ends_before_its_window_fails(kit, tmp_path):
 
 
 class MovingPool(ShortPool):
-    """A pool whose transistor runs last their window and settle, but for the far end of the 65 ohm line's falling
-    edge, which still falls by 0.2% of its swing over the last 200 ps."""
+    """A pool whose runs last their window and settle after a ramp from 1 to 3 ns, but for the transistor run of
+    the 65 ohm line's falling edge, whose far end still falls by 0.2% of 3.3 V over the last 200 ps."""
 
     def map(self, jobs):
         time = np.linspace(0.0, playback.measure.stop_time(kits.cell("out16ma"), "playback"), 2051)
-        settled = np.minimum(time / 5e-9, 1.0) * 3.3
+        settled = 3.3 * np.clip((time - 1e-9) / 2e-9, 0.0, 1.0)
         drifting = settled - np.maximum(time - (time[-1] - 200e-12), 0.0) / 200e-12 * 0.002 * 3.3
         out = []
         for job in jobs:
             runs = []
             for index, _ in enumerate(job.runs):
-                far = drifting if "line65" in job.title and index == 1 else settled
+                far = drifting if job.title.endswith("line65") and index == 1 else settled
                 runs.append({"time": time, "v(pad)": settled, "v(far)": far, "v(near)": settled})
             out.append(runs)
         return out
 
 
-def test_transistor_run_that_still_moves_at_the_end_of_its_window_fails(kit, tmp_path):
+def test_transistor_run_that_still_moves_at_the_end_of_its_window_is_named(kit, tmp_path):
     typ = kits.column_conditions()["typ"]
-    with pytest.raises(PlaybackError, match=r"^sg13g2_IOPadOut16mA tt 3\.3 V 25 C playback line65 falling at the far "
-                                            r"end: the pad moves 0\.2"):
-        playback.run(kits.cell("sg13g2_IOPadOut16mA"), "typ", read_model(MODEL.read_text()), typ, MovingPool(kit),
-                     tmp_path)
+    comparisons, _ = playback.run(kits.cell("sg13g2_IOPadOut16mA"), "typ", read_model(MODEL.read_text()), typ,
+                                  MovingPool(kit), tmp_path)
+    value, case = playback.worst(comparisons)["movement_pct_of_swing"]
+    assert value == pytest.approx(0.0066 / 3.2934 * 100, rel=1e-6)
+    assert (case.load, case.edge) == ("line65", "falling")
+    assert playback.moving(comparisons) == ["line65 falling at the far end moves 0.200% of its swing"]
+
+
+def moved(load, near, far):
+    comparison = judged(load, "rising", [0.0])
+    comparison.movement.update(near=near, far=far)
+    return comparison
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_movement_takes_the_worst_end_of_the_worst_case(order):
+    comparisons = [moved("line40", 0.001, 0.0005), moved("open50", 0.0002, 0.00101)][::order]
+    value, case = playback.worst(comparisons)["movement_pct_of_swing"]
+    assert value == pytest.approx(0.101) and case.load == "open50"
+    assert playback.moving(comparisons) == ["open50 rising at the far end moves 0.101% of its swing"]
