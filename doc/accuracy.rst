@@ -6,7 +6,7 @@ This manual gives what limits the accuracy of the models beyond the model benche
 Playback
 --------
 
-The playback benches play each model back in ngspice and compare it with the kit pad in a 40 ohm and a 65 ohm line terminated to Vcc / 2 and an open 50 ohm line, or for the In pad at the end of a 50 ohm line driven through 50 ohm. The method manual, section Playback, gives the decks, thresholds and figures, and its section Results the gated crossing figure and the worst voltage error of each bench. Every crossing lies within half its bound.
+The playback benches play each model back in ngspice and compare it with the kit pad in a 40 ohm and a 65 ohm line terminated to Vcc / 2 and an open 50 ohm line, or for the In pad at the end of a 50 ohm line driven through 50 ohm. The method manual, section Playback, gives the decks, thresholds and figures, and its section Results the gated crossing figure and the worst voltage error of each bench. Every crossing lies within 0.51 of its bound.
 
 The voltage error is taken every 10 ps over the whole run at both ends of the line, in % of the first step at that end. The table gives the share of those samples within 2% and within 5% of the first step, at the far end and at the near end, over all loads and both edges of each bench.
 
@@ -33,13 +33,13 @@ The voltage error is taken every 10 ps over the whole run at both ends of the li
      - 97.9%
    * - Out4mA
      - max
-     - 99.2%
+     - 99.3%
      - 99.8%
      - 98.8%
      - 99.5%
    * - Out16mA
      - typ
-     - 98.5%
+     - 98.4%
      - 99.8%
      - 97.9%
      - 99.8%
@@ -47,7 +47,7 @@ The voltage error is taken every 10 ps over the whole run at both ends of the li
      - min
      - 97.1%
      - 100.0%
-     - 94.7%
+     - 94.6%
      - 100.0%
    * - Out16mA
      - max
@@ -59,13 +59,13 @@ The voltage error is taken every 10 ps over the whole run at both ends of the li
      - typ
      - 97.6%
      - 99.6%
-     - 97.6%
+     - 97.5%
      - 99.6%
    * - Out30mA
      - min
-     - 95.8%
+     - 95.7%
      - 99.5%
-     - 95.8%
+     - 95.7%
      - 99.5%
    * - Out30mA
      - max
@@ -81,9 +81,9 @@ The voltage error is taken every 10 ps over the whole run at both ends of the li
      - 99.8%
    * - TriOut16mA
      - min
-     - 96.9%
+     - 96.8%
      - 100.0%
-     - 94.1%
+     - 93.9%
      - 100.0%
    * - TriOut16mA
      - max
@@ -128,9 +128,9 @@ The voltage error is taken every 10 ps over the whole run at both ends of the li
      - 99.0%
      - 99.6%
 
-Most of the error lies on the edges, where a time shift of a few ps is a large voltage difference. The drivers of 16 and 30 mA are worst on falling edges into the 65 ohm line, where the model falls up to 2.5% of the delay early. Out4mA on the open line climbs in steps of 0.1 to 0.6 V, and the error of each later step is counted against the first, so that its worst voltage error reaches 35.2% of that step, 106 mV. At the midpoint of its whole swing its model crosses within 0.067 of the bound. The In pad's model, C_comp and the clamps, meets the pad within 0.084 of the bound, and its worst error, about 10% of the step, lies at the source end, where the reflection from the pad returns.
+Most of the error lies on the edges, where a time shift of a few ps is a large voltage difference. The drivers of 16 and 30 mA are worst on falling edges into the 65 ohm line, where the model falls up to 2.5% of the delay early. Out4mA on the open line climbs in steps of 0.1 to 0.6 V, and the error of each later step is counted against the first, so that its worst voltage error reaches 35.2% of that step, 106 mV. At the midpoint of its whole swing its model crosses within 0.068 of the bound. The In pad's model, C_comp and the clamps, meets the pad within 0.084 of the bound, and its worst error, about 10% of the step, lies at the source end, where the reflection from the pad returns.
 
-The figures come from the run of .ci/run at commit 5158f8d that the method manual's section Results names. The text reports and PNG histograms of that run lie in its build/playback/ and are not committed.
+The figures come from the run of .ci/run at commit 04bb834 that the method manual's section Results names. The text reports and PNG histograms of that run lie in its build/playback/ and are not committed.
 
 Diode workaround
 ----------------
@@ -258,7 +258,7 @@ Where the runs complete, the transit time changes no gated figure measurably, up
 Held-out conditions
 -------------------
 
-The benches heldout_CELL compare the surrogate of each cell with the kit pad simulated directly at the nine held-out corners of the locked limits, three at each process corner. The method manual, section Surrogate, gives the training set, the fit, the bench and its figures. The figures below come from the run of .ci/run at de70a79, whose build trained the surrogates.
+The benches heldout_CELL compare the surrogate of each cell with the kit pad simulated directly at the nine held-out corners of the locked limits, three at each process corner. The method manual, section Surrogate, gives the training set, the fit, the bench and its figures. The figures below come from the run of .ci/run at 04bb834, whose build trained the surrogates.
 
 Results
 ~~~~~~~
@@ -286,18 +286,18 @@ sg13g2_IOPadOut4mA
      - 0.000
    * - crossing, share of the time bound
      - 1
-     - 0.152
+     - 0.154
      - ss_3v00_m2c
      - 1.209
-     - 21.071
-     - 0.003
+     - 26.907
+     - 0.004
    * - level, % of swing
      - 5
-     - 1.053
+     - 1.934
      - ss_3v00_m2c
-     - 11.709
-     - 65.085
-     - 0.288
+     - 11.884
+     - 65.079
+     - 0.280
    * - C_comp, %
      - 5
      - 0.025
@@ -327,18 +327,18 @@ sg13g2_IOPadOut16mA
      - 0.000
    * - crossing, share of the time bound
      - 1
-     - 0.432
+     - 0.376
      - ss_3v11_m39c
      - 1.067
-     - 8.233
+     - 8.232
      - 0.007
    * - level, % of swing
      - 5
-     - 2.051
+     - 1.964
      - ss_3v11_m39c
      - 8.512
      - 26.781
-     - 0.176
+     - 0.168
    * - C_comp, %
      - 5
      - 0.037
@@ -375,11 +375,11 @@ sg13g2_IOPadOut30mA
      - 0.002
    * - level, % of swing
      - 5
-     - 1.258
+     - 1.088
      - ss_3v11_m39c
      - 5.797
      - 28.974
-     - 0.177
+     - 0.168
    * - C_comp, %
      - 5
      - 0.081
@@ -416,11 +416,11 @@ sg13g2_IOPadTriOut16mA
      - 0.003
    * - level, % of swing
      - 5
-     - 2.009
+     - 2.005
      - ss_3v11_m39c
      - 8.236
      - 27.930
-     - 0.178
+     - 0.170
    * - C_comp, %
      - 5
      - 0.020
@@ -457,11 +457,11 @@ sg13g2_IOPadInOut30mA
      - 0.002
    * - level, % of swing
      - 5
-     - 1.256
+     - 1.148
      - ss_3v11_m39c
      - 5.745
      - 30.063
-     - 0.179
+     - 0.168
    * - C_comp, %
      - 5
      - 0.068
@@ -511,7 +511,67 @@ sg13g2_IOPadIn
      - 4.026
      - 0.000
 
-Every figure of the surrogate lies within its bound at every corner. The worst share of a bound is the current, at most 0.80 of it, and each cell's worst current lies on its power clamp. For the four pads with a 16 mA or 30 mA output stage it is the power clamp at ff_3v59_100c, 0.835 V to 0.86 V above Vcc near the clamp's knee. The worst waveform figures are 0.43 of the crossing bound and 0.41 of the level bound. The linear baseline misses the level bound for all five output cells, the crossing bound for all but Out30mA, and the current bound for Out4mA and In. The nearest baseline misses the current, crossing and level bounds for every cell and meets only those of C_comp and the thresholds. The round trip stays within 0.29% of the swing and 0.007 of the crossing bound, so nearly all of the surrogate's error lies in the fit.
+Every figure of the surrogate lies within its bound at every corner. The worst share of a bound is the current, at most 0.80 of it, and each cell's worst current lies on its power clamp. For the four pads with a 16 mA or 30 mA output stage it is the power clamp at ff_3v59_100c, 0.835 V to 0.86 V above Vcc near the clamp's knee. The worst waveform figures are 0.38 of the crossing bound and 0.40 of the level bound. The linear baseline misses the level bound for all five output cells, the crossing bound for all but Out30mA, and the current bound for Out4mA and In. The nearest baseline misses the current, crossing and level bounds for every cell and meets only those of C_comp and the thresholds. The round trip stays within 0.28% of the swing and 0.007 of the crossing bound, so nearly all of the surrogate's error lies in the fit.
+
+Change with the capture windows
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The run of .ci/run at b8e02f7 on this machine captured with the earlier windows of 20 ns, and 100 ns for Out4mA, all at a maximum step of 10 ps. The run at 04bb834 captured with the windows and steps that the method manual gives in its section Transient windows. The table gives every gated figure that moved by more than 0.05 of its bound between the two runs, with the change as a share of the bound.
+
+.. list-table::
+   :header-rows: 1
+
+   * - row
+     - corner
+     - b8e02f7
+     - 04bb834
+     - change in shares of the bound
+   * - out4ma_heldout_level
+     - ss_3v11_m39c
+     - 0.5688%
+     - 1.8478%
+     - +0.256
+   * - out4ma_heldout_level
+     - ss_3v00_m2c
+     - 1.0531%
+     - 1.9338%
+     - +0.176
+   * - out30ma_heldout_time
+     - tt_3v06_m33c
+     - 0.0975
+     - 0.1876
+     - +0.090
+   * - inout30ma_heldout_level
+     - ss_3v00_m2c
+     - 0.9690%
+     - 0.6473%
+     - -0.064
+   * - out16ma_heldout_time
+     - ss_3v11_m39c
+     - 0.4320
+     - 0.3760
+     - -0.056
+   * - out4ma_heldout_level
+     - tt_3v06_m33c
+     - 0.8002%
+     - 1.0764%
+     - +0.055
+   * - out30ma_heldout_level
+     - ss_3v00_m2c
+     - 0.9076%
+     - 0.6388%
+     - -0.054
+   * - out4ma_heldout_level
+     - ff_3v16_m30c
+     - 0.2038%
+     - 0.4539%
+     - +0.050
+
+The last row changed by 0.050 of its bound, at the limit of the table. No model, playback-time or other gated row moved by more than 0.05 of its bound. The stretch row out4ma_playback_voltage, which the sign-off reports and does not gate, moved from 29.18% to 29.49% of the first step at min.
+
+The training captures of every output cell were simulated again with the new windows, and Out4mA's with a maximum step of 5 ps, so every fit of the waveform representation changed. At ss_3v11_m39c and ss_3v00_m2c the worst level of Out4mA moved from the rising edge into 50 ohm to iovss, 1.075 ns and 1.115 ns after the stimulus, to the falling edge into 50 ohm to iovdd, 0.8675 ns and 1.258 ns after it. At tt_3v06_m33c it moved from the falling edge into 50 ohm to iovdd at 0.685 ns to the rising edge into 50 ohm to iovss at 0.7375 ns, and at ff_3v16_m30c from the rising edge into 50 ohm to iovdd at 0.045 ns to the falling edge into the same load at 0.4575 ns. At these four corners the round trip of the direct column through the representation gave 0.15% to 0.20% of the swing in both runs, so the representation alone does not cause the change. The two runs do not separate the effect of the step from that of the window.
+
+Every gated row still holds. Over all cells the largest shares of a held-out bound at 04bb834 are 0.797 for the current (Out30mA at ff_3v59_100c), 0.376 for the crossing (Out16mA at ss_3v11_m39c) and 0.401 for the level (TriOut16mA at ss_3v11_m39c).
 
 Leave-one-out
 ~~~~~~~~~~~~~
@@ -529,17 +589,17 @@ The build chooses the size of each training set by leave-one-out, as the method 
    * - sg13g2_IOPadOut4mA
      - tt
      - 15
-     - 0.62
+     - 0.58
      - 0.50
    * - sg13g2_IOPadOut4mA
      - ss
      - 18
-     - 1.84
+     - 1.79
      - 0.62
    * - sg13g2_IOPadOut4mA
      - ff
      - 12
-     - 0.36
+     - 0.47
      - 0.65
    * - sg13g2_IOPadOut16mA
      - tt
@@ -617,7 +677,7 @@ The build chooses the size of each training set by leave-one-out, as the method 
      - 0.34
      - 0.36
 
-At tt, and at ss for every cell but In, leave-one-out is the more pessimistic of the two. Its worst cases there are the middles of the domain's edges, left out, where the fit must reach the edge from the inside, while the held-out conditions are predicted with those middles in the training set. At ff it is the lesser for every cell, 0.34 to 0.46 against 0.36 to 0.80, because the worst held-out figure there is a power clamp near its knee at ff_3v59_100c, where the fit errs more than at any training condition left out. Leave-one-out therefore sets the size of a training set but does not bound the held-out figures, and the held-out rows stay the gate.
+At tt, and at ss for every cell but In, leave-one-out is the more pessimistic of the two. At ss its worst cases are the middles of the domain's edges, left out, where the fit must reach the edge from the inside, while the held-out conditions are predicted with those middles in the training set. At tt its worst case is the middle of the 3.6 V edge for Out30mA, a point of the hypercube at 3.113 V and 91.9 C for Out4mA, and one at 3.106 V and 98.6 C for the other cells. At ff it is the lesser for every cell, 0.34 to 0.47 against 0.36 to 0.80, because the worst held-out figure there is a power clamp near its knee at ff_3v59_100c, where the fit errs more than at any training condition left out. Leave-one-out therefore sets the size of a training set but does not bound the held-out figures, and the held-out rows stay the gate.
 
 What the held-out conditions changed
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -627,7 +687,7 @@ The held-out conditions were simulated while the surrogate was developed, so the
 Models at a user's condition
 ----------------------------
 
-``inbisfit study model`` judges the models that ``inbisfit model`` writes, as the method manual describes in its section Models at a user's condition. The figures below come from the study of .ci/run at de70a79, on the surrogates and models of its own build.
+``inbisfit study model`` judges the models that ``inbisfit model`` writes, as the method manual describes in its section Models at a user's condition. The figures below come from the study of .ci/run at 04bb834, on the surrogates and models of its own build.
 
 Build's columns and held-out corners
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -648,37 +708,37 @@ The first three figures of each cell are the worst shares of the held-out bounds
      - 0.307
      - 0.230
      - 0.178
-     - 0.972
-     - 0.915
-     - 0.985
+     - 0.976
+     - 0.974
+     - 0.978
    * - sg13g2_IOPadOut16mA
      - 0.198
      - 0.125
      - 0.105
-     - 0.962
-     - 0.977
+     - 0.966
+     - 0.985
      - 0.983
    * - sg13g2_IOPadOut30mA
      - 0.117
      - 0.125
      - 0.105
      - 0.984
-     - 0.989
-     - 0.974
+     - 0.976
+     - 0.975
    * - sg13g2_IOPadTriOut16mA
      - 0.379
      - 0.118
      - 0.397
-     - 0.971
-     - 0.977
-     - 0.935
+     - 0.974
+     - 0.960
+     - 0.986
    * - sg13g2_IOPadInOut30mA
      - 0.211
      - 0.117
      - 0.095
-     - 0.982
-     - 0.961
-     - 0.967
+     - 0.985
+     - 0.978
+     - 0.933
    * - sg13g2_IOPadIn
      - 0.440
      - 0.104
@@ -705,24 +765,24 @@ The Out16mA model at 3.2 V and 70 C has its typ column at tt, 3.2 V and 70 C, it
      - worst share of a bound
    * - typ
      - 1.191
-     - 0.030
-     - 0.168
+     - 0.031
+     - 0.163
      - 0.007
      - 0.595
    * - min
      - 0.571
      - 0.067
-     - 0.500
+     - 0.474
      - 0.008
      - 0.286
    * - max
      - 0.667
-     - 0.053
-     - 0.220
+     - 0.016
+     - 0.171
      - 0.006
      - 0.333
 
-Played back into the 65 ohm line terminated to Vcc / 2 against the kit pad at the same conditions, the model crosses the far end's threshold within 0.233 of the time bound, and its voltage stays within 6.43% of the first step. The table gives the 65 ohm line beside the same figures of the build's simulated model at the build's columns in the sign-off of the same run.
+Played back into the 65 ohm line terminated to Vcc / 2 against the kit pad at the same conditions, the model crosses the far end's threshold within 0.230 of the time bound, and its voltage stays within 6.35% of the first step. The table gives the 65 ohm line beside the same figures of the build's simulated model at the build's columns in the sign-off of the same run.
 
 .. list-table::
    :header-rows: 1
@@ -736,39 +796,39 @@ Played back into the 65 ohm line terminated to Vcc / 2 against the kit pad at th
    * - typ
      - rising
      - 0.081
-     - 3.38
-     - 0.044
-     - 3.59
+     - 3.36
+     - 0.043
+     - 3.57
    * - typ
      - falling
-     - 0.188
-     - 5.47
-     - 0.209
+     - 0.189
+     - 5.45
+     - 0.207
      - 5.83
    * - min
      - rising
-     - 0.078
-     - 2.89
-     - 0.125
-     - 2.52
+     - 0.094
+     - 2.87
+     - 0.121
+     - 2.53
    * - min
      - falling
      - 0.162
      - 5.03
-     - 0.127
-     - 4.71
+     - 0.129
+     - 4.72
    * - max
      - rising
-     - 0.018
-     - 4.36
-     - 0.020
+     - 0.017
+     - 4.30
+     - 0.021
      - 4.41
    * - max
      - falling
-     - 0.233
-     - 6.43
-     - 0.258
+     - 0.230
+     - 6.35
+     - 0.257
      - 6.68
 
-The predicted model plays back as well as the simulated one, and its worst voltage error lies on the falling edge, as the simulated model's does. Into the 40 ohm line and the open 50 ohm line its crossings lie within 0.126 of the time bound and its voltage within 5.25% of the first step. The voltage error exceeds the stretch bound of 5% on the falling edge into the 65 ohm line at all three columns, with 5.03% to 6.43%, and into the 40 ohm line at max, with 5.25%. The simulated model exceeds it on the falling edge into the 65 ohm line at typ and max.
+The predicted model plays back as well as the simulated one, and its worst voltage error lies on the falling edge, as the simulated model's does. Into the 40 ohm line and the open 50 ohm line its crossings lie within 0.135 of the time bound and its voltage within 5.22% of the first step. The voltage error exceeds the stretch bound of 5% on the falling edge into the 65 ohm line at all three columns, with 5.03% to 6.35%, and into the 40 ohm line at max, with 5.22%. On the falling edge into the 40 ohm line at typ it reaches 5.00%. The simulated model exceeds the bound on the falling edge into the 65 ohm line at typ and max.
 

@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-This table records each finding on the plan, the fix and what covers it. The findings R1 to R10 come from the review of the first plan. S1 to S3 are the cases of the second review of the plan, each run here as the shortest simulation that shows it. F1 to F5 come from the review of the changed plan, which took the fix of S1 into the design. R11 to R16 come from the review of the plan after the first landing, and R17 from the review after the six cells. R18 to R21 come from the diode study and from one fresh reviewer's reading of the plan that it changed. R22 to R30 come from building playback and from one fresh reviewer's reading of its changed plan. R31 and R32 come from the review after playback, which timed the build and tried the command line as a new user would. R34 to R37 come from building the surrogate, R38 to R54 from one fresh reviewer's reading of its changed plan, and R55 from timing its build in .ci/run. R56 to R60 come from building the model command. R61 to R70 come from the review after the surrogate, which timed the build and its transients, and R71 and R72 from setting the windows.
+This table records each finding on the plan, the fix and what covers it. The findings R1 to R10 come from the review of the first plan. S1 to S3 are the cases of the second review of the plan, each run here as the shortest simulation that shows it. F1 to F5 come from the review of the changed plan, which took the fix of S1 into the design. R11 to R16 come from the review of the plan after the first landing, and R17 from the review after the six cells. R18 to R21 come from the diode study and from one fresh reviewer's reading of the plan that it changed. R22 to R30 come from building playback and from one fresh reviewer's reading of its changed plan. R31 and R32 come from the review after playback, which timed the build and tried the command line as a new user would. R34 to R37 come from building the surrogate, R38 to R54 from one fresh reviewer's reading of its changed plan, and R55 from timing its build in .ci/run. R56 to R60 come from building the model command. R61 to R70 come from the review after the surrogate, which timed the build and its transients, and R71 to R73 from setting the windows and timing the build.
 
 A finding is covered when its test or run exists and passes. An open finding names the part whose build covers it and stands on ``signoff/pending`` until then.
 
@@ -477,7 +477,7 @@ R56 to R60 were found while the model command was built. R57 comes from a probe 
 Review of the simulation cost
 -----------------------------
 
-R61 to R65 come from runs made for the review after the surrogate, and R66 to R70 from one fresh reviewer's reading of the plan that it changed. R71 and R72 were found while the windows were set.
+R61 to R65 come from runs made for the review after the surrogate, and R66 to R70 from one fresh reviewer's reading of the plan that it changed. R71 to R73 were found while the windows were set and the build was timed.
 
 .. list-table::
    :header-rows: 1
@@ -548,3 +548,8 @@ R61 to R65 come from runs made for the review after the surrogate, and R66 to R7
      - medium
      - The playback bench gives the movement as its figure movement_pct_of_swing, bounded at 0.1% by the project rows CELL_playback_movement, beside its crossing figures. Captures and the diode study keep the movement rule as an error.
      - test_playback (test_transistor_run_that_still_moves_at_the_end_of_its_window_is_named and test_movement_takes_the_worst_end_of_the_worst_case) and the [[fault]] entry nmos_length_doubled_playback.
+   * - R73
+     - The plan groups the runs of a cell and process corner into one job, so that a worker parses the kit's libraries once for them. The build made one job for each condition and kind of run, 684 jobs for 228 cell conditions, and the parse was most of the cost of a DC sweep and an AC run. A build with the new capture windows and a job for each condition, run on cores 0 and 1 before the fix below, still took 1425 CPU s for the training sets, 0.71 of the 2020 s of b8e02f7.
+     - medium
+     - A job holds every condition of one cell and process corner for one kind of run. The training sets then took 633 CPU s.
+     - test_runner (test_conditions_of_one_process_share_a_job_and_equal_jobs_of_their_own, which compares the vectors bit for bit) and the simulation cost manual's section Training set.

@@ -720,7 +720,7 @@ At its end .ci/run prints the list with the 'tool:' rows apart from the rest, so
 Results
 -------
 
-The figures below come from one run of ``.ci/run`` on a clean clone of main at commit 5158f8d, on cores 0 and 1 of this machine. The sample models in ``models/`` were committed with 68f15c5 from an earlier run of ``.ci/run``, and the run at 5158f8d wrote the same six files byte for byte. The tests and the model benches give the same figures on a rerun, because every run is deterministic.
+The figures below come from one run of ``.ci/run`` on a clean clone of main at commit 04bb834, on cores 0 and 1 of this machine. That run wrote the sample models in ``models/``. Its DC figures and its I-V tables equal those of the earlier runs at 5158f8d and b8e02f7, because the capture windows change only the transients. The tests and the model benches give the same figures on a rerun, because every run is deterministic.
 
 The bench figures are errors in %, each the worst of its bench at that corner, and the names leave out the suffixes _error_pct_of_peak and _error_pct. The benches' reference runs include the diode copy, like the build's runs. Their figures are DC figures, which the transit time of a diode does not change.
 
@@ -850,58 +850,58 @@ The playback benches give these figures. The crossing figure is the worst ratio 
      - min
      - max
    * - Out4mA crossing_error_ratio
-     - 0.250
-     - 0.306
-     - 0.211
+     - 0.251
+     - 0.308
+     - 0.207
    * - Out16mA crossing_error_ratio
-     - 0.209
-     - 0.163
-     - 0.258
+     - 0.207
+     - 0.159
+     - 0.257
    * - Out30mA crossing_error_ratio
-     - 0.497
-     - 0.387
+     - 0.500
+     - 0.390
      - 0.477
    * - TriOut16mA crossing_error_ratio
      - 0.188
-     - 0.174
+     - 0.171
      - 0.237
    * - InOut30mA crossing_error_ratio
-     - 0.475
+     - 0.476
      - 0.370
-     - 0.456
+     - 0.457
    * - In crossing_error_ratio
      - 0.076
      - 0.084
      - 0.070
    * - Out4mA voltage_error_pct_of_step
-     - 33.07
-     - 29.18
-     - 35.21
+     - 33.14
+     - 29.49
+     - 35.19
    * - Out16mA voltage_error_pct_of_step
      - 5.83
-     - 4.71
+     - 4.72
      - 6.68
    * - Out30mA voltage_error_pct_of_step
      - 7.18
-     - 6.60
+     - 6.58
      - 6.99
    * - TriOut16mA voltage_error_pct_of_step
      - 6.19
-     - 5.04
+     - 5.03
      - 7.02
    * - InOut30mA voltage_error_pct_of_step
      - 7.53
      - 6.95
-     - 7.21
+     - 7.22
    * - In voltage_error_pct_of_step
      - 10.07
      - 10.80
      - 9.50
 
-Every crossing lies within half its bound. The worst is the falling edge of Out30mA and InOut30mA into the 65 ohm line, where the model crosses 2.5% of the delay early. The voltage figure misses its stretch bound of 5% everywhere but at min for Out16mA, and the pending list gives each miss. Out4mA climbs the open line in steps of 0.1 to 0.6 V, and its figure counts the error of every later step against the first. The accuracy manual gives the histograms.
+Every crossing lies within 0.51 of its bound. The worst is the falling edge of Out30mA and InOut30mA into the 65 ohm line, where the model crosses 2.5% of the delay early. The voltage figure misses its stretch bound of 5% everywhere but at min for Out16mA, and the pending list gives each miss. Out4mA climbs the open line in steps of 0.1 to 0.6 V, and its figure counts the error of every later step against the first. The accuracy manual gives the histograms. At the end of its window the kit pad moves at most 0.015% of its swing over 200 ps at either end of a playback load (TriOut16mA at min), against the bound of 0.1% of the rows CELL_playback_movement.
 
 Three kinds of figure of the file that the sign-off does not simulate again are checked by a second calculation in the tests.
 
 * C_comp at typ was measured again from the charge of a 10 mV step at the pad from its held level, less the state's conductive current (test_c_comp_charge, which prints both). For Out16mA held low and TriOut16mA held low it gave 206.15 fF against 203.82 fF from the admittance, for TriOut16mA held high 301.70 fF against 304.79 fF, disabled 168.84 fF against 168.68 fF, and for the In pad 120.84 fF against 120.79 fF.
-* The end level of each of the four waveforms in each column of each sample model with a driver was compared with the point where the written I-V tables of its state meet its fixture's load line (test_load_line, by a bisection of its own, which prints the worst). The worst difference was 0.073% of the swing for Out4mA, 0.070% for Out16mA, 0.097% for Out30mA, 0.111% for TriOut16mA and 0.127% for InOut30mA.
+* The end level of each of the four waveforms in each column of each sample model with a driver was compared with the point where the written I-V tables of its state meet its fixture's load line (test_load_line, by a bisection of its own, which prints the worst). The worst difference was 0.073% of the swing for Out4mA, 0.070% for Out16mA, 0.097% for Out30mA, 0.111% for TriOut16mA and 0.126% for InOut30mA.
 * Vinl and Vinh at typ were read again from a slow transient ramp, as given under Input thresholds (test_thresholds).

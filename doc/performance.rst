@@ -163,28 +163,35 @@ The figures below come from two builds of all six cells into an empty cache, eac
 
 The goal of a training set at most half of the CPU time of b8e02f7 is met with 0.31. Two changes make it. At b8e02f7 a job held one condition, so each worker parsed the kit's libraries once for every condition and kind of run, which was most of a DC sweep's and an AC run's cost. A capture of Out4mA lasted 100 ns and 10,064 time points, and a capture of the other cells 20 ns. A capture now ends where the pad has settled, and Out4mA's took 1,113 time points at max. A run of Out16mA, InOut30mA and Out4mA at their 12 training conditions at ss, once with one job for each condition and once with one job for all of them, gave every vector of every kind of run equal bit for bit, and test_runner holds such a case for the DC sweeps and C_comp. The 1 mV transfer sweeps of InOut30mA are now the largest part left, 151 s of the 633 s.
 
+The whole .ci/run took 1578 s at b8e02f7 on cores 2 and 3 and 860 s at 04bb834 on cores 0 and 1, each from a clean clone with an empty HOME while other runs used other cores. Its build took 1101 s and 349 s, its tests 105 s and 214 s, and the sign-off's spec check 274 s and 202 s. The goal of .ci/run within 40 minutes on 2 cores is met. The tests grew by test_windows, which runs every capture of each driver at min and max at a 2 ps maximum step over 20 ns.
+
 The fits use 60 CPU s in 37 s on 2 workers, within the goal of their wall time times the number of workers. Their worker processes start with OPENBLAS_NUM_THREADS, OMP_NUM_THREADS and MKL_NUM_THREADS set to 1. The effect shows where the cores outnumber the workers. ``inbisfit build --jobs 2`` from a warm cache on cores 4 to 7 spent 201 CPU s fitting at b8e02f7, in a build of 74 s, and 64 CPU s in 38 s at abd221c, in a build of 41 s.
 
 Model command
 -------------
 
-``inbisfit study model`` times the model command at a new condition, the Out16mA model at 3.2 V and 70 C, against the direct simulation of that model's three columns. It runs the command as a user runs it, in a new Python process, and measures its wall time. It then writes the same model again in its own process, which has started and imported the package, and simulates the three columns on one worker with an empty cache. The figures below come from the study on the build of .ci/run at de70a79, run alone on cores 0 and 1 after that run.
+``inbisfit study model`` times the model command at a new condition, the Out16mA model at 3.2 V and 70 C, against the direct simulation of that model's three columns. It runs the command as a user runs it, in a new Python process, and measures its wall time. It then writes the same model again in its own process, which has started and imported the package, and simulates the three columns on one worker with an empty cache. The figures of de70a79 come from the study on the build of .ci/run at that commit, run alone on cores 0 and 1 after that run. The figures of 04bb834 come from the study in .ci/run at that commit on cores 0 and 1.
 
 .. list-table::
    :header-rows: 1
 
    * - figure
-     - value
+     - de70a79
+     - 04bb834
    * - wall time of the model command
      - 1.218 s
+     - 0.488 s
    * - the same model in a started process
      - 0.629 s
+     - 0.180 s
    * - direct simulation of the three columns on one worker
      - 27.0 s
+     - 6.9 s
    * - CPU time of its 24 ngspice runs
      - 26.6 s
+     - 6.7 s
    * - ratio of the direct simulation to the command
      - 22.2
+     - 14.1
 
-The goal of a ratio of 100 is missed, and signoff/pending lists it. The study in .ci/run at de70a79, which shared the machine with other work on its other cores, gave 22.5. Half of the command's time is the start of Python and the import of numpy, the package and the peer reader. In a profile of five models written in one process at de70a79, reading the saved surrogate, the writer's choice of rows and the checker with the peer reader each took about a third of the rest, and the prediction itself 4%. The model study adds about 65 s to .ci/run.
-
+The goal of a ratio of 100 is missed, and signoff/pending lists it. The capture windows made the direct simulation four times cheaper, so the ratio fell although the command did not change. Most of the command's time is the start of Python and the import of numpy, the package and the peer reader. In a profile of five models written in one process at de70a79, reading the saved surrogate, the writer's choice of rows and the checker with the peer reader each took about a third of the rest, and the prediction itself 4%. At de70a79 the model study added about 65 s to .ci/run.

@@ -1,7 +1,7 @@
 [IBIS Ver]      5.0
 [File Name]     sg13g2_iopadinout30ma.ibs
 [File Rev]      1.0
-[Date]          2026-12-22
+[Date]          2026-12-23
 [Source] inbisfit 0.1.0 from ngspice-45 runs of ihp-sg13g2 [Unreleased] -
          2024-10-14, sg13g2_io.spi sha256 c2cfa1222680
 [Notes]
@@ -178,8 +178,8 @@ Vinh                      589.69m     561.345m     614.789m
 
 [Ramp]
 | variable                    typ          min          max
-dV/dt_r              829.474m/804.852p 510.685m/1.17082n 1.19562/608.7p
-dV/dt_f              845.426m/951.799p 513.35m/1.37712n 1.22017/705.421p
+dV/dt_r              829.474m/804.852p 510.681m/1.1708n 1.19562/608.7p
+dV/dt_f              845.426m/951.799p 513.35m/1.37711n 1.22017/705.421p
 R_load = 50
 
 [Rising Waveform]
@@ -209,53 +209,55 @@ V_fixture_max = 0
 1.715n                   57.5421m    -2.37116m     852.303m
 1.745n                   78.9253m    -2.64681m     918.559m
 1.765n                    96.235m    -2.84179m      962.44m
-1.795n                   127.677m    -3.15392m      1.02768
-1.875n                   228.209m     -4.1131m      1.19575
-1.925n                   283.421m    -4.78495m      1.29321
-1.965n                   327.645m    -5.33724m      1.36705
-2.025n                   395.559m     -6.2032m      1.46714
-2.075n                   453.379m    -7.03064m      1.54081
+1.785n                   116.427m    -3.04704m      1.00602
+1.805n                   139.675m    -3.26355m      1.04921
+1.865n                   216.514m    -3.98365m      1.17542
+1.935n                   294.394m    -4.92235m      1.31218
+1.985n                   350.087m    -5.61747m      1.40183
+2.035n                   407.043m    -6.35927m      1.48259
+2.085n                   465.052m    -7.20417m      1.55448
 2.135n                   523.804m     -7.9465m       1.6176
-2.195n                   594.652m    -8.11902m      1.68239
-2.235n                   641.674m      -7.583m      1.71952
-2.275n                   688.204m    -6.41891m      1.75227
-2.315n                   733.967m    -4.53977m       1.7811
+2.205n                   606.438m    -8.03915m      1.69211
+2.245n                   653.364m    -7.35415m       1.7281
+2.285n                   699.727m    -6.01963m      1.75983
 2.365n                   789.676m    -1.04122m      1.81226
-2.425n                   853.587m      5.1231m      1.84351
-2.475n                   903.905m     12.1936m      1.86525
+2.455n                   884.124m     9.13391m      1.85698
 2.525n                   951.192m     21.3475m      1.88371
-2.575n                   995.228m     32.9559m       1.8994
-2.615n                    1.02804     44.3022m      1.91026
-2.655n                     1.0587     57.7436m       1.9198
+2.585n                    1.00363     35.6097m      1.90225
+2.645n                    1.05124     54.1736m      1.91753
 2.695n                    1.08714     73.5043m      1.92821
-2.735n                    1.11322     91.6582m      1.93561
-2.825n                    1.16497     135.796m      1.94923
-2.915n                    1.20742     177.056m      1.95953
-2.985n                    1.23472     210.196m      1.96579
-3.055n                    1.25782     244.272m      1.97085
-3.135n                    1.27985     284.094m      1.97546
-3.215n                    1.29797     324.475m      1.97909
-3.305n                    1.31454     370.006m      1.98226
-3.395n                    1.32783     414.978m      1.98469
-3.515n                    1.34155     472.904m      1.98707
-3.615n                     1.3503     518.449m       1.9885
-3.725n                    1.35775     564.843m      1.98965
+2.745n                    1.11938     96.5333m      1.93732
+2.805n                    1.15425      126.37m      1.94652
+2.855n                    1.18014     149.502m      1.95299
+2.905n                    1.20314     172.409m      1.95852
+3.015n                     1.2451     224.697m      1.96809
+3.075n                    1.26374     254.152m      1.97211
+3.145n                    1.28232     289.119m      1.97597
+3.235n                    1.30198     334.605m      1.97987
+3.325n                    1.31775     380.072m      1.98286
+3.445n                    1.33404      439.47m      1.98578
+3.545n                     1.3444     486.867m      1.98754
+3.625n                    1.35106     522.837m      1.98862
+3.695n                    1.35591     552.612m      1.98937
+3.765n                    1.36001     580.631m      1.98999
 3.835n                    1.36347     606.789m      1.99049
-3.935n                     1.3675     640.829m      1.99105
-4.045n                    1.37095     673.772m       1.9915
-4.165n                    1.37381     704.583m      1.99186
-4.295n                    1.37611     732.467m      1.99212
-4.425n                     1.3778     755.347m      1.99231
-4.565n                    1.37911     775.253m      1.99244
-4.715n                    1.38011     792.113m      1.99253
-4.885n                    1.38089     806.798m       1.9926
+3.925n                    1.36714     637.602m        1.991
+4.025n                    1.37039     668.127m      1.99143
+4.125n                    1.37295     694.882m      1.99175
+4.225n                    1.37496     718.121m      1.99199
+4.325n                    1.37655     738.163m      1.99217
+4.435n                     1.3779     756.921m      1.99232
+4.555n                    1.37903     773.976m      1.99243
+4.675n                    1.37988     788.016m      1.99251
+4.795n                    1.38052      799.54m      1.99257
+4.925n                    1.38103      809.69m      1.99261
 5.065n                    1.38143     818.424m      1.99264
-5.265n                    1.38182     827.833m      1.99267
-5.585n                    1.38216     837.535m      1.99269
+5.215n                    1.38174     825.772m      1.99266
+5.555n                    1.38214     836.834m      1.99269
 5.985n                    1.38234     844.209m       1.9927
-6.475n                    1.38242     848.143m       1.9927
-7.165n                    1.38245     850.211m       1.9927
-20n                       1.38246     851.142m       1.9927
+6.455n                    1.38242     848.039m       1.9927
+7.115n                    1.38245     850.129m       1.9927
+10n                       1.38246     851.134m       1.9927
 
 [Rising Waveform]
 R_fixture = 50
@@ -268,51 +270,48 @@ V_fixture_max = 3.6
 715p                      1.89019      2.14535      1.56062
 755p                       1.8885       2.1452      1.56175
 805p                      1.88628      2.14491      1.57336
-845p                       1.8847      2.14463      1.59247
-875p                      1.88412      2.14439      1.61319
-895p                      1.88441      2.14422      1.63039
-935p                      1.88742      2.14386      1.67428
-955p                       1.8904      2.14366      1.70189
-975p                      1.89451      2.14347      1.73413
-995p                       1.8998      2.14326      1.77179
-1.015n                    1.90633      2.14305      1.81557
-1.035n                    1.91417      2.14283      1.86596
+855p                      1.88441      2.14455      1.59874
+885p                      1.88418       2.1443      1.62144
+905p                      1.88483      2.14413      1.64011
+945p                      1.88877      2.14376      1.68755
+965p                      1.89231      2.14357      1.71738
+985p                        1.897      2.14337      1.75223
+1.005n                     1.9029      2.14316      1.79288
+1.025n                    1.91009      2.14294      1.83993
 1.055n                    1.92337      2.14261      1.92297
 1.075n                    1.93397      2.14238      1.98586
 1.095n                    1.94606      2.14214      2.05414
 1.125n                    1.96716      2.14176      2.16997
-1.145n                    1.98337       2.1415      2.25629
-1.165n                    2.00148      2.14122      2.34906
-1.185n                    2.02166      2.14094      2.44745
-1.205n                    2.04414      2.14065      2.55058
-1.245n                    2.09677      2.14004      2.76733
-1.265n                    2.12722      2.13975      2.87875
-1.285n                    2.16048      2.13948      2.99019
+1.155n                    1.99218      2.14136      2.30192
+1.175n                     2.0113      2.14108      2.39761
+1.195n                     2.0326      2.14079      2.49848
+1.235n                     2.0826      2.14019      2.71216
+1.255n                    2.11165      2.13989      2.82292
+1.275n                     2.1435      2.13961      2.93459
 1.305n                    2.19648      2.13927      3.09919
 1.325n                    2.23509      2.13914       3.2018
 1.345n                    2.27613      2.13914      3.29343
 1.355n                    2.29746      2.13919      3.33418
-1.365n                    2.31928       2.1393      3.37136
-1.385n                    2.36437      2.13965      3.43511
+1.375n                    2.34158      2.13945        3.405
 1.395n                     2.3877      2.13991      3.46175
-1.415n                    2.43615      2.14061      3.50485
+1.405n                    2.41162      2.14023      3.48498
 1.425n                    2.46128      2.14107      3.52147
-1.445n                    2.51329       2.1422      3.54564
-1.465n                    2.56738      2.14365      3.55976
-1.485n                    2.62322      2.14543      3.56773
-1.535n                    2.76809      2.15153       3.5758
-1.585n                     2.9144      2.16016      3.57973
-1.615n                    2.99759      2.16667      3.58126
-1.645n                    3.07224      2.17423      3.58243
-1.665n                    3.11577      2.17989      3.58308
-1.695n                    3.17087      2.18933       3.5839
+1.435n                    2.48701       2.1416      3.53498
+1.455n                    2.54009      2.14288      3.55375
+1.475n                     2.5951       2.1445      3.56424
+1.495n                    2.65169      2.14646      3.57026
+1.555n                    2.82698      2.15466      3.57764
+1.605n                     2.9706      2.16439       3.5808
+1.635n                    3.04853      2.17159      3.58207
+1.655n                    3.09467        2.177      3.58277
+1.685n                    3.15389      2.18605      3.58364
 1.705n                    3.18645      2.19274      3.58414
-1.725n                    3.21337      2.19999      3.58459
-1.755n                    3.24338      2.21194      3.58519
-1.785n                    3.26203       2.2253      3.58572
-1.815n                    3.27205      2.24018       3.5862
-1.845n                    3.27705      2.25671      3.58665
-1.875n                     3.2796      2.27502      3.58707
+1.715n                    3.20061      2.19629      3.58437
+1.745n                    3.23472      2.20781      3.58499
+1.775n                    3.25694      2.22069      3.58555
+1.795n                    3.26614      2.23009      3.58588
+1.825n                    3.27417       2.2455      3.58635
+1.865n                    3.27886      2.26872      3.58693
 1.905n                    3.28147      2.29521      3.58747
 1.935n                     3.2829       2.3173      3.58786
 1.965n                      3.284      2.34129      3.58824
@@ -325,21 +324,22 @@ V_fixture_max = 3.6
 2.385n                    3.28971      2.80128      3.59373
 2.415n                    3.28996      2.83285      3.59412
 2.435n                    3.29012      2.85247      3.59438
-2.465n                    3.29037      2.87953      3.59475
-2.485n                    3.29054      2.89587      3.59499
-2.515n                    3.29079      2.91768      3.59535
-2.545n                    3.29105      2.93612      3.59568
-2.575n                     3.2913      2.95117        3.596
+2.475n                    3.29046      2.88787      3.59487
+2.505n                    3.29071      2.91078      3.59523
+2.535n                    3.29096      2.93035      3.59557
+2.555n                    3.29113      2.94151      3.59579
+2.585n                    3.29139      2.95544       3.5961
 2.605n                    3.29156      2.96291       3.5963
 2.635n                    3.29183      2.97161      3.59659
 2.665n                    3.29209      2.97765      3.59685
-2.705n                    3.29245      2.98257      3.59718
-2.745n                    3.29281      2.98513      3.59748
-2.915n                    3.29434      2.98897      3.59846
-3.215n                    3.29667      2.99117      3.59937
-4.685n                    3.29987      2.99745      3.59999
-5.735n                    3.29999      2.99941          3.6
-20n                           3.3            3          3.6
+2.695n                    3.29236      2.98161       3.5971
+2.735n                    3.29272      2.98465      3.59741
+2.805n                    3.29335      2.98701      3.59788
+3.035n                    3.29535      2.99013      3.59892
+3.735n                    3.29889      2.99341      3.59987
+4.925n                    3.29992      2.99814          3.6
+6.315n                        3.3      2.99975          3.6
+10n                           3.3            3          3.6
 
 [Falling Waveform]
 R_fixture = 50
@@ -369,61 +369,61 @@ V_fixture_max = 0
 1.135n                    1.32332     851.079m     901.719m
 1.145n                    1.31829     850.912m     858.118m
 1.165n                    1.30701     850.556m     777.632m
-1.185n                      1.294      850.17m     706.435m
-1.205n                    1.27926     849.754m     644.122m
-1.225n                    1.26249     849.308m      589.73m
-1.255n                    1.23036     848.584m     520.628m
-1.275n                    1.20336     848.064m     481.356m
-1.295n                    1.17158     847.514m     446.456m
-1.315n                    1.13505     846.935m     415.184m
-1.335n                    1.09419     846.325m     386.928m
-1.355n                    1.04964     845.684m     361.193m
-1.375n                    1.00218     845.013m     337.587m
-1.425n                   876.319m     843.191m     285.966m
-1.455n                   800.084m     841.994m         259m
-1.485n                    726.66m     840.712m     234.413m
-1.525n                   636.865m     838.858m     204.729m
-1.555n                   577.198m     837.348m     184.459m
+1.175n                    1.30072     850.367m     740.877m
+1.195n                    1.28684     849.966m     674.224m
+1.215n                    1.27122     849.535m     616.004m
+1.235n                    1.25283     849.074m     565.168m
+1.265n                    1.21744     848.328m     500.393m
+1.285n                    1.18807     847.793m     463.409m
+1.305n                    1.15389     847.228m     430.407m
+1.325n                    1.11512     846.634m     400.712m
+1.345n                    1.07232     846.009m     373.771m
+1.365n                    1.02622     845.352m     349.145m
+1.405n                   927.374m     843.945m     305.497m
+1.475n                   750.671m     841.149m     242.368m
+1.515n                   658.272m     839.338m     211.849m
+1.545n                   596.318m     837.864m      191.04m
+1.565n                   558.845m     836.819m     178.044m
 1.585n                   524.385m      835.72m     165.691m
 1.615n                    477.98m      833.96m     148.287m
 1.645n                   437.234m     832.049m      132.14m
 1.685n                   390.283m     829.228m     112.467m
-1.725n                   350.134m      826.03m     94.8438m
-1.765n                   315.336m     822.368m     79.1284m
-1.815n                   277.693m     816.966m     61.8807m
-1.875n                    239.09m     808.899m     44.5582m
-1.945n                   200.844m     796.547m     28.8573m
-2.005n                   172.533m     782.745m      18.918m
-2.065n                   147.533m     765.543m      11.815m
-2.115n                   128.851m     748.159m     7.73589m
-2.165n                   111.897m     726.334m     4.99593m
-2.215n                   96.5138m      698.72m     3.16902m
+1.715n                   359.619m     826.869m     99.0521m
+1.755n                     323.6m     823.333m     82.8949m
+1.795n                   292.067m     819.252m     68.4696m
+1.835n                   264.122m     814.493m     55.6991m
+1.885n                   233.225m     807.349m     42.0252m
+1.935n                   205.933m     798.541m     30.8179m
+2.015n                   168.152m      780.12m     17.5486m
+2.095n                   136.106m     755.531m     9.18774m
+2.125n                   125.328m      744.21m      7.0921m
+2.155n                   115.158m     731.135m      5.4546m
+2.205n                   99.4708m     704.738m     3.48959m
 2.255n                   85.2671m     672.134m     1.97092m
-2.285n                   77.4256m     649.642m     1.40808m
-2.325n                   67.7305m     616.669m     1.12972m
-2.455n                   41.8594m      498.61m     650.948u
-2.515n                   32.4877m     446.715m     504.486u
-2.575n                   24.6376m     399.926m     390.719u
-2.605n                   21.2613m     378.626m     343.865u
-2.645n                   17.2964m     352.327m     289.958u
-2.715n                   11.7202m     311.555m     215.121u
-2.785n                    7.6721m     276.463m     159.704u
+2.305n                   72.4705m     633.541m      1.2423m
+2.355n                    61.045m     590.208m     992.831u
+2.445n                   43.5729m     507.643m     679.177u
+2.495n                   35.4403m     463.507m     549.279u
+2.545n                   28.3759m     422.626m     444.045u
+2.595n                   22.3473m     385.572m     358.791u
+2.655n                   16.3969m      346.11m     277.811u
+2.725n                   11.0543m     306.221m     206.193u
+2.795n                   7.20323m     271.848m     153.006u
 2.865n                   4.56708m     241.928m     113.638u
-2.945n                   2.60763m     212.098m     80.9037u
-3.005n                   1.60451m     192.221m     62.7162u
-3.065n                   1.09157m     174.133m     48.6301u
-3.135n                     848.3u     154.973m     36.1254u
-3.205n                   688.611u     137.622m     26.8888u
-3.355n                   444.697u     105.533m     14.2522u
-3.505n                    287.19u     79.2248m     7.58167u
-3.665n                   180.267u     56.6056m     3.86577u
-3.845n                   106.964u     36.8687m     1.81246u
-4.025n                   63.6113u     22.3855m     848.135n
+2.955n                   2.41513m     208.649m     77.5055u
+3.055n                   1.14571m     177.034m      50.703u
+3.165n                   774.725u      147.33m     31.8436u
+3.285n                   545.365u     119.715m     19.1753u
+3.405n                   384.414u     96.1737m     11.5559u
+3.535n                   263.107u     74.5746m     6.67421u
+3.675n                   175.066u     55.3616m     3.70617u
+3.815n                   116.634u     39.7781m     2.06295u
+4.005n                   67.3855u     23.7528m     923.011n
 4.215n                   36.8119u     12.0774m     400.521n
-4.385n                   22.6263u     6.35604m     179.132n
-4.585n                    12.774u     2.67633m     69.5673n
-5.165n                   2.45336u     398.455u    -10.4413n
-20n                      759.684p     66.5217n    -356.795p
+4.445n                   19.0569u     4.96372m     136.422n
+4.725n                   8.56917u     1.37509m     31.7363n
+5.715n                   513.829n     145.419u     31.9297n
+10n                      39.2239p     146.947n    -14.3038n
 
 [Falling Waveform]
 R_fixture = 50
@@ -438,58 +438,59 @@ V_fixture_max = 3.6
 915p                       3.3013      3.00001      3.60726
 935p                      3.30147      3.00004      3.59434
 955p                      3.30167      3.00006      3.57437
-985p                      3.30201       3.0001      3.53441
-1.015n                    3.30243      3.00013       3.4867
-1.075n                    3.30372      3.00021      3.37957
-1.225n                    3.30961      3.00038      3.09619
+975p                      3.30189      3.00008       3.5488
+1.025n                    3.30259      3.00015      3.46968
+1.085n                    3.30402      3.00022      3.36091
+1.205n                    3.30958      3.00036      3.13357
+1.235n                      3.309      3.00039      3.07764
 1.265n                    3.30403      3.00043      3.02258
-1.295n                    3.29358      3.00046      2.96848
-1.325n                    3.27742       3.0005      2.91534
-1.355n                    3.25631      3.00053      2.86307
+1.285n                    3.29771      3.00045      2.98641
+1.305n                    3.28881      3.00047      2.95066
+1.335n                    3.27088      3.00051      2.89782
 1.385n                    3.23134      3.00057      2.81151
-1.425n                    3.19377      3.00062      2.74351
-1.475n                    3.14238       3.0007      2.65881
+1.445n                    3.17367      3.00065      2.70965
 1.555n                     3.0552      3.00084       2.5214
-1.685n                    2.91287      3.00123      2.29071
-1.785n                    2.80954      3.00178        2.118
-1.835n                     2.7607      3.00219       2.0381
-1.885n                    2.71373      3.00274      1.96426
-1.935n                    2.66844      3.00344      1.89719
-1.975n                    2.63323       3.0041      1.84867
+1.675n                    2.92357      3.00119      2.30852
+1.775n                    2.81954      3.00171      2.13461
+1.825n                    2.77032       3.0021      2.05363
+1.865n                    2.73231       3.0025      1.99301
+1.905n                    2.69543        3.003      1.93659
+1.945n                    2.65956       3.0036      1.88462
+1.995n                     2.6159      3.00445      1.82615
 2.045n                    2.57321      3.00534      1.77491
-2.115n                    2.51442      3.00582      1.71509
-2.185n                    2.45611      3.00253      1.66842
-2.225n                    2.42284      2.99795       1.6472
-2.255n                    2.39791      2.99294      1.63369
-2.305n                    2.35648       2.9814      1.61535
-2.365n                     2.3073      2.96238      1.59939
-2.425n                    2.25926      2.93857       1.5887
-2.505n                    2.19821      2.90153      1.57911
+2.095n                    2.53114      3.00593       1.7308
+2.145n                    2.48941      3.00505      1.69354
+2.205n                    2.43948      3.00052      1.65734
+2.265n                    2.38961      2.99096      1.62962
+2.315n                    2.34823      2.97861      1.61226
+2.375n                    2.29919      2.95871      1.59729
+2.415n                    2.26716      2.94282      1.59019
+2.465n                    2.22823      2.92065      1.58353
 2.575n                    2.14866      2.86609      1.57503
-2.635n                    2.10965       2.8346      1.57299
-2.705n                    2.06861      2.79751      1.57122
-2.765n                    2.03742      2.76602      1.57009
+2.665n                    2.09146       2.8187      1.57217
+2.745n                     2.0474      2.77646      1.57043
 2.825n                    2.00996      2.73523      1.56922
-2.885n                    1.98618      2.70542      1.56856
-2.945n                    1.96594       2.6768      1.56805
-3.015n                    1.94656      2.64505      1.56761
-3.085n                    1.93138      2.61511      1.56728
-3.155n                     1.9199      2.58693      1.56704
-3.235n                    1.91056      2.55671      1.56685
-3.315n                    1.90415      2.52833      1.56671
-3.495n                    1.89706      2.46951      1.56653
-3.745n                    1.89371      2.39427      1.56643
-3.965n                    1.89234      2.33137       1.5664
-4.135n                    1.89177      2.28625      1.56639
-4.285n                    1.89147      2.25094      1.56638
-4.425n                    1.89129      2.22295      1.56638
-4.565n                    1.89117      2.20017      1.56638
+2.915n                    1.97562      2.69095      1.56829
+3.005n                    1.94906      2.64947      1.56766
+3.105n                    1.92774      2.60688      1.56721
+3.185n                    1.91597      2.57536      1.56696
+3.275n                    1.90707      2.54231      1.56677
+3.365n                    1.90115      2.51138      1.56664
+3.475n                    1.89747      2.47578      1.56654
+3.615n                    1.89511       2.4328      1.56647
+3.785n                    1.89339       2.3826      1.56642
+3.935n                    1.89248      2.33973       1.5664
+4.065n                    1.89197       2.3043      1.56639
+4.235n                    1.89155      2.26215      1.56638
+4.395n                    1.89132      2.22851      1.56638
+4.475n                    1.89124      2.21421      1.56638
+4.555n                    1.89118      2.20162      1.56638
 4.715n                    1.89109      2.18143      1.56638
 4.875n                    1.89104      2.16726      1.56638
-5.045n                    1.89101      2.15755      1.56638
-5.235n                    1.89098      2.15134      1.56638
-5.455n                    1.89097      2.14806      1.56638
-6.475n                    1.89096      2.14485      1.56638
-20n                       1.89096      2.14442      1.56638
+5.055n                      1.891      2.15712      1.56638
+5.265n                    1.89098      2.15068      1.56638
+5.525n                    1.89097      2.14752      1.56638
+6.585n                    1.89096      2.14477      1.56638
+10n                       1.89096      2.14442      1.56638
 
 [End]

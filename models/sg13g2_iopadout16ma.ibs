@@ -1,7 +1,7 @@
 [IBIS Ver]      5.0
 [File Name]     sg13g2_iopadout16ma.ibs
 [File Rev]      1.0
-[Date]          2026-12-22
+[Date]          2026-12-23
 [Source] inbisfit 0.1.0 from ngspice-45 runs of ihp-sg13g2 [Unreleased] -
          2024-10-14, sg13g2_io.spi sha256 c2cfa1222680
 [Notes]
@@ -163,7 +163,7 @@ C_comp                   254.308f     265.692f     247.243f
 [Ramp]
 | variable                    typ          min          max
 dV/dt_r              465.852m/446.154p 278.643m/650.188p 714.662m/348.595p
-dV/dt_f              469.015m/529.406p 279.431m/722.342p 703.448m/408.337p
+dV/dt_f              469.015m/529.406p 279.43m/722.342p 703.448m/408.337p
 R_load = 50
 
 [Rising Waveform]
@@ -176,72 +176,81 @@ V_fixture_max = 0
 685p                     245.198u     49.5915u     86.6065u
 895p                    -921.156u     70.4725u    -5.66931m
 1.015n                  -2.86145m     79.9705u    -13.8729m
-1.055n                  -3.63305m     85.0713u    -10.8601m
-1.095n                  -4.58302m     90.8643u    -928.425u
+1.045n                  -3.42746m     83.9754u    -12.1753m
+1.075n                  -4.07879m     87.9359u    -6.90766m
+1.105n                  -4.86097m     92.4748u     2.96172m
 1.125n                  -5.47392m     94.8628u     12.9471m
-1.155n                  -6.53286m     95.2201u     35.0919m
-1.175n                  -7.34414m     90.4855u       56.51m
+1.145n                  -6.16193m     95.8879u     26.5752m
+1.165n                  -6.92361m     93.7544u     44.9921m
+1.185n                   -7.8179m     85.5327u     69.9469m
 1.195n                  -8.38049m     77.9187u     85.6521m
 1.205n                   -9.0417m     67.7677u     104.023m
 1.215n                   -9.7437m     54.3021u      125.39m
+1.225n                  -10.3919m     37.7743u     149.764m
 1.245n                  -11.3105m    -5.74244u     202.005m
 1.255n                  -11.5473m    -32.7402u      225.95m
-1.305n                  -10.3115m    -215.712u      337.75m
+1.285n                   -11.315m    -133.239u     293.233m
+1.325n                  -8.53795m     -309.23u      382.62m
 1.355n                  -4.19743m    -467.704u     450.871m
-1.395n                   5.53521m    -707.005u     542.577m
+1.385n                   2.60637m    -644.498u     519.584m
 1.415n                    12.563m    -836.566u     588.189m
-1.435n                   21.3879m    -971.767u     633.191m
-1.455n                   32.3496m    -1.11213m     677.231m
-1.475n                   45.8595m    -1.25739m     719.964m
-1.495n                   62.3889m    -1.40757m     761.063m
-1.515n                   82.3945m    -1.56292m      800.24m
-1.555n                   130.505m     -1.8919m     871.923m
+1.445n                   26.5777m    -1.04128m     655.317m
+1.465n                   38.7575m    -1.18412m     698.752m
+1.485n                   53.7164m    -1.33182m     740.712m
+1.505n                   71.9334m    -1.48454m     780.888m
+1.525n                   93.7942m    -1.64269m     819.013m
+1.545n                   118.565m    -1.80704m     854.877m
 1.575n                   152.933m    -2.06779m      904.13m
 1.595n                   175.019m    -2.25346m      933.82m
 1.625n                   208.786m    -2.55508m      973.66m
 1.655n                   243.202m    -2.89236m      1.00811
-1.695n                   290.014m    -3.41322m      1.04637
+1.685n                   278.241m    -3.27446m      1.03756
 1.715n                   313.666m    -3.70891m      1.06256
 1.745n                   349.192m    -4.19885m      1.08363
 1.775n                   384.431m    -4.74556m      1.10134
 1.805n                   419.007m    -5.36175m      1.11617
 1.845n                   463.397m    -6.33487m      1.13224
-1.875n                   494.953m    -7.09231m      1.14199
-1.905n                   524.696m     -7.6609m      1.15013
-1.935n                   552.403m    -7.88754m      1.15692
-1.985n                   593.714m    -7.28129m      1.16582
-2.035n                   628.827m    -5.17275m       1.1724
-2.085n                   658.042m    -1.19403m      1.17727
-2.115n                    672.98m     2.27953m      1.17955
-2.145n                   686.167m     6.71033m      1.18146
-2.185n                   701.307m      14.337m      1.18352
-2.215n                   711.046m     21.5341m      1.18478
+1.885n                   505.082m    -7.31226m      1.14487
+1.925n                   543.404m    -7.85608m      1.15479
+1.965n                   577.935m    -7.68608m      1.16258
+2.015n                   615.515m    -6.21809m      1.17001
+2.045n                   635.127m    -4.53994m       1.1735
+2.075n                   652.645m    -2.16013m      1.17641
+2.105n                   668.204m     1.02148m      1.17884
+2.135n                   681.956m     5.11914m      1.18086
+2.165n                   694.066m     10.2607m      1.18256
+2.195n                   704.698m      16.586m      1.18397
+2.225n                   714.012m     24.2445m      1.18515
 2.245n                   719.559m     30.1667m      1.18582
-2.275n                   726.991m      40.388m      1.18669
+2.285n                    729.25m     44.1758m      1.18695
 2.315n                   735.437m     56.8136m      1.18764
 2.355n                    742.46m     75.9661m      1.18838
+2.385n                   746.933m     89.4174m      1.18883
 2.455n                   755.226m     121.395m      1.18961
-2.565n                   763.822m     174.337m      1.19033
-2.705n                    769.93m     242.543m      1.19077
+2.545n                   762.572m     164.544m      1.19023
+2.685n                   769.284m     233.002m      1.19073
 2.765n                   771.537m     270.301m      1.19087
 2.815n                   772.567m     292.141m      1.19093
-2.875n                   773.521m     316.426m      1.19098
-2.935n                   774.239m     338.347m      1.19102
-2.985n                     774.7m     354.715m      1.19104
-3.045n                   775.126m     372.084m      1.19106
-3.115n                   775.492m     389.365m      1.19108
-3.195n                   775.785m      405.56m      1.19109
-3.275n                   775.985m     418.485m      1.19109
-3.365n                   776.136m     429.809m       1.1911
-3.465n                   776.243m     439.237m       1.1911
-3.565n                    776.31m     446.143m       1.1911
-3.685n                   776.357m     452.005m       1.1911
-3.825n                   776.388m     456.527m       1.1911
-4.015n                   776.406m     460.157m       1.1911
-4.255n                   776.415m     462.461m       1.1911
-4.565n                   776.418m     463.698m       1.1911
-5.045n                   776.419m     464.257m       1.1911
-20n                      776.419m     464.406m       1.1911
+2.855n                   773.233m     308.583m      1.19097
+2.905n                   773.906m     327.693m        1.191
+2.945n                   774.341m      341.76m      1.19102
+2.995n                    774.78m      357.78m      1.19105
+3.055n                   775.186m     374.744m      1.19106
+3.105n                   775.447m     387.084m      1.19107
+3.165n                   775.688m     399.898m      1.19108
+3.225n                   775.869m      410.76m      1.19109
+3.285n                   776.006m     419.899m      1.19109
+3.345n                   776.108m      427.55m       1.1911
+3.415n                   776.196m     434.885m       1.1911
+3.485n                   776.259m     440.797m       1.1911
+3.555n                   776.304m     445.546m       1.1911
+3.635n                   776.341m     449.831m       1.1911
+3.725n                   776.368m      453.51m       1.1911
+3.925n                     776.4m     458.712m       1.1911
+4.175n                   776.413m     461.882m       1.1911
+4.455n                   776.418m     463.392m       1.1911
+4.855n                   776.419m      464.13m       1.1911
+7n                       776.419m     464.405m       1.1911
 
 [Rising Waveform]
 R_fixture = 50
@@ -253,28 +262,28 @@ V_fixture_max = 3.6
 515p                      2.51825      2.53418      2.42764
 557p                      2.51998      2.53534      2.42984
 615p                       2.5194      2.53537       2.4258
-705p                      2.51578       2.5349       2.4195
-735p                      2.51438      2.53468      2.42292
-765p                      2.51312      2.53444      2.43221
-795p                        2.512      2.53419       2.4477
-825p                      2.51139      2.53394      2.46951
+685p                      2.51672      2.53504      2.41984
+715p                       2.5153      2.53483      2.42004
+745p                      2.51395       2.5346      2.42534
+775p                      2.51272      2.53436      2.43668
+805p                      2.51171      2.53411      2.45426
+835p                      2.51142      2.53385      2.47823
 855p                      2.51205      2.53368        2.498
 875p                      2.51354      2.53351      2.52119
 895p                      2.51605      2.53333      2.54832
 915p                      2.51967      2.53315       2.5802
 935p                      2.52445      2.53297      2.61785
 945p                      2.52729      2.53288      2.63916
-965p                       2.5339       2.5327      2.68688
-985p                      2.54177      2.53251      2.74051
+955p                      2.53044      2.53279      2.66222
+975p                      2.53767       2.5326      2.71288
 995p                      2.54619      2.53241      2.77048
 1.005n                    2.55095      2.53232       2.8029
-1.015n                    2.55604      2.53222      2.83765
+1.025n                    2.56149      2.53212      2.87459
 1.035n                    2.56729      2.53202      2.91359
-1.045n                    2.57348      2.53192      2.95452
+1.055n                    2.58006      2.53182      2.99723
 1.065n                    2.58705      2.53171      3.04152
-1.095n                    2.61079      2.53139      3.18085
+1.085n                    2.60239       2.5315      3.13377
 1.115n                    2.62925      2.53117      3.27362
-1.125n                    2.63938      2.53105      3.31779
 1.135n                    2.65016      2.53093      3.35966
 1.145n                    2.66164      2.53082      3.39872
 1.155n                    2.67383       2.5307      3.43452
@@ -284,56 +293,52 @@ V_fixture_max = 3.6
 1.195n                    2.73002      2.53024       3.5346
 1.205n                    2.74576      2.53013      3.54712
 1.215n                    2.76209      2.53004      3.55535
-1.225n                    2.77908      2.52997       3.5611
+1.235n                    2.79682      2.52991      3.56521
 1.245n                    2.81539      2.52988       3.5678
-1.275n                     2.8759      2.52996      3.57243
+1.265n                    2.85497       2.5299      3.57124
 1.295n                    2.91973      2.53022      3.57449
-1.325n                    2.98907      2.53098      3.57673
 1.355n                    3.05921      2.53229      3.57836
-1.385n                    3.12519      2.53422      3.57972
-1.405n                    3.16487      2.53589      3.58052
+1.375n                    3.10391       2.5335      3.57928
+1.395n                    3.14556      2.53501      3.58012
+1.415n                    3.18297      2.53684      3.58089
 1.425n                    3.19968      2.53788      3.58126
 1.435n                    3.21483        2.539      3.58161
 1.445n                    3.22825      2.54021      3.58196
 1.455n                    3.23983      2.54151       3.5823
 1.465n                    3.24948      2.54289      3.58264
 1.475n                    3.25722      2.54437      3.58297
-1.485n                    3.26315      2.54594       3.5833
-1.505n                    3.27081      2.54937      3.58395
-1.525n                    3.27525      2.55319       3.5846
-1.555n                    3.27837      2.55968      3.58558
+1.495n                    3.26753      2.54761      3.58362
+1.515n                     3.2734      2.55123      3.58427
+1.535n                    3.27644      2.55525      3.58492
 1.585n                    3.28045      2.56715      3.58659
-1.625n                    3.28223      2.57876      3.58798
-1.655n                    3.28318      2.58887      3.58904
+1.635n                    3.28257      2.58199      3.58833
+1.665n                    3.28346      2.59253      3.58939
 1.695n                     3.2842       2.6045      3.59045
 1.725n                    3.28485      2.61807      3.59149
 1.755n                    3.28545      2.63344      3.59249
 1.785n                    3.28603      2.65072      3.59342
-1.805n                     3.2864       2.6633        3.594
-1.835n                    3.28697      2.68369       3.5948
-1.865n                    3.28753      2.70577      3.59552
-1.895n                    3.28811      2.72949      3.59615
-1.915n                    3.28851       2.7462      3.59653
-1.945n                    3.28911      2.77248      3.59703
-2.045n                    3.29123      2.86359      3.59826
-2.075n                    3.29187      2.88934      3.59852
-2.095n                     3.2923      2.90547      3.59868
-2.115n                    3.29272      2.92051      3.59881
+1.815n                    3.28659       2.6699      3.59427
+1.845n                    3.28715      2.69087      3.59505
+1.885n                    3.28792       2.7214      3.59595
+1.905n                    3.28831      2.73776      3.59634
+1.935n                    3.28891      2.76358      3.59687
+2.025n                     3.2908      2.84571      3.59806
+2.065n                    3.29166      2.88094      3.59844
+2.085n                    3.29209      2.89753       3.5986
+2.105n                    3.29251      2.91315      3.59875
 2.135n                    3.29314      2.93423      3.59894
-2.165n                    3.29374      2.95185       3.5991
-2.185n                    3.29413       2.9614      3.59919
+2.155n                    3.29354       2.9464      3.59905
+2.175n                    3.29394      2.95686      3.59915
 2.205n                     3.2945       2.9691      3.59928
 2.225n                    3.29486      2.97496      3.59935
 2.245n                     3.2952      2.97917      3.59942
-2.265n                    3.29553      2.98206      3.59948
-2.295n                    3.29599      2.98476      3.59956
+2.285n                    3.29584      2.98405      3.59953
 2.365n                    3.29691      2.98729       3.5997
-2.475n                    3.29799      2.98907      3.59984
-2.735n                     3.2993      2.99118      3.59996
-3.435n                    3.29996      2.99734          3.6
-3.805n                    3.29999      2.99897          3.6
-4.305n                        3.3      2.99973          3.6
-20n                           3.3            3          3.6
+2.485n                    3.29806      2.98917      3.59985
+3.325n                    3.29994      2.99656          3.6
+3.715n                    3.29999      2.99869          3.6
+4.525n                        3.3      2.99985          3.6
+7n                            3.3            3          3.6
 
 [Falling Waveform]
 R_fixture = 50
@@ -367,12 +372,12 @@ V_fixture_max = 0
 955p                     751.678m      465.39m     489.419m
 965p                     749.257m     465.285m     457.424m
 975p                     746.684m     465.174m     428.348m
-995p                     741.029m     464.929m     377.619m
-1.015n                   734.568m     464.652m     334.741m
+985p                     743.946m     465.055m     401.867m
+1.005n                    737.91m     464.794m     355.337m
 1.025n                   730.965m     464.503m     315.634m
 1.045n                   722.818m     464.183m     281.135m
-1.075n                   707.251m      463.65m     236.706m
-1.095n                   691.555m     463.259m     210.866m
+1.065n                    713.12m     463.834m     250.683m
+1.085n                    700.11m     463.457m     223.458m
 1.105n                    681.46m     463.053m     198.881m
 1.115n                   669.751m     462.842m      187.45m
 1.125n                   656.342m     462.622m     176.539m
@@ -382,57 +387,53 @@ V_fixture_max = 0
 1.195n                    521.76m     460.909m     112.391m
 1.225n                   456.779m     460.078m     90.5231m
 1.245n                   416.725m     459.492m     77.6095m
-1.255n                   398.059m      459.19m     71.6315m
 1.265n                   380.339m      458.88m     65.9648m
 1.285n                   347.678m     458.242m     55.5421m
-1.305n                   318.438m     457.577m     46.2963m
-1.325n                   292.189m     456.883m     38.1806m
+1.295n                   332.657m     457.913m      50.775m
+1.315n                   304.967m     457.233m     42.1003m
 1.345n                   268.502m      456.16m     31.1439m
-1.365n                   246.995m     455.406m     25.1288m
-1.385n                   227.346m      454.62m     20.0706m
+1.375n                   236.956m     455.017m     22.4846m
 1.415n                   200.794m     453.374m      14.114m
 1.435n                   184.744m     452.497m     11.1045m
 1.465n                   162.755m     451.101m     7.77375m
-1.495n                   142.929m     449.599m     5.42635m
-1.525n                   124.975m     447.976m       3.241m
-1.565n                   103.598m     445.588m      1.9907m
-1.615n                   80.5355m     442.163m      1.4012m
-1.655n                   64.7392m     438.976m     1.05694m
+1.515n                   130.765m     448.532m     3.99179m
+1.545n                   113.941m     446.817m     2.34067m
+1.575n                   98.6745m     444.946m      1.8591m
+1.635n                   72.3552m     440.626m     1.21683m
+1.665n                   61.1372m     438.105m     982.793u
 1.705n                   48.0544m     434.266m     742.992u
-1.765n                   32.1959m     427.177m     490.754u
-1.805n                   23.9502m     421.252m     373.311u
-1.835n                   18.8866m     415.965m     305.035u
-1.875n                   13.4944m     407.173m     233.156u
-1.895n                   11.3264m     401.591m     204.064u
+1.745n                   37.0003m     429.749m     563.003u
+1.785n                   27.8517m     424.357m     427.887u
+1.845n                   17.3986m     413.998m     284.763u
+1.885n                   12.3691m     404.499m     217.852u
 1.915n                   9.47388m     395.022m     178.731u
 1.935n                    7.9057m     387.395m     156.655u
-1.955n                    6.5866m     378.689m     137.402u
-1.975n                   5.47562m     368.937m     120.609u
+1.965n                   6.00795m      373.94m     128.629u
 1.995n                   4.52372m     358.224m     105.934u
-2.035n                    2.8879m     334.501m       81.89u
-2.135n                   1.24907m     270.136m     43.5302u
-2.185n                    964.26u     239.465m     31.9695u
-2.235n                   745.333u     211.329m     23.5052u
-2.265n                   638.588u     195.783m     19.6544u
+2.015n                   3.67444m     346.688m     93.1075u
+2.045n                   2.53107m     328.223m     76.7926u
+2.125n                   1.31685m     276.509m     46.3565u
+2.165n                   1.06896m     251.462m     36.1614u
+2.215n                   826.217u     222.252m     26.5567u
+2.255n                   672.352u     200.854m      20.816u
 2.295n                   547.125u     181.222m     16.3524u
-2.355n                   402.147u     154.845m     11.4298u
-2.385n                    344.52u     142.902m     9.64952u
+2.335n                   445.269u     163.252m     12.8727u
+2.375n                    362.73u     146.797m     10.1533u
 2.425n                   280.444u     128.131m     7.64832u
-2.495n                   195.784u     105.101m     5.03332u
-2.535n                   159.511u     93.3766m     3.99481u
-2.575n                   129.998u     82.5957m     3.17399u
-2.645n                   90.9443u     65.8189m     2.22005u
-2.725n                    60.511u     49.6298m     1.44216u
-2.795n                   42.3891u     37.8606m      901.98n
-2.875n                   28.2473u      26.929m     567.621n
-2.955n                   18.8366u     18.4489m     353.206n
-3.045n                   11.9564u     11.4935m     296.546n
-3.135n                   7.58577u     6.82295m     109.374n
-3.235n                   4.58173u     3.63475m     48.1185n
-3.345n                   2.63883u     1.65806m     98.6749n
-3.455n                   1.51444u     878.938u    -10.2992n
-4.215n                   33.6984n     66.9169u    -27.7681n
-20n                      1.41625n     46.9606n      5.3078n
+2.485n                   206.092u     108.188m     5.42038u
+2.555n                   143.995u     87.8724m      3.5604u
+2.615n                   105.976u     72.6962m     2.52395u
+2.685n                   74.1742u     57.3442m     1.78691u
+2.755n                    51.942u     44.3228m     1.13447u
+2.835n                      34.6u     32.0726m     716.223n
+2.905n                   24.2711u     23.4756m     572.091n
+2.985n                   16.1912u      15.846m     389.739n
+3.075n                   10.2692u     9.70839m     165.847n
+3.175n                   6.19976u     5.33834m     80.7998n
+3.305n                   3.22627u     2.23136m     110.868n
+3.445n                    1.5976u     918.092u     76.9887n
+4.165n                   45.6074n     78.7794u     38.5099n
+7n                       2.06063n      56.274n     18.1149n
 
 [Falling Waveform]
 R_fixture = 50
@@ -465,55 +466,52 @@ V_fixture_max = 3.6
 1.185n                    3.25521      3.00047      2.89974
 1.205n                    3.23315      3.00049      2.87118
 1.235n                    3.19548      3.00053      2.82859
-1.325n                     3.0727      3.00064      2.69949
-1.365n                    3.02099       3.0007      2.64381
-1.395n                    2.98491      3.00075      2.60499
-1.415n                    2.96229      3.00079      2.58111
+1.315n                    3.08614      3.00063       2.7138
+1.355n                    3.03356      3.00068       2.6574
+1.385n                    2.99665      3.00073      2.61757
+1.405n                    2.97345      3.00077      2.59283
 1.445n                     2.9306      3.00085      2.54883
-1.465n                    2.91092       3.0009      2.52988
-1.485n                    2.89234      3.00095      2.51302
+1.475n                    2.90149      3.00092      2.52119
+1.495n                    2.88343      3.00098      2.50538
 1.515n                    2.86635      3.00104      2.49164
 1.545n                    2.84235      3.00114      2.47474
-1.575n                       2.82      3.00127      2.46188
-1.605n                    2.79897      3.00142      2.45249
-1.635n                    2.77892       3.0016      2.44575
-1.685n                    2.74695      3.00201      2.43671
-1.715n                    2.72825      3.00233      2.43447
-1.805n                    2.67315      3.00378        2.431
-1.865n                    2.63786      3.00467      2.42973
-1.895n                    2.62127      3.00417      2.42928
+1.565n                    2.82729      3.00122      2.46575
+1.595n                    2.80585      3.00137      2.45528
+1.675n                    2.75324      3.00192      2.43826
+1.745n                    2.70974      3.00273      2.43304
+1.825n                    2.66116      3.00418      2.43051
+1.875n                    2.63223      3.00461      2.42957
 1.925n                    2.60576      3.00248      2.42893
-1.955n                    2.59155      2.99927      2.42865
-1.985n                    2.57881      2.99429      2.42843
+1.965n                    2.58713      2.99782      2.42857
+1.995n                     2.5749      2.99221      2.42837
 2.015n                    2.56762      2.98736      2.42825
-2.045n                    2.55801      2.97837      2.42812
-2.065n                    2.55246      2.97123      2.42804
-2.095n                    2.54534      2.95887      2.42795
-2.115n                    2.54135      2.94962       2.4279
-2.145n                    2.53637      2.93441      2.42783
+2.055n                    2.55515      2.97491      2.42808
+2.075n                    2.54993      2.96732      2.42801
+2.105n                    2.54327      2.95434      2.42792
+2.125n                    2.53956      2.94472      2.42787
+2.155n                    2.53495      2.92904      2.42781
 2.195n                    2.53026      2.90638      2.42775
 2.255n                    2.52496      2.87049      2.42769
-2.315n                    2.52243      2.83482      2.42765
-2.355n                    2.52157      2.81219      2.42764
+2.325n                    2.52219      2.82905      2.42765
+2.375n                    2.52122      2.80137      2.42763
 2.415n                    2.52063      2.78085      2.42762
 2.465n                    2.52006      2.75746      2.42761
-2.525n                    2.51956      2.73266       2.4276
-2.555n                    2.51936       2.7215       2.4276
-2.595n                    2.51915      2.70779      2.42759
-2.635n                    2.51898      2.69524      2.42759
-2.675n                    2.51885      2.68371      2.42759
-2.755n                    2.51866      2.66305      2.42759
-2.875n                    2.51849      2.63607      2.42759
+2.515n                    2.51963      2.73656       2.4276
+2.565n                    2.51931      2.71796       2.4276
+2.625n                    2.51902      2.69828      2.42759
+2.695n                    2.51879      2.67827      2.42759
+2.785n                     2.5186      2.65595      2.42759
+2.895n                    2.51847      2.63187      2.42759
 3.025n                    2.51839      2.60582      2.42759
-3.155n                    2.51835      2.58191      2.42759
-3.255n                    2.51833      2.56622      2.42759
-3.335n                    2.51832      2.55627      2.42759
-3.425n                    2.51832      2.54807      2.42759
-3.525n                    2.51831      2.54215      2.42759
-3.635n                    2.51831      2.53827      2.42759
-3.745n                    2.51831      2.53645      2.42759
-3.945n                    2.51831      2.53528      2.42759
-4.695n                    2.51831      2.53435      2.42759
-20n                       2.51831      2.53428      2.42759
+3.135n                    2.51835      2.58539      2.42759
+3.225n                    2.51834      2.57059      2.42759
+3.305n                    2.51833       2.5597      2.42759
+3.385n                    2.51832      2.55133      2.42759
+3.485n                    2.51831      2.54417      2.42759
+3.595n                    2.51831      2.53943      2.42759
+3.705n                    2.51831      2.53691      2.42759
+3.875n                    2.51831      2.53557      2.42759
+4.545n                    2.51831       2.5344      2.42759
+7n                        2.51831      2.53428      2.42759
 
 [End]

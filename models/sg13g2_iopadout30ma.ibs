@@ -1,7 +1,7 @@
 [IBIS Ver]      5.0
 [File Name]     sg13g2_iopadout30ma.ibs
 [File Rev]      1.0
-[Date]          2026-12-22
+[Date]          2026-12-23
 [Source] inbisfit 0.1.0 from ngspice-45 runs of ihp-sg13g2 [Unreleased] -
          2024-10-14, sg13g2_io.spi sha256 c2cfa1222680
 [Notes]
@@ -162,7 +162,7 @@ C_comp                   386.746f     401.334f     378.553f
 
 [Ramp]
 | variable                    typ          min          max
-dV/dt_r              829.474m/803.506p 510.685m/1.16948n 1.19562/607.107p
+dV/dt_r              829.474m/803.506p 510.681m/1.16946n 1.19562/607.107p
 dV/dt_f              845.426m/993.662p 513.35m/1.43957n 1.22017/729.156p
 R_load = 50
 
@@ -194,52 +194,51 @@ V_fixture_max = 0
 1.705n                    85.671m     -2.9617m     893.981m
 1.725n                    103.73m    -3.17318m     938.098m
 1.755n                   136.481m    -3.51278m      1.00378
-1.815n                   215.931m    -4.27062m      1.13196
-1.835n                   240.387m    -4.54124m      1.17332
-1.885n                   296.705m    -5.23851m      1.27269
-1.925n                   341.495m    -5.82317m      1.34725
-1.985n                   410.068m    -6.81492m      1.44949
-2.045n                   479.984m    -7.71419m       1.5392
+1.825n                   228.389m    -4.40513m      1.15274
+1.895n                   307.821m    -5.38133m      1.29178
+1.955n                   375.592m    -6.29975m      1.39989
+2.005n                   433.244m    -7.15769m      1.48081
+2.055n                   491.735m     -7.8055m      1.55291
 2.105n                   550.727m    -7.84985m      1.61622
-2.165n                   621.537m    -6.78559m      1.68124
-2.205n                   668.337m    -5.26471m       1.7185
-2.245n                   714.483m    -2.99511m      1.75138
-2.325n                     803.7m     4.17616m      1.80574
-2.385n                   866.904m     12.3096m      1.83816
-2.435n                   916.544m     21.2764m      1.86071
-2.485n                   963.082m     32.6041m      1.87986
-2.525n                    997.93m     43.6476m      1.89308
-2.565n                    1.03059      56.717m       1.9047
-2.605n                    1.06103     72.0606m      1.91492
-2.645n                    1.08928     89.8435m      1.92391
-2.695n                    1.12158     115.069m      1.93366
-2.785n                    1.17179     159.309m      1.94776
-2.885n                     1.2169     206.516m      1.95944
-2.955n                    1.24274     240.647m      1.96571
-3.025n                    1.26462     275.476m      1.97079
-3.095n                    1.28307     310.766m       1.9749
-3.175n                    1.30063     351.302m      1.97865
+2.175n                   633.282m    -6.47078m      1.69099
+2.215n                   679.946m    -4.77099m      1.72712
+2.255n                   725.885m    -2.29998m      1.75897
+2.335n                   814.483m     5.35274m       1.8116
+2.425n                   906.855m     19.3064m      1.85649
+2.495n                   971.997m     35.1888m      1.88333
+2.555n                    1.02263     53.2458m      1.90193
+2.615n                     1.0683     76.2755m      1.91728
+2.665n                     1.1026     99.6181m        1.928
+2.715n                     1.1336     125.456m      1.93714
+2.765n                    1.16147     149.979m      1.94496
+2.865n                    1.20869      196.92m      1.95738
+2.925n                    1.23219     225.922m      1.96319
+2.985n                    1.25257     255.501m      1.96802
+3.105n                    1.28546      315.83m      1.97542
+3.185n                    1.30259     356.362m      1.97906
 3.275n                    1.31825     401.589m      1.98223
 3.385n                    1.33324     455.377m      1.98513
-3.465n                    1.34188     492.848m      1.98671
-3.545n                    1.34898     528.498m      1.98796
-3.655n                    1.35674     573.999m      1.98927
-3.765n                    1.36269     614.974m      1.99021
-3.865n                    1.36689     648.125m      1.99084
-3.975n                    1.37048     680.122m      1.99135
-4.095n                    1.37346      709.97m      1.99175
-4.225n                    1.37585     736.921m      1.99205
-4.355n                    1.37761     758.999m      1.99226
-4.495n                    1.37898     778.189m       1.9924
-4.645n                    1.38002     794.431m      1.99251
-4.815n                    1.38083     808.564m      1.99258
+3.475n                    1.34284     497.411m      1.98688
+3.615n                    1.35416     557.956m      1.98884
+3.685n                    1.35853     585.637m      1.98956
+3.755n                    1.36222     611.444m      1.99014
+3.845n                    1.36613     641.808m      1.99073
+3.945n                     1.3696      671.85m      1.99123
+4.045n                    1.37232     698.147m       1.9916
+4.145n                    1.37447     720.961m      1.99188
+4.255n                    1.37631     742.421m      1.99211
+4.365n                    1.37772     760.518m      1.99227
+4.485n                     1.3789     776.958m       1.9924
+4.605n                    1.37978     790.484m      1.99249
+4.725n                    1.38044     801.581m      1.99255
+4.855n                    1.38098     811.346m       1.9926
 4.995n                    1.38139     819.735m      1.99263
-5.195n                     1.3818     828.757m      1.99266
-5.515n                    1.38215     838.127m      1.99269
-5.905n                    1.38233     844.423m       1.9927
-6.405n                    1.38242     848.263m       1.9927
-7.095n                    1.38245     850.248m       1.9927
-20n                       1.38246     851.142m       1.9927
+5.145n                    1.38171     826.779m      1.99266
+5.485n                    1.38212     837.448m      1.99268
+5.915n                    1.38234     844.536m       1.9927
+6.395n                    1.38242     848.214m       1.9927
+7.055n                    1.38245     850.186m       1.9927
+10n                       1.38246     851.136m       1.9927
 
 [Rising Waveform]
 R_fixture = 50
@@ -253,48 +252,46 @@ V_fixture_max = 3.6
 695p                      1.88956       2.1453      1.56056
 735p                      1.88775      2.14506      1.56164
 785p                      1.88557      2.14468      1.57326
-825p                      1.88423      2.14434      1.59238
-855p                      1.88428      2.14406      1.61312
-875p                      1.88521      2.14387      1.63033
-915p                      1.88988      2.14347      1.67425
-935p                      1.89383      2.14326      1.70187
-955p                      1.89897      2.14304      1.73414
-975p                      1.90535      2.14282      1.77183
-995p                      1.91303      2.14258      1.81568
-1.015n                    1.92206      2.14234      1.86613
-1.035n                    1.93249       2.1421      1.92305
-1.055n                    1.94439      2.14184      1.98547
+835p                       1.8841      2.14425      1.59865
+865p                      1.88464      2.14397      1.62137
+885p                        1.886      2.14377      1.64006
+925p                      1.89171      2.14336      1.68753
+945p                      1.89625      2.14315      1.71738
+965p                        1.902      2.14293      1.75226
+985p                      1.90903       2.1427      1.79295
+1.005n                    1.91737      2.14247      1.84007
+1.025n                    1.92709      2.14222      1.89383
+1.045n                    1.93825      2.14197      1.95362
 1.075n                    1.95785      2.14157      2.05412
 1.105n                    1.98119      2.14116      2.17135
-1.125n                    1.99906      2.14087       2.2586
-1.145n                    2.01898      2.14057      2.35231
-1.165n                    2.04117      2.14026      2.45166
-1.185n                    2.06584      2.13995      2.55576
-1.225n                     2.1233      2.13939      2.77438
-1.265n                    2.19195       2.1391      2.99857
+1.135n                    2.00875      2.14072      2.30469
+1.155n                    2.02978      2.14041      2.40133
+1.175n                    2.05318       2.1401      2.50317
+1.215n                    2.10789      2.13952      2.71875
+1.255n                    2.17376      2.13913      2.94274
 1.285n                    2.23025      2.13914       3.1076
 1.305n                    2.27087      2.13935      3.20949
 1.325n                    2.31356      2.13977      3.29983
 1.335n                     2.3357      2.14006      3.33987
-1.345n                    2.35843      2.14043      3.37638
-1.365n                     2.4058      2.14136      3.43893
+1.355n                    2.38179      2.14086      3.40938
 1.375n                    2.43046      2.14193      3.46507
-1.395n                    2.48165      2.14332      3.50734
+1.385n                    2.45575      2.14259      3.48785
 1.405n                    2.50812      2.14414      3.52362
-1.425n                     2.5626      2.14605      3.54726
-1.445n                    2.61887      2.14832      3.56097
-1.465n                    2.67657      2.15098      3.56863
-1.515n                    2.82433      2.15945       3.5763
-1.555n                    2.94096      2.16821      3.57948
-1.585n                      3.022      2.17602       3.5811
-1.615n                    3.09313      2.18495      3.58233
-1.645n                    3.15249      2.19506      3.58329
-1.665n                     3.1852       2.2025      3.58384
-1.695n                    3.22384      2.21477      3.58454
-1.725n                    3.25033      2.22846      3.58515
-1.755n                    3.26612       2.2437      3.58569
-1.785n                    3.27435      2.26063      3.58618
-1.815n                     3.2783      2.27936      3.58663
+1.415n                    2.53511      2.14505      3.53685
+1.435n                    2.59053      2.14714      3.55515
+1.455n                    2.64757       2.1496      3.56528
+1.475n                    2.70584      2.15246      3.57106
+1.535n                    2.88333       2.1636      3.57807
+1.565n                    2.96887      2.17069      3.58007
+1.595n                    3.04695      2.17887      3.58155
+1.625n                    3.11427      2.18818      3.58267
+1.655n                    3.16954      2.19871      3.58357
+1.685n                    3.21235      2.21053      3.58432
+1.715n                    3.24279      2.22373      3.58496
+1.745n                    3.26189      2.23844      3.58551
+1.775n                    3.27219      2.25479      3.58602
+1.805n                    3.27734      2.27291      3.58648
+1.835n                    3.27985      2.29289      3.58691
 1.865n                    3.28169      2.31478      3.58732
 1.895n                    3.28309      2.33858      3.58771
 1.925n                    3.28418      2.36418      3.58809
@@ -305,21 +302,22 @@ V_fixture_max = 3.6
 2.265n                    3.28913      2.74236      3.59249
 2.305n                    3.28947      2.78878      3.59304
 2.355n                    3.28989      2.84155      3.59371
-2.385n                    3.29014      2.86968       3.5941
-2.405n                    3.29031      2.88679      3.59436
-2.435n                    3.29056      2.90981      3.59473
-2.465n                    3.29081      2.92951      3.59509
-2.495n                    3.29107      2.94584      3.59544
-2.525n                    3.29133      2.95884      3.59577
-2.555n                    3.29159      2.96869      3.59609
+2.395n                    3.29023      2.87841      3.59423
+2.425n                    3.29048      2.90249      3.59461
+2.455n                    3.29073      2.92332      3.59498
+2.475n                     3.2909      2.93533      3.59521
+2.505n                    3.29115      2.95054      3.59555
+2.535n                    3.29141      2.96246      3.59588
+2.565n                    3.29167      2.97133      3.59619
 2.595n                    3.29194      2.97752      3.59648
-2.635n                    3.29229      2.98259      3.59684
-2.675n                    3.29265      2.98523      3.59717
-2.845n                    3.29418      2.98907      3.59826
-3.145n                    3.29656      2.99126      3.59928
-4.595n                    3.29985      2.99746      3.59999
-5.645n                    3.29999      2.99942          3.6
-20n                           3.3            3          3.6
+2.625n                     3.2922       2.9816      3.59675
+2.665n                    3.29256      2.98474      3.59709
+2.725n                     3.2931      2.98687      3.59754
+2.965n                    3.29521      2.99022      3.59877
+3.675n                    3.29887      2.99356      3.59985
+4.845n                    3.29992      2.99818          3.6
+6.255n                        3.3      2.99976          3.6
+10n                           3.3            3          3.6
 
 [Falling Waveform]
 R_fixture = 50
@@ -347,60 +345,59 @@ V_fixture_max = 0
 1.085n                    1.32611     850.787m     899.967m
 1.095n                    1.32117     850.603m     857.989m
 1.115n                    1.30988     850.213m     780.575m
-1.135n                    1.29516     849.792m     711.982m
-1.155n                    1.27564      849.34m     651.731m
-1.175n                    1.25073     848.858m     598.929m
-1.195n                    1.22022     848.347m     552.542m
-1.215n                    1.18438     847.805m     511.562m
-1.235n                    1.14387     847.233m     475.098m
-1.255n                    1.09952      846.63m     442.395m
-1.275n                    1.05217     845.997m     412.833m
-1.325n                   926.178m     844.274m     349.589m
+1.125n                    1.30307     850.006m     745.192m
+1.145n                    1.28604     849.569m     680.863m
+1.165n                    1.26388     849.103m     624.462m
+1.185n                    1.23617     848.606m     574.998m
+1.205n                    1.20293     848.079m     531.434m
+1.225n                    1.16466     847.523m     492.816m
+1.245n                    1.12212     846.935m     458.318m
+1.265n                    1.07616     846.317m     427.256m
+1.295n                    1.00267     845.332m     385.907m
+1.335n                   900.486m     843.904m     338.408m
 1.385n                   774.925m     841.925m     288.087m
-1.415n                   704.918m     840.625m     261.563m
-1.435n                   661.501m     839.706m     245.129m
-1.465n                   601.841m     838.244m     222.111m
-1.495n                   548.813m     836.671m     200.831m
-1.525n                   502.003m     834.975m     181.098m
-1.555n                   460.712m     833.139m     162.767m
-1.595n                   412.906m     830.437m     140.321m
+1.425n                   682.858m     840.171m      253.23m
+1.455n                   620.984m     838.743m      229.58m
+1.475n                    583.44m     837.733m     214.835m
+1.505n                    532.55m      836.12m      194.09m
+1.535n                   487.665m     834.379m     174.838m
+1.565n                    448.04m     832.492m     156.948m
+1.605n                   402.067m     829.711m     135.046m
 1.645n                   362.449m     826.568m     115.215m
 1.695n                   319.885m     822.008m     93.1526m
 1.745n                   283.286m     816.547m     73.9519m
-1.825n                   233.884m     805.195m      48.828m
-1.875n                   207.367m     795.803m      36.411m
-1.915n                    188.08m     786.616m     28.1736m
-1.975n                   161.874m     768.679m     18.4261m
-2.025n                   142.208m     747.796m     12.4573m
-2.055n                   131.258m     732.101m     9.70439m
-2.075n                   124.288m     720.221m     8.17652m
-2.105n                   114.309m     700.253m      6.2948m
-2.135n                   104.875m      677.81m     4.83452m
+1.795n                   251.287m     809.905m     57.4689m
+1.855n                   217.629m     799.815m     41.0873m
+1.905n                   192.756m     789.071m      30.097m
+1.955n                   170.274m     775.392m     21.3447m
+2.005n                   149.854m     756.902m     14.6271m
+2.045n                    134.84m     737.612m     10.5582m
+2.085n                     120.9m      713.85m     7.49733m
+2.125n                   107.961m     685.552m     5.27998m
 2.165n                   95.9653m      653.18m     3.69661m
-2.195n                     87.56m     626.818m     2.74419m
-2.305n                   60.8115m     524.747m     1.05344m
-2.365n                    48.759m     471.941m     818.236u
-2.425n                   38.3827m     424.156m     635.307u
-2.485n                   29.5928m     381.859m     492.594u
-2.525n                   24.5667m     356.544m     416.025u
-2.565n                   20.1712m      333.31m     350.783u
+2.205n                   84.8675m     617.743m     2.44176m
+2.255n                   72.1994m     571.222m     1.35824m
+2.345n                   52.5859m     489.046m     889.918u
+2.395n                   43.3668m     447.364m     721.131u
+2.445n                    35.281m     409.455m     583.717u
+2.505n                   26.9989m     368.928m     453.105u
+2.575n                   19.1668m     327.801m     336.113u
 2.645n                   13.1306m     292.233m     249.405u
-2.735n                   7.66161m     253.008m     169.916u
+2.725n                   8.15616m     257.056m     177.337u
 2.825n                   4.25916m     219.498m     115.929u
-2.885n                   2.79794m      199.69m     89.8506u
-2.955n                   1.59243m       178.7m     66.7437u
-3.025n                   1.02936m     159.669m      49.631u
-3.095n                   809.887u     142.334m     36.8865u
-3.245n                   522.927u     110.027m     19.5848u
-3.415n                   318.788u     80.0972m     9.55271u
-3.585n                   194.443u     56.1846m     4.68249u
-3.765n                   115.426u     36.6154m     2.20241u
-3.945n                   68.6748u     22.2797m     1.03924u
+2.935n                   1.88318m     184.484m     72.6525u
+3.055n                   919.815u     152.045m     43.6911u
+3.175n                   639.971u     124.345m     26.2996u
+3.305n                   439.148u     98.7171m     15.2062u
+3.445n                   292.128u     75.4645m     8.43288u
+3.595n                   188.877u     54.9487m     4.47782u
+3.745n                   122.298u     38.5189m     2.39462u
+3.935n                    70.679u     22.9506m     1.07509u
 4.145n                   38.6601u      11.615m     453.899n
-4.315n                     23.76u     6.07775m     221.162n
-4.515n                   13.4219u     2.53682m     97.7844n
-5.095n                   2.57946u     384.454u     12.2446n
-20n                      1.46633n     66.1976n     6.60002n
+4.375n                   20.0155u     4.73531m     172.804n
+4.655n                    9.0064u      1.2968m     56.1108n
+5.665n                   514.194n     135.814u     7.43858n
+10n                      1.75121n     136.161n     8.72517n
 
 [Falling Waveform]
 R_fixture = 50
@@ -416,56 +413,54 @@ V_fixture_max = 3.6
 875p                      3.30146      3.00007      3.59128
 895p                      3.30166      3.00009      3.57051
 915p                      3.30188      3.00012      3.54439
-945p                      3.30229      3.00015      3.49845
-1.005n                    3.30357      3.00023      3.39367
-1.125n                    3.30804      3.00037      3.16998
+955p                      3.30245      3.00017       3.4819
+1.015n                    3.30388      3.00024      3.37532
+1.105n                    3.30803      3.00034      3.20719
+1.135n                    3.30742      3.00038      3.15148
 1.165n                    3.30241      3.00041      3.09653
-1.195n                    3.29176      3.00045      3.04256
-1.215n                    3.28139      3.00047      3.00719
-1.245n                    3.26155      3.00051      2.95508
-1.275n                     3.2376      3.00054      2.90408
-1.315n                    3.20112      3.00059      2.83759
-1.385n                    3.12983       3.0007      2.72404
-1.495n                    3.01077      3.00093      2.54554
+1.185n                    3.29598      3.00044      3.06043
+1.205n                    3.28689      3.00046      3.02482
+1.235n                    3.26868      3.00049      2.97233
+1.285n                    3.22889      3.00056      2.88731
+1.345n                    3.17142      3.00064      2.78862
+1.515n                    2.98913      3.00098       2.5123
 1.605n                    2.89408      3.00131      2.35892
 1.685n                     2.8144      3.00179      2.22082
-1.755n                    2.74903      3.00244      2.10438
+1.745n                    2.75812      3.00233      2.12056
 1.805n                    2.70471      3.00311      2.02649
-1.845n                    2.67052      3.00374      1.96831
-1.895n                    2.62907      3.00459      1.90142
-1.935n                    2.59673      3.00499      1.85285
-1.995n                    2.54911      3.00354      1.78847
+1.855n                    2.66212      3.00391       1.9544
+1.905n                    2.62093      3.00474      1.88886
+1.955n                    2.58076      3.00485      1.83026
+2.015n                    2.53338      3.00226      1.76927
 2.065n                    2.49419      2.99679      1.72613
 2.115n                    2.45497       2.9876      1.68972
-2.175n                     2.4077      2.97126      1.65439
-2.235n                    2.36022      2.94963       1.6274
-2.295n                    2.31285      2.92391      1.60774
-2.365n                    2.25847      2.89042      1.59242
-2.465n                    2.18457      2.83915      1.57948
+2.165n                     2.4156      2.97438      1.65967
+2.215n                    2.37606      2.95736      1.63553
+2.275n                    2.32859      2.93286      1.61355
+2.335n                    2.28159      2.90513      1.59811
+2.445n                    2.19887      2.84958      1.58166
 2.535n                     2.1369      2.80253      1.57509
-2.605n                    2.09344      2.76632      1.57275
-2.675n                    2.05465      2.73114      1.57105
-2.735n                    2.02528      2.70215      1.56996
-2.795n                    1.99952      2.67441      1.56912
-2.865n                    1.97395      2.64376      1.56839
-2.925n                    1.95573      2.61898      1.56792
-2.995n                    1.93849      2.59175      1.56751
-3.065n                    1.92518      2.56618      1.56721
-3.135n                     1.9153      2.54209      1.56699
-3.305n                    1.90131      2.48839      1.56667
-3.505n                     1.8958      2.43049       1.5665
-3.815n                    1.89278       2.3447      1.56641
-3.995n                      1.892      2.29728      1.56639
-4.135n                    1.89163      2.26352      1.56638
-4.275n                    1.89139      2.23388      1.56638
-4.405n                    1.89125      2.21072      1.56638
-4.535n                    1.89115      2.19192      1.56638
-4.675n                    1.89108      2.17636      1.56638
-4.825n                    1.89104      2.16447      1.56638
-4.985n                    1.89101      2.15621      1.56638
-5.175n                    1.89098      2.15058      1.56638
-5.385n                    1.89097      2.14778      1.56638
-6.425n                    1.89096      2.14481      1.56638
-20n                       1.89096      2.14442      1.56638
+2.625n                    2.08187      2.75614      1.57221
+2.705n                    2.03951       2.7165      1.57047
+2.785n                    2.00357      2.67894      1.56925
+2.875n                    1.97069      2.63954      1.56831
+2.965n                    1.94537       2.6032      1.56767
+3.055n                    1.92686      2.56974      1.56725
+3.185n                    1.90999      2.52567      1.56687
+3.355n                    1.89907      2.47354      1.56661
+3.525n                     1.8955      2.42486      1.56649
+3.765n                    1.89309      2.35832      1.56642
+3.925n                    1.89225      2.31533       1.5664
+4.045n                    1.89185      2.28482      1.56639
+4.205n                     1.8915      2.24812      1.56638
+4.355n                     1.8913      2.21911      1.56638
+4.505n                    1.89117      2.19588      1.56638
+4.655n                    1.89109       2.1783      1.56638
+4.815n                    1.89104      2.16513      1.56638
+4.995n                      1.891      2.15582      1.56638
+5.205n                    1.89098      2.14999      1.56638
+5.455n                    1.89097      2.14728      1.56638
+6.535n                    1.89096      2.14473      1.56638
+10n                       1.89096      2.14442      1.56638
 
 [End]

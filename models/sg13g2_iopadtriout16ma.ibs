@@ -1,7 +1,7 @@
 [IBIS Ver]      5.0
 [File Name]     sg13g2_iopadtriout16ma.ibs
 [File Rev]      1.0
-[Date]          2026-12-22
+[Date]          2026-12-23
 [Source] inbisfit 0.1.0 from ngspice-45 runs of ihp-sg13g2 [Unreleased] -
          2024-10-14, sg13g2_io.spi sha256 c2cfa1222680
 [Notes]
@@ -165,8 +165,8 @@ C_comp                   225.765f     237.062f     218.345f
 
 [Ramp]
 | variable                    typ          min          max
-dV/dt_r              465.852m/447.357p 278.643m/651.848p 714.662m/349.808p
-dV/dt_f              469.015m/490.451p 279.431m/673.997p 703.448m/384.317p
+dV/dt_r              465.852m/447.357p 278.643m/651.847p 714.662m/349.808p
+dV/dt_f              469.015m/490.451p 279.43m/673.996p 703.448m/384.317p
 R_load = 50
 
 [Rising Waveform]
@@ -179,79 +179,76 @@ V_fixture_max = 0
 705p                     222.517u     27.0688u     106.294u
 915p                    -632.942u     64.7788u    -5.60526m
 1.045n                  -2.67935m      74.336u     -14.264m
-1.085n                  -3.42246m     78.4947u    -10.9184m
-1.125n                  -4.31805m     83.6338u    -412.814u
+1.075n                  -3.22524m     76.6832u    -12.3316m
+1.105n                  -3.84465m     80.9468u    -6.72487m
+1.135n                  -4.57737m     84.4513u     3.70399m
 1.155n                  -5.15143m     87.4002u     14.3313m
 1.175n                  -5.79949m     90.2988u     28.9452m
-1.185n                  -6.15022m      92.152u     38.1422m
-1.205n                  -6.89423m     94.0462u     61.4622m
+1.195n                  -6.51451m     92.7368u     48.8891m
 1.215n                  -7.28755m     93.8226u     76.1989m
 1.225n                  -7.70523m     93.8449u     93.4715m
 1.235n                  -8.16556m     91.8058u     113.627m
-1.245n                  -8.70701m     89.2604u     136.756m
-1.265n                  -10.0501m     77.1201u      187.35m
-1.285n                  -11.2768m     54.3173u     233.498m
+1.275n                  -10.7166m     66.7721u     210.808m
 1.325n                  -12.0346m    -30.3046u     320.587m
-1.355n                   -10.883m    -129.258u     387.388m
+1.365n                  -10.1277m    -168.029u      409.84m
 1.405n                  -4.88262m    -352.396u     501.106m
-1.445n                   4.89954m    -574.341u     592.503m
+1.435n                   1.93732m    -516.135u      569.82m
 1.465n                    12.055m    -696.714u     637.424m
-1.485n                   21.1111m     -825.49u     681.352m
-1.505n                   32.4369m    -959.983u     723.942m
-1.525n                   46.4672m    -1.09971m      764.87m
-1.545n                     63.67m     -1.2444m     803.851m
+1.495n                   26.4647m    -892.342u     702.856m
+1.515n                   39.0851m    -1.02949m      744.65m
+1.535n                   54.6435m    -1.17171m     784.634m
 1.555n                   73.6009m    -1.31886m     822.548m
-1.575n                   96.3005m    -1.47107m     858.183m
-1.595n                   119.746m    -1.62877m     891.396m
-1.625n                   151.987m     -1.8771m      936.51m
-1.645n                   173.677m    -2.05259m     963.454m
+1.585n                   108.341m    -1.54895m      875.09m
+1.615n                   141.185m     -1.7927m     922.106m
+1.635n                   162.697m    -1.96397m     950.298m
 1.665n                   195.754m    -2.23785m     987.956m
-1.695n                   229.539m    -2.53893m      1.02037
-1.735n                   275.858m     -2.9964m      1.05622
-1.755n                   299.383m    -3.25503m      1.07136
-1.785n                   334.881m    -3.68533m      1.09103
-1.815n                   370.238m    -4.16756m      1.10754
-1.845n                   405.127m    -4.69662m      1.12135
+1.685n                   218.213m    -2.43496m      1.01012
+1.715n                    252.55m    -2.75851m      1.03928
+1.745n                   287.627m     -3.1228m        1.064
+1.775n                   323.028m     -3.5362m      1.08485
+1.805n                   358.498m    -4.00118m      1.10236
+1.835n                   393.571m    -4.51545m      1.11702
 1.885n                   450.169m    -5.47633m      1.13632
-1.915n                   482.371m     -6.1487m       1.1454
-1.945n                   512.882m    -6.91003m      1.15297
-1.975n                    541.43m    -7.63395m      1.15929
+1.925n                   492.749m     -6.3952m      1.14808
+1.965n                   532.146m    -7.40987m      1.15731
+1.995n                   559.291m     -7.9941m      1.16291
 2.025n                   584.242m    -8.24199m      1.16757
-2.065n                   614.022m    -7.89478m      1.17261
+2.055n                   606.947m    -8.06209m      1.17147
+2.085n                   627.438m    -7.38403m      1.17471
 2.115n                   645.788m    -6.13474m      1.17742
-2.165n                   671.966m    -2.54664m      1.18098
-2.195n                   685.272m     678.693u      1.18265
-2.225n                    696.98m     4.85815m      1.18405
-2.275n                   713.383m     14.3276m      1.18588
-2.305n                   721.601m     21.7617m      1.18674
-2.325n                   726.489m     27.5462m      1.18724
-2.365n                    735.02m      41.337m      1.18806
-2.385n                   738.731m     49.5214m      1.18841
-2.415n                    743.69m     63.2916m      1.18885
-2.465n                    750.56m      84.883m      1.18944
-2.525n                    756.94m     111.529m      1.18994
-2.585n                   761.752m     139.487m      1.19029
-2.685n                   767.284m     188.035m      1.19066
-2.795n                   770.995m     241.486m      1.19087
-2.855n                   772.338m     269.289m      1.19094
-2.905n                     773.2m     291.186m      1.19099
-2.965n                   773.998m     315.553m      1.19102
-3.025n                   774.598m     337.565m      1.19105
+2.145n                   662.124m    -4.22932m      1.17968
+2.175n                   676.589m    -1.56954m      1.18157
+2.215n                   693.245m     3.35061m      1.18361
+2.245n                   703.979m      8.2427m      1.18485
+2.295n                   718.984m     19.1239m      1.18647
+2.335n                   728.771m      30.705m      1.18746
+2.375n                   736.918m     45.3061m      1.18824
+2.425n                   745.195m     67.7687m      1.18899
+2.515n                   755.997m     106.991m      1.18987
+2.605n                   763.076m     149.048m      1.19039
+2.775n                   770.456m     231.936m      1.19085
+2.865n                   772.528m     273.772m      1.19095
+2.915n                   773.349m       295.4m      1.19099
+2.955n                    773.88m     311.649m      1.19102
+2.995n                   774.319m     326.865m      1.19103
+3.035n                   774.682m     340.993m      1.19105
 3.085n                   775.049m     357.092m      1.19106
 3.145n                   775.389m     374.147m      1.19108
-3.215n                    775.68m     391.089m      1.19109
-3.295n                   775.914m     406.943m      1.19109
+3.195n                   775.606m     386.558m      1.19108
+3.255n                   775.808m     399.451m      1.19109
+3.315n                   775.959m     410.382m      1.19109
 3.375n                   776.073m     419.582m       1.1911
-3.465n                   776.194m     430.645m       1.1911
-3.565n                   776.279m     439.851m       1.1911
-3.665n                   776.332m     446.591m       1.1911
-3.775n                   776.368m     451.914m       1.1911
-3.905n                   776.392m     456.207m       1.1911
-4.095n                   776.408m     459.984m       1.1911
-4.335n                   776.416m     462.382m       1.1911
-4.645n                   776.419m     463.669m       1.1911
-5.125n                   776.419m     464.251m       1.1911
-20n                      776.419m     464.406m       1.1911
+3.435n                   776.159m     427.286m       1.1911
+3.505n                   776.233m     434.672m       1.1911
+3.575n                   776.285m     440.624m       1.1911
+3.645n                   776.324m     445.408m       1.1911
+3.725n                   776.354m     449.724m       1.1911
+3.805n                   776.375m     453.069m       1.1911
+4.005n                   776.402m     458.481m       1.1911
+4.255n                   776.414m     461.779m       1.1911
+4.535n                   776.418m     463.351m       1.1911
+4.925n                   776.419m      464.11m       1.1911
+7n                       776.419m     464.405m       1.1911
 
 [Rising Waveform]
 R_fixture = 50
@@ -262,29 +259,28 @@ V_fixture_max = 3.6
 0                         2.51831      2.53428      2.42759
 505p                      2.51829      2.53424      2.42762
 585p                       2.5196      2.53514       2.4295
-645p                      2.51933      2.53518      2.42471
-725p                      2.51649        2.535      2.41959
-755p                      2.51511      2.53484      2.42311
-785p                      2.51379      2.53465      2.43248
-815p                      2.51259      2.53444      2.44805
-845p                      2.51164      2.53422      2.46995
+695p                      2.51776      2.53512      2.42047
+735p                      2.51603      2.53495      2.42016
+765p                      2.51466      2.53478      2.42555
+795p                      2.51337      2.53459      2.43698
+825p                      2.51223      2.53437      2.45464
+855p                      2.51147      2.53414       2.4787
 875p                      2.51151      2.53398      2.49855
 895p                      2.51227      2.53382      2.52183
-915p                      2.51392      2.53365      2.54907
-935p                       2.5166      2.53349      2.58109
+925p                      2.51513      2.53357      2.56442
+945p                      2.51836      2.53341       2.5992
 955p                       2.5204      2.53332       2.6189
-965p                      2.52273      2.53324       2.6403
+975p                      2.52536      2.53315      2.66351
 985p                       2.5283      2.53306      2.68852
 1.005n                     2.5351      2.53289      2.74305
 1.015n                    2.53897       2.5328      2.77266
 1.025n                    2.54317      2.53271      2.80462
-1.035n                    2.54769      2.53262      2.83893
 1.045n                    2.55255      2.53253      2.87546
-1.065n                    2.56331      2.53235      2.95459
+1.055n                    2.55775      2.53244      2.91406
+1.075n                    2.56923      2.53225      2.99688
 1.085n                    2.57554      2.53216      3.04078
-1.115n                    2.59696      2.53186      3.17926
+1.105n                    2.58938      2.53196      3.13236
 1.135n                    2.61359      2.53166      3.27214
-1.145n                    2.62271      2.53155      3.31652
 1.155n                    2.63241      2.53144      3.35863
 1.165n                    2.64275      2.53134      3.39793
 1.175n                    2.65375      2.53123      3.43395
@@ -294,53 +290,54 @@ V_fixture_max = 3.6
 1.215n                    2.70502      2.53077      3.53444
 1.225n                    2.71973      2.53065      3.54693
 1.235n                    2.73518      2.53054      3.55513
-1.245n                    2.75132      2.53042      3.56089
 1.255n                    2.76807      2.53031      3.56498
-1.275n                    2.80325      2.53011       3.5693
-1.295n                    2.84111      2.52997      3.57222
-1.315n                    2.88197       2.5299      3.57428
+1.285n                     2.8218      2.53003      3.57101
+1.305n                    2.86117      2.52992       3.5734
+1.325n                    2.90344      2.52991      3.57515
 1.345n                     2.9481      2.53004      3.57653
-1.395n                    3.06428      2.53117      3.57909
-1.415n                    3.10876      2.53203      3.57992
-1.435n                    3.15005      2.53316      3.58069
-1.455n                    3.18699      2.53458      3.58141
+1.405n                    3.08685      2.53157      3.57952
+1.425n                    3.12987      2.53256      3.58032
+1.445n                    3.16915      2.53384      3.58106
 1.465n                     3.2034      2.53541      3.58176
 1.475n                     3.2182      2.53632       3.5821
 1.485n                    3.23122      2.53731      3.58243
 1.495n                    3.24235      2.53838      3.58276
 1.505n                    3.25153      2.53953      3.58309
 1.515n                    3.25879      2.54078      3.58341
-1.535n                    3.26833      2.54354      3.58405
+1.525n                    3.26429      2.54211      3.58373
+1.545n                    3.27141      2.54505      3.58438
 1.565n                    3.27547      2.54836      3.58502
 1.625n                    3.28044      2.56068      3.58702
-1.665n                    3.28216      2.57105      3.58841
-1.705n                    3.28336      2.58339      3.58983
-1.745n                     3.2843        2.598      3.59123
-1.775n                    3.28491       2.6107      3.59223
+1.655n                    3.28179      2.56829      3.58806
+1.685n                     3.2828      2.57696      3.58912
+1.725n                    3.28385      2.59039      3.59053
+1.755n                    3.28451      2.60206      3.59157
+1.785n                    3.28511      2.61531      3.59256
 1.815n                    3.28568      2.63032      3.59348
 1.845n                    3.28624      2.64723      3.59433
 1.875n                    3.28678      2.66609       3.5951
 1.905n                    3.28734      2.68682      3.59578
-1.935n                    3.28791      2.70922      3.59638
-1.965n                    3.28849      2.73309      3.59691
-2.015n                     3.2895      2.77592      3.59763
-2.115n                    3.29162      2.86651      3.59862
-2.145n                    3.29226      2.89203      3.59883
-2.165n                    3.29269        2.908      3.59895
-2.185n                     3.2931      2.92285      3.59906
+1.945n                     3.2881      2.71702      3.59656
+1.975n                    3.28869      2.74136      3.59706
+2.005n                    3.28929      2.76707       3.5975
+2.095n                    3.29119      2.84875      3.59846
+2.135n                    3.29205      2.88371      3.59876
+2.155n                    3.29248      2.90014      3.59889
+2.175n                    3.29289      2.91558        3.599
 2.205n                    3.29351      2.93635      3.59915
-2.235n                    3.29409       2.9536      3.59928
-2.255n                    3.29447      2.96286      3.59936
+2.225n                     3.2939      2.94829      3.59924
+2.245n                    3.29428      2.95847      3.59932
+2.265n                    3.29465      2.96679      3.59939
 2.275n                    3.29483      2.97025      3.59942
 2.295n                    3.29517      2.97582      3.59948
 2.315n                     3.2955      2.97976      3.59954
 2.355n                     3.2961      2.98431      3.59963
-2.425n                      3.297      2.98708      3.59975
-2.565n                    3.29827      2.98921      3.59988
-3.525n                    3.29997      2.99733          3.6
-3.895n                    3.29999      2.99896          3.6
-4.395n                        3.3      2.99973          3.6
-20n                           3.3            3          3.6
+2.435n                    3.29712      2.98733      3.59976
+2.555n                     3.2982      2.98911      3.59988
+3.425n                    3.29995      2.99663          3.6
+3.815n                    3.29999      2.99872          3.6
+4.615n                        3.3      2.99985          3.6
+7n                            3.3            3          3.6
 
 [Falling Waveform]
 R_fixture = 50
@@ -376,11 +373,13 @@ V_fixture_max = 0
 1.025n                   745.193m     465.328m     413.591m
 1.035n                   742.316m     465.225m     386.297m
 1.055n                   735.923m     464.995m     338.821m
-1.075n                   728.521m     464.736m     298.796m
+1.065n                   732.362m     464.869m     318.008m
+1.085n                   724.368m     464.595m     280.981m
 1.105n                   714.974m     464.292m     248.855m
-1.135n                   697.518m     463.784m     207.575m
-1.155n                   683.354m     463.412m      183.64m
-1.175n                   667.125m     463.012m     162.024m
+1.125n                   703.838m      463.96m     220.546m
+1.145n                   690.684m     463.601m     195.294m
+1.165n                   675.553m     463.215m     172.565m
+1.185n                   657.608m     462.802m     151.983m
 1.195n                   646.791m     462.585m      142.41m
 1.215n                   620.863m     462.133m     124.572m
 1.235n                   588.935m     461.656m     108.345m
@@ -389,53 +388,54 @@ V_fixture_max = 0
 1.315n                   424.205m     459.493m     57.5353m
 1.335n                   384.728m     458.889m     48.0141m
 1.355n                   348.977m      458.26m     39.6536m
-1.365n                   332.549m     457.935m     35.8914m
-1.385n                   302.431m     457.265m      29.166m
-1.405n                   275.603m     456.567m     23.4526m
-1.425n                   251.599m     455.839m     18.6806m
+1.375n                   317.051m     457.603m     32.3981m
+1.395n                   288.636m     456.919m      26.187m
+1.415n                   263.277m     456.207m     20.9536m
 1.445n                   229.989m     455.081m     14.7707m
 1.465n                   210.405m      454.29m     11.6343m
-1.485n                   192.547m     453.464m     9.16969m
-1.515n                    168.48m     452.153m     6.45127m
-1.535n                   153.979m     451.227m     5.00735m
-1.565n                   134.195m     449.751m      2.8557m
+1.495n                   184.188m     453.037m     8.15202m
+1.525n                   161.088m     451.696m     5.71579m
+1.555n                   140.546m     450.255m       3.517m
+1.585n                   122.164m     448.701m     2.26316m
 1.615n                   105.654m     447.015m     1.80781m
-1.665n                   81.7622m      443.85m     1.27313m
+1.645n                     90.81m     445.175m     1.46659m
+1.685n                   73.3509m     442.436m     1.10544m
 1.715n                    61.864m     440.123m     892.821u
-1.775n                   42.6685m     434.635m     587.673u
-1.845n                    26.041m     426.225m     364.516u
-1.885n                   19.0261m     420.073m     278.108u
+1.755n                   48.5315m      436.61m     675.162u
+1.795n                   37.3155m     432.489m     511.863u
+1.835n                   28.0645m     427.593m      389.23u
+1.875n                   20.6232m     421.721m     296.679u
 1.915n                   14.8195m     414.637m     226.839u
-1.975n                   8.74223m     401.237m     152.414u
-2.005n                    6.6636m     393.155m     125.753u
-2.035n                   5.05038m     383.899m     103.064u
-2.065n                   3.72853m     372.907m     85.4236u
+1.955n                   10.4556m     406.103m     173.903u
+1.995n                   7.29722m     395.959m     133.688u
+2.025n                   5.54642m     387.149m     110.463u
+2.055n                   4.14855m     376.793m     90.5944u
 2.085n                   2.93413m     364.414m     75.2027u
 2.105n                   2.27286m     354.933m     66.2514u
-2.135n                   1.72332m     338.907m     54.4319u
-2.175n                     1.363m     314.736m     42.3482u
-2.265n                   853.199u     255.889m     24.6624u
-2.315n                   658.378u     224.872m     17.9042u
-2.365n                   508.301u     196.679m     13.6036u
-2.415n                    392.65u     171.512m     9.81809u
+2.125n                   1.85854m     344.478m     58.4077u
+2.155n                   1.52143m     327.156m     47.9969u
+2.185n                   1.29276m     308.337m     40.1938u
+2.285n                   769.233u     243.185m     21.8655u
+2.325n                   625.272u     218.992m      17.223u
+2.355n                   535.168u     202.074m     14.0623u
+2.395n                   435.559u     181.223m     11.0631u
 2.445n                   336.198u     157.794m     8.55709u
-2.475n                   287.911u      145.03m     6.87527u
-2.505n                   246.736u     133.147m     6.08836u
-2.545n                   200.792u     118.554m     4.86961u
-2.615n                   139.998u     96.0465m      3.0134u
-2.685n                   97.8899u     76.8689m     2.28204u
-2.755n                   68.3298u     60.5699m     1.31591u
-2.825n                    47.906u     46.8292m     1.11542u
-2.895n                   33.4432u     35.4044m     558.323n
-2.975n                   22.2555u       24.92m     331.842n
-3.055n                   14.8164u     16.8971m     188.992n
-3.135n                   9.86667u     11.0192m     99.5451n
-3.215n                   6.57082u     6.92921m     44.3188n
-3.315n                   3.95159u     3.70808m     5.19115n
-3.425n                    2.3335u     1.70869m     104.264n
-3.545n                   1.29047u     879.166u     74.4685n
-4.305n                   47.0061n     66.5401u     2.72739n
-20n                      343.762p       47.12n     1.60448n
+2.485n                   273.547u     140.975m     6.81506u
+2.535n                   211.267u     122.076m     4.82476u
+2.595n                   155.148u     102.113m     3.38959u
+2.655n                   114.017u     84.7128m     2.38109u
+2.715n                   83.8437u     69.5522m     1.66998u
+2.785n                   58.7361u     54.3832m       1.362u
+2.855n                    41.009u     41.6618m      716.96n
+2.925n                   28.8148u     31.1654m     690.073n
+2.995n                   20.1024u     22.6953m      289.71n
+3.065n                   14.1823u     16.0519m     371.402n
+3.155n                   8.91323u     9.84406m     83.1035n
+3.255n                   5.36186u     5.42968m     25.5169n
+3.385n                   2.84668u     2.28833m     117.518n
+3.525n                   1.42369u     956.939u     78.6148n
+4.235n                   21.2463n     83.7649u     3.78498n
+7n                      -909.828p     58.9087n    -31.0182n
 
 [Falling Waveform]
 R_fixture = 50
@@ -471,57 +471,55 @@ V_fixture_max = 3.6
 1.295n                    3.24779       3.0005      2.80367
 1.315n                    3.22418      3.00052      2.77305
 1.345n                     3.1848      3.00055      2.72741
-1.375n                    3.14299      3.00059      2.68277
-1.425n                    3.07295      3.00065      2.61358
-1.465n                    3.01958      3.00071      2.56573
-1.505n                    2.97017      3.00078      2.52619
-1.525n                    2.94715      3.00082      2.50968
-1.555n                    2.91478      3.00089       2.4889
-1.575n                    2.89459      3.00094      2.47757
-1.605n                    2.86623      3.00102      2.46402
-1.635n                    2.83992      3.00112      2.45408
-1.665n                    2.81533      3.00124      2.44694
+1.385n                    3.12888       3.0006       2.6683
+1.415n                    3.08677      3.00064      2.62669
+1.455n                    3.03259       3.0007      2.57695
+1.495n                     2.9821      3.00077      2.53526
+1.515n                    2.95851       3.0008      2.51767
+1.545n                    2.92529      3.00087      2.49531
+1.565n                    2.90455      3.00091      2.48299
+1.595n                    2.87544      3.00099      2.46811
+1.625n                    2.84848      3.00109      2.45704
+1.655n                    2.82335       3.0012      2.44907
 1.715n                    2.77726      3.00149      2.43751
-1.745n                    2.75568      3.00169      2.43493
-1.825n                    2.70087      3.00243      2.43151
-1.895n                    2.65561      3.00346      2.42986
-1.955n                    2.62024      3.00469      2.42901
+1.785n                    2.72787      3.00201      2.43295
+1.865n                    2.67463      3.00296      2.43045
+1.925n                     2.6374      3.00404      2.42938
+1.975n                    2.60951      3.00514       2.4288
 2.005n                    2.59463      3.00574      2.42855
-2.045n                    2.57728      3.00575      2.42829
-2.075n                    2.56621      3.00458      2.42815
-2.105n                    2.55677      3.00204      2.42803
-2.125n                    2.55135      2.99942      2.42797
-2.155n                    2.54444      2.99392      2.42789
+2.035n                    2.58135      3.00588      2.42835
+2.085n                    2.56288       3.0039       2.4281
+2.115n                    2.55397      3.00083        2.428
+2.135n                    2.54889       2.9978      2.42794
 2.175n                    2.54059      2.98914      2.42784
-2.195n                    2.53728      2.98342      2.42781
-2.225n                    2.53318      2.97307      2.42776
+2.205n                    2.53581       2.9802      2.42779
+2.235n                    2.53201      2.96915      2.42775
 2.265n                    2.52891       2.9561      2.42772
-2.285n                    2.52707       2.9464       2.4277
-2.315n                    2.52472      2.93057      2.42767
-2.365n                    2.52274      2.90166      2.42765
+2.295n                    2.52621      2.94128      2.42769
+2.325n                    2.52416        2.925      2.42767
+2.355n                    2.52303      2.90763      2.42765
 2.455n                    2.52094      2.84671      2.42762
 2.505n                    2.52029      2.81717      2.42761
 2.555n                     2.5198      2.78955       2.4276
-2.605n                    2.51943       2.7643       2.4276
-2.655n                    2.51915      2.74153      2.42759
+2.595n                     2.5195      2.76915       2.4276
+2.635n                    2.51926      2.75034      2.42759
+2.675n                    2.51906       2.7331      2.42759
 2.715n                    2.51891      2.71733      2.42759
-2.775n                    2.51874      2.69614      2.42759
+2.765n                    2.51876      2.69948      2.42759
+2.805n                    2.51867      2.68649      2.42759
 2.845n                     2.5186      2.67448      2.42759
-2.895n                    2.51853      2.66059      2.42759
-2.945n                    2.51848       2.6477      2.42759
-3.005n                    2.51843      2.63325      2.42759
-3.075n                    2.51839      2.61744      2.42759
-3.205n                    2.51835      2.59062      2.42759
-3.265n                    2.51834      2.57959      2.42759
+2.925n                     2.5185      2.65275      2.42759
+3.025n                    2.51842      2.62863      2.42759
+3.135n                    2.51837      2.60464      2.42759
+3.235n                    2.51834      2.58497      2.42759
 3.315n                    2.51833       2.5713      2.42759
-3.405n                    2.51832      2.55888      2.42759
-3.455n                    2.51832      2.55346      2.42759
-3.505n                    2.51832      2.54905      2.42759
-3.605n                    2.51831      2.54279      2.42759
-3.725n                    2.51831       2.5384      2.42759
-3.845n                    2.51831       2.5365      2.42759
-4.045n                    2.51831      2.53531      2.42759
-4.785n                    2.51831      2.53436      2.42759
-20n                       2.51831      2.53428      2.42759
+3.395n                    2.51832      2.56009      2.42759
+3.475n                    2.51832      2.55158      2.42759
+3.575n                    2.51831      2.54436      2.42759
+3.695n                    2.51831      2.53925      2.42759
+3.805n                    2.51831      2.53693      2.42759
+3.985n                    2.51831      2.53556      2.42759
+4.635n                    2.51831      2.53441      2.42759
+7n                        2.51831      2.53428      2.42759
 
 [End]

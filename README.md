@@ -60,4 +60,4 @@ The kit's antenna diode models darea and dperim carry a transit time of 0.7 us, 
 
 ## Agreement with the kit
 
-The pulldown current of the typ column at Vcc is compared in the tests with the sink current that the kit's drive strength document gives at its NOM condition, read from the document at test time. In the run of .ci/run on a clean clone at commit 5158f8d, the extracted pulldown at Vcc was 16.009 mA against the document's 16.0 mA, and the written table gives 16.004 mA there. That run wrote the sample models in models/ byte for byte, which were committed with 68f15c5 from an earlier run.
+The pulldown current of the typ column at Vcc is compared in the tests with the sink current that the kit's drive strength document gives at its NOM condition, read from the document at test time. In the run of .ci/run on a clean clone at commit 04bb834, which wrote the sample models in models/, the written table of Out16mA gives 16.004 mA at Vcc against the document's 16.0 mA.
