@@ -31,10 +31,11 @@ def main():
         raise SystemExit(f"{BENCH}: {error}") from None
     for comparison in comparisons:
         name = f"{comparison.load}_{comparison.edge}"
-        print(f"{name}_crossing_error_ratio = {comparison.ratio:.4f}")
-        print(f"{name}_voltage_error_pct_of_step = {max(comparison.errors.values()):.4f}")
+        print(f"{name}_crossing_error_ratio = {comparison.ratio:.6g}")
+        print(f"{name}_voltage_error_pct_of_step = {max(comparison.errors.values()):.6g}")
+    # print six digits, since a figure rounded to four would pass a bound that it misses by less than 0.0001
     for name, (value, _) in playback.worst(comparisons).items():
-        print(f"{name} = {value:.4f}")
+        print(f"{name} = {value:.6g}")
     for line in playback.moving(comparisons):
         print(f"{BENCH}: {cell.name} {condition.label()} playback {line} over the last "
               f"{playback.measure.MOVEMENT_SPAN * 1e12:g} ps of its window",

@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-This table records each finding on the plan, the fix and what covers it. The findings R1 to R10 come from the review of the first plan. S1 to S3 are the cases of the second review of the plan, each run here as the shortest simulation that shows it. F1 to F5 come from the review of the changed plan, which took the fix of S1 into the design. R11 to R16 come from the review of the plan after the first landing, and R17 from the review after the six cells. R18 to R21 come from the diode study and from one fresh reviewer's reading of the plan that it changed. R22 to R30 come from building playback and from one fresh reviewer's reading of its changed plan. R31 and R32 come from the review after playback, which timed the build and tried the command line as a new user would. R34 to R37 come from building the surrogate, R38 to R54 from one fresh reviewer's reading of its changed plan, and R55 from timing its build in .ci/run. R56 to R60 come from building the model command. R61 to R70 come from the review after the surrogate, which timed the build and its transients, and R71 to R73 from setting the windows and timing the build.
+This table records each finding on the plan, the fix and what covers it. The findings R1 to R10 come from the review of the first plan. S1 to S3 are the cases of the second review of the plan, each run here as the shortest simulation that shows it. F1 to F5 come from the review of the changed plan, which took the fix of S1 into the design. R11 to R16 come from the review of the plan after the first landing, and R17 from the review after the six cells. R18 to R21 come from the diode study and from one fresh reviewer's reading of the plan that it changed. R22 to R30 come from building playback and from one fresh reviewer's reading of its changed plan. R31 and R32 come from the review after playback, which timed the build and tried the command line as a new user would. R34 to R37 come from building the surrogate, R38 to R54 from one fresh reviewer's reading of its changed plan, and R55 from timing its build in .ci/run. R56 to R60 come from building the model command. R61 to R70 come from the review after the surrogate, which timed the build and its transients, R71 to R73 from setting the windows and timing the build, and R74 to R84 from one fresh reviewer's reading of the changed plan.
 
 A finding is covered when its test or run exists and passes. An open finding names the part whose build covers it and stands on ``signoff/pending`` until then.
 
@@ -553,3 +553,70 @@ R61 to R65 come from runs made for the review after the surrogate, and R66 to R7
      - medium
      - A job holds every condition of one cell and process corner for one kind of run. The training sets then took 633 CPU s.
      - test_runner (test_conditions_of_one_process_share_a_job_and_equal_jobs_of_their_own, which compares the vectors bit for bit) and the simulation cost manual's section Training set.
+
+R74 to R84 come from one fresh reviewer, who read the requirements of the simulation cost work and the plan as built, with its code, and ran no simulation.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 27 25
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - R74
+     - The plan makes a run that still moves at the end of its window an error. The playback bench gives its crossing and voltage figures from such a run and the movement as a figure of its own (R72).
+     - medium
+     - The row CELL_playback_movement fails such a run at the same 0.1%, and the bench names the load, edge and end on its error output. The report's last column gives the movement of each case. The departure stands, for the reason of R72.
+     - test_playback (R72).
+   * - R75
+     - The benches print their figures to four decimals, so a figure past its bound by less than 0.0001 passes its row. A movement share of 1.0004e-3 prints as 0.1000.
+     - low
+     - The playback bench prints six significant digits. The held-out and model benches still print four decimals, because the held-out summary that CI checks holds the figures of the run at 04bb834 as those benches print them.
+     - Open for the held-out and model benches.
+   * - R76
+     - A grouped deck took its supplies from the first condition of its job, so a run's cache key depended on the other conditions of the job. After a full build, ``inbisfit build CELL --no-surrogate`` would simulate its columns again.
+     - medium
+     - Every deck is written at the typ supplies, and each run alters every source to its own value.
+     - test_measure (test_deck_of_a_run_does_not_depend_on_the_other_conditions_of_its_job).
+   * - R77
+     - The test of R73 compared two of its three conditions with vectors that the shared cache served, and covered DC sweeps and C_comp only.
+     - medium
+     - Each condition alone runs with a cache of its own, and the captures are compared too.
+     - test_runner (test_conditions_of_one_process_share_a_job_and_equal_jobs_of_their_own).
+   * - R78
+     - A job of one cell, process corner and kind limits the jobs of a round that grows one training set to one per kind, so that workers idle on many cores.
+     - low
+     - None yet. On 2 cores the build's ngspice workers were busy for 0.98 of their wall time (the simulation cost manual).
+     - Open.
+   * - R79
+     - The movement rule accepted a time vector with NaN or inf in it, which gave a share of NaN or 0 that passed, and a 2-D input ended in a traceback.
+     - medium
+     - Time must be one-dimensional, finite and rising.
+     - test_measure (test_waveform_that_cannot_be_judged_fails).
+   * - R80
+     - The behavioural model runs of playback are judged over their windows, but their movement is not measured.
+     - low
+     - None yet. A model run that still moves shows in its crossing and voltage figures.
+     - Open.
+   * - R81
+     - The plan gave no rule for the margin of a capture window, and Out4mA's window of the open line and playback is twice what its last movement needs.
+     - low
+     - The method manual gives each capture window's margin after the last movement, 2.0 to 3.4 ns. The windows of the open line and playback were not changed.
+     - The method manual's section Transient windows.
+   * - R82
+     - For Out4mA at max into 50 ohm to iovdd, 0.1% of the swing is 0.3 mV, near ngspice's default tolerances.
+     - low
+     - None yet. The build does not print each capture's movement.
+     - Open.
+   * - R83
+     - The diode study stops at the first completed run that still moves, where it lists stopped and halted runs one by one, and it has not been run since the capture windows changed.
+     - low
+     - None yet.
+     - Open, with the study's rows in signoff/pending.
+   * - R84
+     - The test of the shortest capture window of Out4mA at min used 300 and 302 steps, which does not show that 302 is the shortest that passes.
+     - low
+     - The test uses 301 steps, which move 0.105% of the swing and fail, and 302, which move 0.0995% and pass.
+     - test_windows (test_capture_window_of_out4ma_at_min).

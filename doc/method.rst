@@ -114,7 +114,7 @@ A job is one deck of one cell at one process corner. The worker loads the deck o
 Transient windows
 ~~~~~~~~~~~~~~~~~
 
-Each kind of transient of each cell has its own window, a count of 10 ps print steps after the start of the waveform tables, which lies 0.5 ns before the 50% point of the stimulus. Each window is set at ss, 3.0 V and 125 C, the condition of the domain where the pad moves longest. A capture ends where the pad has settled into the 50 ohm fixtures, with a margin. The open line and the playback loads keep the window that the open line's staircase needs.
+Each kind of transient of each cell has its own window, a count of 10 ps print steps after the start of the waveform tables, which lies 0.5 ns before the 50% point of the stimulus. Each window is set at ss, 3.0 V and 125 C, the condition of the domain where the pad moves longest. A capture ends where the pad has settled into the 50 ohm fixtures, with a margin of 2.0 to 3.4 ns after its last movement, chosen by hand. The open line and the playback loads keep the window that the open line's staircase needs.
 
 .. list-table::
    :header-rows: 1
@@ -159,7 +159,7 @@ The last movement is the latest time after the stimulus at which the pad, or the
 
 Out4mA's captures take a maximum step of 5 ps, because the pad swings only 0.30 V into the fixtures at max and a 10 ps step put the foot of its edges 0.18% of that swing off a run at a 2 ps maximum step. Every other transient takes the print step as its maximum step, except playback, which takes 15 ps. No window has a fine span of breakpoints. Each breakpoint costs about 4.5 time points, so a comb pays only where its span is under a fifth of the window, and no kind of run has a short movement in a long window.
 
-A transient whose waveform is written or judged over its window still moves too much when its range over the last 200 ps exceeds 0.1% of its swing from its first value to its last. A capture or a run of the diode study that moves too much fails with a message that names the cell, the condition and the run, and never gives a short waveform. The playback bench gives the movement of both ends of each transistor run as the figure movement_pct_of_swing, the worst over its cases, which the project rows CELL_playback_movement bound at 0.1%. It still gives its crossing figures, so that a slower pad, such as the planted fault with the doubled NMOS length, fails its crossing row and its movement row rather than leaving the bench without figures. With the capture window of Out4mA shortened to 300 steps at ss, 3.0 V, 125 C, the rising edge into 50 ohm to iovss moves 0.110% of its swing over the last 200 ps and fails. With 302 steps it moves 0.0995% and passes.
+A transient whose waveform is written or judged over its window still moves too much when its range over the last 200 ps exceeds 0.1% of its swing from its first value to its last. A capture or a run of the diode study that moves too much fails with a message that names the cell, the condition and the run, and never gives a short waveform. The playback bench gives the movement of both ends of each transistor run as the figure movement_pct_of_swing, the worst over its cases, which the project rows CELL_playback_movement bound at 0.1%. It still gives its crossing figures, so that a slower pad, such as the planted fault with the doubled NMOS length, fails its crossing row and its movement row rather than leaving the bench without figures. With the capture window of Out4mA shortened to 301 steps at ss, 3.0 V, 125 C, the rising edge into 50 ohm to iovss moves 0.105% of its swing over the last 200 ps and fails. With 302 steps it moves 0.0995% and passes.
 
 test_windows runs every capture of each driver at its min and max columns twice, with the build's window and at a 2 ps maximum step over 20 ns. Every 10 to 90% crossing of the build's run must lie within 0.05 of the time bound of the second run, and every level before the 10% and after the 90% crossing, with the end level, within 0.1% of the swing. The worst figures were these.
 

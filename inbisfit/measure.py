@@ -2,7 +2,7 @@ from dataclasses import dataclass, field
 
 import numpy as np
 
-from .kit import SWEEP_MARGIN, ports
+from .kit import SWEEP_MARGIN, core_supply, ports
 from .runner import Job, Run, deck
 
 SWEEP_STEP = 0.025
@@ -16,6 +16,11 @@ KINDS = ("capture", "line", "playback")
 AC_BAND = (1e6, 1e9)
 FIXTURE = 50.0
 TRANSFER_STEP = 1e-3
+
+
+# Write every deck at the typ supplies, so that a run's cache key does not depend on the other conditions of its job.
+# Each run alters every source to its own value.
+DECK_SUPPLIES = {"vdd": core_supply(3.3), "iovdd": 3.3}
 
 
 class MeasurementError(RuntimeError):
@@ -92,7 +97,7 @@ def source_values(condition, **values):
 
 
 def dc_job(cell, process, conditions, libraries_text, netlist, offset=0.0):
-    text = deck("dc", libraries=libraries_text, vdd=conditions[0].vdd, iovdd=conditions[0].iovdd,
+    text = deck("dc", libraries=libraries_text, **DECK_SUPPLIES,
                 **cell_values(cell, netlist))
     job = Job(f"{cell.name} {process} I-V", text)
     for condition in conditions:
@@ -133,8 +138,8 @@ def movement(time, voltage):
     value to its last."""
     time = np.asarray(time, dtype=float)
     voltage = np.asarray(voltage, dtype=float)
-    if time.size < 2 or time.shape != voltage.shape or not np.all(np.isfinite(voltage)) \
-            or np.any(np.diff(time) <= 0) or time[-1] - time[0] < MOVEMENT_SPAN:
+    if time.ndim != 1 or time.size < 2 or time.shape != voltage.shape or not np.all(np.isfinite(time)) \
+            or not np.all(np.isfinite(voltage)) or np.any(np.diff(time) <= 0) or time[-1] - time[0] < MOVEMENT_SPAN:
         raise MeasurementError("a waveform to judge for movement is garbled or shorter than "
                                f"{MOVEMENT_SPAN * 1e12:g} ps")
     swing = abs(voltage[-1] - voltage[0])
@@ -162,7 +167,7 @@ def edge_values():
 
 
 def tran_job(cell, process, conditions, libraries_text, netlist):
-    text = deck("tran", libraries=libraries_text, vdd=conditions[0].vdd, iovdd=conditions[0].iovdd,
+    text = deck("tran", libraries=libraries_text, **DECK_SUPPLIES,
                 **cell_values(cell, netlist), **edge_values())
     job = Job(f"{cell.name} {process} V-t", text)
     line = analysis(cell, "capture")
@@ -176,7 +181,7 @@ def tran_job(cell, process, conditions, libraries_text, netlist):
 
 def line_job(cell, process, conditions, libraries_text, netlist):
     """The rising and falling edge of the pad into a 50 ohm line of 1 ns left open at the far end."""
-    text = deck("line", libraries=libraries_text, vdd=conditions[0].vdd, iovdd=conditions[0].iovdd,
+    text = deck("line", libraries=libraries_text, **DECK_SUPPLIES,
                 **cell_values(cell, netlist), **edge_values())
     job = Job(f"{cell.name} {process} open line", text)
     line = analysis(cell, "line")
@@ -189,7 +194,7 @@ def line_job(cell, process, conditions, libraries_text, netlist):
 
 def transfer_job(cell, process, conditions, libraries_text, netlist, offset=0.0):
     """Slow DC sweeps of the pad up and down with the driver disabled, reading p2c."""
-    text = deck("transfer", libraries=libraries_text, vdd=conditions[0].vdd, iovdd=conditions[0].iovdd,
+    text = deck("transfer", libraries=libraries_text, **DECK_SUPPLIES,
                 **cell_values(cell, netlist))
     job = Job(f"{cell.name} {process} p2c transfer", text)
     for condition in conditions:
@@ -201,7 +206,7 @@ def transfer_job(cell, process, conditions, libraries_text, netlist, offset=0.0)
 
 
 def ac_job(cell, process, conditions, libraries_text, netlist):
-    text = deck("ac", libraries=libraries_text, vdd=conditions[0].vdd, iovdd=conditions[0].iovdd,
+    text = deck("ac", libraries=libraries_text, **DECK_SUPPLIES,
                 **cell_values(cell, netlist))
     job = Job(f"{cell.name} {process} C_comp", text)
     for condition in conditions:

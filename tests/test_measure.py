@@ -114,6 +114,9 @@ def test_movement_before_the_last_span_does_not_count():
     (np.linspace(5e-9, 0, 11), np.linspace(0, 1, 11), "garbled"),
     (np.linspace(0, 5e-9, 11), np.linspace(0, 1, 10), "garbled"),
     (np.array([]), np.array([]), "garbled"),
+    (np.concatenate([np.linspace(0, 4e-9, 10), [np.nan]]), np.linspace(0, 1, 11), "garbled"),
+    (np.concatenate([np.linspace(0, 4e-9, 10), [np.inf]]), np.linspace(0, 1, 11), "garbled"),
+    (np.linspace(0, 5e-9, 12).reshape(2, 6), np.linspace(0, 1, 12).reshape(2, 6), "garbled"),
 ])
 def test_waveform_that_cannot_be_judged_fails(time, voltage, reason):
     with pytest.raises(measure.MeasurementError, match=f"^case: .*{reason}"):
@@ -140,3 +143,14 @@ def test_capture_windows_are_shorter_than_the_staircase():
     for cell in kits.CELLS.values():
         if cell.output:
             assert measure.window(cell, "capture") < measure.window(cell, "line")
+
+
+def test_deck_of_a_run_does_not_depend_on_the_other_conditions_of_its_job(kit):
+    cell = kits.cell("inout30ma")
+    alone, first = kits.condition("tt", 3.0, 125.0), kits.condition("tt", 3.6, -40.0)
+    text = measure.libraries(kit, "tt", "/tmp")
+    for make in (measure.dc_job, measure.tran_job, measure.ac_job, measure.transfer_job, measure.line_job):
+        one = make(cell, "tt", [alone], text, kit.netlist)
+        both = make(cell, "tt", [first, alone], text, kit.netlist)
+        assert one.deck == both.deck
+        assert both.runs[len(one.runs):] == one.runs

@@ -197,7 +197,10 @@ def test_alter_loop_equals_fresh_load(kit, worker, tmp_path):
     assert fresh.count("ven c2p_en 0 0\n") == 1 and fresh.count("\n.end\n") == 1
     fresh = fresh.replace("ven c2p_en 0 0\n", f"ven c2p_en 0 {altered.vdd!r}\n")
     fresh = fresh.replace("\n.end\n", "\n.temp 125\n.end\n")
-    assert f"viovdd iovdd 0 {altered.iovdd}\n" in fresh
+    for name, value in (("viovdd iovdd", altered.iovdd), ("vvdd vdd", altered.vdd)):
+        line = next(line for line in fresh.splitlines() if line.startswith(name + " 0 "))
+        fresh = fresh.replace(line + "\n", f"{name} 0 {value}\n")
+    assert f"viovdd iovdd 0 {altered.iovdd}\n" in fresh and f"vvdd vdd 0 {altered.vdd}\n" in fresh
     loaded = worker(fresh_sweep, str(tmp_path), fresh, sweep, ["v-sweep", "vpad#branch"])
 
     # compared exactly, bit for bit
@@ -402,14 +405,17 @@ def test_conditions_of_one_process_share_a_job_and_equal_jobs_of_their_own(kit, 
                   "c": kits.condition("tt", 3.0, 125.0)}
     pool = Pool(kit, tmp_path / "run", jobs=2, cache=tmp_path / "cache")
     seconds = {}
-    together = measure.run_many([(cell, conditions)], pool, tmp_path / "run", kinds=("dc", "ac"),
+    together = measure.run_many([(cell, conditions)], pool, tmp_path / "run", kinds=("dc", "ac", "tran"),
                                 seconds=seconds)[cell.name]
-    assert len(pool.job_seconds) == 4
-    assert sorted(seconds) == [(cell.name, process, kind) for process in ("ss", "tt") for kind in ("ac", "dc")]
+    assert len(pool.job_seconds) == 6
+    assert sorted(seconds) == [(cell.name, process, kind) for process in ("ss", "tt") for kind in ("ac", "dc", "tran")]
     for name, condition in conditions.items():
-        alone = measure.run(cell, {name: condition}, pool, tmp_path / "run", kinds=("dc", "ac"))[name]
-        assert len(pool.job_seconds) == 2
+        own = Pool(kit, tmp_path / "run", jobs=2, cache=tmp_path / f"cache-{name}")
+        alone = measure.run(cell, {name: condition}, own, tmp_path / "run", kinds=("dc", "ac", "tran"))[name]
+        assert len(own.job_seconds) == 3 and own.hits == 0
         assert together[name].condition == condition
         assert together[name].c_comp == alone.c_comp
         for state, sweep in alone.sweeps.items():
             assert np.array_equal(together[name].sweeps[state].current, sweep.current)
+        for key, capture in alone.captures.items():
+            assert np.array_equal(together[name].captures[key].voltage, capture.voltage)

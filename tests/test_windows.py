@@ -17,10 +17,10 @@ LEVEL_LIMIT = 0.1
 CAPTURES = [(edge, rail) for edge in ("rising", "falling") for rail in ("iovss", "iovdd")]
 
 
-@pytest.mark.parametrize("steps, passes", [(300, False), (302, True)])
+@pytest.mark.parametrize("steps, passes", [(301, False), (302, True)])
 def test_capture_window_of_out4ma_at_min(kit, tmp_path, steps, passes):
-    # 3.00 ns after the start of the tables the rising edge into 50 ohm to iovss still moves 0.110% of its swing
-    # over 200 ps, and 3.02 ns after it 0.099%
+    # 3.01 ns after the start of the tables the rising edge into 50 ohm to iovss still moves 0.105% of its swing
+    # over 200 ps, and 3.02 ns after it 0.0995%
     cell = dataclasses.replace(kits.cell("out4ma"), capture_steps=steps)
     pool = Pool(kit, tmp_path / "run", 2, tmp_path / "cache")
     if passes:
@@ -28,7 +28,7 @@ def test_capture_window_of_out4ma_at_min(kit, tmp_path, steps, passes):
         assert raw.captures[("rising", "ground")].time[-1] == pytest.approx(steps * measure.TRANSIENT_STEP)
     else:
         with pytest.raises(measure.MeasurementError, match=r"^sg13g2_IOPadOut4mA ss 3 V 125 C capture rising into "
-                                                           r"50 ohm to iovss: the pad moves 0\.110% of its swing"):
+                                                           r"50 ohm to iovss: the pad moves 0\.105% of its swing"):
             measure.run(cell, {"min": COLUMNS["min"]}, pool, tmp_path / "run", kinds=("tran",))
 
 
