@@ -2,6 +2,7 @@ from dataclasses import dataclass, field
 
 import numpy as np
 
+from . import waveform
 from .kit import SWEEP_MARGIN, core_supply, ports
 from .runner import Job, Run, deck
 
@@ -136,12 +137,12 @@ def analysis(cell, kind, maximum_step=None):
 def movement(time, voltage):
     """How far the waveform moves over the last MOVEMENT_SPAN of its run, as a share of its swing from its first
     value to its last."""
-    time = np.asarray(time, dtype=float)
-    voltage = np.asarray(voltage, dtype=float)
-    if time.ndim != 1 or time.size < 2 or time.shape != voltage.shape or not np.all(np.isfinite(time)) \
-            or not np.all(np.isfinite(voltage)) or np.any(np.diff(time) <= 0) or time[-1] - time[0] < MOVEMENT_SPAN:
-        raise MeasurementError("a waveform to judge for movement is garbled or shorter than "
-                               f"{MOVEMENT_SPAN * 1e12:g} ps")
+    try:
+        time, voltage = waveform.checked(time, voltage)
+    except waveform.FigureError as error:
+        raise MeasurementError(f"a waveform to judge for movement is garbled: {error}") from None
+    if time[-1] - time[0] < MOVEMENT_SPAN:
+        raise MeasurementError(f"a waveform to judge for movement is shorter than {MOVEMENT_SPAN * 1e12:g} ps")
     swing = abs(voltage[-1] - voltage[0])
     if swing == 0:
         raise MeasurementError("a waveform to judge for movement does not swing")
