@@ -324,12 +324,11 @@ def run_many(requests, pool, folder, header=None, netlist=None, offset=0.0, kind
         for process in dict.fromkeys(condition.process for condition in conditions.values()):
             group = {name: condition for name, condition in conditions.items() if condition.process == process}
             by_kind = measure(cell, process, list(group.values()), pool, folder, header, netlist, offset, kinds)
-            jobs += [(cell, group, kind, job) for kind, job in by_kind.items()]
-    jobs.sort(key=lambda item: (ORDER.index(item[2]), -len(item[3].runs) * (item[0].capture_steps or 0)))
+            jobs += [(cell, process, group, kind, job) for kind, job in by_kind.items()]
+    jobs.sort(key=lambda item: (ORDER.index(item[3]), -len(item[4].runs) * (item[0].capture_steps or 0)))
     results = pool.map([job for *_, job in jobs], progress=progress)
     parts = {}
-    for (cell, group, kind, job), result, spent in zip(jobs, results, pool.job_seconds):
-        process = next(iter(group.values())).process
+    for (cell, process, group, kind, job), result, spent in zip(jobs, results, pool.job_seconds):
         parts.setdefault((cell, process), (group, {}))[1][kind] = (job, result)
         if seconds is not None:
             seconds[(cell.name, process, kind)] = seconds.get((cell.name, process, kind), 0.0) + spent
