@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-This table records each finding on the plan, the fix and what covers it. The findings R1 to R10 come from the review of the first plan. S1 to S3 are the cases of the second review of the plan, each run here as the shortest simulation that shows it. F1 to F5 come from the review of the changed plan, which took the fix of S1 into the design. R11 to R16 come from the review of the plan after the first landing, and R17 from the review after the six cells. R18 to R21 come from the diode study and from one fresh reviewer's reading of the plan that it changed. R22 to R30 come from building playback and from one fresh reviewer's reading of its changed plan. R31 and R32 come from the review after playback, which timed the build and tried the command line as a new user would. R34 to R37 come from building the surrogate, R38 to R54 from one fresh reviewer's reading of its changed plan, and R55 from timing its build in .ci/run. R56 to R60 come from building the model command. R61 to R70 come from the review after the surrogate, which timed the build and its transients, R71 to R73 from setting the windows and timing the build, and R74 to R84 from one fresh reviewer's reading of the changed plan.
+This table records each finding on the plan, the fix and what covers it. The findings R1 to R10 come from the review of the first plan. S1 to S3 are the cases of the second review of the plan, each run here as the shortest simulation that shows it. F1 to F5 come from the review of the changed plan, which took the fix of S1 into the design. R11 to R16 come from the review of the plan after the first landing, and R17 from the review after the six cells. R18 to R21 come from the diode study and from one fresh reviewer's reading of the plan that it changed. R22 to R30 come from building playback and from one fresh reviewer's reading of its changed plan. R31 to R33 come from the review after playback, which timed the build, tried the command line as a new user would and ran the kit pad against the kit's Liberty. R34 to R37 come from building the surrogate, R38 to R54 from one fresh reviewer's reading of its changed plan, and R55 from timing its build in .ci/run. R56 to R60 come from building the model command. R61 to R70 come from the review after the surrogate, which timed the build and its transients, R71 to R73 from setting the windows and timing the build, and R74 to R84 from one fresh reviewer's reading of the changed plan. R85 to R89 come from building the comparison with the kit's tables.
 
 A finding is covered when its test or run exists and passes. An open finding names the part whose build covers it and stands on ``signoff/pending`` until then.
 
@@ -308,6 +308,11 @@ Review after playback
      - low
      - An output folder that is a file, lies below a file, or can't be created or written stops ``inbisfit build`` and ``inbisfit study`` before any run, with one line that names the path and exit status 1. The argument parser refuses a worker count below one, or one that is no whole number, with exit status 2. The pool refuses such a count too.
      - Covered by test_cli (test_output_that_is_no_folder_exits_one_before_any_run for a file, a folder below a file and /proc, test_study_into_a_file_exits_one_before_any_run, test_worker_count_below_one_or_garbled_exits_two for -1, 0, 1.5 and a word in the build and the diode study, and test_one_worker_is_taken) and test_runner (test_folder_without_write_access_fails and test_pool_below_one_worker_fails).
+   * - R33
+     - The kit's Liberty at typ against direct runs of the kit pad from c2p to the pad into 1, 7 and 15 pF at input slews of 0.02 and 0.33 ns. Out16mA and Out30mA are 5 to 17% faster than the kit's tables, and Out4mA into 15 pF, beyond its table's 10 pF, is 37% slower on the rising edge. A transient at a 2 ps step with no maximum step stopped with "timestep too small" at viovdd#branch on the falling c2p breakpoint at 20 ns, and a 10 ps maximum step completed every case.
+     - medium
+     - The kit bench reads the kit's tables as they are, within their grids, reports the worst point beside the median, and sets a maximum step of 10 ps on every run into a capacitive load.
+     - Covered by the kit benches at typ, min and max and by test_agreement (test_written_model_against_a_second_simulation), which holds the model of Out16mA to the kit pad at the largest load of its table. The accuracy manual's section Kit tables gives the worst points.
 
 Review of the surrogate
 -----------------------
@@ -620,3 +625,43 @@ R74 to R84 come from one fresh reviewer, who read the requirements of the simula
      - low
      - The test uses 301 steps, which move 0.105% of the swing and fail, and 302, which move 0.0995% and pass.
      - test_windows (test_capture_window_of_out4ma_at_min).
+
+Review of the kit tables
+------------------------
+
+R85 to R89 were found while the kit benches were built, from runs of the sample models against the kit's files.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 27 25
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - R85
+     - Every Liberty file of the kit gives output_voltage (pad) from 0 to 3.3 V and input_voltage (core) from 0 to 1.2 V, the slow and fast files too. A threshold taken from those groups times the slow file's pad at 1.65 V against its 3.0 V rail.
+     - medium
+     - Each threshold is a share of the rails of its pin, which the voltage_map of the pin's related power and ground pins gives. A file whose rails are not the column's fails the bench.
+     - test_agreement (test_a_library_the_benches_cannot_time_fails and test_timing_of_the_case_library).
+   * - R86
+     - The kit's dummy Liberty ends simple attributes at the end of the line without a semicolon, so a parser that needs the semicolon fails on the kit's folder. A first parser that read a value up to the next semicolon joined two attributes into one value without an error.
+     - medium
+     - A simple attribute is one value ended by a semicolon or by the end of its line. A second word before either fails with the line.
+     - test_liberty (test_a_garbled_file_fails and test_a_simple_attribute_may_end_at_its_line), and every Liberty file of the kit read by library_for.
+   * - R87
+     - The behavioural deck into a capacitor alone stopped with "singular matrix: check node pad" at its operating point.
+     - medium
+     - The pad leaks 1 Gohm to ground beside the load, as at the open end of the playback line.
+     - test_agreement (test_played_back_delay_against_a_hand_calculation) and the kit benches.
+   * - R88
+     - The drive strength document gives the supplies, temperature and corners of SLOW_ROOM only, so its NOM, SLOW and FAST currents can't be placed at a condition from the document.
+     - low
+     - Each IBIS column is compared with the condition that bears its name, NOM, SLOW or FAST, as the method manual's section Kit tables gives once.
+     - The kit benches, whose current errors the accuracy manual gives.
+   * - R89
+     - The played-back model into the smallest load of its Liberty table, 1 or 2 pF, is up to 6.7% off the kit pad on the falling edge, against 2.3% at the largest load (Out16mA, Out30mA, TriOut16mA and InOut30mA at max, from runs of the sample models). The playback bound of 5% of the delay into lines would not hold there.
+     - low
+     - None yet. The bench reports it as direct_delay_error_pct, which no row gates.
+     - Open.

@@ -114,7 +114,7 @@ A job is one deck of one cell at one process corner. The worker loads the deck o
 Transient windows
 ~~~~~~~~~~~~~~~~~
 
-Each kind of transient of each cell has its own window, a count of 10 ps print steps after the start of the waveform tables, which lies 0.5 ns before the 50% point of the stimulus. Each window is set at ss, 3.0 V and 125 C, the condition of the domain where the pad moves longest. A capture ends where the pad has settled into the 50 ohm fixtures, with a margin of 2.0 to 3.4 ns after its last movement, chosen by hand. The open line and the playback loads keep the window that the open line's staircase needs.
+Each kind of transient of each cell has its own window, a count of 10 ps print steps after the start of the waveform tables, which lies 0.5 ns before the 50% point of the stimulus. Each window is set at ss, 3.0 V and 125 C, the condition of the domain where the pad moves longest. A capture ends where the pad has settled into the 50 ohm fixtures, with a margin of 2.0 to 3.4 ns after its last movement, chosen by hand. The open line and the playback loads keep the window that the open line's staircase needs. The runs into the capacitive loads of section Kit tables are judged at a crossing, so their windows hold that crossing and not the settling.
 
 .. list-table::
    :header-rows: 1
@@ -605,10 +605,86 @@ Figures
 
 The bound of crossing_error_ratio is the specification's and includes the line's delay, which no model error changes. line_free_crossing_error_ratio shows the difference against the driver's own delay. swing_crossing_error_ratio times a weak pad on the open line where a receiver would switch, several round trips after its first step. The bench prints each case's crossing_error_ratio and voltage_error_pct_of_step under the names LOAD_EDGE_crossing_error_ratio and LOAD_EDGE_voltage_error_pct_of_step too. A far end that starts past its threshold or never crosses it fails the bench. The bench writes a text report and a PNG per cell and column to ``build/playback/``. The report gives each case with its thresholds, delays, ratios and voltage errors in % and mV, the range of Ku and Kd of each edge, and a histogram of the voltage error at each end, sampled every 10 ps. The PNG shows the histograms. Neither is committed.
 
+Kit tables
+----------
+
+The kit ships two references for its drivers that do not come from this project, the drive strength document ``libs.ref/sg13g2_io/doc/DriveStrengthSim.html`` and the Liberty files in ``libs.ref/sg13g2_io/lib``. ``inbisfit/agreement.py`` compares each written model with both, and the sign-off bench kit_CELL calls it for the five drivers at the typ, min and max corners. Both references are read from the kit at run time by ``inbisfit/drive.py`` and ``inbisfit/liberty.py``, and no value of them is kept in the project.
+
+References
+~~~~~~~~~~
+
+The drive strength document gives each driver's sink and source current at seven named conditions. It states the supplies, temperature and corners of only one of them, SLOW_ROOM, as ss transistors and wcs resistors at vdd 1.08 V, iovdd 2.97 V and 25 C. Each IBIS column is therefore compared with the condition that bears its name. The Liberty file of a column is the one whose name holds the column's process word (typ, slow or fast) and whose voltage_map of vdd and iovdd, nom_voltage and nom_temperature equal the column's condition. Exactly one file must match.
+
+.. list-table::
+   :header-rows: 1
+
+   * - column
+     - condition
+     - drive strength document
+     - Liberty file
+   * - typ
+     - tt, 3.3 V, 1.2 V, 25 C
+     - NOM
+     - sg13g2_io_typ_1p2V_3p3V_25C.lib
+   * - min
+     - ss, 3.0 V, 1.08 V, 125 C
+     - SLOW
+     - sg13g2_io_slow_1p08V_3p0V_125C.lib
+   * - max
+     - ff, 3.6 V, 1.32 V, -40 C
+     - FAST
+     - sg13g2_io_fast_1p32V_3p6V_m40C.lib
+
+The document's bench holds the pad at iovdd with c2p low for the sink current and at 0 V with c2p high for the source current. The document gives no supply or temperature for NOM, SLOW and FAST.
+
+The parsers fail on a file that is missing or garbled. The document parser reads the tables under the headings Sink current and Source current, and every cell must be a current in mA. The Liberty parser reads groups, simple attributes and complex attributes, and ends a simple attribute at its semicolon or at the end of its line. A table's indices come from the table or from its lu_table_template, must rise, and must match its rows and columns. A lookup is bilinear and refuses a point outside the table's grid.
+
+Currents
+~~~~~~~~
+
+The model's sink current is the total current of its low state at the pad voltage Vcc, the pulldown table plus both clamps. Its source current is the total current of its high state at 0 V, with the sign reversed. Both are read from the written file.
+
+Delays
+~~~~~~
+
+The played-back model drives each load of the Liberty table of its cell, a capacitor from the pad to ground, on both edges, with the behavioural deck of section Playback. The delay runs from the instant at which the c2p ramp crosses the library's input threshold to the pad's first crossing of the output threshold. Each threshold is a share of the rails of its pin, which the voltage_map of the pin's related power and ground pins gives, because the files' output_voltage groups give 3.3 V at every condition. The kit's delay is the table of cell_rise or cell_fall read at the slew of the benches' c2p ramp, its time between the library's slew thresholds times slew_derate_from_library. The ramp of 100 ps thus has a slew of 0.08 ns, which lies between the tables' first two slews. A threshold that a run does not reach within its window fails the bench.
+
+A run into a capacitive load lasts 0.5 ns plus the cell's window of that kind, 1,400 steps of 10 ps for Out4mA, 1,000 for Out30mA, 800 for Out16mA and 700 for TriOut16mA and InOut30mA. Each window holds the latest crossing at min, the kit pad's or the model's into the largest load of the cell's table, with half of that time again as a margin. The latest were 8.31 ns after the stimulus for Out4mA, 5.64 ns for Out30mA, 4.78 ns for Out16mA, 4.04 ns for TriOut16mA and 3.89 ns for InOut30mA. Every run into a capacitive load has a maximum step of 10 ps, and the pad leaks 1 Gohm to ground beside the load, which the behavioural deck's operating point needs.
+
+Figures
+~~~~~~~
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - meaning
+     - bound
+   * - median_error_pct
+     - the median of the errors of the sink current, the source current and the delay of each edge into each load, each |model - kit| over the kit's value in %
+     - 25
+   * - worst_error_pct
+     - the largest of those errors
+     - reported only
+   * - current_median_error_pct
+     - the median of the two current errors
+     - reported only
+   * - delay_median_error_pct
+     - the median of the delay errors
+     - reported only
+   * - direct_current_error_pct
+     - the worse of the model's sink and source current against a DC point of the kit pad at the same bias, in %
+     - reported only
+   * - direct_delay_error_pct
+     - the worst of the model's delays into the smallest and the largest load against runs of the kit pad into them, in %
+     - reported only
+
+The direct runs check one point of each kind of figure against a second simulation, the currents as DC points and the delays as transients of the kit pad with the same c2p ramp in ``decks/load.sp``. They also make the bench read $SIGNOFF_NETLIST. The bench writes a text report per cell and column to ``build/kit/`` with every point, the median, the worst point and the direct checks. test_agreement checks the delay of a linear model into 10 pF against R C ln 2 and holds the Out16mA model at typ and max to the kit pad at the largest load within 3%, where its rising and falling delays differ by more than 6%.
+
 Sign-off
 --------
 
-``signoff/sg13g2_io.toml`` includes the locked limits, names the verbatim netlist copy ``build/netlist/sg13g2_io.spi`` and holds three command benches for each of the six cells, the project's own rows and the planted faults. The bench model_CELL runs ``benches/model.py``, the bench playback_CELL runs ``benches/playback.py`` and the bench heldout_CELL runs ``benches/heldout.py``, each with the cell's name. Sections Playback and Surrogate give the figures of the second and the third. The first two run at the typ, min and max corners and the third at the nine held-out corners. It includes $SIGNOFF_HEADER and $SIGNOFF_NETLIST in its decks, with the diode copy ahead of them, and uses an empty cache under $SIGNOFF_DIR.
+``signoff/sg13g2_io.toml`` includes the locked limits, names the verbatim netlist copy ``build/netlist/sg13g2_io.spi`` and holds three command benches for each of the six cells and a fourth for each of the five drivers, the project's own rows and the planted faults. The bench model_CELL runs ``benches/model.py``, the bench playback_CELL runs ``benches/playback.py``, the bench heldout_CELL runs ``benches/heldout.py`` and the bench kit_CELL runs ``benches/kit.py``, each with the cell's name. Sections Playback, Surrogate and Kit tables give the figures of the second, the third and the fourth. The heldout benches run at the nine held-out corners and the others at the typ, min and max corners. Each bench includes $SIGNOFF_HEADER and $SIGNOFF_NETLIST in its decks, with the diode copy ahead of them, and uses an empty cache under $SIGNOFF_DIR.
 
 .. list-table::
    :header-rows: 1

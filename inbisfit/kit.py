@@ -28,6 +28,7 @@ class Cell:
     line_steps: int
     twin: str | None = None
     capture_maximum_step: float | None = None
+    load_steps: int | None = None
 
     @property
     def receiver(self):
@@ -42,14 +43,16 @@ class Cell:
 # the pad moves longest. A capture ends where the pad has settled into the 50 ohm fixtures, with a margin. The open
 # line and the playback loads hold the staircase of the open line. Out4mA's captures take a maximum step of 5 ps,
 # because its swing into the fixtures is 0.3 V at max and a 10 ps step puts the foot of its edges 0.18% of that off.
+# The capacitive loads of the kit bench hold the pad's threshold crossing into the largest load of the kit's Liberty
+# table at min, with half of that again as a margin.
 CELLS = {
     cell.name: cell
     for cell in (
-        Cell("sg13g2_IOPadOut4mA", "Output", False, True, 500, 10000, "sg13g2_IOPadTriOut4mA", 5e-12),
-        Cell("sg13g2_IOPadOut16mA", "Output", False, True, 700, 2000, "sg13g2_IOPadTriOut16mA"),
-        Cell("sg13g2_IOPadOut30mA", "Output", False, True, 1000, 2000, "sg13g2_IOPadTriOut30mA"),
-        Cell("sg13g2_IOPadTriOut16mA", "3-state", True, True, 700, 2000),
-        Cell("sg13g2_IOPadInOut30mA", "I/O", True, True, 1000, 2000),
+        Cell("sg13g2_IOPadOut4mA", "Output", False, True, 500, 10000, "sg13g2_IOPadTriOut4mA", 5e-12, 1400),
+        Cell("sg13g2_IOPadOut16mA", "Output", False, True, 700, 2000, "sg13g2_IOPadTriOut16mA", load_steps=800),
+        Cell("sg13g2_IOPadOut30mA", "Output", False, True, 1000, 2000, "sg13g2_IOPadTriOut30mA", load_steps=1000),
+        Cell("sg13g2_IOPadTriOut16mA", "3-state", True, True, 700, 2000, load_steps=700),
+        Cell("sg13g2_IOPadInOut30mA", "I/O", True, True, 1000, 2000, load_steps=700),
         Cell("sg13g2_IOPadIn", "Input", False, False, None, 2000),
     )
 }
@@ -127,6 +130,7 @@ class Kit:
         self.spiceinit = self.root / "libs.tech/ngspice/.spiceinit"
         self.netlist = self.root / "libs.ref/sg13g2_io/spice/sg13g2_io.spi"
         self.document = self.root / "libs.ref/sg13g2_io/doc/DriveStrengthSim.html"
+        self.liberty = self.root / "libs.ref/sg13g2_io/lib"
         for path in (self.models / "diodes.lib", self.models / "cornerMOShv.lib", self.spiceinit, self.netlist):
             if not path.is_file():
                 raise KitError(f"the kit file {path} is missing")

@@ -1,0 +1,70 @@
+from pathlib import Path
+
+import pytest
+
+from inbisfit import agreement, drive, kit as kits
+from inbisfit.drive import DocumentError
+from inbisfit.ibis import read
+
+MODELS = Path(__file__).resolve().parents[1] / "models"
+DRIVERS = [cell for cell in kits.CELLS.values() if cell.output]
+TABLE = ('<h1 id="Sink-current">Sink current</h1><table><thead><tr><th></th><th><em>NOM</em></th>'
+         '<th><em>SLOW</em></th></tr></thead><tbody><tr><td><em>pad</em></td><td>16.0 mA</td><td>9.3 mA</td></tr>'
+         '</tbody></table>')
+
+
+def test_a_table_of_the_document_form():
+    assert drive.table(TABLE, "Sink-current") == {"pad": {"NOM": pytest.approx(16e-3), "SLOW": pytest.approx(9.3e-3)}}
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ("16.0 mA", "16.0 A", "not a current in mA"),
+    ("16.0 mA", "", "not a current in mA"),
+    ("<td>9.3 mA</td>", "", "has 2 cells for 3 headings"),
+    ("<th><em>SLOW</em></th>", "<th><em>NOM</em></th>", "distinct conditions"),
+    ("<em>pad</em>", "", "names no cell"),
+    ("</table>", "", "no table follows"),
+])
+def test_a_garbled_table_fails(old, new, message):
+    assert old in TABLE
+    with pytest.raises(DocumentError, match=message):
+        drive.table(TABLE.replace(old, new, 1), "Sink-current")
+
+
+def test_a_missing_heading_or_file_fails(tmp_path):
+    with pytest.raises(DocumentError, match="0 headings"):
+        drive.table("<html></html>", "Sink-current")
+    with pytest.raises(DocumentError, match="2 headings"):
+        drive.table(TABLE + TABLE, "Sink-current")
+    with pytest.raises(DocumentError, match="cannot read"):
+        drive.read(tmp_path / "missing.html")
+    (tmp_path / "half.html").write_text(TABLE)
+    with pytest.raises(DocumentError, match="Source-current"):
+        drive.read(tmp_path / "half.html")
+
+
+def test_a_condition_or_cell_the_document_lacks_fails():
+    tables = {"sink": drive.table(TABLE, "Sink-current")}
+    assert drive.current(tables, "sink", "pad", "SLOW") == pytest.approx(9.3e-3)
+    for kind, cell, condition in (("sink", "pad", "FAST"), ("sink", "other", "NOM"), ("source", "pad", "NOM")):
+        with pytest.raises(DocumentError, match="gives no"):
+            drive.current(tables, kind, cell, condition)
+
+
+def test_the_kit_document_names_every_driver_at_the_three_conditions(kit):
+    tables = drive.read(kit.document)
+    for cell in DRIVERS:
+        for kind in ("sink", "source"):
+            for condition in agreement.DOCUMENT_CONDITIONS.values():
+                assert drive.current(tables, kind, cell.name, condition) > 0
+
+
+@pytest.mark.parametrize("cell", DRIVERS, ids=lambda cell: cell.short)
+def test_typ_drive_currents_against_the_kit_document(kit, cell):
+    tables = drive.read(kit.document)
+    model = read.read_model((MODELS / f"{cell.name.lower()}.ibs").read_text())
+    written = agreement.currents(model, "typ")
+    for kind in ("sink", "source"):
+        document = drive.current(tables, kind, cell.name, "NOM")
+        print(f"{cell.name}: {kind} current {written[kind] * 1e3:.3f} mA, document NOM {document * 1e3:g} mA")
+        assert written[kind] == pytest.approx(document, rel=0.05)

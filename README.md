@@ -2,7 +2,7 @@
 
 inbisfit builds IBIS models of the IHP SG13G2 I/O pads (library sg13g2_io of the ihp-sg13g2 kit) from ngspice runs of the kit's transistor netlist. It simulates each pad the way the Teraspeed measurement process measures a part on the bench, turns the runs into the IBIS tables, writes a checked IBIS 5.0 file with typ, min and max columns, and reads it back with its own checker and with a peer parser.
 
-This release builds the six first cells at the three IBIS columns: sg13g2_IOPadOut4mA, sg13g2_IOPadOut16mA and sg13g2_IOPadOut30mA (Output), sg13g2_IOPadTriOut16mA (3-state), sg13g2_IOPadInOut30mA (I/O) and sg13g2_IOPadIn (Input). The sign-off plays each model back in ngspice as a behavioural driver and compares it with the kit pad in lines that the model was not built from. The build also fits a surrogate of each cell over supply and temperature at each process corner, and the sign-off compares its predictions with the kit pad simulated at nine held-out conditions. `inbisfit model` writes a model from the surrogate at a supply and temperature of the user's choice. The other cells, the timed paths and the comparison with the kit's tables are listed in signoff/pending.
+This release builds the six first cells at the three IBIS columns: sg13g2_IOPadOut4mA, sg13g2_IOPadOut16mA and sg13g2_IOPadOut30mA (Output), sg13g2_IOPadTriOut16mA (3-state), sg13g2_IOPadInOut30mA (I/O) and sg13g2_IOPadIn (Input). The sign-off plays each model back in ngspice as a behavioural driver and compares it with the kit pad in lines that the model was not built from. The build also fits a surrogate of each cell over supply and temperature at each process corner, and the sign-off compares its predictions with the kit pad simulated at nine held-out conditions. `inbisfit model` writes a model from the surrogate at a supply and temperature of the user's choice. The sign-off also compares each driver's model with the kit's own drive strength document and Liberty tables. The other cells and the timed paths are listed in signoff/pending.
 
 ## On a fresh machine
 
@@ -60,4 +60,4 @@ The kit's antenna diode models darea and dperim carry a transit time of 0.7 us, 
 
 ## Agreement with the kit
 
-The pulldown current of the typ column at Vcc is compared in the tests with the sink current that the kit's drive strength document gives at its NOM condition, read from the document at test time. In the run of .ci/run on a clean clone at commit 04bb834, which wrote the sample models in models/, the written table of Out16mA gives 16.004 mA at Vcc against the document's 16.0 mA.
+The kit ships a drive strength document and Liberty files for its pads, which this project does not make. The sign-off bench kit_CELL compares each driver's model at typ, min and max with both, as they lie in the kit, and the limits hold the median error to 25%. It compares the sink current at Vcc and the source current at 0 V from the written tables with the document's currents at NOM, SLOW and FAST. It plays the model back into each load of the Liberty file of the same condition and compares the delay from c2p to the pad with the table's, read at the slew of the benches' c2p ramp. It writes a report of every point to build/kit/. doc/method.rst, section Kit tables, gives the method and doc/accuracy.rst the figures.
