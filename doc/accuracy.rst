@@ -1,7 +1,7 @@
 Accuracy
 ========
 
-This manual gives what limits the accuracy of the models beyond the model benches, whose figures are in the method manual, section Results. Every reference run of the project, in the build, in the benches and in the studies below, includes the diode copy that the method manual describes under Diode copy. The first section gives how the played-back models follow the kit pad in lines, the second what the diode copy changes, the third how the surrogate predicts the tables at conditions that no training set holds, and the fourth how the models that the model command writes from it agree with the build's models, the surrogate and the kit pad.
+This manual gives what limits the accuracy of the models beyond the model benches, whose figures are in the method manual, section Results. Every reference run of the project, in the build, in the benches and in the studies below, includes the diode copy that the method manual describes under Diode copy. The first section gives how the played-back models follow the kit pad in lines, the second what the diode copy changes, the third how the surrogate predicts the tables at conditions that no training set holds, the fourth how the models that the model command writes from it agree with the build's models, the surrogate and the kit pad, and the fifth how the models agree with the kit's own drive strength document and Liberty files.
 
 Playback
 --------
@@ -832,3 +832,166 @@ Played back into the 65 ohm line terminated to Vcc / 2 against the kit pad at th
 
 The predicted model plays back as well as the simulated one, and its worst voltage error lies on the falling edge, as the simulated model's does. Into the 40 ohm line and the open 50 ohm line its crossings lie within 0.135 of the time bound and its voltage within 5.22% of the first step. The voltage error exceeds the stretch bound of 5% on the falling edge into the 65 ohm line at all three columns, with 5.03% to 6.35%, and into the 40 ohm line at max, with 5.22%. On the falling edge into the 40 ohm line at typ it reaches 5.00%. The simulated model exceeds the bound on the falling edge into the 65 ohm line at typ and max.
 
+Kit tables
+----------
+
+The kit benches compare each driver's model with the kit's drive strength document and its Liberty file at the same condition, as the method manual describes in its section Kit tables. The figures below come from the kit benches of .ci/run at 5e0e5f7 on a clean clone. Every median lies between 5.95% and 9.74%, against the specification's bound of 25%. Each table gives the median, the errors of the sink and source currents, the worst point and the worst of the model's delays against the runs of the kit pad into the smallest and the largest load.
+
+Out4mA
+~~~~~~
+
+.. list-table::
+   :header-rows: 1
+
+   * - column
+     - median
+     - sink
+     - source
+     - worst point
+     - model against the kit pad, worst delay
+   * - typ
+     - 6.31%
+     - 0.03%
+     - 0.15%
+     - 12.83%, falling delay into 1 pF
+     - 1.36%, rising delay into 1 pF
+   * - min
+     - 6.99%
+     - 2.89%
+     - 2.60%
+     - 12.83%, falling delay into 1 pF
+     - 1.19%, rising delay into 1 pF
+   * - max
+     - 6.05%
+     - 0.57%
+     - 2.07%
+     - 12.87%, falling delay into 1 pF
+     - 1.97%, falling delay into 1 pF
+
+Out16mA
+~~~~~~~
+
+.. list-table::
+   :header-rows: 1
+
+   * - column
+     - median
+     - sink
+     - source
+     - worst point
+     - model against the kit pad, worst delay
+   * - typ
+     - 7.41%
+     - 0.03%
+     - 0.15%
+     - 15.99%, falling delay into 1 pF
+     - 3.73%, falling delay into 1 pF
+   * - min
+     - 8.02%
+     - 1.78%
+     - 2.60%
+     - 15.01%, falling delay into 1 pF
+     - 3.43%, falling delay into 1 pF
+   * - max
+     - 7.00%
+     - 0.97%
+     - 1.69%
+     - 16.75%, falling delay into 1 pF
+     - 3.61%, falling delay into 1 pF
+
+Out30mA
+~~~~~~~
+
+.. list-table::
+   :header-rows: 1
+
+   * - column
+     - median
+     - sink
+     - source
+     - worst point
+     - model against the kit pad, worst delay
+   * - typ
+     - 6.34%
+     - 0.03%
+     - 0.15%
+     - 15.76%, falling delay into 2 pF
+     - 5.41%, falling delay into 2 pF
+   * - min
+     - 7.33%
+     - 2.00%
+     - 2.31%
+     - 15.42%, falling delay into 2 pF
+     - 5.47%, falling delay into 2 pF
+   * - max
+     - 5.95%
+     - 1.11%
+     - 1.66%
+     - 15.76%, falling delay into 2 pF
+     - 4.68%, falling delay into 2 pF
+
+TriOut16mA
+~~~~~~~~~~
+
+.. list-table::
+   :header-rows: 1
+
+   * - column
+     - median
+     - sink
+     - source
+     - worst point
+     - model against the kit pad, worst delay
+   * - typ
+     - 9.18%
+     - 0.05%
+     - 0.21%
+     - 15.90%, falling delay into 1 pF
+     - 3.15%, falling delay into 1 pF
+   * - min
+     - 9.74%
+     - 1.78%
+     - 2.56%
+     - 14.74%, falling delay into 1 pF
+     - 2.99%, falling delay into 1 pF
+   * - max
+     - 8.92%
+     - 0.97%
+     - 1.88%
+     - 16.93%, falling delay into 1 pF
+     - 3.11%, falling delay into 1 pF
+
+InOut30mA
+~~~~~~~~~
+
+.. list-table::
+   :header-rows: 1
+
+   * - column
+     - median
+     - sink
+     - source
+     - worst point
+     - model against the kit pad, worst delay
+   * - typ
+     - 7.88%
+     - 0.05%
+     - 0.21%
+     - 16.56%, falling delay into 1 pF
+     - 6.67%, falling delay into 1 pF
+   * - min
+     - 8.54%
+     - 2.00%
+     - 2.26%
+     - 15.41%, falling delay into 1 pF
+     - 6.24%, falling delay into 1 pF
+   * - max
+     - 7.58%
+     - 1.10%
+     - 1.85%
+     - 17.16%, falling delay into 1 pF
+     - 6.39%, falling delay into 1 pF
+
+The currents agree within 2.89%, the largest at min. The document gives its currents to 0.1 mA, which is 2.2% of Out4mA's 2.3 mA at SLOW.
+
+Most of each delay error lies between the kit's Liberty and its own netlist. The kit pad is faster than the Liberty table at every load, as design review finding R33 found. Out16mA at typ falls into 1 pF in 1.302 ns by the table, 1.137 ns in the kit pad and 1.094 ns in the model. The model lies within 3.7% of the kit pad at the largest load of every table and within 6.7% at the smallest, where InOut30mA at typ falls 6.67% ahead of the kit pad. No row bounds that figure, and design review finding R89 keeps it open. Most loads of the Liberty tables lie above the max_capacitance that the same files give the pad, 4.21 pF for Out16mA at typ, and the comparison takes every load of the table.

@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-This table records each finding on the plan, the fix and what covers it. The findings R1 to R10 come from the review of the first plan. S1 to S3 are the cases of the second review of the plan, each run here as the shortest simulation that shows it. F1 to F5 come from the review of the changed plan, which took the fix of S1 into the design. R11 to R16 come from the review of the plan after the first landing, and R17 from the review after the six cells. R18 to R21 come from the diode study and from one fresh reviewer's reading of the plan that it changed. R22 to R30 come from building playback and from one fresh reviewer's reading of its changed plan. R31 to R33 come from the review after playback, which timed the build, tried the command line as a new user would and ran the kit pad against the kit's Liberty. R34 to R37 come from building the surrogate, R38 to R54 from one fresh reviewer's reading of its changed plan, and R55 from timing its build in .ci/run. R56 to R60 come from building the model command. R61 to R70 come from the review after the surrogate, which timed the build and its transients, R71 to R73 from setting the windows and timing the build, and R74 to R84 from one fresh reviewer's reading of the changed plan. R85 to R89 come from building the comparison with the kit's tables.
+This table records each finding on the plan, the fix and what covers it. The findings R1 to R10 come from the review of the first plan. S1 to S3 are the cases of the second review of the plan, each run here as the shortest simulation that shows it. F1 to F5 come from the review of the changed plan, which took the fix of S1 into the design. R11 to R16 come from the review of the plan after the first landing, and R17 from the review after the six cells. R18 to R21 come from the diode study and from one fresh reviewer's reading of the plan that it changed. R22 to R30 come from building playback and from one fresh reviewer's reading of its changed plan. R31 to R33 come from the review after playback, which timed the build, tried the command line as a new user would and ran the kit pad against the kit's Liberty. R34 to R37 come from building the surrogate, R38 to R54 from one fresh reviewer's reading of its changed plan, and R55 from timing its build in .ci/run. R56 to R60 come from building the model command. R61 to R70 come from the review after the surrogate, which timed the build and its transients, R71 to R73 from setting the windows and timing the build, and R74 to R84 from one fresh reviewer's reading of the changed plan. R85 to R89 come from building the comparison with the kit's tables, and R90 to R93 from one fresh reviewer's reading of that change.
 
 A finding is covered when its test or run exists and passes. An open finding names the part whose build covers it and stands on ``signoff/pending`` until then.
 
@@ -629,7 +629,7 @@ R74 to R84 come from one fresh reviewer, who read the requirements of the simula
 Review of the kit tables
 ------------------------
 
-R85 to R89 were found while the kit benches were built, from runs of the sample models against the kit's files.
+R85 to R89 were found while the kit benches were built, from runs of the sample models against the kit's files. R90 to R93 come from one fresh reviewer, who read the change with its requirements and ran the shortest case that shows each, on a copy of commit 5e0e5f7 and on the kit benches' reports of a sign-off run of that commit's code.
 
 .. list-table::
    :header-rows: 1
@@ -656,12 +656,32 @@ R85 to R89 were found while the kit benches were built, from runs of the sample 
      - The pad leaks 1 Gohm to ground beside the load, as at the open end of the playback line.
      - test_agreement (test_played_back_delay_against_a_hand_calculation) and the kit benches.
    * - R88
-     - The drive strength document gives the supplies, temperature and corners of SLOW_ROOM only, so its NOM, SLOW and FAST currents can't be placed at a condition from the document.
+     - The drive strength document gives no supply or temperature for any of its conditions, and only the kit's input performance document gives those of SLOW_ROOM, so its NOM, SLOW and FAST currents can't be placed at a condition from the kit's files.
      - low
      - Each IBIS column is compared with the condition that bears its name, NOM, SLOW or FAST, as the method manual's section Kit tables gives once.
-     - The kit benches, whose current errors the accuracy manual gives.
+     - test_drive (test_the_document_conditions_follow_the_drive_order_of_the_columns) and the kit benches, whose current errors the accuracy manual gives.
    * - R89
-     - The played-back model into the smallest load of its Liberty table, 1 or 2 pF, is up to 6.7% off the kit pad on the falling edge, against 2.3% at the largest load (Out16mA, Out30mA, TriOut16mA and InOut30mA at max, from runs of the sample models). The playback bound of 5% of the delay into lines would not hold there.
+     - The played-back model into the smallest load of its Liberty table, 1 or 2 pF, falls up to 6.67% ahead of the kit pad (InOut30mA at typ into 1 pF), against at most 3.66% at the largest load (Out30mA at max into 30 pF), in the kit benches of .ci/run at 5e0e5f7. The playback bound of 5% of the delay into lines would not hold there.
      - low
      - None yet. The bench reports it as direct_delay_error_pct, which no row gates.
-     - Open.
+     - Open, with the row inbisfit:study:small_load_delay in signoff/pending.
+   * - R90
+     - The gated figure is the median of the two currents and twelve delays, which the currents hardly move. With the document's SLOW and FAST exchanged and its sink and source headings exchanged, every test passed, and the current errors of Out16mA were 61% to 173% while every median stayed under 10%. At NOM the document gives equal sink and source currents, so no test at typ could see the headings exchanged.
+     - high
+     - Project rows CELL_kit_current and CELL_kit_delay bound the worse current error and the median delay error at the specification's 25%. The document parser refuses a negative current.
+     - The kit benches, test_drive (test_each_kind_from_its_own_heading with unequal made-up currents, and test_the_document_conditions_follow_the_drive_order_of_the_columns) and test_agreement.
+   * - R91
+     - slew_derate_from_library was multiplied into the slew index, where Liberty divides by it. The kit's files all have a derate of 1, so no figure changed.
+     - medium
+     - The index is the time between the slew thresholds divided by the derate.
+     - test_agreement (test_a_derated_slew, thresholds of 30 and 70% with a derate of 0.5).
+   * - R92
+     - A negative unate arc, or one with no timing_sense, was taken as it stands and its cell_rise paired with a rising input. An index of inf passed the check that indices rise, and a lookup past it gave the value at the last finite load.
+     - low
+     - Only a positive unate arc is read, and a table or index that holds a value that is not finite fails.
+     - test_liberty (test_a_garbled_file_fails).
+   * - R93
+     - The tolerance of the rails and of the condition match, the check that both edges have one slew and the windows of the capacitive loads had no case just past their limits.
+     - low
+     - Cases just inside and just past each limit.
+     - test_liberty (test_a_supply_just_off_the_condition), test_agreement (test_a_rail_just_off_the_condition, test_slews_of_the_two_edges_just_apart and test_windows_hold_the_latest_crossing_with_its_margin).

@@ -613,7 +613,7 @@ The kit ships two references for its drivers that do not come from this project,
 References
 ~~~~~~~~~~
 
-The drive strength document gives each driver's sink and source current at seven named conditions. It states the supplies, temperature and corners of only one of them, SLOW_ROOM, as ss transistors and wcs resistors at vdd 1.08 V, iovdd 2.97 V and 25 C. Each IBIS column is therefore compared with the condition that bears its name. The Liberty file of a column is the one whose name holds the column's process word (typ, slow or fast) and whose voltage_map of vdd and iovdd, nom_voltage and nom_temperature equal the column's condition. Exactly one file must match.
+The drive strength document, SimOutDriveStrength, gives each driver's sink and source current at seven named conditions and states the supplies and temperature of none of them. The kit's input performance document, SimInputPerformance, states those of one, SLOW_ROOM, as ss transistors and wcs resistors at vdd 1.08 V, iovdd 2.97 V and 25 C. Each IBIS column is therefore compared with the condition that bears its name, and the currents of every driver rise from SLOW through NOM to FAST, as the columns' drive does from min through typ to max. The Liberty file of a column is the one whose name holds the column's process word (typ, slow or fast) and whose voltage_map of vdd and iovdd, nom_voltage and nom_temperature equal the column's condition. Exactly one file must match.
 
 .. list-table::
    :header-rows: 1
@@ -635,7 +635,7 @@ The drive strength document gives each driver's sink and source current at seven
      - FAST
      - sg13g2_io_fast_1p32V_3p6V_m40C.lib
 
-The document's bench holds the pad at iovdd with c2p low for the sink current and at 0 V with c2p high for the source current. The document gives no supply or temperature for NOM, SLOW and FAST.
+The document's bench holds the pad at iovdd with c2p low for the sink current and at 0 V with c2p high for the source current.
 
 The parsers fail on a file that is missing or garbled. The document parser reads the tables under the headings Sink current and Source current, and every cell must be a current in mA. The Liberty parser reads groups, simple attributes and complex attributes, and ends a simple attribute at its semicolon or at the end of its line. A table's indices come from the table or from its lu_table_template, must rise, and must match its rows and columns. A lookup is bilinear and refuses a point outside the table's grid.
 
@@ -647,7 +647,7 @@ The model's sink current is the total current of its low state at the pad voltag
 Delays
 ~~~~~~
 
-The played-back model drives each load of the Liberty table of its cell, a capacitor from the pad to ground, on both edges, with the behavioural deck of section Playback. The delay runs from the instant at which the c2p ramp crosses the library's input threshold to the pad's first crossing of the output threshold. Each threshold is a share of the rails of its pin, which the voltage_map of the pin's related power and ground pins gives, because the files' output_voltage groups give 3.3 V at every condition. The kit's delay is the table of cell_rise or cell_fall read at the slew of the benches' c2p ramp, its time between the library's slew thresholds times slew_derate_from_library. The ramp of 100 ps thus has a slew of 0.08 ns, which lies between the tables' first two slews. A threshold that a run does not reach within its window fails the bench.
+The played-back model drives each load of the Liberty table of its cell, a capacitor from the pad to ground, on both edges, with the behavioural deck of section Playback. The delay runs from the instant at which the c2p ramp crosses the library's input threshold to the pad's first crossing of the output threshold. Each threshold is a share of the rails of its pin, which the voltage_map of the pin's related power and ground pins gives, because the files' output_voltage groups give 3.3 V at every condition. The kit's delay is the table of cell_rise or cell_fall of the positive unate arc from c2p, read at the slew of the benches' c2p ramp, its time between the library's slew thresholds divided by slew_derate_from_library. The ramp of 100 ps thus has a slew of 0.08 ns, which lies between the tables' first two slews. A threshold that a run does not reach within its window fails the bench.
 
 A run into a capacitive load lasts 0.5 ns plus the cell's window of that kind, 1,400 steps of 10 ps for Out4mA, 1,000 for Out30mA, 800 for Out16mA and 700 for TriOut16mA and InOut30mA. Each window holds the latest crossing at min, the kit pad's or the model's into the largest load of the cell's table, with half of that time again as a margin. The latest were 8.31 ns after the stimulus for Out4mA, 5.64 ns for Out30mA, 4.78 ns for Out16mA, 4.04 ns for TriOut16mA and 3.89 ns for InOut30mA. Every run into a capacitive load has a maximum step of 10 ps, and the pad leaks 1 Gohm to ground beside the load, which the behavioural deck's operating point needs.
 
@@ -661,17 +661,17 @@ Figures
      - meaning
      - bound
    * - median_error_pct
-     - the median of the errors of the sink current, the source current and the delay of each edge into each load, each |model - kit| over the kit's value in %
+     - the median of the errors of the sink current, the source current and the delay of each edge into each load. An error is the magnitude of the model's difference from the kit's value over the kit's value, in %.
      - 25
    * - worst_error_pct
      - the largest of those errors
      - reported only
-   * - current_median_error_pct
-     - the median of the two current errors
-     - reported only
+   * - current_worst_error_pct
+     - the worse of the two current errors (project rows CELL_kit_current)
+     - 25
    * - delay_median_error_pct
-     - the median of the delay errors
-     - reported only
+     - the median of the delay errors (project rows CELL_kit_delay)
+     - 25
    * - direct_current_error_pct
      - the worse of the model's sink and source current against a DC point of the kit pad at the same bias, in %
      - reported only
@@ -679,7 +679,7 @@ Figures
      - the worst of the model's delays into the smallest and the largest load against runs of the kit pad into them, in %
      - reported only
 
-The direct runs check one point of each kind of figure against a second simulation, the currents as DC points and the delays as transients of the kit pad with the same c2p ramp in ``decks/load.sp``. They also make the bench read $SIGNOFF_NETLIST. The bench writes a text report per cell and column to ``build/kit/`` with every point, the median, the worst point and the direct checks. test_agreement checks the delay of a linear model into 10 pF against R C ln 2 and holds the Out16mA model at typ and max to the kit pad at the largest load within 3%, where its rising and falling delays differ by more than 6%.
+The median of 14 points hardly moves with the two currents, so the project rows CELL_kit_current and CELL_kit_delay bound each half of the comparison at the specification's 25% too. Design review finding R90 gives the case. The direct runs check one point of each kind of figure against a second simulation, the currents as DC points and the delays as transients of the kit pad with the same c2p ramp in ``decks/load.sp``. They also make the bench read $SIGNOFF_NETLIST. The bench writes a text report per cell and column to ``build/kit/`` with every point, the median, the worst point and the direct checks. test_agreement checks the delay of a linear model into 10 pF against R C ln 2 and holds the Out16mA model at typ and max to the kit pad at the largest load within 3%, where its rising and falling delays differ by more than 6%.
 
 Sign-off
 --------

@@ -165,6 +165,8 @@ The goal of a training set at most half of the CPU time of b8e02f7 is met with 0
 
 The whole .ci/run took 1578 s at b8e02f7 on cores 2 and 3 and 860 s at 04bb834 on cores 0 and 1, each from a clean clone with an empty HOME while other runs used other cores. Its build took 1101 s and 349 s, its tests 105 s and 214 s, and the sign-off's spec check 274 s and 202 s. The goal of .ci/run within 40 minutes on 2 cores is met. The tests grew by test_windows, which runs every capture of each driver at min and max at a 2 ps maximum step over 20 ns.
 
+At 5e0e5f7, which adds the kit benches, .ci/run took 1492 s on cores 0 and 1 from a clean clone with an empty HOME, while tests and a reviewer's runs used cores 2 to 7 for part of that time. Its build took 551 s, its tests 354 s, the sign-off's spec check 389 s and the fault entries 85 s. The build's ngspice workers spent 947 CPU s on the same 1896 runs that took 633 CPU s at abd221c, with no change to the build between the two commits, so a run took half again as much CPU time in this session as in that of abd221c. The 15 runs of the kit benches took 91 s in all, from the first file that each wrote to its last, within the plan's budget of 4 minutes on 2 cores.
+
 The fits use 60 CPU s in 37 s on 2 workers, within the goal of their wall time times the number of workers. Their worker processes start with OPENBLAS_NUM_THREADS, OMP_NUM_THREADS and MKL_NUM_THREADS set to 1. The effect shows where the cores outnumber the workers. ``inbisfit build --jobs 2`` from a warm cache on cores 4 to 7 spent 201 CPU s fitting at b8e02f7, in a build of 74 s, and 64 CPU s in 38 s at abd221c, in a build of 41 s.
 
 Model command

@@ -115,7 +115,8 @@ def timing(library, cell, condition):
     for sense in ("rise", "fall"):
         lower = library.threshold(f"slew_lower_threshold_pct_{sense}")
         upper = library.threshold(f"slew_upper_threshold_pct_{sense}")
-        slews.add(round((upper - lower) / 100 * measure.EDGE_LENGTH * library.threshold("slew_derate_from_library")
+        # Liberty's slew index times the derate is the time between the slew thresholds
+        slews.add(round((upper - lower) / 100 * measure.EDGE_LENGTH / library.threshold("slew_derate_from_library")
                         / time_unit, 9))
     if len(slews) != 1:
         raise AgreementError(f"{library.path.name}: the slew thresholds of rising and falling inputs differ")

@@ -3,7 +3,7 @@ import re
 from pathlib import Path
 
 HEADINGS = {"sink": "Sink-current", "source": "Source-current"}
-CURRENT = re.compile(r"(-?[0-9]+(?:\.[0-9]+)?) mA")
+CURRENT = re.compile(r"([0-9]+(?:\.[0-9]+)?) mA")
 
 
 class DocumentError(ValueError):

@@ -144,6 +144,8 @@ def _numbers(text, what):
         raise LibertyError(f"{what} holds {text!r}, not numbers") from None
     if not values:
         raise LibertyError(f"{what} is empty")
+    if not np.all(np.isfinite(values)):
+        raise LibertyError(f"{what} holds {text!r}, not finite numbers")
     return values
 
 
@@ -224,8 +226,8 @@ class Library:
         return {group.arguments[0]: group for group in self.top.children("lu_table_template")}
 
     def delays(self, cell, output="pad", related="c2p"):
-        """The cell_rise and cell_fall tables of the cell's combinational arc from related to output, as rising and
-        falling."""
+        """The cell_rise and cell_fall tables of the cell's positive unate combinational arc from related to output,
+        as rising and falling."""
         pin = self.top.child("cell", cell).child("pin", output)
         arcs = [timing for timing in pin.children("timing")
                 if timing.attributes.get("related_pin") == related
@@ -233,6 +235,10 @@ class Library:
         if len(arcs) != 1:
             raise LibertyError(f"{self.path.name}: {cell} has {len(arcs)} combinational arcs from {related} to "
                                f"{output}")
+        # pair cell_rise with a rising input
+        sense = arcs[0].attributes.get("timing_sense")
+        if sense != "positive_unate":
+            raise LibertyError(f"{self.path.name}: the arc of {cell} from {related} is {sense}, not positive_unate")
         templates = self.templates()
         found = {}
         for edge, kind in (("rising", "cell_rise"), ("falling", "cell_fall")):

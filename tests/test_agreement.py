@@ -83,6 +83,43 @@ def test_thresholds_other_than_half(cases):
     assert found.slew == pytest.approx(0.6 * measure.EDGE_LENGTH / NS)
 
 
+def changed(cases, *pairs):
+    text = (cases / "driver.lib").read_text()
+    for old, new in pairs:
+        assert old in text
+        text = text.replace(old, new)
+    return liberty.Library(cases / "driver.lib", liberty.parse(text))
+
+
+def test_a_derated_slew(cases):
+    # thresholds of 30 and 70% with a derate of 0.5 index the same slews as 10 and 90% with none
+    pairs = [(f"slew_{end}_threshold_pct_{sense} : {old};", f"slew_{end}_threshold_pct_{sense} : {new};")
+             for end, old, new in (("lower", 10, 30), ("upper", 90, 70)) for sense in ("rise", "fall")]
+    pairs.append(("slew_derate_from_library : 1;", "slew_derate_from_library : 0.5;"))
+    found = agreement.timing(changed(cases, *pairs), "driver", TYP)
+    assert found.slew == pytest.approx(0.8 * measure.EDGE_LENGTH / NS)
+
+
+@pytest.mark.parametrize("upper, differ", [("90.00001", True), ("90.0000001", False)])
+def test_slews_of_the_two_edges_just_apart(cases, upper, differ):
+    library = changed(cases, ("slew_upper_threshold_pct_fall : 90;", f"slew_upper_threshold_pct_fall : {upper};"))
+    if differ:
+        with pytest.raises(AgreementError, match="differ"):
+            agreement.timing(library, "driver", TYP)
+    else:
+        assert agreement.timing(library, "driver", TYP).slew == pytest.approx(0.08)
+
+
+@pytest.mark.parametrize("iovdd, fails", [("3.300002", True), ("3.3000005", False)])
+def test_a_rail_just_off_the_condition(cases, iovdd, fails):
+    library = changed(cases, ("voltage_map (iovdd, 3.3);", f"voltage_map (iovdd, {iovdd});"))
+    if fails:
+        with pytest.raises(AgreementError, match="rails"):
+            agreement.timing(library, "driver", TYP)
+    else:
+        assert agreement.timing(library, "driver", TYP).level["rising"] == pytest.approx(float(iovdd) / 2)
+
+
 @pytest.mark.parametrize("old, new, message", [
     ("slew_upper_threshold_pct_fall : 90;", "slew_upper_threshold_pct_fall : 80;", "differ"),
     ('time_unit : "1ns";', 'time_unit : "1fortnight";', "units"),
@@ -138,6 +175,28 @@ def test_played_back_delay_against_a_hand_calculation(kit, tmp_path):
     # v = Vcc exp(-t / RC) crosses half of Vcc at RC ln 2, with RC of 40 ohm rising and 30 ohm falling into 13 pF
     assert found["rising"] == pytest.approx(40.0 * 13 * PF * np.log(2), rel=0.01)
     assert found["falling"] == pytest.approx(30.0 * 13 * PF * np.log(2), rel=0.01)
+
+
+@pytest.mark.ngspice
+def test_windows_hold_the_latest_crossing_with_its_margin(kit, tmp_path):
+    jobs, windows = [], []
+    for cell in kits.CELLS.values():
+        if not cell.output:
+            continue
+        condition = kits.column_conditions()["min"]
+        model = read_model((MODELS / f"{cell.name.lower()}.ibs").read_text())
+        library = liberty.library_for(kit.liberty, condition)
+        found = agreement.timing(library, cell.name, condition)
+        load = agreement.CapacitiveLoad(found.loads[-1])
+        edges = playback.switchings(cell, model, "min")
+        jobs += agreement.model_jobs(cell, model, "min", edges, [load])
+        windows += [(cell, found, edge) for edge in playback.EDGES]
+    results = Pool(kit, tmp_path / "run", jobs=2, cache=tmp_path / "cache").map(jobs)
+    for (cell, found, edge), result in zip(windows, results):
+        crossing = agreement.delay(result[0], found, edge, cell.name) + found.start[edge]
+        latest = crossing - (measure.EDGE_MIDDLE - measure.LEAD)
+        print(f"{cell.name} {edge}: {latest * 1e9:.3f} ns of {measure.window(cell, 'load') * 1e9:.1f} ns")
+        assert 1.5 * latest <= measure.window(cell, "load")
 
 
 @pytest.mark.ngspice

@@ -9,18 +9,28 @@ from inbisfit.ibis import read
 MODELS = Path(__file__).resolve().parents[1] / "models"
 DRIVERS = [cell for cell in kits.CELLS.values() if cell.output]
 TABLE = ('<h1 id="Sink-current">Sink current</h1><table><thead><tr><th></th><th><em>NOM</em></th>'
-         '<th><em>SLOW</em></th></tr></thead><tbody><tr><td><em>pad</em></td><td>16.0 mA</td><td>9.3 mA</td></tr>'
+         '<th><em>SLOW</em></th></tr></thead><tbody><tr><td><em>pad</em></td><td>12.5 mA</td><td>7.5 mA</td></tr>'
          '</tbody></table>')
+SOURCE = TABLE.replace("Sink-current", "Source-current").replace("12.5 mA", "11.0 mA").replace("7.5 mA", "6.5 mA")
 
 
 def test_a_table_of_the_document_form():
-    assert drive.table(TABLE, "Sink-current") == {"pad": {"NOM": pytest.approx(16e-3), "SLOW": pytest.approx(9.3e-3)}}
+    assert drive.table(TABLE, "Sink-current") == {"pad": {"NOM": pytest.approx(12.5e-3), "SLOW": pytest.approx(7.5e-3)}}
+
+
+def test_each_kind_from_its_own_heading(tmp_path):
+    for text in (TABLE + SOURCE, SOURCE + TABLE):
+        (tmp_path / "document.html").write_text(text)
+        tables = drive.read(tmp_path / "document.html")
+        assert drive.current(tables, "sink", "pad", "NOM") == pytest.approx(12.5e-3)
+        assert drive.current(tables, "source", "pad", "SLOW") == pytest.approx(6.5e-3)
 
 
 @pytest.mark.parametrize("old, new, message", [
-    ("16.0 mA", "16.0 A", "not a current in mA"),
-    ("16.0 mA", "", "not a current in mA"),
-    ("<td>9.3 mA</td>", "", "has 2 cells for 3 headings"),
+    ("12.5 mA", "12.5 A", "not a current in mA"),
+    ("12.5 mA", "", "not a current in mA"),
+    ("12.5 mA", "-12.5 mA", "not a current in mA"),
+    ("<td>7.5 mA</td>", "", "has 2 cells for 3 headings"),
     ("<th><em>SLOW</em></th>", "<th><em>NOM</em></th>", "distinct conditions"),
     ("<em>pad</em>", "", "names no cell"),
     ("</table>", "", "no table follows"),
@@ -45,18 +55,19 @@ def test_a_missing_heading_or_file_fails(tmp_path):
 
 def test_a_condition_or_cell_the_document_lacks_fails():
     tables = {"sink": drive.table(TABLE, "Sink-current")}
-    assert drive.current(tables, "sink", "pad", "SLOW") == pytest.approx(9.3e-3)
+    assert drive.current(tables, "sink", "pad", "SLOW") == pytest.approx(7.5e-3)
     for kind, cell, condition in (("sink", "pad", "FAST"), ("sink", "other", "NOM"), ("source", "pad", "NOM")):
         with pytest.raises(DocumentError, match="gives no"):
             drive.current(tables, kind, cell, condition)
 
 
-def test_the_kit_document_names_every_driver_at_the_three_conditions(kit):
+def test_the_document_conditions_follow_the_drive_order_of_the_columns(kit):
     tables = drive.read(kit.document)
     for cell in DRIVERS:
         for kind in ("sink", "source"):
-            for condition in agreement.DOCUMENT_CONDITIONS.values():
-                assert drive.current(tables, kind, cell.name, condition) > 0
+            low, typical, high = (drive.current(tables, kind, cell.name, agreement.DOCUMENT_CONDITIONS[column])
+                                  for column in ("min", "typ", "max"))
+            assert 0 < low < typical < high
 
 
 @pytest.mark.parametrize("cell", DRIVERS, ids=lambda cell: cell.short)

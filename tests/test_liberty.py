@@ -89,6 +89,10 @@ def garbled(cases, old, new):
     ("nom_voltage : 1.2;", "nom_voltage : 1.2 1.3;", "expected ';'"),
     ("nom_voltage : 1.2;", "nom_voltage : ;", "has no value"),
     ('index_1 ("0.02, 0.1, 0.5");\n    index_2', 'index_1 ("0.1, 0.02, 0.5");\n    index_2', "does not rise"),
+    ('index_2 ("1, 4, 10");\n  }', 'index_2 ("1, 4, inf");\n  }', "not finite"),
+    ('"1.2, 2.3, 4.9", \\', '"1.2, nan, 4.9", \\', "not finite"),
+    ("timing_sense : positive_unate;", "timing_sense : negative_unate;", "not positive_unate"),
+    ("timing_sense : positive_unate;", "", "not positive_unate"),
 ])
 def test_a_garbled_file_fails(cases, old, new, message):
     with pytest.raises(LibertyError, match=message):
@@ -124,6 +128,17 @@ def test_the_library_at_a_condition(cases, tmp_path):
     shutil.copy(cases / "driver.lib", tmp_path / "again.lib")
     with pytest.raises(LibertyError, match="2 Liberty files"):
         liberty.library_for(tmp_path, TYP)
+
+
+@pytest.mark.parametrize("iovdd, matches", [("3.300002", 0), ("3.2999995", 1)])
+def test_a_supply_just_off_the_condition(cases, tmp_path, iovdd, matches):
+    text = (cases / "driver.lib").read_text()
+    (tmp_path / "driver.lib").write_text(text.replace("voltage_map (iovdd, 3.3);", f"voltage_map (iovdd, {iovdd});"))
+    if matches:
+        assert liberty.library_for(tmp_path, TYP).voltage("iovdd") == float(iovdd)
+    else:
+        with pytest.raises(LibertyError, match="0 Liberty files"):
+            liberty.library_for(tmp_path, TYP)
 
 
 def test_an_empty_folder_fails(tmp_path):
