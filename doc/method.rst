@@ -647,9 +647,9 @@ The model's sink current is the total current of its low state at the pad voltag
 Delays
 ~~~~~~
 
-The played-back model drives each load of the Liberty table of its cell, a capacitor from the pad to ground, on both edges, with the behavioural deck of section Playback. The delay runs from the instant at which the c2p ramp crosses the library's input threshold to the pad's first crossing of the output threshold. Each threshold is a share of the rails of its pin, which the voltage_map of the pin's related power and ground pins gives, because the files' output_voltage groups give 3.3 V at every condition. The kit's delay is the table of cell_rise or cell_fall of the positive unate arc from c2p, read at the slew of the benches' c2p ramp, its time between the library's slew thresholds divided by slew_derate_from_library. The ramp of 100 ps thus has a slew of 0.08 ns, which lies between the tables' first two slews. A threshold that a run does not reach within its window fails the bench.
+The played-back model drives each load of the Liberty table of its cell, a capacitor from the pad to ground, on both edges, with the behavioural deck of section Playback. The delay runs from the instant at which the c2p ramp crosses the library's input threshold to the pad's first crossing of the output threshold. Each threshold is a share of the rails of its pin, which the voltage_map of the pin's related power and ground pins gives, because the files' output_voltage groups give 3.3 V at every condition. The kit's delay is the table of cell_rise or cell_fall of the positive unate arc from c2p, read at the slew of the benches' c2p ramp, its time between the library's slew thresholds divided by slew_derate_from_library. With the kit's slew thresholds of 10 and 90% and a derate of 1, the ramp of 100 ps has a slew of 0.08 ns, which lies between the tables' first two slews. A threshold that a run does not reach within its window fails the bench.
 
-A run into a capacitive load lasts 0.5 ns plus the cell's window of that kind, 1,400 steps of 10 ps for Out4mA, 1,000 for Out30mA, 800 for Out16mA and 700 for TriOut16mA and InOut30mA. Each window holds the latest crossing at min, the kit pad's or the model's into the largest load of the cell's table, with half of that time again as a margin. The latest were 8.31 ns after the stimulus for Out4mA, 5.64 ns for Out30mA, 4.78 ns for Out16mA, 4.04 ns for TriOut16mA and 3.89 ns for InOut30mA. Every run into a capacitive load has a maximum step of 10 ps, and the pad leaks 1 Gohm to ground beside the load, which the behavioural deck's operating point needs.
+A run into a capacitive load lasts 0.5 ns plus the cell's window of that kind, 1,400 steps of 10 ps for Out4mA, 1,000 for Out30mA, 800 for Out16mA and 700 for TriOut16mA and InOut30mA. Each window, counted from the start of the waveform tables 0.5 ns before the stimulus, holds the latest crossing at min, the kit pad's or the model's into the largest load of the cell's table, with half of that time again as a margin. In the kit benches of .ci/run at 5e0e5f7 the latest were 8.31 ns after the stimulus for Out4mA, 5.64 ns for Out30mA, 4.78 ns for Out16mA, 4.04 ns for TriOut16mA and 3.89 ns for InOut30mA. Every run into a capacitive load has a maximum step of 10 ps, and the pad leaks 1 Gohm to ground beside the load, which the behavioural deck's operating point needs.
 
 Figures
 ~~~~~~~
