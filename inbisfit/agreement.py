@@ -80,13 +80,16 @@ def currents(model, column):
 @dataclass(frozen=True)
 class Timing:
     """What the Liberty file says of its delays: the input slew of the c2p ramp, the instant at which c2p crosses
-    its input threshold and the pad level that ends the delay, per edge of the pad, and the table of each edge."""
+    its input threshold and the pad level that ends the delay, per edge of the pad, the table of each edge, the
+    table's loads in F, and the units in s and F of its values and loads."""
 
     slew: float
     start: dict
     level: dict
     tables: dict
     loads: tuple
+    time_unit: float
+    load_unit: float
 
 
 def rails(library, cell, pin):
@@ -130,14 +133,13 @@ def timing(library, cell, condition):
     loads = tables["rising"].index_2 if tables["rising"].variables[1] == liberty.LOAD else tables["rising"].index_1
     if tables["falling"].index_2 != tables["rising"].index_2 or tables["falling"].index_1 != tables["rising"].index_1:
         raise AgreementError(f"{library.path.name}: the rising and falling tables of {cell} have different indices")
-    scaled = {edge: (table, time_unit, load_unit) for edge, table in tables.items()}
-    return Timing(slews.pop(), start, level, scaled, tuple(value * load_unit for value in loads))
+    return Timing(slews.pop(), start, level, tables, tuple(value * load_unit for value in loads), time_unit, load_unit)
 
 
 def kit_delay(timing, edge, capacitance):
     """The Liberty delay of one edge into a load in F at the benches' input slew, in s."""
-    table, time_unit, load_unit = timing.tables[edge]
-    return table.at(**{liberty.SLEW: timing.slew, liberty.LOAD: capacitance / load_unit}) * time_unit
+    at = {liberty.SLEW: timing.slew, liberty.LOAD: capacitance / timing.load_unit}
+    return timing.tables[edge].at(**at) * timing.time_unit
 
 
 def analysis(cell):

@@ -170,7 +170,7 @@ def test_played_back_delay_against_a_hand_calculation(kit, tmp_path):
     jobs = agreement.model_jobs(cell, model, "typ", edges, [load])
     results = Pool(kit, tmp_path / "run", jobs=2, cache=tmp_path / "cache").map(jobs)
     timing = agreement.Timing(0.08, {"rising": measure.EDGE_MIDDLE, "falling": measure.EDGE_MIDDLE},
-                              {"rising": 1.65, "falling": 1.65}, {}, (load.capacitance,))
+                              {"rising": 1.65, "falling": 1.65}, {}, (load.capacitance,), NS, PF)
     found = {edge: agreement.delay(result[0], timing, edge, edge) for edge, result in zip(playback.EDGES, results)}
     # v = Vcc exp(-t / RC) crosses half of Vcc at RC ln 2, with RC of 40 ohm rising and 30 ohm falling into 13 pF
     assert found["rising"] == pytest.approx(40.0 * 13 * PF * np.log(2), rel=0.01)
