@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-This table records each finding on the plan, the fix and what covers it. The findings R1 to R10 come from the review of the first plan. S1 to S3 are the cases of the second review of the plan, each run here as the shortest simulation that shows it. F1 to F5 come from the review of the changed plan, which took the fix of S1 into the design. R11 to R16 come from the review of the plan after the first landing, and R17 from the review after the six cells. R18 to R21 come from the diode study and from one fresh reviewer's reading of the plan that it changed. R22 to R30 come from building playback and from one fresh reviewer's reading of its changed plan. R31 to R33 come from the review after playback, which timed the build, tried the command line as a new user would and ran the kit pad against the kit's Liberty. R34 to R37 come from building the surrogate, R38 to R54 from one fresh reviewer's reading of its changed plan, and R55 from timing its build in .ci/run. R56 to R60 come from building the model command. R61 to R70 come from the review after the surrogate, which timed the build and its transients, R71 to R73 from setting the windows and timing the build, and R74 to R84 from one fresh reviewer's reading of the changed plan. R85 to R89 come from building the comparison with the kit's tables, and R90 to R93 from one fresh reviewer's reading of that change.
+This table records each finding on the plan, the fix and what covers it. The findings R1 to R10 come from the review of the first plan. S1 to S3 are the cases of the second review of the plan, each run here as the shortest simulation that shows it. F1 to F5 come from the review of the changed plan, which took the fix of S1 into the design. R11 to R16 come from the review of the plan after the first landing, and R17 from the review after the six cells. R18 to R21 come from the diode study and from one fresh reviewer's reading of the plan that it changed. R22 to R30 come from building playback and from one fresh reviewer's reading of its changed plan. R31 to R33 come from the review after playback, which timed the build, tried the command line as a new user would and ran the kit pad against the kit's Liberty. R34 to R37 come from building the surrogate, R38 to R54 from one fresh reviewer's reading of its changed plan, and R55 from timing its build in .ci/run. R56 to R60 come from building the model command. R61 to R70 come from the review after the surrogate, which timed the build and its transients, R71 to R73 from setting the windows and timing the build, and R74 to R84 from one fresh reviewer's reading of the changed plan. R85 to R89 come from building the comparison with the kit's tables, and R90 to R93 from one fresh reviewer's reading of that change. R94 to R102 come from one fresh reviewer's reading of the timed paths.
 
 A finding is covered when its test or run exists and passes. An open finding names the part whose build covers it and stands on ``signoff/pending`` until then.
 
@@ -155,7 +155,7 @@ Review after the first landing
      - The plan had no timed path, so the specification's bound over whole paths had no row, and a driver model that is wrong only into a receiver passed.
      - high
      - The path bench times each driver through a 50 ohm, 2 ns line into the In pad, models against transistors, at typ, min and max. The locked rows are CELL_path_time.
-     - Open. The five path rows stand on the pending list until the path benches exist.
+     - Covered by the path benches path_CELL and test_path. The five path rows left the pending list.
    * - R13
      - The locked pending list allowed only sg13g2_io rows, so unbuilt cells, faults, studies and stretch rows were listed as 'tool:' rows, although signoff was not wrong.
      - medium
@@ -165,12 +165,12 @@ Review after the first landing
      - With a kit pad on its far end, the T element stops with "timestep too small" in 6 of 18 path runs and in the In pad's playback deck.
      - high
      - Every lossless line that ends in a kit pad is LTRA with r = g = 0.
-     - Covered for playback, whose lines are all LTRA and whose input pad runs complete at every corner (R22). With the playback stimulus, a 50 ohm source into the line, the T element completed the input pad's six runs too. Open for the path benches. The test deck of R11 already uses LTRA.
+     - Covered for playback, whose lines are all LTRA and whose input pad runs complete at every corner (R22). With the playback stimulus, a 50 ohm source into the line, the T element completed the input pad's six runs too. Covered for the path benches, whose line is LTRA in both paths (test_path, test_decks_hold_a_lossless_ltra_line_and_no_multiplier) and whose 30 transistor runs complete their windows in every sign-off, where a run that ends early fails the bench (test_run_that_ends_before_its_window_fails). The test deck of R11 uses LTRA too.
    * - R15
      - The In pad has no hysteresis, and on a reflecting line a far-end plateau close to the threshold makes the path delay ill-conditioned. Out4mA at max rising has its first plateau 8.3 mV above the threshold, so a model 8.3 mV low crosses a round trip later.
      - high
      - Where a plateau of the transistor path lies within 5% of the step of the threshold, the path is timed at the midpoint of the edge that crosses it, and the margin and the model's plateau error are reported.
-     - Open until the path benches exist.
+     - Covered by test_path, whose synthetic staircase of Out4mA's first step at max has its plateau 1.2% of the step past the threshold and a model plateau 8.3 mV short (test_model_plateau_just_short_of_the_threshold_is_timed_at_the_edge), and which tries plateaus 4.99% and 5.01% of the step past and short of the threshold on both edges. The path bench moves Out4mA at max rising to the midpoint of its first edge.
    * - R16
      - A test of R11 that forbids every stepping message fails at ss, 125 C, where Out4mA alone needs dynamic gmin stepping, which then completes.
      - low
@@ -685,3 +685,63 @@ R85 to R89 were found while the kit benches were built, from runs of the sample 
      - low
      - Cases just inside and just past each limit.
      - test_liberty (test_a_supply_just_off_the_condition), test_agreement (test_a_rail_just_off_the_condition, test_slews_of_the_two_edges_just_apart and test_windows_hold_the_latest_crossing_with_its_margin).
+
+Review of the timed paths
+-------------------------
+
+R94 to R102 come from one fresh reviewer, who read the path bench with its requirements, ran all 15 driver columns through both paths with the sample models, and ran the shortest case that shows each finding on the code before its fixes. The ten patches of R97 were then applied to copies of the fixed code, and test_path fails on each.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 27 25
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - R94
+     - Where the timing level moved to an edge's midpoint, nothing asked the model to reach the threshold. A transistor staircase with its first plateau 6.2 mV past the threshold, against a model that stalls 5 mV short of it, gave an error of 0.06% on both edges and passed.
+     - high
+     - The model path must cross the threshold within its window too. The delays of both paths to the threshold are reported, and the model's crossing of it counts toward the last crossing.
+     - test_path (test_model_that_never_reaches_the_threshold_fails_on_a_moved_edge and test_model_plateau_just_short_of_the_threshold_is_timed_at_the_edge).
+   * - R95
+     - The margin was taken from a plateau's lowest and highest voltages, which include the tail of the edge that arrives into it. Out4mA at max rising had a margin of 0%, and three falling edges at min whose plateau levels lie 10.8% (Out4mA), 5.11% (Out16mA) and 5.10% (TriOut16mA) of the step past Vinl were timed at an edge's midpoint instead of at Vinl.
+     - medium
+     - The margin is taken from the plateau's level, its median.
+     - test_path (test_margin_is_taken_from_the_level_of_a_plateau_with_an_arriving_tail, with exponential tails and plateaus 4.99%, 5.01% and 8% past the threshold).
+   * - R96
+     - A first plateau that creeps from 0.60 to 0.64 V over its round trip crosses a threshold of 0.625 V at 4.04 ns. A flat model at 0.61 V crosses it at 5.50 ns, 36% late, but both were timed at the next edge's midpoint and the error was 0.106%.
+     - medium
+     - Where the threshold lies within the voltages of a plateau whose level lies short of it, and the level is to move, the bench fails.
+     - test_path (test_far_end_that_creeps_across_the_threshold_fails).
+   * - R97
+     - Every synthetic plateau was exactly flat and every margin case had its plateau past the threshold. test_path passed with the edge into the nearest plateau always taken, with the receiver delay taken from the timing level, without the check of the midpoint, with the margin from the plateau's extremes, and without the model's crossing of the threshold.
+     - medium
+     - Cases of a plateau short of the threshold, of the receiver delay on a moved edge, of a midpoint within the margin, of tailed plateaus and of the initial level nearest the threshold.
+     - test_path. Each of ten patches of inbisfit/path.py, the five above, Vinl and Vinh exchanged, the error doubled, the initial level taken as the nearest plateau, the plateau error unsigned and the creep check removed, fails it on a copy.
+   * - R98
+     - The margin and the plateau error were positive above the threshold, which is past it on a rising edge and short of it on a falling one.
+     - low
+     - Both are signed in the edge's sense, so that their sum is the model plateau's own margin.
+     - test_path (test_plateau_within_the_margin_moves_the_timing_level and test_model_plateau_just_short_of_the_threshold_is_timed_at_the_edge on both edges).
+   * - R99
+     - The plateau nearest the threshold was often the initial level, whose plateau error of 0 said nothing about the model.
+     - low
+     - The nearest plateau is taken after the initial level.
+     - test_path (test_margin_is_never_taken_from_the_initial_level).
+   * - R100
+     - Out4mA at max rising rests 7 mV past Vinh for 3.5 ns while p2c stays low, and its far end falls back under Vinh before the next step, so the receiver delay from the first crossing is the time to the next step.
+     - low
+     - Each edge counts the transistor far end's crossings of the threshold, and the method manual says that the receiver delay runs from the first. The delay itself stays ill-conditioned on such an edge and is reported only.
+     - test_path (test_far_end_that_comes_back_over_the_threshold_is_counted).
+   * - R101
+     - No check held the path windows to their margin over the latest crossing.
+     - low
+     - A test runs each driver at min with the sample models and asks that the window after the stimulus hold half again of the latest crossing.
+     - test_path (test_windows_hold_the_latest_crossing_at_min_with_half_again).
+   * - R102
+     - The printed delay of a moved edge is not the delay to the threshold, and the 10% bound includes the 2 ns line, so on the strong drivers at max it is about 30% of the driver's own delay.
+     - low
+     - The delays of both paths to the threshold and the error without the line are reported.
+     - test_path (test_delays_and_receiver_delay_against_a_hand_calculation and test_plateau_within_the_margin_moves_the_timing_level).

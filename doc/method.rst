@@ -114,7 +114,7 @@ A job is one deck of one cell at one process corner. The worker loads the deck o
 Transient windows
 ~~~~~~~~~~~~~~~~~
 
-Each kind of transient of each cell has its own window, a count of 10 ps print steps after the start of the waveform tables, which lies 0.5 ns before the 50% point of the stimulus. Each window is set at ss, 3.0 V and 125 C, the condition of the domain where the pad moves longest. A capture ends where the pad has settled into the 50 ohm fixtures, with a margin of 2.0 to 3.4 ns after its last movement, chosen by hand. The open line and the playback loads keep the window that the open line's staircase needs. The runs into the capacitive loads of section Kit tables are judged at a crossing, so their windows hold that crossing and not the settling.
+Each kind of transient of each cell has its own window, a count of 10 ps print steps after the start of the waveform tables, which lies 0.5 ns before the 50% point of the stimulus. Each window is set at ss, 3.0 V and 125 C, the condition of the domain where the pad moves longest. A capture ends where the pad has settled into the 50 ohm fixtures, with a margin of 2.0 to 3.4 ns after its last movement, chosen by hand. The open line and the playback loads keep the window that the open line's staircase needs. The runs into the capacitive loads of section Kit tables and the paths of section Timed paths are judged at a crossing, so their windows hold that crossing and not the settling.
 
 .. list-table::
    :header-rows: 1
@@ -605,6 +605,106 @@ Figures
 
 The bound of crossing_error_ratio is the specification's and includes the line's delay, which no model error changes. line_free_crossing_error_ratio shows the difference against the driver's own delay. swing_crossing_error_ratio times a weak pad on the open line where a receiver would switch, several round trips after its first step. The bench prints each case's crossing_error_ratio and voltage_error_pct_of_step under the names LOAD_EDGE_crossing_error_ratio and LOAD_EDGE_voltage_error_pct_of_step too. A far end that starts past its threshold or never crosses it fails the bench. The bench writes a text report and a PNG per cell and column to ``build/playback/``. The report gives each case with its thresholds, delays, ratios and voltage errors in % and mV, the range of Ku and Kd of each edge, and a histogram of the voltage error at each end, sampled every 10 ps. The PNG shows the histograms. Neither is committed.
 
+Timed paths
+-----------
+
+A board engineer times a net from the driver's input to the receiver's threshold, so each driver is also judged over a whole path into the In pad. ``inbisfit/path.py`` builds and times both paths, and the sign-off bench path_CELL calls it for the five drivers at the typ, min and max corners, with the driver's and the In pad's written columns of that corner.
+
+Decks
+~~~~~
+
+.. list-table::
+   :header-rows: 1
+
+   * - path
+     - driver
+     - line
+     - receiver
+   * - transistor
+     - the kit pad in ``decks/path.sp``, with the c2p ramp of the captures and c2p_en at vdd
+     - a lossless 50 ohm LTRA line of 2 ns from the driver's pad
+     - the kit's sg13g2_IOPadIn with its pad on the far end and its p2c loaded with 10 fF, as in the threshold sweeps
+   * - model
+     - the driver model in ``decks/model.sp``, as in section Playback
+     - the same line
+     - the In pad's written model, C_comp and a B source of both clamps as pwl() functions, on the far end
+
+Nothing else loads the far end. The line is LTRA with r = g = 0 and every run has the maximum step of 15 ps of playback, because the T element stops with "timestep too small" in 6 of 18 transistor path runs (finding R14 of the design review). The transistor path includes the diode copy, ``.global sub!``, $SIGNOFF_HEADER and $SIGNOFF_NETLIST as every bench does. The driver's and the receiver's columns must lie at the same supply.
+
+Each run lasts 0.5 ns plus the cell's path window. The window holds the latest crossing that either path is timed by, with half of it again as a margin after the stimulus. That crossing is p2c's on the falling edge at min for every driver. test_path runs each driver at min with the sample models and checks that the window holds half again of its latest crossing. A transistor or model run that ends before its window fails the bench.
+
+.. list-table::
+   :header-rows: 1
+
+   * - cell
+     - path window
+   * - Out4mA
+     - 8,400 steps
+   * - Out16mA and TriOut16mA
+     - 2,700 steps
+   * - Out30mA and InOut30mA
+     - 1,700 steps
+
+Timing
+~~~~~~
+
+The path delay runs from the 50% point of the c2p stimulus to the far end's first crossing of the timing level in the edge's sense. The timing level is the In model's Vinh on a rising edge and its Vinl on a falling edge, both from the corner's column. The same level times both paths. The error of an edge is the difference of the model path's delay from the transistor path's, in % of the transistor path's delay.
+
+The In pad has no hysteresis, and on the reflecting line the far end climbs in steps one round trip of 4 ns apart. Where the threshold lies close to a plateau, a model plateau a few mV off crosses a whole round trip early or late. The plateaus of the transistor path's far end are found as in section Playback, and the first step runs from the initial plateau to the next. Where the level of a plateau lies within 5% of the first step of the threshold, the timing level moves to the midpoint of the edge that carries the far end across the threshold. That edge runs from the last plateau whose level lies short of the threshold to the first plateau whose level reaches or passes it.
+
+The margin is taken from a plateau's level, its median, and not from its lowest and highest voltages as in playback, because those include the tail of the edge that arrives into the plateau. The design review gives the cases under R95.
+
+The bench fails where it can't time an edge on a well-conditioned level.
+
+* The far end takes its first step against the edge's sense.
+* The far end creeps across the threshold within a plateau whose level lies short of it, because no edge carries it across there and the next edge's midpoint would hide a model that stays short of the threshold for a round trip.
+* The midpoint of the carrying edge lies itself within the margin of a plateau.
+* No plateau lies past the threshold.
+* The transistor path crosses its timing level within the line's delay of 2 ns.
+
+Each edge reports the margin, how far the level of the transistor plateau nearest the threshold, after the initial level, lies past it in the edge's sense. It reports the model's plateau error too, how far the model's far end lies past the transistor's over that plateau in the edge's sense, as a median. Both are in % of the first step, and their sum is the model plateau's own margin. The delays to the threshold itself are reported for both paths, because a moved edge is timed before or after the far end reaches the threshold. The model path must reach the threshold within the window too.
+
+Beside the path, each edge reports the In pad's own delay, from the transistor far end's first crossing of the threshold to p2c's first crossing of half of vdd, because IBIS holds none and a user needs it to close timing. On a staircase the far end may rest on a plateau just past the threshold, where the In pad switches slowly, and the far end may come back over the threshold before p2c switches. Each edge therefore counts the transistor far end's crossings of the threshold in either sense, and a count above one means that the In pad's delay runs from the first of them.
+
+Figures
+~~~~~~~
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - meaning
+     - bound
+   * - delay_error_pct
+     - the worse of the rising and falling errors
+     - 10
+   * - EDGE_delay_error_pct
+     - the error of one edge
+     - reported only
+   * - EDGE_line_free_delay_error_pct
+     - the same difference in % of the transistor path's delay less the line's 2 ns
+     - reported only
+   * - EDGE_delay_ns and EDGE_model_delay_ns
+     - the transistor and the model path's delays
+     - reported only
+   * - EDGE_threshold_delay_ns and EDGE_model_threshold_delay_ns
+     - the delays of both paths to the threshold itself
+     - reported only
+   * - EDGE_plateau_margin_pct_of_step and EDGE_plateau_error_pct_of_step
+     - the margin and the model's plateau error
+     - reported only
+   * - EDGE_receiver_delay_ps
+     - the In pad's own delay
+     - reported only
+   * - EDGE_threshold_crossings
+     - the transistor far end's crossings of the threshold
+     - reported only
+   * - EDGE_last_crossing_ns
+     - the latest crossing that the edge is timed by, in either path, after the stimulus
+     - reported only
+
+The bound is the specification's and includes the line's delay. The line-free error shows the difference against the driver's own delay. A threshold, a timing level or a p2c level that the far end or p2c never reaches within the window fails the bench, and so does a missing or garbled waveform. The bench writes a text report per cell and column to ``build/path/``, which is not committed.
+
 Kit tables
 ----------
 
@@ -684,7 +784,7 @@ The median of 14 points hardly moves with the two currents, so the project rows 
 Sign-off
 --------
 
-``signoff/sg13g2_io.toml`` includes the locked limits, names the verbatim netlist copy ``build/netlist/sg13g2_io.spi`` and holds three command benches for each of the six cells and a fourth for each of the five drivers, the project's own rows and the planted faults. The bench model_CELL runs ``benches/model.py``, the bench playback_CELL runs ``benches/playback.py``, the bench heldout_CELL runs ``benches/heldout.py`` and the bench kit_CELL runs ``benches/kit.py``, each with the cell's name. Sections Playback, Surrogate and Kit tables give the figures of the second, the third and the fourth. The heldout benches run at the nine held-out corners and the others at the typ, min and max corners. Each bench includes $SIGNOFF_HEADER and $SIGNOFF_NETLIST in its decks, with the diode copy ahead of them, and uses an empty cache under $SIGNOFF_DIR.
+``signoff/sg13g2_io.toml`` includes the locked limits, names the verbatim netlist copy ``build/netlist/sg13g2_io.spi`` and holds three command benches for each of the six cells and two more for each of the five drivers, the project's own rows and the planted faults. The bench model_CELL runs ``benches/model.py``, the bench playback_CELL runs ``benches/playback.py``, the bench heldout_CELL runs ``benches/heldout.py``, the bench kit_CELL runs ``benches/kit.py`` and the bench path_CELL runs ``benches/path.py``, each with the cell's name. Sections Playback, Surrogate, Kit tables and Timed paths give the figures of the last four. The heldout benches run at the nine held-out corners and the others at the typ, min and max corners. Each bench includes $SIGNOFF_HEADER and $SIGNOFF_NETLIST in its decks, with the diode copy ahead of them, and uses an empty cache under $SIGNOFF_DIR.
 
 .. list-table::
    :header-rows: 1

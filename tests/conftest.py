@@ -1,5 +1,7 @@
 import multiprocessing
 import os
+import re
+import subprocess
 from concurrent.futures import ProcessPoolExecutor
 from pathlib import Path
 
@@ -33,3 +35,18 @@ def kit(monkeypatch):
 @pytest.fixture
 def cases():
     return CASES
+
+
+def fresh_run(folder, text, spiceinit=""):
+    """Run a deck in a fresh ngspice -b process with one thread, and return its .meas values and its output."""
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / ".spiceinit").write_text(spiceinit + "\nset num_threads=1\n")
+    (folder / "fresh.sp").write_text(text)
+    done = subprocess.run(["ngspice", "-b", "fresh.sp"], cwd=folder, capture_output=True, text=True)
+    said = done.stdout + done.stderr
+    return {name: float(value) for name, value in re.findall(r"^(\w+)\s*=\s*([-+0-9.eE]+)", said, re.M)}, said
+
+
+@pytest.fixture
+def fresh():
+    return fresh_run

@@ -125,7 +125,8 @@ def test_waveform_that_cannot_be_judged_fails(time, voltage, reason):
 
 @pytest.mark.parametrize("name, kind, steps", [("out4ma", "capture", 500), ("out4ma", "line", 10000),
                                                ("out4ma", "playback", 10000), ("out30ma", "capture", 1000),
-                                               ("in", "playback", 2000)])
+                                               ("in", "playback", 2000), ("out4ma", "path", 8400),
+                                               ("inout30ma", "path", 1700)])
 def test_window_is_its_count_of_print_steps(name, kind, steps):
     cell = kits.cell(name)
     assert measure.window(cell, kind) == pytest.approx(steps * 10e-12, rel=1e-12)
@@ -133,10 +134,12 @@ def test_window_is_its_count_of_print_steps(name, kind, steps):
 
 
 def test_window_of_an_unknown_kind_or_of_no_capture_fails():
-    with pytest.raises(measure.MeasurementError, match="no transient of kind path"):
-        measure.window(kits.cell("out4ma"), "path")
+    with pytest.raises(measure.MeasurementError, match="no transient of kind eye"):
+        measure.window(kits.cell("out4ma"), "eye")
     with pytest.raises(measure.MeasurementError, match="sg13g2_IOPadIn has no capture window"):
         measure.window(kits.cell("in"), "capture")
+    with pytest.raises(measure.MeasurementError, match="sg13g2_IOPadIn has no path window"):
+        measure.window(kits.cell("in"), "path")
 
 
 def test_capture_windows_are_shorter_than_the_staircase():

@@ -1,5 +1,4 @@
 import re
-import subprocess
 from functools import cache
 from pathlib import Path
 
@@ -111,18 +110,8 @@ def test_waveforms_that_load_the_pad_alike_fail(second, where):
         playback.switching(first, Waveform(time, second, FIXTURE, VCC), linear_tables(), C_COMP, VCC)
 
 
-def fresh(folder, text, spiceinit=""):
-    """Run a deck in a fresh ngspice -b process with one thread, and return its .meas values and its output."""
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / ".spiceinit").write_text(spiceinit + "\nset num_threads=1\n")
-    (folder / "fresh.sp").write_text(text)
-    done = subprocess.run(["ngspice", "-b", "fresh.sp"], cwd=folder, capture_output=True, text=True)
-    said = done.stdout + done.stderr
-    return {name: float(value) for name, value in re.findall(r"^(\w+)\s*=\s*([-+0-9.eE]+)", said, re.M)}, said
-
-
 @pytest.mark.ngspice
-def test_pwl_tables_of_the_deck_interpolate_as_numpy(tmp_path):
+def test_pwl_tables_of_the_deck_interpolate_as_numpy(tmp_path, fresh):
     table = IVTable([-1.3, -0.25, 0.4, 1.75, 2.05, 3.9], [-0.021, -0.0043, 0.0007, 0.0162, 0.0171, 0.0315])
     time = np.array([0.0, 0.13e-9, 0.5e-9, 0.57e-9, 1.2e-9, 2.0e-9])
     edge = playback.Switching(time, np.array([0.1, 0.12, 0.41, 0.47, 0.93, 0.98]), np.zeros(6))
@@ -367,7 +356,7 @@ def test_ltra_line_times_the_far_end_as_the_t_element(kit, tmp_path):
 
 
 @pytest.mark.ngspice
-def test_compare_agrees_with_fresh_processes(kit, tmp_path):
+def test_compare_agrees_with_fresh_processes(kit, tmp_path, fresh):
     cell, typ = kits.cell("sg13g2_IOPadOut16mA"), kits.column_conditions()["typ"]
     load = playback.DRIVER_LOADS[2]
     text = measure.libraries(kit, typ.process, tmp_path / "run")
