@@ -1,7 +1,7 @@
 Accuracy
 ========
 
-This manual gives what limits the accuracy of the models beyond the model benches, whose figures are in the method manual, section Results. Every reference run of the project, in the build, in the benches and in the studies below, includes the diode copy that the method manual describes under Diode copy. The first section gives how the played-back models follow the kit pad in lines, the second what the diode copy changes, the third how the surrogate predicts the tables at conditions that no training set holds, the fourth how the models that the model command writes from it agree with the build's models, the surrogate and the kit pad, and the fifth how the models agree with the kit's own drive strength document and Liberty files.
+This manual gives what limits the accuracy of the models beyond the model benches, whose figures are in the method manual, section Results. Every reference run of the project, in the build, in the benches and in the studies below, includes the diode copy that the method manual describes under Diode copy. The first section gives how the played-back models follow the kit pad in lines, the second what the diode copy changes, the third how the surrogate predicts the tables at conditions that no training set holds, the fourth how the models that the model command writes from it agree with the build's models, the surrogate and the kit pad, the fifth how the models agree with the kit's own drive strength document and Liberty files, and the sixth how each driver's model and the In pad's model time a whole path against the kit's pads.
 
 Playback
 --------
@@ -995,3 +995,296 @@ InOut30mA
 The currents agree within 2.89%, the largest at min. The document gives its currents to 0.1 mA, which is 2.2% of Out4mA's 2.3 mA at SLOW.
 
 Most of each delay error lies between the kit's Liberty and its own netlist. The kit pad is faster than the Liberty table at every load, as design review finding R33 found. Out16mA at typ falls into 1 pF in 1.302 ns by the table, 1.137 ns in the kit pad and 1.094 ns in the model. The model lies within 3.7% of the kit pad at the largest load of every table and within 6.7% at the smallest, where InOut30mA at typ falls 6.67% ahead of the kit pad. No row bounds that figure, and design review finding R89 keeps it open. Most loads of the Liberty tables lie above the max_capacitance that the same files give the pad, 4.21 pF for Out16mA at typ, and the comparison takes every load of the table.
+
+Timed paths
+-----------
+
+The path benches time each driver through a 50 ohm, 2 ns line into the In pad, the played-back models against the kit's pads, as the method manual describes in its section Timed paths. The figures below come from the path benches of .ci/run at ebfcd6f on a clean clone, and the text reports of that run lie in its build/path/, which is not committed. Every error lies within 0.711% of the transistor path's delay, against the specification's bound of 10%. Each table gives, for each column and edge, the level at which both paths were timed, the delays of both paths from the c2p stimulus, the error in % of the transistor path's delay, and the In pad's own delay from the threshold to p2c at half of vdd, which no row bounds.
+
+Out4mA
+~~~~~~
+
+.. list-table::
+   :header-rows: 1
+
+   * - column
+     - edge
+     - timed at
+     - transistor path
+     - model path
+     - error
+     - In pad's delay
+   * - typ
+     - rising
+     - Vinh, 0.5897 V
+     - 6.8694 ns
+     - 6.8820 ns
+     - 0.183%
+     - 944 ps
+   * - typ
+     - falling
+     - Vinl, 0.5880 V
+     - 30.8964 ns
+     - 30.8966 ns
+     - 0.000%
+     - 4487 ps
+   * - min
+     - rising
+     - Vinh, 0.5613 V
+     - 11.5711 ns
+     - 11.5954 ns
+     - 0.210%
+     - 2888 ps
+   * - min
+     - falling
+     - Vinl, 0.5600 V
+     - 48.0413 ns
+     - 47.9846 ns
+     - 0.118%
+     - 7181 ps
+   * - max
+     - rising
+     - 0.3110 V, moved off Vinh
+     - 2.5905 ns
+     - 2.5935 ns
+     - 0.116%
+     - 3796 ps
+   * - max
+     - falling
+     - Vinl, 0.6128 V
+     - 22.4687 ns
+     - 22.5023 ns
+     - 0.150%
+     - 1170 ps
+
+Out16mA
+~~~~~~~
+
+.. list-table::
+   :header-rows: 1
+
+   * - column
+     - edge
+     - timed at
+     - transistor path
+     - model path
+     - error
+     - In pad's delay
+   * - typ
+     - rising
+     - Vinh, 0.5897 V
+     - 3.2042 ns
+     - 3.2051 ns
+     - 0.027%
+     - 325 ps
+   * - typ
+     - falling
+     - Vinl, 0.5880 V
+     - 7.4495 ns
+     - 7.4348 ns
+     - 0.197%
+     - 3032 ps
+   * - min
+     - rising
+     - Vinh, 0.5613 V
+     - 4.2936 ns
+     - 4.2952 ns
+     - 0.036%
+     - 990 ps
+   * - min
+     - falling
+     - Vinl, 0.5600 V
+     - 12.8250 ns
+     - 12.7850 ns
+     - 0.312%
+     - 4018 ps
+   * - max
+     - rising
+     - Vinh, 0.6148 V
+     - 2.7942 ns
+     - 2.7971 ns
+     - 0.104%
+     - 178 ps
+   * - max
+     - falling
+     - Vinl, 0.6128 V
+     - 6.5477 ns
+     - 6.5488 ns
+     - 0.016%
+     - 374 ps
+
+Out30mA
+~~~~~~~
+
+.. list-table::
+   :header-rows: 1
+
+   * - column
+     - edge
+     - timed at
+     - transistor path
+     - model path
+     - error
+     - In pad's delay
+   * - typ
+     - rising
+     - Vinh, 0.5897 V
+     - 3.3887 ns
+     - 3.3896 ns
+     - 0.027%
+     - 317 ps
+   * - typ
+     - falling
+     - 1.8922 V, moved off Vinl
+     - 3.4417 ns
+     - 3.4421 ns
+     - 0.011%
+     - 2674 ps
+   * - min
+     - rising
+     - Vinh, 0.5613 V
+     - 4.5400 ns
+     - 4.5416 ns
+     - 0.036%
+     - 640 ps
+   * - min
+     - falling
+     - Vinl, 0.5600 V
+     - 8.7237 ns
+     - 8.6635 ns
+     - 0.690%
+     - 1581 ps
+   * - max
+     - rising
+     - Vinh, 0.6148 V
+     - 2.9478 ns
+     - 2.9518 ns
+     - 0.136%
+     - 175 ps
+   * - max
+     - falling
+     - Vinl, 0.6128 V
+     - 3.2596 ns
+     - 3.2600 ns
+     - 0.009%
+     - 315 ps
+
+TriOut16mA
+~~~~~~~~~~
+
+.. list-table::
+   :header-rows: 1
+
+   * - column
+     - edge
+     - timed at
+     - transistor path
+     - model path
+     - error
+     - In pad's delay
+   * - typ
+     - rising
+     - Vinh, 0.5897 V
+     - 3.2562 ns
+     - 3.2571 ns
+     - 0.029%
+     - 325 ps
+   * - typ
+     - falling
+     - Vinl, 0.5880 V
+     - 7.5095 ns
+     - 7.4904 ns
+     - 0.254%
+     - 3035 ps
+   * - min
+     - rising
+     - Vinh, 0.5613 V
+     - 4.3865 ns
+     - 4.3874 ns
+     - 0.020%
+     - 990 ps
+   * - min
+     - falling
+     - Vinl, 0.5600 V
+     - 12.9257 ns
+     - 12.8731 ns
+     - 0.408%
+     - 4063 ps
+   * - max
+     - rising
+     - Vinh, 0.6148 V
+     - 2.8223 ns
+     - 2.8247 ns
+     - 0.085%
+     - 178 ps
+   * - max
+     - falling
+     - Vinl, 0.6128 V
+     - 6.6064 ns
+     - 6.6058 ns
+     - 0.008%
+     - 364 ps
+
+InOut30mA
+~~~~~~~~~
+
+.. list-table::
+   :header-rows: 1
+
+   * - column
+     - edge
+     - timed at
+     - transistor path
+     - model path
+     - error
+     - In pad's delay
+   * - typ
+     - rising
+     - Vinh, 0.5897 V
+     - 3.4406 ns
+     - 3.4414 ns
+     - 0.022%
+     - 318 ps
+   * - typ
+     - falling
+     - 1.8923 V, moved off Vinl
+     - 3.5235 ns
+     - 3.5242 ns
+     - 0.021%
+     - 2719 ps
+   * - min
+     - rising
+     - Vinh, 0.5613 V
+     - 4.6335 ns
+     - 4.6345 ns
+     - 0.021%
+     - 641 ps
+   * - min
+     - falling
+     - Vinl, 0.5600 V
+     - 8.8656 ns
+     - 8.8025 ns
+     - 0.711%
+     - 1548 ps
+   * - max
+     - rising
+     - Vinh, 0.6148 V
+     - 2.9743 ns
+     - 2.9774 ns
+     - 0.104%
+     - 177 ps
+   * - max
+     - falling
+     - Vinl, 0.6128 V
+     - 3.2971 ns
+     - 3.2981 ns
+     - 0.032%
+     - 314 ps
+
+
+The worst errors lie on the falling edges at min, where the models of Out30mA and InOut30mA reach Vinl 60 and 63 ps ahead of the transistor path, 0.690% and 0.711% of its delay and 0.895% and 0.919% of the delay less the line's 2 ns. On the strong drivers at max the line is most of the delay, so that 0.136% of Out30mA's rising path is 0.422% of the rest.
+
+Three edges were moved off the threshold. Out30mA and InOut30mA at typ falling have their first plateau 3.68% and 3.67% of the step past Vinl. Out4mA at max rising has its first plateau 1.15% of the step past Vinh, so both paths were timed halfway up its first edge. At Vinh itself that model crosses 47 ps ahead, 1.6% of the delay, on the tail that arrives into the plateau. Out16mA and TriOut16mA at min falling have their plateau 5.11% and 5.10% of the step past Vinl, just outside the margin, and were timed at Vinl with errors of 0.312% and 0.408%. The model's plateau lies within 0.31% of the step of the transistor's everywhere, and that far short of it on InOut30mA at max falling.
+
+The In pad's own delay takes 175 ps to 3.80 ns on the rising edges. On the falling edges it takes 1.17 to 7.18 ns, but for the 16 mA and 30 mA drivers at max, where it takes 314 to 374 ps. The delay of Out4mA at max rising, 3.80 ns, runs to the next step of the staircase, because its far end rests 7 mV past Vinh, crosses it three times in all, and the In pad switches p2c only when the next step arrives. The In pad's delay on a reflecting line therefore depends on the driver and the net, and a user takes it from a path like this one and not from a single figure.
+

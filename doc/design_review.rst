@@ -155,7 +155,7 @@ Review after the first landing
      - The plan had no timed path, so the specification's bound over whole paths had no row, and a driver model that is wrong only into a receiver passed.
      - high
      - The path bench times each driver through a 50 ohm, 2 ns line into the In pad, models against transistors, at typ, min and max. The locked rows are CELL_path_time.
-     - Covered by the path benches path_CELL and test_path. The five path rows left the pending list.
+     - Covered by the path benches path_CELL and test_path. The five path rows left the pending list. In .ci/run at ebfcd6f every edge lies within 0.711% of the transistor path's delay (InOut30mA at min falling), as the accuracy manual's section Timed paths gives.
    * - R13
      - The locked pending list allowed only sg13g2_io rows, so unbuilt cells, faults, studies and stretch rows were listed as 'tool:' rows, although signoff was not wrong.
      - medium

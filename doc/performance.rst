@@ -167,6 +167,8 @@ The whole .ci/run took 1578 s at b8e02f7 on cores 2 and 3 and 860 s at 04bb834 o
 
 At 5e0e5f7, which adds the kit benches, .ci/run took 1492 s on cores 0 and 1 from a clean clone with an empty HOME, while tests and a reviewer's runs used cores 2 to 7 for part of that time. Its build took 551 s, its tests 354 s, the sign-off's spec check 389 s and the fault entries 85 s. The build's ngspice workers spent 947 CPU s on the same 1896 runs that took 633 CPU s at abd221c, with no change to the build between the two commits, so a run took half again as much CPU time in this session as in that of abd221c. The 15 runs of the kit benches took 91 s in all, from the first file that each wrote to its last, within the plan's budget of 4 minutes on 2 cores.
 
+At ebfcd6f, which adds the path benches, .ci/run took 1091 s on cores 0 and 1 from a clean clone with an empty HOME. Its build took 407 s, on ngspice workers that spent 717 CPU s on the same 1896 runs, its tests 274 s, the sign-off's spec check 302 s and the fault entries 46 s. The 15 path benches took 55 s in all, from the first file that each wrote to its last, within the plan's budget of 5 minutes on 2 cores.
+
 The fits use 60 CPU s in 37 s on 2 workers, within the goal of their wall time times the number of workers. Their worker processes start with OPENBLAS_NUM_THREADS, OMP_NUM_THREADS and MKL_NUM_THREADS set to 1. The effect shows where the cores outnumber the workers. ``inbisfit build --jobs 2`` from a warm cache on cores 4 to 7 spent 201 CPU s fitting at b8e02f7, in a build of 74 s, and 64 CPU s in 38 s at abd221c, in a build of 41 s.
 
 Model command
