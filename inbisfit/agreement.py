@@ -148,8 +148,7 @@ def analysis(cell):
 
 def model_jobs(cell, model, column, edges, loads):
     """One job a run of the written model's column into each load on each edge."""
-    tables = {name: by_column[column] for name, by_column in model["tables"].items()}
-    iovdd, c_comp = model["voltage_range"][column], model["c_comp"][column]
+    tables, iovdd, c_comp = playback.column_tables(model, column)
     jobs = []
     for load in loads:
         for edge in playback.EDGES:

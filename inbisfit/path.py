@@ -19,10 +19,7 @@ class PathError(RuntimeError):
 
 def line():
     """The lossless LTRA line from the driver's pad to the receiver at its far end."""
-    return "\n".join([
-        "oline pad 0 far 0 path",
-        f".model path ltra r=0 g=0 l={IMPEDANCE * LINE_DELAY:.9g} c={LINE_DELAY / IMPEDANCE:.9g} len=1",
-    ])
+    return playback.lossless_line("pad", "far", "path", IMPEDANCE, LINE_DELAY)
 
 
 def receiver_ports(netlist):
@@ -58,15 +55,14 @@ class Receiver:
     name = "path"
 
     def network(self, iovdd):
-        clamps = " + ".join([playback._table("v(far)", self.tables["gnd_clamp"]),
-                             playback._table("v(iovdd)-v(far)", self.tables["power_clamp"])])
+        clamps = " + ".join(playback.clamp_terms("far", self.tables))
         return "\n".join([line(), f"breceiver far 0 i={clamps}", f"creceiver far 0 {self.c_comp:.9g}"])
 
 
 def model_jobs(cell, driver, receiver, column, edges):
     """One job an edge of the played-back driver model's column into the line and the In model's same column."""
-    tables, iovdd, c_comp = playback._column(driver, column)
-    receiver_tables, receiver_iovdd, receiver_c_comp = playback._column(receiver, column)
+    tables, iovdd, c_comp = playback.column_tables(driver, column)
+    receiver_tables, receiver_iovdd, receiver_c_comp = playback.column_tables(receiver, column)
     if abs(receiver_iovdd - iovdd) > 1e-9:
         raise PathError(f"the In model's {column} column is at {receiver_iovdd:g} V, the driver's at {iovdd:g} V")
     network = Receiver(receiver_tables, receiver_c_comp)

@@ -23,6 +23,12 @@ class PlaybackError(RuntimeError):
     pass
 
 
+def lossless_line(near, far, name, impedance, delay):
+    """An LTRA line with r = g = 0 from near to far, whose per-unit values over len = 1 give its impedance and delay."""
+    return "\n".join([f"oline {near} 0 {far} 0 {name}",
+                       f".model {name} ltra r=0 g=0 l={impedance * delay:.9g} c={delay / impedance:.9g} len=1"])
+
+
 @dataclass(frozen=True)
 class Load:
     """A lossless LTRA line of LINE_DELAY, terminated at its far end by its impedance to Vcc / 2 or left open.
@@ -46,9 +52,7 @@ class Load:
         if self.source:
             lines += ["bsource source 0 v=v(iovdd)*(v(sense)*v(edge)+(1-v(sense))*(1-v(edge)))",
                       f"rsource source near {SOURCE_RESISTANCE:g}"]
-        lines += [f"oline {near} 0 {far} 0 {self.name}",
-                  f".model {self.name} ltra r=0 g=0 l={self.impedance * LINE_DELAY:.9g} "
-                  f"c={LINE_DELAY / self.impedance:.9g} len=1"]
+        lines.append(lossless_line(near, far, self.name, self.impedance, LINE_DELAY))
         if self.terminated:
             lines += [f"rtermination far termination {self.impedance:g}",
                       f"vtermination termination 0 {iovdd / 2:.9g}"]
@@ -121,6 +125,11 @@ def _table(argument, table):
     return f"pwl({argument},\n+ {_wrapped(pairs)[:-1]})"
 
 
+def clamp_terms(node, tables):
+    """The currents of both clamps into node as pwl() functions of their own axes."""
+    return [_table(f"v({node})", tables["gnd_clamp"]), _table(f"v(iovdd)-v({node})", tables["power_clamp"])]
+
+
 def _pwl(name, node, edge_time, values):
     shift = measure.EDGE_MIDDLE - measure.LEAD
     points = [f"{time + shift:.9g} {value:.9g}" for time, value in zip(edge_time, values)]
@@ -139,7 +148,7 @@ def model_deck(load, tables, c_comp, iovdd, edge=None):
         sources += [_pwl("vup", "up", edge.time, edge.up), _pwl("vdown", "down", edge.time, edge.down)]
         terms += [f"v(up)*{_table('v(iovdd)-v(pad)', tables['pullup'])}",
                   f"v(down)*{_table('v(pad)', tables['pulldown'])}"]
-    terms += [_table("v(pad)", tables["gnd_clamp"]), _table("v(iovdd)-v(pad)", tables["power_clamp"])]
+    terms += clamp_terms("pad", tables)
     near, far = load.nodes
     return deck("model", iovdd=f"{iovdd:.9g}", sources="\n".join(sources), current="\n+ + ".join(terms),
                 c_comp=f"{c_comp:.9g}", network=load.network(iovdd), near=near, far=far, **measure.edge_values())
@@ -162,14 +171,15 @@ def transistor_jobs(cell, condition, libraries_text, netlist):
     return jobs
 
 
-def _column(model, column):
+def column_tables(model, column):
+    """The I-V tables, the supply and C_comp of one column of a written model."""
     tables = {name: by_column[column] for name, by_column in model["tables"].items()}
     return tables, model["voltage_range"][column], model["c_comp"][column]
 
 
 def switchings(cell, model, column):
     """Ku and Kd of each edge of the written model's column, none for a pad without a driver."""
-    tables, iovdd, c_comp = _column(model, column)
+    tables, iovdd, c_comp = column_tables(model, column)
     edges = {}
     if cell.output:
         for edge in EDGES:
@@ -183,7 +193,7 @@ def switchings(cell, model, column):
 def model_jobs(cell, model, column, edges):
     """The jobs of the written model's column with the Ku and Kd of switchings(), in the order of
     transistor_jobs' runs, one job a run."""
-    tables, iovdd, c_comp = _column(model, column)
+    tables, iovdd, c_comp = column_tables(model, column)
     jobs = []
     for load in loads(cell):
         near, far = load.nodes
