@@ -7,8 +7,11 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 
-from inbisfit import extract, heldout, kit as kits, measure, surrogate  # noqa: E402
-from inbisfit.runner import Pool, SimulationError  # noqa: E402
+from inbisfit import kit as kits, surrogate  # noqa: E402
+from inbisfit.ibis import extract  # noqa: E402
+from inbisfit.simulate import measure  # noqa: E402
+from inbisfit.simulate.runner import Pool, SimulationError  # noqa: E402
+from inbisfit.surrogate import heldout  # noqa: E402
 from model import corner  # noqa: E402
 
 BENCH = "held-out bench"

@@ -7,8 +7,10 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 
-from inbisfit import agreement, drive, kit as kits, liberty, playback  # noqa: E402
-from inbisfit.runner import Pool, SimulationError  # noqa: E402
+from inbisfit import kit as kits  # noqa: E402
+from inbisfit.reference import drive, liberty  # noqa: E402
+from inbisfit.simulate.runner import Pool, SimulationError  # noqa: E402
+from inbisfit.verify import agreement, playback  # noqa: E402
 from model import column_model, corner, model_path  # noqa: E402
 
 BENCH = "kit bench"

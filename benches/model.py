@@ -8,10 +8,11 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from inbisfit import extract, kit as kits, measure  # noqa: E402
-from inbisfit.compare import error_pct, state_total  # noqa: E402
-from inbisfit.ibis import check, read  # noqa: E402
-from inbisfit.runner import Pool  # noqa: E402
+from inbisfit import kit as kits  # noqa: E402
+from inbisfit.ibis import check, extract, read  # noqa: E402
+from inbisfit.simulate import measure  # noqa: E402
+from inbisfit.simulate.runner import Pool  # noqa: E402
+from inbisfit.verify.compare import error_pct, state_total  # noqa: E402
 
 # Sweep off the build's grid, so that the table interpolation is judged too.
 OFFSET = measure.SWEEP_STEP / 2

@@ -31,6 +31,8 @@ inbisfit turns ngspice runs of the sg13g2_io transistor netlist into IBIS 5.0 mo
 Data flow
 ---------
 
+The package holds the command line, the kit and its cell records, the build and the model at a user's condition at its root, and one folder for each stage below them.
+
 .. list-table::
    :header-rows: 1
 
@@ -41,22 +43,22 @@ Data flow
      - inbisfit/kit.py
      - cell records, corner library lines, the diode copy, the conditions of the columns
    * - decks
-     - inbisfit/decks/dc.sp, tran.sp, ac.sp, transfer.sp, and line.sp for the diode study
+     - inbisfit/simulate/decks/dc.sp, tran.sp, ac.sp, transfer.sp, and line.sp for the diode study
      - SPICE deck templates, filled per cell and process corner
    * - simulate
-     - inbisfit/ngspice.py, inbisfit/runner.py
+     - inbisfit/simulate/ngspice.py, inbisfit/simulate/runner.py
      - vectors of each run, cached
    * - measure
-     - inbisfit/measure.py
+     - inbisfit/simulate/measure.py
      - I-V sweeps, V-t captures, p2c transfers and C_comp at each condition
    * - extract
-     - inbisfit/extract.py
+     - inbisfit/ibis/extract.py, inbisfit/ibis/tables.py
      - the I-V tables, waveforms, [Ramp], C_comp, Vinl and Vinh of one IBIS column
    * - fit
-     - inbisfit/surrogate.py
+     - inbisfit/surrogate/__init__.py
      - the training conditions, the representation of a column, the fit of each quantity over supply and temperature, and the saved surrogate
    * - held-out figures
-     - inbisfit/heldout.py
+     - inbisfit/surrogate/heldout.py
      - the figures of a predicted column against a simulated one, and the summary of a sign-off's held-out figures
    * - request
      - inbisfit/request.py
@@ -70,6 +72,17 @@ Data flow
    * - check
      - inbisfit/ibis/check.py (format rules), inbisfit/ibis/physics.py (physical rules)
      - the checker's messages with line numbers, and the peer reader's
+   * - verify
+     - inbisfit/verify/playback.py, path.py, agreement.py, and the figure rules in compare.py and waveform.py
+     - the played-back model against the kit pad, the timed paths and the comparison with the kit's documents
+   * - kit documents
+     - inbisfit/reference/liberty.py, inbisfit/reference/drive.py
+     - the kit's Liberty tables and drive strength currents, read at run time
+   * - studies
+     - inbisfit/studies/cost.py, diode.py, model.py
+     - the reports of the simulation cost, diode and model studies
+
+The sign-off benches in benches/ are thin scripts over inbisfit/verify and the stages above it.
 
 ``inbisfit build CELL`` runs all stages for the typ, min and max columns of each named cell, or of every cell when none is named, and fits the cell's surrogate over its training conditions, as section Surrogate describes. It writes ``build/models/CELL.ibs`` in lower case, checks it and fails on any message. The file stays in place when the check fails, so that its messages can be read against it. It also copies the kit netlist verbatim to ``build/netlist/sg13g2_io.spi``, characterises from that copy, and leaves the copy for the sign-off. ``inbisfit model CELL --supply V --temperature T`` writes a model at a condition of the user's choice from the saved surrogate, as section Models at a user's condition describes. ``inbisfit check FILE`` runs the checker and the peer reader on any file. ``inbisfit study diode``, ``inbisfit study cost`` and ``inbisfit study model`` run the studies of the accuracy and simulation cost manuals and write their reports to ``build/study/``.
 
@@ -440,7 +453,7 @@ The vectors of one quantity at the training conditions of one process corner are
 
 Leave-one-out chooses the method of each quantity. For each training condition that is not a corner of the domain, the quantity is predicted from the other conditions and put into the simulated column in place of its own, and the held-out figures of that column against the simulated one are taken as shares of their bounds. The method whose worst share is the lesser wins, and the Gaussian process wins a tie. The prediction with one condition left out uses the components and kernel parameters of the whole fit and is computed in closed form. A corner of the domain is never left out, because no condition of the domain lies beyond it. The worst share with every quantity predicted at once decides the size of the training set.
 
-The fits of all cells and process corners run in a second pool of the same size as the first, each with one BLAS thread. A prediction outside the domain or at a process corner that the fit lacks fails with a message. The file holds a format number, the vectors at the training conditions, the training conditions, the seed, each quantity's mean, components, method and kernel parameters, the leave-one-out shares and the SHA-256 of the netlist, the corner libraries cornerMOSlv.lib, cornerMOShv.lib, cornerRES.lib and cornerDIO.lib, the kit's diodes.lib, each deck template and the code of measure.py, extract.py and surrogate.py. The file also holds the ngspice version of the training runs. Loading it computes each component's weights again from its saved kernel parameters, without scikit-learn. A file that is missing, truncated or garbled, or whose digests differ from the files of the kit and the package, fails with a message that names the file and the build that makes it. Nothing of the surrogate is committed.
+The fits of all cells and process corners run in a second pool of the same size as the first, each with one BLAS thread. A prediction outside the domain or at a process corner that the fit lacks fails with a message. The file holds a format number, the vectors at the training conditions, the training conditions, the seed, each quantity's mean, components, method and kernel parameters, the leave-one-out shares and the SHA-256 of the netlist, the corner libraries cornerMOSlv.lib, cornerMOShv.lib, cornerRES.lib and cornerDIO.lib, the kit's diodes.lib, each deck template and the code of the measure, extract and surrogate modules. The file also holds the ngspice version of the training runs. Loading it computes each component's weights again from its saved kernel parameters, without scikit-learn. A file that is missing, truncated or garbled, or whose digests differ from the files of the kit and the package, fails with a message that names the file and the build that makes it. Nothing of the surrogate is committed.
 
 Held-out benches
 ~~~~~~~~~~~~~~~~
@@ -498,7 +511,7 @@ Models at a user's condition
 
 The supplies of min and max are rounded to 1 uV, so that a tolerance that reaches a limit of the domain is not refused by the rounding of a product. A column whose iovdd or temperature lies outside the domain is refused with exit status 2, a message that names the column and the limit, and nothing written. With ``--clip`` the column moves to the domain's edge instead, and [Notes] give the request and that it was moved. A tolerance outside 0 to 100%, a temperature range whose cold end lies above its hot end, a number that can't be read or is not finite and an unknown cell exit with status 2 too.
 
-The command then reads the cell's worst held-out figures from ``inbisfit/heldout_figures.csv``. ``python -m inbisfit.heldout VALUES CONFIGURATION RUN`` generates that file from the values.csv of a sign-off run and the sign-off configuration with the limits that it includes, and fails when a held-out row has no value there or a value is not a number. Each line gives a cell, a figure of its held-out rows, its worst value over the held-out corners, that corner and the run. A missing or garbled file, a figure of the cell that it lacks and a figure past its bound refuse the request, the last with its figure, corner and run. ``python -m inbisfit.heldout --check VALUES CONFIGURATION`` compares the file with a run instead, and .ci/run fails when the file does not hold the figures of the sign-off that it has just run.
+The command then reads the cell's worst held-out figures from ``inbisfit/surrogate/heldout_figures.csv``. ``python -m inbisfit.surrogate.heldout VALUES CONFIGURATION RUN`` generates that file from the values.csv of a sign-off run and the sign-off configuration with the limits that it includes, and fails when a held-out row has no value there or a value is not a number. Each line gives a cell, a figure of its held-out rows, its worst value over the held-out corners, that corner and the run. A missing or garbled file, a figure of the cell that it lacks and a figure past its bound refuse the request, the last with its figure, corner and run. ``python -m inbisfit.surrogate.heldout --check VALUES CONFIGURATION`` compares the file with a run instead, and .ci/run fails when the file does not hold the figures of the sign-off that it has just run.
 
 The surrogate comes from BUILD/surrogate. A missing or stale file fails with a message that names ``inbisfit build CELL --out BUILD``, which writes it. Each column is predicted at its condition with I-V tables from -Vcc to 2 Vcc of the largest iovdd of the three columns, because the writer needs one voltage range for all columns of a keyword, as the build's extension gives it. The writer then writes the text as it writes a build's model, and the checker and the peer reader read it. Any message of either refuses the request, and the file is written only after both have passed.
 
@@ -536,7 +549,7 @@ A held-out corner is compared in units of the writer's tolerance and not of the 
 Playback
 --------
 
-Each written model is played back in ngspice as a behavioural driver and compared with the kit pad in loads that it was not built from. ``inbisfit/playback.py`` does both, and the sign-off bench playback_CELL calls it at each corner with the written file's column of that corner.
+Each written model is played back in ngspice as a behavioural driver and compared with the kit pad in loads that it was not built from. ``inbisfit/verify/playback.py`` does both, and the sign-off bench playback_CELL calls it at each corner with the written file's column of that corner.
 
 Switching coefficients
 ~~~~~~~~~~~~~~~~~~~~~~
@@ -608,7 +621,7 @@ The bound of crossing_error_ratio is the specification's and includes the line's
 Timed paths
 -----------
 
-A board engineer times a net from the driver's input to the receiver's threshold, so each driver is also judged over a whole path into the In pad. ``inbisfit/path.py`` builds and times both paths, and the sign-off bench path_CELL calls it for the five drivers at the typ, min and max corners, with the driver's and the In pad's written columns of that corner.
+A board engineer times a net from the driver's input to the receiver's threshold, so each driver is also judged over a whole path into the In pad. ``inbisfit/verify/path.py`` builds and times both paths, and the sign-off bench path_CELL calls it for the five drivers at the typ, min and max corners, with the driver's and the In pad's written columns of that corner.
 
 Decks
 ~~~~~
@@ -708,7 +721,7 @@ The bound is the specification's and includes the line's delay. The line-free er
 Kit tables
 ----------
 
-The kit ships two references for its drivers that do not come from this project, the drive strength document ``libs.ref/sg13g2_io/doc/DriveStrengthSim.html`` and the Liberty files in ``libs.ref/sg13g2_io/lib``. ``inbisfit/agreement.py`` compares each written model with both, and the sign-off bench kit_CELL calls it for the five drivers at the typ, min and max corners. Both references are read from the kit at run time by ``inbisfit/drive.py`` and ``inbisfit/liberty.py``, and no value of them is kept in the project.
+The kit ships two references for its drivers that do not come from this project, the drive strength document ``libs.ref/sg13g2_io/doc/DriveStrengthSim.html`` and the Liberty files in ``libs.ref/sg13g2_io/lib``. ``inbisfit/verify/agreement.py`` compares each written model with both, and the sign-off bench kit_CELL calls it for the five drivers at the typ, min and max corners. Both references are read from the kit at run time by ``inbisfit/reference/drive.py`` and ``inbisfit/reference/liberty.py``, and no value of them is kept in the project.
 
 References
 ~~~~~~~~~~

@@ -11,10 +11,11 @@ from pathlib import Path
 
 from threadpoolctl import threadpool_limits
 
-from . import __version__, extract, kit as kits, measure, surrogate
-from .ibis import check, write
-from .runner import Pool, prepare_folder
-from .tables import COLUMNS, ModelData
+from . import __version__, kit as kits, surrogate
+from .ibis import check, extract, write
+from .ibis.tables import COLUMNS, ModelData
+from .simulate import measure
+from .simulate.runner import Pool, prepare_folder
 
 
 class BuildError(RuntimeError):

@@ -3,19 +3,19 @@ import math
 import sys
 from pathlib import Path
 
-from . import cost, diode, heldout, model_study
 from .build import BuildError, build
-from .extract import ExtractionError
 from .ibis import check
+from .ibis.extract import ExtractionError
 from .ibis.read import ReadError
 from .kit import CELLS, Kit, KitError, cell as find_cell
-from .measure import MeasurementError
-from .playback import PlaybackError
-from .ngspice import NgspiceError
 from .request import TEMPERATURES, TOLERANCE, RequestError, write_model
-from .runner import FolderError, Pool, SimulationError, prepare_folder
-from .surrogate import SurrogateError
-from .waveform import FigureError
+from .simulate.measure import MeasurementError
+from .simulate.ngspice import NgspiceError
+from .simulate.runner import FolderError, Pool, SimulationError, prepare_folder
+from .studies import cost, diode, model as model_study
+from .surrogate import SurrogateError, heldout
+from .verify.playback import PlaybackError
+from .verify.waveform import FigureError
 
 FAILURES = (BuildError, ExtractionError, FigureError, KitError, MeasurementError, NgspiceError, RequestError,
             SimulationError, SurrogateError, cost.CostError, diode.StudyError, heldout.FigureError,

@@ -4,7 +4,7 @@ import re
 from dataclasses import dataclass
 from pathlib import Path
 
-from .tables import Condition
+from .ibis.tables import Condition
 
 KIT = "ihp-sg13g2"
 IOVDD_RANGE = (3.0, 3.6)

@@ -3,10 +3,11 @@ import time
 from dataclasses import dataclass
 from pathlib import Path
 
-from . import build as builds, heldout, kit as kits, surrogate
+from . import build as builds, kit as kits, surrogate
 from .ibis import check, write
-from .runner import prepare_folder
-from .tables import COLUMNS
+from .ibis.tables import COLUMNS
+from .simulate.runner import prepare_folder
+from .surrogate import heldout
 
 TOLERANCE = 5.0
 TEMPERATURES = kits.TEMPERATURE_RANGE

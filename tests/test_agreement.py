@@ -3,11 +3,14 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from inbisfit import agreement, kit as kits, liberty, measure, playback
-from inbisfit.agreement import AgreementError, Point
+from inbisfit import kit as kits
 from inbisfit.ibis.read import read_model
-from inbisfit.runner import Pool
-from inbisfit.tables import Condition, IVTable
+from inbisfit.ibis.tables import Condition, IVTable
+from inbisfit.reference import liberty
+from inbisfit.simulate import measure
+from inbisfit.simulate.runner import Pool
+from inbisfit.verify import agreement, playback
+from inbisfit.verify.agreement import AgreementError, Point
 
 MODELS = Path(__file__).resolve().parents[1] / "models"
 TYP = Condition("tt", 3.3, 1.2, 25.0)

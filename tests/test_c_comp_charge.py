@@ -1,8 +1,9 @@
 import numpy as np
 import pytest
 
-from inbisfit import kit as kits, measure
-from inbisfit.runner import Job, Pool, Run
+from inbisfit import kit as kits
+from inbisfit.simulate import measure
+from inbisfit.simulate.runner import Job, Pool, Run
 
 STEP = 0.01
 CASES = [("sg13g2_IOPadOut16mA", "low"), ("sg13g2_IOPadTriOut16mA", "low"), ("sg13g2_IOPadTriOut16mA", "high"),

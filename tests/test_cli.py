@@ -7,8 +7,9 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from inbisfit import cli, kit as kits, measure
-from inbisfit.runner import Pool
+from inbisfit import cli, kit as kits
+from inbisfit.simulate import measure
+from inbisfit.simulate.runner import Pool
 
 ROOT = Path(__file__).parent.parent
 DOMAIN = "(iovdd 3.0 to 3.6 V, temperature -40 to 125 C)"

@@ -1,8 +1,8 @@
 import numpy as np
 import pytest
 
-from inbisfit.compare import ComparisonError, error_pct, state_total
-from inbisfit.tables import IVTable
+from inbisfit.ibis.tables import IVTable
+from inbisfit.verify.compare import ComparisonError, error_pct, state_total
 
 VOLTAGE = np.array([-1.2, -0.6, 0.0, 1.65, 3.3, 3.9, 4.5])
 DIRECT = np.array([-20e-3, -12e-3, 0.0, 14e-3, 16e-3, 18e-3, 28e-3])

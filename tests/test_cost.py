@@ -3,9 +3,10 @@ import sys
 
 import pytest
 
-from inbisfit import cost, kit as kits
-from inbisfit.cost import CostError, Timing
-from inbisfit.runner import Job, Pool, Run
+from inbisfit import kit as kits
+from inbisfit.simulate.runner import Job, Pool, Run
+from inbisfit.studies import cost
+from inbisfit.studies.cost import CostError, Timing
 
 DIVIDER = "divider\nr1 a b 1k\nr2 b 0 3k\nv1 a 0 1\n.end\n"
 SWEEP = Run((("v1", 1.0),), 25.0, "dc v1 0 1 0.5", ("v-sweep", "v(b)", "v1#branch"))

@@ -5,8 +5,11 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from inbisfit import diode, kit as kits, measure, waveform
-from inbisfit.runner import Pool
+from inbisfit import kit as kits
+from inbisfit.simulate import measure
+from inbisfit.simulate.runner import Pool
+from inbisfit.studies import diode
+from inbisfit.verify import waveform
 
 STOP_TIME = 20.5e-9
 

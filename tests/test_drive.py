@@ -2,9 +2,11 @@ from pathlib import Path
 
 import pytest
 
-from inbisfit import agreement, drive, kit as kits
-from inbisfit.drive import DocumentError
+from inbisfit import kit as kits
 from inbisfit.ibis import read
+from inbisfit.reference import drive
+from inbisfit.reference.drive import DocumentError
+from inbisfit.verify import agreement
 
 MODELS = Path(__file__).resolve().parents[1] / "models"
 DRIVERS = [cell for cell in kits.CELLS.values() if cell.output]

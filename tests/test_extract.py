@@ -3,7 +3,9 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from inbisfit import extract, kit as kits, measure
+from inbisfit import kit as kits
+from inbisfit.ibis import extract
+from inbisfit.simulate import measure
 
 CASES = Path(__file__).parent / "cases"
 

@@ -6,8 +6,10 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from inbisfit import heldout, kit as kits, measure, pending
-from inbisfit.tables import Column, IVTable, Waveform
+from inbisfit import kit as kits, pending
+from inbisfit.ibis.tables import Column, IVTable, Waveform
+from inbisfit.simulate import measure
+from inbisfit.surrogate import heldout
 
 LIMITS = Path(__file__).resolve().parents[1] / "signoff" / "sg13g2_io.limits.toml"
 CONFIGURATION = LIMITS.with_name("sg13g2_io.toml")

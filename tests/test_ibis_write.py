@@ -5,8 +5,8 @@ import pytest
 
 from inbisfit.ibis.check import FORMAT_RULES, peer_messages
 from inbisfit.ibis.parse import read_text
+from inbisfit.ibis.tables import Column, Condition, IVTable, ModelData, Ramp, Waveform
 from inbisfit.ibis.write import format_number, write_file, write_model
-from inbisfit.tables import Column, Condition, IVTable, ModelData, Ramp, Waveform
 
 SPAN = 3.6
 CONDITIONS = {

@@ -2,9 +2,10 @@ import shutil
 
 import pytest
 
-from inbisfit import kit as kits, liberty
-from inbisfit.liberty import LibertyError
-from inbisfit.tables import Condition
+from inbisfit import kit as kits
+from inbisfit.ibis.tables import Condition
+from inbisfit.reference import liberty
+from inbisfit.reference.liberty import LibertyError
 
 TYP = Condition("tt", 3.3, 1.2, 25.0)
 

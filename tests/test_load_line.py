@@ -3,8 +3,8 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from inbisfit.compare import state_total
 from inbisfit.ibis import read
+from inbisfit.verify.compare import state_total
 
 MODELS = [path for path in sorted((Path(__file__).resolve().parents[1] / "models").glob("*.ibs"))
           if "[Rising Waveform]" in path.read_text()]

@@ -1,7 +1,8 @@
 import numpy as np
 import pytest
 
-from inbisfit import kit as kits, measure
+from inbisfit import kit as kits
+from inbisfit.simulate import measure
 
 
 def admittance(capacitance, frequency, conductance=1e-2):

@@ -4,7 +4,8 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from inbisfit import kit as kits, measure, ngspice
+from inbisfit import kit as kits
+from inbisfit.simulate import measure, ngspice
 
 
 def engine(folder, spiceinit=None):

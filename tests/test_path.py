@@ -4,10 +4,12 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from inbisfit import kit as kits, measure, path, playback
+from inbisfit import kit as kits
 from inbisfit.ibis.read import read_model
-from inbisfit.path import PathError, Timing
-from inbisfit.runner import Pool
+from inbisfit.simulate import measure
+from inbisfit.simulate.runner import Pool
+from inbisfit.verify import path, playback
+from inbisfit.verify.path import PathError, Timing
 
 MODELS = Path(__file__).resolve().parents[1] / "models"
 STOP = 30e-9

@@ -5,11 +5,13 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from inbisfit import kit as kits, measure, playback, waveform
+from inbisfit import kit as kits
 from inbisfit.ibis.read import read_model
-from inbisfit.playback import PlaybackError
-from inbisfit.runner import Job, Pool, Run
-from inbisfit.tables import IVTable, Waveform
+from inbisfit.ibis.tables import IVTable, Waveform
+from inbisfit.simulate import measure
+from inbisfit.simulate.runner import Job, Pool, Run
+from inbisfit.verify import playback, waveform
+from inbisfit.verify.playback import PlaybackError
 
 MODEL = Path(__file__).resolve().parents[1] / "models" / "sg13g2_iopadout16ma.ibs"
 SHIFT = measure.EDGE_MIDDLE - measure.LEAD

@@ -6,9 +6,11 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from inbisfit import cli, heldout, kit as kits, model_study, request, surrogate
+from inbisfit import cli, kit as kits, request, surrogate
 from inbisfit.ibis import write
-from inbisfit.tables import Column, IVTable, Waveform
+from inbisfit.ibis.tables import Column, IVTable, Waveform
+from inbisfit.studies import model as model_study
+from inbisfit.surrogate import heldout
 
 ROOT = Path(__file__).resolve().parents[1]
 OUT16 = kits.cell("out16ma")

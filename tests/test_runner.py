@@ -5,8 +5,9 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from inbisfit import kit as kits, measure, ngspice, runner
-from inbisfit.runner import (Cache, FolderError, Job, Pool, Run, SimulationError, deck_digest, prepare_cache,
+from inbisfit import kit as kits
+from inbisfit.simulate import measure, ngspice, runner
+from inbisfit.simulate.runner import (Cache, FolderError, Job, Pool, Run, SimulationError, deck_digest, prepare_cache,
                              prepare_folder, run_key)
 
 SWEEP = "dc v1 0 1 0.5"

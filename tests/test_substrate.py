@@ -3,8 +3,9 @@ from string import Template
 
 import pytest
 
-from inbisfit import kit as kits, measure, ngspice
-from inbisfit.runner import Job, Pool, Run, SimulationError
+from inbisfit import kit as kits
+from inbisfit.simulate import measure, ngspice
+from inbisfit.simulate.runner import Job, Pool, Run, SimulationError
 
 R11 = kits.condition("ss", 3.0, 125.0)
 GLOBAL_LINES = (".global sub!\n", "vsubstrate sub! 0 0\n")

@@ -8,9 +8,10 @@ import numpy as np
 import pytest
 import threadpoolctl
 
-from inbisfit import build as builds, extract, kit as kits, measure, surrogate
-from inbisfit.ibis import write
-from inbisfit.tables import Condition, IVTable, Waveform
+from inbisfit import build as builds, kit as kits, surrogate
+from inbisfit.ibis import extract, write
+from inbisfit.ibis.tables import Condition, IVTable, Waveform
+from inbisfit.simulate import measure
 
 LIMITS = Path(__file__).resolve().parents[1] / "signoff" / "sg13g2_io.limits.toml"
 PS = 1e-12

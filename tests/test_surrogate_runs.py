@@ -9,9 +9,12 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from inbisfit import build as builds, cli, extract, heldout, kit as kits, measure, model_study, request, surrogate
-from inbisfit.ibis import check
-from inbisfit.runner import Pool
+from inbisfit import build as builds, cli, kit as kits, request, surrogate
+from inbisfit.ibis import check, extract
+from inbisfit.simulate import measure
+from inbisfit.simulate.runner import Pool
+from inbisfit.studies import model as model_study
+from inbisfit.surrogate import heldout
 
 pytestmark = pytest.mark.ngspice
 

@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from inbisfit.tables import IVTable, Waveform
+from inbisfit.ibis.tables import IVTable, Waveform
 
 
 def test_iv_interpolation_off_the_grid_and_in_the_last_interval():

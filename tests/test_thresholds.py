@@ -1,8 +1,10 @@
 import numpy as np
 import pytest
 
-from inbisfit import extract, kit as kits, measure
-from inbisfit.runner import Job, Pool, Run
+from inbisfit import kit as kits
+from inbisfit.ibis import extract
+from inbisfit.simulate import measure
+from inbisfit.simulate.runner import Job, Pool, Run
 
 VDD = 1.2
 

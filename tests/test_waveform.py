@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from inbisfit import waveform
+from inbisfit.verify import waveform
 
 PS = 1e-12
 

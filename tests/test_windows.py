@@ -3,8 +3,10 @@ import dataclasses
 import numpy as np
 import pytest
 
-from inbisfit import kit as kits, measure, waveform
-from inbisfit.runner import Job, Pool
+from inbisfit import kit as kits
+from inbisfit.simulate import measure
+from inbisfit.simulate.runner import Job, Pool
+from inbisfit.verify import waveform
 
 pytestmark = pytest.mark.ngspice
 

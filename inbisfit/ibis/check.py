@@ -1,9 +1,9 @@
 import math
 from pathlib import Path
 
-from ..tables import COLUMNS
 from .parse import NAMES, PARAMETERS, Message, abscissa_name, read_text, usable
 from .physics import PHYSICAL_RULES, ROUNDING, Unchecked, supply, unchecked
+from .tables import COLUMNS
 
 FILE_NAME_LENGTH = 40
 IV_ROWS = 100

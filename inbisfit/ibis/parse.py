@@ -2,7 +2,7 @@ import math
 import re
 from dataclasses import dataclass, field
 
-from ..tables import COLUMNS
+from .tables import COLUMNS
 
 LINE_LENGTH = 80
 IBIS_VERSION = "5.0"

@@ -2,8 +2,8 @@ import math
 
 import numpy as np
 
-from ..tables import COLUMNS
 from .parse import FIXTURES, NAMES, RAMP_NAMES, Message, abscissa_name, usable
+from .tables import COLUMNS
 
 # Compare with a little room for rounding, so that a table exactly at the range allowance passes and a
 # waveform's fixture matches the [Ramp] load it equals.

@@ -1,7 +1,7 @@
 import math
 
-from ..tables import COLUMNS, Column, IVTable, Waveform
 from .parse import read_text
+from .tables import COLUMNS, Column, IVTable, Waveform
 
 TABLES = {"pulldown": "pulldown", "pullup": "pullup", "gnd clamp": "gnd_clamp", "power clamp": "power_clamp"}
 

@@ -4,7 +4,7 @@ from pathlib import Path
 
 import numpy as np
 
-from inbisfit.tables import COLUMNS, ModelData
+from .tables import COLUMNS, ModelData
 
 IBIS_VERSION = "5.0"
 LINE_LENGTH = 80

@@ -14,8 +14,10 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT))
 
-from inbisfit import kit as kits, measure, playback  # noqa: E402
-from inbisfit.runner import Job, Pool  # noqa: E402
+from inbisfit import kit as kits  # noqa: E402
+from inbisfit.simulate import measure  # noqa: E402
+from inbisfit.simulate.runner import Job, Pool  # noqa: E402
+from inbisfit.verify import playback  # noqa: E402
 
 START = measure.EDGE_MIDDLE - measure.LEAD
 STOP = START + 10e-9

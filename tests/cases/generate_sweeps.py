@@ -10,8 +10,9 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT))
 
-from inbisfit import kit as kits, measure  # noqa: E402
-from inbisfit.runner import Pool  # noqa: E402
+from inbisfit import kit as kits  # noqa: E402
+from inbisfit.simulate import measure  # noqa: E402
+from inbisfit.simulate.runner import Pool  # noqa: E402
 
 
 def main():

@@ -2,9 +2,10 @@ from dataclasses import dataclass
 
 import numpy as np
 
-from . import measure, playback, waveform
-from .kit import ports
-from .runner import Job, Run, deck
+from ..kit import ports
+from ..simulate import measure
+from ..simulate.runner import Job, Run, deck
+from . import playback, waveform
 
 RECEIVER = "sg13g2_IOPadIn"
 IMPEDANCE = 50.0

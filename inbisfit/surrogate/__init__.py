@@ -6,9 +6,11 @@ from pathlib import Path
 
 import numpy as np
 
-from . import extract, heldout, kit as kits, measure
-from .runner import DECKS
-from .tables import Column, IVTable, Waveform
+from .. import kit as kits
+from ..ibis import extract
+from ..ibis.tables import Column, IVTable, Waveform
+from ..simulate import measure
+from ..simulate.runner import DECKS
 
 TRAINING_SIZE = 12
 MAXIMUM_SIZE = 18
@@ -427,6 +429,10 @@ class ProcessFit:
         """The worst figure of the training column at index, as a share of its bound, with the quantities named in
         predicted taking the values given and the rest as simulated. A column that can't be built or judged is
         infinitely far off."""
+        # Import the figures here, so that python -m inbisfit.surrogate.heldout does not find its own module
+        # loaded by the package before it runs.
+        from . import heldout
+
         values = {name: value[index] for name, value in self.values.items()}
         values.update(predicted)
         try:
@@ -483,8 +489,9 @@ def inputs(kit):
     files.update({f"library {name}": kit.models / name
                   for name in ("cornerMOSlv.lib", "cornerMOShv.lib", "cornerRES.lib", "cornerDIO.lib", "diodes.lib")})
     files.update({f"deck {path.name}": path for path in sorted(DECKS.glob("*.sp"))})
-    files.update({f"code {name}": Path(__file__).parent / name
-                  for name in ("measure.py", "extract.py", "surrogate.py")})
+    files.update({f"code {name}": Path(path)
+                  for name, path in (("measure", measure.__file__), ("extract", extract.__file__),
+                                     ("surrogate", __file__))})
     digests = {}
     for role, path in files.items():
         if not path.is_file():

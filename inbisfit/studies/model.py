@@ -7,9 +7,12 @@ from pathlib import Path
 
 import numpy as np
 
-from . import extract, heldout, kit as kits, measure, playback, request, surrogate
-from .ibis import read, write
-from .runner import Pool
+from .. import kit as kits, request, surrogate
+from ..ibis import extract, read, write
+from ..simulate import measure
+from ..simulate.runner import Pool
+from ..surrogate import heldout
+from ..verify import playback
 
 # the new condition of the typ column, with the default tolerance and temperature range
 NEW_CELL = "sg13g2_IOPadOut16mA"

@@ -4,9 +4,11 @@ from pathlib import Path
 
 import numpy as np
 
-from . import kit as kits, measure, runner, waveform
-from .ngspice import FAILURE, NgspiceError
-from .runner import Job
+from .. import kit as kits
+from ..simulate import measure, runner
+from ..simulate.ngspice import FAILURE, NgspiceError
+from ..simulate.runner import Job
+from ..verify import waveform
 
 CELLS = ("sg13g2_IOPadOut16mA", "sg13g2_IOPadOut30mA")
 TRANSIT_TIMES = (0.0, 1e-12, 1e-9, 10e-9)

@@ -2,9 +2,11 @@ from dataclasses import dataclass
 
 import numpy as np
 
-from . import drive, liberty, measure, playback, waveform
+from ..reference import drive, liberty
+from ..simulate import measure
+from ..simulate.runner import Job, Run, deck
+from . import playback, waveform
 from .compare import state_total
-from .runner import Job, Run, deck
 
 # The drive strength document's conditions by the IBIS column that bears the same name.
 DOCUMENT_CONDITIONS = {"typ": "NOM", "min": "SLOW", "max": "FAST"}

@@ -11,9 +11,10 @@ import time
 from dataclasses import dataclass
 from pathlib import Path
 
-from . import build as builds, kit as kits, measure, runner
-from .ngspice import BENIGN, FAILURE, NgspiceError
-from .runner import Pool, SimulationError
+from .. import build as builds, kit as kits
+from ..simulate import measure, runner
+from ..simulate.ngspice import BENIGN, FAILURE, NgspiceError
+from ..simulate.runner import Pool, SimulationError
 
 CELL = "sg13g2_IOPadOut16mA"
 COLUMN = "typ"

@@ -2,7 +2,7 @@ from dataclasses import dataclass
 
 import numpy as np
 
-from . import extract
+from ..ibis import extract
 
 FRACTIONS = tuple(round(0.1 * step, 1) for step in range(1, 10))
 TIME_SHARE = 0.05

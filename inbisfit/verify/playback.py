@@ -2,8 +2,9 @@ from dataclasses import dataclass
 
 import numpy as np
 
-from . import measure, waveform
-from .runner import Job, Run, deck
+from ..simulate import measure
+from ..simulate.runner import Job, Run, deck
+from . import waveform
 
 LINE_DELAY = 1e-9
 SOURCE_RESISTANCE = 50.0

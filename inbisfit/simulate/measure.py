@@ -2,8 +2,8 @@ from dataclasses import dataclass, field
 
 import numpy as np
 
-from . import waveform
-from .kit import SWEEP_MARGIN, core_supply, ports
+from ..kit import SWEEP_MARGIN, core_supply, ports
+from ..verify import waveform
 from .runner import Job, Run, deck
 
 SWEEP_STEP = 0.025
