@@ -2,7 +2,7 @@
 
 inbisfit builds IBIS models of the IHP SG13G2 I/O pads (library sg13g2_io of the ihp-sg13g2 kit) from ngspice runs of the kit's transistor netlist. It simulates each pad the way the Teraspeed measurement process measures a part on the bench, turns the runs into the IBIS tables, writes a checked IBIS 5.0 file with typ, min and max columns, and reads it back with its own checker and with a peer parser.
 
-This release builds the six first cells at the three IBIS columns: sg13g2_IOPadOut4mA, sg13g2_IOPadOut16mA and sg13g2_IOPadOut30mA (Output), sg13g2_IOPadTriOut16mA (3-state), sg13g2_IOPadInOut30mA (I/O) and sg13g2_IOPadIn (Input). The sign-off plays each model back in ngspice as a behavioural driver and compares it with the kit pad in lines that the model was not built from. The build also fits a surrogate of each cell over supply and temperature at each process corner, and the sign-off compares its predictions with the kit pad simulated at nine held-out conditions. `inbisfit model` writes a model from the surrogate at a supply and temperature of the user's choice. The sign-off also compares each driver's model with the kit's own drive strength document and Liberty tables. The other cells and the timed paths are listed in signoff/pending.
+This release builds the six first cells at the three IBIS columns: sg13g2_IOPadOut4mA, sg13g2_IOPadOut16mA and sg13g2_IOPadOut30mA (Output), sg13g2_IOPadTriOut16mA (3-state), sg13g2_IOPadInOut30mA (I/O) and sg13g2_IOPadIn (Input). The sign-off plays each model back in ngspice as a behavioural driver and compares it with the kit pad in lines that the model was not built from. The build also fits a surrogate of each cell over supply and temperature at each process corner, and the sign-off compares its predictions with the kit pad simulated at nine held-out conditions. `inbisfit model` writes a model from the surrogate at a supply and temperature of the user's choice. The sign-off also compares each driver's model with the kit's own drive strength document and Liberty tables. The other five buffers of sg13g2_io, the pad ring as one component with its package, and the differential pairs are not built yet, and their rows of the specification are listed in signoff/pending.
 
 ## On a fresh machine
 
@@ -20,6 +20,23 @@ Run the tests:
     python -m pytest -q
 
 The first command writes one file for each cell in build/models/, such as sg13g2_iopadout16ma.ibs, a verbatim copy of the kit netlist in build/netlist/, and the fitted surrogate of each cell in build/surrogate/. It simulates each cell at 12 to 18 conditions of each process corner, which takes several CPU minutes. `inbisfit build out16ma in` builds only the cells named, and `--no-surrogate` writes the three columns of the models only. `inbisfit check FILE` runs the project's checker and the peer reader on any IBIS file.
+
+## Layout
+
+| path | contents |
+|---|---|
+| inbisfit/ | the command line, the kit and its cell records, the build and the model at a user's condition |
+| inbisfit/simulate/ | libngspice, the pool and its run cache, the measurement of a cell at its conditions, and the deck templates |
+| inbisfit/ibis/ | the tables, their extraction from the runs, and the writer, parser, reader and checker of IBIS files |
+| inbisfit/surrogate/ | the representation of a column, the fits over supply and temperature, and the held-out figures and summary |
+| inbisfit/verify/ | playback, the timed paths, the comparison with the kit's documents, and the shared figure rules |
+| inbisfit/reference/ | the readers of the kit's Liberty files and drive strength document |
+| inbisfit/studies/ | the cost, diode and model studies |
+| benches/ | the sign-off's command benches, thin scripts over inbisfit/verify |
+| signoff/ | the sign-off configuration, its locked limits and the pending list |
+| models/ | sample models, each naming the run that made it |
+| tests/ | the tests, with inputs written here in tests/cases and the planted faults in tests/faults |
+| doc/ | the method, accuracy and performance manuals and the design review |
 
 ## Models at your own condition
 
