@@ -13,6 +13,7 @@ from inbisfit.surrogate import heldout
 
 LIMITS = Path(__file__).resolve().parents[1] / "signoff" / "sg13g2_io.limits.toml"
 CONFIGURATION = LIMITS.with_name("sg13g2_io.toml")
+PENDING = LIMITS.with_name("pending")
 PS = 1e-12
 IOVDD = 3.3
 INOUT = kits.cell("inout30ma")
@@ -202,10 +203,20 @@ def values_file(path, rows):
     return path
 
 
-def held_out_rows():
-    """The held-out rows of the sign-off, its own and those of the locked limits, name to (bench, figure)."""
-    return {name: tuple(row["figure"].split(".")) for name, row in pending.configuration(CONFIGURATION).rows.items()
-            if row["figure"].startswith("heldout_")}
+def held_out_rows(built=True):
+    """The held-out rows of the sign-off, its own and those of the locked limits, name to (bench, figure), only
+    those whose bench the configuration has unless built is false."""
+    found = pending.configuration(CONFIGURATION)
+    return {name: tuple(row["figure"].split(".")) for name, row in found.rows.items()
+            if row["figure"].startswith("heldout_") and (row["figure"].split(".")[0] in found.benches or not built)}
+
+
+def test_rows_without_their_bench_are_left_to_the_pending_list(tmp_path):
+    unbuilt = set(held_out_rows(built=False)) - set(held_out_rows())
+    listed = {line.split()[0].rsplit(":", 1)[-1] for line in PENDING.read_text().splitlines() if line.strip()}
+    assert unbuilt <= listed
+    worst = heldout.worst_of_run(values_file(tmp_path / "values.csv", all_rows()), CONFIGURATION)
+    assert {cell for cell, _ in worst} == {cell.name for cell in kits.CELLS.values()}
 
 
 def all_rows(value="0.5"):

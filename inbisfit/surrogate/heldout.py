@@ -144,9 +144,11 @@ SUMMARY_FIELDS = ["cell", "figure", "value", "corner", "run"]
 def worst_of_run(values, configuration):
     """The worst value of each held-out figure of each cell over its corners, with the corner, from a sign-off's
     values.csv and the sign-off configuration, with the limits that it includes, which names the figure of each
-    row. A held-out row that has no value, or a value that is not a number, fails."""
-    rows = {name: row["figure"].split(".") for name, row in pending.configuration(configuration).rows.items()
-            if row["figure"].startswith("heldout_")}
+    row. A held-out row that has no value, or a value that is not a number, fails. A row whose bench the
+    configuration lacks is not built yet and stands on the pending list, so it has no value to take."""
+    found = pending.configuration(configuration)
+    rows = {name: row["figure"].split(".") for name, row in found.rows.items()
+            if row["figure"].startswith("heldout_") and row["figure"].split(".")[0] in found.benches}
     cells = {cell.short: cell.name for cell in CELLS.values()}
     worst = {}
     with open(values, newline="") as handle:
