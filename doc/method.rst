@@ -245,7 +245,7 @@ Current is positive into the pad.
      - -1.2 V to Vcc + 1.2 V
    * - p2c transfer (InOut30mA with c2p_en low, In)
      - c2p low
-     - DC sweeps up and down in 1 mV steps, p2c loaded with 10 fF
+     - DC sweeps up and down in 50 mV steps, then in 1 mV steps over a window of the switching region (section Input thresholds), p2c loaded with 10 fF
      - 0 V to Vcc
    * - rising and falling into 50 ohm to ground
      - 100 ps ramp on c2p, 50% point at 1 ns
@@ -295,6 +295,15 @@ Input thresholds
 ~~~~~~~~~~~~~~~~
 
 Vinl and Vinh of a pad with a receiver come from its p2c transfer, with the driver disabled. Vinl is the pad voltage below which p2c stays under 10% of vdd, and Vinh the one above which it stays over 90%. Each is the crossing interpolated linearly between the sweep points, and the worse of the sweeps up and down, the lower for Vinl and the higher for Vinh. A sweep in which p2c does not run from under 10% to over 90% of vdd fails the extraction, and so does an inverting receiver. Vinl lies below Vinh with no hysteresis too. The receivers of both pads have none, and their thresholds are 1.65 mV apart at typ.
+
+The transfer is taken in two parts, because 1 mV sweeps of the whole range hold 3,000 to 3,600 points each way and an I/O pad's netlist holds its whole output stage, while the thresholds lie within 60 mV of 0.59 V at every condition of the domain.
+
+* A coarse sweep of the pad from 0 V to Vcc and one back down, each in 50 mV steps, must each show one switching region. A point is low where p2c lies under 10% of vdd and high where it lies at or over 90%, as the extraction reads them. In the order of the pad voltage the sweep must start with a low point and end with a high one, or it has no switching region. The region lies between the last of the low points at the bottom of the sweep and the first of the high points at its top, and it must hold no low or high point of its own, or the sweep switches more than once, as a glitch over 10% below the edge or under 90% above it would. Either fails the measurement, naming the cell, the condition and the sweep. So does a coarse sweep that is not finite, has fewer than three points or stops more than one coarse step short of its end.
+* The window holds the regions of both coarse sweeps, from the lower of their low ends to the higher of their high ends, and 10 mV more on each side, within 0 V and Vcc. Each of its ends is then moved outward onto the grid of the full 1 mV sweep of its own direction, the bottom of the sweep plus whole millivolts for the sweep up and its top less whole millivolts for the sweep down. The grids of the two directions differ where Vcc is no whole millivolt, as at training conditions and held-out corners, and both are moved with the offset of a bench's sweep. A window end off its grid would shift every fine point, and the interpolated thresholds with them by up to 1 mV.
+* Sweeps up and down in 1 mV steps cover the window. They run in a second map of the pool, after the coarse sweeps of every cell, one job per cell and process corner, and the build's table of CPU time counts both parts as the transfer. A fine sweep that does not start under 10% of vdd and end at 90% or over misses the crossing and fails, as does one that is not finite or does not run from one end of its window to the other.
+* The extraction reads each direction as one sweep, the coarse points outside the window joined with the fine points inside it in the order of the sweep, by the rule above, unchanged.
+
+The points inside the window are those of the full 1 mV sweep, and the coarse points outside it lie on the same side of both levels as the full sweep's there, so the thresholds are those of the full sweep. The 50 mV step keeps the sum of coarse and fine points least, about 3.3 V over the step and one step more for the window, and is a whole number of millivolts, so that the coarse points lie on the full sweep's grid too. The margin puts the window ends at least 10 mV past the thresholds, where p2c lies within 0.001% of vdd of its rail at typ, min and max, so that no fine sweep starts or ends near a level, where another run might read a point across it. A direction then takes 130 to 142 points at the columns instead of 3,001 to 3,601, and test_thresholds runs the full 1 mV sweeps through the same deck with the analysis lines that the transfer had before and finds both thresholds of InOut30mA and of the In pad at typ, min and max equal within 0.1 mV. A narrow glitch of p2c that lies between two coarse points outside the window is not seen, where the full sweep would have read it.
 
 The thresholds are slow DC values. A faster edge switches the receiver later, because near its threshold the receiver's gain node slews slowly. test_thresholds ramps the pad of both pads at typ at 2 mV/us up and back down and reads the thresholds from the ramp in the same way. It gives Vinl 0.58787 V and Vinh 0.58960 V against 0.58804 V and 0.58969 V from the DC sweeps, and allows 0.5 mV.
 
@@ -389,7 +398,7 @@ Each process corner has its own training set. It holds the four corners of the d
 
 The size of each set is chosen by leave-one-out on the set alone. Where the worst leave-one-out figure of a cell at a process corner exceeds its bound, the build says so, adds a block of three points, a Latin hypercube of its own drawn with the next seed, and fits again, up to 18 conditions. A fit of 18 conditions is kept whatever its leave-one-out figure, and the held-out rows judge it. A larger set holds every point of a smaller one. The held-out conditions never enter a training set, and test_surrogate reads the locked limits to prove it for every size up to 18.
 
-The build puts every job of every cell at every condition into one pool, the captures of Out4mA first and the captures, transfers, sweeps and AC runs of the other cells after them in that order, so that no long job starts last. The three columns of the written models are training conditions and are simulated once. Progress gives the count of jobs done and left across the whole build. At its end the build prints the CPU time of the ngspice workers, the part of it for the three columns, and the CPU time of the fits.
+The build puts every job of every cell at every condition into one pool, the captures of Out4mA first and the captures, transfers, sweeps and AC runs of the other cells after them in that order, so that no long job starts last. The fine sweeps of the p2c transfers follow in a second map, since their windows come from the coarse sweeps. The three columns of the written models are training conditions and are simulated once. Progress gives the count of jobs done and left across all cells, for the first map and then for the second. At its end the build prints the CPU time of the ngspice workers, the part of it for the three columns, and the CPU time of the fits.
 
 Representation
 ~~~~~~~~~~~~~~

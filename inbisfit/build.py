@@ -52,8 +52,11 @@ def notes(cell, columns, command, origin=None):
         lines.append("The clamps are the pad sweep, split at Vcc into the ground clamp below and the power clamp "
                      "above.")
     if cell.receiver:
-        lines.append(f"Vinl and Vinh are read at p2c, loaded with 10 fF, in DC sweeps of the pad up and down in "
-                     f"{measure.TRANSFER_STEP * 1e3:g} mV steps with the driver disabled. Vinl is the pad voltage "
+        lines.append(f"Vinl and Vinh are read at p2c, loaded with 10 fF, with the driver disabled, in DC sweeps of "
+                     f"the pad up and down over its whole range in {measure.TRANSFER_COARSE_STEP * 1e3:g} mV steps "
+                     f"and then in {measure.TRANSFER_STEP * 1e3:g} mV steps, on the points of a full "
+                     f"{measure.TRANSFER_STEP * 1e3:g} mV sweep, over the switching region that those show and "
+                     f"{measure.TRANSFER_MARGIN * 1e3:g} mV either side of it. Vinl is the pad voltage "
                      f"below which p2c stays under {extract.THRESHOLD_SHARES[0]:.0%} of vdd, and Vinh the one above "
                      f"which it stays over {extract.THRESHOLD_SHARES[1]:.0%}. [Model Spec] gives them for each "
                      "column.")

@@ -2,6 +2,7 @@ from dataclasses import dataclass, field
 
 import numpy as np
 
+from ..ibis.extract import THRESHOLD_SHARES
 from ..kit import SWEEP_MARGIN, core_supply, ports
 from ..verify import waveform
 from .runner import Job, Run, deck
@@ -17,6 +18,16 @@ KINDS = ("capture", "line", "playback", "load", "path")
 AC_BAND = (1e6, 1e9)
 FIXTURE = 50.0
 TRANSFER_STEP = 1e-3
+# The p2c transfer is a coarse sweep of the whole range up and down, and then TRANSFER_STEP sweeps over a window of
+# its switching region whose ends lie on the full sweep's grid, so that the fine points are the full sweep's points.
+# A direction costs about 3.3 V / coarse step points plus the window, about one coarse step and twice the margin
+# wide, so a coarse step near the square root of 3300 mV, 57 mV, keeps it least. 50 mV is a whole number of fine
+# steps, so the coarse points lie on the full sweep's grid too. The margin takes the window ends 10 mV past the
+# coarse points next to the region, and so at least 10 mV past the thresholds, where p2c lies within 0.001% of vdd of
+# its rail at typ, min and max: no fine sweep starts or ends near a level, where another run might read a point
+# across it. At the columns a direction then takes 130 to 142 points instead of 3001 to 3601.
+TRANSFER_COARSE_STEP = 50e-3
+TRANSFER_MARGIN = 10e-3
 
 
 # Write every deck at the typ supplies, so that a run's cache key does not depend on the other conditions of its job.
@@ -193,17 +204,150 @@ def line_job(cell, process, conditions, libraries_text, netlist):
     return job
 
 
-def transfer_job(cell, process, conditions, libraries_text, netlist, offset=0.0):
-    """Slow DC sweeps of the pad up and down with the driver disabled, reading p2c."""
+def transfer_ends(condition, offset=0.0):
+    """The ends of the full transfer sweep as written in its analysis lines, bottom and top: the full sweep up
+    steps from bottom and the sweep down from top, so that its grids are bottom + k mV and top - k mV."""
+    return f"{offset:.6g}", f"{condition.iovdd + offset:.6g}"
+
+
+def transfer_job(cell, process, conditions, libraries_text, netlist, offset=0.0, step=TRANSFER_COARSE_STEP):
+    """DC sweeps of the pad over its whole range, up and down, with the driver disabled, reading p2c: the coarse
+    sweeps of the transfer, or with step TRANSFER_STEP the full 1 mV sweeps that the windowed transfer stands for."""
     text = deck("transfer", libraries=libraries_text, **DECK_SUPPLIES,
                 **cell_values(cell, netlist))
     job = Job(f"{cell.name} {process} p2c transfer", text)
     for condition in conditions:
         sources = source_values(condition, vc2p=0.0, ven=0.0, vpad=0.0)
-        bottom, top = f"{offset:.6g}", f"{condition.iovdd + offset:.6g}"
-        for analysis in (f"dc vpad {bottom} {top} {TRANSFER_STEP:g}", f"dc vpad {top} {bottom} {-TRANSFER_STEP:g}"):
+        bottom, top = transfer_ends(condition, offset)
+        for analysis in (f"dc vpad {bottom} {top} {step:g}", f"dc vpad {top} {bottom} {-step:g}"):
             job.runs.append(Run(sources, condition.temperature, analysis, ("v-sweep", "v(p2c)")))
     return job
+
+
+def switching_region(sweep, what):
+    """The pad voltages of the last point under the low level below the switching region of a transfer sweep
+    and of the first point at or over the high level above it, the levels being THRESHOLD_SHARES of vdd.
+
+    A point is low where p2c < low and high where p2c >= high, as extract.thresholds reads them: a point at the
+    low level has left low and one at the high level has not left high. The region is what lies between the low
+    points at the bottom of the sweep and the high points at its top, and it must hold no low or high point of its
+    own, or the sweep switches more than once. what names the cell, the condition and the sweep."""
+    voltage, p2c = sweep.voltage, sweep.p2c
+    if voltage.ndim != 1 or voltage.shape != p2c.shape or voltage.size < 3:
+        raise MeasurementError(f"{what}: the sweep is garbled, {voltage.shape} voltages against {p2c.shape} "
+                               "p2c values, with at least three needed")
+    if not (np.all(np.isfinite(voltage)) and np.all(np.isfinite(p2c))):
+        raise MeasurementError(f"{what}: the sweep is not finite")
+    order = np.argsort(voltage, kind="stable")
+    voltage, p2c = voltage[order], p2c[order]
+    low, high = (share * sweep.vdd for share in THRESHOLD_SHARES)
+    is_low, is_high = p2c < low, p2c >= high
+    if not (is_low[0] and is_high[-1]):
+        raise MeasurementError(
+            f"{what}: no switching region, p2c goes from {p2c[0]:.4g} V to {p2c[-1]:.4g} V over the sweep, not "
+            f"from below {low:.4g} V to {high:.4g} V or over")
+    first = np.flatnonzero(~is_low)[0]
+    last = np.flatnonzero(~is_high)[-1]
+    inside = slice(first, last + 1)
+    if first <= last and (is_low[inside].any() or is_high[inside].any()):
+        raise MeasurementError(
+            f"{what}: more than one switching region between {voltage[first]:.4g} V and {voltage[last]:.4g} V, "
+            f"where p2c leaves {low:.4g} V and comes back, or passes {high:.4g} V and falls back")
+    return float(voltage[first - 1]), float(voltage[last + 1])
+
+
+def covered(sweep, start, stop, reach, what):
+    """Fail with what unless the sweep steps from start towards stop and ends within reach short of stop."""
+    voltage = sweep.voltage
+    sign = 1.0 if stop > start else -1.0
+    tolerance = TRANSFER_STEP / 100
+    short = sign * (stop - voltage[-1])
+    if abs(voltage[0] - start) > tolerance or not -tolerance <= short < reach or np.any(sign * np.diff(voltage) <= 0):
+        raise MeasurementError(f"{what}: the sweep runs from {voltage[0]:.4f} V to {voltage[-1]:.4f} V, not from "
+                               f"{start:.4f} V to {stop:.4f} V")
+
+
+def on_grid(start, voltage, step, outward):
+    """The point of the grid start + k step, k a whole number, nearest voltage on the side that outward gives,
+    +1 at or above it and -1 at or below it. step is signed: negative for the grid of a sweep down."""
+    k = (voltage - start) / step
+    tolerance = 1e-6
+    k = np.ceil(k - tolerance) if outward * step > 0 else np.floor(k + tolerance)
+    return start + k * step
+
+
+def windows(bottom, top, region):
+    """The ends (start, stop) of the fine sweeps up and down over region, the lowest and highest pad voltage
+    that the window must hold, TRANSFER_MARGIN wider on each side and within bottom and top. Each end lies on
+    the full sweep's grid of its own direction, bottom + k mV up and top - k mV down, widened to it."""
+    low = max(region[0] - TRANSFER_MARGIN, bottom)
+    high = min(region[1] + TRANSFER_MARGIN, top)
+    up = (on_grid(bottom, low, TRANSFER_STEP, -1), on_grid(bottom, high, TRANSFER_STEP, 1))
+    up = (up[0], min(up[1], on_grid(bottom, top, TRANSFER_STEP, -1)))
+    down = (on_grid(top, high, -TRANSFER_STEP, 1), on_grid(top, low, -TRANSFER_STEP, -1))
+    down = (down[0], max(down[1], on_grid(top, bottom, -TRANSFER_STEP, 1)))
+    return up, down
+
+
+def window_job(cell, process, conditions, coarse, results, offset=0.0):
+    """The 1 mV sweeps up and down over the window of the switching region that the coarse sweeps of the
+    transfer_job coarse show at each condition, given its results; and the window of each run, (start, stop).
+
+    The window holds the switching regions of both coarse sweeps, so that each fine sweep starts and ends where
+    p2c is settled at a rail whatever its direction."""
+    job = Job(f"{cell.name} {process} p2c transfer window", coarse.deck)
+    ends = []
+    runs = iter(zip(coarse.runs, results))
+    for condition in conditions:
+        bottom, top = (float(value) for value in transfer_ends(condition, offset))
+        regions = []
+        for direction in ("up", "down"):
+            run, vectors = next(runs)
+            what = f"{cell.name} {condition.label()} coarse p2c transfer {direction}"
+            try:
+                sweep = transfer(vectors, condition.vdd)
+            except MeasurementError as error:
+                raise MeasurementError(f"{what}: {error}") from None
+            start, stop = (bottom, top) if direction == "up" else (top, bottom)
+            covered(sweep, start, stop, TRANSFER_COARSE_STEP, what)
+            regions.append(switching_region(sweep, what))
+        region = (min(low for low, _ in regions), max(high for _, high in regions))
+        for (start, stop), sign in zip(windows(bottom, top, region), (1.0, -1.0)):
+            analysis = f"dc vpad {start:.9g} {stop:.9g} {sign * TRANSFER_STEP:g}"
+            job.runs.append(Run(run.sources, run.temperature, analysis, run.names))
+            ends.append((start, stop))
+    return job, ends
+
+
+def joined(cell, conditions, coarse, fine, ends):
+    """Each coarse sweep with the points of its window replaced by those of its fine sweep, in the order of the
+    sweep, as vectors of a run. The fine sweep must start under the low level and end at or over the high one,
+    as its coarse sweep's points there did, or the window misses the crossing."""
+    vectors = []
+    low_share, high_share = THRESHOLD_SHARES
+    pairs = iter(zip(coarse, fine, ends))
+    for condition in conditions:
+        for direction in ("up", "down"):
+            coarse_vectors, fine_vectors, (start, stop) = next(pairs)
+            what = f"{cell.name} {condition.label()} p2c transfer {direction} over {start:.4f} V to {stop:.4f} V"
+            try:
+                wide, narrow = (transfer(one, condition.vdd) for one in (coarse_vectors, fine_vectors))
+            except MeasurementError as error:
+                raise MeasurementError(f"{what}: {error}") from None
+            covered(narrow, start, stop, TRANSFER_STEP / 100, what)
+            order = np.argsort(narrow.voltage, kind="stable")
+            if not (narrow.p2c[order[0]] < low_share * condition.vdd
+                    and narrow.p2c[order[-1]] >= high_share * condition.vdd):
+                raise MeasurementError(
+                    f"{what}: the window misses the crossing, p2c goes from {narrow.p2c[order[0]]:.4g} V to "
+                    f"{narrow.p2c[order[-1]]:.4g} V over it, not from below {low_share:.0%} of vdd to "
+                    f"{high_share:.0%} or over")
+            sign, tolerance = (1.0 if stop > start else -1.0), TRANSFER_STEP / 100
+            before = sign * wide.voltage < sign * start - tolerance
+            after = sign * wide.voltage > sign * stop + tolerance
+            vectors.append({"v-sweep": np.concatenate([wide.voltage[before], narrow.voltage, wide.voltage[after]]),
+                            "v(p2c)": np.concatenate([wide.p2c[before], narrow.p2c, wide.p2c[after]])})
+    return vectors
 
 
 def ac_job(cell, process, conditions, libraries_text, netlist):
@@ -312,13 +456,15 @@ KIND_NAMES = {"dc": "DC sweep", "tran": "capture", "ac": "AC", "transfer": "tran
 
 
 def run_many(requests, pool, folder, header=None, netlist=None, offset=0.0, kinds=None, progress=False, seconds=None):
-    """Measure several cells, each at its named conditions, in one map of the pool, and return cell name to
-    condition name to Raw. Requests are (cell, name to condition) pairs.
+    """Measure several cells, each at its named conditions, in one map of the pool and a second for the fine
+    transfer sweeps, and return cell name to condition name to Raw. Requests are (cell, name to condition) pairs.
 
     A job holds every condition of one cell and process corner for one kind of run, so that each worker loads a
     deck once for all of them. The captures go first, the jobs with the most time points before the others, so
-    that no long job starts last. A seconds dictionary, where given, gets the CPU time of each (cell name, process
-    corner, kind of job), the kind as a key of KIND_NAMES."""
+    that no long job starts last. The fine sweeps of the p2c transfers, which need the coarse sweeps' switching
+    regions, run in a second map, one job per cell and process corner, and their vectors join those of the coarse
+    sweeps before collect() reads them. A seconds dictionary, where given, gets the CPU time of each (cell name,
+    process corner, kind of job), the kind as a key of KIND_NAMES, both parts of the transfer under "transfer"."""
     jobs = []
     for cell, conditions in requests:
         for process in dict.fromkeys(condition.process for condition in conditions.values()):
@@ -332,6 +478,21 @@ def run_many(requests, pool, folder, header=None, netlist=None, offset=0.0, kind
         parts.setdefault((cell, process), (group, {}))[1][kind] = (job, result)
         if seconds is not None:
             seconds[(cell.name, process, kind)] = seconds.get((cell.name, process, kind), 0.0) + spent
+    # The fine sweeps of each transfer go over the windows that its coarse sweeps gave, in a map of their own.
+    fine = []
+    for (cell, process), (group, by_kind) in parts.items():
+        if "transfer" in by_kind:
+            coarse, coarse_result = by_kind["transfer"]
+            fine.append((cell, process, *window_job(cell, process, list(group.values()), coarse, coarse_result,
+                                                    offset)))
+    if fine:
+        found = pool.map([job for _, _, job, _ in fine], progress=progress)
+        for (cell, process, job, ends), result, spent in zip(fine, found, pool.job_seconds):
+            group, by_kind = parts[(cell, process)]
+            coarse, coarse_result = by_kind["transfer"]
+            by_kind["transfer"] = (coarse, joined(cell, list(group.values()), coarse_result, result, ends))
+            if seconds is not None:
+                seconds[(cell.name, process, "transfer")] += spent
     raws = {cell.name: {} for cell, _ in requests}
     for (cell, _), (group, by_kind) in parts.items():
         measured = collect(cell, list(group.values()), {kind: job for kind, (job, _) in by_kind.items()},
