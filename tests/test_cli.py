@@ -148,11 +148,12 @@ def test_second_output_folder_simulates_nothing(kit, tmp_path):
     first = inbisfit("build", "in", "--out", str(tmp_path / "first"), "--cache", str(cache), "--jobs", "1",
                      "--no-surrogate")
     assert first.returncode == 0, first.stderr
-    assert f"{tmp_path / 'first'}: 12 runs simulated, 0 from the cache" in first.stderr
+    # at each of the 3 columns a DC sweep, an AC run and the transfer's coarse and fine sweeps up and down
+    assert f"{tmp_path / 'first'}: 18 runs simulated, 0 from the cache" in first.stderr
     second = inbisfit("build", "in", "--out", str(tmp_path / "second"), "--cache", str(cache), "--jobs", "1",
                       "--no-surrogate")
     assert second.returncode == 0, second.stderr
-    assert f"{tmp_path / 'second'}: 0 runs simulated, 12 from the cache" in second.stderr
+    assert f"{tmp_path / 'second'}: 0 runs simulated, 18 from the cache" in second.stderr
     models = [[line for line in (tmp_path / name / "models" / "sg13g2_iopadin.ibs").read_text().splitlines()
                if not line.startswith("[Date]")] for name in ("first", "second")]
     assert models[0] == models[1]

@@ -84,7 +84,8 @@ def test_build_fits_and_saves_a_surrogate(kit, small_build):
     assert column.gnd_clamp.at(-1.0) < 0 < column.power_clamp.at(-1.0)
     # the corners and centre at each process corner and the typ column
     assert "1 cell(s) at 16 conditions took" in err
-    assert f"{out}: 64 runs simulated, 0 from the cache" in err
+    # at each condition a DC sweep, an AC run and the transfer's coarse and fine sweeps up and down
+    assert f"{out}: 96 runs simulated, 0 from the cache" in err
     assert "done, 0 left:" in err
     for process, size in sizes.items():
         assert f"{saved}: {process} from {size} conditions, leave-one-out worst" in err
