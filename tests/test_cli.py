@@ -105,6 +105,7 @@ def test_build_outside_the_domain_exits_two(kit, tmp_path, monkeypatch, capsys, 
     assert f"is outside the fit domain {DOMAIN}" in capsys.readouterr().err
 
 
+@pytest.mark.slow(8)
 @pytest.mark.ngspice
 def test_failed_run_exits_two_and_keeps_the_cache(kit, tmp_path, monkeypatch):
     root = broken_kit(kit, tmp_path / "pdk")
@@ -143,6 +144,7 @@ def test_build_without_a_cell_builds_every_cell(monkeypatch):
     assert built == [(list(kits.CELLS), True), (["in"], False)]
 
 
+@pytest.mark.slow(5)
 def test_second_output_folder_simulates_nothing(kit, tmp_path):
     cache = tmp_path / "cache"
     first = inbisfit("build", "in", "--out", str(tmp_path / "first"), "--cache", str(cache), "--jobs", "1",

@@ -123,6 +123,7 @@ def fresh_run(kit, folder, deck, alters, measures):
     return {name: float(value) for name, value in re.findall(r"^(\w+)\s*=\s*([-+0-9.eE]+)", said, re.M)}, said
 
 
+@pytest.mark.slow(8)
 @pytest.mark.ngspice
 def test_study_figures_agree_with_a_fresh_process(kit, tmp_path):
     """The crossing and end level of a capture, the open line's excursion and the stop of a slow run,

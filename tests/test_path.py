@@ -358,6 +358,7 @@ def test_run_pairs_each_edge_with_its_own_runs(kit, tmp_path):
     assert all(timing.error_pct == 0 for timing in timings)
 
 
+@pytest.mark.slow(10)
 @pytest.mark.ngspice
 def test_path_delays_agree_with_a_fresh_run_at_another_step(kit, tmp_path, fresh):
     cell, typ = kits.cell("out16ma"), kits.column_conditions()["typ"]
@@ -395,6 +396,7 @@ def test_path_delays_agree_with_a_fresh_run_at_another_step(kit, tmp_path, fresh
         assert timing.receiver_delay == pytest.approx(receiver_delay, abs=2e-12)
 
 
+@pytest.mark.slow(17)
 @pytest.mark.ngspice
 def test_windows_hold_the_latest_crossing_at_min_with_half_again(kit, tmp_path):
     pool = Pool(kit, tmp_path / "run", jobs=2, cache=tmp_path / "cache")

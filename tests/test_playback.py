@@ -357,6 +357,7 @@ def test_ltra_line_times_the_far_end_as_the_t_element(kit, tmp_path):
     assert crossings[0] == pytest.approx(crossings[1], abs=0.5 * PS)
 
 
+@pytest.mark.slow(5)
 @pytest.mark.ngspice
 def test_compare_agrees_with_fresh_processes(kit, tmp_path, fresh):
     cell, typ = kits.cell("sg13g2_IOPadOut16mA"), kits.column_conditions()["typ"]

@@ -399,6 +399,7 @@ def test_pool_takes_the_cores_this_process_may_use(kit, tmp_path):
     assert Pool(kit, tmp_path / "run", cache=tmp_path / "cache").jobs == len(allowed)
 
 
+@pytest.mark.slow(13)
 @pytest.mark.ngspice
 def test_conditions_of_one_process_share_a_job_and_equal_jobs_of_their_own(kit, tmp_path):
     cell = kits.cell("out16ma")

@@ -24,6 +24,7 @@ def grid(process):
             for a, b in ((0, 0), (1, 0), (0, 1), (1, 1), (0.5, 0), (0, 0.5), (1, 0.5), (0.5, 1), (0.5, 0.5))]
 
 
+@pytest.mark.slow(32)
 def test_left_out_condition_against_a_second_simulation(kit, tmp_path):
     cell = kits.cell("out16ma")
     conditions = grid("tt")
@@ -58,7 +59,8 @@ def small_training(process, size=None):
 
 @pytest.fixture(scope="module")
 def small_build(tmp_path_factory):
-    """A build of the In pad with small training sets, its folder and what it printed."""
+    """A build of the In pad with small training sets, its folder and what it printed. Its tests are one
+    xdist_group, which --dist loadgroup runs in one pytest-xdist worker, so that it builds once."""
     folder = tmp_path_factory.mktemp("small")
     printed = io.StringIO()
     with pytest.MonkeyPatch.context() as patch:
@@ -71,6 +73,7 @@ def small_build(tmp_path_factory):
     return folder / "out", paths, printed.getvalue()
 
 
+@pytest.mark.xdist_group("small_build")
 def test_build_fits_and_saves_a_surrogate(kit, small_build):
     out, paths, err = small_build
     assert [path.name for path in paths] == ["sg13g2_iopadin.ibs"]
@@ -90,6 +93,7 @@ def test_build_fits_and_saves_a_surrogate(kit, small_build):
         assert f"{saved}: {process} from {size} conditions, leave-one-out worst" in err
 
 
+@pytest.mark.xdist_group("small_build")
 def test_model_at_the_build_columns_equals_the_simulated_model(kit, small_build, tmp_path):
     out, paths, _ = small_build
     cell = kits.cell("in")
@@ -103,6 +107,7 @@ def test_model_at_the_build_columns_equals_the_simulated_model(kit, small_build,
     assert check.check_file(path) == [] and check.peer_messages(path.read_text()) == []
 
 
+@pytest.mark.xdist_group("small_build")
 def test_model_at_a_held_out_corner_equals_the_prediction_there(kit, small_build, tmp_path):
     out, _, _ = small_build
     cell = kits.cell("in")
@@ -116,6 +121,7 @@ def test_model_at_a_held_out_corner_equals_the_prediction_there(kit, small_build
         assert model_study.written_share(cell, model.predict(condition), written[column]) <= 1, corner
 
 
+@pytest.mark.xdist_group("small_build")
 def test_clipped_model_names_the_request_and_passes_both_readers(small_build, tmp_path, capsys):
     out, _, _ = small_build
     status = cli.main(["model", "in", "--supply", "3.1", "--temperature", "130", "--clip", "--build", str(out),
@@ -134,6 +140,7 @@ def test_clipped_model_names_the_request_and_passes_both_readers(small_build, tm
     assert check.check_file(path) == [] and check.peer_messages(text) == []
 
 
+@pytest.mark.xdist_group("small_build")
 def test_stale_surrogate_names_the_build_that_writes_it_again(kit, small_build, tmp_path):
     out, _, _ = small_build
     copy = tmp_path / "build"

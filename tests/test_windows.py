@@ -44,26 +44,34 @@ def from_stimulus(vectors):
     return table.time - measure.LEAD, table.voltage
 
 
-@pytest.mark.parametrize("name", [cell.short for cell in kits.CELLS.values() if cell.output])
-def test_captures_against_a_fine_long_run(kit, tmp_path, name):
+# One test for each driver and column, so that pytest-xdist spreads them over its workers, with the seconds that
+# one takes in a worker beside another, most of them in the run at a 2 ps step. A driver not listed counts as the
+# longest, and starts among the first.
+CAPTURE_SECONDS = {"out4ma": 10, "out16ma": 20, "out30ma": 30, "triout16ma": 23, "inout30ma": 40}
+
+
+def capture_case(cell, column):
+    seconds = CAPTURE_SECONDS.get(cell.short, max(CAPTURE_SECONDS.values()))
+    return pytest.param(cell.short, column, marks=pytest.mark.slow(seconds))
+
+
+@pytest.mark.parametrize("name, column", [capture_case(cell, column) for cell in kits.CELLS.values() if cell.output
+                                          for column in ("min", "max")])
+def test_captures_against_a_fine_long_run(kit, tmp_path, name, column):
     cell = kits.cell(name)
     pool = Pool(kit, tmp_path / "run", 2, tmp_path / "cache")
-    jobs = []
-    for column in ("min", "max"):
-        condition = COLUMNS[column]
-        text = measure.libraries(kit, condition.process, tmp_path / "run")
-        job = measure.tran_job(cell, condition.process, [condition], text, kit.netlist)
-        jobs += [job, fine(job)]
-    results = pool.map(jobs)
+    condition = COLUMNS[column]
+    text = measure.libraries(kit, condition.process, tmp_path / "run")
+    job = measure.tran_job(cell, condition.process, [condition], text, kit.netlist)
+    built, reference = pool.map([job, fine(job)])
     figures = []
-    for column, built, reference in zip(("min", "max"), results[::2], results[1::2]):
-        for (edge, rail), one, other in zip(CAPTURES, built, reference):
-            short, long = from_stimulus(one), from_stimulus(other)
-            assert long[0][-1] > 2 * short[0][-1]
-            swing = abs(short[1][-1] - short[1][0])
-            figures.append((waveform.crossing_change(short, long).value,
-                            waveform.level_change(short, long).value,
-                            abs(long[1][-1] - short[1][-1]) / swing * 100, f"{column} {edge} to {rail}"))
+    for (edge, rail), one, other in zip(CAPTURES, built, reference):
+        short, long = from_stimulus(one), from_stimulus(other)
+        assert long[0][-1] > 2 * short[0][-1]
+        swing = abs(short[1][-1] - short[1][0])
+        figures.append((waveform.crossing_change(short, long).value,
+                        waveform.level_change(short, long).value,
+                        abs(long[1][-1] - short[1][-1]) / swing * 100, f"{column} {edge} to {rail}"))
     crossing = max(figures, key=lambda figure: figure[0])
     level = max(figures, key=lambda figure: max(figure[1:3]))
     print(f"{cell.name}: crossing {crossing[0]:.4f} of the time bound ({crossing[3]}), level "

@@ -17,7 +17,7 @@ Write a model of one cell at your own supply and temperature from what the build
 
 Run the tests:
 
-    python -m pytest -q
+    python -m pytest -q -n auto --dist loadgroup
 
 The first command writes one file for each cell in build/models/, such as sg13g2_iopadout16ma.ibs, a verbatim copy of the kit netlist in build/netlist/, and the fitted surrogate of each cell in build/surrogate/. It simulates each cell at 12 to 18 conditions of each process corner, which takes several CPU minutes. `inbisfit build out16ma in` builds only the cells named, and `--no-surrogate` writes the three columns of the models only. `inbisfit check FILE` runs the project's checker and the peer reader on any IBIS file.
 
