@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-This table records each finding on the plan, the fix and what covers it. The findings R1 to R10 come from the review of the first plan. S1 to S3 are the cases of the second review of the plan, each run here as the shortest simulation that shows it. F1 to F5 come from the review of the changed plan, which took the fix of S1 into the design. R11 to R16 come from the review of the plan after the first landing, and R17 from the review after the six cells. R18 to R21 come from the diode study and from one fresh reviewer's reading of the plan that it changed. R22 to R30 come from building playback and from one fresh reviewer's reading of its changed plan. R31 to R33 come from the review after playback, which timed the build, tried the command line as a new user would and ran the kit pad against the kit's Liberty. R34 to R37 come from building the surrogate, R38 to R54 from one fresh reviewer's reading of its changed plan, and R55 from timing its build in .ci/run. R56 to R60 come from building the model command. R61 to R70 come from the review after the surrogate, which timed the build and its transients, R71 to R73 from setting the windows and timing the build, and R74 to R84 from one fresh reviewer's reading of the changed plan. R85 to R89 come from building the comparison with the kit's tables, and R90 to R93 from one fresh reviewer's reading of that change. R94 to R102 come from one fresh reviewer's reading of the timed paths.
+This table records each finding on the plan, the fix and what covers it. The findings R1 to R10 come from the review of the first plan. S1 to S3 are the cases of the second review of the plan, each run here as the shortest simulation that shows it. F1 to F5 come from the review of the changed plan, which took the fix of S1 into the design. R11 to R16 come from the review of the plan after the first landing, and R17 from the review after the six cells. R18 to R21 come from the diode study and from one fresh reviewer's reading of the plan that it changed. R22 to R30 come from building playback and from one fresh reviewer's reading of its changed plan. R31 to R33 come from the review after playback, which timed the build, tried the command line as a new user would and ran the kit pad against the kit's Liberty. R34 to R37 come from building the surrogate, R38 to R54 from one fresh reviewer's reading of its changed plan, and R55 from timing its build in .ci/run. R56 to R60 come from building the model command. R61 to R70 come from the review after the surrogate, which timed the build and its transients, R71 to R73 from setting the windows and timing the build, and R74 to R84 from one fresh reviewer's reading of the changed plan. R85 to R89 come from building the comparison with the kit's tables, and R90 to R93 from one fresh reviewer's reading of that change. R94 to R102 come from one fresh reviewer's reading of the timed paths. R103 to R107 come from building and timing the project again after the kit and path benches, and R108 to R117 from one fresh reviewer's reading of the plan for the next release.
 
 A finding is covered when its test or run exists and passes. An open finding names the part whose build covers it and stands on ``signoff/pending`` until then.
 
@@ -547,7 +547,7 @@ R61 to R65 come from runs made for the review after the surrogate, and R66 to R7
      - With a capture window of 5 ns and the 10 ps step, Out4mA at max into 50 ohm to iovdd lay 0.176% of its 0.30 V swing off a run at a 2 ps maximum step, at the foot of its edge, 0.5 ns after the stimulus. The capture of 100 ns at the 10 ps step had been 0.255% off there.
      - medium
      - Out4mA's captures take a maximum step of 5 ps, which leaves 0.053% and 1,113 time points a capture.
-     - test_windows (test_captures_against_a_fine_long_run[out4ma]).
+     - test_windows (test_captures_against_a_fine_long_run[out4ma-min] and [out4ma-max]).
    * - R72
      - The planted fault with the doubled NMOS length of Out16mA's output stage makes the pad fall more slowly. With the movement rule as an error of the playback bench, its open line at min still moved 0.342% of its swing over the last 200 ps, the bench at min gave no figure, and the sign-off counted the crossing row as an error that did not turn from pass to fail, although the bench at typ and max gave crossing ratios of 1.98 and 1.85.
      - medium
@@ -745,3 +745,93 @@ R94 to R102 come from one fresh reviewer, who read the path bench with its requi
      - low
      - The delays of both paths to the threshold and the error without the line are reported.
      - test_path (test_delays_and_receiver_delay_against_a_hand_calculation and test_plateau_within_the_margin_moves_the_timing_level).
+
+Review after the kit and path benches
+-------------------------------------
+
+R103 to R107 come from building the project again from clean clones at d408b9e with an empty HOME and timing it, and R108 to R117 from one fresh reviewer's reading of the plan for the next release, with the five other buffers, the component with its package and pairs, the budgets and the layout. The open findings name the part whose build covers them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 27 25
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - R103
+     - InOut30mA's p2c transfer cost 159 of the cell's 323 CPU s and of the training set's 671 on 8 cores, 13 times the In pad's, because both swept the pad from 0 to iovdd and back in 1 mV steps at 36 conditions and the I/O pad's netlist holds its output stage. InOut4mA and InOut16mA would add as much again.
+     - medium
+     - A coarse sweep of 50 mV steps must show one switching region in each direction, and 1 mV sweeps up and down then cover a window of both regions.
+     - test_thresholds (test_windowed_transfer_equals_the_full_sweep_at_the_columns for InOut30mA and In at typ, min and max within 0.1 mV, test_two_switching_regions_fail, test_no_switching_region_fails, test_a_window_that_misses_the_crossing_fails, test_garbled_coarse_sweep_fails and test_garbled_fine_sweep_fails). The build's table of CPU time gave InOut30mA's transfer 189.5 CPU s at ab34ab2 and 15.9 CPU s at 476cce3, each building InOut30mA and In with 2 workers on cores 0 and 1 into an empty cache.
+   * - R104
+     - The tests ran on one core, 283 s of the 580 s run on 8 cores and 281 s of 1080 s on 2. The five capture tests against a 2 ps run took 142 s of a 294 s run, and each new driver adds one of 15 to 47 s.
+     - medium
+     - The tests run under pytest-xdist on the cores that the process may use, each worker with its own run cache and run folders, the longest first. Each capture test against a 2 ps run is split by driver and column.
+     - The performance manual's section Tests. The goal of at most 60% of 281 s on 2 cores is missed, and signoff/pending lists the miss with its figures.
+   * - R105
+     - The package root held 22 modules side by side, the three studies, the modules of the sign-off benches and the readers of the kit's documents beside the product path, so the folder did not show the stages, and the component would add more.
+     - low
+     - The stage folders of the architecture's section Layout.
+     - A build and a sign-off at ab34ab2 in the folder of a build at d408b9e, which took all 1896 runs from the cache. Every deck of the 69 build jobs and of the 708 sign-off jobs was equal byte for byte to those of d408b9e, the six models equal apart from [Date], and values.csv equal in every row that both runs hold.
+   * - R106
+     - Every written model has [Package] at zero and there is no file for a chip. An integrator who gets a pad ring receives no per-pin package, no [Pin Mapping] between the 3.3 V and 1.2 V rails, and no pairs.
+     - high
+     - The architecture's section Component.
+     - Open until the component and the differential pairs are built. Their rows stand on signoff/pending.
+   * - R107
+     - The README said that the timed paths stand on the pending list, and they are built.
+     - low
+     - The sentence names what is not built yet.
+     - Reading the README.
+   * - R108
+     - The package bench could not see the package. A linear 30 ohm source behind R_pin 0.25 ohm, L_pin 3.1 nH and C_pin 0.6 pF into the 40 ohm line crosses 55 ps later than without it, against a bound of about 120 ps for Out30mA, and moving C_pin to the die side moves the crossing by 0.3 ps. Both decks took the package from the pin table through the same code, so a wrong order or a value written under the wrong heading cancels.
+     - serious
+     - Both decks read the values back from the written file, the die-pad overshoot is reported, and a hand calculation of an open pin's ringing through the project's package deck code proves the order and the values.
+     - Open until the package benches are built.
+   * - R109
+     - On 100 ohm across the far ends of a pair the common mode is a DC balance of a saturated pullup against a saturated pulldown. With the Out4mA model at min, 1% of the pulldown table moves it by 23 mV, 11% of the 0.206 V swing, so a 5% bound would hold the tables to about 9 uA where the model rows allow 400 uA.
+     - serious
+     - The common mode is gated on the load of 50 ohm to Vcc / 2 only. On the 100 ohm load it is reported as its change at the crossing.
+     - Open until the differential pairs are built.
+   * - R110
+     - The plan wrote tdelay as the inverting pin's lag. The usage rules of [Diff Pin] define it as the launch delay of the non-inverting pin relative to the inverting pin, so a core that launches N 50 ps after P would be simulated with P 50 ps after N.
+     - serious
+     - The pin table's tdelay columns take the IBIS sense and are written as given.
+     - Open until the differential pairs are built.
+   * - R111
+     - A pin of an Input or I/O model in [Diff Pin] becomes a differential receiver whose vdiff supersedes Vinl and Vinh. Two InOut30mA pins receiving complementary 1 ns edges would switch where P meets N, while each pad switches where P passes 0.59 V, 18% into a rising edge and 82% into a falling one, 0.32 ns off.
+     - serious
+     - Pairs only on two pins of one Output or 3-state cell with vdiff 0 V. Any other pair is refused with exit status 2, naming both rows.
+     - Open until the differential pairs are built.
+   * - R112
+     - The In pad's package bench had no load of its own, because a receiver has no far end.
+     - minor
+     - The package lies between the end of the driven 50 ohm line and the die pad, with C_pin at the line end, and the bench judges the die pad.
+     - Open until the package benches are built.
+   * - R113
+     - A pin table that names its pins after the pads, such as PAD_12, was written and passed both readers, although IBIS 5.0 allows 5 characters for a pin name and 9 for each package value. The peer reader skips [Pin Mapping] and [Diff Pin].
+     - minor
+     - The limits are in the table reader and the checker, and the manuals say that only the project's checker reads those sections.
+     - Open until the component is built.
+   * - R114
+     - Yosys gives ``inout [4:1] gpio`` the offset 1 and ``inout [0:1] rev`` the upto attribute, so names built from a bit's position in the JSON list call the pads gpio[0] and rev[1], and a rule of one pin a port refuses every bus with two pads. The kit's Verilog under $PDK_ROOT gives the supply pads ports, and other copies give them none.
+     - minor
+     - Checks are keyed on port bits named with their offset and upto, and supply pads are recognised by cell name.
+     - Open until the component is built.
+   * - R115
+     - The plan's fallback of a CI sample of cells would fail the locked rows of every cell left out, because no accuracy row may stand on the list once its bench exists.
+     - minor
+     - Every locked cell is built in CI, and cost is cut inside cells.
+     - The budget of .ci/run on 2 cores in the performance manual.
+   * - R116
+     - The plan for the buffers on the core supply played back into capacitances and RC wires instead of the 40 and 65 ohm and open lines of the brief.
+     - minor
+     - The three line loads stay, and the capacitive and RC loads are added beside them.
+     - Open until the buffers on the core supply are built, a part of a later release that stands on signoff/pending.
+   * - R117
+     - A fine transfer window whose ends lie off the full sweep's 1 mV grid shifts each threshold by that offset, up to 1 mV, and fails its own 0.1 mV test.
+     - minor
+     - The window's ends lie on whole millivolts of the full sweep's grid.
+     - test_thresholds (test_windows_end_on_the_full_sweeps_grids and test_windowed_transfer_off_the_millivolt_grid).

@@ -163,13 +163,62 @@ The figures below come from two builds of all six cells into an empty cache, eac
 
 The goal of a training set at most half of the CPU time of b8e02f7 is met with 0.31. Two changes make it. At b8e02f7 a job held one condition, so each worker parsed the kit's libraries once for every condition and kind of run, which was most of a DC sweep's and an AC run's cost. A capture of Out4mA lasted 100 ns and 10,064 time points, and a capture of the other cells 20 ns. A capture now ends where the pad has settled, and Out4mA's took 1,113 time points at max. A run of Out16mA, InOut30mA and Out4mA at their 12 training conditions at ss, once with one job for each condition and once with one job for all of them, gave every vector of every kind of run equal bit for bit, and test_runner holds such a case for the DC sweeps and C_comp. The 1 mV transfer sweeps of InOut30mA are now the largest part left, 151 s of the 633 s.
 
+At 476cce3 the p2c transfer sweeps the pad in 50 mV steps and then in 1 mV steps over a window of its switching region only, as the method manual's section Input thresholds describes. Two builds of InOut30mA and the In pad into an empty cache, each with 2 workers on cores 0 and 1 of this machine in one session, gave the transfer these CPU times.
+
+.. list-table::
+   :header-rows: 1
+
+   * - cell
+     - ab34ab2, CPU s
+     - 476cce3, CPU s
+     - share
+   * - InOut30mA
+     - 189.5
+     - 15.9
+     - 0.084
+   * - In
+     - 18.9
+     - 2.0
+     - 0.11
+
+The goal of at most a fifth of the earlier CPU time for InOut30mA's transfer is met. Over the 72 conditions of both builds Vinl and Vinh moved by at most 7.4e-11 V, and at the three columns by at most 1.7e-12 V.
+
 The whole .ci/run took 1578 s at b8e02f7 on cores 2 and 3 and 860 s at 04bb834 on cores 0 and 1, each from a clean clone with an empty HOME while other runs used other cores. Its build took 1101 s and 349 s, its tests 105 s and 214 s, and the sign-off's spec check 274 s and 202 s. The goal of .ci/run within 40 minutes on 2 cores is met. The tests grew by test_windows, which runs every capture of each driver at min and max at a 2 ps maximum step over 20 ns.
 
 At 5e0e5f7, which adds the kit benches, .ci/run took 1492 s on cores 0 and 1 from a clean clone with an empty HOME, while tests and a reviewer's runs used cores 2 to 7 for part of that time. Its build took 551 s, its tests 354 s, the sign-off's spec check 389 s and the fault entries 85 s. The build's ngspice workers spent 947 CPU s on the same 1896 runs that took 633 CPU s at abd221c, with no change to the build between the two commits, so a run took half again as much CPU time in this session as in that of abd221c. The 15 runs of the kit benches took 91 s in all, from the first file that each wrote to its last, within the plan's budget of 4 minutes on 2 cores.
 
 At ebfcd6f, which adds the path benches, .ci/run took 1091 s on cores 0 and 1 from a clean clone with an empty HOME. Its build took 407 s, on ngspice workers that spent 717 CPU s on the same 1896 runs, its tests 274 s, the sign-off's spec check 302 s and the fault entries 46 s. The 15 path benches took 55 s in all, from the first file that each wrote to its last, within the plan's budget of 5 minutes on 2 cores.
 
+At 2ddcf48, with the stage folders, the windowed transfer and the tests under pytest-xdist, .ci/run took 925 s on cores 0 and 1 from a clean clone with an empty HOME, while three other builds and test runs used cores 2 to 7. Its tests took 231 s, its build 304 s, the sign-off's spec check 278 s and the fault entries 49 s. The build's ngspice workers spent 513 CPU s, of which the transfers of InOut30mA and In took 16.0 and 2.2 CPU s. A clean clone of d408b9e had taken 1080 s on 2 pinned cores.
+
 The fits use 60 CPU s in 37 s on 2 workers, within the goal of their wall time times the number of workers. Their worker processes start with OPENBLAS_NUM_THREADS, OMP_NUM_THREADS and MKL_NUM_THREADS set to 1. The effect shows where the cores outnumber the workers. ``inbisfit build --jobs 2`` from a warm cache on cores 4 to 7 spent 201 CPU s fitting at b8e02f7, in a build of 74 s, and 64 CPU s in 38 s at abd221c, in a build of 41 s.
+
+Tests
+-----
+
+The tests run under pytest-xdist with one worker for each core that the process may use, as the README's test command gives them. Each worker has its own run cache below INBISFIT_CACHE and its own tmp_path folders, and a test that simulates makes a pool of at most 2 ngspice processes. The tests marked slow start first, the longest first, and the capture tests of test_windows against a 2 ps run are one for each driver and column, so that they spread over the workers. No test times runs against each other or needs free cores, so none runs alone.
+
+Both runs below took the whole test suite with an empty run cache on cores 2 and 3 of this machine in one session, at ab34ab2 in one process and at 2bd6719 with two workers.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - ab34ab2
+     - 2bd6719
+     - goal
+   * - wall time on 2 cores
+     - 278.3 s
+     - 214.8 s and 220.9 s
+     - at most 168.6 s, 60% of 281 s
+   * - CPU time
+     - 424 s
+     -
+     -
+
+The goal is missed, and signoff/pending lists the miss. The tests need about 424 CPU s, so two cores can't finish them in under 212 s however they are shared. The capture tests against a 2 ps run over 20 ns take 230 to 260 CPU s of that, and the build's windows can only be judged against such a run.
+
+In the run of .ci/run at 2ddcf48 below, the same tests took 230.8 s on cores 0 and 1, while three other builds and test runs used cores 2 to 7 and the load average of the machine's 8 cores stood near 8.
 
 Model command
 -------------
