@@ -51,6 +51,7 @@ def notes(cell, columns, command, origin=None):
     if not cell.output:
         lines.append("The clamps are the pad sweep, split at Vcc into the ground clamp below and the power clamp "
                      "above.")
+    lines += cell.notes
     if cell.receiver:
         lines.append(f"Vinl and Vinh are read at p2c, loaded with 10 fF, in DC sweeps of the pad up and down in "
                      f"{measure.TRANSFER_STEP * 1e3:g} mV steps with the driver disabled. Vinl is the pad voltage "

@@ -30,6 +30,7 @@ class Cell:
     capture_maximum_step: float | None = None
     load_steps: int | None = None
     path_steps: int | None = None
+    notes: tuple[str, ...] = ()
 
     @property
     def receiver(self):
@@ -40,6 +41,19 @@ class Cell:
         return self.name.removeprefix("sg13g2_IOPad").lower()
 
 
+# The secondary protection's share of the clamp currents with padres open, and the current through its resistor
+# with padres grounded, from sweeps of the pad at tt, 3.3 V, 25 C (tests/test_analog.py measures them again).
+ANALOG_NOTES = (
+    "The padres port is left open in every run, because the circuit that a chip connects to it is not known here. "
+    "The secondary protection between pad and padres, a 2 um rppd resistor with two antenna diodes from padres to "
+    "iovss and iovdd, then adds its diode current to the clamp currents past the rails. At tt, 3.3 V and 25 C that "
+    "is -7.4 uA of the -11.13 mA at -1.2 V and 10.8 uA of the 27.54 mA at 4.5 V.",
+    "A circuit that holds padres at a low impedance draws current through the resistor at every pad voltage and "
+    "changes the clamp currents past the rails, which these tables do not hold. With padres grounded the pad "
+    "current changes by 1.71 mA at 1 V, -2.05 mA at -1.2 V and 7.69 mA at 4.5 V at tt, 3.3 V and 25 C, with "
+    "currents taken positive into the pad.",
+)
+
 # Windows are counts of 10 ps print steps after the start of the waveform tables, set at ss, 3.0 V, 125 C, where
 # the pad moves longest. A capture ends where the pad has settled into the 50 ohm fixtures, with a margin. The open
 # line and the playback loads hold the staircase of the open line. Out4mA's captures take a maximum step of 5 ps,
@@ -47,6 +61,8 @@ class Cell:
 # The capacitive loads of the kit bench hold the pad's threshold crossing into the largest load of the kit's Liberty
 # table at min, with half of that again as a margin. The path into the In pad holds the latest of the far ends'
 # threshold crossings and the In pad's p2c crossing in either path at min, with half of that again as a margin.
+# The analog pad's playback load, the line driven through 50 ohm into its open end, stops moving 3.19 ns after the
+# start of the tables at min, and its window holds that with half of that again as a margin.
 CELLS = {
     cell.name: cell
     for cell in (
@@ -58,6 +74,7 @@ CELLS = {
         Cell("sg13g2_IOPadTriOut16mA", "3-state", True, True, 700, 2000, load_steps=700, path_steps=2700),
         Cell("sg13g2_IOPadInOut30mA", "I/O", True, True, 1000, 2000, load_steps=700, path_steps=1700),
         Cell("sg13g2_IOPadIn", "Input", False, False, None, 2000),
+        Cell("sg13g2_IOPadAnalog", "Terminator", False, False, None, 480, notes=ANALOG_NOTES),
     )
 }
 # The tri-state pads that serve only as the disabled reference of an output-only pad's clamps.

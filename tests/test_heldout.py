@@ -97,6 +97,17 @@ def test_input_pad_has_no_drive_or_waveform_figures():
     assert result["current_error_pct_of_peak"] == (pytest.approx(1.0), "power_clamp at -1.2 V")
 
 
+def test_terminator_has_current_and_c_comp_figures_only():
+    analog = kits.cell("analog")
+    direct = replace(column(), pulldown=None, pullup=None, rising=[], falling=[], vinl=None, vinh=None)
+    predicted = replace(column(errors={"gnd_clamp": (1, 0.15e-3)}), pulldown=None, pullup=None, rising=[],
+                        falling=[], vinl=None, vinh=None, c_comp=1.03e-12)
+    result = heldout.figures(analog, direct, predicted)
+    assert list(result) == heldout.figure_names(analog) == ["current_error_pct_of_peak", "c_comp_error_pct"]
+    assert result["current_error_pct_of_peak"] == (pytest.approx(0.5), "gnd_clamp at -1.2 V")
+    assert result["c_comp_error_pct"][0] == pytest.approx(3.0)
+
+
 # pulldown at 1.65 V against its 40 mA peak between the rails, gnd_clamp at -0.6 V against its 30 mA sweep peak
 @pytest.mark.parametrize("errors, expected", [
     ({"pulldown": (4, 0.4e-3), "gnd_clamp": (2, 0.15e-3)}, "pulldown at 1.65 V"),

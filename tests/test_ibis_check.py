@@ -789,6 +789,101 @@ def test_garbled_input_fails_the_physical_rule(rule, old, new, fragment):
     assert "checker" not in {message.rule for message in messages}
 
 
+# terminator
+
+
+TERMINATOR = (CASES / "terminator.ibs").read_text(encoding="ascii")
+TERMINATOR_NAME = "terminator.ibs"
+TERMINATOR_RANGE = "[Temperature Range]     25        125       -40"
+GOOD_TABLES = GOOD[GOOD.index("[Pulldown]"):GOOD.index("[GND Clamp]")]
+GOOD_RAMP = GOOD[GOOD.index("[Ramp]"):GOOD.index("[Rising Waveform]")]
+GOOD_RISING = GOOD[GOOD.index("[Rising Waveform]"):GOOD.index("[Falling Waveform]")]
+GOOD_FALLING = GOOD[GOOD.index("[Falling Waveform]"):GOOD.index("[End]")]
+
+
+def terminator_found(text):
+    return found(text, TERMINATOR_NAME)
+
+
+def with_keyword(keyword_text):
+    return edited(("\n[End]", f"\n{keyword_text}[End]"), text=TERMINATOR)
+
+
+def test_terminator_passes_both_readers():
+    assert check_text(TERMINATOR, TERMINATOR_NAME) == []
+    assert peer_messages(TERMINATOR) == []
+    model = read_text(TERMINATOR)[0].models[0]
+    assert model.model_type == "Terminator"
+    assert set(model.tables) == {"gnd clamp", "power clamp"}
+
+
+@pytest.mark.parametrize("keyword, section", [
+    ("[Pulldown]", GOOD_TABLES[:GOOD_TABLES.index("[Pullup]")]),
+    ("[Pullup]", GOOD_TABLES[GOOD_TABLES.index("[Pullup]"):]),
+    ("[Ramp]", GOOD_RAMP),
+    ("[Rising Waveform]", GOOD_RISING),
+    ("[Falling Waveform]", GOOD_FALLING),
+])
+def test_terminator_with_a_driver_keyword_fails(keyword, section):
+    text = with_keyword(section)
+    assert ("model_type", line_of(text, keyword)) in terminator_found(text)
+
+
+@pytest.mark.parametrize("name", ["Vinl = 1.0", "Vinh = 2.0"])
+def test_terminator_with_a_threshold_fails(name):
+    text = edited(("Model_type      Terminator", f"Model_type      Terminator\n{name}"), text=TERMINATOR)
+    assert terminator_found(text) == [("model_type", line_of(text, name))]
+
+
+@pytest.mark.parametrize("row", [VINL, VINH])
+def test_terminator_with_a_threshold_in_the_model_spec_fails(row):
+    text = edited((TERMINATOR_RANGE, f"{TERMINATOR_RANGE}\n\n[Model Spec]\n| variable      typ       min       max\n"
+                                     f"{row}"), text=TERMINATOR)
+    assert terminator_found(text) == [("model_type", line_of(text, row))]
+
+
+def test_terminator_with_every_forbidden_keyword_names_each():
+    text = edited(("Model_type      Terminator", "Model_type      Terminator\nVinl = 1.0\nVinh = 2.0"),
+                  text=with_keyword(GOOD_TABLES + GOOD_RAMP + GOOD_RISING + GOOD_FALLING))
+    fragments = ("Vinl = 1.0", "Vinh = 2.0", "[Pulldown]", "[Pullup]", "[Ramp]", "[Rising Waveform]",
+                 "[Falling Waveform]")
+    assert {line for rule, line in terminator_found(text) if rule == "model_type"} == {
+        line_of(text, fragment) for fragment in fragments}
+
+
+def test_input_may_hold_what_a_terminator_may_not():
+    text = with_keyword(GOOD_TABLES + GOOD_RAMP)
+    text = edited(("Model_type      Terminator", "Model_type      Input\nVinl = 1.0\nVinh = 2.0"), text=text)
+    assert "model_type" not in {rule for rule, _ in terminator_found(text)}
+
+
+@pytest.mark.parametrize("current, expected", [("91u", True), ("89u", False)])
+def test_terminator_ground_clamp_of_the_wrong_sign(current, expected):
+    # The clamps peak at 90 mA at -3.3 V and 6.6 V in the typ column, so 0.1% of it is 90 uA.
+    text = edited(("-600m           0         0         0\n3.6",
+                   f"-600m           0         0         0\n-300m           {current:<10}0         0\n3.6"),
+                  text=TERMINATOR)
+    assert terminator_found(text) == ([("sign", line_of(text, "[GND Clamp]"))] if expected else [])
+
+
+@pytest.mark.parametrize("current, expected", [("91u", True), ("89u", False)])
+def test_terminator_power_clamp_of_the_wrong_sign(current, expected):
+    # Above Vcc, at 3.6 V on the pad, the power clamp must not carry current out of it.
+    text = edited(("-600m           0         0         0\n0 ",
+                   f"-600m           0         0         0\n-300m           -{current:<9}0         0\n0 "),
+                  text=TERMINATOR)
+    assert terminator_found(text) == ([("sign", line_of(text, "[POWER Clamp]"))] if expected else [])
+
+
+@pytest.mark.parametrize("old, new", [
+    ("-3.6            -100m     -80m      -120m", "-3.6            -100m     -80m"),
+    ("-3.6            100m      80m       120m", "-3.6            1oo       80m       120m"),
+])
+def test_terminator_with_a_garbled_clamp_fails(old, new):
+    text = edited((old, new), text=TERMINATOR)
+    assert terminator_found(text)
+
+
 # garbled input
 
 

@@ -66,10 +66,13 @@ def format_messages(text, file_name):
 def model_data(model_type="I/O", points=217, columns=None):
     if columns is None:
         columns = {name: column(condition, strength, points) for name, (condition, strength) in CONDITIONS.items()}
-    if model_type == "Input":
+    if model_type in ("Input", "Terminator"):
         for item in columns.values():
             item.pulldown = item.pullup = item.ramp_rise = item.ramp_fall = None
             item.rising, item.falling = [], []
+    if model_type == "Terminator":
+        for item in columns.values():
+            item.vinl = item.vinh = None
     return ModelData(
         cell="sg13g2_IOPadOut16mA",
         model_type=model_type,
@@ -82,7 +85,7 @@ def model_data(model_type="I/O", points=217, columns=None):
     )
 
 
-@pytest.mark.parametrize("model_type", ["Output", "3-state", "I/O", "Input"])
+@pytest.mark.parametrize("model_type", ["Output", "3-state", "I/O", "Input", "Terminator"])
 def test_written_file_passes_both_readers(model_type):
     model = model_data(model_type)
     text = write_model(model)
@@ -219,7 +222,7 @@ def test_missing_min_column_is_na():
 
 
 @pytest.mark.parametrize("model_type, written", [
-    ("Input", True), ("I/O", True), ("Output", False), ("3-state", False),
+    ("Input", True), ("I/O", True), ("Output", False), ("3-state", False), ("Terminator", False),
 ])
 def test_model_spec_for_receivers(model_type, written):
     model = model_data(model_type)
@@ -235,6 +238,28 @@ def test_model_spec_for_receivers(model_type, written):
         assert spec["vinh"][:3] == pytest.approx([typ.vinh, low.vinh, high.vinh], rel=5e-6)
     else:
         assert spec == {}
+
+
+def test_terminator_holds_clamps_and_c_comp_only():
+    text = write_model(model_data("Terminator"))
+    model = read_text(text)[0].models[0]
+    assert model.model_type == "Terminator"
+    assert set(model.tables) == {"gnd clamp", "power clamp"}
+    assert model.ramp is None and model.waveforms == [] and model.spec == {}
+    assert set(model.parameters) == {"model_type", "c_comp"}
+
+
+@pytest.mark.parametrize("column_name", ["typ", "max"])
+@pytest.mark.parametrize("attribute, keyword", [
+    ("pulldown", "Pulldown"), ("pullup", "Pullup"), ("ramp_rise", "Ramp"), ("ramp_fall", "Ramp"),
+    ("rising", "Rising Waveform"), ("falling", "Falling Waveform"), ("vinl", "Vinl"), ("vinh", "Vinh"),
+])
+def test_terminator_with_a_driver_or_a_threshold_is_refused(column_name, attribute, keyword):
+    full = model_data("I/O")
+    model = model_data("Terminator")
+    setattr(model.columns[column_name], attribute, getattr(full.columns[column_name], attribute))
+    with pytest.raises(ValueError, match=rf"the {column_name} column of a Terminator model holds \[?{keyword}"):
+        write_model(model)
 
 
 @pytest.mark.parametrize("offset, fails", [(0.01, True), (0.0, True), (-0.01, False)])

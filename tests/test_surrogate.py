@@ -321,6 +321,17 @@ def assert_column_holds(column, values, index):
     assert column.gnd_clamp.at([-2.0, -0.9, 0.5]) == pytest.approx(expected.at([-2.0, -0.9, 0.5]), rel=1e-9, abs=0)
 
 
+def test_terminator_column_holds_its_clamps_and_c_comp_only():
+    analog = kits.cell("analog")
+    values = {name: value for name, value in in_values(SQUARE).items() if name != "thresholds"}
+    fit = surrogate.ProcessFit(analog, SQUARE, values, ("disabled",), 0.0, dict.fromkeys(values, "quadratic"))
+    column = fit.predict(kits.condition("tt", 3.2, 60.0))
+    assert column.pulldown is None and column.pullup is None and column.rising == [] and column.ramp_rise is None
+    assert column.vinl is None and column.vinh is None
+    assert set(surrogate.vectors(analog, column)) == {"gnd_clamp", "power_clamp", "c_comp"}
+    assert column.c_comp / 1e-15 == pytest.approx(500.0 + 40.0 * 0.2 + 0.3 * 60.0, rel=1e-9)
+
+
 SQUARE = [kits.condition("tt", iovdd, temperature)
           for iovdd, temperature in [(3.0, -40.0), (3.6, -40.0), (3.0, 125.0), (3.6, 125.0), (3.3, 42.5)]]
 

@@ -1,7 +1,7 @@
 import math
 from pathlib import Path
 
-from .parse import NAMES, PARAMETERS, Message, abscissa_name, read_text, usable
+from .parse import FORBIDDEN, NAMES, PARAMETERS, Message, abscissa_name, read_text, usable
 from .physics import PHYSICAL_RULES, ROUNDING, Unchecked, supply, unchecked
 from .tables import COLUMNS
 
@@ -212,6 +212,31 @@ def waveform_rule(ibis, file_name):
     return messages
 
 
+def held(model, key):
+    """The lines on which a model holds a keyword or subparameter, by its key of NAMES or PARAMETERS."""
+    if key in model.tables:
+        return [model.tables[key].line]
+    if key == "ramp":
+        return [model.ramp.line] if model.ramp is not None else []
+    lines = [table.line for table in model.waveforms if table.key == key]
+    if key in model.parameters:
+        lines.append(model.parameters[key][1])
+    if key in model.spec:
+        lines.append(model.spec[key][3])
+    return lines
+
+
+def model_type_rule(ibis, file_name):
+    messages = []
+    for model in ibis.models:
+        for key in FORBIDDEN.get(model.model_type, ()):
+            name = NAMES.get(key) or PARAMETERS[key]
+            for line in held(model, key):
+                text = f"the {model.model_type} model {model.name} holds {name}, which a {model.model_type} has not"
+                messages.append(Message(line, "model_type", text))
+    return messages
+
+
 FORMAT_RULES = [
     keyword_order,
     file_name_rule,
@@ -222,6 +247,7 @@ FORMAT_RULES = [
     input_rule,
     ramp_rule,
     waveform_rule,
+    model_type_rule,
 ]
 
 

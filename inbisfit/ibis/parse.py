@@ -45,7 +45,10 @@ NAMES = {
     "falling waveform": "[Falling Waveform]",
     "end": "[End]",
 }
-MODEL_TYPES = {"input": "Input", "output": "Output", "i/o": "I/O", "3-state": "3-state"}
+MODEL_TYPES = {"input": "Input", "output": "Output", "i/o": "I/O", "3-state": "3-state", "terminator": "Terminator"}
+# The keywords and subparameters that a model of the type must not hold, by the keys of NAMES and PARAMETERS. A
+# Terminator is a pin with clamps and C_comp, which drives nothing and has no thresholds.
+FORBIDDEN = {"Terminator": ("pulldown", "pullup", "ramp", "rising waveform", "falling waveform", "vinl", "vinh")}
 PARAMETERS = {
     "model_type": "Model_type",
     "polarity": "Polarity",

@@ -26,6 +26,8 @@ SUPPLY_AXIS = ("pullup", "power clamp")
 # The rails, as shares of Vcc, below which a state's current must not be positive and above which it must
 # not be negative.
 SIGN_RAILS = {"low": (0.0, 0.0), "high": (1.0, 1.0), "disabled": (0.0, 1.0)}
+# the model types with a state in which only the clamps conduct
+CLAMPED_TYPES = ("3-state", "I/O", "Input", "Terminator")
 # Driver, clamp of the opposite rail, and the pad voltages of that rail and of the far end, as shares of Vcc.
 DOUBLE_COUNTS = (("pulldown", "power clamp", 1.0, 2.0), ("pullup", "gnd clamp", 0.0, -1.0))
 RAMP_EDGES = {"dv/dt_r": "rising waveform", "dv/dt_f": "falling waveform"}
@@ -188,7 +190,7 @@ def unchecked(rule, error, line, what):
 
 def model_states(model):
     states = [state for state, key in DRIVERS.items() if key in model.tables]
-    if model.model_type in ("3-state", "I/O", "Input"):
+    if model.model_type in CLAMPED_TYPES:
         states.append("disabled")
     return states
 

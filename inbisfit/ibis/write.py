@@ -4,6 +4,7 @@ from pathlib import Path
 
 import numpy as np
 
+from .parse import FORBIDDEN, NAMES, PARAMETERS
 from .tables import COLUMNS, ModelData
 
 IBIS_VERSION = "5.0"
@@ -17,7 +18,10 @@ SELECTION_SHARE = 0.99
 PIN_NAME_LENGTH = 5
 NAME_LENGTH = 40
 FILE_NAME_LENGTH = 40
-MODEL_TYPES = ("Output", "3-state", "I/O", "Input")
+MODEL_TYPES = ("Output", "3-state", "I/O", "Input", "Terminator")
+# the column attributes that each keyword or subparameter is written from
+ATTRIBUTES = {"pulldown": ("pulldown",), "pullup": ("pullup",), "ramp": ("ramp_rise", "ramp_fall"),
+              "rising waveform": ("rising",), "falling waveform": ("falling",), "vinl": ("vinl",), "vinh": ("vinh",)}
 RESERVED_MODELS = ("POWER", "GND", "NC")
 IV_KEYWORDS = (
     ("[Pulldown]", "pulldown"),
@@ -315,11 +319,20 @@ def waveform_lines(columns):
     return lines
 
 
+def forbidden_contents(model, columns):
+    for key in FORBIDDEN.get(model.model_type, ()):
+        for name in COLUMNS:
+            if any(getattr(columns[name], attribute) not in (None, []) for attribute in ATTRIBUTES[key]):
+                raise ValueError(f"the {name} column of a {model.model_type} model holds "
+                                 f"{NAMES.get(key) or PARAMETERS[key]}, which a {model.model_type} has not")
+
+
 def write_model(model: ModelData) -> str:
     missing = [name for name in COLUMNS if name not in model.columns]
     if missing:
         raise ValueError(f"the model lacks the {', '.join(missing)} column")
     columns = model.columns
+    forbidden_contents(model, columns)
     lines = header_lines(model)
     lines += component_lines(model)
     lines += model_lines(model, columns)
