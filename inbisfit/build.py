@@ -51,6 +51,7 @@ def notes(cell, columns, command, origin=None):
     if not cell.output:
         lines.append("The clamps are the pad sweep, split at Vcc into the ground clamp below and the power clamp "
                      "above.")
+    lines += cell.notes
     if cell.receiver:
         lines.append(f"Vinl and Vinh are read at p2c, loaded with 10 fF, with the driver disabled, in DC sweeps of "
                      f"the pad up and down over its whole range in {measure.TRANSFER_COARSE_STEP * 1e3:g} mV steps "
