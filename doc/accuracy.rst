@@ -127,10 +127,28 @@ The voltage error is taken every 10 ps over the whole run at both ends of the li
      - 100.0%
      - 99.0%
      - 99.6%
+   * - Analog
+     - typ
+     - 98.3%
+     - 100.0%
+     - 95.9%
+     - 98.3%
+   * - Analog
+     - min
+     - 98.3%
+     - 100.0%
+     - 95.7%
+     - 98.4%
+   * - Analog
+     - max
+     - 98.3%
+     - 100.0%
+     - 96.1%
+     - 98.4%
 
-Most of the error lies on the edges, where a time shift of a few ps is a large voltage difference. The drivers of 16 and 30 mA are worst on falling edges into the 65 ohm line, where the model falls up to 2.5% of the delay early. Out4mA on the open line climbs in steps of 0.1 to 0.6 V, and the error of each later step is counted against the first, so that its worst voltage error reaches 35.2% of that step, 106 mV. At the midpoint of its whole swing its model crosses within 0.068 of the bound. The In pad's model, C_comp and the clamps, meets the pad within 0.084 of the bound, and its worst error, about 10% of the step, lies at the source end, where the reflection from the pad returns.
+Most of the error lies on the edges, where a time shift of a few ps is a large voltage difference. The drivers of 16 and 30 mA are worst on falling edges into the 65 ohm line, where the model falls up to 2.5% of the delay early. Out4mA on the open line climbs in steps of 0.1 to 0.6 V, and the error of each later step is counted against the first, so that its worst voltage error reaches 35.2% of that step, 106 mV. At the midpoint of its whole swing its model crosses within 0.068 of the bound. The In pad's model, C_comp and the clamps, meets the pad within 0.084 of the bound, and its worst error, about 10% of the step, lies at the source end, where the reflection from the pad returns. The analog pad's model, a Terminator of the same kind, meets the pad within 0.094 of the bound, and its worst error, 9.7% of the step at min, lies at the source end too.
 
-The figures come from the run of .ci/run at commit 04bb834 that the method manual's section Results names. The text reports and PNG histograms of that run lie in its build/playback/ and are not committed.
+The figures come from the run of .ci/run at commit 04bb834 that the method manual's section Results names. The analog pad's come from the build and sign-off at 68ab440 that the same section names. The text reports and PNG histograms of that run lie in its build/playback/ and are not committed.
 
 Diode workaround
 ----------------
@@ -258,7 +276,7 @@ Where the runs complete, the transit time changes no gated figure measurably, up
 Held-out conditions
 -------------------
 
-The benches heldout_CELL compare the surrogate of each cell with the kit pad simulated directly at the nine held-out corners of the locked limits, three at each process corner. The method manual, section Surrogate, gives the training set, the fit, the bench and its figures. The figures below come from the run of .ci/run at 2ddcf48, whose build trained the surrogates. They equal those of the run at 04bb834 to the printed digits.
+The benches heldout_CELL compare the surrogate of each cell with the kit pad simulated directly at the nine held-out corners of the locked limits, three at each process corner. The method manual, section Surrogate, gives the training set, the fit, the bench and its figures. The figures below come from the run of build and sign-off at 68ab440, on cores 0 and 1 without the tests, whose build trained the surrogates. The figures of the first six cells equal those of the runs of .ci/run at 2ddcf48 and 04bb834 to the printed digits.
 
 Results
 ~~~~~~~
@@ -509,6 +527,33 @@ sg13g2_IOPadIn
      - ff_3v36_57c
      - 0.147
      - 4.026
+     - 0.000
+
+sg13g2_IOPadAnalog
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - bound
+     - surrogate
+     - at
+     - linear
+     - nearest
+     - round trip
+   * - current, % of peak
+     - 2
+     - 1.494
+     - ff_3v59_100c
+     - 1.874
+     - 7.783
+     - 0.000
+   * - C_comp, %
+     - 5
+     - 0.022
+     - ss_3v11_m39c
+     - 0.017
+     - 1.374
      - 0.000
 
 Every figure of the surrogate lies within its bound at every corner. The worst share of a bound is the current, at most 0.80 of it, and each cell's worst current lies on its power clamp. For the four pads with a 16 mA or 30 mA output stage it is the power clamp at ff_3v59_100c, 0.835 V to 0.86 V above Vcc near the clamp's knee. The worst waveform figures are 0.38 of the crossing bound and 0.40 of the level bound. The linear baseline misses the level bound for all five output cells, the crossing bound for all but Out30mA, and the current bound for Out4mA and In. The nearest baseline misses the current, crossing and level bounds for every cell and meets only those of C_comp and the thresholds. The round trip stays within 0.28% of the swing and 0.007 of the crossing bound, so nearly all of the surrogate's error lies in the fit.

@@ -27,6 +27,9 @@ inbisfit turns ngspice runs of the sg13g2_io transistor netlist into IBIS 5.0 mo
    * - sg13g2_IOPadIn
      - Input
      - the pad sweep
+   * - sg13g2_IOPadAnalog
+     - Terminator
+     - the pad sweep
 
 Data flow
 ---------
@@ -287,7 +290,12 @@ For a pad with a disabled state the clamps are the disabled sweep itself.
 * The ground clamp is the disabled sweep up to Vcc, with the leakage between the rails, and holds its value at Vcc above it. The power clamp is the rest of the sweep, zero up to Vcc.
 * The pulldown and pullup are the low and high sweeps less the disabled sweep, point by point on the common range from -1.2 V to Vcc + 1.2 V, by the same shared subtraction.
 
-The clamps of the In pad, which has no driver, are its pad sweep split at Vcc in the same way.
+The clamps of the In pad and of the analog pad, which have no driver, are their pad sweeps split at Vcc in the same way.
+
+Analog pad
+~~~~~~~~~~
+
+sg13g2_IOPadAnalog joins the pad to the core through a secondary protection, a 2 um rppd resistor from pad to padres with two antenna diodes from padres to iovss and iovdd. The circuit that a chip connects to padres is not known here, so padres is left open in every run. The model is a Terminator with [GND Clamp], [POWER Clamp] and C_comp, and has no pullup, pulldown, waveforms or thresholds. Its [Notes] say what padres open means for the clamps. With padres open the secondary diodes add their current to the clamps past the rails, -7.4 uA of the -11.13 mA at -1.2 V and 10.8 uA of the 27.54 mA at 4.5 V at tt, 3.3 V and 25 C. A circuit that holds padres at a low impedance draws current through the resistor at every pad voltage. With padres grounded the pad current changes by 1.71 mA at 1 V, -2.05 mA at -1.2 V and 7.69 mA at 4.5 V at the same condition, with currents positive into the pad. test_analog measures these figures again from sweeps of the pad.
 
 Every table is extended only after the subtraction. No clamp current is then counted twice, and none is taken away that the driven sweep never saw. At typ the TriOut16mA pulldown rises from 16.01 mA at Vcc to 16.60 mA at Vcc + 1.2 V, where the power clamp carries 11.11 mA (tests/cases/triout16ma_typ_sweeps.csv, made by tests/cases/generate_sweeps.py).
 
@@ -317,7 +325,7 @@ Each table is then continued from its end points to -Vcc and 2 Vcc with the slop
 IBIS file
 ---------
 
-One file is written for each cell, named in lower case with [File Name] equal to it. It holds [IBIS Ver] 5.0, [File Rev], [Date] of the run, [Source] with the kit's change log heading, the digest of its pad netlist and the ngspice version, [Notes] with the condition of each column, the diode copy and the command that made the file, and [Disclaimer]. [Component] lists [Manufacturer], a zero [Package] and [Pin] with the pad, iovdd, iovss, vdd and vss. [Model] gives Model_type, C_comp, [Voltage Range], [Temperature Range], the I-V tables, and for a pad with a driver [Ramp] and the four waveforms. An Input or I/O model gives the typ Vinl and Vinh in [Model] and the values of all three columns in [Model Spec], which follows [Temperature Range]. The In pad has [GND Clamp] and [POWER Clamp] only.
+One file is written for each cell, named in lower case with [File Name] equal to it. It holds [IBIS Ver] 5.0, [File Rev], [Date] of the run, [Source] with the kit's change log heading, the digest of its pad netlist and the ngspice version, [Notes] with the condition of each column, the diode copy and the command that made the file, and [Disclaimer]. [Component] lists [Manufacturer], a zero [Package] and [Pin] with the pad, iovdd, iovss, vdd and vss. [Model] gives Model_type, C_comp, [Voltage Range], [Temperature Range], the I-V tables, and for a pad with a driver [Ramp] and the four waveforms. An Input or I/O model gives the typ Vinl and Vinh in [Model] and the values of all three columns in [Model Spec], which follows [Temperature Range]. The In pad and the analog pad have [GND Clamp] and [POWER Clamp] only, and the analog pad's Model_type is Terminator. The writer refuses a Terminator column that holds a driver table, [Ramp], a waveform or a threshold.
 
 The writer keeps lines within 80 characters of 7-bit ASCII and writes numbers with 6 significant digits and the IBIS suffixes T, G, k, m, u, n, p and f, never M or meg. The three columns of a table share one voltage or time column. The writer chooses the rows from the union of the columns' own points so that linear interpolation of each column stays within 0.1% of that column's largest current or swing, with at most 100 rows for an I-V table and 1000 for a waveform. It always keeps both end points and 0 V. Text wraps at spaces only, and a word that opens with [ stays on the line of the word before it, because the peer reader takes an indented line that opens with [ for a keyword. A note that opens with [ is refused.
 
@@ -367,10 +375,12 @@ The project's checker reads a file back and reports each broken rule with its li
      - a waveform whose first or last value lies more than 1% of the DC swing from the level of its state on the load line of its own R_fixture and V_fixture, a state that doesn't meet the load line between -Vcc and 2 Vcc, or a DC swing of zero
    * - ramp_rate
      - a dv or dt of [Ramp] more than 2% from the waveform that it is measured on, the rising waveform into R_load to 0 V or the falling waveform into R_load to Vcc, measured as in Extraction
+   * - model_type
+     - a Terminator model that holds [Pulldown], [Pullup], [Ramp], a waveform, Vinl or Vinh
    * - order
      - min above typ or typ above max in the drive of [Pulldown] with the pad at Vcc and of [Pullup] with the pad at 0 V, or in the rate of a [Ramp] edge, and min before typ or typ before max in the 50% time of a waveform
 
-The physical rules check each column at its own Vcc, the [Voltage Range] value of that column, with current positive into the pad. A column that is NA on every row is absent and skipped. A table is interpolated linearly between its rows and holds its end values past its ends. The low state is [Pulldown] with both clamps and the high state is [Pullup] with both clamps. The disabled state is the clamps alone and is checked for Model_type 3-state, I/O and Input. An absent clamp adds no current. A state is evaluated at the rows of its tables on the pad voltage from -Vcc to 2 Vcc and at both ends. The leakage allowance is 0.1% of the peak current over those points, of the state for the sign rule and of the table on its own axis for the zero rule. A load line level is found by bisection in 60 steps. R_load is 50 ohm where [Ramp] doesn't give it, and a [Ramp] edge without a matching waveform is not compared. The clamps are never ordered, because a clamp's current at typ may lie outside those at min and max. The disabled TriOut16mA at -0.8 V draws -0.70 mA at typ, -1.08 mA at min and -0.99 mA at max.
+The physical rules check each column at its own Vcc, the [Voltage Range] value of that column, with current positive into the pad. A column that is NA on every row is absent and skipped. A table is interpolated linearly between its rows and holds its end values past its ends. The low state is [Pulldown] with both clamps and the high state is [Pullup] with both clamps. The disabled state is the clamps alone and is checked for Model_type 3-state, I/O, Input and Terminator. An absent clamp adds no current. A state is evaluated at the rows of its tables on the pad voltage from -Vcc to 2 Vcc and at both ends. The leakage allowance is 0.1% of the peak current over those points, of the state for the sign rule and of the table on its own axis for the zero rule. A load line level is found by bisection in 60 steps. R_load is 50 ohm where [Ramp] doesn't give it, and a [Ramp] edge without a matching waveform is not compared. The clamps are never ordered, because a clamp's current at typ may lie outside those at min and max. The disabled TriOut16mA at -0.8 V draws -0.70 mA at typ, -1.08 mA at min and -0.99 mA at max.
 
 The checker never passes a file that it could not read. A garbled or empty file gives messages, and a crash of a rule is a message of its own. A physical rule that cannot evaluate, because a row it needs didn't parse, a column mixes NA with numbers, [Voltage Range] can't be read or a waveform needs a table that is absent, reports what it could not check in a message of its own.
 
@@ -592,7 +602,7 @@ Loads
      - the five drivers
    * - source50
      - an ideal source from 0 V to Vcc, or back, through 50 ohm into a 50 ohm line of 1 ns whose far end is the pad
-     - sg13g2_IOPadIn
+     - sg13g2_IOPadIn and sg13g2_IOPadAnalog
 
 The kit pad runs in ``decks/playback.sp`` with the same c2p ramp as the captures, 100 ps with its 50% point at 1 ns, and with c2p_en at vdd. The input source has the same ramp shape. Each run lasts 0.5 ns plus the cell's window of the open line and playback, 20 ns or 100 ns for Out4mA, with a print step of 10 ps. A transistor run that still moves at either end of the line at the end of its window fails the row CELL_playback_movement, as section Transient windows describes. Every run of a case, transistor or model, must complete, and a run that ngspice stops fails the bench.
 
@@ -920,7 +930,7 @@ Results
 
 The figures below come from one run of ``.ci/run`` on a clean clone of main at commit 04bb834, on cores 0 and 1 of this machine. The sample models in ``models/`` come from the run of ``.ci/run`` at 2ddcf48 on the same cores, whose files differ from those of 04bb834 only in [Date] and in the sentence of [Notes] on the transfer sweeps. Its DC figures and its I-V tables equal those of the earlier runs at 5158f8d and b8e02f7, because the capture windows change only the transients. The tests and the model benches give the same figures on a rerun, because every run is deterministic.
 
-The bench figures are errors in %, each the worst of its bench at that corner, and the names leave out the suffixes _error_pct_of_peak and _error_pct. The benches' reference runs include the diode copy, like the build's runs. Their figures are DC figures, which the transit time of a diode does not change.
+The rows of the analog pad come from a build and sign-off at 68ab440 on the same cores, without the tests, in which every row of the first six cells gave the figure of 2ddcf48. The bench figures are errors in %, each the worst of its bench at that corner, and the names leave out the suffixes _error_pct_of_peak and _error_pct. The benches' reference runs include the diode copy, like the build's runs. Their figures are DC figures, which the transit time of a diode does not change.
 
 .. list-table::
    :header-rows: 1
@@ -953,6 +963,10 @@ The bench figures are errors in %, each the worst of its bench at that corner, a
      - 0.55
      - 0.42
      - 0.72
+   * - Analog total_current
+     - 0.73
+     - 0.58
+     - 0.47
    * - Out4mA clamp_extraction
      - 1.66
      - 0.92
@@ -1027,6 +1041,10 @@ The written values are read from the sample models.
      - 120.8 fF
      - 128.0 fF
      - 115.5 fF
+   * - Analog C_comp
+     - 270.6 fF
+     - 287.0 fF
+     - 258.4 fF
    * - Vinl of In and InOut30mA
      - 0.58804 V
      - 0.56001 V
@@ -1071,6 +1089,10 @@ The playback benches give these figures. The crossing figure is the worst ratio 
      - 0.076
      - 0.084
      - 0.070
+   * - Analog crossing_error_ratio
+     - 0.087
+     - 0.094
+     - 0.083
    * - Out4mA voltage_error_pct_of_step
      - 33.14
      - 29.49
@@ -1095,6 +1117,10 @@ The playback benches give these figures. The crossing figure is the worst ratio 
      - 10.07
      - 10.80
      - 9.50
+   * - Analog voltage_error_pct_of_step
+     - 9.28
+     - 9.71
+     - 8.98
 
 Every crossing lies within 0.51 of its bound. The worst is the falling edge of Out30mA and InOut30mA into the 65 ohm line, where the model crosses 2.5% of the delay early. The voltage figure misses its stretch bound of 5% everywhere but at min for Out16mA, and the pending list gives each miss. Out4mA climbs the open line in steps of 0.1 to 0.6 V, and its figure counts the error of every later step against the first. The accuracy manual gives the histograms. At the end of its window the kit pad moves at most 0.015% of its swing over 200 ps at either end of a playback load (TriOut16mA at min), against the bound of 0.1% of the rows CELL_playback_movement.
 
