@@ -30,6 +30,7 @@ class Cell:
     capture_maximum_step: float | None = None
     load_steps: int | None = None
     path_steps: int | None = None
+    pair_steps: int | None = None
 
     @property
     def receiver(self):
@@ -46,15 +47,17 @@ class Cell:
 # because its swing into the fixtures is 0.3 V at max and a 10 ps step puts the foot of its edges 0.18% of that off.
 # The capacitive loads of the kit bench hold the pad's threshold crossing into the largest load of the kit's Liberty
 # table at min, with half of that again as a margin. The path into the In pad holds the latest of the far ends'
-# threshold crossings and the In pad's p2c crossing in either path at min, with half of that again as a margin.
+# threshold crossings and the In pad's p2c crossing in either path at min, with half of that again as a margin. The
+# coupled pair holds the latest far-end differential crossing of either pair at min, with half of that again.
 CELLS = {
     cell.name: cell
     for cell in (
-        Cell("sg13g2_IOPadOut4mA", "Output", False, True, 500, 10000, "sg13g2_IOPadTriOut4mA", 5e-12, 1400, 8400),
+        Cell("sg13g2_IOPadOut4mA", "Output", False, True, 500, 10000, "sg13g2_IOPadTriOut4mA", 5e-12, 1400, 8400,
+             430),
         Cell("sg13g2_IOPadOut16mA", "Output", False, True, 700, 2000, "sg13g2_IOPadTriOut16mA", load_steps=800,
              path_steps=2700),
         Cell("sg13g2_IOPadOut30mA", "Output", False, True, 1000, 2000, "sg13g2_IOPadTriOut30mA", load_steps=1000,
-             path_steps=1700),
+             path_steps=1700, pair_steps=530),
         Cell("sg13g2_IOPadTriOut16mA", "3-state", True, True, 700, 2000, load_steps=700, path_steps=2700),
         Cell("sg13g2_IOPadInOut30mA", "I/O", True, True, 1000, 2000, load_steps=700, path_steps=1700),
         Cell("sg13g2_IOPadIn", "Input", False, False, None, 2000),

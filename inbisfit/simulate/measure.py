@@ -14,7 +14,7 @@ LEAD = 0.5e-9
 TRANSIENT_STEP = 10e-12
 MOVEMENT_SPAN = 200e-12
 MOVEMENT_LIMIT = 1e-3
-KINDS = ("capture", "line", "playback", "load", "path")
+KINDS = ("capture", "line", "playback", "load", "path", "pair")
 AC_BAND = (1e6, 1e9)
 FIXTURE = 50.0
 TRANSFER_STEP = 1e-3
@@ -127,7 +127,8 @@ def window(cell, kind):
     open line and the playback loads share the window of the open line's staircase."""
     if kind not in KINDS:
         raise MeasurementError(f"no transient of kind {kind}: the kinds are {', '.join(KINDS)}")
-    steps = {"capture": cell.capture_steps, "load": cell.load_steps, "path": cell.path_steps}.get(kind, cell.line_steps)
+    steps = {"capture": cell.capture_steps, "load": cell.load_steps, "path": cell.path_steps,
+             "pair": cell.pair_steps}.get(kind, cell.line_steps)
     if not steps:
         raise MeasurementError(f"{cell.name} has no {kind} window")
     return steps * TRANSIENT_STEP

@@ -131,10 +131,23 @@ def clamp_terms(node, tables):
     return [_table(f"v({node})", tables["gnd_clamp"]), _table(f"v(iovdd)-v({node})", tables["power_clamp"])]
 
 
-def _pwl(name, node, edge_time, values):
-    shift = measure.EDGE_MIDDLE - measure.LEAD
+def _pwl(name, node, edge_time, values, lag=0.0):
+    shift = measure.EDGE_MIDDLE - measure.LEAD + lag
     points = [f"{time + shift:.9g} {value:.9g}" for time, value in zip(edge_time, values)]
     return f"{name} {node} 0 pwl(0 {values[0]:.9g}\n+ {_wrapped(points)})"
+
+
+def driver_terms(pad, tables, edge=None, suffix="", lag=0.0):
+    """The PWL sources of Ku and Kd of one edge on the nodes up and down, each name ending in suffix and shifted
+    by lag, and the terms of the model's current into pad, the driver's and both clamps'. Without an edge the
+    current is the clamps' alone."""
+    sources, terms = [], []
+    if edge is not None:
+        up, down = f"up{suffix}", f"down{suffix}"
+        sources += [_pwl(f"v{up}", up, edge.time, edge.up, lag), _pwl(f"v{down}", down, edge.time, edge.down, lag)]
+        terms += [f"v({up})*{_table(f'v(iovdd)-v({pad})', tables['pullup'])}",
+                  f"v({down})*{_table(f'v({pad})', tables['pulldown'])}"]
+    return sources, terms + clamp_terms(pad, tables)
 
 
 def model_deck(load, tables, c_comp, iovdd, edge=None):
@@ -143,13 +156,7 @@ def model_deck(load, tables, c_comp, iovdd, edge=None):
     The pad current is a B source with the I-V tables as pwl() functions of the pad voltage, and Ku and Kd are
     PWL voltage sources on waveform time, whose 0 lies LEAD before the stimulus.
     """
-    terms = []
-    sources = []
-    if edge is not None:
-        sources += [_pwl("vup", "up", edge.time, edge.up), _pwl("vdown", "down", edge.time, edge.down)]
-        terms += [f"v(up)*{_table('v(iovdd)-v(pad)', tables['pullup'])}",
-                  f"v(down)*{_table('v(pad)', tables['pulldown'])}"]
-    terms += clamp_terms("pad", tables)
+    sources, terms = driver_terms("pad", tables, edge)
     near, far = load.nodes
     return deck("model", iovdd=f"{iovdd:.9g}", sources="\n".join(sources), current="\n+ + ".join(terms),
                 c_comp=f"{c_comp:.9g}", network=load.network(iovdd), near=near, far=far, **measure.edge_values())
