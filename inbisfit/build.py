@@ -22,6 +22,8 @@ class BuildError(RuntimeError):
     pass
 
 
+PACKAGE_NOTE = "Package parasitics are not modelled yet and are zero."
+MADE_BY = "Made by: "
 PREDICTED_DISCLAIMER = ("This model is predicted by a surrogate fitted to ngspice simulations of the open kit "
                         "netlist. It is provided as is and carries no warranty of any kind.")
 
@@ -39,7 +41,7 @@ def notes(cell, columns, command, origin=None):
     if cell.output:
         lines.append(f"Waveform time 0 lies {measure.LEAD * 1e9:g} ns before the 50% point of a "
                      f"{measure.EDGE_LENGTH * 1e12:g} ps ramp on c2p.")
-    lines.append("Package parasitics are not modelled yet and are zero.")
+    lines.append(PACKAGE_NOTE)
     if cell.output and not cell.enable:
         lines.append("The ground clamp is extracted from the high state and the power clamp from the low state "
                      "by the line method, and both are subtracted from both driven states.")
@@ -63,7 +65,7 @@ def notes(cell, columns, command, origin=None):
                      "max:")
         lines += [f"{state}: " + ", ".join(f"{columns[name].c_comp_states[state] * 1e15:.1f}" for name in COLUMNS)
                   + "." for state in columns["typ"].c_comp_states]
-    lines.append(f"Made by: {command}")
+    lines.append(MADE_BY + command)
     return lines
 
 

@@ -3,6 +3,7 @@ import math
 import sys
 from pathlib import Path
 
+from . import component
 from .build import BuildError, build
 from .ibis import check
 from .ibis.extract import ExtractionError
@@ -17,9 +18,9 @@ from .surrogate import SurrogateError, heldout
 from .verify.playback import PlaybackError
 from .verify.waveform import FigureError
 
-FAILURES = (BuildError, ExtractionError, FigureError, KitError, MeasurementError, NgspiceError, RequestError,
-            SimulationError, SurrogateError, cost.CostError, diode.StudyError, heldout.FigureError,
-            model_study.StudyError, PlaybackError, ReadError)
+FAILURES = (BuildError, component.ComponentError, ExtractionError, FigureError, KitError, MeasurementError,
+            NgspiceError, RequestError, SimulationError, SurrogateError, cost.CostError, diode.StudyError,
+            heldout.FigureError, model_study.StudyError, PlaybackError, ReadError)
 
 
 def _build(arguments):
@@ -35,6 +36,29 @@ def _model(arguments):
     path, _ = write_model(cell, arguments.build, arguments.supply, arguments.temperature, arguments.tolerance,
                           arguments.temperature_range, arguments.clip, arguments.out)
     print(path)
+    return 0
+
+
+def _component(arguments):
+    options = {"--tolerance": arguments.tolerance, "--temperature-range": arguments.temperature_range,
+               "--clip": arguments.clip or None}
+    condition = None
+    if (arguments.supply is None) != (arguments.temperature is None):
+        raise component.ComponentError("--supply and --temperature go together")
+    if arguments.supply is None:
+        given = [name for name, value in options.items() if value is not None]
+        if given:
+            raise component.ComponentError(f"{given[0]} needs --supply and --temperature")
+    else:
+        condition = component.Condition(
+            arguments.supply, arguments.temperature,
+            TOLERANCE if arguments.tolerance is None else arguments.tolerance,
+            tuple(arguments.temperature_range or TEMPERATURES), arguments.clip)
+    path, seconds = component.write_component(arguments.pins, arguments.name, arguments.manufacturer,
+                                              arguments.build, arguments.out, arguments.verilog, arguments.top,
+                                              condition)
+    print(path)
+    print(f"{path.name} written in {seconds:.3f} s", file=sys.stderr)
     return 0
 
 
@@ -134,6 +158,28 @@ def parser():
     model.add_argument("--build", default="build", help="folder of the build whose surrogate is read (default: build)")
     model.add_argument("--out", default=None, help="folder for the model (default: BUILD/models)")
     model.set_defaults(run=_model)
+    ring = commands.add_parser("component", help="write a chip's pad ring as one IBIS component from its pin table")
+    ring.add_argument("pins", metavar="PINS.csv",
+                      help="pin table in CSV: pin, signal, cell, R_pin, L_pin, C_pin, and the blank pair columns")
+    ring.add_argument("--name", required=True, help="[Component] name, which also names the file")
+    ring.add_argument("--manufacturer", required=True, help="[Manufacturer] text")
+    ring.add_argument("--verilog", metavar="CHIP.v", help="the chip's Verilog, whose pads the table must match")
+    ring.add_argument("--top", metavar="NAME", help="the chip's top module in CHIP.v")
+    ring.add_argument("--supply", type=number, metavar="V",
+                      help="iovdd of the typ column in V, within 3.0 to 3.6 (default: the build's columns)")
+    ring.add_argument("--temperature", type=number, metavar="C",
+                      help="temperature of the typ column in C, within -40 to 125")
+    ring.add_argument("--tolerance", type=number, metavar="PERCENT",
+                      help=f"supply tolerance in %% of the supply, as for inbisfit model (default: {TOLERANCE:g})")
+    ring.add_argument("--temperature-range", type=number, nargs=2, metavar=("COLD", "HOT"),
+                      help="temperatures of max and min in C, as for inbisfit model (default: "
+                           f"{TEMPERATURES[0]:g} {TEMPERATURES[1]:g})")
+    ring.add_argument("--clip", action="store_true",
+                      help="move a column outside the domain to its edge, as for inbisfit model")
+    ring.add_argument("--build", default="build", help="folder of the build whose models or surrogates are read "
+                                                       "(default: build)")
+    ring.add_argument("--out", default=None, help="folder for the component (default: BUILD/components)")
+    ring.set_defaults(run=_component)
     two = commands.add_parser("check", help="check IBIS files with the project's checker and the peer reader")
     two.add_argument("files", nargs="+")
     two.set_defaults(run=_check)

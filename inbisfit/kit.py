@@ -69,6 +69,14 @@ REFERENCE_CELLS = {
     )
 }
 
+# The supply pads carry no buffer. Each is a POWER or GND pin of a component on the net that it names.
+SUPPLY_PADS = {
+    "sg13g2_IOPadIOVdd": ("iovdd", "POWER"),
+    "sg13g2_IOPadIOVss": ("iovss", "GND"),
+    "sg13g2_IOPadVdd": ("vdd", "POWER"),
+    "sg13g2_IOPadVss": ("vss", "GND"),
+}
+
 COLUMN_CONDITIONS = {
     "typ": ("tt", 3.3, 25.0),
     "min": ("ss", 3.0, 125.0),
@@ -135,6 +143,7 @@ class Kit:
         self.netlist = self.root / "libs.ref/sg13g2_io/spice/sg13g2_io.spi"
         self.document = self.root / "libs.ref/sg13g2_io/doc/DriveStrengthSim.html"
         self.liberty = self.root / "libs.ref/sg13g2_io/lib"
+        self.verilog = self.root / "libs.ref/sg13g2_io/verilog/sg13g2_io.v"
         for path in (self.models / "diodes.lib", self.models / "cornerMOShv.lib", self.spiceinit, self.netlist):
             if not path.is_file():
                 raise KitError(f"the kit file {path} is missing")

@@ -85,12 +85,13 @@ def placements(supply, temperature, tolerance=TOLERANCE, temperatures=TEMPERATUR
 
 def stem(cell, condition):
     """The file name of a model without its extension, with the supply of its typ condition to 1 mV and the
-    temperature to 0.1 C."""
+    temperature to 0.1 C. cell is the cell or the name that the file is named after."""
     def spelled(value):
         # Add 0.0 so that a value that rounds to -0 is spelled 0.
         return f"{value + 0.0:g}".replace("-", "m").replace(".", "p")
 
-    return f"{cell.name.lower()}_{spelled(round(condition.iovdd, 3))}v_{spelled(round(condition.temperature, 1))}c"
+    name = cell if isinstance(cell, str) else cell.name
+    return f"{name.lower()}_{spelled(round(condition.iovdd, 3))}v_{spelled(round(condition.temperature, 1))}c"
 
 
 def held_out_lines(cell, found, run):
@@ -135,6 +136,15 @@ def write_model(cell, folder, supply, temperature, tolerance=TOLERANCE, temperat
     folder saved, to out (default folder/models). model is that surrogate where the caller has loaded it
     already. Gives the path and the seconds that it took."""
     started = time.perf_counter()
+    data, text = model_text(cell, folder, supply, temperature, tolerance, temperatures, clip, kit, model)
+    models = prepare_folder(Path(folder) / "models" if out is None else out, "model folder")
+    path = store(models / data.file_name, text)
+    return path, time.perf_counter() - started
+
+
+def model_text(cell, folder, supply, temperature, tolerance=TOLERANCE, temperatures=TEMPERATURES, clip=False,
+               kit=None, model=None):
+    """The contents and the checked text of the model that write_model writes."""
     chosen = placements(supply, temperature, tolerance, temperatures, clip)
     try:
         found, run = heldout.summary(cell)
@@ -158,14 +168,10 @@ def write_model(cell, folder, supply, temperature, tolerance=TOLERANCE, temperat
         text = write.write_model(data)
     except ValueError as error:
         raise RequestError(f"the model of {cell.name} can't be written: {error}") from None
-    messages = [f"{data.file_name}:{message.line}: {message.rule}: {message.text}"
-                for message in check.check_text(text, data.file_name)]
-    messages += [f"{data.file_name}: peer reader: {message}" for message in check.peer_messages(text)]
+    messages = check.findings(text, data.file_name)
     if messages:
         raise RequestError(f"the model of {cell.name} fails its checks and was not written: " + "; ".join(messages))
-    models = prepare_folder(folder / "models" if out is None else out, "model folder")
-    path = store(models / data.file_name, text)
-    return path, time.perf_counter() - started
+    return data, text
 
 
 def load(cell, folder, kit):

@@ -1,7 +1,7 @@
 import math
 from pathlib import Path
 
-from .parse import NAMES, PARAMETERS, Message, abscissa_name, read_text, usable
+from .parse import MAPPING_HEADINGS, NAMES, PARAMETERS, PIN_VALUES, Message, abscissa_name, read_text, usable
 from .physics import PHYSICAL_RULES, ROUNDING, Unchecked, supply, unchecked
 from .tables import COLUMNS
 
@@ -14,13 +14,13 @@ RANGE_ALLOWANCE = 1e-3
 SPEC_ROUNDING = 5e-6
 
 HEADER = ("ibis ver", "file name", "file rev", "date", "source", "notes", "disclaimer", "copyright")
-REQUIRED = (
-    "ibis ver", "file name", "file rev", "component", "manufacturer", "package", "pin", "model",
-    "model_type", "c_comp", "voltage range", "end",
-)
-FILE_RANKS = {key: REQUIRED.index(key) for key in REQUIRED if key not in ("model_type", "c_comp", "voltage range")}
-MODEL_RANKS = {key: REQUIRED.index(key) for key in ("model_type", "c_comp", "voltage range")}
+FILE_ORDER = ("ibis ver", "file name", "file rev", "component", "manufacturer", "package", "pin", "pin mapping",
+              "model", "end")
+OPTIONAL = ("pin mapping",)
+FILE_RANKS = {key: FILE_ORDER.index(key) for key in FILE_ORDER}
+MODEL_RANKS = {key: rank for rank, key in enumerate(("model_type", "c_comp", "voltage range"))}
 RESERVED_MODELS = ("POWER", "GND", "NC")
+SUPPLY_MODELS = ("POWER", "GND")
 MODEL_SPANS = {"pulldown": (-1.0, 2.0), "pullup": (-1.0, 2.0), "gnd clamp": (-1.0, 1.0), "power clamp": (-1.0, 0.0)}
 
 
@@ -35,7 +35,7 @@ def keyword_order(ibis, file_name):
         if key in FILE_RANKS:
             rank = FILE_RANKS[key]
             if rank < highest:
-                messages.append(Message(line, "keyword", f"{name} is out of order, after {NAMES[REQUIRED[highest]]}"))
+                messages.append(Message(line, "keyword", f"{name} is out of order, after {NAMES[FILE_ORDER[highest]]}"))
             elif key in seen and key != "model":
                 messages.append(Message(line, "keyword", f"{name} is repeated"))
             highest = max(highest, rank)
@@ -54,7 +54,7 @@ def keyword_order(ibis, file_name):
             model_seen.add((id(model), key))
         seen.add(key)
     for key in FILE_RANKS:
-        if key not in seen:
+        if key not in seen and key not in OPTIONAL:
             messages.append(Message(0, "keyword", f"the file has no {NAMES[key]}"))
     for model in ibis.models:
         for key in MODEL_RANKS:
@@ -80,10 +80,102 @@ def file_name_rule(ibis, file_name):
 def pin_models(ibis, file_name):
     names = {model.name for model in ibis.models}
     return [
-        Message(line, "columns", f"the pin {pin} names {model}, which is no [Model] of this file")
-        for line, pin, _, model in ibis.pins
-        if model not in names and model.upper() not in RESERVED_MODELS
+        Message(pin.line, "columns", f"the pin {pin.name} names {pin.model}, which is no [Model] of this file")
+        for pin in ibis.pins
+        if pin.model not in names and pin.model.upper() not in RESERVED_MODELS
     ]
+
+
+def pin_names_rule(ibis, file_name):
+    first = {}
+    messages = []
+    for pin in ibis.pins:
+        if pin.name in first:
+            messages.append(Message(pin.line, "pin", f"the pin {pin.name} is repeated from line {first[pin.name]}"))
+        first.setdefault(pin.name, pin.line)
+    return messages
+
+
+def _given(pin):
+    """all where a [Pin] row gives R_pin, L_pin and C_pin, none where it gives none of them, else some."""
+    given = [value is not None for value in pin.values]
+    return "all" if given and all(given) else "some" if any(given) else "none"
+
+
+def pin_values_rule(ibis, file_name):
+    """R_pin, L_pin and C_pin on every row of [Pin] or on none, and none negative."""
+    messages = []
+    kinds = [_given(pin) for pin in ibis.pins]
+    for pin, kind in zip(ibis.pins, kinds):
+        if kind == "some":
+            messages.append(Message(pin.line, "pin", f"the pin {pin.name} gives some of R_pin, L_pin and C_pin, "
+                                                     "not all three or none"))
+        elif kind != kinds[0] and kinds[0] != "some":
+            messages.append(Message(pin.line, "pin", f"the pin {pin.name} gives {kind} of R_pin, L_pin and C_pin, "
+                                                     f"where the first pin {ibis.pins[0].name} gives {kinds[0]}"))
+        for name, value in zip(PIN_VALUES, pin.values):
+            if usable(value) and value < 0:
+                messages.append(Message(pin.line, "pin", f"{name} of the pin {pin.name} is {value:g}, below 0"))
+    return messages
+
+
+def package_rule(ibis, file_name):
+    """[Package] values not negative, with min <= typ <= max in each row."""
+    messages = []
+    for name, (*values, line) in ibis.package.items():
+        found = {column: value for column, value in zip(COLUMNS, values) if usable(value)}
+        for column, value in found.items():
+            if value < 0:
+                messages.append(Message(line, "package", f"the {column} {name} is {value:g}, below 0"))
+        ordered = [column for column in ("min", "typ", "max") if column in found]
+        for low, high in zip(ordered, ordered[1:]):
+            if found[low] > found[high]:
+                messages.append(Message(line, "package", f"the {low} {name} {found[low]:g} lies above the {high} "
+                                                         f"{found[high]:g}"))
+    return messages
+
+
+def pin_mapping_rule(ibis, file_name):
+    """Every [Pin Mapping] row names a pin of [Pin] once and every pin has a row. A POWER pin gives its bus under
+    pullup_ref and a GND pin under pulldown_ref, and the buses of every other pin are buses of such pins."""
+    if not ibis.mapping:
+        return []
+    messages = []
+    pins = {pin.name: pin for pin in ibis.pins}
+    mapped = {}
+    buses = {"POWER": set(), "GND": set()}
+    for row in ibis.mapping:
+        pin = pins.get(row.pin)
+        if pin is None:
+            messages.append(Message(row.line, "pin_mapping", f"[Pin Mapping] names {row.pin}, which is no pin of "
+                                                             "[Pin]"))
+            continue
+        if row.pin in mapped:
+            messages.append(Message(row.line, "pin_mapping", f"the pin {row.pin} is repeated from line "
+                                                             f"{mapped[row.pin].line}"))
+            continue
+        mapped[row.pin] = row
+        model = pin.model.upper()
+        if model in SUPPLY_MODELS:
+            own, other = (1, 0) if model == "POWER" else (0, 1)
+            if row.buses[own] == "NC" or row.buses[other] != "NC":
+                column = MAPPING_HEADINGS[own]
+                messages.append(Message(row.line, "pin_mapping", f"the {model} pin {row.pin} must give its bus "
+                                                                 f"under {column} alone"))
+            else:
+                buses[model].add(row.buses[own])
+    for pin in ibis.pins:
+        if pin.name not in mapped:
+            messages.append(Message(pin.line, "pin_mapping", f"the pin {pin.name} has no [Pin Mapping] row"))
+    for row in mapped.values():
+        if pins[row.pin].model.upper() in SUPPLY_MODELS:
+            continue
+        for heading, bus in zip(MAPPING_HEADINGS[:4], row.buses):
+            supply = "GND" if heading.startswith(("pulldown", "gnd")) else "POWER"
+            if bus != "NC" and bus not in buses[supply]:
+                messages.append(Message(row.line, "pin_mapping", f"the {heading} bus {bus} of the pin {row.pin} "
+                                                                 f"has no {supply} pin"))
+    return messages
 
 
 def rows_rule(ibis, file_name):
@@ -216,6 +308,10 @@ FORMAT_RULES = [
     keyword_order,
     file_name_rule,
     pin_models,
+    pin_names_rule,
+    pin_values_rule,
+    package_rule,
+    pin_mapping_rule,
     rows_rule,
     monotonic_rule,
     range_rule,
@@ -252,3 +348,9 @@ def peer_messages(text: str) -> list[str]:
     if status != "Success!":
         return [status]
     return [str(warning) for warning in result.get("warnings", [])]
+
+
+def findings(text: str, file_name: str) -> list[str]:
+    """The messages of the checker and of the peer reader on a text, each as a line that names the file."""
+    lines = [f"{file_name}:{message.line}: {message.rule}: {message.text}" for message in check_text(text, file_name)]
+    return lines + [f"{file_name}: peer reader: {message}" for message in peer_messages(text)]

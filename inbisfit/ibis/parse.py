@@ -8,6 +8,8 @@ LINE_LENGTH = 80
 IBIS_VERSION = "5.0"
 PIN_NAME_LENGTH = 5
 NAME_LENGTH = 40
+PIN_VALUE_LENGTH = 9
+BUS_LABEL_LENGTH = 15
 INVALID = math.nan
 
 NUMBER = re.compile(r"([+-]?(?:\d+\.?\d*|\.\d+))(?:([eE][+-]?\d+)|([TGkmunpf]))?")
@@ -30,6 +32,7 @@ NAMES = {
     "manufacturer": "[Manufacturer]",
     "package": "[Package]",
     "pin": "[Pin]",
+    "pin mapping": "[Pin Mapping]",
     "model": "[Model]",
     "model_type": "Model_type",
     "c_comp": "C_comp",
@@ -83,6 +86,11 @@ FIXTURES = {
 }
 PACKAGE = ("R_pkg", "L_pkg", "C_pkg")
 PIN_HEADINGS = (["signal_name", "model_name"], ["signal_name", "model_name", "r_pin", "l_pin", "c_pin"])
+PIN_VALUES = ("R_pin", "L_pin", "C_pin")
+MAPPING_HEADINGS = ("pulldown_ref", "pullup_ref", "gnd_clamp_ref", "power_clamp_ref", "ext_ref")
+# A [Pin Mapping] row holds a pin and its pulldown and pullup buses, with its clamp buses too, or with the clamp
+# buses and ext_ref.
+MAPPING_WIDTHS = (3, 5, 6)
 RAMP_NAMES = {"dv/dt_r": "dV/dt_r", "dv/dt_f": "dV/dt_f"}
 
 
@@ -129,6 +137,27 @@ class Table:
 
 
 @dataclass
+class PinRow:
+    """One row of [Pin]. values holds R_pin, L_pin and C_pin where the heading has them, each None for NA and
+    INVALID for a value that did not read."""
+
+    line: int
+    name: str
+    signal: str
+    model: str
+    values: tuple = ()
+
+
+@dataclass
+class MappingRow:
+    """One row of [Pin Mapping]: the pin and its bus labels in the order of MAPPING_HEADINGS."""
+
+    line: int
+    pin: str
+    buses: tuple
+
+
+@dataclass
 class Model:
     """One [Model].
 
@@ -166,6 +195,17 @@ class IbisFile:
     file_name: tuple | None = None
     pins: list = field(default_factory=list)
     models: list = field(default_factory=list)
+    package: dict = field(default_factory=dict)
+    mapping: list = field(default_factory=list)
+
+
+def number_value(token):
+    """The value of an IBIS number with its scale suffix, or None for a token that is no number."""
+    match = NUMBER.fullmatch(token)
+    if match is None:
+        return None
+    mantissa, exponent, suffix = match.groups()
+    return float(mantissa + (exponent or "")) * SCALES.get(suffix, 1.0)
 
 
 def usable(value):
@@ -198,15 +238,13 @@ class Reader:
                 return None
             self.report(line, "na", f"{what} cannot be NA")
             return INVALID
-        match = NUMBER.fullmatch(token)
-        if match is None:
+        value = number_value(token)
+        if value is None:
             if MEGA.fullmatch(token):
                 self.report(line, "number", f"{token} in {what} uses M or meg, read as milli by IBIS, mega by SPICE")
             else:
                 self.report(line, "number", f"{token} in {what} is not a number")
             return INVALID
-        mantissa, exponent, suffix = match.groups()
-        value = float(mantissa + (exponent or "")) * SCALES.get(suffix, 1.0)
         if not math.isfinite(value):
             self.report(line, "number", f"{token} in {what} is too large")
             return INVALID
@@ -307,9 +345,14 @@ class Reader:
             self.report(line, "columns", f"{NAMES[key]} has no value")
         self.stray(key, rows)
 
+    def named_text(self, key, line, argument, rows):
+        self.single_text(key, line, argument, rows)
+        if len(argument) > NAME_LENGTH:
+            self.report(line, "columns", f"{NAMES[key]} {argument} is over {NAME_LENGTH} characters")
+
     read_file_rev = single_text
-    read_component = single_text
-    read_manufacturer = single_text
+    read_component = named_text
+    read_manufacturer = named_text
 
     def read_package(self, key, line, argument, rows):
         if argument:
@@ -325,7 +368,9 @@ class Reader:
             if name in seen:
                 self.report(number, "keyword", f"{name} is repeated")
             seen.add(name)
-            self.typ_min_max(tokens[1:], number, name)
+            values = self.typ_min_max(tokens[1:], number, name)
+            if values is not None:
+                self.ibis.package[name] = (*values, number)
         for name in PACKAGE:
             if name not in seen:
                 self.report(line, "keyword", f"[Package] lacks {name}")
@@ -351,9 +396,34 @@ class Reader:
                 self.report(number, "columns", f"the signal name {signal} is over {NAME_LENGTH} characters")
             if len(model) > NAME_LENGTH:
                 self.report(number, "columns", f"the model name {model} is over {NAME_LENGTH} characters")
-            for token, name in zip(tokens[3:], ("R_pin", "L_pin", "C_pin")):
-                self.number(token, number, name, na=True)
-            self.ibis.pins.append((number, pin, signal, model))
+            values = []
+            for token, name in zip(tokens[3:], PIN_VALUES):
+                if len(token) > PIN_VALUE_LENGTH:
+                    self.report(number, "columns", f"the {name} entry {token} is over {PIN_VALUE_LENGTH} characters")
+                values.append(self.number(token, number, name, na=True))
+            self.ibis.pins.append(PinRow(number, pin, signal, model, tuple(values)))
+
+    def read_pin_mapping(self, key, line, argument, rows):
+        heading = argument.lower().split()
+        if heading not in [list(MAPPING_HEADINGS[:width - 1]) for width in MAPPING_WIDTHS]:
+            self.report(line, "columns", "the [Pin Mapping] heading must be pulldown_ref pullup_ref, then "
+                                         "gnd_clamp_ref power_clamp_ref, then ext_ref")
+        if not rows:
+            self.report(line, "columns", "[Pin Mapping] lists no pin")
+        for number, content in rows:
+            tokens = content.split()
+            if len(tokens) not in MAPPING_WIDTHS or len(tokens) > len(heading) + 1:
+                self.report(number, "columns", f"the [Pin Mapping] row has {len(tokens)} columns, not "
+                                               f"{' or '.join(str(width) for width in MAPPING_WIDTHS)} within "
+                                               "its heading")
+                continue
+            pin, *buses = tokens
+            if len(pin) > PIN_NAME_LENGTH:
+                self.report(number, "columns", f"the pin name {pin} is over {PIN_NAME_LENGTH} characters")
+            for bus in buses:
+                if len(bus) > BUS_LABEL_LENGTH:
+                    self.report(number, "columns", f"the bus label {bus} is over {BUS_LABEL_LENGTH} characters")
+            self.ibis.mapping.append(MappingRow(number, pin, tuple(buses)))
 
     def read_model(self, key, line, argument, rows):
         tokens = argument.split()

@@ -1,7 +1,8 @@
 import math
 
-from .parse import read_text
+from .parse import NAMES, read_text
 from .tables import COLUMNS, Column, IVTable, Waveform
+from .write import TEXT_INDENT
 
 TABLES = {"pulldown": "pulldown", "pullup": "pullup", "gnd clamp": "gnd_clamp", "power clamp": "power_clamp"}
 
@@ -16,18 +17,20 @@ def _complete(values, what):
     return dict(zip(COLUMNS, values))
 
 
-def read_model(text):
+def read_model(text, name=None):
     """The I-V tables, waveforms, voltage and temperature ranges, C_comp and, for a receiver, Vinl and Vinh
-    of the one [Model] of a file.
+    of the one [Model] of a file, or of the [Model] called name in a component.
 
     Tables are given by column, and waveforms as a list of (edge, column to Waveform). The file is read by
     the reader that the checker uses too, so that both see the same numbers. A value that it could not read,
     or NA, fails.
     """
     ibis, _ = read_text(text)
-    if len(ibis.models) != 1:
-        raise ReadError(f"the file has {len(ibis.models)} models, not one")
-    model = ibis.models[0]
+    models = [model for model in ibis.models if name is None or model.name == name]
+    if len(models) != 1:
+        named = "" if name is None else f" called {name}"
+        raise ReadError(f"the file has {len(models)} models{named}, not one")
+    model = models[0]
     c_comp = model.parameters.get("c_comp", (None, 0))[0]
     result = {
         "voltage_range": _complete(model.voltage_range, "[Voltage Range]"),
@@ -87,3 +90,30 @@ def column(model, name, condition):
     thresholds = {key: by_column[name] for key, by_column in model["thresholds"].items()}
     return Column(condition, **{key: by_column[name] for key, by_column in model["tables"].items()}, **waves,
                   c_comp=model["c_comp"][name], **thresholds)
+
+
+def model_parts(text):
+    """The [Source] text, the [Notes] paragraphs and the lines of the one [Model] of a file that write_model
+    wrote, the [Model] lines from the blank line before its keyword to its last table."""
+    ibis, _ = read_text(text)
+    if len(ibis.models) != 1:
+        raise ReadError(f"the file has {len(ibis.models)} models, not one")
+    lines = text.split("\n")
+    starts = {key: line for key, line, _ in ibis.sequence}
+    ends = {key: after for (key, _, _), (_, after, _) in zip(ibis.sequence, ibis.sequence[1:])}
+    for key in ("source", "notes", "model", "end"):
+        if key not in starts or key != "end" and key not in ends:
+            raise ReadError(f"the file has no {NAMES[key]} as the model writer writes it")
+    source = " ".join(line.strip() for line in lines[starts["source"] - 1:ends["source"] - 1])
+    notes = []
+    for line in lines[starts["notes"]:ends["notes"] - 1]:
+        if line.startswith(TEXT_INDENT + "  ") and notes:
+            notes[-1] += " " + line.strip()
+        elif line.startswith(TEXT_INDENT) and not line[len(TEXT_INDENT)].isspace():
+            notes.append(line.strip())
+        elif line.strip():
+            raise ReadError(f"a line of [Notes] is not as the model writer wraps it: {line.strip()}")
+    section = lines[starts["model"] - 1:starts["end"] - 1]
+    while section and not section[-1].strip():
+        section.pop()
+    return source.removeprefix(NAMES["source"]).strip(), notes, [""] + section

@@ -108,3 +108,34 @@ class ModelData:
     @property
     def file_name(self):
         return (self.stem or self.name) + ".ibs"
+
+
+@dataclass
+class ComponentPin:
+    """One row of [Pin]: the pin, its signal, its model or POWER, GND or NC, and R_pin, L_pin and C_pin as the
+    pin table gives them."""
+
+    name: str
+    signal: str
+    model: str
+    values: tuple[str, str, str]
+
+
+@dataclass
+class Component:
+    """A chip's pad ring, ready for the writer. package gives R_pkg, L_pkg and C_pkg as (typ, min, max), mapping
+    the bus labels of each pin in the order of [Pin Mapping], and models the lines of each [Model] as a model
+    file holds them."""
+
+    name: str
+    manufacturer: str
+    file_name: str
+    source: str
+    pins: list[ComponentPin]
+    package: dict[str, tuple[float, float, float]]
+    mapping: list[tuple[str, tuple[str, ...]]]
+    models: list[list[str]]
+    notes: list[str] = field(default_factory=list)
+    file_rev: str = "1.0"
+    date: str = ""
+    disclaimer: str = ""

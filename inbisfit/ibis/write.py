@@ -4,7 +4,7 @@ from pathlib import Path
 
 import numpy as np
 
-from .tables import COLUMNS, ModelData
+from .tables import COLUMNS, Component, ModelData
 
 IBIS_VERSION = "5.0"
 LINE_LENGTH = 80
@@ -16,6 +16,10 @@ TOLERANCE = 1e-3
 SELECTION_SHARE = 0.99
 PIN_NAME_LENGTH = 5
 NAME_LENGTH = 40
+PIN_VALUE_LENGTH = 9
+BUS_LABEL_LENGTH = 15
+PACKAGE = ("R_pkg", "L_pkg", "C_pkg")
+MAPPING_HEADINGS = ("pulldown_ref", "pullup_ref", "gnd_clamp_ref", "power_clamp_ref")
 FILE_NAME_LENGTH = 40
 MODEL_TYPES = ("Output", "3-state", "I/O", "Input")
 RESERVED_MODELS = ("POWER", "GND", "NC")
@@ -315,22 +319,74 @@ def waveform_lines(columns):
     return lines
 
 
-def write_model(model: ModelData) -> str:
+def model_section(model: ModelData):
+    """The lines of one [Model], from its keyword to the end of its last table."""
     missing = [name for name in COLUMNS if name not in model.columns]
     if missing:
         raise ValueError(f"the model lacks the {', '.join(missing)} column")
     columns = model.columns
-    lines = header_lines(model)
-    lines += component_lines(model)
-    lines += model_lines(model, columns)
-    lines += iv_lines(columns)
-    lines += ramp_lines(columns)
-    lines += waveform_lines(columns)
-    lines += ["", "[End]"]
+    return model_lines(model, columns) + iv_lines(columns) + ramp_lines(columns) + waveform_lines(columns)
+
+
+def finished(lines):
+    """The text of a file's lines with [End], each line within LINE_LENGTH."""
+    lines = lines + ["", "[End]"]
     long = [line for line in lines if len(line) > LINE_LENGTH]
     if long:
         raise ValueError(f"a line is over {LINE_LENGTH} characters: {long[0]}")
     return "\n".join(lines) + "\n"
+
+
+def write_model(model: ModelData) -> str:
+    return finished(header_lines(model) + component_lines(model) + model_section(model))
+
+
+def columns_text(rows):
+    """Rows of words in columns, each as wide as its widest word, one space apart."""
+    widths = [max(len(words[index]) for words in rows if index < len(words)) for index in range(max(map(len, rows)))]
+    return [" ".join(word.ljust(width) for word, width in zip(words, widths)).rstrip() for words in rows]
+
+
+def word(text, what, length):
+    check_text_field(text, what)
+    if not text or any(character.isspace() for character in text):
+        raise ValueError(f"a {what} entry must be one word: {text!r}")
+    if len(text) > length:
+        raise ValueError(f"the {what} entry {text} is over {length} characters")
+    return text
+
+
+def pad_ring_lines(component: Component):
+    """[Component], [Manufacturer], [Package], [Pin] with R_pin, L_pin and C_pin, and [Pin Mapping] of a chip."""
+    for text, what in ((component.name, "[Component]"), (component.manufacturer, "[Manufacturer]")):
+        check_text_field(text, what)
+        if not text or len(text) > NAME_LENGTH:
+            raise ValueError(f"{what} must be 1 to {NAME_LENGTH} characters: {text!r}")
+    lines = ["", f"[Component]     {component.name}", f"[Manufacturer]  {component.manufacturer}", "[Package]",
+             row("| variable", "typ", "min", "max")]
+    for name in PACKAGE:
+        typ, low, high = component.package[name]
+        if not low <= typ <= high:
+            raise ValueError(f"{name} has typ {typ:g} outside min {low:g} and max {high:g}")
+        lines.append(row(name, *(format_number(value) for value in (typ, low, high))))
+    rows = [["[Pin]", "signal_name", "model_name", "R_pin", "L_pin", "C_pin"]]
+    for pin in component.pins:
+        rows.append([word(pin.name, "[Pin] pin", PIN_NAME_LENGTH), word(pin.signal, "[Pin] signal", NAME_LENGTH),
+                     word(pin.model, "[Pin] model", NAME_LENGTH),
+                     *(word(value, f"[Pin] {name}", PIN_VALUE_LENGTH)
+                       for value, name in zip(pin.values, ("R_pin", "L_pin", "C_pin")))])
+    mapping = [["[Pin Mapping]", *MAPPING_HEADINGS]]
+    for pin, buses in component.mapping:
+        mapping.append([word(pin, "[Pin Mapping] pin", PIN_NAME_LENGTH),
+                        *(word(bus, "[Pin Mapping] bus", BUS_LABEL_LENGTH) for bus in buses)])
+    return lines + columns_text(rows) + [""] + columns_text(mapping)
+
+
+def write_component(component: Component) -> str:
+    lines = header_lines(component) + pad_ring_lines(component)
+    for section in component.models:
+        lines += section
+    return finished(lines)
 
 
 def write_file(model: ModelData, folder) -> Path:
