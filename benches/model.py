@@ -40,9 +40,13 @@ def model_path(cell, bench="model bench"):
     return path
 
 
-def column_model(path, text, column, condition, bench="model bench"):
-    """The contents of a written model, whose column must lie at the corner's condition."""
-    model = read.read_model(text)
+def column_model(path, text, column, condition, bench="model bench", name=None):
+    """The contents of a written model, or of the model called name in a component, whose column must lie at the
+    corner's condition."""
+    try:
+        model = read.read_model(text, name)
+    except read.ReadError as error:
+        raise SystemExit(f"{bench}: {path.name}: {error}") from None
     found = kits.condition(condition.process, model["voltage_range"][column], model["temperature_range"][column])
     if found != condition:
         raise SystemExit(f"{bench}: the {column} column of {path.name} is at {found}, the corner at {condition}")

@@ -331,7 +331,13 @@ The project's checker reads a file back and reports each broken rule with its li
    * - file_name
      - [File Name] not equal to the file's name, not in lower case or over 40 characters
    * - columns
-     - a row with the wrong number of columns, a pin name over 5 characters, a signal or model name over 40, a [Pin] model that the file doesn't define
+     - a row with the wrong number of columns, a pin name over 5 characters, a signal, model, [Component] or [Manufacturer] name over 40, an R_pin, L_pin or C_pin entry over 9, a bus label of [Pin Mapping] over 15, a [Pin] model that the file doesn't define
+   * - pin
+     - a pin name of [Pin] that is repeated, a row that gives some of R_pin, L_pin and C_pin, a row that gives them where the first row gives none or the reverse, a negative value
+   * - package
+     - a negative value of [Package], or min above typ or typ above max in a row, NA left out
+   * - pin_mapping
+     - a row of [Pin Mapping] that names no pin of [Pin] or repeats one, a pin of [Pin] without a row, a POWER pin whose bus is not under pullup_ref alone or a GND pin whose bus is not under pulldown_ref alone, a pad's pulldown_ref or gnd_clamp_ref bus that no GND pin gives, and a pad's pullup_ref or power_clamp_ref bus that no POWER pin gives
    * - number
      - a number that doesn't parse, or that uses M or meg
    * - na
@@ -365,7 +371,7 @@ The physical rules check each column at its own Vcc, the [Voltage Range] value o
 
 The checker never passes a file that it could not read. A garbled or empty file gives messages, and a crash of a rule is a message of its own. A physical rule that cannot evaluate, because a row it needs didn't parse, a column mixes NA with numbers, [Voltage Range] can't be read or a waveform needs a table that is absent, reports what it could not check in a message of its own.
 
-The peer reader is the IBIS parser of pyibis-ami. A parse failure is one message and each warning it returns is one more. The package named pybis on the package index is an unrelated project.
+The peer reader is the IBIS parser of pyibis-ami. A parse failure is one message and each warning it returns is one more. It skips [Pin Mapping] and [Diff Pin], so the project's checker is the only reader of those sections. The package named pybis on the package index is an unrelated project.
 
 Surrogate
 ---------
@@ -794,10 +800,183 @@ Figures
 
 The median of 14 points hardly moves with the two currents, so the project rows CELL_kit_current and CELL_kit_delay bound each half of the comparison at the specification's 25% too. Design review finding R90 gives the case. The direct runs check one point of each kind of figure against a second simulation, the currents as DC points and the delays as transients of the kit pad with the same c2p ramp in ``decks/load.sp``. They also make the bench read $SIGNOFF_NETLIST. The bench writes a text report per cell and column to ``build/kit/`` with every point, the median, the worst point and the direct checks. test_agreement checks the delay of a linear model into 10 pF against R C ln 2 and holds the Out16mA model at typ and max to the kit pad at the largest load within 3%, where its rising and falling delays differ by more than 6%.
 
+Component
+---------
+
+``inbisfit component`` writes a chip's pad ring as one IBIS file with one [Component], from the package engineer's pin table and, where given, the chip's Verilog. The README gives its options. ``inbisfit/component.py`` reads the table and the chip, gathers the models and writes the file, and the writer and the checker of ``inbisfit/ibis`` serve it as they serve a model.
+
+Pin table
+~~~~~~~~~
+
+The pin table is CSV in 7-bit ASCII, with a header and one row a pin. Blank rows are passed over. The header's names are matched without regard to case, and an unknown or repeated name is refused, so that a misspelt column is never read as absent.
+
+.. list-table::
+   :header-rows: 1
+
+   * - column
+     - rule
+   * - pin
+     - required, one word of printable ASCII without \|, up to 5 characters, once in the table
+   * - signal
+     - required, one word up to 40 characters, on one pad's pin only, the net iovdd or vdd of a POWER pin and iovss or vss of a GND pin
+   * - cell
+     - a cell of the kit's cell table by its name or short name, POWER, GND or NC in either case. The name of a supply pad is refused with the words that the table takes instead.
+   * - R_pin, L_pin, C_pin
+     - required on every row, up to 9 characters, a number with an exponent or one IBIS scale suffix, finite and not negative. M and meg are refused as in the checker.
+   * - inv_pin, tdelay_typ, tdelay_min, tdelay_max
+     - optional, and blank on every row until the differential pairs are built
+
+The lengths are those of [Pin] in IBIS 5.0, so that a table that names its pins after the pads (PAD_12) is refused rather than written. The table must hold a pin of a pad cell, a POWER pin on iovdd and a GND pin on iovss, to which the pads' drivers and clamps return. The first broken rule ends the command with one line that names the table and the row.
+
+Chip Verilog
+~~~~~~~~~~~~
+
+With ``--verilog CHIP.v --top NAME`` Yosys reads the kit's ``libs.ref/sg13g2_io/verilog/sg13g2_io.v`` under $PDK_ROOT as a library and then the chip, checks the hierarchy below the top module, flattens it and writes it as JSON. A Yosys error refuses the chip with its first ERROR line. Each bit of a top-level port is named by the port and its index. The index counts from the port's offset, and from the far end of the bit list where the port is declared upto. Yosys 0.69 gives ``output [4:1] dout`` the offset 1 and ``output [0:2] tout`` the upto attribute, so the first bit of tout in the JSON list is tout[2]. A one-bit port without an offset is named without an index.
+
+Every instance of a cell whose name starts with sg13g2_IOPad is a pad. The supply pads are recognised by their names, because the kit's Verilog gives them the ports iovdd, iovss, vdd and vss and other copies give them none. Every other pad must be a cell of the kit's cell table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - refused
+     - message names
+   * - a pad whose pad pin lies on no bit of a top-level port
+     - the instance and its cell
+   * - two pads on one port bit
+     - both instances and the bit
+   * - a pin whose signal is the bit of no pad
+     - the row and the pin
+   * - a pin whose cell is not its pad's
+     - the row, the pin, the instance and both cells
+   * - a pad whose bit has no pin
+     - the instance, its cell and the bit
+   * - a supply net with other counts of pads and pins
+     - the net, its pads and its pins
+
+NC pins stand in the table only. Because the hierarchy is flattened, a pad below the top module counts as well, under its hierarchical instance name.
+
+File
+~~~~
+
+.. list-table::
+   :header-rows: 1
+
+   * - keyword
+     - content
+   * - [File Name]
+     - the component's name in lower case, with the typ condition as in a model's name at a user's condition, up to 40 characters with .ibs
+   * - [Source]
+     - the [Source] of the models
+   * - [Notes]
+     - that the package values are the pin table's, given by the user and not measured, the buses of [Pin Mapping], the notes of the models and the command line
+   * - [Component], [Manufacturer]
+     - ``--name`` and ``--manufacturer``, each up to 40 characters
+   * - [Package]
+     - the mean, the least and the greatest of R_pin, L_pin and C_pin over the pins of pad cells, as typ, min and max
+   * - [Pin]
+     - every pin of the table in its order, with its signal, the [Model] of its cell or POWER, GND or NC, and R_pin, L_pin and C_pin as the table writes them
+   * - [Pin Mapping]
+     - every pin. A pad's pulldown_ref and gnd_clamp_ref are the iovss bus and its pullup_ref and power_clamp_ref the iovdd bus. A POWER pin gives its net under pullup_ref and a GND pin under pulldown_ref, with NC in the other column, so that vdd and vss form buses of their own. An NC pin gives NC twice.
+   * - [Model]
+     - one for each cell of the table in the order of its first pin, from the [Model] keyword to the last table, byte for byte as the build's model file holds it or, at a condition, as ``inbisfit model`` writes it
+
+A note that every model carries stands once, and a note of some models stands after their names. The models' own note of a zero package and the command that made each are left out. At a condition each model passes the checks of ``inbisfit model`` before it is taken, and [Disclaimer] says that the models are predicted. The whole file passes the project's checker and the peer reader before it is written through a partial file, and a message of either refuses it. A [Pin] row that the writer can't keep within 80 characters, as with a signal name of 40 characters, is refused there.
+
+Package benches
+~~~~~~~~~~~~~~~
+
+The bench package_CELL runs ``benches/package.py`` for Out4mA, Out30mA and In at the typ, min and max corners. It writes the sample component of the pin table and chip in ``tests/cases/component`` into $SIGNOFF_DIR with the command's own function, from the build's models. It reads the file back with the shared parser and takes the pin with the largest L_pin, the first in [Pin] order of equal ones, with R_pin, L_pin and C_pin as the file holds them. It plays back the corner's column of CELL's [Model] from the same file, as in section Playback, and the kit pad at the corner, both behind that package.
+
+IBIS defines the lumped package as R_pin and L_pin in series from the die pad to the pin, and C_pin from the pin to ground. ``inbisfit/verify/package.py`` writes it as the elements rpin and lpin from the die pad through an inner node to the pin, and cpin from the pin to ground. An element of 0 is a short or, for C_pin, left out. Every deck of the project that holds a package takes these lines.
+
+.. list-table::
+   :header-rows: 1
+
+   * - pad
+     - network
+     - judged at
+   * - Out4mA, Out30mA
+     - die pad, package, then each of the three playback loads from the pin, the 40 and 65 ohm lines terminated to Vcc / 2 and the open 50 ohm line
+     - the far end of the line
+   * - In
+     - the source of 50 ohm and the 50 ohm line of 1 ns, C_pin at the line's end, then R_pin and L_pin to the die pad
+     - the die pad
+
+The crossing is timed and judged as in section Playback, with the thresholds of the transistor run's own node at the judged end.
+
+A reciprocal network between equal source and load resistances has the same transfer in both directions, so C_pin at the pin and C_pin at the die give the same crossing. The bench therefore proves the order and the values of the package before it plays back. An ideal step of 1 V, rising in 1 ps, drives the die pad through the package deck lines of the read-back values, with the pin open, in a transient at a step of 0.25 ps over three of the expected periods. The period is the time from the pin's first crossing of 1 V to its third, and the first peak is its greatest value between the first two crossings. By hand, from the pin table's values of that pin, alpha = R_pin / (2 L_pin), wd = sqrt(1 / (L_pin C_pin) - alpha^2), the period is 2 pi / wd, which is 2 pi sqrt(L_pin C_pin) for a small R_pin, and the first peak is 1 + exp(-alpha pi / wd). A period more than 0.1% off or a first peak more than 0.05% of the step off ends the bench with a message. C_pin on the die side leaves the pin without ringing, L_pin and C_pin exchanged damp it past ringing, and either doubled moves the period by 41%. test_package runs the hand calculation on the largest package of a written component and shows that each of these faults and a doubled R_pin fail it.
+
+The die pad rings with L_pin, C_comp and C_pin, and the bench reports its first overshoot beside the crossing. The first step at the die pad runs from its initial level to its first plateau past that level by more than 1% of its whole swing, with plateaus found as in section Playback. A plateau on the near side is passed over, because a slow edge dips at the die pad by under a millivolt as the stimulus reaches the pad, which splits the initial level in two. Each run is taken from its own crossing of the midpoint of the transistor's first step to the end of the transistor's first plateau. Its overshoot is its extreme there in the edge's sense, less its own median over that plateau, so that a level error of the model does not count as overshoot.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - meaning
+     - bound
+   * - crossing_error_ratio
+     - the worst crossing of the cases, as in section Playback
+     - 1
+   * - LOAD_EDGE_crossing_error_ratio
+     - the crossing of one case
+     - reported only
+   * - line_free_crossing_error_ratio, swing_crossing_error_ratio, movement_pct_of_swing
+     - as in section Playback, the worst of the cases
+     - reported only
+   * - die_overshoot_error_pct_of_step
+     - the worst of the model's overshoot less the transistor's at the die pad, in % of the first step there
+     - reported only
+   * - LOAD_EDGE_die_overshoot_pct_of_step and LOAD_EDGE_die_overshoot_error_pct_of_step
+     - the transistor's overshoot and the model's error in one case, in % of the first step
+     - reported only
+   * - pin_r_ohm, pin_l_nh, pin_c_pf
+     - the package as the file holds it
+     - reported only
+   * - ringing_period_ps, ringing_period_error_pct, ringing_peak_error_pct_of_step
+     - the ringing period of the open pin and the errors of the period and the first peak against the hand calculation
+     - 0.1% and 0.05% of the step, or the bench fails
+
+Playback's voltage error is left out, because the overshoot replaces it at the die pad. The bench writes a text report per cell and column to ``build/package/``, which is not committed.
+
+The bench component_sample runs ``benches/component.py`` at the typ corner. It writes the sample component in the same way and prints the messages of the project's checker and of the peer reader on the written file, with their counts checker_messages and reader_errors, bound 0, and the counts of pins and models.
+
+Sample
+~~~~~~
+
+``tests/cases/component/sample_pins.csv`` and ``sample_chip.v`` describe a chip of every pad cell of sg13g2_io in a plastic quad flat package of 32 leads, 8 a side. The chip holds the eleven buffers, five of them more than once, four pads of iovdd and of iovss, three of vdd and of vss, and pin 16 is NC. Its ports dout [4:1], data [5:0], tout [0:2] and mode [0:1] are buses of both bit orders.
+
+The package values of the sample are an example, written for it and measured nowhere. They are chosen around the values with which the pin table's description shows its format (0.25, 3.1n and 0.6p), and each grows linearly from the middle of a side to its corners, as the lead and the bond wire lengthen there.
+
+.. list-table::
+   :header-rows: 1
+
+   * - pins of a side
+     - R_pin
+     - L_pin
+     - C_pin
+   * - 4 and 5
+     - 0.12 ohm
+     - 2.5 nH
+     - 0.43 pF
+   * - 3 and 6
+     - 0.16 ohm
+     - 2.9 nH
+     - 0.49 pF
+   * - 2 and 7
+     - 0.20 ohm
+     - 3.3 nH
+     - 0.55 pF
+   * - 1 and 8
+     - 0.24 ohm
+     - 3.7 nH
+     - 0.61 pF
+
+A user's table replaces them with the package engineer's values. The corner pins share the largest package, and pin 1, the first of them, feeds the package benches. An ideal step into it rings with a period of 2 pi sqrt(3.7 nH x 0.61 pF) = 298.5 ps.
+
 Sign-off
 --------
 
-``signoff/sg13g2_io.toml`` includes the locked limits, names the verbatim netlist copy ``build/netlist/sg13g2_io.spi`` and holds three command benches for each of the six cells and two more for each of the five drivers, the project's own rows and the planted faults. The bench model_CELL runs ``benches/model.py``, the bench playback_CELL runs ``benches/playback.py``, the bench heldout_CELL runs ``benches/heldout.py``, the bench kit_CELL runs ``benches/kit.py`` and the bench path_CELL runs ``benches/path.py``, each with the cell's name. Sections Playback, Surrogate, Kit tables and Timed paths give the figures of the last four. The heldout benches run at the nine held-out corners and the others at the typ, min and max corners. Each bench includes $SIGNOFF_HEADER and $SIGNOFF_NETLIST in its decks, with the diode copy ahead of them, and uses an empty cache under $SIGNOFF_DIR.
+``signoff/sg13g2_io.toml`` includes the locked limits, names the verbatim netlist copy ``build/netlist/sg13g2_io.spi`` and holds three command benches for each of the six cells and two more for each of the five drivers, the three package benches, the component bench, the project's own rows and the planted faults. The bench model_CELL runs ``benches/model.py``, the bench playback_CELL runs ``benches/playback.py``, the bench heldout_CELL runs ``benches/heldout.py``, the bench kit_CELL runs ``benches/kit.py`` and the bench path_CELL runs ``benches/path.py``, each with the cell's name. Sections Playback, Surrogate, Kit tables and Timed paths give the figures of the last four. The heldout benches run at the nine held-out corners and the others at the typ, min and max corners. Each bench includes $SIGNOFF_HEADER and $SIGNOFF_NETLIST in its decks, with the diode copy ahead of them, and uses an empty cache under $SIGNOFF_DIR.
 
 .. list-table::
    :header-rows: 1

@@ -47,8 +47,9 @@ class Load:
     def nodes(self):
         return ("near", "pad") if self.source else ("pad", "far")
 
-    def network(self, iovdd):
-        near, far = self.nodes
+    def network(self, iovdd, pad="pad"):
+        """The network's lines, with the pad's end of the line on the node pad."""
+        near, far = ("near", pad) if self.source else (pad, "far")
         lines = []
         if self.source:
             lines += ["bsource source 0 v=v(iovdd)*(v(sense)*v(edge)+(1-v(sense))*(1-v(edge)))",
@@ -155,11 +156,11 @@ def model_deck(load, tables, c_comp, iovdd, edge=None):
                 c_comp=f"{c_comp:.9g}", network=load.network(iovdd), near=near, far=far, **measure.edge_values())
 
 
-def transistor_jobs(cell, condition, libraries_text, netlist):
-    """One job for each load, with a run for each edge, of the kit pad at one condition."""
+def transistor_jobs(cell, condition, libraries_text, netlist, networks=None):
+    """One job for each load (or each of networks), with a run for each edge, of the kit pad at one condition."""
     values = measure.cell_values(cell, netlist)
     jobs = []
-    for load in loads(cell):
+    for load in networks or loads(cell):
         near, far = load.nodes
         text = deck("playback", libraries=libraries_text, vdd=condition.vdd, iovdd=condition.iovdd,
                     network=load.network(condition.iovdd), near=near, far=far, **values, **measure.edge_values())
@@ -191,12 +192,12 @@ def switchings(cell, model, column):
     return edges
 
 
-def model_jobs(cell, model, column, edges):
+def model_jobs(cell, model, column, edges, networks=None):
     """The jobs of the written model's column with the Ku and Kd of switchings(), in the order of
     transistor_jobs' runs, one job a run."""
     tables, iovdd, c_comp = column_tables(model, column)
     jobs = []
-    for load in loads(cell):
+    for load in networks or loads(cell):
         near, far = load.nodes
         for edge in EDGES:
             text = model_deck(load, tables, c_comp, iovdd, edges.get(edge))
@@ -361,15 +362,17 @@ def _crossing(time, voltage, level, rising, what):
         raise PlaybackError(f"the {what} far end: {error}") from None
 
 
-def run(cell, column, model, condition, pool, folder, header=None, netlist=None):
-    """Play back one column of a written model and the kit pad at its condition in every load, and compare.
-    Gives the comparisons and the Ku and Kd of each edge."""
+def simulate(cell, column, model, condition, pool, folder, header=None, netlist=None, networks=None):
+    """Play back one column of a written model and the kit pad at its condition in every load, or in each of
+    networks. Gives the (load, edge) cases, the vectors of the transistor and of the model run of each, and the Ku
+    and Kd of each edge."""
     kit = pool.kit
     netlist = netlist or kit.netlist
+    networks = networks or loads(cell)
     text = measure.libraries(kit, condition.process, folder, header, netlist)
     edges = switchings(cell, model, column)
-    transistor = transistor_jobs(cell, condition, text, netlist)
-    behavioural = model_jobs(cell, model, column, edges)
+    transistor = transistor_jobs(cell, condition, text, netlist, networks)
+    behavioural = model_jobs(cell, model, column, edges, networks)
     results = pool.map(transistor + behavioural)
     direct = [vectors for result in results[:len(transistor)] for vectors in result]
     played = [result[0] for result in results[len(transistor):]]
@@ -377,7 +380,13 @@ def run(cell, column, model, condition, pool, folder, header=None, netlist=None)
         end = float(np.real(vectors["time"])[-1])
         if end < measure.stop_time(cell, "playback") * (1 - 1e-9):
             raise PlaybackError(f"a transistor run ended at {end * 1e9:.4g} ns, before the end of its window")
-    cases = [(load, edge) for load in loads(cell) for edge in EDGES]
+    return [(load, edge) for load in networks for edge in EDGES], direct, played, edges
+
+
+def run(cell, column, model, condition, pool, folder, header=None, netlist=None):
+    """Play back one column of a written model and the kit pad at its condition in every load, and compare.
+    Gives the comparisons and the Ku and Kd of each edge."""
+    cases, direct, played, edges = simulate(cell, column, model, condition, pool, folder, header, netlist)
     return [compare(load, edge, one, other) for (load, edge), one, other in zip(cases, direct, played)], edges
 
 
