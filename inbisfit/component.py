@@ -2,6 +2,7 @@ import csv
 import datetime
 import json
 import math
+import os
 import re
 import shlex
 import shutil
@@ -28,6 +29,7 @@ NAME = re.compile(r"[A-Za-z0-9_-]+")
 MODULE = re.compile(r"[A-Za-z_][A-Za-z0-9_$]*")
 PAD_PIN = "pad"
 PAD_PREFIX = "sg13g2_IOPad"
+YOSYS_TMPDIR = "/tmp"
 
 
 class ComponentError(RuntimeError):
@@ -90,7 +92,22 @@ def _value(text, name, where):
     return value
 
 
-def _cell(text, signal, where):
+def pad_cell(name, kit, where):
+    """The cell record of a pad cell of the cell table, by its name or short name. A pad cell of the kit that the
+    table lacks is refused apart from a name that the kit does not know."""
+    try:
+        return kits.cell(name)
+    except kits.KitError as error:
+        unknown = str(error)
+    pads = {pad.lower(): pad for pad in (kit or kits.Kit()).pad_cells() if pad not in kits.SUPPLY_PADS}
+    found = pads.get(name.lower()) or pads.get((PAD_PREFIX + name).lower())
+    if found is not None:
+        raise ComponentError(f"{where}: {found} is a cell that the build has no model for; the cells modelled here "
+                             f"are {', '.join(kits.CELLS)}")
+    raise ComponentError(f"{where}: {unknown}")
+
+
+def _cell(text, signal, where, kit):
     word = text.upper()
     if word == NO_CONNECT:
         return NO_CONNECT
@@ -102,10 +119,7 @@ def _cell(text, signal, where):
     if text in kits.SUPPLY_PADS:
         net, model = kits.SUPPLY_PADS[text]
         raise ComponentError(f"{where}: the supply pad {text} is written as {model} with the signal {net}")
-    try:
-        return kits.cell(text)
-    except kits.KitError as error:
-        raise ComponentError(f"{where}: {error}") from None
+    return pad_cell(text, kit, where)
 
 
 def _header(fields, path, where):
@@ -124,8 +138,9 @@ def _header(fields, path, where):
     return columns
 
 
-def read_pins(path):
-    """The rows of a pin table in CSV, each checked on its own and against the others."""
+def read_pins(path, kit=None):
+    """The rows of a pin table in CSV, each checked on its own and against the others. kit is the kit whose pad
+    cells a cell outside the cell table is looked up in (default: the kit under $PDK_ROOT)."""
     path = Path(path)
     try:
         text = path.read_bytes().decode("ascii")
@@ -155,7 +170,7 @@ def read_pins(path):
                                      f"{', '.join(name for name in PAIRS if name in columns)} must be blank")
             pin = _word(given["pin"], "the pin name", write.PIN_NAME_LENGTH, where)
             signal = _word(given["signal"], "the signal", write.NAME_LENGTH, where)
-            cell = _cell(_word(given["cell"], "the cell", write.NAME_LENGTH, where), signal, where)
+            cell = _cell(_word(given["cell"], "the cell", write.NAME_LENGTH, where), signal, where, kit)
             values = tuple(_value(given[name], name, where) for name in VALUES)
             rows.append(Row(reader.line_num, pin, signal, cell, tuple(given[name] for name in VALUES), values))
     except csv.Error as error:
@@ -220,11 +235,13 @@ def yosys_netlist(verilog, top, kit):
         raise ComponentError(f"the kit's Verilog {kit.verilog} is missing")
     if not MODULE.fullmatch(top):
         raise ComponentError(f"the top module {top!r} is no plain Verilog name")
-    with tempfile.TemporaryDirectory(prefix="inbisfit-yosys-") as folder:
+    with tempfile.TemporaryDirectory(prefix="inbisfit-yosys-", dir=YOSYS_TMPDIR) as folder:
         output = Path(folder) / "chip.json"
         script = (f'read_verilog -lib "{kit.verilog}"; read_verilog "{verilog.resolve()}"; '
                   f'hierarchy -check -top {top}; flatten; write_json "{output}"')
-        done = subprocess.run([program, "-q", "-p", script], capture_output=True, text=True, cwd=folder)
+        # Give Yosys TMPDIR=/tmp, because its abc pass hangs under a long TMPDIR.
+        done = subprocess.run([program, "-q", "-p", script], capture_output=True, text=True, cwd=folder,
+                              env={**os.environ, "TMPDIR": YOSYS_TMPDIR})
         said = (done.stdout + done.stderr).strip().splitlines()
         if done.returncode != 0:
             errors = [line.strip() for line in said if "ERROR" in line] or said[-1:] or ["no message"]
@@ -239,7 +256,7 @@ def yosys_netlist(verilog, top, kit):
     return module
 
 
-def chip_pads(module, verilog):
+def chip_pads(module, verilog, kit=None):
     """The signal pads of a chip by the port bit on their pad pin, and the instances of each supply net's pads."""
     bits = port_bits(module)
     pads, supplies = {}, {net: [] for net in SUPPLY_NETS}
@@ -250,10 +267,7 @@ def chip_pads(module, verilog):
         if kind in kits.SUPPLY_PADS:
             supplies[kits.SUPPLY_PADS[kind][0]].append(instance)
             continue
-        try:
-            kits.cell(kind)
-        except kits.KitError as error:
-            raise ComponentError(f"{verilog}: the pad instance {instance}: {error}") from None
+        pad_cell(kind, kit, f"{verilog}: the pad instance {instance}")
         connected = entry.get("connections", {}).get(PAD_PIN, [])
         name = bits.get(connected[0]) if len(connected) == 1 else None
         if name is None:
@@ -375,10 +389,10 @@ def component_text(pins, name, manufacturer, folder="build", verilog=None, top=N
         raise ComponentError(f"the component name {name!r} is not a word of letters, digits, _ and -")
     if (verilog is None) != (top is None):
         raise ComponentError("--verilog and --top go together")
-    rows = read_pins(pins)
     kit = kit or kits.Kit()
+    rows = read_pins(pins, kit)
     if verilog is not None:
-        pads, supplies = chip_pads(yosys_netlist(verilog, top, kit), verilog)
+        pads, supplies = chip_pads(yosys_netlist(verilog, top, kit), verilog, kit)
         match_chip(rows, pads, supplies, pins, verilog)
     cells = list({row.cell.name: row.cell for row in rows if row.signal_pin}.values())
     sources, notes, sections = [], {}, []

@@ -11,6 +11,7 @@ IOVDD_RANGE = (3.0, 3.6)
 TEMPERATURE_RANGE = (-40.0, 125.0)
 PROCESSES = ("tt", "ss", "ff")
 SWEEP_MARGIN = 1.2
+PAD_SUBCIRCUIT = re.compile(r"(?im)^\.subckt\s+(sg13g2_IOPad\w+)")
 DIODE_TRANSIT_TIME = re.compile(r"(?im)^(\.model\s+(darea|dperim)\s+d\s*\(.*?\btt\s*=\s*)([0-9.eE+-]+)")
 
 
@@ -156,6 +157,10 @@ class Kit:
             raise KitError(f"the release of {self.root} could not be read from its CHANGELOG.md")
         digest = hashlib.sha256(self.netlist.read_bytes()).hexdigest()[:12]
         return f"{KIT} {match.group(1).strip()}, sg13g2_io.spi sha256 {digest}"
+
+    def pad_cells(self):
+        """The names of the pad cells that the kit's netlist defines, supply pads included."""
+        return sorted(set(PAD_SUBCIRCUIT.findall(self.netlist.read_text())))
 
     def osdi_files(self):
         files = []

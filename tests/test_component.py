@@ -19,9 +19,9 @@ def table(tmp_path, *rows, header=HEADER, supplies=True):
     return path
 
 
-def refused(path, match):
+def refused(path, match, kit=None):
     with pytest.raises(component.ComponentError, match=match):
-        component.read_pins(path)
+        component.read_pins(path, kit)
 
 
 @pytest.fixture
@@ -128,9 +128,32 @@ def test_field_just_past_its_length_is_refused(tmp_path, field, good, bad, messa
     ("POWER", "vcc", "a POWER pin's signal is its net, iovdd or vdd, not vcc"),
     ("sg13g2_IOPadIOVdd", "iovdd", "the supply pad sg13g2_IOPadIOVdd is written as POWER with the signal iovdd"),
 ])
-def test_unknown_cell_or_wrong_supply_is_refused(tmp_path, cell, signal, message):
+def test_unknown_cell_or_wrong_supply_is_refused(tmp_path, kit, cell, signal, message):
     refused(table(tmp_path, "P1,a,out4ma,0.2,3n,0.5p,,,,", f"P2,{signal},{cell},0.2,3n,0.5p,,,,"),
-            f"line 3: {re.escape(message)}")
+            f"line 3: {re.escape(message)}", kit)
+
+
+def without_in(monkeypatch):
+    """Take the In pad out of the cell table, as a pad cell of the kit that the table lacks."""
+    monkeypatch.setattr(kits, "CELLS", {name: cell for name, cell in kits.CELLS.items() if name != "sg13g2_IOPadIn"})
+
+
+def test_kit_lists_its_fifteen_pad_cells(kit):
+    cells = kit.pad_cells()
+    assert len(cells) == 15 and set(kits.SUPPLY_PADS) < set(cells) and set(kits.CELLS) < set(cells)
+
+
+@pytest.mark.parametrize("name", ["sg13g2_IOPadIn", "in", "SG13G2_IOPADIN"])
+def test_pad_cell_of_the_kit_without_a_model_is_refused(tmp_path, kit, monkeypatch, name):
+    without_in(monkeypatch)
+    refused(table(tmp_path, "P1,a,out4ma,0.2,3n,0.5p,,,,", f"P2,b,{name},0.2,3n,0.5p,,,,"),
+            "line 3: sg13g2_IOPadIn is a cell that the build has no model for; the cells modelled here are "
+            "sg13g2_IOPadOut4mA, ", kit)
+
+
+def test_unknown_cell_of_no_kit_is_refused_as_unknown(tmp_path, kit):
+    refused(table(tmp_path, "P1,a,out4ma,0.2,3n,0.5p,,,,", "P2,b,sg13g2_IOPadIn2,0.2,3n,0.5p,,,,"),
+            "line 3: unknown cell sg13g2_IOPadIn2: ", kit)
 
 
 def test_supply_words_in_lower_case_are_taken(tmp_path):
@@ -222,6 +245,21 @@ def test_sample_holds_every_pad_of_the_kit_both_bus_orders_and_a_no_connect(kit)
     assert re.search(r"\[4:1\] dout", verilog) and re.search(r"\[0:2\] tout", verilog)
 
 
+SAMPLE_CELLS = sorted(set(re.findall(r",(sg13g2_IOPad\w+),", (RING / "sample_pins.csv").read_text())))
+LACKED = [cell for cell in SAMPLE_CELLS if cell not in kits.CELLS]
+
+
+@pytest.mark.xfail(bool(LACKED), strict=True, raises=component.ComponentError,
+                   reason=f"the cell table lacks {', '.join(LACKED)} of the sample, which the pin table refuses as "
+                          "cells that the build has no model for")
+def test_sample_table_matches_its_chip(kit):
+    rows = component.read_pins(RING / "sample_pins.csv", kit)
+    pads, supplies = chip(kit, RING / "sample_chip.v", "sample_chip")
+    component.match_chip(rows, pads, supplies, "sample_pins.csv", "sample_chip.v")
+    assert len(rows) == 32 and {row.cell.name for row in rows if row.signal_pin} == set(SAMPLE_CELLS)
+    assert component.package(rows)["L_pkg"] == pytest.approx((52.9e-9 / 17, 2.5e-9, 3.7e-9))
+
+
 def test_sample_largest_package_is_its_first_pin():
     lines = (RING / "sample_pins.csv").read_text().splitlines()[1:]
     inductances = [float(line.split(",")[4].rstrip("n")) for line in lines]
@@ -292,6 +330,28 @@ def test_chip_that_yosys_or_the_pad_rules_refuse_names_the_file(kit, tmp_path, o
     path = variant(tmp_path, old, new)
     with pytest.raises(component.ComponentError, match=f"^{re.escape(f'{path}: {message}')}"):
         chip(kit, path, "ring_chip")
+
+
+def test_pad_instance_of_a_cell_without_a_model_is_refused(kit, monkeypatch):
+    without_in(monkeypatch)
+    with pytest.raises(component.ComponentError, match=re.escape(
+            f"{RING / 'ring_chip.v'}: the pad instance din_pad: sg13g2_IOPadIn is a cell that the build has no model "
+            "for")):
+        chip(kit, RING / "ring_chip.v", "ring_chip")
+
+
+def test_yosys_runs_with_tmpdir_at_tmp(kit, monkeypatch):
+    calls = []
+    run = component.subprocess.run
+
+    def spy(*arguments, **options):
+        calls.append(options["env"]["TMPDIR"])
+        return run(*arguments, **options)
+
+    monkeypatch.setenv("TMPDIR", str(Path("/tmp") / ("long" * 40)))
+    monkeypatch.setattr(component.subprocess, "run", spy)
+    assert chip(kit, RING / "ring_chip.v", "ring_chip")[0]
+    assert calls == ["/tmp"]
 
 
 def test_missing_top_module_missing_file_and_missing_yosys_are_refused(kit, tmp_path, monkeypatch):
@@ -442,21 +502,81 @@ def test_command_with_incomplete_options_exits_two_and_writes_nothing(build, kit
     assert not (build / "components").exists()
 
 
-@pytest.mark.parametrize("old, new, message", [
-    ("0.31,4.2n", "0.31,4.2x", "line 2: L_pin 4.2x is no number"),
-    ("C2,din,", "C2,dout[1],", "line 11: the signal dout[1] is on the pin of line 2 too"),
-    ("sg13g2_IOPadIn,", "sg13g2_IOPadNoSuch,", "line 11: unknown cell sg13g2_IOPadNoSuch"),
-    ("din,sg13g2_IOPadIn", "dnn,sg13g2_IOPadIn", "the pin C2's signal dnn reaches no pad"),
-])
-def test_command_with_bad_input_prints_one_line_exits_two_and_writes_nothing(build, kit, capsys, tmp_path, old,
-                                                                             new, message):
-    path = tmp_path / "pins.csv"
-    path.write_text((RING / "ring_pins.csv").read_text().replace(old, new))
-    code, out, err = command(capsys, path, "--name", "ring", "--manufacturer", "m", "--verilog",
-                             RING / "ring_chip.v", "--top", "ring_chip", "--build", build)
-    assert code == 2 and out == ""
-    assert err.count("\n") == 1 and message in err
+def edited(old, new):
+    def edit(text):
+        assert old in text, old
+        return text.replace(old, new, 1)
+    return edit
+
+
+def without_c_pin(text):
+    return "".join(",".join(field for index, field in enumerate(line.split(",")) if index != 5) + "\n"
+                   for line in text.splitlines())
+
+
+def refused_command(capsys, build, pins, *options, verilog=RING / "ring_chip.v"):
+    """The message of a component command that must print one line, exit 2 and write nothing."""
+    code, out, err = command(capsys, pins, "--name", "ring", "--manufacturer", "m", "--verilog", verilog, "--top",
+                             "ring_chip", "--build", build, *options)
+    assert code == 2 and out == "" and err.count("\n") == 1, (code, out, err)
     assert not (build / "components").exists()
+    return err
+
+
+@pytest.mark.parametrize("edit, message", [
+    (without_c_pin, "pins.csv: the pin table has no column C_pin"),
+    (edited("0.31,4.2n", "0.31,4.2x"), "line 2: L_pin 4.2x is no number"),
+    (edited("0.31,4.2n", "-0.31,4.2n"), "line 2: R_pin -0.31 is negative"),
+    (edited("0.31,4.2n", "0.31,1e999"), "line 2: L_pin 1e999 is not finite"),
+    (edited("C3,nc,", "A1,nc,"), "line 12: the pin A1 is repeated from line 2"),
+    (edited("C3,nc,", "C34567,nc,"), "line 12: the pin name C34567 is over the 5 characters of IBIS 5.0"),
+    (edited("0.31,4.2n", "0.31,4.2000000n"), "line 2: L_pin 4.2000000n is over the 9 characters of IBIS 5.0"),
+    (edited("C2,din,", "C2,dout[1],"), "line 11: the signal dout[1] is on the pin of line 2 too"),
+    (edited("sg13g2_IOPadIn,", "sg13g2_IOPadNoSuch,"), "line 11: unknown cell sg13g2_IOPadNoSuch"),
+    (edited("0.72p,,,,", "0.72p,A2,,,"), "line 2: inv_pin is filled, but differential pairs are not built yet"),
+    (edited("0.72p,,,,", "0.72p,,,,5p"), "line 2: tdelay_max is filled, but differential pairs are not built yet"),
+    (edited("din,sg13g2_IOPadIn", "dnn,sg13g2_IOPadIn"), "line 11: the pin C2's signal dnn reaches no pad"),
+    (edited("C2,din,sg13g2_IOPadIn,0.27,3.8n,0.66p,,,,\n", ""),
+     "ring_chip.v: the pad instance din_pad (sg13g2_IOPadIn) on din has no pin in"),
+])
+def test_command_with_a_bad_table_prints_one_line_exits_two_and_writes_nothing(build, kit, capsys, tmp_path, edit,
+                                                                              message):
+    path = tmp_path / "pins.csv"
+    path.write_text(edit((RING / "ring_pins.csv").read_text()))
+    assert message in refused_command(capsys, build, path)
+
+
+def test_command_with_a_good_table_just_inside_each_length_writes_it(build, kit, capsys, tmp_path):
+    path = tmp_path / "pins.csv"
+    path.write_text((RING / "ring_pins.csv").read_text().replace("C3,nc,", "C3456,nc,").replace(
+        "0.31,4.2n", "0.31,4.200000n"))
+    code, out, err = command(capsys, path, "--name", "ring", "--manufacturer", "m", "--build", build)
+    assert code == 0 and check.check_file(Path(out.strip())) == []
+
+
+def test_command_without_its_table_is_refused(build, kit, capsys, tmp_path):
+    assert "none.csv: no such pin table" in refused_command(capsys, build, tmp_path / "none.csv")
+
+
+def test_command_with_a_chip_that_yosys_refuses_is_refused(build, kit, capsys, tmp_path):
+    path = variant(tmp_path, "endmodule", "")
+    assert f"{path}: Yosys refuses it: " in refused_command(capsys, build, RING / "ring_pins.csv", verilog=path)
+
+
+def test_command_with_a_cell_that_the_build_lacks_is_refused(build, kit, capsys):
+    (build / "models" / "sg13g2_iopadout30ma.ibs").unlink()
+    assert "the build in" in refused_command(capsys, build, RING / "ring_pins.csv")
+
+
+def test_command_with_a_cell_that_the_cell_table_lacks_is_refused(build, kit, capsys, monkeypatch):
+    without_in(monkeypatch)
+    err = refused_command(capsys, build, RING / "ring_pins.csv")
+    assert "line 11: sg13g2_IOPadIn is a cell that the build has no model for" in err
+
+
+def test_command_at_a_condition_without_a_surrogate_is_refused(build, kit, capsys):
+    err = refused_command(capsys, build, RING / "ring_pins.csv", "--supply", "3.3", "--temperature", "25")
+    assert "surrogate" in err and "not found: inbisfit build sg13g2_IOPadOut4mA" in err
 
 
 @pytest.fixture

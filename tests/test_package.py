@@ -1,6 +1,9 @@
+import json
 import math
+import os
 import shutil
-from dataclasses import replace
+import subprocess
+import sys
 from pathlib import Path
 
 import numpy as np
@@ -12,6 +15,7 @@ from inbisfit.verify import package, playback
 
 ROOT = Path(__file__).resolve().parents[1]
 RING = ROOT / "tests" / "cases" / "component"
+FAULTS = ROOT / "tests" / "faults"
 SAMPLE = package.Package(0.24, 3.7e-9, 0.61e-12)
 
 
@@ -145,40 +149,72 @@ def written(tmp_path, kit):
     return pin.name, found, package.Package(*rows[pin.name].values)
 
 
-def on_die(self, die, pin):
-    return [f"rpin {die} package {self.resistance:.9g}", f"lpin package {pin} {self.inductance:.9g}",
-            f"cpin {die} 0 {self.capacitance:.9g}"]
+RINGING = """
+import json
+import shutil
+import sys
+from pathlib import Path
+
+from inbisfit import component, kit as kits
+from inbisfit.simulate.runner import Pool
+from inbisfit.verify import package
+
+table, models, folder = map(Path, sys.argv[1:])
+build = folder / "build"
+(build / "models").mkdir(parents=True)
+for path in models.glob("*.ibs"):
+    shutil.copyfile(path, build / "models" / path.name)
+kit = kits.Kit()
+path, _ = component.write_component(table, "ring_chip", "m", build, folder / "out", kit=kit)
+pin, found = package.largest(path.read_text())
+expected = package.Package(*{row.pin: row for row in component.read_pins(table, kit)}[pin.name].values)
+try:
+    missed = package.ringing(found, expected, Pool(kit, folder / "run", jobs=1)).missed()
+except package.PackageError as error:
+    missed = [str(error)]
+print(json.dumps({"module": package.__file__, "pin": pin.name, "missed": missed}))
+"""
 
 
-def missed(found, expected, pool):
-    try:
-        return package.ringing(found, expected, pool).missed()
-    except package.PackageError as error:
-        return [str(error)]
+def ringing_in_copy(tmp_path, fault=None):
+    """The pin and the misses of the ringing check on the ring component, run in a copy of the package with the
+    planted fault applied."""
+    copy = tmp_path / "copy"
+    shutil.copytree(ROOT / "inbisfit", copy / "inbisfit", ignore=shutil.ignore_patterns("__pycache__"))
+    if fault is not None:
+        done = subprocess.run(["patch", "-p1", "--quiet", "-d", str(copy), "-i", str(FAULTS / fault)],
+                              capture_output=True, text=True)
+        assert done.returncode == 0, done.stdout + done.stderr
+    done = subprocess.run([sys.executable, "-c", RINGING, str(RING / "ring_pins.csv"), str(ROOT / "models"),
+                           str(tmp_path / "work")], cwd=copy, capture_output=True, text=True,
+                          env={**os.environ, "PYTHONPATH": str(copy)})
+    assert done.returncode == 0, done.stderr
+    found = json.loads(done.stdout.splitlines()[-1])
+    assert Path(found["module"]).is_relative_to(copy)
+    return found["pin"], found["missed"]
 
 
 @pytest.mark.ngspice
-def test_ringing_of_the_written_package_meets_the_hand_calculation_and_each_fault_fails(written, kit, tmp_path,
-                                                                                        monkeypatch):
+def test_ringing_of_the_written_package_meets_the_hand_calculation(written, kit, tmp_path):
     name, found, expected = written
     assert name == "A1" and found == expected == package.Package(0.31, 4.2e-9, 0.72e-12)
-    pool = Pool(kit, tmp_path / "run", jobs=1)
-    ringing = package.ringing(found, expected, pool)
+    ringing = package.ringing(found, expected, Pool(kit, tmp_path / "run", jobs=1))
     assert ringing.missed() == []
     assert ringing.period == pytest.approx(2 * math.pi * math.sqrt(4.2e-9 * 0.72e-12), rel=package.PERIOD_TOLERANCE)
     assert ringing.period_error_pct < 0.01 and ringing.peak_error_pct < 0.01
-    faults = {"exchanged": replace(found, inductance=found.capacitance, capacitance=found.inductance),
-              "L doubled": replace(found, inductance=2 * found.inductance),
-              "C doubled": replace(found, capacitance=2 * found.capacitance)}
-    for fault, package_found in faults.items():
-        assert missed(package_found, expected, pool), fault
-    monkeypatch.setattr(package.Package, "lines", on_die)
-    assert missed(found, expected, pool) == ["the pin crosses the step's level 1 times, so it does not ring"]
+    assert ringing_in_copy(tmp_path) == ("A1", [])
 
 
 @pytest.mark.ngspice
-def test_doubled_resistance_misses_the_first_peak(written, kit, tmp_path):
-    _, found, expected = written
-    lines = package.ringing(replace(found, resistance=2 * found.resistance), expected,
-                            Pool(kit, tmp_path / "run", jobs=1)).missed()
-    assert len(lines) == 1 and lines[0].startswith("the first peak is")
+@pytest.mark.slow(10)
+@pytest.mark.parametrize("fault, misses", [
+    ("package_c_on_die.patch", ["the pin crosses the step's level 1 times, so it does not ring"]),
+    ("package_l_c_exchanged.patch", ["the pin crosses the step's level 0 times, so it does not ring"]),
+    ("package_l_doubled.patch", ["the ringing period is", "the first peak is"]),
+    ("package_c_doubled.patch", ["the ringing period is", "the first peak is"]),
+    ("package_r_doubled.patch", ["the first peak is"]),
+])
+def test_each_planted_package_fault_fails_the_hand_calculation(tmp_path, fault, misses):
+    pin, missed = ringing_in_copy(tmp_path, fault)
+    assert pin == "A1" and len(missed) == len(misses), missed
+    assert all(line.startswith(miss) for line, miss in zip(missed, misses)), missed
