@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-This table records each finding on the plan, the fix and what covers it. The findings R1 to R10 come from the review of the first plan. S1 to S3 are the cases of the second review of the plan, each run here as the shortest simulation that shows it. F1 to F5 come from the review of the changed plan, which took the fix of S1 into the design. R11 to R16 come from the review of the plan after the first landing, and R17 from the review after the six cells. R18 to R21 come from the diode study and from one fresh reviewer's reading of the plan that it changed. R22 to R30 come from building playback and from one fresh reviewer's reading of its changed plan. R31 to R33 come from the review after playback, which timed the build, tried the command line as a new user would and ran the kit pad against the kit's Liberty. R34 to R37 come from building the surrogate, R38 to R54 from one fresh reviewer's reading of its changed plan, and R55 from timing its build in .ci/run. R56 to R60 come from building the model command. R61 to R70 come from the review after the surrogate, which timed the build and its transients, R71 to R73 from setting the windows and timing the build, and R74 to R84 from one fresh reviewer's reading of the changed plan. R85 to R89 come from building the comparison with the kit's tables, and R90 to R93 from one fresh reviewer's reading of that change. R94 to R102 come from one fresh reviewer's reading of the timed paths.
+This table records each finding on the plan, the fix and what covers it. The findings R1 to R10 come from the review of the first plan. S1 to S3 are the cases of the second review of the plan, each run here as the shortest simulation that shows it. F1 to F5 come from the review of the changed plan, which took the fix of S1 into the design. R11 to R16 come from the review of the plan after the first landing, and R17 from the review after the six cells. R18 to R21 come from the diode study and from one fresh reviewer's reading of the plan that it changed. R22 to R30 come from building playback and from one fresh reviewer's reading of its changed plan. R31 to R33 come from the review after playback, which timed the build, tried the command line as a new user would and ran the kit pad against the kit's Liberty. R34 to R37 come from building the surrogate, R38 to R54 from one fresh reviewer's reading of its changed plan, and R55 from timing its build in .ci/run. R56 to R60 come from building the model command. R61 to R70 come from the review after the surrogate, which timed the build and its transients, R71 to R73 from setting the windows and timing the build, and R74 to R84 from one fresh reviewer's reading of the changed plan. R85 to R89 come from building the comparison with the kit's tables, and R90 to R93 from one fresh reviewer's reading of that change. R94 to R102 come from one fresh reviewer's reading of the timed paths. R106, R108 and R112 to R114 come from the review after the kit and path benches, which read the plan for the component, and are fixed with it.
 
 A finding is covered when its test or run exists and passes. An open finding names the part whose build covers it and stands on ``signoff/pending`` until then.
 
@@ -745,3 +745,43 @@ R94 to R102 come from one fresh reviewer, who read the path bench with its requi
      - low
      - The delays of both paths to the threshold and the error without the line are reported.
      - test_path (test_delays_and_receiver_delay_against_a_hand_calculation and test_plateau_within_the_margin_moves_the_timing_level).
+
+Review of the component
+-----------------------
+
+R106, R108 and R112 to R114 come from the review after the kit and path benches, which built the project again from clean clones and then read the plan of the next release. The component, its package benches and its checker rules carry their fixes.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 27 25
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - R106
+     - Every written model had [Package] at zero and there was no file for a chip, so an integrator who got a pad ring received no package of each pin and no [Pin Mapping] between the 3.3 V and 1.2 V rails.
+     - high
+     - ``inbisfit component`` writes the pad ring as one component with [Package], R_pin, L_pin and C_pin on every row of [Pin], [Pin Mapping] of the iovdd, iovss, vdd and vss buses, and the models of its cells.
+     - test_component (test_ring_component_passes_both_readers_with_every_model_as_the_build_wrote_it, test_mapping_ties_pads_to_the_io_rails_and_supplies_to_their_nets and the checker's pin, package and pin_mapping tests), the rows component_checker and component_reader.
+   * - R108
+     - The package bench could not see the package. A linear 30 ohm source behind R_pin 0.25, L_pin 3.1n and C_pin 0.6p into the 40 ohm line crossed 55 ps later than without it, against a bound of about 120 ps for Out30mA, and C_pin on the die side moved the crossing by 0.3 ps. Both decks took the package from the pin table through the same code.
+     - serious
+     - Both decks read the values back from the written component. The bench reports the die pad's first overshoot and proves the order and values of the package by the ringing of an open pin, period and first peak, against a hand calculation from the pin table, through the package deck code.
+     - test_package (test_ringing_of_the_written_package_meets_the_hand_calculation, and test_each_planted_package_fault_fails_the_hand_calculation with C_pin on the die side, L_pin and C_pin exchanged in the writer, and L_pin, C_pin or R_pin doubled, each a patch applied to a copy), the package rows.
+   * - R112
+     - The In pad's package bench had no load of its own, because a receiver has no far end.
+     - minor
+     - The package lies between the end of the 50 ohm line, driven through 50 ohm, and the die pad, with C_pin at the line end, and the crossing is judged at the die pad.
+     - test_package (test_driver_load_starts_at_the_pin_and_the_input_load_ends_there), in_package_time.
+   * - R113
+     - A pin table that named its pins after the pads (PAD_12) was written and passed both readers, although IBIS 5.0 allows 5 characters for a pin name and 9 for each package value. The peer reader skips [Pin Mapping] and [Diff Pin].
+     - minor
+     - The table reader and the checker hold each field to its IBIS 5.0 length. The README and the method manual say that only the project's checker reads [Pin Mapping] and [Diff Pin].
+     - test_component (test_field_just_past_its_length_is_refused, test_command_with_a_bad_table_prints_one_line_exits_two_and_writes_nothing, test_checker_pin_rules_with_a_case_just_past_each_limit and test_checker_bus_label_just_past_fifteen_characters).
+   * - R114
+     - Yosys 0.69 gives ``inout [4:1] gpio`` the offset 1 and ``inout [0:1] rev`` the upto attribute, so names built from a bit's position in the JSON list call the pads gpio[0] and rev[1], and a rule of one pin a port refuses every bus with two pads. The kit's Verilog gives the supply pads ports, other copies none.
+     - minor
+     - Every check is keyed on port bits, named with the port's offset and upto. The supply pads are recognised by their cell names.
+     - test_component (test_port_bits_are_named_by_offset_and_upto, test_ring_chip_gives_each_pad_its_port_bit and test_sample_table_matches_its_chip).

@@ -829,7 +829,7 @@ The pin table is CSV in 7-bit ASCII, with a header and one row a pin. Blank rows
    * - signal
      - required, one word up to 40 characters, on one pad's pin only, the net iovdd or vdd of a POWER pin and iovss or vss of a GND pin
    * - cell
-     - a cell of the kit's cell table by its name or short name, POWER, GND or NC in either case. The name of a supply pad is refused with the words that the table takes instead.
+     - a cell of the kit's cell table by its name or short name, POWER, GND or NC in either case. The name of a supply pad is refused with the words that the table takes instead. A pad cell of the kit's netlist that the cell table does not hold is refused as a cell that the build has no model for, and any other name as an unknown cell.
    * - R_pin, L_pin, C_pin
      - required on every row, up to 9 characters, a number with an exponent or one IBIS scale suffix, finite and not negative. M and meg are refused as in the checker.
    * - inv_pin, tdelay_typ, tdelay_min, tdelay_max
@@ -840,9 +840,9 @@ The lengths are those of [Pin] in IBIS 5.0, so that a table that names its pins 
 Chip Verilog
 ~~~~~~~~~~~~
 
-With ``--verilog CHIP.v --top NAME`` Yosys reads the kit's ``libs.ref/sg13g2_io/verilog/sg13g2_io.v`` under $PDK_ROOT as a library and then the chip, checks the hierarchy below the top module, flattens it and writes it as JSON. A Yosys error refuses the chip with its first ERROR line. Each bit of a top-level port is named by the port and its index. The index counts from the port's offset, and from the far end of the bit list where the port is declared upto. Yosys 0.69 gives ``output [4:1] dout`` the offset 1 and ``output [0:2] tout`` the upto attribute, so the first bit of tout in the JSON list is tout[2]. A one-bit port without an offset is named without an index.
+With ``--verilog CHIP.v --top NAME`` Yosys reads the kit's ``libs.ref/sg13g2_io/verilog/sg13g2_io.v`` under $PDK_ROOT as a library and then the chip, checks the hierarchy below the top module, flattens it and writes it as JSON. Yosys runs with TMPDIR set to /tmp, because its abc pass hangs under a long TMPDIR. A Yosys error refuses the chip with its first ERROR line. Each bit of a top-level port is named by the port and its index. The index counts from the port's offset, and from the far end of the bit list where the port is declared upto. Yosys 0.69 gives ``output [4:1] dout`` the offset 1 and ``output [0:2] tout`` the upto attribute, so the first bit of tout in the JSON list is tout[2]. A one-bit port without an offset is named without an index.
 
-Every instance of a cell whose name starts with sg13g2_IOPad is a pad. The supply pads are recognised by their names, because the kit's Verilog gives them the ports iovdd, iovss, vdd and vss and other copies give them none. Every other pad must be a cell of the kit's cell table.
+Every instance of a cell whose name starts with sg13g2_IOPad is a pad. The supply pads are recognised by their names, because the kit's Verilog gives them the ports iovdd, iovss, vdd and vss and other copies give them none. Every other pad must be a cell of the kit's cell table, and one that the table does not hold is refused as in the pin table.
 
 .. list-table::
    :header-rows: 1
@@ -913,7 +913,7 @@ IBIS defines the lumped package as R_pin and L_pin in series from the die pad to
 
 The crossing is timed and judged as in section Playback, with the thresholds of the transistor run's own node at the judged end.
 
-A reciprocal network between equal source and load resistances has the same transfer in both directions, so C_pin at the pin and C_pin at the die give the same crossing. The bench therefore proves the order and the values of the package before it plays back. An ideal step of 1 V, rising in 1 ps, drives the die pad through the package deck lines of the read-back values, with the pin open, in a transient at a step of 0.25 ps over three of the expected periods. The period is the time from the pin's first crossing of 1 V to its third, and the first peak is its greatest value between the first two crossings. By hand, from the pin table's values of that pin, alpha = R_pin / (2 L_pin), wd = sqrt(1 / (L_pin C_pin) - alpha^2), the period is 2 pi / wd, which is 2 pi sqrt(L_pin C_pin) for a small R_pin, and the first peak is 1 + exp(-alpha pi / wd). A period more than 0.1% off or a first peak more than 0.05% of the step off ends the bench with a message. C_pin on the die side leaves the pin without ringing, L_pin and C_pin exchanged damp it past ringing, and either doubled moves the period by 41%. test_package runs the hand calculation on the largest package of a written component and shows that each of these faults and a doubled R_pin fail it.
+A reciprocal network between equal source and load resistances has the same transfer in both directions, so C_pin at the pin and C_pin at the die give the same crossing. The bench therefore proves the order and the values of the package before it plays back. An ideal step of 1 V, rising in 1 ps, drives the die pad through the package deck lines of the read-back values, with the pin open, in a transient at a step of 0.25 ps over three of the expected periods. The period is the time from the pin's first crossing of 1 V to its third, and the first peak is its greatest value between the first two crossings. By hand, from the pin table's values of that pin, alpha = R_pin / (2 L_pin), wd = sqrt(1 / (L_pin C_pin) - alpha^2), the period is 2 pi / wd, which is 2 pi sqrt(L_pin C_pin) for a small R_pin, and the first peak is 1 + exp(-alpha pi / wd). A period more than 0.1% off or a first peak more than 0.05% of the step off ends the bench with a message. C_pin on the die side leaves the pin without ringing, L_pin and C_pin exchanged damp it past ringing, and either doubled moves the period by 41%. test_package runs the hand calculation on the largest package of a written component. It then applies each of these faults, and a doubled R_pin, as a planted patch from ``tests/faults`` to a copy of the package, runs the same calculation in the copy and shows that each fails it.
 
 The die pad rings with L_pin, C_comp and C_pin, and the bench reports its first overshoot beside the crossing. The first step at the die pad runs from its initial level to its first plateau past that level by more than 1% of its whole swing, with plateaus found as in section Playback. A plateau on the near side is passed over, because a slow edge dips at the die pad by under a millivolt as the stimulus reaches the pad, which splits the initial level in two. Each run is taken from its own crossing of the midpoint of the transistor's first step to the end of the transistor's first plateau. Its overshoot is its extreme there in the edge's sense, less its own median over that plateau, so that a level error of the model does not count as overshoot.
 
@@ -954,7 +954,7 @@ Sample
 
 ``tests/cases/component/sample_pins.csv`` and ``sample_chip.v`` describe a chip of every pad cell of sg13g2_io in a plastic quad flat package of 32 leads, 8 a side. The chip holds the eleven buffers, five of them more than once, four pads of iovdd and of iovss, three of vdd and of vss, and pin 16 is NC. Its ports dout [4:1], data [5:0], tout [0:2] and mode [0:1] are buses of both bit orders.
 
-The package values of the sample are an example, written for it and measured nowhere. They are chosen around the values with which the pin table's description shows its format (0.25, 3.1n and 0.6p), and each grows linearly from the middle of a side to its corners, as the lead and the bond wire lengthen there.
+The package values of the sample are an example, written for it and measured nowhere. They are chosen around the values with which the README shows the format of the pin table (0.25, 3.1n and 0.6p), and each grows linearly from the middle of a side to its corners, as the lead and the bond wire lengthen there. They are of the order that the rule of thumb of about 1 nH and 0.2 pF for each millimetre of bond wire and lead gives for paths of 2.5 to 3.7 mm, which suit a small quad flat package. The e-learning pages EMC for ICs give that rule in their section Models for EMC Simulation.
 
 .. list-table::
    :header-rows: 1
