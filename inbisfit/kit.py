@@ -11,6 +11,7 @@ IOVDD_RANGE = (3.0, 3.6)
 TEMPERATURE_RANGE = (-40.0, 125.0)
 PROCESSES = ("tt", "ss", "ff")
 SWEEP_MARGIN = 1.2
+PAD_SUBCIRCUIT = re.compile(r"(?im)^\.subckt\s+(sg13g2_IOPad\w+)")
 DIODE_TRANSIT_TIME = re.compile(r"(?im)^(\.model\s+(darea|dperim)\s+d\s*\(.*?\btt\s*=\s*)([0-9.eE+-]+)")
 
 
@@ -70,6 +71,14 @@ REFERENCE_CELLS = {
         Cell("sg13g2_IOPadTriOut4mA", "3-state", True, True, 500, 10000, None, 5e-12),
         Cell("sg13g2_IOPadTriOut30mA", "3-state", True, True, 1000, 2000),
     )
+}
+
+# The supply pads carry no buffer. Each is a POWER or GND pin of a component on the net that it names.
+SUPPLY_PADS = {
+    "sg13g2_IOPadIOVdd": ("iovdd", "POWER"),
+    "sg13g2_IOPadIOVss": ("iovss", "GND"),
+    "sg13g2_IOPadVdd": ("vdd", "POWER"),
+    "sg13g2_IOPadVss": ("vss", "GND"),
 }
 
 COLUMN_CONDITIONS = {
@@ -138,6 +147,7 @@ class Kit:
         self.netlist = self.root / "libs.ref/sg13g2_io/spice/sg13g2_io.spi"
         self.document = self.root / "libs.ref/sg13g2_io/doc/DriveStrengthSim.html"
         self.liberty = self.root / "libs.ref/sg13g2_io/lib"
+        self.verilog = self.root / "libs.ref/sg13g2_io/verilog/sg13g2_io.v"
         for path in (self.models / "diodes.lib", self.models / "cornerMOShv.lib", self.spiceinit, self.netlist):
             if not path.is_file():
                 raise KitError(f"the kit file {path} is missing")
@@ -150,6 +160,10 @@ class Kit:
             raise KitError(f"the release of {self.root} could not be read from its CHANGELOG.md")
         digest = hashlib.sha256(self.netlist.read_bytes()).hexdigest()[:12]
         return f"{KIT} {match.group(1).strip()}, sg13g2_io.spi sha256 {digest}"
+
+    def pad_cells(self):
+        """The names of the pad cells that the kit's netlist defines, supply pads included."""
+        return sorted(set(PAD_SUBCIRCUIT.findall(self.netlist.read_text())))
 
     def osdi_files(self):
         files = []
