@@ -15,12 +15,19 @@ from pathlib import Path
 from . import build as builds, kit as kits, request
 from .ibis import check, read, write
 from .ibis.parse import MEGA, number_value
-from .ibis.tables import Component, ComponentPin
+from .ibis.tables import Component, ComponentPair, ComponentPin
 from .simulate.runner import prepare_folder
 
 VALUES = ("R_pin", "L_pin", "C_pin")
 REQUIRED = ("pin", "signal", "cell", *VALUES)
-PAIRS = ("inv_pin", "tdelay_typ", "tdelay_min", "tdelay_max")
+DELAYS = ("tdelay_typ", "tdelay_min", "tdelay_max")
+PAIRS = ("inv_pin", *DELAYS)
+PAIR_TYPES = ("Output", "3-state")
+# vdiff is 0 V for the pins of output-only models by the usage rules of [Diff Pin].
+VDIFF = "0"
+PAIR_NOTE = ("Each pair of [Diff Pin] is two single-ended pads of one cell driven by complementary edges. vdiff is "
+             "0 V, and tdelay is the launch delay of the non-inverting pin relative to the inverting pin as the pin "
+             "table gives it. The package of each pin is its own [Pin] row, without coupling.")
 NO_CONNECT = "NC"
 SUPPLY_NETS = {net: model for net, model in kits.SUPPLY_PADS.values()}
 # The pads' pulldown and ground clamp return to iovss and their pullup and power clamp to iovdd.
@@ -39,7 +46,9 @@ class ComponentError(RuntimeError):
 @dataclass(frozen=True)
 class Row:
     """One pin of the pin table. cell is the kit's cell record of a signal pin, or POWER, GND or NC, and texts
-    gives R_pin, L_pin and C_pin as the table writes them."""
+    gives R_pin, L_pin and C_pin as the table writes them. A row that opens a differential pair names its inverting
+    pin in inv_pin, with tdelay_typ, tdelay_min and tdelay_max as the table writes them in delay_texts and their
+    values in delays."""
 
     line: int
     pin: str
@@ -47,6 +56,9 @@ class Row:
     cell: object
     texts: tuple
     values: tuple
+    inv_pin: str = ""
+    delay_texts: tuple = ()
+    delays: tuple = ()
 
     @property
     def signal_pin(self):
@@ -164,21 +176,90 @@ def read_pins(path, kit=None):
             if len(fields) != len(columns):
                 raise ComponentError(f"{where}: {len(fields)} fields, where the header has {len(columns)}")
             given = {name: fields[index].strip() for name, index in columns.items()}
-            filled = [name for name in PAIRS if given.get(name)]
-            if filled:
-                raise ComponentError(f"{where}: {filled[0]} is filled, but differential pairs are not built yet, so "
-                                     f"{', '.join(name for name in PAIRS if name in columns)} must be blank")
             pin = _word(given["pin"], "the pin name", write.PIN_NAME_LENGTH, where)
             signal = _word(given["signal"], "the signal", write.NAME_LENGTH, where)
             cell = _cell(_word(given["cell"], "the cell", write.NAME_LENGTH, where), signal, where, kit)
             values = tuple(_value(given[name], name, where) for name in VALUES)
-            rows.append(Row(reader.line_num, pin, signal, cell, tuple(given[name] for name in VALUES), values))
+            inv_pin, delay_texts, delays = _pair_fields(given, where)
+            rows.append(Row(reader.line_num, pin, signal, cell, tuple(given[name] for name in VALUES), values,
+                            inv_pin, delay_texts, delays))
     except csv.Error as error:
         raise ComponentError(f"{path} line {reader.line_num}: {error}") from None
     if columns is None:
         raise ComponentError(f"{path}: the pin table is empty")
     _consistent(rows, path)
+    _pairs(rows, path)
     return rows
+
+
+def _delay(text, name, where):
+    _word(text, name, write.PIN_VALUE_LENGTH, where)
+    value = number_value(text)
+    if value is None:
+        reason = "uses M or meg, which IBIS reads as milli and SPICE as mega" if MEGA.fullmatch(text) else \
+            "is no number with an IBIS scale suffix"
+        raise ComponentError(f"{where}: {name} {text} {reason}")
+    if not math.isfinite(value):
+        raise ComponentError(f"{where}: {name} {text} is not finite")
+    return value
+
+
+def _pair_fields(given, where):
+    """inv_pin and the texts and values of tdelay_typ, tdelay_min and tdelay_max of a row, blank where the row
+    opens no pair."""
+    inv_pin = given.get("inv_pin") or ""
+    delays = DELAYS
+    if not inv_pin:
+        filled = [name for name in delays if given.get(name)]
+        if filled:
+            raise ComponentError(f"{where}: {filled[0]} is filled, but inv_pin is blank; a pair's tdelay columns "
+                                 "stand on the row of its non-inverting pin beside inv_pin")
+        return "", (), ()
+    inv_pin = _word(inv_pin, "inv_pin", write.PIN_NAME_LENGTH, where)
+    blank = [name for name in delays if not given.get(name)]
+    if blank:
+        raise ComponentError(f"{where}: the pair of {given['pin']} and {inv_pin} leaves {blank[0]} blank; a pair "
+                             f"gives {', '.join(delays)}")
+    texts = tuple(given[name] for name in delays)
+    return inv_pin, texts, tuple(_delay(text, name, where) for text, name in zip(texts, delays))
+
+
+def _pairs(rows, path):
+    """Each pair on two pins of the table of one Output or 3-state cell, and each pin in one pair at most."""
+    by_pin = {row.pin: row for row in rows}
+    paired = {}
+    for row in rows:
+        if not row.inv_pin:
+            continue
+        names = f"the pair of {row.pin} and {row.inv_pin}"
+        other = by_pin.get(row.inv_pin)
+        if other is None:
+            raise ComponentError(f"{path} line {row.line}: {names} has no row for {row.inv_pin}")
+        lines = f"{path} lines {row.line} and {other.line}"
+        if other is row:
+            raise ComponentError(f"{path} line {row.line}: {names} names one pin twice")
+        for pin in (row, other):
+            if pin.pin in paired:
+                first = paired[pin.pin]
+                raise ComponentError(f"{lines}: the pin {pin.pin} of {names} is in the pair of {first.pin} and "
+                                     f"{first.inv_pin} on line {first.line} too")
+        if not (row.signal_pin and other.signal_pin):
+            raise ComponentError(f"{lines}: {names} is on {row.model} and {other.model}; a pair is two pins of "
+                                 "one Output or 3-state cell")
+        if row.cell is not other.cell:
+            raise ComponentError(f"{lines}: {names} is on the unlike cells {row.cell.name} and {other.cell.name}; a "
+                                 "pair is two pins of one Output or 3-state cell")
+        if row.cell.model_type not in PAIR_TYPES:
+            raise ComponentError(f"{lines}: {names} is on {row.cell.name}, whose Model_type is "
+                                 f"{row.cell.model_type}; [Diff Pin] makes a receiver's pins a differential "
+                                 "receiver, which no receiver of sg13g2_io is, so a pair is two pins of one Output or "
+                                 "3-state cell")
+        paired[row.pin] = paired[other.pin] = row
+
+
+def pairs(rows):
+    """The [Diff Pin] rows of the table's pairs, with vdiff 0 V and tdelay as the table writes it."""
+    return [ComponentPair(row.pin, row.inv_pin, VDIFF, row.delay_texts) for row in rows if row.inv_pin]
 
 
 def _consistent(rows, path):
@@ -415,9 +496,11 @@ def component_text(pins, name, manufacturer, folder="build", verilog=None, top=N
         source="; ".join(sources),
         pins=[ComponentPin(row.pin, row.signal, row.model, row.texts) for row in rows],
         package=package(rows), mapping=mapping(rows), models=sections,
+        pairs=pairs(rows),
         notes=[package_note, "The pulldown and ground clamp of every pad return to the iovss bus and its pullup and "
                              "power clamp to the iovdd bus. The vdd and vss pins form buses of their own.",
-               *merged_notes(notes), builds.MADE_BY + command_line(pins, name, manufacturer, verilog, top, condition)],
+               *([PAIR_NOTE] if any(row.inv_pin for row in rows) else []), *merged_notes(notes),
+               builds.MADE_BY + command_line(pins, name, manufacturer, verilog, top, condition)],
         date=datetime.date.today().isoformat(),
         disclaimer="" if condition is None else builds.PREDICTED_DISCLAIMER)
     if len(component.file_name) > write.FILE_NAME_LENGTH:

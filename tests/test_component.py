@@ -72,13 +72,55 @@ def test_unknown_and_repeated_columns_are_refused(tmp_path):
             "the column R_pin is repeated")
 
 
-@pytest.mark.parametrize("column", ["inv_pin", "tdelay_typ", "tdelay_min", "tdelay_max"])
-def test_filled_pair_column_is_refused(tmp_path, column):
-    fields = ["P1", "a", "out4ma", "0.2", "3n", "0.5p", "", "", "", ""]
-    fields[HEADER.split(",").index(column)] = "P2" if column == "inv_pin" else "5p"
-    refused(table(tmp_path, ",".join(fields)),
-            f"line 2: {column} is filled, but differential pairs are not built yet, so inv_pin, tdelay_typ, "
-            "tdelay_min, tdelay_max must be blank")
+def test_pair_is_read_with_its_tdelays_as_given(tmp_path):
+    rows = component.read_pins(table(tmp_path, "P1,a,out4ma,0.2,3n,0.5p,,,,", "P2,b,out4ma,0.2,3n,0.5p,P1,-25p,1e-11,0",
+                                     "P3,c,triout16ma,0.2,3n,0.5p,P4,5p,6p,7p", "P4,d,triout16ma,0.2,3n,0.5p,,,,"))
+    assert [(row.pin, row.inv_pin, row.delay_texts) for row in rows[:4]] == [
+        ("P1", "", ()), ("P2", "P1", ("-25p", "1e-11", "0")), ("P3", "P4", ("5p", "6p", "7p")), ("P4", "", ())]
+    assert rows[1].delays == pytest.approx((-25e-12, 1e-11, 0.0))
+    assert [(pair.pin, pair.inv_pin, pair.vdiff, pair.delays) for pair in component.pairs(rows)] == [
+        ("P2", "P1", "0", ("-25p", "1e-11", "0")), ("P3", "P4", "0", ("5p", "6p", "7p"))]
+
+
+PAIR = "P1,a,out4ma,0.2,3n,0.5p,P2,5p,5p,5p"
+
+
+@pytest.mark.parametrize("rows, message", [
+    (["P1,a,out4ma,0.2,3n,0.5p,,,5p,", "P2,b,out4ma,0.2,3n,0.5p,,,,"],
+     "line 2: tdelay_min is filled, but inv_pin is blank"),
+    (["P1,a,out4ma,0.2,3n,0.5p,P2,5p,5p,", "P2,b,out4ma,0.2,3n,0.5p,,,,"],
+     "line 2: the pair of P1 and P2 leaves tdelay_max blank"),
+    (["P1,a,out4ma,0.2,3n,0.5p,P2,5ps,5p,5p", "P2,b,out4ma,0.2,3n,0.5p,,,,"],
+     "line 2: tdelay_typ 5ps is no number with an IBIS scale suffix"),
+    (["P1,a,out4ma,0.2,3n,0.5p,P2,5p,1meg,5p", "P2,b,out4ma,0.2,3n,0.5p,,,,"], "line 2: tdelay_min 1meg uses M or meg"),
+    (["P1,a,out4ma,0.2,3n,0.5p,P2,5p,5p,1e999", "P2,b,out4ma,0.2,3n,0.5p,,,,"], "line 2: tdelay_max 1e999 is not finite"),
+    (["P1,a,out4ma,0.2,3n,0.5p,P23456,5p,5p,5p"], "line 2: inv_pin P23456 is over the 5 characters"),
+    ([PAIR], "line 2: the pair of P1 and P2 has no row for P2"),
+    (["P1,a,out4ma,0.2,3n,0.5p,P1,5p,5p,5p"], "line 2: the pair of P1 and P1 names one pin twice"),
+    ([PAIR, "P2,b,out30ma,0.2,3n,0.5p,,,,"],
+     "lines 2 and 3: the pair of P1 and P2 is on the unlike cells sg13g2_IOPadOut4mA and sg13g2_IOPadOut30mA"),
+    ([PAIR.replace("out4ma", "in"), "P2,b,in,0.2,3n,0.5p,,,,"],
+     "lines 2 and 3: the pair of P1 and P2 is on sg13g2_IOPadIn, whose Model_type is Input; [Diff Pin] makes"),
+    ([PAIR.replace("out4ma", "inout30ma"), "P2,b,inout30ma,0.2,3n,0.5p,,,,"],
+     "lines 2 and 3: the pair of P1 and P2 is on sg13g2_IOPadInOut30mA, whose Model_type is I/O"),
+    (["P1,a,out4ma,0.2,3n,0.5p,S1,5p,5p,5p"],
+     "lines 2 and 3: the pair of P1 and S1 is on sg13g2_iopadout4ma and POWER; a pair is two pins of one Output"),
+    ([PAIR, "P2,b,out4ma,0.2,3n,0.5p,,,,", "P3,c,out4ma,0.2,3n,0.5p,P2,5p,5p,5p"],
+     "lines 4 and 3: the pin P2 of the pair of P3 and P2 is in the pair of P1 and P2 on line 2 too"),
+    ([PAIR, "P2,b,out4ma,0.2,3n,0.5p,P1,5p,5p,5p"],
+     "lines 3 and 2: the pin P2 of the pair of P2 and P1 is in the pair of P1 and P2 on line 2 too"),
+    (["P3,c,out4ma,0.2,3n,0.5p,P2,5p,5p,5p", PAIR, "P2,b,out4ma,0.2,3n,0.5p,,,,"],
+     "lines 3 and 4: the pin P2 of the pair of P1 and P2 is in the pair of P3 and P2 on line 2 too"),
+])
+def test_bad_pair_is_refused_naming_its_rows(tmp_path, rows, message):
+    refused(table(tmp_path, *rows), re.escape(message))
+
+
+def test_pair_without_its_tdelay_columns_is_refused(tmp_path):
+    path = tmp_path / "pins.csv"
+    path.write_text("pin,signal,cell,R_pin,L_pin,C_pin,inv_pin\nP1,a,out4ma,0.2,3n,0.5p,P2\nP2,b,out4ma,0.2,3n,0.5p,\n"
+                    "S1,iovdd,POWER,0.2,3n,0.5p,\nS2,iovss,GND,0.2,3n,0.5p,\n")
+    refused(path, "line 2: the pair of P1 and P2 leaves tdelay_typ blank")
 
 
 @pytest.mark.parametrize("text, message", [
@@ -242,7 +284,7 @@ def test_sample_holds_every_pad_of_the_kit_both_bus_orders_and_a_no_connect(kit)
     assert len(kit_pads) == 15 and named == kit_pads
     assert ",NC," in text
     verilog = (RING / "sample_chip.v").read_text()
-    assert re.search(r"\[4:1\] dout", verilog) and re.search(r"\[0:2\] tout", verilog)
+    assert re.search(r"\[5:1\] dout", verilog) and re.search(r"\[0:2\] tout", verilog)
 
 
 SAMPLE_CELLS = sorted(set(re.findall(r",(sg13g2_IOPad\w+),", (RING / "sample_pins.csv").read_text())))
@@ -533,8 +575,19 @@ def refused_command(capsys, build, pins, *options, verilog=RING / "ring_chip.v")
     (edited("0.31,4.2n", "0.31,4.2000000n"), "line 2: L_pin 4.2000000n is over the 9 characters of IBIS 5.0"),
     (edited("C2,din,", "C2,dout[1],"), "line 11: the signal dout[1] is on the pin of line 2 too"),
     (edited("sg13g2_IOPadIn,", "sg13g2_IOPadNoSuch,"), "line 11: unknown cell sg13g2_IOPadNoSuch"),
-    (edited("0.72p,,,,", "0.72p,A2,,,"), "line 2: inv_pin is filled, but differential pairs are not built yet"),
-    (edited("0.72p,,,,", "0.72p,,,,5p"), "line 2: tdelay_max is filled, but differential pairs are not built yet"),
+    (edited("0.72p,,,,", "0.72p,,,,5p"), "line 2: tdelay_max is filled, but inv_pin is blank"),
+    (edited("0.72p,,,,", "0.72p,Z9,5p,5p,5p"), "line 2: the pair of A1 and Z9 has no row for Z9"),
+    (edited("0.72p,,,,", "0.72p,A2,5p,5p,5p"),
+     "lines 2 and 3: the pair of A1 and A2 is on the unlike cells sg13g2_IOPadOut4mA and sg13g2_IOPadOut30mA"),
+    (edited("C3,nc,NC,0.1,1.5n,0.3p,,,,", "C3,nc,sg13g2_IOPadIn,0.1,1.5n,0.3p,C2,0,0,0"),
+     "lines 12 and 11: the pair of C3 and C2 is on sg13g2_IOPadIn, whose Model_type is Input"),
+    (edited("C3,nc,NC,0.1,1.5n,0.3p,,,,", "C3,nc,sg13g2_IOPadInOut30mA,0.1,1.5n,0.3p,C1,0,0,0"),
+     "lines 12 and 10: the pair of C3 and C1 is on sg13g2_IOPadInOut30mA, whose Model_type is I/O"),
+    (edited("C3,nc,NC,0.1,1.5n,0.3p,,,,", "C3,nc,sg13g2_IOPadAnalog,0.1,1.5n,0.3p,C2,0,0,0"),
+     "line 12: sg13g2_IOPadAnalog is a cell that the build has no model for"),
+    (lambda text: edited("C3,nc,NC,0.1,1.5n,0.3p,,,,", "C3,nc,sg13g2_IOPadOut4mA,0.1,1.5n,0.3p,A1,0,0,0")(
+        edited("0.72p,,,,", "0.72p,C3,0,0,0")(text)),
+     "lines 12 and 2: the pin C3 of the pair of C3 and A1 is in the pair of A1 and C3 on line 2 too"),
     (edited("din,sg13g2_IOPadIn", "dnn,sg13g2_IOPadIn"), "line 11: the pin C2's signal dnn reaches no pad"),
     (edited("C2,din,sg13g2_IOPadIn,0.27,3.8n,0.66p,,,,\n", ""),
      "ring_chip.v: the pad instance din_pad (sg13g2_IOPadIn) on din has no pin in"),
@@ -669,6 +722,101 @@ def test_checker_places_pin_mapping_between_pin_and_model(ring_text):
     moved = ring_text.replace(mapping, "").replace("\n[End]", "\n" + mapping + "\n[End]")
     assert ("keyword", "[Pin Mapping] is out of order, after [Model]") in [
         (message.rule, message.text) for message in check.check_text(moved, "ring_chip.ibs")]
+
+
+PAIR_ROW = "C3,nc,sg13g2_IOPadOut4mA,0.1,1.5n,0.3p,A1,-25p,10p,1e-11"
+DIFF_ROW = "C3         A1      0     -25p       10p        1e-11"
+
+
+@pytest.fixture
+def pair_text(build, kit, tmp_path):
+    """The ring component, without its chip, with the pin C3 an Out4mA pad paired with A1."""
+    path = tmp_path / "pins.csv"
+    path.write_text((RING / "ring_pins.csv").read_text().replace("C3,nc,NC,0.1,1.5n,0.3p,,,,", PAIR_ROW))
+    return component.component_text(path, "ring_chip", "m", build, kit=kit)[1]
+
+
+def test_pair_is_written_in_diff_pin_with_tdelay_as_given_and_passes_both_readers(pair_text):
+    section = pair_text[pair_text.index("\n[Diff Pin]"):pair_text.index("\n[Model]")].strip().splitlines()
+    assert section == ["[Diff Pin] inv_pin vdiff tdelay_typ tdelay_min tdelay_max", DIFF_ROW]
+    assert pair_text.index("\n[Pin Mapping]") < pair_text.index("\n[Diff Pin]") < pair_text.index("\n[Model]")
+    assert check.check_text(pair_text, "ring_chip.ibs") == [] and check.peer_messages(pair_text) == []
+    ibis, _ = parse.read_text(pair_text)
+    (row,) = ibis.diff_pins
+    assert (row.pin, row.inv_pin, row.vdiff) == ("C3", "A1", 0.0)
+    assert row.delays == pytest.approx((-25e-12, 10e-12, 1e-11))
+    assert component.PAIR_NOTE.split(".")[0] in " ".join(pair_text.split())
+
+
+def test_component_without_pairs_has_no_diff_pin(ring_text):
+    assert "[Diff Pin]" not in ring_text
+
+
+def diff_messages(text, *changes):
+    for old, new in changes:
+        assert old in text, old
+        text = text.replace(old, new, 1)
+    return [(message.rule, message.text) for message in check.check_text(text, "ring_chip.ibs")]
+
+
+# the [Pin] rows of C1 and C2 with the other receiver's model
+C1_IN = ("sg13g2_iopadinout30ma  0.15", "sg13g2_iopadin         0.15")
+C2_INOUT = ("sg13g2_iopadin         0.27", "sg13g2_iopadinout30ma  0.27")
+
+
+@pytest.mark.parametrize("changes, expected", [
+    ([(DIFF_ROW, "C3 A1 0 -25p NA NA")], None),
+    ([(DIFF_ROW, "C3 Z9 0 0 0 0")], ("diff_pin", "the pair of C3 and Z9 names Z9, which is no pin of [Pin]")),
+    ([(DIFF_ROW, "C3 C3 0 0 0 0")], ("diff_pin", "the pair of C3 and C3 names one pin twice")),
+    ([(DIFF_ROW, "C3 A2 0 0 0 0")], ("diff_pin", "the pair of C3 and A2 (pins on lines")),
+    ([(DIFF_ROW, "C2 C1 0 0 0 0"), C1_IN],
+     ("diff_pin", "the pair of C2 and C1 (pins on lines")),
+    ([(DIFF_ROW, "C1 C2 0 0 0 0"), C2_INOUT],
+     ("diff_pin", "the pair of C1 and C2 (pins on lines")),
+    ([(DIFF_ROW, "A3 B3 0 0 0 0")], ("diff_pin", "the pair of A3 and B3 (pins on lines")),
+    ([(DIFF_ROW, "C3 A1 0.1 0 0 0")], ("diff_pin", "the pair of C3 and A1 has vdiff 0.1 V, not 0 V")),
+    ([(DIFF_ROW, DIFF_ROW + "\nA1 C3 0 0 0 0")], ("diff_pin", "the pin A1 of the pair of A1 and C3 is in the pair of "
+                                                              "line")),
+    ([(DIFF_ROW, "C3 A1 0 NA 0 0")], ("na", "tdelay_typ cannot be NA")),
+    ([(DIFF_ROW, "C3 A1 0 5ps 0 0")], ("number", "5ps in tdelay_typ is not a number")),
+    ([(DIFF_ROW, "C3 A1 0 0 0")], ("columns", "the [Diff Pin] row has 5 columns, not 6")),
+    ([("[Diff Pin] inv_pin vdiff", "[Diff Pin] inv_pin vdif")], ("columns", "the [Diff Pin] heading must be")),
+])
+def test_checker_diff_pin_rules(pair_text, changes, expected):
+    found = diff_messages(pair_text, *changes)
+    if expected is None:
+        assert found == []
+    else:
+        assert any(rule == expected[0] and text.startswith(expected[1]) for rule, text in found), found
+
+
+@pytest.mark.parametrize("changes, words", [
+    ([(DIFF_ROW, "C3 A2 0 0 0 0")], "is on the unlike models sg13g2_iopadout4ma and sg13g2_iopadout30ma"),
+    ([(DIFF_ROW, "C2 C1 0 0 0 0"), C1_IN],
+     "is on sg13g2_iopadin, whose Model_type is Input; a pair is two pins of one Output or 3-state model"),
+    ([(DIFF_ROW, "C1 C2 0 0 0 0"), C2_INOUT],
+     "is on sg13g2_iopadinout30ma, whose Model_type is I/O"),
+    ([(DIFF_ROW, "A3 B3 0 0 0 0")], "is on POWER, which is no [Model] of this file"),
+])
+def test_checker_refuses_a_pair_of_a_receiver_a_supply_or_unlike_models(pair_text, changes, words):
+    found = [text for rule, text in diff_messages(pair_text, *changes) if rule == "diff_pin"]
+    assert len(found) == 1 and words in found[0], found
+
+
+def test_checker_places_diff_pin_between_pin_mapping_and_model(pair_text):
+    pairs = pair_text[pair_text.index("\n[Diff Pin]") + 1:pair_text.index("\n[Model]")]
+    moved = pair_text.replace(pairs, "").replace("\n[End]", "\n" + pairs + "\n[End]")
+    assert ("keyword", "[Diff Pin] is out of order, after [Model]") in [
+        (message.rule, message.text) for message in check.check_text(moved, "ring_chip.ibs")]
+
+
+def test_sample_pairs_are_two_out4ma_pins_and_two_out30ma_pins_with_a_tdelay_of_their_own():
+    rows = [line.split(",") for line in (RING / "sample_pins.csv").read_text().splitlines()[1:]]
+    cells = {row[0]: row[2] for row in rows}
+    pairs = [(row[0], row[6], tuple(row[7:])) for row in rows if row[6]]
+    assert pairs == [("1", "2", ("0", "0", "0")), ("6", "5", ("-150p", "-200p", "-120p"))]
+    assert [(cells[pin], cells[inv_pin]) for pin, inv_pin, _ in pairs] == [
+        ("sg13g2_IOPadOut4mA", "sg13g2_IOPadOut4mA"), ("sg13g2_IOPadOut30mA", "sg13g2_IOPadOut30mA")]
 
 
 def test_model_parts_read_back_what_the_writer_wrote():

@@ -15,12 +15,13 @@ SPEC_ROUNDING = 5e-6
 
 HEADER = ("ibis ver", "file name", "file rev", "date", "source", "notes", "disclaimer", "copyright")
 FILE_ORDER = ("ibis ver", "file name", "file rev", "component", "manufacturer", "package", "pin", "pin mapping",
-              "model", "end")
-OPTIONAL = ("pin mapping",)
+              "diff pin", "model", "end")
+OPTIONAL = ("pin mapping", "diff pin")
 FILE_RANKS = {key: FILE_ORDER.index(key) for key in FILE_ORDER}
 MODEL_RANKS = {key: rank for rank, key in enumerate(("model_type", "c_comp", "voltage range"))}
 RESERVED_MODELS = ("POWER", "GND", "NC")
 SUPPLY_MODELS = ("POWER", "GND")
+PAIR_TYPES = ("Output", "3-state")
 MODEL_SPANS = {"pulldown": (-1.0, 2.0), "pullup": (-1.0, 2.0), "gnd clamp": (-1.0, 1.0), "power clamp": (-1.0, 0.0)}
 
 
@@ -178,6 +179,47 @@ def pin_mapping_rule(ibis, file_name):
     return messages
 
 
+def diff_pin_rule(ibis, file_name):
+    """Every [Diff Pin] row pairs two pins of [Pin] of one [Model] of Model_type Output or 3-state, with vdiff 0 V
+    as the usage rules of [Diff Pin] give it for output-only pins, and no pin stands in two pairs. A receiver's pin
+    in [Diff Pin] would become a differential receiver, which no sg13g2_io receiver is."""
+    messages = []
+    pins = {pin.name: pin for pin in ibis.pins}
+    models = {model.name: model for model in ibis.models}
+    paired = {}
+    for row in ibis.diff_pins:
+        names = f"the pair of {row.pin} and {row.inv_pin}"
+        missing = [name for name in (row.pin, row.inv_pin) if name not in pins]
+        if missing:
+            messages.append(Message(row.line, "diff_pin", f"{names} names {missing[0]}, which is no pin of [Pin]"))
+            continue
+        if row.pin == row.inv_pin:
+            messages.append(Message(row.line, "diff_pin", f"{names} names one pin twice"))
+            continue
+        twice = [name for name in (row.pin, row.inv_pin) if name in paired]
+        if twice:
+            messages.append(Message(row.line, "diff_pin", f"the pin {twice[0]} of {names} is in the pair of line "
+                                                          f"{paired[twice[0]]} too"))
+            continue
+        paired[row.pin] = paired[row.inv_pin] = row.line
+        first, second = pins[row.pin], pins[row.inv_pin]
+        rows = f"(pins on lines {first.line} and {second.line})"
+        if first.model != second.model:
+            messages.append(Message(row.line, "diff_pin", f"{names} {rows} is on the unlike models {first.model} and "
+                                                          f"{second.model}"))
+            continue
+        model = models.get(first.model)
+        if model is None or model.model_type not in PAIR_TYPES:
+            what = f"{first.model}, whose Model_type is {model.model_type}" if model is not None else \
+                f"{first.model}, which is no [Model] of this file"
+            messages.append(Message(row.line, "diff_pin", f"{names} {rows} is on {what}; a pair is two pins of one "
+                                                          "Output or 3-state model"))
+        if usable(row.vdiff) and row.vdiff != 0:
+            messages.append(Message(row.line, "diff_pin", f"{names} has vdiff {row.vdiff:g} V, not 0 V as for "
+                                                          "output-only pins"))
+    return messages
+
+
 def rows_rule(ibis, file_name):
     messages = []
     for model in ibis.models:
@@ -312,6 +354,7 @@ FORMAT_RULES = [
     pin_values_rule,
     package_rule,
     pin_mapping_rule,
+    diff_pin_rule,
     rows_rule,
     monotonic_rule,
     range_rule,

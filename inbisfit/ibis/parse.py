@@ -33,6 +33,7 @@ NAMES = {
     "package": "[Package]",
     "pin": "[Pin]",
     "pin mapping": "[Pin Mapping]",
+    "diff pin": "[Diff Pin]",
     "model": "[Model]",
     "model_type": "Model_type",
     "c_comp": "C_comp",
@@ -91,6 +92,7 @@ MAPPING_HEADINGS = ("pulldown_ref", "pullup_ref", "gnd_clamp_ref", "power_clamp_
 # A [Pin Mapping] row holds a pin and its pulldown and pullup buses, with its clamp buses too, or with the clamp
 # buses and ext_ref.
 MAPPING_WIDTHS = (3, 5, 6)
+DIFF_HEADINGS = ("inv_pin", "vdiff", "tdelay_typ", "tdelay_min", "tdelay_max")
 RAMP_NAMES = {"dv/dt_r": "dV/dt_r", "dv/dt_f": "dV/dt_f"}
 
 
@@ -158,6 +160,18 @@ class MappingRow:
 
 
 @dataclass
+class DiffPinRow:
+    """One row of [Diff Pin]: the non-inverting pin, the inverting pin, vdiff, and tdelay_typ, tdelay_min and
+    tdelay_max as delays, each None for NA and INVALID for a value that did not read."""
+
+    line: int
+    pin: str
+    inv_pin: str
+    vdiff: float
+    delays: tuple
+
+
+@dataclass
 class Model:
     """One [Model].
 
@@ -197,6 +211,7 @@ class IbisFile:
     models: list = field(default_factory=list)
     package: dict = field(default_factory=dict)
     mapping: list = field(default_factory=list)
+    diff_pins: list = field(default_factory=list)
 
 
 def number_value(token):
@@ -424,6 +439,26 @@ class Reader:
                 if len(bus) > BUS_LABEL_LENGTH:
                     self.report(number, "columns", f"the bus label {bus} is over {BUS_LABEL_LENGTH} characters")
             self.ibis.mapping.append(MappingRow(number, pin, tuple(buses)))
+
+    def read_diff_pin(self, key, line, argument, rows):
+        if argument.lower().split() != list(DIFF_HEADINGS):
+            self.report(line, "columns", f"the [Diff Pin] heading must be {' '.join(DIFF_HEADINGS)}")
+        if not rows:
+            self.report(line, "columns", "[Diff Pin] lists no pair")
+        for number, content in rows:
+            tokens = content.split()
+            if len(tokens) != len(DIFF_HEADINGS) + 1:
+                self.report(number, "columns", f"the [Diff Pin] row has {len(tokens)} columns, not "
+                                               f"{len(DIFF_HEADINGS) + 1}")
+                continue
+            pin, inv_pin, vdiff, *delays = tokens
+            for name in (pin, inv_pin):
+                if len(name) > PIN_NAME_LENGTH:
+                    self.report(number, "columns", f"the pin name {name} is over {PIN_NAME_LENGTH} characters")
+            values = (self.number(delays[0], number, "tdelay_typ"),
+                      *(self.number(token, number, name, na=True)
+                        for token, name in zip(delays[1:], DIFF_HEADINGS[3:])))
+            self.ibis.diff_pins.append(DiffPinRow(number, pin, inv_pin, self.number(vdiff, number, "vdiff"), values))
 
     def read_model(self, key, line, argument, rows):
         tokens = argument.split()

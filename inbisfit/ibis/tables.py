@@ -122,10 +122,21 @@ class ComponentPin:
 
 
 @dataclass
+class ComponentPair:
+    """One row of [Diff Pin]: the non-inverting pin, the inverting pin, vdiff and tdelay_typ, tdelay_min and
+    tdelay_max, each as it is written."""
+
+    pin: str
+    inv_pin: str
+    vdiff: str
+    delays: tuple[str, str, str]
+
+
+@dataclass
 class Component:
     """A chip's pad ring, ready for the writer. package gives R_pkg, L_pkg and C_pkg as (typ, min, max), mapping
-    the bus labels of each pin in the order of [Pin Mapping], and models the lines of each [Model] as a model
-    file holds them."""
+    the bus labels of each pin in the order of [Pin Mapping], pairs the rows of [Diff Pin], and models the lines of
+    each [Model] as a model file holds them."""
 
     name: str
     manufacturer: str
@@ -139,3 +150,4 @@ class Component:
     file_rev: str = "1.0"
     date: str = ""
     disclaimer: str = ""
+    pairs: list[ComponentPair] = field(default_factory=list)

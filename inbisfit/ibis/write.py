@@ -20,6 +20,7 @@ PIN_VALUE_LENGTH = 9
 BUS_LABEL_LENGTH = 15
 PACKAGE = ("R_pkg", "L_pkg", "C_pkg")
 MAPPING_HEADINGS = ("pulldown_ref", "pullup_ref", "gnd_clamp_ref", "power_clamp_ref")
+DIFF_HEADINGS = ("inv_pin", "vdiff", "tdelay_typ", "tdelay_min", "tdelay_max")
 FILE_NAME_LENGTH = 40
 MODEL_TYPES = ("Output", "3-state", "I/O", "Input")
 RESERVED_MODELS = ("POWER", "GND", "NC")
@@ -357,7 +358,8 @@ def word(text, what, length):
 
 
 def pad_ring_lines(component: Component):
-    """[Component], [Manufacturer], [Package], [Pin] with R_pin, L_pin and C_pin, and [Pin Mapping] of a chip."""
+    """[Component], [Manufacturer], [Package], [Pin] with R_pin, L_pin and C_pin, [Pin Mapping] and, where the chip
+    has pairs, [Diff Pin]."""
     for text, what in ((component.name, "[Component]"), (component.manufacturer, "[Manufacturer]")):
         check_text_field(text, what)
         if not text or len(text) > NAME_LENGTH:
@@ -379,7 +381,17 @@ def pad_ring_lines(component: Component):
     for pin, buses in component.mapping:
         mapping.append([word(pin, "[Pin Mapping] pin", PIN_NAME_LENGTH),
                         *(word(bus, "[Pin Mapping] bus", BUS_LABEL_LENGTH) for bus in buses)])
-    return lines + columns_text(rows) + [""] + columns_text(mapping)
+    lines += columns_text(rows) + [""] + columns_text(mapping)
+    if component.pairs:
+        pairs = [["[Diff Pin]", *DIFF_HEADINGS]]
+        for pair in component.pairs:
+            pairs.append([word(pair.pin, "[Diff Pin] pin", PIN_NAME_LENGTH),
+                          word(pair.inv_pin, "[Diff Pin] inv_pin", PIN_NAME_LENGTH),
+                          word(pair.vdiff, "[Diff Pin] vdiff", PIN_VALUE_LENGTH),
+                          *(word(delay, f"[Diff Pin] {name}", PIN_VALUE_LENGTH)
+                            for delay, name in zip(pair.delays, DIFF_HEADINGS[2:]))])
+        lines += [""] + columns_text(pairs)
+    return lines
 
 
 def write_component(component: Component) -> str:
