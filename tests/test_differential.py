@@ -1,18 +1,26 @@
+import json
+import os
 import re
+import shutil
+import subprocess
+import sys
 from pathlib import Path
 
 import numpy as np
 import pytest
 
-from inbisfit import kit as kits
+from inbisfit import component, kit as kits
 from inbisfit.ibis.read import read_model
 from inbisfit.ibis.tables import IVTable
 from inbisfit.simulate import measure
 from inbisfit.simulate.runner import Job, Pool, Run
 from inbisfit.verify import differential, playback, waveform
 from inbisfit.verify.differential import Crossing, DifferentialError
+from inbisfit.verify.package import Package
 
-MODELS = Path(__file__).resolve().parents[1] / "models"
+ROOT = Path(__file__).resolve().parents[1]
+MODELS = ROOT / "models"
+FAULTS = ROOT / "tests" / "faults"
 VCC = 3.3
 SOURCE = 30.0
 RAMP = 0.2e-9
@@ -75,38 +83,84 @@ def cases():
     return [(load, edge) for load in differential.LOADS for edge in differential.EDGES]
 
 
-@pytest.mark.ngspice
-def test_crossing_and_common_mode_of_linear_drivers_against_a_hand_calculation(kit, tmp_path):
-    results = Pool(kit, tmp_path / "run", jobs=2).map(linear_jobs(LAG) + linear_jobs(-LAG))
+def hand_misses(folder):
+    """Where the linear drivers' far ends in both loads, edges and senses of the lag miss the hand calculation, as
+    lines. Each case gives its delay and common mode against the hand calculation too."""
+    results = Pool(kits.Kit(), Path(folder) / "run", jobs=2).map(linear_jobs(LAG) + linear_jobs(-LAG))
+    misses, said = [], []
     for index, (load, edge) in enumerate(cases() * 2):
         lag = LAG if index < 4 else -LAG
-        found = differential.crossing(results[index][0], edge, lag, STOP, "linear")
+        case = f"{load.name} {edge} lag {lag * 1e12:g} ps"
+        try:
+            found = differential.crossing(results[index][0], edge, lag, STOP, "linear")
+        except DifferentialError as error:
+            misses.append(f"{case}: {error}")
+            continue
         delay, common, initial, arrived = hand(load, edge, lag)
-        print(f"{load.name} {edge} lag {lag * 1e12:g} ps: delay {found.delay * 1e12:.3f} ps, by hand "
-              f"{delay * 1e12:.3f} ps; common mode {found.common_mode * 1e3:.3f} mV, by hand {common * 1e3:.3f} mV")
-        assert found.delay == pytest.approx(delay, abs=0.2 * PS)
-        assert found.common_mode == pytest.approx(common, abs=0.1e-3)
-        assert found.initial_difference == pytest.approx(initial, abs=0.1e-3)
-        assert found.initial_common_mode == pytest.approx(VCC / 2, abs=0.1e-3)
         vectors = results[index][0]
         difference = np.real(vectors["v(farp)"]) - np.real(vectors["v(farn)"])
-        assert np.interp(AFTER, np.real(vectors["time"]), difference) == pytest.approx(arrived, abs=0.1e-3)
+        said.append(f"{case}: delay {found.delay * 1e12:.3f} ps, by hand {delay * 1e12:.3f} ps; common mode "
+                    f"{found.common_mode * 1e3:.3f} mV, by hand {common * 1e3:.3f} mV")
+        for name, value, expected, tolerance in [
+                ("delay", found.delay, delay, 0.2 * PS), ("common mode", found.common_mode, common, 0.1e-3),
+                ("P minus N before the edge", found.initial_difference, initial, 0.1e-3),
+                ("common mode before the edge", found.initial_common_mode, VCC / 2, 0.1e-3),
+                ("P minus N after the edge", float(np.interp(AFTER, np.real(vectors["time"]), difference)), arrived,
+                 0.1e-3)]:
+            if abs(value - expected) > tolerance:
+                misses.append(f"{case}: {name} {value:.6g} against {expected:.6g} by hand")
+    return misses, said
 
 
 @pytest.mark.ngspice
-def test_hand_calculation_catches_a_doubled_or_reversed_lag_and_exchanged_pins(kit, tmp_path):
-    load, edge = differential.LOADS[1], "rising"
-    delay, common, _, _ = hand(load, edge, LAG)
-    jobs = [linear_jobs(LAG, 2 * LAG)[2], linear_jobs(LAG, -LAG)[2]]
-    doubled, reversed_ = (differential.crossing(result[0], edge, LAG, STOP, "linear") for result in
-                          Pool(kit, tmp_path / "run", jobs=2).map(jobs))
-    assert abs(doubled.delay - delay) > 25 * PS and abs(reversed_.delay - delay) > 55 * PS
-    assert abs(doubled.common_mode - common) > 0.2 and abs(reversed_.common_mode - common) > 0.4
-    exchanged = linear_jobs(LAG)[3]
-    (vectors,), = Pool(kit, tmp_path / "run", jobs=1).map([exchanged])
-    with pytest.raises(DifferentialError, match="P minus N on the rising edge within its window: the waveform starts "
-                                                "past 0 V"):
-        differential.crossing(vectors, "rising", LAG, STOP, "linear")
+def test_crossing_and_common_mode_of_linear_drivers_against_a_hand_calculation(kit, tmp_path):
+    misses, said = hand_misses(tmp_path)
+    print("\n".join(said))
+    assert misses == [] and len(said) == 8
+
+
+HAND = """
+import json
+import sys
+from pathlib import Path
+
+sys.path.insert(0, sys.argv[1])
+import test_differential  # noqa: E402
+from inbisfit.verify import differential  # noqa: E402
+
+misses, _ = test_differential.hand_misses(Path(sys.argv[2]))
+print(json.dumps({"module": differential.__file__, "misses": misses}))
+"""
+
+
+def hand_in_copy(tmp_path, fault):
+    """The misses of the hand calculation, run in a copy of the package with the planted fault applied."""
+    copy = tmp_path / "copy"
+    shutil.copytree(ROOT / "inbisfit", copy / "inbisfit", ignore=shutil.ignore_patterns("__pycache__"))
+    done = subprocess.run(["patch", "-p1", "--quiet", "-d", str(copy), "-i", str(FAULTS / fault)],
+                          capture_output=True, text=True)
+    assert done.returncode == 0, done.stdout + done.stderr
+    done = subprocess.run([sys.executable, "-c", HAND, str(ROOT / "tests"), str(tmp_path / "work")], cwd=copy,
+                          capture_output=True, text=True, env={**os.environ, "PYTHONPATH": str(copy)})
+    assert done.returncode == 0, done.stderr
+    found = json.loads(done.stdout.splitlines()[-1])
+    assert Path(found["module"]).is_relative_to(copy)
+    return found["misses"]
+
+
+@pytest.mark.ngspice
+@pytest.mark.slow(10)
+@pytest.mark.parametrize("fault, miss", [
+    ("pair_lag_doubled.patch", "delay"),
+    ("pair_lag_reversed.patch", "delay"),
+    ("pair_pins_exchanged.patch", "the linear run's P minus N"),
+])
+def test_each_planted_pair_fault_fails_the_hand_calculation(tmp_path, fault, miss):
+    misses = hand_in_copy(tmp_path, fault)
+    print("\n".join(misses))
+    # every case with a lag moves, or starts past its crossing where P and N are exchanged
+    assert len({line.split(":")[0] for line in misses}) == 8, misses
+    assert any(line.split(": ", 1)[1].startswith(miss) for line in misses), misses
 
 
 def ramp_sources(start, lag):
@@ -411,3 +465,67 @@ def test_windows_hold_the_latest_crossing_at_min_with_half_again(kit, tmp_path):
         print(f"{cell.name}: last crossing {latest * 1e9:.3f} ns, window {window * 1e9:g} ns after the stimulus, "
               f"{window / latest:.3f} times")
         assert window >= 1.5 * latest
+
+
+def test_packaged_pair_puts_each_pin_s_package_between_its_die_pad_and_its_line_end():
+    packages = Package(0.24, 3.7e-9, 0.61e-12), Package(0.2, 3.3e-9, 0.55e-12)
+    lines = differential.LOADS[0].network(3.3, packages).splitlines()
+    assert lines[:6] == ["rpinp padp packagep 0.24", "lpinp packagep pinp 3.7e-09", "cpinp pinp 0 6.1e-13",
+                         "rpinn padn packagen 0.2", "lpinn packagen pinn 3.3e-09", "cpinn pinn 0 5.5e-13"]
+    assert "bevennear evennearx 0 v=0.5*(v(pinp)+v(pinn))" in lines
+    assert "boddnear oddnearx 0 v=0.5*(v(pinp)-v(pinn))" in lines
+    assert "rleakp padp 0 1e+09" in lines and "racross farp farn 100" in lines
+    assert "pinp" not in differential.LOADS[0].network(3.3)
+
+
+PAIR_PINS = """pin,signal,cell,R_pin,L_pin,C_pin,inv_pin,tdelay_typ,tdelay_min,tdelay_max
+1,a,out4ma,0.24,3.7n,0.61p,2,0,0,0
+2,b,out4ma,0.20,3.3n,0.55p,,,,
+3,iovdd,POWER,0.16,2.9n,0.49p,,,,
+4,iovss,GND,0.12,2.5n,0.43p,,,,
+5,c,out30ma,0.12,2.5n,0.43p,,,,
+6,d,out30ma,0.16,2.9n,0.49p,5,-150p,-200p,-120p
+"""
+
+
+@pytest.fixture
+def pair_component(tmp_path, kit):
+    build = tmp_path / "build"
+    (build / "models").mkdir(parents=True)
+    for path in MODELS.glob("*.ibs"):
+        shutil.copyfile(path, build / "models" / path.name)
+    (tmp_path / "pins.csv").write_text(PAIR_PINS)
+    return component.component_text(tmp_path / "pins.csv", "pairs", "m", build, kit=kit)[1]
+
+
+def test_written_pair_is_the_pair_of_the_model_with_its_delays_and_packages(pair_component):
+    pair = differential.written_pair(pair_component, "sg13g2_iopadout30ma")
+    assert (pair.pin, pair.inv_pin) == ("6", "5")
+    assert pair.delays == pytest.approx({"typ": -150e-12, "min": -200e-12, "max": -120e-12})
+    assert [tuple(vars(found).values()) for found in pair.packages] == [
+        pytest.approx((0.16, 2.9e-9, 0.49e-12)), pytest.approx((0.12, 2.5e-9, 0.43e-12))]
+    pair = differential.written_pair(pair_component, "sg13g2_iopadout4ma")
+    assert (pair.pin, pair.inv_pin, pair.delays) == ("1", "2", {"typ": 0.0, "min": 0.0, "max": 0.0})
+
+
+def test_written_pair_takes_tdelay_typ_for_na(pair_component):
+    text = pair_component.replace("-150p      -200p", "-150p      NA   ")
+    assert "NA" in text.split("[Diff Pin]")[-1].split("[Model]")[0]
+    assert differential.written_pair(text, "sg13g2_iopadout30ma").delays["min"] == pytest.approx(-150e-12)
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ("-150p      -200p", "-150ps     -200p", "tdelay of the pair of 6 and 5 on line"),
+    ("6     d           sg13g2_iopadout30ma 0.16", "6     d           sg13g2_iopadout30ma 0.1x",
+     "R_pin, L_pin and C_pin of the pin 6 on line"),
+])
+def test_written_pair_that_does_not_read_fails(pair_component, old, new, message):
+    assert old in pair_component, old
+    with pytest.raises(DifferentialError, match=message):
+        differential.written_pair(pair_component.replace(old, new, 1), "sg13g2_iopadout30ma")
+
+
+def test_component_without_a_pair_of_the_model_fails(pair_component):
+    with pytest.raises(DifferentialError, match="the component has no \\[Diff Pin\\] row of two pins of "
+                                                "sg13g2_iopadout16ma"):
+        differential.written_pair(pair_component, "sg13g2_iopadout16ma")

@@ -2,10 +2,12 @@ from dataclasses import dataclass
 
 import numpy as np
 
+from ..ibis import parse
 from ..kit import ports
 from ..simulate import measure
 from ..simulate.runner import Job, Run, deck
 from . import playback, waveform
+from .package import Package
 
 LINE_DELAY = 1e-9
 ODD_IMPEDANCE = 50.0
@@ -54,19 +56,35 @@ def coupled_pair(near, far, odd=ODD_IMPEDANCE, even=EVEN_IMPEDANCE, delay=LINE_D
                       _mode_line("odd", "oddnear", "oddfar", odd, delay)])
 
 
+def pin_lines(package, die, pin, suffix):
+    """The package deck lines of one pin of the pair from its die pad to its pin, with suffix on each element
+    name and on the inner node."""
+    lines = []
+    for line in package.lines(die, pin):
+        name, *words = line.split()
+        lines.append(" ".join([name + suffix, *(word + suffix if word == "package" else word for word in words)]))
+    return lines
+
+
 @dataclass(frozen=True)
 class PairLoad:
-    """The coupled pair from the pads to the far ends, with ACROSS ohm across the far ends or each far end
-    terminated by TERMINATION ohm to Vcc / 2."""
+    """The coupled pair from the pads, or from the pins behind the packages of P and N, to the far ends, with
+    ACROSS ohm across the far ends or each far end terminated by TERMINATION ohm to Vcc / 2."""
 
     name: str
     across: bool
 
-    def network(self, iovdd):
+    def network(self, iovdd, packages=None):
         # Leak 1 Gohm at each pad, or the behavioural deck's operating point is singular there, because the pads
         # meet the pair only through its controlled sources.
-        lines = [coupled_pair(("padp", "padn"), ("farp", "farn")),
-                 f"rleakp padp 0 {playback.OPEN_END:g}", f"rleakn padn 0 {playback.OPEN_END:g}"]
+        near = ("padp", "padn")
+        lines = []
+        if packages is not None:
+            near = ("pinp", "pinn")
+            for package, pad, pin, suffix in zip(packages, ("padp", "padn"), near, "pn"):
+                lines += pin_lines(package, pad, pin, suffix)
+        lines += [coupled_pair(near, ("farp", "farn")),
+                  f"rleakp padp 0 {playback.OPEN_END:g}", f"rleakn padn 0 {playback.OPEN_END:g}"]
         if self.across:
             lines.append(f"racross farp farn {ACROSS:g}")
         else:
@@ -77,6 +95,40 @@ class PairLoad:
 
 
 LOADS = (PairLoad("across100", True), PairLoad("midrail50", False))
+
+
+@dataclass(frozen=True)
+class WrittenPair:
+    """One [Diff Pin] row of a component file as the shared parser reads it: the non-inverting pin, the inverting
+    pin, tdelay by column, and the packages of P and N from their [Pin] rows."""
+
+    pin: str
+    inv_pin: str
+    delays: dict
+    packages: tuple
+
+
+def written_pair(text, model):
+    """The first [Diff Pin] row of a component whose pins both name the [Model] model. A tdelay_min or tdelay_max
+    of NA takes tdelay_typ, as IBIS defines it."""
+    ibis, _ = parse.read_text(text)
+    pins = {pin.name: pin for pin in ibis.pins}
+    for row in ibis.diff_pins:
+        positive, negative = pins.get(row.pin), pins.get(row.inv_pin)
+        if positive is None or negative is None or {positive.model, negative.model} != {model}:
+            continue
+        typ = row.delays[0]
+        delays = dict(zip(("typ", "min", "max"),
+                          (typ, *(typ if value is None else value for value in row.delays[1:]))))
+        if not all(parse.usable(value) for value in delays.values()):
+            raise DifferentialError(f"tdelay of the pair of {row.pin} and {row.inv_pin} on line {row.line} does not "
+                                    "read")
+        for pin in (positive, negative):
+            if len(pin.values) != 3 or not all(parse.usable(value) for value in pin.values):
+                raise DifferentialError(f"R_pin, L_pin and C_pin of the pin {pin.name} on line {pin.line} do not "
+                                        "read")
+        return WrittenPair(row.pin, row.inv_pin, delays, (Package(*positive.values), Package(*negative.values)))
+    raise DifferentialError(f"the component has no [Diff Pin] row of two pins of {model}")
 
 
 def analysis(cell):
@@ -100,15 +152,16 @@ def _renamed(netlist, cell, suffix):
     return " ".join(renamed.get(name, name) for name in ports(netlist, cell.name))
 
 
-def transistor_jobs(cell, condition, libraries_text, netlist, lag=0.0):
+def transistor_jobs(cell, condition, libraries_text, netlist, lag=0.0, packages=None):
     """One job for each load of two kit pads driven by complementary edges, the non-inverting pad's lag later, with
-    a run for each edge of the non-inverting pad."""
+    a run for each edge of the non-inverting pad. packages gives the package of P and of N where the pads reach the
+    pair through them."""
     lag = checked_lag(lag)
     jobs = []
     for load in LOADS:
         text = deck("pair", libraries=libraries_text, vdd=condition.vdd, iovdd=condition.iovdd,
                     cell=cell.name, positive_ports=_renamed(netlist, cell, "p"),
-                    negative_ports=_renamed(netlist, cell, "n"), network=load.network(condition.iovdd),
+                    negative_ports=_renamed(netlist, cell, "n"), network=load.network(condition.iovdd, packages),
                     lagged_start=f"{measure.EDGE_MIDDLE - measure.EDGE_LENGTH / 2 + lag:.9g}",
                     lagged_end=f"{measure.EDGE_MIDDLE + measure.EDGE_LENGTH / 2 + lag:.9g}",
                     **measure.edge_values())
@@ -120,7 +173,7 @@ def transistor_jobs(cell, condition, libraries_text, netlist, lag=0.0):
     return jobs
 
 
-def model_deck(load, tables, c_comp, iovdd, positive, negative, lag=0.0):
+def model_deck(load, tables, c_comp, iovdd, positive, negative, lag=0.0, packages=None):
     """The behavioural deck of two drivers of one model column, the non-inverting one with the edge positive
     shifted by lag and the inverting one with the edge negative."""
     lag = checked_lag(lag)
@@ -128,17 +181,17 @@ def model_deck(load, tables, c_comp, iovdd, positive, negative, lag=0.0):
     more, second = playback.driver_terms("padn", tables, negative, "n")
     return deck("pair_model", iovdd=f"{iovdd:.9g}", sources="\n".join(sources + more),
                 positive="\n+ + ".join(first), negative="\n+ + ".join(second), c_comp=f"{c_comp:.9g}",
-                network=load.network(iovdd))
+                network=load.network(iovdd, packages))
 
 
-def model_jobs(cell, model, column, edges, lag=0.0):
+def model_jobs(cell, model, column, edges, lag=0.0, packages=None):
     """One job for each load and edge of the non-inverting pin, in the order of transistor_jobs' runs."""
     tables, iovdd, c_comp = playback.column_tables(model, column)
     jobs = []
     for load in LOADS:
         for edge in EDGES:
             other = "falling" if edge == "rising" else "rising"
-            text = model_deck(load, tables, c_comp, iovdd, edges[edge], edges[other], lag)
+            text = model_deck(load, tables, c_comp, iovdd, edges[edge], edges[other], lag, packages)
             run = Run((), 27.0, analysis(cell), NAMES)
             jobs.append(Job(f"{cell.name} model {column} pair {load.name} {edge}", text, [run]))
     return jobs
@@ -227,17 +280,20 @@ def compare(load, edge, transistor, model, stop, lag=0.0, model_lag=None):
     return Comparison(load.name, edge, load.across, lag, model_lag, found, played)
 
 
-def run(cell, column, model, condition, pool, folder, header=None, netlist=None, lag=0.0, model_lag=None):
+def run(cell, column, model, condition, pool, folder, header=None, netlist=None, lag=0.0, model_lag=None,
+        packages=None, model_packages=None):
     """Play back the pair of one column of a written model and the pair of kit pads at its condition in both
-    loads, and compare. The kit pads take lag and the models model_lag, the same unless given."""
+    loads, and compare. The kit pads take lag and packages, the packages of P and N, and the models model_lag and
+    model_packages, the same unless given."""
     if not cell.output:
         raise DifferentialError(f"{cell.name} has no driver to pair")
     model_lag = lag if model_lag is None else model_lag
+    model_packages = packages if model_packages is None else model_packages
     netlist = netlist or pool.kit.netlist
     text = measure.libraries(pool.kit, condition.process, folder, header, netlist)
     edges = playback.switchings(cell, model, column)
-    transistor = transistor_jobs(cell, condition, text, netlist, lag)
-    behavioural = model_jobs(cell, model, column, edges, model_lag)
+    transistor = transistor_jobs(cell, condition, text, netlist, lag, packages)
+    behavioural = model_jobs(cell, model, column, edges, model_lag, model_packages)
     results = pool.map(transistor + behavioural)
     direct = [vectors for result in results[:len(transistor)] for vectors in result]
     played = [result[0] for result in results[len(transistor):]]
@@ -274,15 +330,20 @@ def latest(comparisons):
     return max(max(comparison.transistor.delay, comparison.model.delay) for comparison in comparisons)
 
 
-def report(cell, column, condition, comparisons):
-    """The text report of one cell and column."""
+def _launch_text(lag):
+    return f"{abs(lag) * 1e12:g} ps {'before' if lag < 0 else 'after'}"
+
+
+def report(cell, column, condition, comparisons, pins=()):
+    """The text report of one cell and column, with pins, the lines that give the pair's pins, after its first
+    line."""
     lags = sorted({(comparison.lag, comparison.model_lag) for comparison in comparisons})
     lines = [f"Pair of {cell.name}, column {column} ({condition.label()}): two pads driven by complementary edges "
              f"into a coupled pair of {LINE_DELAY * 1e9:g} ns, odd mode {ODD_IMPEDANCE:g} ohm and even mode "
-             f"{EVEN_IMPEDANCE:g} ohm, models against the kit's pads.",
+             f"{EVEN_IMPEDANCE:g} ohm, models against the kit's pads.", *pins,
              "The non-inverting pad launches "
-             + ", ".join(f"{lag * 1e12:g} ps after the inverting one in the kit pads and {model_lag * 1e12:g} ps in the "
-                         "models" for lag, model_lag in lags) + ".",
+             + ", ".join(f"{_launch_text(lag)} the inverting one in the kit pads and {_launch_text(model_lag)} it in "
+                         "the models" for lag, model_lag in lags) + ".",
              "Delays run from the 50% point of the stimulus to P minus N at the far ends through 0, and the ratio is "
              "their difference over max(5% of the delay, 2 ps). The common mode is (P + N) / 2 at that crossing, and "
              "its change the difference from its level before the edge, both in mV. Errors are in % of the swing of "
