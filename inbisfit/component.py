@@ -257,6 +257,45 @@ def _pairs(rows, path):
         paired[row.pin] = paired[other.pin] = row
 
 
+def pair_table(path, cell, target):
+    """Write to target the pin table path cut down to the first pair on two pins of cell, with the rows of both
+    pins and every POWER and GND row as the table writes them, and give target. No other row is read, so the cells
+    of the other rows need no model."""
+    path = Path(path)
+    try:
+        lines = path.read_bytes().decode("ascii").splitlines()
+    except (OSError, UnicodeDecodeError) as error:
+        raise ComponentError(f"{path}: the pin table can't be read: {error}") from None
+    rows = [(line, fields) for line, fields in zip(lines, csv.reader(lines)) if any(field.strip() for field in fields)]
+    if not rows:
+        raise ComponentError(f"{path}: the pin table is empty")
+    (header, names), *rows = rows
+    columns = {name.strip().lower(): index for index, name in enumerate(names)}
+
+    def field(fields, name):
+        index = columns.get(name.lower())
+        return fields[index].strip() if index is not None and index < len(fields) else ""
+
+    def of_cell(fields):
+        try:
+            return kits.cell(field(fields, "cell")) is cell
+        except kits.KitError:
+            return False
+
+    pins = {field(fields, "pin"): (line, fields) for line, fields in rows}
+    for line, fields in rows:
+        inv_pin = field(fields, "inv_pin")
+        if inv_pin and of_cell(fields) and inv_pin in pins and of_cell(pins[inv_pin][1]):
+            chosen = {field(fields, "pin"), inv_pin}
+            break
+    else:
+        raise ComponentError(f"{path}: the pin table has no pair on two pins of {cell.name}")
+    kept = [line for line, fields in rows
+            if field(fields, "pin") in chosen or field(fields, "cell").upper() in SUPPLY_NETS.values()]
+    Path(target).write_text("\n".join([header, *kept]) + "\n", encoding="ascii")
+    return Path(target)
+
+
 def pairs(rows):
     """The [Diff Pin] rows of the table's pairs, with vdiff 0 V and tdelay as the table writes it."""
     return [ComponentPair(row.pin, row.inv_pin, VDIFF, row.delay_texts) for row in rows if row.inv_pin]

@@ -827,3 +827,23 @@ def test_model_parts_read_back_what_the_writer_wrote():
     assert section[:2] == ["", "[Model]         sg13g2_iopadin"] and section[-1].strip()
     with pytest.raises(read.ReadError, match="the file has 0 models, not one"):
         read.model_parts("[IBIS Ver] 5.0\n[End]\n")
+
+
+@pytest.mark.parametrize("cell, pins", [("out4ma", ["1", "2"]), ("out30ma", ["5", "6"])])
+def test_pair_table_keeps_the_pair_of_the_cell_and_the_supply_rows_as_written(tmp_path, kit, cell, pins):
+    path = component.pair_table(RING / "sample_pins.csv", kits.cell(cell), tmp_path / "pair.csv")
+    lines = path.read_text().splitlines()
+    sample = (RING / "sample_pins.csv").read_text().splitlines()
+    assert lines[0] == sample[0] and all(line in sample for line in lines)
+    assert [line.split(",")[0] for line in lines[1:] if ",POWER," not in line and ",GND," not in line] == pins
+    assert sum(1 for line in sample if ",POWER," in line or ",GND," in line) == len(lines) - 3
+    rows = component.read_pins(path, kit)
+    assert [(row.pin, row.inv_pin) for row in rows if row.inv_pin] == [(pins[0], pins[1])] if cell == "out4ma" else \
+        [(pins[1], pins[0])]
+
+
+def test_pair_table_without_a_pair_of_the_cell_fails(tmp_path):
+    with pytest.raises(component.ComponentError, match="the pin table has no pair on two pins of sg13g2_IOPadOut16mA"):
+        component.pair_table(RING / "sample_pins.csv", kits.cell("out16ma"), tmp_path / "pair.csv")
+    with pytest.raises(component.ComponentError, match="the pin table can't be read"):
+        component.pair_table(tmp_path / "none.csv", kits.cell("out4ma"), tmp_path / "pair.csv")
