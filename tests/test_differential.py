@@ -21,6 +21,7 @@ from inbisfit.verify.package import Package
 ROOT = Path(__file__).resolve().parents[1]
 MODELS = ROOT / "models"
 FAULTS = ROOT / "tests" / "faults"
+SAMPLE = ROOT / "tests" / "cases" / "component" / "sample_pins.csv"
 VCC = 3.3
 SOURCE = 30.0
 RAMP = 0.2e-9
@@ -456,10 +457,16 @@ def test_kit_pads_launch_the_non_inverting_pad_lag_later(kit, tmp_path):
 @pytest.mark.slow(40)
 @pytest.mark.ngspice
 def test_windows_hold_the_latest_crossing_at_min_with_half_again(kit, tmp_path):
+    # Run each pair as its bench does, with the sample's lag and packages at min.
     pool = Pool(kit, tmp_path / "run", jobs=2, cache=tmp_path / "cache")
     minimum = kits.column_conditions()["min"]
     for cell in (kits.cell("out4ma"), kits.cell("out30ma")):
-        comparisons = differential.run(cell, "min", models(cell), minimum, pool, tmp_path / "run")
+        table = component.pair_table(SAMPLE, cell, tmp_path / f"{cell.short}.csv")
+        rows = {row.pin: row for row in component.read_pins(table, kit)}
+        pair = next(row for row in rows.values() if row.inv_pin)
+        packages = tuple(Package(*rows[pin].values) for pin in (pair.pin, pair.inv_pin))
+        comparisons = differential.run(cell, "min", models(cell), minimum, pool, tmp_path / "run",
+                                       lag=pair.delays[1], packages=packages)
         latest = differential.latest(comparisons)
         window = measure.stop_time(cell, "pair") - measure.EDGE_MIDDLE
         print(f"{cell.name}: last crossing {latest * 1e9:.3f} ns, window {window * 1e9:g} ns after the stimulus, "
