@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-This table records each finding on the plan, the fix and what covers it. The findings R1 to R10 come from the review of the first plan. S1 to S3 are the cases of the second review of the plan, each run here as the shortest simulation that shows it. F1 to F5 come from the review of the changed plan, which took the fix of S1 into the design. R11 to R16 come from the review of the plan after the first landing, and R17 from the review after the six cells. R18 to R21 come from the diode study and from one fresh reviewer's reading of the plan that it changed. R22 to R30 come from building playback and from one fresh reviewer's reading of its changed plan. R31 to R33 come from the review after playback, which timed the build, tried the command line as a new user would and ran the kit pad against the kit's Liberty. R34 to R37 come from building the surrogate, R38 to R54 from one fresh reviewer's reading of its changed plan, and R55 from timing its build in .ci/run. R56 to R60 come from building the model command. R61 to R70 come from the review after the surrogate, which timed the build and its transients, R71 to R73 from setting the windows and timing the build, and R74 to R84 from one fresh reviewer's reading of the changed plan. R85 to R89 come from building the comparison with the kit's tables, and R90 to R93 from one fresh reviewer's reading of that change. R94 to R102 come from one fresh reviewer's reading of the timed paths. R106, R108 and R112 to R114 come from the review after the kit and path benches, which read the plan for the component, and are fixed with it.
+This table records each finding on the plan, the fix and what covers it. The findings R1 to R10 come from the review of the first plan. S1 to S3 are the cases of the second review of the plan, each run here as the shortest simulation that shows it. F1 to F5 come from the review of the changed plan, which took the fix of S1 into the design. R11 to R16 come from the review of the plan after the first landing, and R17 from the review after the six cells. R18 to R21 come from the diode study and from one fresh reviewer's reading of the plan that it changed. R22 to R30 come from building playback and from one fresh reviewer's reading of its changed plan. R31 to R33 come from the review after playback, which timed the build, tried the command line as a new user would and ran the kit pad against the kit's Liberty. R34 to R37 come from building the surrogate, R38 to R54 from one fresh reviewer's reading of its changed plan, and R55 from timing its build in .ci/run. R56 to R60 come from building the model command. R61 to R70 come from the review after the surrogate, which timed the build and its transients, R71 to R73 from setting the windows and timing the build, and R74 to R84 from one fresh reviewer's reading of the changed plan. R85 to R89 come from building the comparison with the kit's tables, and R90 to R93 from one fresh reviewer's reading of that change. R94 to R102 come from one fresh reviewer's reading of the timed paths. R106, R108 and R112 to R114 come from the review after the kit and path benches, which read the plan for the component, and are fixed with it. R109 to R111 come from the same review and are fixed with the differential pairs, and R118 to R122 were found while the pairs were built.
 
 A finding is covered when its test or run exists and passes. An open finding names the part whose build covers it and stands on ``signoff/pending`` until then.
 
@@ -785,3 +785,58 @@ R106, R108 and R112 to R114 come from the review after the kit and path benches,
      - minor
      - Every check is keyed on port bits, named with the port's offset and upto. The supply pads are recognised by their cell names.
      - test_component (test_port_bits_are_named_by_offset_and_upto, test_ring_chip_gives_each_pad_its_port_bit and test_sample_table_matches_its_chip).
+
+Review of the differential pairs
+--------------------------------
+
+R109 to R111 come from the review after the kit and path benches, which read the plan of the differential pairs. R118 to R122 were found while the pairs and their benches were built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 27 25
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - R109
+     - On 100 ohm across the far ends of a pair the common mode is a DC balance of a saturated pullup against a saturated pulldown. With the committed Out4mA model at min, 1% of the pulldown table moves it by 23 mV, 11% of the 0.206 V swing, so a 5% row would hold the tables to about 9 uA where the model rows allow 400 uA.
+     - serious
+     - The common mode is gated on the load of 50 ohm to Vcc / 2 only. On the 100 ohm load the bench reports its change at the crossing from the run's own level before the edge.
+     - test_differential (test_common_mode_error_on_each_side_of_the_bound, test_common_mode_change_is_taken_from_each_run_s_own_level and test_worst_takes_each_figure_from_the_cases_that_it_judges_in_both_orders), the rows out4ma_diff_common_mode and out30ma_diff_common_mode.
+   * - R110
+     - The plan wrote tdelay as the inverting pin's lag. The usage rules of [Diff Pin] define it as the launch delay of the non-inverting pin relative to the inverting pin, so a core that launches N 50 ps after P would be simulated with P 50 ps after N.
+     - serious
+     - The tdelay columns of the pin table are the IBIS ones, written as given. The kit pads launch P tdelay after N. The sample's Out30mA pair has a tdelay of its own, which the models take from the written file and the kit pads from the pin table.
+     - test_differential (test_kit_pads_launch_the_non_inverting_pad_lag_later, test_written_pair_is_the_pair_of_the_model_with_its_delays_and_packages), the row out30ma_diff_time and its planted fault tdelay_sign.
+   * - R111
+     - A pin of an Input or I/O model in [Diff Pin] becomes a differential receiver whose vdiff supersedes Vinl and Vinh. Two InOut30mA pins receiving complementary 1 ns edges would switch where P meets N, while each pad switches where P passes 0.59 V, 18% into a rising edge and 82% into a falling one, 0.32 ns off.
+     - serious
+     - A pair is refused unless both pins are of one Output or 3-state cell, and vdiff is 0. The table reader refuses a pair on an In, InOut or analog pin, on unlike cells, with a pin missing or with a pin in two pairs with one line that names both rows and exit status 2, and the checker holds the same rule on [Diff Pin].
+     - test_component (test_bad_pair_is_refused_naming_its_rows, test_command_with_a_bad_table_prints_one_line_exits_two_and_writes_nothing, test_checker_diff_pin_rules and test_checker_refuses_a_pair_of_a_receiver_a_supply_or_unlike_models).
+   * - R118
+     - A bench whose kit pads and models both took the lag and the packages from the written file would pass a writer that reverses the sign of tdelay, as both decks taking the package from one source did in R108.
+     - serious
+     - The models take the lag and the packages from the written file and the kit pads from the pin table.
+     - The planted fault tdelay_sign, which reverses the sign in the writer and must fail out30ma_diff_time.
+   * - R119
+     - A sign error of tdelay moves the differential crossing by the lag, so a pair with a tdelay of 0, or one shorter than its bound, would not show it. Out30mA's bound is 89 to 156 ps over the three columns.
+     - serious
+     - The sample's Out30mA pair launches its non-inverting pin 150, 200 and 120 ps ahead at typ, min and max, and its Out4mA pair has a tdelay of 0.
+     - test_component (test_sample_pairs_are_two_out4ma_pins_and_two_out30ma_pins_with_a_tdelay_of_their_own), the planted fault tdelay_sign.
+   * - R120
+     - The sample component can't be written, because the sample holds five cells that the cell table lacks. A diff bench that wrote the whole sample would fail for pads that it does not judge.
+     - serious
+     - The diff bench cuts the sample pin table down to the pair of its cell and the POWER and GND rows, as the table writes them, and writes that component.
+     - test_component (test_pair_table_keeps_the_pair_of_the_cell_and_the_supply_rows_as_written, test_pair_table_without_a_pair_of_the_cell_fails), the diff rows.
+   * - R121
+     - The package deck lines name their elements rpin, lpin and cpin and their inner node package, so two packages in one deck would share names and nodes.
+     - minor
+     - The pair takes the package deck lines of each pin with the suffix p or n on every element name and the inner node, so that the planted package faults still reach the pair decks.
+     - test_differential (test_packaged_pair_puts_each_pin_s_package_between_its_die_pad_and_its_line_end).
+   * - R122
+     - The hand calculation showed a doubled or reversed lag and exchanged pins only as arguments that the test passed, so a fault in the pair's deck code itself was not shown to fail it.
+     - minor
+     - The three faults are patches in tests/faults, each applied to a copy of the package, where the same hand calculation runs.
+     - test_differential (test_each_planted_pair_fault_fails_the_hand_calculation).

@@ -2,7 +2,7 @@
 
 inbisfit builds IBIS models of the IHP SG13G2 I/O pads (library sg13g2_io of the ihp-sg13g2 kit) from ngspice runs of the kit's transistor netlist. It simulates each pad the way the Teraspeed measurement process measures a part on the bench, turns the runs into the IBIS tables, writes a checked IBIS 5.0 file with typ, min and max columns, and reads it back with its own checker and with a peer parser.
 
-This release builds the six first cells at the three IBIS columns: sg13g2_IOPadOut4mA, sg13g2_IOPadOut16mA and sg13g2_IOPadOut30mA (Output), sg13g2_IOPadTriOut16mA (3-state), sg13g2_IOPadInOut30mA (I/O) and sg13g2_IOPadIn (Input). The sign-off plays each model back in ngspice as a behavioural driver and compares it with the kit pad in lines that the model was not built from. The build also fits a surrogate of each cell over supply and temperature at each process corner, and the sign-off compares its predictions with the kit pad simulated at nine held-out conditions. `inbisfit model` writes a model from the surrogate at a supply and temperature of the user's choice. The sign-off also compares each driver's model with the kit's own drive strength document and Liberty tables. `inbisfit component` writes a chip's pad ring as one IBIS component with the package of each pin, from the package engineer's pin table and the chip's Verilog. The other five buffers of sg13g2_io and the differential pairs are not built yet, and their rows of the specification are listed in signoff/pending.
+This release builds the six first cells at the three IBIS columns: sg13g2_IOPadOut4mA, sg13g2_IOPadOut16mA and sg13g2_IOPadOut30mA (Output), sg13g2_IOPadTriOut16mA (3-state), sg13g2_IOPadInOut30mA (I/O) and sg13g2_IOPadIn (Input). The sign-off plays each model back in ngspice as a behavioural driver and compares it with the kit pad in lines that the model was not built from. The build also fits a surrogate of each cell over supply and temperature at each process corner, and the sign-off compares its predictions with the kit pad simulated at nine held-out conditions. `inbisfit model` writes a model from the surrogate at a supply and temperature of the user's choice. The sign-off also compares each driver's model with the kit's own drive strength document and Liberty tables. `inbisfit component` writes a chip's pad ring as one IBIS component with the package of each pin and its pseudo-differential pairs of two output pads, from the package engineer's pin table and the chip's Verilog, and the sign-off plays each pair back into a coupled pair of lines against two kit pads. The other five buffers of sg13g2_io and coupled package matrices are not built yet, and their rows of the specification are listed in signoff/pending.
 
 ## On a fresh machine
 
@@ -80,11 +80,12 @@ The pin table is CSV with a header and one row a pin.
 | signal | the pad's signal, with `--verilog` the port and its index such as dout[2], or the net (iovdd, iovss, vdd or vss) of a supply pin |
 | cell | the sg13g2_io cell on the pin, POWER or GND for a supply pin, or NC |
 | R_pin, L_pin, C_pin | the pin's package resistance, inductance and capacitance, numbers with IBIS scale suffixes (0.25, 3.1n, 0.6p), each up to 9 characters |
-| inv_pin, tdelay_typ, tdelay_min, tdelay_max | the columns of differential pairs, which must be blank until the pairs are built |
+| inv_pin | on the row of a pair's non-inverting pin, its inverting pin, else blank |
+| tdelay_typ, tdelay_min, tdelay_max | beside inv_pin, the launch delay of the non-inverting pin relative to the inverting pin at each column, of either sign (-150p), each up to 9 characters |
 
-The package values are the package engineer's, written as given, and the file's [Notes] say so. [Package] gives their mean, least and greatest over the pins of pad cells as typ, min and max. [Pin Mapping] ties every pad's pulldown and ground clamp to the iovss bus and its pullup and power clamp to iovdd, and the vdd and vss pins to buses of their own. With `--verilog`, Yosys reads the kit's Verilog of sg13g2_io as a library and the chip, and every pad instance of the top module must sit on the port bit of one pin of the same cell, with as many supply pins on each net as the chip has supply pads. A missing or garbled table or column, a value that is no number, negative or not finite, a repeated pin, a field over its IBIS 5.0 length, an unknown cell, a filled column of the differential pairs, a cell that the build has no model or surrogate for, a Verilog file that Yosys refuses, a pad without a pin and a pin without a pad end the command with one line and exit status 2, and nothing is written. The file passes the project's checker and the peer reader before it is written. The peer reader skips [Pin Mapping] and [Diff Pin], so the project's checker is the only reader of those sections.
+The package values are the package engineer's, written as given, and the file's [Notes] say so. [Package] gives their mean, least and greatest over the pins of pad cells as typ, min and max. [Pin Mapping] ties every pad's pulldown and ground clamp to the iovss bus and its pullup and power clamp to iovdd, and the vdd and vss pins to buses of their own. A pair is two pins of one Output or 3-state cell driven by complementary edges, because sg13g2_io has no differential buffer, and [Diff Pin] gives it with vdiff 0 and the three tdelay columns as the table writes them. Each pin keeps its own R_pin, L_pin and C_pin, without coupling. With `--verilog`, Yosys reads the kit's Verilog of sg13g2_io as a library and the chip, and every pad instance of the top module must sit on the port bit of one pin of the same cell, with as many supply pins on each net as the chip has supply pads. A missing or garbled table or column, a value that is no number, negative or not finite, a repeated pin, a field over its IBIS 5.0 length, an unknown cell, a tdelay without inv_pin or an inv_pin without all three tdelay columns, a pair on an In, InOut or analog pin, on two unlike cells or with a pin missing, a pin in two pairs, a cell that the build has no model or surrogate for, a Verilog file that Yosys refuses, a pad without a pin and a pin without a pad end the command with one line and exit status 2, and nothing is written. The file passes the project's checker and the peer reader before it is written. The peer reader skips [Pin Mapping] and [Diff Pin], so the project's checker is the only reader of those sections.
 
-The sample pin table and chip in tests/cases/component hold every pad cell of sg13g2_io, the four supply pads, an NC pin and buses of both bit orders. Their package values are an example, and the method manual, section Component, says where they come from.
+The sample pin table and chip in tests/cases/component hold every pad cell of sg13g2_io, the four supply pads, an NC pin, buses of both bit orders and a pair of Out4mA and of Out30mA. Their package values are an example, and the method manual, section Component, says where they come from.
 
 The vectors of every run are kept in the run cache, the folder that `--cache` or $INBISFIT_CACHE names (default ~/.cache/inbisfit). A later build at the same conditions reads them from there, into any output folder, and simulates only the runs whose deck, files or conditions changed.
 
