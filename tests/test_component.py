@@ -558,6 +558,11 @@ def test_command_without_its_table_is_refused(build, kit, capsys, tmp_path):
     assert "none.csv: no such pin table" in refused_command(capsys, build, tmp_path / "none.csv")
 
 
+def test_command_without_its_chip_file_is_refused(build, kit, capsys, tmp_path):
+    err = refused_command(capsys, build, RING / "ring_pins.csv", verilog=tmp_path / "none.v")
+    assert f"{tmp_path / 'none.v'}: no such Verilog file" in err
+
+
 def test_command_with_a_chip_that_yosys_refuses_is_refused(build, kit, capsys, tmp_path):
     path = variant(tmp_path, "endmodule", "")
     assert f"{path}: Yosys refuses it: " in refused_command(capsys, build, RING / "ring_pins.csv", verilog=path)
@@ -607,6 +612,36 @@ def test_checker_pin_rules_with_a_case_just_past_each_limit(ring_text, old, new,
         assert found == []
     else:
         assert any(rule == expected[0] and text.startswith(expected[1]) for rule, text in found), found
+
+
+def length_messages(text, old, new):
+    """The checker's column messages on the text with each of old replaced by the same place of new."""
+    for before, after in zip(old, new):
+        assert text.count(before) == 1, before
+        text = text.replace(before, after)
+    return [message.text for message in check.check_text(text, "ring_chip.ibs") if message.rule == "columns"]
+
+
+def model_named(name):
+    return ("[Model]         " + name + "\n", f"din         {name} ")
+
+
+@pytest.mark.parametrize("old, inside, past, expected", [
+    ("C2    din ", "C2345 din ", "C2345X din ", "the pin name C2345X is over 5 characters"),
+    ("C2            iovss", "C2345         iovss", "C2345X        iovss", "the pin name C2345X is over 5 characters"),
+    ("din         sg13g2_iopadin ", "d" * 40 + " sg13g2_iopadin ", "d" * 41 + " sg13g2_iopadin ",
+     f"the signal name {'d' * 41} is over 40 characters"),
+    (model_named("sg13g2_iopadin"), model_named("m" * 40), model_named("m" * 41),
+     f"the model name {'m' * 41} is over 40 characters"),
+    ("0.27  3.8n", "0.2700000 3.8n", "0.27000000 3.8n", "the R_pin entry 0.27000000 is over 9 characters"),
+    ("0.27  3.8n", "0.27  3.800000n", "0.27  3.8000000n", "the L_pin entry 3.8000000n is over 9 characters"),
+    ("[Manufacturer]  inbisfit sample", "[Manufacturer]  " + "m" * 40, "[Manufacturer]  " + "m" * 41,
+     f"[Manufacturer] {'m' * 41} is over 40 characters"),
+])
+def test_checker_field_just_inside_and_just_past_its_length(ring_text, old, inside, past, expected):
+    old, inside, past = ((words,) if isinstance(words, str) else words for words in (old, inside, past))
+    assert length_messages(ring_text, old, inside) == []
+    assert set(length_messages(ring_text, old, past)) == {expected}
 
 
 @pytest.mark.parametrize("row, expected", [
