@@ -1,7 +1,7 @@
 Accuracy
 ========
 
-This manual gives what limits the accuracy of the models beyond the model benches, whose figures are in the method manual, section Results. Every reference run of the project, in the build, in the benches and in the studies below, includes the diode copy that the method manual describes under Diode copy. The first section gives how the played-back models follow the kit pad in lines, the second what the diode copy changes, the third how the surrogate predicts the tables at conditions that no training set holds, the fourth how the models that the model command writes from it agree with the build's models, the surrogate and the kit pad, the fifth how the models agree with the kit's own drive strength document and Liberty files, and the sixth how each driver's model and the In pad's model time a whole path against the kit's pads.
+This manual gives what limits the accuracy of the models beyond the model benches, whose figures are in the method manual, section Results. Every reference run of the project, in the build, in the benches and in the studies below, includes the diode copy that the method manual describes under Diode copy. The first section gives how the played-back models follow the kit pad in lines, the second what the diode copy changes, the third how the surrogate predicts the tables at conditions that no training set holds, the fourth how the models that the model command writes from it agree with the build's models, the surrogate and the kit pad, the fifth how the models agree with the kit's own drive strength document and Liberty files, the sixth how each driver's model and the In pad's model time a whole path against the kit's pads, and the seventh how two models driven as a pseudo-differential pair follow two kit pads into a coupled pair.
 
 Playback
 --------
@@ -1288,3 +1288,57 @@ Three edges were moved off the threshold. Out30mA and InOut30mA at typ falling h
 
 The In pad's own delay takes 175 ps to 3.80 ns on the rising edges. On the falling edges it takes 1.17 to 7.18 ns, but for the 16 mA and 30 mA drivers at max, where it takes 314 to 374 ps. The delay of Out4mA at max rising, 3.80 ns, runs to the next step of the staircase, because its far end rests 7 mV past Vinh, crosses it three times in all, and the In pad switches p2c only when the next step arrives. The In pad's delay on a reflecting line therefore depends on the driver and the net, and a user takes it from a path like this one and not from a single figure.
 
+Differential pairs
+------------------
+
+The diff benches play the sample's pair of each driver back against two kit pads into the coupled pair of 1 ns, odd mode 50 ohm and even mode 60 ohm, each pin behind its own package, as the method manual gives in its section Differential pairs. The figures below come from a whole run of ``signoff run signoff/sg13g2_io.toml`` at commit ea2dc61 on cores 6 and 7 of this machine, after ``inbisfit build --jobs 2`` of that commit with an empty cache. ``signoff sim`` of both benches at each corner gave the same figures. The Out4mA pair has a tdelay of 0, and the Out30mA pair launches its non-inverting pin 150, 200 and 120 ps ahead at typ, min and max. The crossing ratio is the worst of both loads and edges, and the kit's delays span all four cases. The common mode is gated on the load to Vcc / 2, and its change on the 100 ohm load is reported only.
+
+.. list-table::
+   :header-rows: 1
+
+   * - pair
+     - column
+     - kit delay
+     - crossing ratio
+     - common mode
+     - change on 100 ohm
+   * - Out4mA
+     - typ
+     - 1.708 to 1.710 ns
+     - 0.085
+     - 0.29%
+     - 0.57%
+   * - Out4mA
+     - min
+     - 2.484 to 2.485 ns
+     - 0.114
+     - 3.18%
+     - 6.48%
+   * - Out4mA
+     - max
+     - 1.443 to 1.446 ns
+     - 0.162
+     - 1.68%
+     - 4.04%
+   * - Out30mA
+     - typ
+     - 2.131 to 2.147 ns
+     - 0.224
+     - 2.82%
+     - 5.87%
+   * - Out30mA
+     - min
+     - 3.057 to 3.118 ns
+     - 0.219
+     - 2.51%
+     - 5.12%
+   * - Out30mA
+     - max
+     - 1.779 to 1.816 ns
+     - 0.226
+     - 1.94%
+     - 4.01%
+
+Every crossing lies within 0.23 of its bound and every gated common mode within 3.2% of the swing. The played-back Out30mA pair crosses 16 to 34 ps ahead of the kit pads, and its worst crossing is the rising edge of P into the load to Vcc / 2. The worst common mode lies on the rising edge of P in five of the six columns, and on the falling edge for Out4mA at typ. On the 100 ohm load the change of the common mode misses by up to 6.48% of the swing (Out4mA at min), where the gated figure on the load to Vcc / 2 is 3.18%, as design review R109 expects of a DC balance of two saturated drivers.
+
+In the same run the planted fault tdelay_sign, which writes each tdelay of [Diff Pin] with the opposite sign, puts the Out30mA crossing at 1.32, 1.49 and 1.58 of its bound at typ, min and max and the common mode 18.3%, 13.3% and 19.2% of the swing off, and fails out30ma_diff_time at all three corners.

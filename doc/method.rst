@@ -73,7 +73,7 @@ The package holds the command line, the kit and its cell records, the build and 
      - inbisfit/ibis/check.py (format rules), inbisfit/ibis/physics.py (physical rules)
      - the checker's messages with line numbers, and the peer reader's
    * - verify
-     - inbisfit/verify/playback.py, path.py, agreement.py, and the figure rules in compare.py and waveform.py
+     - inbisfit/verify/playback.py, path.py, agreement.py, package.py, differential.py, and the figure rules in compare.py and waveform.py
      - the played-back model against the kit pad, the timed paths and the comparison with the kit's documents
    * - kit documents
      - inbisfit/reference/liberty.py, inbisfit/reference/drive.py
@@ -340,17 +340,19 @@ The project's checker reads a file back and reports each broken rule with its li
    * - file_name
      - [File Name] not equal to the file's name, not in lower case or over 40 characters
    * - columns
-     - a row with the wrong number of columns, a pin name over 5 characters, a signal, model, [Component] or [Manufacturer] name over 40, an R_pin, L_pin or C_pin entry over 9, a bus label of [Pin Mapping] over 15, a [Pin] model that the file doesn't define
+     - a row with the wrong number of columns, a [Diff Pin] heading other than inv_pin vdiff tdelay_typ tdelay_min tdelay_max, a pin name over 5 characters, a signal, model, [Component] or [Manufacturer] name over 40, an R_pin, L_pin or C_pin entry over 9, a bus label of [Pin Mapping] over 15, a [Pin] model that the file doesn't define
    * - pin
      - a pin name of [Pin] that is repeated, a row that gives some of R_pin, L_pin and C_pin, a row that gives them where the first row gives none or the reverse, a negative value
    * - package
      - a negative value of [Package], or min above typ or typ above max in a row, NA left out
+   * - diff_pin
+     - a row of [Diff Pin] that names a pin that is not in [Pin], names one pin twice or names a pin of an earlier row, pairs pins of two models, pairs pins of a model whose Model_type is not Output or 3-state or pins of no model of the file, or gives a vdiff other than 0
    * - pin_mapping
      - a row of [Pin Mapping] that names no pin of [Pin] or repeats one, a pin of [Pin] without a row, a POWER pin whose bus is not under pullup_ref alone or a GND pin whose bus is not under pulldown_ref alone, a pad's pulldown_ref or gnd_clamp_ref bus that no GND pin gives, and a pad's pullup_ref or power_clamp_ref bus that no POWER pin gives
    * - number
      - a number that doesn't parse, or that uses M or meg
    * - na
-     - NA in a typ column or where the format allows none
+     - NA in a typ column, tdelay_typ included, or where the format allows none
    * - rows
      - an I-V table over 100 rows, a waveform over 1000, either under 2
    * - monotonic
@@ -832,15 +834,39 @@ The pin table is CSV in 7-bit ASCII, with a header and one row a pin. Blank rows
      - a cell of the kit's cell table by its name or short name, POWER, GND or NC in either case. The name of a supply pad is refused with the words that the table takes instead. A pad cell of the kit's netlist that the cell table does not hold is refused as a cell that the build has no model for, and any other name as an unknown cell.
    * - R_pin, L_pin, C_pin
      - required on every row, up to 9 characters, a number with an exponent or one IBIS scale suffix, finite and not negative. M and meg are refused as in the checker.
-   * - inv_pin, tdelay_typ, tdelay_min, tdelay_max
-     - optional, and blank on every row until the differential pairs are built
+   * - inv_pin
+     - optional, on the row of a pair's non-inverting pin the name of its inverting pin, blank on every other row
+   * - tdelay_typ, tdelay_min, tdelay_max
+     - required beside inv_pin and blank without it, the launch delay of the non-inverting pin relative to the inverting pin at each column, of either sign, up to 9 characters, a number with an exponent or one IBIS scale suffix, finite
 
 The lengths are those of [Pin] in IBIS 5.0, so that a table that names its pins after the pads (PAD_12) is refused rather than written. The table must hold a pin of a pad cell, a POWER pin on iovdd and a GND pin on iovss, to which the pads' drivers and clamps return. The first broken rule ends the command with one line that names the table and the row.
+
+A pair is two pins of one Output or 3-state cell, because sg13g2_io has no differential buffer and a pair is two single-ended pads driven by complementary edges. A pin of an Input or I/O model in [Diff Pin] becomes a differential receiver whose vdiff supersedes Vinl and Vinh, and no receiver of sg13g2_io is one. Each refusal below ends the command with one line that names both rows, and exit status 2.
+
+.. list-table::
+   :header-rows: 1
+
+   * - refused
+     - message names
+   * - an inv_pin that is no pin of the table
+     - the row and both pins
+   * - an inv_pin that is the row's own pin
+     - the row and the pin
+   * - a pin that stands in a second pair
+     - both rows of the second pair, the pin and the row of its first pair
+   * - a pair with a POWER, GND or NC pin
+     - both rows, both pins and what each pin is
+   * - a pair of two cells
+     - both rows, both pins and both cells
+   * - a pair on a cell of Model_type Input or I/O
+     - both rows, both pins, the cell and its Model_type
+
+An analog pin is refused before, as a cell that the build has no model for.
 
 Chip Verilog
 ~~~~~~~~~~~~
 
-With ``--verilog CHIP.v --top NAME`` Yosys reads the kit's ``libs.ref/sg13g2_io/verilog/sg13g2_io.v`` under $PDK_ROOT as a library and then the chip, checks the hierarchy below the top module, flattens it and writes it as JSON. Yosys runs with TMPDIR set to /tmp, because its abc pass hangs under a long TMPDIR. A Yosys error refuses the chip with its first ERROR line. Each bit of a top-level port is named by the port and its index. The index counts from the port's offset, and from the far end of the bit list where the port is declared upto. Yosys 0.69 gives ``output [4:1] dout`` the offset 1 and ``output [0:2] tout`` the upto attribute, so the first bit of tout in the JSON list is tout[2]. A one-bit port without an offset is named without an index.
+With ``--verilog CHIP.v --top NAME`` Yosys reads the kit's ``libs.ref/sg13g2_io/verilog/sg13g2_io.v`` under $PDK_ROOT as a library and then the chip, checks the hierarchy below the top module, flattens it and writes it as JSON. Yosys runs with TMPDIR set to /tmp, because its abc pass hangs under a long TMPDIR. A Yosys error refuses the chip with its first ERROR line. Each bit of a top-level port is named by the port and its index. The index counts from the port's offset, and from the far end of the bit list where the port is declared upto. Yosys 0.69 gives ``output [5:1] dout`` the offset 1 and ``output [0:2] tout`` the upto attribute, so the first bit of tout in the JSON list is tout[2]. A one-bit port without an offset is named without an index.
 
 Every instance of a cell whose name starts with sg13g2_IOPad is a pad. The supply pads are recognised by their names, because the kit's Verilog gives them the ports iovdd, iovss, vdd and vss and other copies give them none. Every other pad must be a cell of the kit's cell table, and one that the table does not hold is refused as in the pin table.
 
@@ -877,7 +903,7 @@ File
    * - [Source]
      - the [Source] of the models
    * - [Notes]
-     - that the package values are the pin table's, given by the user and not measured, the buses of [Pin Mapping], the notes of the models and the command line
+     - that the package values are the pin table's, given by the user and not measured, the buses of [Pin Mapping], for a chip with pairs what a pair is and what vdiff and tdelay mean, the notes of the models and the command line
    * - [Component], [Manufacturer]
      - ``--name`` and ``--manufacturer``, each up to 40 characters
    * - [Package]
@@ -886,6 +912,8 @@ File
      - every pin of the table in its order, with its signal, the [Model] of its cell or POWER, GND or NC, and R_pin, L_pin and C_pin as the table writes them
    * - [Pin Mapping]
      - every pin. A pad's pulldown_ref and gnd_clamp_ref are the iovss bus and its pullup_ref and power_clamp_ref the iovdd bus. A POWER pin gives its net under pullup_ref and a GND pin under pulldown_ref, with NC in the other column, so that vdd and vss form buses of their own. An NC pin gives NC twice.
+   * - [Diff Pin]
+     - where the table has pairs, one row for each in the table's order, with the non-inverting pin, inv_pin, vdiff 0 and the three tdelay columns as the table writes them
    * - [Model]
      - one for each cell of the table in the order of its first pin, from the [Model] keyword to the last table, byte for byte as the build's model file holds it or, at a condition, as ``inbisfit model`` writes it
 
@@ -949,10 +977,57 @@ Playback's voltage error is left out, because the overshoot replaces it at the d
 
 The bench component_sample runs ``benches/component.py`` at the typ corner. It writes the sample component in the same way and prints the messages of the project's checker and of the peer reader on the written file, with their counts checker_messages and reader_errors, bound 0, and the counts of pins and models.
 
+Differential pairs
+~~~~~~~~~~~~~~~~~~
+
+``inbisfit/verify/differential.py`` builds and judges the pair decks. The bench diff_CELL runs ``benches/diff.py`` for Out4mA and Out30mA at the typ, min and max corners. ``component.pair_table`` cuts the sample pin table down to its first pair on two pins of CELL and its POWER and GND rows, each as the table writes it, and the bench writes the component of that table into $SIGNOFF_DIR with the command's own function, from the build's models and without a chip. The cut keeps the diff rows apart from the sample's other pads, which include cells that the build does not model yet. The bench reads the pair back with the shared parser, from its [Diff Pin] row and the [Pin] rows of both pins, and plays back the corner's column of CELL's [Model] from the same file. The models take the tdelay of the corner's column and the packages that the file gives, and the kit pads those of the pin table, so that an error in writing or reading [Diff Pin] or [Pin] moves the models alone. A tdelay_min or tdelay_max of NA takes tdelay_typ, as IBIS defines it.
+
+.. list-table::
+   :header-rows: 1
+
+   * - part
+     - network
+   * - drivers
+     - two kit pads of CELL at the corner, or two played-back drivers of the column as in section Playback, with complementary edges from one c2p stimulus. The inverting pad N switches at the stimulus and the non-inverting pad P tdelay later, earlier for a negative tdelay.
+   * - packages
+     - each die pad through R_pin and L_pin of its own pin to that pin, with C_pin from the pin to ground, in the package deck lines of section Package benches, without coupling
+   * - coupled pair
+     - a symmetric lossless pair of 1 ns with an odd-mode impedance of 50 ohm and an even-mode impedance of 60 ohm, as its two modes. Each mode is an LTRA line with r = g = 0. At each end B sources give the even line half the sum and the odd line half the difference of the two node voltages, and F sources draw the sum of the mode currents from P and their difference from N.
+   * - loads
+     - 100 ohm across the far ends (across100), or each far end 50 ohm to Vcc / 2 (midrail50)
+
+Each load has one run for each edge of P, the rising one with N falling and the falling one with N rising. The pair is its modes and not ngspice's CPL element, because CPL diverges on a lossless pair. test_differential drives a pair of 1 ohm a line, which CPL completes, in both forms from two ideal ramps of 0.2 ns behind 30 ohm, P lagging by half the ramp. The differential crossing of the modes lies within 0.05 of its bound of CPL's, the common mode there and both far ends before the edge arrives within 0.3% of the swing, and the modes' far ends 4.5 ns after the edge within 0.01% of the swing of the DC solution, which CPL misses by 28 mV.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - meaning
+     - bound
+   * - crossing_error_ratio
+     - the worst of both loads and edges. The delay runs from the 50% point of the stimulus to P minus N at the far ends through 0 in the sense of P's edge, and the error is the model's delay less the kit's over max(5% of the kit's delay, 2 ps).
+     - 1
+   * - common_mode_error_pct_of_swing
+     - the worst on midrail50 of the common mode (P + N) / 2 at each run's own crossing, the model's less the kit's, in % of the swing of each far end, the magnitude of P minus N of the kit run before the edge
+     - 5
+   * - common_mode_change_error_pct_of_swing
+     - the worst on across100 of the change of the common mode at the crossing from the run's own median level before the earlier edge starts, the model's less the kit's, in % of the swing
+     - reported only
+   * - LOAD_EDGE_crossing_error_ratio, LOAD_EDGE_delay_ns, LOAD_EDGE_common_mode_error_pct_of_swing, LOAD_EDGE_common_mode_change_error_pct_of_swing
+     - each case, with the common mode on midrail50 and its change on across100
+     - reported only
+   * - lag_ps, model_lag_ps
+     - the tdelay of the column from the pin table and from the file
+     - reported only
+
+On the 100 ohm load the common mode is a DC balance of a saturated pullup against a saturated pulldown, so that a small error of the tables moves it by much of the swing, and only its change at the crossing is reported there (design review R109). A far end difference that does not cross 0 within the window or crosses it within the line's delay of the edge's start, a far end waveform that is missing, not finite or of another length than time, a run that ends before its window, a lag beyond 400 ps and a pair that the file lacks or that does not read each end the bench with a message. The lag is bounded by the 0.5 ns that the waveform tables start ahead of the stimulus, less the 0.1 ns edge, so that every edge and its Ku and Kd start after time 0. The window of the pair is set in the cell table at min, 430 print steps for Out4mA and 530 for Out30mA, and test_differential runs both pairs at min with the sample's lag and packages and holds the latest crossing of either run to two thirds of the window after the stimulus. The bench writes a text report per cell and column to ``build/diff/``, which is not committed.
+
+The crossing is checked against a hand calculation. Two linear drivers of 30 ohm, each a pullup and a pulldown table of 30 ohm whose Ku ramps over 0.2 ns with Kd = 1 - Ku, drive the pair through the bench's own deck code, with P 60 ps later or earlier. The odd mode is matched at the far ends of both loads, so P minus N is the drivers' difference through the odd-mode divider one line delay later, and it crosses 0 lag / 2 after the stimulus and 1 ns. The common mode of the drivers there lies Vcc lag / (2 x 0.2 ns) from Vcc / 2, and the even mode carries it through its divider to the far ends, which double it when open and take 2 R / (R + Z) of it into R to Vcc / 2. Every delay must lie within 0.2 ps and every level within 0.1 mV of the hand calculation. test_differential applies three planted faults from ``tests/faults`` to a copy of the package and runs the same calculation there. A doubled lag moves every crossing by 30 ps and a reversed one by 60 ps, and exchanged pins put P minus N past 0 before the edge, so each fails every case. A test of the kit pads' deck reads both c2p edges back, N at the stimulus and P 100 ps later, within 0.01 ps.
+
 Sample
 ~~~~~~
 
-``tests/cases/component/sample_pins.csv`` and ``sample_chip.v`` describe a chip of every pad cell of sg13g2_io in a plastic quad flat package of 32 leads, 8 a side. The chip holds the eleven buffers, five of them more than once, four pads of iovdd and of iovss, three of vdd and of vss, and pin 16 is NC. Its ports dout [4:1], data [5:0], tout [0:2] and mode [0:1] are buses of both bit orders.
+``tests/cases/component/sample_pins.csv`` and ``sample_chip.v`` describe a chip of every pad cell of sg13g2_io in a plastic quad flat package of 32 leads, 8 a side. The chip holds the eleven buffers, six of them more than once, four pads of iovdd and of iovss, three of vdd and of vss, and pin 16 is NC. Its ports dout [5:1], data [5:0], tout [0:2] and mode [0:1] are buses of both bit orders. Pins 1 and 2 are a pair of Out4mA with a tdelay of 0. Pins 6 and 5 are a pair of Out30mA whose non-inverting pin 6 launches ahead of pin 5 by 150 ps at typ, 200 ps at min and 120 ps at max, so that a tdelay read with the wrong sign moves its crossing by more than its bound at each column.
 
 The package values of the sample are an example, written for it and measured nowhere. They are chosen around the values with which the README shows the format of the pin table (0.25, 3.1n and 0.6p), and each grows linearly from the middle of a side to its corners, as the lead and the bond wire lengthen there. They are of the order that the rule of thumb of about 1 nH and 0.2 pF for each millimetre of bond wire and lead gives for paths of 2.5 to 3.7 mm, which suit a small quad flat package. The e-learning pages EMC for ICs give that rule in their section Models for EMC Simulation.
 
@@ -985,7 +1060,7 @@ A user's table replaces them with the package engineer's values. The corner pins
 Sign-off
 --------
 
-``signoff/sg13g2_io.toml`` includes the locked limits, names the verbatim netlist copy ``build/netlist/sg13g2_io.spi`` and holds three command benches for each of the six cells and two more for each of the five drivers, the three package benches, the component bench, the project's own rows and the planted faults. The bench model_CELL runs ``benches/model.py``, the bench playback_CELL runs ``benches/playback.py``, the bench heldout_CELL runs ``benches/heldout.py``, the bench kit_CELL runs ``benches/kit.py`` and the bench path_CELL runs ``benches/path.py``, each with the cell's name. Sections Playback, Surrogate, Kit tables and Timed paths give the figures of the last four. The heldout benches run at the nine held-out corners and the others at the typ, min and max corners. Each bench includes $SIGNOFF_HEADER and $SIGNOFF_NETLIST in its decks, with the diode copy ahead of them, and uses an empty cache under $SIGNOFF_DIR.
+``signoff/sg13g2_io.toml`` includes the locked limits, names the verbatim netlist copy ``build/netlist/sg13g2_io.spi`` and holds three command benches for each of the six cells and two more for each of the five drivers, the three package benches, the two diff benches, the component bench, the project's own rows and the planted faults. The bench model_CELL runs ``benches/model.py``, the bench playback_CELL runs ``benches/playback.py``, the bench heldout_CELL runs ``benches/heldout.py``, the bench kit_CELL runs ``benches/kit.py`` and the bench path_CELL runs ``benches/path.py``, each with the cell's name. Sections Playback, Surrogate, Kit tables and Timed paths give the figures of the last four. The heldout benches run at the nine held-out corners and the others at the typ, min and max corners. Each bench includes $SIGNOFF_HEADER and $SIGNOFF_NETLIST in its decks, with the diode copy ahead of them, and uses an empty cache under $SIGNOFF_DIR.
 
 .. list-table::
    :header-rows: 1
@@ -1054,8 +1129,12 @@ Each planted fault is a [[fault]] entry of ``signoff/sg13g2_io.toml``. For a cod
      - none, the build step below
      - out16ma_playback_time
      - 3.38
+   * - tdelay_sign
+     - the component writer gives each tdelay of [Diff Pin] the opposite sign
+     - out30ma_diff_time
+     - 1.58
 
-The figures are from the same run of .ci/run as the results below. Each row fails at all three corners.
+The figures are from the same run of .ci/run as the results below, and that of tdelay_sign from the sign-off run of commit ea2dc61 that the accuracy manual gives in its section Differential pairs. Each row fails at all three corners. The entry tdelay_sign has no build step, because the diff bench writes its component afresh in the copy.
 
 The build's own check refuses all four patched files too, so a user never gets such a file without messages.
 

@@ -29,7 +29,7 @@ The first command writes one file for each cell in build/models/, such as sg13g2
 | inbisfit/simulate/ | libngspice, the pool and its run cache, the measurement of a cell at its conditions, and the deck templates |
 | inbisfit/ibis/ | the tables, their extraction from the runs, and the writer, parser, reader and checker of IBIS files |
 | inbisfit/surrogate/ | the representation of a column, the fits over supply and temperature, and the held-out figures and summary |
-| inbisfit/verify/ | playback, the timed paths, the package benches, the comparison with the kit's documents, and the shared figure rules |
+| inbisfit/verify/ | playback, the timed paths, the package benches, the differential pairs, the comparison with the kit's documents, and the shared figure rules |
 | inbisfit/reference/ | the readers of the kit's Liberty files and drive strength document |
 | inbisfit/studies/ | the cost, diode and model studies |
 | benches/ | the sign-off's command benches, thin scripts over inbisfit/verify |
