@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-This table records each finding on the plan, the fix and what covers it. The findings R1 to R10 come from the review of the first plan. S1 to S3 are the cases of the second review of the plan, each run here as the shortest simulation that shows it. F1 to F5 come from the review of the changed plan, which took the fix of S1 into the design. R11 to R16 come from the review of the plan after the first landing, and R17 from the review after the six cells. R18 to R21 come from the diode study and from one fresh reviewer's reading of the plan that it changed. R22 to R30 come from building playback and from one fresh reviewer's reading of its changed plan. R31 to R33 come from the review after playback, which timed the build, tried the command line as a new user would and ran the kit pad against the kit's Liberty. R34 to R37 come from building the surrogate, R38 to R54 from one fresh reviewer's reading of its changed plan, and R55 from timing its build in .ci/run. R56 to R60 come from building the model command. R61 to R70 come from the review after the surrogate, which timed the build and its transients, R71 to R73 from setting the windows and timing the build, and R74 to R84 from one fresh reviewer's reading of the changed plan. R85 to R89 come from building the comparison with the kit's tables, and R90 to R93 from one fresh reviewer's reading of that change. R94 to R102 come from one fresh reviewer's reading of the timed paths. R103 to R107 come from building and timing the project again after the kit and path benches, and R108 to R117 from one fresh reviewer's reading of the plan for the next release.
+This table records each finding on the plan, the fix and what covers it. The findings R1 to R10 come from the review of the first plan. S1 to S3 are the cases of the second review of the plan, each run here as the shortest simulation that shows it. F1 to F5 come from the review of the changed plan, which took the fix of S1 into the design. R11 to R16 come from the review of the plan after the first landing, and R17 from the review after the six cells. R18 to R21 come from the diode study and from one fresh reviewer's reading of the plan that it changed. R22 to R30 come from building playback and from one fresh reviewer's reading of its changed plan. R31 to R33 come from the review after playback, which timed the build, tried the command line as a new user would and ran the kit pad against the kit's Liberty. R34 to R37 come from building the surrogate, R38 to R54 from one fresh reviewer's reading of its changed plan, and R55 from timing its build in .ci/run. R56 to R60 come from building the model command. R61 to R70 come from the review after the surrogate, which timed the build and its transients, R71 to R73 from setting the windows and timing the build, and R74 to R84 from one fresh reviewer's reading of the changed plan. R85 to R89 come from building the comparison with the kit's tables, and R90 to R93 from one fresh reviewer's reading of that change. R94 to R102 come from one fresh reviewer's reading of the timed paths. R103 to R107 come from building and timing the project again after the kit and path benches, and R108 to R117 from one fresh reviewer's reading of the plan for the next release. R118 to R122 were found while the differential pairs and their benches were built.
 
 A finding is covered when its test or run exists and passes. An open finding names the part whose build covers it and stands on ``signoff/pending`` until then.
 
@@ -749,7 +749,7 @@ R94 to R102 come from one fresh reviewer, who read the path bench with its requi
 Review after the kit and path benches
 -------------------------------------
 
-R103 to R107 come from building the project again from clean clones at d408b9e with an empty HOME and timing it, and R108 to R117 from one fresh reviewer's reading of the plan for the next release, with the five other buffers, the component with its package and pairs, the budgets and the layout. The open findings name the part whose build covers them.
+R103 to R107 come from building the project again from clean clones at d408b9e with an empty HOME and timing it, and R108 to R117 from one fresh reviewer's reading of the plan for the next release, with the five other buffers, the component with its package and pairs, the budgets and the layout. R106 and R108 to R114 are fixed with the component and the differential pairs. R116 stays open and names the part whose build covers it.
 
 .. list-table::
    :header-rows: 1
@@ -776,50 +776,51 @@ R103 to R107 come from building the project again from clean clones at d408b9e w
      - The stage folders of the architecture's section Layout.
      - A build and a sign-off at ab34ab2 in the folder of a build at d408b9e, which took all 1896 runs from the cache. Every deck of the 69 build jobs and of the 708 sign-off jobs was equal byte for byte to those of d408b9e, the six models equal apart from [Date], and values.csv equal in every row that both runs hold.
    * - R106
-     - Every written model has [Package] at zero and there is no file for a chip. An integrator who gets a pad ring receives no per-pin package, no [Pin Mapping] between the 3.3 V and 1.2 V rails, and no pairs.
+     - Every written model had [Package] at zero and there was no file for a chip, so an integrator who got a pad ring received no package of each pin and no [Pin Mapping] between the 3.3 V and 1.2 V rails.
      - high
-     - The architecture's section Component.
-     - Open until the component and the differential pairs are built. Their rows stand on signoff/pending.
+     - ``inbisfit component`` writes the pad ring as one component with [Package], R_pin, L_pin and C_pin on every row of [Pin], [Pin Mapping] of the iovdd, iovss, vdd and vss buses, and the models of its cells.
+     - test_component (test_ring_component_passes_both_readers_with_every_model_as_the_build_wrote_it, test_mapping_ties_pads_to_the_io_rails_and_supplies_to_their_nets and the checker's pin, package and pin_mapping tests), the rows component_checker and component_reader.
    * - R107
      - The README said that the timed paths stand on the pending list, and they are built.
      - low
      - The sentence names what is not built yet.
      - Reading the README.
    * - R108
-     - The package bench could not see the package. A linear 30 ohm source behind R_pin 0.25 ohm, L_pin 3.1 nH and C_pin 0.6 pF into the 40 ohm line crosses 55 ps later than without it, against a bound of about 120 ps for Out30mA, and moving C_pin to the die side moves the crossing by 0.3 ps. Both decks took the package from the pin table through the same code, so a wrong order or a value written under the wrong heading cancels.
+     - The package bench could not see the package. A linear 30 ohm source behind R_pin 0.25, L_pin 3.1n and C_pin 0.6p into the 40 ohm line crossed 55 ps later than without it, against a bound of about 120 ps for Out30mA, and C_pin on the die side moved the crossing by 0.3 ps. Both decks took the package from the pin table through the same code.
      - serious
-     - Both decks read the values back from the written file, the die-pad overshoot is reported, and a hand calculation of an open pin's ringing through the project's package deck code proves the order and the values.
-     - Open until the package benches are built.
+     - Both decks read the values back from the written component. The bench reports the die pad's first overshoot and proves the order and values of the package by the ringing of an open pin, period and first peak, against a hand calculation from the pin table, through the package deck code.
+     - test_package (test_ringing_of_the_written_package_meets_the_hand_calculation, and test_each_planted_package_fault_fails_the_hand_calculation with C_pin on the die side, L_pin and C_pin exchanged in the writer, and L_pin, C_pin or R_pin doubled, each a patch applied to a copy), the package rows.
    * - R109
-     - On 100 ohm across the far ends of a pair the common mode is a DC balance of a saturated pullup against a saturated pulldown. With the Out4mA model at min, 1% of the pulldown table moves it by 23 mV, 11% of the 0.206 V swing, so a 5% bound would hold the tables to about 9 uA where the model rows allow 400 uA.
+     - On 100 ohm across the far ends of a pair the common mode is a DC balance of a saturated pullup against a saturated pulldown. With the committed Out4mA model at min, 1% of the pulldown table moves it by 23 mV, 11% of the 0.206 V swing, so a 5% row would hold the tables to about 9 uA where the model rows allow 400 uA.
      - serious
-     - The common mode is gated on the load of 50 ohm to Vcc / 2 only. On the 100 ohm load it is reported as its change at the crossing.
-     - Open until the differential pairs are built.
+     - The common mode is gated on the load of 50 ohm to Vcc / 2 only. On the 100 ohm load the bench reports its change at the crossing from the run's own level before the edge.
+     - test_differential (test_common_mode_error_on_each_side_of_the_bound, test_common_mode_change_is_taken_from_each_run_s_own_level and test_worst_takes_each_figure_from_the_cases_that_it_judges_in_both_orders), the rows out4ma_diff_common_mode and out30ma_diff_common_mode.
    * - R110
      - The plan wrote tdelay as the inverting pin's lag. The usage rules of [Diff Pin] define it as the launch delay of the non-inverting pin relative to the inverting pin, so a core that launches N 50 ps after P would be simulated with P 50 ps after N.
      - serious
-     - The pin table's tdelay columns take the IBIS sense and are written as given.
-     - Open until the differential pairs are built.
+     - The tdelay columns of the pin table are the IBIS ones, written as given. The kit pads launch P tdelay after N. The sample's Out30mA pair has a tdelay of its own, which the models take from the written file and the kit pads from the pin table.
+     - test_differential (test_kit_pads_launch_the_non_inverting_pad_lag_later, test_written_pair_is_the_pair_of_the_model_with_its_delays_and_packages), the row out30ma_diff_time and its planted fault tdelay_sign.
    * - R111
      - A pin of an Input or I/O model in [Diff Pin] becomes a differential receiver whose vdiff supersedes Vinl and Vinh. Two InOut30mA pins receiving complementary 1 ns edges would switch where P meets N, while each pad switches where P passes 0.59 V, 18% into a rising edge and 82% into a falling one, 0.32 ns off.
      - serious
-     - Pairs only on two pins of one Output or 3-state cell with vdiff 0 V. Any other pair is refused with exit status 2, naming both rows.
-     - Open until the differential pairs are built.
+     - A pair is refused unless both pins are of one Output or 3-state cell, and vdiff is 0. The table reader refuses a pair on an In, InOut or analog pin, on unlike cells, with a pin missing or with a pin in two pairs with one line that names both rows and exit status 2, and the checker holds the same rule on [Diff Pin].
+     - test_component (test_bad_pair_is_refused_naming_its_rows, test_command_with_a_bad_table_prints_one_line_exits_two_and_writes_nothing, test_checker_diff_pin_rules and test_checker_refuses_a_pair_of_a_receiver_a_supply_or_unlike_models).
    * - R112
      - The In pad's package bench had no load of its own, because a receiver has no far end.
      - minor
-     - The package lies between the end of the driven 50 ohm line and the die pad, with C_pin at the line end, and the bench judges the die pad.
-     - Open until the package benches are built.
+     - The package lies between the end of the 50 ohm line, driven through 50 ohm, and the die pad, with C_pin at the line end, and the crossing is judged at the die pad.
+     - test_package (test_driver_load_starts_at_the_pin_and_the_input_load_ends_there), in_package_time.
    * - R113
-     - A pin table that names its pins after the pads, such as PAD_12, was written and passed both readers, although IBIS 5.0 allows 5 characters for a pin name and 9 for each package value. The peer reader skips [Pin Mapping] and [Diff Pin].
+     - A pin table that named its pins after the pads (PAD_12) was written and passed both readers, although IBIS 5.0 allows 5 characters for a pin name and 9 for each package value. The peer reader skips [Pin Mapping] and [Diff Pin].
      - minor
-     - The limits are in the table reader and the checker, and the manuals say that only the project's checker reads those sections.
-     - Open until the component is built.
+     - The table reader and the checker hold each field to its IBIS 5.0 length. The README and the method manual say that only the project's checker reads [Pin Mapping] and [Diff Pin].
+     - test_component (test_field_just_past_its_length_is_refused, test_command_with_a_bad_table_prints_one_line_exits_two_and_writes_nothing, test_checker_pin_rules_with_a_case_just_past_each_limit and test_checker_bus_label_just_past_fifteen_characters).
    * - R114
-     - Yosys gives ``inout [4:1] gpio`` the offset 1 and ``inout [0:1] rev`` the upto attribute, so names built from a bit's position in the JSON list call the pads gpio[0] and rev[1], and a rule of one pin a port refuses every bus with two pads. The kit's Verilog under $PDK_ROOT gives the supply pads ports, and other copies give them none.
+     - Yosys 0.69 gives ``inout [4:1] gpio`` the offset 1 and ``inout [0:1] rev`` the upto attribute, so names built from a bit's position in the JSON list call the pads gpio[0] and rev[1], and a rule of one pin a port refuses every bus with two pads. The kit's Verilog gives the supply pads ports, other copies none.
      - minor
-     - Checks are keyed on port bits named with their offset and upto, and supply pads are recognised by cell name.
-     - Open until the component is built.
+     - Every check is keyed on port bits, named with the port's offset and upto. The supply pads are recognised by their cell names.
+     - test_component (test_port_bits_are_named_by_offset_and_upto, test_ring_chip_gives_each_pad_its_port_bit and test_sample_table_matches_its_chip).
+
    * - R115
      - The plan's fallback of a CI sample of cells would fail the locked rows of every cell left out, because no accuracy row may stand on the list once its bench exists.
      - minor
@@ -835,3 +836,43 @@ R103 to R107 come from building the project again from clean clones at d408b9e w
      - minor
      - The window's ends lie on whole millivolts of the full sweep's grid.
      - test_thresholds (test_windows_end_on_the_full_sweeps_grids and test_windowed_transfer_off_the_millivolt_grid).
+
+Review of the differential pairs
+--------------------------------
+
+R118 to R122 were found while the differential pairs and their benches were built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 27 25
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - R118
+     - A bench whose kit pads and models both took the lag and the packages from the written file would pass a writer that reverses the sign of tdelay, as both decks taking the package from one source did in R108.
+     - serious
+     - The models take the lag and the packages from the written file and the kit pads from the pin table.
+     - The planted fault tdelay_sign, which reverses the sign in the writer and must fail out30ma_diff_time.
+   * - R119
+     - A sign error of tdelay moves the differential crossing by the lag, so a pair with a tdelay of 0, or one shorter than its bound, would not show it. Out30mA's bound is 89 to 156 ps over the three columns.
+     - serious
+     - The sample's Out30mA pair launches its non-inverting pin 150, 200 and 120 ps ahead at typ, min and max, and its Out4mA pair has a tdelay of 0.
+     - test_component (test_sample_pairs_are_two_out4ma_pins_and_two_out30ma_pins_with_a_tdelay_of_their_own), the planted fault tdelay_sign.
+   * - R120
+     - The sample component can't be written, because the sample holds five cells that the cell table lacks. A diff bench that wrote the whole sample would fail for pads that it does not judge.
+     - serious
+     - The diff bench cuts the sample pin table down to the pair of its cell and the POWER and GND rows, as the table writes them, and writes that component.
+     - test_component (test_pair_table_keeps_the_pair_of_the_cell_and_the_supply_rows_as_written, test_pair_table_without_a_pair_of_the_cell_fails), the diff rows.
+   * - R121
+     - The package deck lines name their elements rpin, lpin and cpin and their inner node package, so two packages in one deck would share names and nodes.
+     - minor
+     - The pair takes the package deck lines of each pin with the suffix p or n on every element name and the inner node, so that the planted package faults still reach the pair decks.
+     - test_differential (test_packaged_pair_puts_each_pin_s_package_between_its_die_pad_and_its_line_end).
+   * - R122
+     - The hand calculation showed a doubled or reversed lag and exchanged pins only as arguments that the test passed, so a fault in the pair's deck code itself was not shown to fail it.
+     - minor
+     - The three faults are patches in tests/faults, each applied to a copy of the package, where the same hand calculation runs.
+     - test_differential (test_each_planted_pair_fault_fails_the_hand_calculation).

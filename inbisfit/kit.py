@@ -11,6 +11,7 @@ IOVDD_RANGE = (3.0, 3.6)
 TEMPERATURE_RANGE = (-40.0, 125.0)
 PROCESSES = ("tt", "ss", "ff")
 SWEEP_MARGIN = 1.2
+PAD_SUBCIRCUIT = re.compile(r"(?im)^\.subckt\s+(sg13g2_IOPad\w+)")
 DIODE_TRANSIT_TIME = re.compile(r"(?im)^(\.model\s+(darea|dperim)\s+d\s*\(.*?\btt\s*=\s*)([0-9.eE+-]+)")
 
 
@@ -30,6 +31,7 @@ class Cell:
     capture_maximum_step: float | None = None
     load_steps: int | None = None
     path_steps: int | None = None
+    pair_steps: int | None = None
     notes: tuple[str, ...] = ()
 
     @property
@@ -60,17 +62,19 @@ ANALOG_NOTES = (
 # because its swing into the fixtures is 0.3 V at max and a 10 ps step puts the foot of its edges 0.18% of that off.
 # The capacitive loads of the kit bench hold the pad's threshold crossing into the largest load of the kit's Liberty
 # table at min, with half of that again as a margin. The path into the In pad holds the latest of the far ends'
-# threshold crossings and the In pad's p2c crossing in either path at min, with half of that again as a margin.
+# threshold crossings and the In pad's p2c crossing in either path at min, with half of that again as a margin. The
+# coupled pair holds the latest far-end differential crossing of either pair at min, with half of that again.
 # The analog pad's playback load, the line driven through 50 ohm into its open end, stops moving 3.19 ns after the
 # start of the tables at min, and its window holds that with half of that again as a margin.
 CELLS = {
     cell.name: cell
     for cell in (
-        Cell("sg13g2_IOPadOut4mA", "Output", False, True, 500, 10000, "sg13g2_IOPadTriOut4mA", 5e-12, 1400, 8400),
+        Cell("sg13g2_IOPadOut4mA", "Output", False, True, 500, 10000, "sg13g2_IOPadTriOut4mA", 5e-12, 1400, 8400,
+             430),
         Cell("sg13g2_IOPadOut16mA", "Output", False, True, 700, 2000, "sg13g2_IOPadTriOut16mA", load_steps=800,
              path_steps=2700),
         Cell("sg13g2_IOPadOut30mA", "Output", False, True, 1000, 2000, "sg13g2_IOPadTriOut30mA", load_steps=1000,
-             path_steps=1700),
+             path_steps=1700, pair_steps=530),
         Cell("sg13g2_IOPadTriOut16mA", "3-state", True, True, 700, 2000, load_steps=700, path_steps=2700),
         Cell("sg13g2_IOPadInOut30mA", "I/O", True, True, 1000, 2000, load_steps=700, path_steps=1700),
         Cell("sg13g2_IOPadIn", "Input", False, False, None, 2000),
@@ -84,6 +88,14 @@ REFERENCE_CELLS = {
         Cell("sg13g2_IOPadTriOut4mA", "3-state", True, True, 500, 10000, None, 5e-12),
         Cell("sg13g2_IOPadTriOut30mA", "3-state", True, True, 1000, 2000),
     )
+}
+
+# The supply pads carry no buffer. Each is a POWER or GND pin of a component on the net that it names.
+SUPPLY_PADS = {
+    "sg13g2_IOPadIOVdd": ("iovdd", "POWER"),
+    "sg13g2_IOPadIOVss": ("iovss", "GND"),
+    "sg13g2_IOPadVdd": ("vdd", "POWER"),
+    "sg13g2_IOPadVss": ("vss", "GND"),
 }
 
 COLUMN_CONDITIONS = {
@@ -152,6 +164,7 @@ class Kit:
         self.netlist = self.root / "libs.ref/sg13g2_io/spice/sg13g2_io.spi"
         self.document = self.root / "libs.ref/sg13g2_io/doc/DriveStrengthSim.html"
         self.liberty = self.root / "libs.ref/sg13g2_io/lib"
+        self.verilog = self.root / "libs.ref/sg13g2_io/verilog/sg13g2_io.v"
         for path in (self.models / "diodes.lib", self.models / "cornerMOShv.lib", self.spiceinit, self.netlist):
             if not path.is_file():
                 raise KitError(f"the kit file {path} is missing")
@@ -164,6 +177,10 @@ class Kit:
             raise KitError(f"the release of {self.root} could not be read from its CHANGELOG.md")
         digest = hashlib.sha256(self.netlist.read_bytes()).hexdigest()[:12]
         return f"{KIT} {match.group(1).strip()}, sg13g2_io.spi sha256 {digest}"
+
+    def pad_cells(self):
+        """The names of the pad cells that the kit's netlist defines, supply pads included."""
+        return sorted(set(PAD_SUBCIRCUIT.findall(self.netlist.read_text())))
 
     def osdi_files(self):
         files = []
