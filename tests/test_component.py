@@ -583,8 +583,9 @@ def refused_command(capsys, build, pins, *options, verilog=RING / "ring_chip.v")
      "lines 12 and 11: the pair of C3 and C2 is on sg13g2_IOPadIn, whose Model_type is Input"),
     (edited("C3,nc,NC,0.1,1.5n,0.3p,,,,", "C3,nc,sg13g2_IOPadInOut30mA,0.1,1.5n,0.3p,C1,0,0,0"),
      "lines 12 and 10: the pair of C3 and C1 is on sg13g2_IOPadInOut30mA, whose Model_type is I/O"),
-    (edited("C3,nc,NC,0.1,1.5n,0.3p,,,,", "C3,nc,sg13g2_IOPadAnalog,0.1,1.5n,0.3p,C2,0,0,0"),
-     "line 12: sg13g2_IOPadAnalog is a cell that the build has no model for"),
+    (lambda text: edited("C3,nc,NC,0.1,1.5n,0.3p,,,,", "C3,nc,sg13g2_IOPadAnalog,0.1,1.5n,0.3p,C2,0,0,0")(
+        edited("C2,din,sg13g2_IOPadIn,", "C2,din,sg13g2_IOPadAnalog,")(text)),
+     "lines 12 and 11: the pair of C3 and C2 is on sg13g2_IOPadAnalog, whose Model_type is Terminator"),
     (lambda text: edited("C3,nc,NC,0.1,1.5n,0.3p,,,,", "C3,nc,sg13g2_IOPadOut4mA,0.1,1.5n,0.3p,A1,0,0,0")(
         edited("0.72p,,,,", "0.72p,C3,0,0,0")(text)),
      "lines 12 and 2: the pin C3 of the pair of C3 and A1 is in the pair of A1 and C3 on line 2 too"),
