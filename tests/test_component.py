@@ -671,6 +671,12 @@ def mapping_messages(text):
     return [message.text for message in check.check_text(text, "ring_chip.ibs") if message.rule == "pin_mapping"]
 
 
+def test_peer_reader_skips_pin_mapping_so_only_the_checker_sees_a_garbled_row(ring_text):
+    garbled = remapped(ring_text, "A1", "A1", "iovss", "no", "such", "buses", "here")
+    assert check.peer_messages(garbled) == []
+    assert mapping_messages(garbled)
+
+
 def test_remapped_row_as_written_passes(ring_text):
     assert mapping_messages(remapped(ring_text, "A1", "A1", "iovss", "iovdd", "iovss", "iovdd")) == []
 
