@@ -7,7 +7,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 
-from component import arguments, folder, sample  # noqa: E402
+from component import MANUFACTURER, arguments, folder  # noqa: E402
 from inbisfit import component as components, kit as kits  # noqa: E402
 from inbisfit.simulate.runner import Pool, SimulationError  # noqa: E402
 from inbisfit.verify import package, playback  # noqa: E402
@@ -22,15 +22,20 @@ def main():
     condition = corner(BENCH)
     column = os.environ["SIGNOFF_CORNER"]
     place = folder(BENCH)
-    path = sample(place, options, BENCH)
+    # Write the component of the largest package and the cell alone, so that the sample's other cells need no model.
+    try:
+        table = components.package_table(options.pins, cell, place / f"{cell.short}_package_pins.csv")
+        path, _ = components.write_component(table, f"{cell.short}_package", MANUFACTURER, ROOT / "build", place)
+    except (components.ComponentError, kits.KitError) as error:
+        raise SystemExit(f"{BENCH}: {error}") from None
     text = path.read_text(encoding="ascii", errors="replace")
     try:
         pin, written = package.largest(text)
     except package.PackageError as error:
         raise SystemExit(f"{BENCH}: {path.name}: {error}") from None
-    rows = {row.pin: row for row in components.read_pins(options.pins)}
+    rows = {row.pin: row for row in components.read_pins(table)}
     if pin.name not in rows:
-        raise SystemExit(f"{BENCH}: the pin {pin.name} of {path.name} is not in {options.pins}")
+        raise SystemExit(f"{BENCH}: the pin {pin.name} of {path.name} is not in {table}")
     expected = package.Package(*rows[pin.name].values)
     model = column_model(path, text, column, condition, BENCH, cell.name.lower())
     pool = Pool(kits.Kit(), place / "run", jobs=1, cache=place / "cache")

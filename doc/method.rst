@@ -894,7 +894,7 @@ A note that every model carries stands once, and a note of some models stands af
 Package benches
 ~~~~~~~~~~~~~~~
 
-The bench package_CELL runs ``benches/package.py`` for Out4mA, Out30mA and In at the typ, min and max corners. It writes the sample component of the pin table and chip in ``tests/cases/component`` into $SIGNOFF_DIR with the command's own function, from the build's models. It reads the file back with the shared parser and takes the pin with the largest L_pin, the first in [Pin] order of equal ones, with R_pin, L_pin and C_pin as the file holds them. It plays back the corner's column of CELL's [Model] from the same file, as in section Playback, and the kit pad at the corner, both behind that package.
+The bench package_CELL runs ``benches/package.py`` for Out4mA, Out30mA and In at the typ, min and max corners. It cuts the sample pin table in ``tests/cases/component`` down to the row with the largest L_pin, the first of equals, the first row of CELL and every POWER and GND row, as the table writes them, and writes the component of that table into $SIGNOFF_DIR with the command's own function, from the build's models. The sample's other rows are not read, so a cell that the bench does not judge needs no model. It reads the file back with the shared parser and takes the pin with the largest L_pin, the first in [Pin] order of equal ones, with R_pin, L_pin and C_pin as the file holds them. It plays back the corner's column of CELL's [Model] from the same file, as in section Playback, and the kit pad at the corner, both behind that package.
 
 IBIS defines the lumped package as R_pin and L_pin in series from the die pad to the pin, and C_pin from the pin to ground. ``inbisfit/verify/package.py`` writes it as the elements rpin and lpin from the die pad through an inner node to the pin, and cpin from the pin to ground. An element of 0 is a short or, for C_pin, left out. Every deck of the project that holds a package takes these lines.
 

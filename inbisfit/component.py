@@ -316,6 +316,53 @@ def package(rows):
     return found
 
 
+def package_table(path, cell, target):
+    """Write to target the pin table path cut down to the row with the largest L_pin, the first of equals, the
+    first row of cell and every POWER and GND row, as the table writes them, and give target. The other rows are
+    not read, so their cells need no model."""
+    path = Path(path)
+    try:
+        lines = path.read_bytes().decode("ascii").splitlines()
+    except FileNotFoundError:
+        raise ComponentError(f"{path}: no such pin table") from None
+    except (OSError, UnicodeDecodeError) as error:
+        raise ComponentError(f"{path}: the pin table can't be read: {error}") from None
+    rows = [(number, line, fields) for number, (line, fields) in enumerate(zip(lines, csv.reader(lines)), 1)
+            if any(field.strip() for field in fields)]
+    if not rows:
+        raise ComponentError(f"{path}: the pin table is empty")
+    (_, header, names), *rows = rows
+    columns = {name.strip().lower(): index for index, name in enumerate(names)}
+    missing = [name for name in ("pin", "cell", "L_pin") if name.lower() not in columns]
+    if missing:
+        raise ComponentError(f"{path}: the pin table has no column {', '.join(missing)}")
+
+    def field(fields, name):
+        index = columns[name.lower()]
+        return fields[index].strip() if index < len(fields) else ""
+
+    def of_cell(fields):
+        try:
+            return kits.cell(field(fields, "cell")) is cell
+        except kits.KitError:
+            return False
+
+    largest, inductance = None, -math.inf
+    for number, line, fields in rows:
+        value = number_value(field(fields, "L_pin"))
+        if value is None or not math.isfinite(value):
+            raise ComponentError(f"{path} line {number}: L_pin {field(fields, 'L_pin')!r} is no finite number")
+        if value > inductance:
+            largest, inductance = number, value
+    first = next((number for number, line, fields in rows if of_cell(fields)), None)
+    if first is None:
+        raise ComponentError(f"{path}: the pin table has no pin of {cell.name}")
+    kept = [line for number, line, fields in rows
+            if number in (largest, first) or field(fields, "cell").upper() in SUPPLY_NETS.values()]
+    Path(target).write_text("\n".join([header, *kept]) + "\n", encoding="ascii")
+    return Path(target)
+
+
 def mapping(rows):
     """The [Pin Mapping] buses of each pin: the pads' to iovss and iovdd, each supply pin's to its own net."""
     found = []

@@ -720,3 +720,47 @@ def test_model_parts_read_back_what_the_writer_wrote():
     assert section[:2] == ["", "[Model]         sg13g2_iopadin"] and section[-1].strip()
     with pytest.raises(read.ReadError, match="the file has 0 models, not one"):
         read.model_parts("[IBIS Ver] 5.0\n[End]\n")
+
+
+@pytest.mark.parametrize("cell, pins", [("out4ma", ["1"]), ("out30ma", ["1", "5"]), ("in", ["1", "25"])])
+def test_package_table_keeps_the_largest_package_the_first_pin_of_the_cell_and_the_supply_rows(tmp_path, cell, pins):
+    lines = (RING / "sample_pins.csv").read_text().splitlines()
+    path = component.package_table(RING / "sample_pins.csv", kits.cell(cell), tmp_path / "cut.csv")
+    kept = path.read_text().splitlines()
+    supplies = [line for line in lines[1:] if line.split(",")[2] in ("POWER", "GND")]
+    assert kept == [lines[0], *(line for line in lines[1:] if line.split(",")[0] in pins or line in supplies)]
+    assert len(supplies) == 14
+    rows = component.read_pins(path)
+    assert {row.cell.name for row in rows if row.signal_pin} == {kits.cell("out4ma").name, kits.cell(cell).name}
+
+
+@pytest.mark.parametrize("order", [(0, 1, 2), (2, 1, 0), (1, 2, 0)])
+def test_package_table_takes_the_largest_l_pin_in_any_order_and_the_first_of_equals(tmp_path, order):
+    pads = ["P1,a,out4ma,0.1,3.7n,0.3p,,,,", "P2,b,in,0.4,3.8n,0.9p,,,,", "P3,c,out30ma,0.2,3.8n,0.6p,,,,"]
+    path = table(tmp_path, *(pads[index] for index in order))
+    kept = component.package_table(path, kits.cell("out4ma"), tmp_path / "cut.csv").read_text().splitlines()
+    largest = next(pads[index] for index in order if index > 0)
+    assert kept[1:] == [line for line in path.read_text().splitlines()[1:] if line in (pads[0], largest, *SUPPLIES)]
+
+
+@pytest.mark.parametrize("rows, cell, message", [
+    (["P1,a,out4ma,0.1,3.7n,0.3p,,,,"], "in", "the pin table has no pin of sg13g2_IOPadIn"),
+    (["P1,a,out4ma,0.1,3.7x,0.3p,,,,"], "out4ma", "line 2: L_pin '3.7x' is no finite number"),
+    (["P1,a,out4ma,0.1,1e999,0.3p,,,,"], "out4ma", "line 2: L_pin '1e999' is no finite number"),
+    (["P1,a,out4ma,0.1,,0.3p,,,,"], "out4ma", "line 2: L_pin '' is no finite number"),
+])
+def test_package_table_without_the_cell_or_with_a_garbled_l_pin_fails(tmp_path, rows, cell, message):
+    with pytest.raises(component.ComponentError, match=re.escape(message)):
+        component.package_table(table(tmp_path, *rows), kits.cell(cell), tmp_path / "cut.csv")
+    assert not (tmp_path / "cut.csv").exists()
+
+
+def test_package_table_without_its_file_or_column_fails(tmp_path):
+    with pytest.raises(component.ComponentError, match="no such pin table"):
+        component.package_table(tmp_path / "none.csv", kits.cell("out4ma"), tmp_path / "cut.csv")
+    path = table(tmp_path, "P1,a,out4ma,0.1,3.7n,0.3p,,,,", header=HEADER.replace("L_pin", "Lpin"))
+    with pytest.raises(component.ComponentError, match="the pin table has no column L_pin"):
+        component.package_table(path, kits.cell("out4ma"), tmp_path / "cut.csv")
+    (tmp_path / "empty.csv").write_text("\n")
+    with pytest.raises(component.ComponentError, match="the pin table is empty"):
+        component.package_table(tmp_path / "empty.csv", kits.cell("out4ma"), tmp_path / "cut.csv")

@@ -102,7 +102,7 @@ The peer reader is the IBIS parser of pyibis-ami. The package named pybis on the
 
 ## Sign-off
 
-`signoff run signoff/sg13g2_io.toml` judges what the build wrote. Its command benches simulate the kit netlist again at each corner and compare the written model with the direct runs, as DC sweeps and as the played-back model against the kit pad in 40 and 65 ohm terminated lines and an open 50 ohm line. The playback benches write a text report and a PNG histogram of the voltage error for each cell and column to build/playback/. The path benches time each driver through a 50 ohm, 2 ns line into the In pad, the played-back models against the kit's pads, from the c2p stimulus to the In pad's threshold, and write a report for each cell and column to build/path/. The package benches play Out4mA, Out30mA and In back behind the largest package of the sample pin table, read back from the sample component that they write, and write a report to build/package/. The bench component_sample writes the sample component and counts the messages of the checker and the peer reader. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands on signoff/pending, the list of rows, cells, tables and faults that are not met yet. A row keyed sg13g2_io:spec:ROW is a row of the specification. A row keyed inbisfit:KIND:NAME is an item with no row of its own, such as a cell, a study or a stretch figure, which signoff leaves to the project.
+`signoff run signoff/sg13g2_io.toml` judges what the build wrote. Its command benches simulate the kit netlist again at each corner and compare the written model with the direct runs, as DC sweeps and as the played-back model against the kit pad in 40 and 65 ohm terminated lines and an open 50 ohm line. The playback benches write a text report and a PNG histogram of the voltage error for each cell and column to build/playback/. The path benches time each driver through a 50 ohm, 2 ns line into the In pad, the played-back models against the kit's pads, from the c2p stimulus to the In pad's threshold, and write a report for each cell and column to build/path/. The package benches play Out4mA, Out30mA and In back behind the largest package of the sample pin table, read back from a component of that pin and the cell that they write, and write a report to build/package/. The bench component_sample writes the sample component and counts the messages of the checker and the peer reader. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands on signoff/pending, the list of rows, cells, tables and faults that are not met yet. A row keyed sg13g2_io:spec:ROW is a row of the specification. A row keyed inbisfit:KIND:NAME is an item with no row of its own, such as a cell, a study or a stretch figure, which signoff leaves to the project.
 
 ## Diode workaround
 
