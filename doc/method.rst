@@ -980,7 +980,7 @@ The package values of the sample are an example, written for it and measured now
      - 3.7 nH
      - 0.61 pF
 
-A user's table replaces them with the package engineer's values. The corner pins share the largest package, and pin 1, the first of them, feeds the package benches. An ideal step into it rings with a period of 2 pi sqrt(3.7 nH x 0.61 pF) = 298.5 ps.
+The sample holds the five buffers that this release does not build yet, so the command and the bench component_sample refuse it until they are built, while the package benches cut it down as described above. A user's table replaces the sample's values with the package engineer's. The corner pins share the largest package, and pin 1, the first of them, feeds the package benches. An ideal step into it rings with a period of 2 pi sqrt(3.7 nH x 0.61 pF) = 298.5 ps.
 
 Sign-off
 --------

@@ -58,8 +58,8 @@ A request whose typ, min or max column lies outside iovdd 3.0 to 3.6 V or -40 to
 
 `inbisfit component PINS.csv --name NAME --manufacturer TEXT` writes the chip's pad ring as one IBIS file, BUILD/components/NAME.ibs, with [Component], [Manufacturer], [Package], [Pin] with R_pin, L_pin and C_pin on every row, [Pin Mapping] and one [Model] for each pad cell of the table. Without a condition the models are the build's three columns, as BUILD/models holds them. With `--supply` and `--temperature` they are predicted by the surrogate exactly as `inbisfit model` writes them, and the file's name gets the typ condition as a model's does, such as NAME_3p3v_85c.ibs.
 
-    inbisfit component tests/cases/component/sample_pins.csv --name sample_chip --manufacturer "inbisfit sample" \
-        --verilog tests/cases/component/sample_chip.v --top sample_chip
+    inbisfit component tests/cases/component/ring_pins.csv --name ring_chip --manufacturer "inbisfit sample" \
+        --verilog tests/cases/component/ring_chip.v --top ring_chip --supply 3.3 --temperature 85
 
 | option | meaning | default |
 |---|---|---|
@@ -84,7 +84,7 @@ The pin table is CSV with a header and one row a pin.
 
 The package values are the package engineer's, written as given, and the file's [Notes] say so. [Package] gives their mean, least and greatest over the pins of pad cells as typ, min and max. [Pin Mapping] ties every pad's pulldown and ground clamp to the iovss bus and its pullup and power clamp to iovdd, and the vdd and vss pins to buses of their own. With `--verilog`, Yosys reads the kit's Verilog of sg13g2_io as a library and the chip, and every pad instance of the top module must sit on the port bit of one pin of the same cell, with as many supply pins on each net as the chip has supply pads. A missing or garbled table or column, a value that is no number, negative or not finite, a repeated pin, a field over its IBIS 5.0 length, an unknown cell, a filled column of the differential pairs, a cell that the build has no model or surrogate for, a Verilog file that Yosys refuses, a pad without a pin and a pin without a pad end the command with one line and exit status 2, and nothing is written. The file passes the project's checker and the peer reader before it is written. The peer reader skips [Pin Mapping] and [Diff Pin], so the project's checker is the only reader of those sections.
 
-The sample pin table and chip in tests/cases/component hold every pad cell of sg13g2_io, the four supply pads, an NC pin and buses of both bit orders. Their package values are an example, and the method manual, section Component, says where they come from.
+The sample pin table and chip in tests/cases/component hold every pad cell of sg13g2_io, the four supply pads, an NC pin and buses of both bit orders. Their package values are an example, and the method manual, section Component, says where they come from. The command refuses the sample until the five other buffers are built, and the ring table and chip beside it, which the example above writes, hold only cells that this release builds. doc/performance.rst gives the time that the command takes, and doc/accuracy.rst the figures of the package benches.
 
 The vectors of every run are kept in the run cache, the folder that `--cache` or $INBISFIT_CACHE names (default ~/.cache/inbisfit). A later build at the same conditions reads them from there, into any output folder, and simulates only the runs whose deck, files or conditions changed.
 
