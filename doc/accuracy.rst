@@ -1,7 +1,7 @@
 Accuracy
 ========
 
-This manual gives what limits the accuracy of the models beyond the model benches, whose figures are in the method manual, section Results. Every reference run of the project, in the build, in the benches and in the studies below, includes the diode copy that the method manual describes under Diode copy. The first section gives how the played-back models follow the kit pad in lines, the second what the diode copy changes, the third how the surrogate predicts the tables at conditions that no training set holds, the fourth how the models that the model command writes from it agree with the build's models, the surrogate and the kit pad, the fifth how the models agree with the kit's own drive strength document and Liberty files, and the sixth how each driver's model and the In pad's model time a whole path against the kit's pads.
+This manual gives what limits the accuracy of the models beyond the model benches, whose figures are in the method manual, section Results. Every reference run of the project, in the build, in the benches and in the studies below, includes the diode copy that the method manual describes under Diode copy. The first section gives how the played-back models follow the kit pad in lines, the second what the diode copy changes, the third how the surrogate predicts the tables at conditions that no training set holds, the fourth how the models that the model command writes from it agree with the build's models, the surrogate and the kit pad, the fifth how the models agree with the kit's own drive strength document and Liberty files, the sixth how each driver's model and the In pad's model time a whole path against the kit's pads, and the seventh how the models behind a package follow the kit pad behind the same package.
 
 Playback
 --------
@@ -1288,3 +1288,83 @@ Three edges were moved off the threshold. Out30mA and InOut30mA at typ falling h
 
 The In pad's own delay takes 175 ps to 3.80 ns on the rising edges. On the falling edges it takes 1.17 to 7.18 ns, but for the 16 mA and 30 mA drivers at max, where it takes 314 to 374 ps. The delay of Out4mA at max rising, 3.80 ns, runs to the next step of the staircase, because its far end rests 7 mV past Vinh, crosses it three times in all, and the In pad switches p2c only when the next step arrives. The In pad's delay on a reflecting line therefore depends on the driver and the net, and a user takes it from a path like this one and not from a single figure.
 
+Package benches
+---------------
+
+The package benches play the models of Out4mA, Out30mA and In back behind the largest package of the sample pin table, pin 1 with R_pin 0.24 ohm, L_pin 3.7 nH and C_pin 0.61 pF, read back from the component that each bench writes, against the kit pad behind the same three elements, as the method manual describes in its section Component. The figures below come from the package benches of a whole sign-off run at commit a042015 on branch component, on cores 4 and 5 of this machine, and the text reports of that run lie in its build/package/, which is not committed. Every crossing lies within 0.505 of its bound of 1.
+
+.. list-table::
+   :header-rows: 1
+
+   * - cell
+     - column
+     - worst crossing, as a share of the bound
+     - worst die overshoot error, in % of the first step
+     - largest overshoot of the kit pad
+   * - Out4mA
+     - typ
+     - 0.196, line65 rising
+     - 2.33, open50 rising
+     - 2.17%
+   * - Out4mA
+     - min
+     - 0.298, line65 rising
+     - 1.36, open50 falling
+     - 0.65%
+   * - Out4mA
+     - max
+     - 0.114, open50 falling
+     - 19.96, open50 falling
+     - 11.65%
+   * - Out30mA
+     - typ
+     - 0.505, line65 falling
+     - 0.17, open50 rising
+     - 1.36%
+   * - Out30mA
+     - min
+     - 0.390, line65 falling
+     - 0.00, open50 falling
+     - 0.17%
+   * - Out30mA
+     - max
+     - 0.491, line65 falling
+     - 0.32, open50 rising
+     - 1.67%
+   * - In
+     - typ
+     - 0.077, source50 rising
+     - 7.86, source50 falling
+     - 0.00%
+   * - In
+     - min
+     - 0.092, source50 rising
+     - 8.95, source50 falling
+     - 0.00%
+   * - In
+     - max
+     - 0.068, source50 rising
+     - 7.47, source50 falling
+     - 0.01%
+
+The models overshoot more than the kit pad at the die pad. Behind the package the die pad of a model is C_comp alone between L_pin and the switched tables, and it rings with them longer than the kit pad's die node does. Out4mA at max falling into the open line overshoots 1.00% of the first step in the kit pad and 21.0% in the model, and the In pad's model overshoots 7.5 to 8.9% where the kit pad overshoots less than 0.01%. No row bounds the overshoot, and the crossings past the ringing stay within the bound.
+
+The hand calculation of the package runs in every package bench. An ideal step of 1 V into pin 1 left open rings with a period of 298.502 ps and a first peak of 1.99515 of the step, against 298.501 ps and 1.99517 by hand from the pin table, 0.00023% and 0.0024% of the step off, against 0.1% and 0.05%. The planted faults of test_package, applied to a copy of the package at a042015 and run on the same pin, give the following.
+
+.. list-table::
+   :header-rows: 1
+
+   * - fault
+     - ringing of the open pin
+   * - C_pin on the die side
+     - the pin crosses 1 V once and does not ring
+   * - L_pin and C_pin exchanged
+     - the pin never reaches 1 V
+   * - L_pin doubled
+     - period 422.1 ps, 41.4% off, first peak 1.99657
+   * - C_pin doubled
+     - period 422.1 ps, 41.4% off, first peak 1.99317
+   * - R_pin doubled
+     - first peak 1.99034, 0.48% of the step off
+
+The component bench needs the models of every cell of the sample, so it runs only where all eleven buffers are built. In a sign-off of a trial merge of component at 9bc45c3 with drivers at d8f2ae5 and analog at 66aa3fe, not kept on any branch, the sample component of 32 pins and 11 models gave 0 checker messages and 0 peer reader errors, and the package benches gave the figures above to the last printed digit.

@@ -1,7 +1,7 @@
 Simulation cost
 ===============
 
-This manual gives the cost of the training sets, which every build simulates, the cost benchmark, and the time that the model command takes against a direct simulation. ``inbisfit study cost --out build`` measures what the in-process alter loop saves against a fresh ngspice process for each run, how two workers on two cores slow each other, and what the run cache saves. It writes its report to ``build/study/cost.txt``. It is a benchmark and no test, and CI does not run it.
+This manual gives the cost of the training sets, which every build simulates, the cost benchmark, the time that the model command takes against a direct simulation, and the time of the component command and of the package and component benches. ``inbisfit study cost --out build`` measures what the in-process alter loop saves against a fresh ngspice process for each run, how two workers on two cores slow each other, and what the run cache saves. It writes its report to ``build/study/cost.txt``. It is a benchmark and no test, and CI does not run it.
 
 Method
 ------
@@ -199,3 +199,62 @@ Model command
      - 14.1
 
 The goal of a ratio of 100 is missed, and signoff/pending lists it. The capture windows made the direct simulation four times cheaper, so the ratio fell although the command did not change. Most of the command's time is the start of Python and the import of numpy, the package and the peer reader. In a profile of five models written in one process at de70a79, reading the saved surrogate, the writer's choice of rows and the checker with the peer reader each took about a third of the rest, and the prediction itself 4%. At de70a79 the model study added about 65 s to .ci/run.
+
+Component command
+-----------------
+
+The component command was timed as a user runs it, in a new Python process pinned to cores 4 and 5 of this machine while nothing else ran there, on the sample pin table and chip of ``tests/cases/component`` with ``--verilog``. The sample needs all eleven buffers, so it was timed in a trial merge of component at 9bc45c3 with drivers at d8f2ae5 and analog at 66aa3fe, not kept on any branch, after a build of its eleven cells with their surrogates. The held-out figures that a model at a condition quotes were written there from that trial's own sign-off. The ring table and chip of ``tests/cases/component``, whose six cells this branch builds, were timed at a042015 in the same way. The command's own time is what it prints, from reading the table to the file written, and the wall time is that of the whole process. Each figure is the median of the runs in the last column.
+
+.. list-table::
+   :header-rows: 1
+
+   * - table
+     - condition
+     - pins and models
+     - command's own time
+     - wall time
+     - runs
+   * - sample
+     - the build's columns
+     - 32 and 11
+     - 0.479 s
+     - 0.78 s
+     - 3
+   * - sample
+     - ``--supply 3.3 --temperature 85``
+     - 32 and 11
+     - 2.757 s
+     - 3.17 s
+     - 5, from 2.82 to 4.37 s
+   * - ring
+     - ``--supply 3.3 --temperature 85``
+     - 11 and 6
+     - 1.292 s
+     - 1.58 s
+     - 3, from 1.52 to 2.00 s
+
+At a condition each model is predicted and checked as ``inbisfit model`` does it, which adds 2.28 s to the sample's own time, about 0.21 s a model. The whole file is then checked once more before it is written.
+
+The package and component benches of the whole sign-off run at a042015 on cores 4 and 5 took the wall times below, from the start of each bench's command to its last output. signoff ran two benches at a time, and the whole run took 346 s, of which the specification's benches took 287 s.
+
+.. list-table::
+   :header-rows: 1
+
+   * - bench
+     - typ
+     - min
+     - max
+   * - package_out4ma
+     - 12.0 s
+     - 11.2 s
+     - 12.0 s
+   * - package_out30ma
+     - 7.3 s
+     - 7.8 s
+     - 7.2 s
+   * - package_in
+     - 1.4 s
+     - 1.3 s
+     - 1.5 s
+
+The nine package runs took 61.7 s together, about 31 s of the run's wall time on two cores. On this branch the bench component_sample refuses the sample within 0.2 s, and in the sign-off of the trial merge it wrote the sample component and read it back in 1.0 s, where the package runs took 60.7 s together.
