@@ -749,7 +749,7 @@ R94 to R102 come from one fresh reviewer, who read the path bench with its requi
 Review of the component
 -----------------------
 
-R106, R108 and R112 to R114 come from the review after the kit and path benches, which built the project again from clean clones and then read the plan of the next release. The component, its package benches and its checker rules carry their fixes.
+R106, R108 and R112 to R114 come from the review after the kit and path benches, which built the project again from clean clones and then read the plan of the next release. The component, its package benches and its checker rules carry their fixes. R123 to R127 were found when this part was first signed off whole, on branch component at 9bc45c3 and a042015 and in a trial merge of component at 9bc45c3 with drivers at d8f2ae5 and analog at 66aa3fe, which no branch keeps.
 
 .. list-table::
    :header-rows: 1
@@ -785,3 +785,28 @@ R106, R108 and R112 to R114 come from the review after the kit and path benches,
      - minor
      - Every check is keyed on port bits, named with the port's offset and upto. The supply pads are recognised by their cell names.
      - test_component (test_port_bits_are_named_by_offset_and_upto, test_ring_chip_gives_each_pad_its_port_bit and test_sample_table_matches_its_chip).
+   * - R123
+     - Each package bench wrote the whole sample component, which holds the five buffers that branch component does not build, so in the sign-off at 9bc45c3 all nine package runs ended with "sg13g2_IOPadTriOut4mA is a cell that the build has no model for", a cell that none of them judges.
+     - serious
+     - The bench cuts the sample pin table down to the row with the largest L_pin, the first of equals, the first row of its cell and every POWER and GND row, as the table writes them, and writes the component of that table. Its figures at a042015 equal those of the trial merge, whose benches wrote the whole sample, to the last printed digit.
+     - test_component (test_package_table_keeps_the_largest_package_the_first_pin_of_the_cell_and_the_supply_rows, test_package_table_takes_the_largest_l_pin_in_any_order_and_the_first_of_equals, test_package_table_without_the_cell_or_with_a_garbled_l_pin_fails and test_package_table_without_its_file_or_column_fails), the package rows at a042015.
+   * - R124
+     - The bench component_sample must write the whole sample, so component_checker and component_reader can't pass on a branch without the five other buffers, and the project's pending check refuses both rows on the list because their bench exists.
+     - medium
+     - Both rows stand on the list with the figures of the trial merge, 0 checker messages and 0 peer reader errors on 32 pins and 11 models, until drivers and analog merge, and the pending check's two messages stand until then.
+     - test_component (test_sample_table_matches_its_chip, a strict xfail while the cell table lacks cells of the sample), the sign-off of the trial merge.
+   * - R125
+     - The README's example wrote the sample component, which the command refuses with exit status 2 on this release.
+     - low
+     - The example writes the ring table and chip at 3.3 V and 85 C, and the README and the method manual say that the sample is refused until the five other buffers are built.
+     - test_component (test_command_writes_the_component_and_prints_its_path on the ring table), reading the README.
+   * - R126
+     - No test held .ci/run to its check that ngspice and yosys are on the PATH, none held the command's refusal of a missing chip file to exit status 2 with nothing written, none showed that the peer reader skips [Pin Mapping] as the manuals say, and of the fields that share one of the checker's length limits only one was tested past it.
+     - low
+     - Tests of each, the first on a copy of .ci/run in an empty folder.
+     - test_ci (test_ci_stops_when_a_tool_is_not_on_the_path), test_component (test_command_without_its_chip_file_is_refused, test_peer_reader_skips_pin_mapping_so_only_the_checker_sees_a_garbled_row and test_checker_field_just_inside_and_just_past_its_length).
+   * - R127
+     - Behind the package the models overshoot at the die pad where the kit pad rings less. Out4mA at max falling into the open line overshoots 21.0% of the first step in the model against 1.00% in the kit pad, and the In pad's model 7.5 to 8.9% where the kit pad overshoots less than 0.01%.
+     - low
+     - No row bounds the overshoot, and the gated crossings stay within 0.505 of their bound. The accuracy manual gives the overshoot errors of each bench beside the crossings.
+     - the package benches' die_overshoot_error_pct_of_step at a042015.
