@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-This table records each finding on the plan, the fix and what covers it. The findings R1 to R10 come from the review of the first plan. S1 to S3 are the cases of the second review of the plan, each run here as the shortest simulation that shows it. F1 to F5 come from the review of the changed plan, which took the fix of S1 into the design. R11 to R16 come from the review of the plan after the first landing, and R17 from the review after the six cells. R18 to R21 come from the diode study and from one fresh reviewer's reading of the plan that it changed. R22 to R30 come from building playback and from one fresh reviewer's reading of its changed plan. R31 to R33 come from the review after playback, which timed the build, tried the command line as a new user would and ran the kit pad against the kit's Liberty. R34 to R37 come from building the surrogate, R38 to R54 from one fresh reviewer's reading of its changed plan, and R55 from timing its build in .ci/run. R56 to R60 come from building the model command. R61 to R70 come from the review after the surrogate, which timed the build and its transients, R71 to R73 from setting the windows and timing the build, and R74 to R84 from one fresh reviewer's reading of the changed plan. R85 to R89 come from building the comparison with the kit's tables, and R90 to R93 from one fresh reviewer's reading of that change. R94 to R102 come from one fresh reviewer's reading of the timed paths. R103 to R107 come from building and timing the project again after the kit and path benches, and R108 to R117 from one fresh reviewer's reading of the plan for the next release. R118 to R122 were found while the differential pairs and their benches were built.
+This table records each finding on the plan, the fix and what covers it. The findings R1 to R10 come from the review of the first plan. S1 to S3 are the cases of the second review of the plan, each run here as the shortest simulation that shows it. F1 to F5 come from the review of the changed plan, which took the fix of S1 into the design. R11 to R16 come from the review of the plan after the first landing, and R17 from the review after the six cells. R18 to R21 come from the diode study and from one fresh reviewer's reading of the plan that it changed. R22 to R30 come from building playback and from one fresh reviewer's reading of its changed plan. R31 to R33 come from the review after playback, which timed the build, tried the command line as a new user would and ran the kit pad against the kit's Liberty. R34 to R37 come from building the surrogate, R38 to R54 from one fresh reviewer's reading of its changed plan, and R55 from timing its build in .ci/run. R56 to R60 come from building the model command. R61 to R70 come from the review after the surrogate, which timed the build and its transients, R71 to R73 from setting the windows and timing the build, and R74 to R84 from one fresh reviewer's reading of the changed plan. R85 to R89 come from building the comparison with the kit's tables, and R90 to R93 from one fresh reviewer's reading of that change. R94 to R102 come from one fresh reviewer's reading of the timed paths. R103 to R107 come from building and timing the project again after the kit and path benches, and R108 to R117 from one fresh reviewer's reading of the plan for the next release. R118 to R122 were found while the differential pairs and their benches were built, and R123 to R127 when the component was first signed off whole.
 
 A finding is covered when its test or run exists and passes. An open finding names the part whose build covers it and stands on ``signoff/pending`` until then.
 
@@ -876,3 +876,43 @@ R118 to R122 were found while the differential pairs and their benches were buil
      - minor
      - The three faults are patches in tests/faults, each applied to a copy of the package, where the same hand calculation runs.
      - test_differential (test_each_planted_pair_fault_fails_the_hand_calculation).
+
+Review of the component's sign-off
+----------------------------------
+
+R123 to R127 were found when the component was first signed off whole, on branch component at 9bc45c3 and a042015 and in a trial merge of component at 9bc45c3 with drivers at d8f2ae5 and analog at 66aa3fe, which no branch keeps.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 27 25
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - R123
+     - Each package bench wrote the whole sample component, which holds the five buffers that branch component does not build, so in the sign-off at 9bc45c3 all nine package runs ended with "sg13g2_IOPadTriOut4mA is a cell that the build has no model for", a cell that none of them judges.
+     - serious
+     - The bench cuts the sample pin table down to the row with the largest L_pin, the first of equals, the first row of its cell and every POWER and GND row, as the table writes them, and writes the component of that table. Its figures at a042015 equal those of the trial merge, whose benches wrote the whole sample, to the last printed digit.
+     - test_component (test_package_table_keeps_the_largest_package_the_first_pin_of_the_cell_its_pair_and_the_supply_rows, test_package_table_takes_the_largest_l_pin_in_any_order_and_the_first_of_equals, test_package_table_without_the_cell_or_with_a_garbled_l_pin_fails and test_package_table_without_its_file_or_column_fails), the package rows at a042015.
+   * - R124
+     - The bench component_sample must write the whole sample, so component_checker and component_reader can't pass on a branch without the five other buffers, and the project's pending check refuses both rows on the list because their bench exists.
+     - medium
+     - Both rows stand on the list with the figures of the trial merge, 0 checker messages and 0 peer reader errors on 32 pins and 11 models, until drivers and analog merge, and the pending check's two messages stand until then.
+     - test_component (test_sample_table_matches_its_chip, a strict xfail while the cell table lacks cells of the sample), the sign-off of the trial merge.
+   * - R125
+     - The README's example wrote the sample component, which the command refuses with exit status 2 on this release.
+     - low
+     - The example writes the ring table and chip at 3.3 V and 85 C, and the README and the method manual say that the sample is refused until the five other buffers are built.
+     - test_component (test_command_writes_the_component_and_prints_its_path on the ring table), reading the README.
+   * - R126
+     - No test held .ci/run to its check that ngspice and yosys are on the PATH, none held the command's refusal of a missing chip file to exit status 2 with nothing written, none showed that the peer reader skips [Pin Mapping] as the manuals say, and of the fields that share one of the checker's length limits only one was tested past it.
+     - low
+     - Tests of each, the first on a copy of .ci/run in an empty folder.
+     - test_ci (test_ci_stops_when_a_tool_is_not_on_the_path), test_component (test_command_without_its_chip_file_is_refused, test_peer_reader_skips_pin_mapping_so_only_the_checker_sees_a_garbled_row and test_checker_field_just_inside_and_just_past_its_length).
+   * - R127
+     - Behind the package the models overshoot at the die pad where the kit pad rings less. Out4mA at max falling into the open line overshoots 21.0% of the first step in the model against 1.00% in the kit pad, and the In pad's model 7.5 to 8.9% where the kit pad overshoots less than 0.01%.
+     - low
+     - No row bounds the overshoot, and the gated crossings stay within 0.505 of their bound. The accuracy manual gives the overshoot errors of each bench beside the crossings.
+     - the package benches' die_overshoot_error_pct_of_step at a042015.

@@ -58,8 +58,8 @@ A request whose typ, min or max column lies outside iovdd 3.0 to 3.6 V or -40 to
 
 `inbisfit component PINS.csv --name NAME --manufacturer TEXT` writes the chip's pad ring as one IBIS file, BUILD/components/NAME.ibs, with [Component], [Manufacturer], [Package], [Pin] with R_pin, L_pin and C_pin on every row, [Pin Mapping] and one [Model] for each pad cell of the table. Without a condition the models are the build's three columns, as BUILD/models holds them. With `--supply` and `--temperature` they are predicted by the surrogate exactly as `inbisfit model` writes them, and the file's name gets the typ condition as a model's does, such as NAME_3p3v_85c.ibs.
 
-    inbisfit component tests/cases/component/sample_pins.csv --name sample_chip --manufacturer "inbisfit sample" \
-        --verilog tests/cases/component/sample_chip.v --top sample_chip
+    inbisfit component tests/cases/component/ring_pins.csv --name ring_chip --manufacturer "inbisfit sample" \
+        --verilog tests/cases/component/ring_chip.v --top ring_chip --supply 3.3 --temperature 85
 
 | option | meaning | default |
 |---|---|---|
@@ -85,7 +85,7 @@ The pin table is CSV with a header and one row a pin.
 
 The package values are the package engineer's, written as given, and the file's [Notes] say so. [Package] gives their mean, least and greatest over the pins of pad cells as typ, min and max. [Pin Mapping] ties every pad's pulldown and ground clamp to the iovss bus and its pullup and power clamp to iovdd, and the vdd and vss pins to buses of their own. A pair is two pins of one Output or 3-state cell driven by complementary edges, because sg13g2_io has no differential buffer, and [Diff Pin] gives it with vdiff 0 and the three tdelay columns as the table writes them. Each pin keeps its own R_pin, L_pin and C_pin, without coupling. With `--verilog`, Yosys reads the kit's Verilog of sg13g2_io as a library and the chip, and every pad instance of the top module must sit on the port bit of one pin of the same cell, with as many supply pins on each net as the chip has supply pads. A missing or garbled table or column, a value that is no number, negative or not finite, a repeated pin, a field over its IBIS 5.0 length, an unknown cell, a tdelay without inv_pin or an inv_pin without all three tdelay columns, a pair on an In, InOut or analog pin, on two unlike cells or with a pin missing, a pin in two pairs, a cell that the build has no model or surrogate for, a Verilog file that Yosys refuses, a pad without a pin and a pin without a pad end the command with one line and exit status 2, and nothing is written. The file passes the project's checker and the peer reader before it is written. The peer reader skips [Pin Mapping] and [Diff Pin], so the project's checker is the only reader of those sections.
 
-The sample pin table and chip in tests/cases/component hold every pad cell of sg13g2_io, the four supply pads, an NC pin, buses of both bit orders and a pair of Out4mA and of Out30mA. Their package values are an example, and the method manual, section Component, says where they come from.
+The sample pin table and chip in tests/cases/component hold every pad cell of sg13g2_io, the four supply pads, an NC pin, buses of both bit orders and a pair of Out4mA and of Out30mA. Their package values are an example, and the method manual, section Component, says where they come from. The command refuses the sample until the five other buffers are built, and the ring table and chip beside it, which the example above writes, hold only cells that this release builds. doc/performance.rst gives the time that the command takes, and doc/accuracy.rst the figures of the package benches.
 
 The vectors of every run are kept in the run cache, the folder that `--cache` or $INBISFIT_CACHE names (default ~/.cache/inbisfit). A later build at the same conditions reads them from there, into any output folder, and simulates only the runs whose deck, files or conditions changed.
 
@@ -103,7 +103,7 @@ The peer reader is the IBIS parser of pyibis-ami. The package named pybis on the
 
 ## Sign-off
 
-`signoff run signoff/sg13g2_io.toml` judges what the build wrote. Its command benches simulate the kit netlist again at each corner and compare the written model with the direct runs, as DC sweeps and as the played-back model against the kit pad in 40 and 65 ohm terminated lines and an open 50 ohm line. The playback benches write a text report and a PNG histogram of the voltage error for each cell and column to build/playback/. The path benches time each driver through a 50 ohm, 2 ns line into the In pad, the played-back models against the kit's pads, from the c2p stimulus to the In pad's threshold, and write a report for each cell and column to build/path/. The package benches play Out4mA, Out30mA and In back behind the largest package of the sample pin table, read back from the sample component that they write, and write a report to build/package/. The bench component_sample writes the sample component and counts the messages of the checker and the peer reader. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands on signoff/pending, the list of rows, cells, tables and faults that are not met yet. A row keyed sg13g2_io:spec:ROW is a row of the specification. A row keyed inbisfit:KIND:NAME is an item with no row of its own, such as a cell, a study or a stretch figure, which signoff leaves to the project.
+`signoff run signoff/sg13g2_io.toml` judges what the build wrote. Its command benches simulate the kit netlist again at each corner and compare the written model with the direct runs, as DC sweeps and as the played-back model against the kit pad in 40 and 65 ohm terminated lines and an open 50 ohm line. The playback benches write a text report and a PNG histogram of the voltage error for each cell and column to build/playback/. The path benches time each driver through a 50 ohm, 2 ns line into the In pad, the played-back models against the kit's pads, from the c2p stimulus to the In pad's threshold, and write a report for each cell and column to build/path/. The package benches play Out4mA, Out30mA and In back behind the largest package of the sample pin table, read back from a component of that pin and the cell that they write, and write a report to build/package/. The bench component_sample writes the sample component and counts the messages of the checker and the peer reader. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands on signoff/pending, the list of rows, cells, tables and faults that are not met yet. A row keyed sg13g2_io:spec:ROW is a row of the specification. A row keyed inbisfit:KIND:NAME is an item with no row of its own, such as a cell, a study or a stretch figure, which signoff leaves to the project.
 
 ## Diode workaround
 
