@@ -34,10 +34,13 @@ def main():
     try:
         result = agreement.run(cell, column, model, condition, pool, folder / "run", kit,
                                os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"])
+        for sentence in result.absent:
+            print(sentence)
         # print six digits, since a figure rounded to four would pass a bound that it misses by less than 0.0001
         print(f"median_error_pct = {agreement.median(result.points):.6g}")
         print(f"worst_error_pct = {agreement.worst(result.points).error:.6g}")
-        print(f"current_worst_error_pct = {agreement.worst(result.currents).error:.6g}")
+        if result.currents:
+            print(f"current_worst_error_pct = {agreement.worst(result.currents).error:.6g}")
         print(f"delay_median_error_pct = {agreement.median(result.delays):.6g}")
         print(f"direct_current_error_pct = {agreement.worst(result.direct_currents).error:.6g}")
         print(f"direct_delay_error_pct = {agreement.worst(result.direct_delays).error:.6g}")

@@ -41,12 +41,15 @@ class Cell:
 
 
 # Windows are counts of 10 ps print steps after the start of the waveform tables, set at ss, 3.0 V, 125 C, where
-# the pad moves longest. A capture ends where the pad has settled into the 50 ohm fixtures, with a margin. The open
-# line and the playback loads hold the staircase of the open line. Out4mA's captures take a maximum step of 5 ps,
-# because its swing into the fixtures is 0.3 V at max and a 10 ps step puts the foot of its edges 0.18% of that off.
+# the pad moves longest. A capture ends where the pad has settled into the 50 ohm fixtures, 2 to 3.4 ns after its
+# last movement. The open line and the playback loads hold the staircase of the open line. The captures of the 4 mA
+# pads take a maximum step of 5 ps, because their swing into the fixtures is 0.3 V at max and a 10 ps step puts the
+# foot of Out4mA's edges 0.18% of that off.
 # The capacitive loads of the kit bench hold the pad's threshold crossing into the largest load of the kit's Liberty
 # table at min, with half of that again as a margin. The path into the In pad holds the latest of the far ends'
 # threshold crossings and the In pad's p2c crossing in either path at min, with half of that again as a margin.
+# An output-only pad names as its twin the 3-state pad with its output stage, whose disabled sweep is the direct
+# reference of its clamps.
 CELLS = {
     cell.name: cell
     for cell in (
@@ -55,17 +58,13 @@ CELLS = {
              path_steps=2700),
         Cell("sg13g2_IOPadOut30mA", "Output", False, True, 1000, 2000, "sg13g2_IOPadTriOut30mA", load_steps=1000,
              path_steps=1700),
+        Cell("sg13g2_IOPadTriOut4mA", "3-state", True, True, 600, 10000, None, 5e-12, 1400, 8400),
         Cell("sg13g2_IOPadTriOut16mA", "3-state", True, True, 700, 2000, load_steps=700, path_steps=2700),
+        Cell("sg13g2_IOPadTriOut30mA", "3-state", True, True, 1000, 2000, load_steps=1000, path_steps=1700),
+        Cell("sg13g2_IOPadInOut4mA", "I/O", True, True, 600, 10000, None, 5e-12, 1400, 8400),
+        Cell("sg13g2_IOPadInOut16mA", "I/O", True, True, 700, 2000, load_steps=800, path_steps=2700),
         Cell("sg13g2_IOPadInOut30mA", "I/O", True, True, 1000, 2000, load_steps=700, path_steps=1700),
         Cell("sg13g2_IOPadIn", "Input", False, False, None, 2000),
-    )
-}
-# The tri-state pads that serve only as the disabled reference of an output-only pad's clamps.
-REFERENCE_CELLS = {
-    cell.name: cell
-    for cell in (
-        Cell("sg13g2_IOPadTriOut4mA", "3-state", True, True, 500, 10000, None, 5e-12),
-        Cell("sg13g2_IOPadTriOut30mA", "3-state", True, True, 1000, 2000),
     )
 }
 
@@ -104,7 +103,7 @@ def twin(cell):
     """The disabled tri-state pad with the same output stage as an output-only pad."""
     if cell.twin is None:
         raise KitError(f"{cell.name} has no disabled twin")
-    return CELLS.get(cell.twin) or REFERENCE_CELLS[cell.twin]
+    return CELLS[cell.twin]
 
 
 def cell(name):

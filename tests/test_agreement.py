@@ -7,6 +7,7 @@ from inbisfit import kit as kits
 from inbisfit.ibis.read import read_model
 from inbisfit.ibis.tables import Condition, IVTable
 from inbisfit.reference import liberty
+from inbisfit.reference.drive import DocumentError
 from inbisfit.simulate import measure
 from inbisfit.simulate.runner import Pool
 from inbisfit.verify import agreement, playback
@@ -56,6 +57,45 @@ def test_drive_currents_of_the_written_tables_by_hand():
     found = agreement.currents(model, "typ")
     assert found["sink"] == pytest.approx(3.3 / 300 + 3.3 / 10e3)
     assert found["source"] == pytest.approx(3.3 / 250 + 3.3 / 20e3)
+
+
+DOCUMENT = {"sink": {"pad": {"NOM": 12.5e-3, "SLOW": 7.5e-3}}, "source": {"pad": {"NOM": 11.0e-3, "SLOW": 6.5e-3}}}
+WRITTEN = {"sink": 13.0e-3, "source": 10.0e-3}
+
+
+def test_document_currents_of_a_cell_with_rows():
+    points, absent = agreement.document_currents(DOCUMENT, "pad", "typ", WRITTEN)
+    assert absent == []
+    assert [(point.name, point.kit) for point in points] == [("sink current", 12.5e-3), ("source current", 11.0e-3)]
+    assert [point.error for point in points] == [pytest.approx(4.0), pytest.approx(100 / 11)]
+
+
+def test_a_cell_without_a_row_is_said_plainly():
+    points, absent = agreement.document_currents(DOCUMENT, "other", "min", WRITTEN)
+    assert points == []
+    assert absent == ["The drive strength document has no row for other under Sink current, so the sink current is "
+                      "not compared.",
+                      "The drive strength document has no row for other under Source current, so the source current "
+                      "is not compared."]
+    lopsided = {"sink": DOCUMENT["sink"], "source": {}}
+    points, absent = agreement.document_currents(lopsided, "pad", "min", WRITTEN)
+    assert [point.name for point in points] == ["sink current"] and len(absent) == 1 and "Source current" in absent[0]
+
+
+def test_a_row_without_the_condition_fails():
+    with pytest.raises(DocumentError, match="gives no sink current of pad at FAST"):
+        agreement.document_currents(DOCUMENT, "pad", "max", WRITTEN)
+
+
+def test_report_of_a_cell_without_a_row_says_so_and_gives_the_delays():
+    delays = [Point("rising delay into 1pF", 1.1 * NS, 1.0 * NS), Point("falling delay into 1pF", 0.9 * NS, 1.2 * NS)]
+    direct = [Point("rising delay into 1pF against the kit pad", 1.1 * NS, 1.09 * NS)]
+    _, absent = agreement.document_currents(DOCUMENT, "other", "typ", WRITTEN)
+    result = agreement.Result([], delays, [], direct, "driver.lib", absent)
+    text = agreement.report(kits.cell("out16ma"), "typ", TYP, result)
+    assert text.splitlines()[2:4] == absent
+    assert "median error 17.50%, worst 25.00% at falling delay into 1pF" in text
+    assert "current" not in text.split("\n\n", 2)[2].split("median")[0]
 
 
 def test_timing_of_the_case_library(case):

@@ -48,18 +48,18 @@ def test_unknown_cell_exits_two(kit, tmp_path):
     assert "Traceback" not in done.stderr
 
 
-def test_reference_cell_is_no_model_and_exits_two(kit, tmp_path):
-    done = inbisfit("build", "sg13g2_IOPadTriOut4mA", "--out", str(tmp_path / "out"),
+def test_supply_pad_is_no_model_and_exits_two(kit, tmp_path):
+    done = inbisfit("build", "sg13g2_IOPadIOVdd", "--out", str(tmp_path / "out"),
                     "--cache", str(tmp_path / "cache"))
     assert done.returncode == 2
-    assert "inbisfit: unknown cell sg13g2_IOPadTriOut4mA" in done.stderr
+    assert "inbisfit: unknown cell sg13g2_IOPadIOVdd" in done.stderr
 
 
 def test_every_cell_is_looked_up_before_a_build(kit, tmp_path):
-    done = inbisfit("build", "out16ma", "sg13g2_IOPadTriOut4mA", "--out", str(tmp_path / "out"),
+    done = inbisfit("build", "out16ma", "sg13g2_IOPadIOVdd", "--out", str(tmp_path / "out"),
                     "--cache", str(tmp_path / "cache"))
     assert done.returncode == 2
-    assert "inbisfit: unknown cell sg13g2_IOPadTriOut4mA" in done.stderr
+    assert "inbisfit: unknown cell sg13g2_IOPadIOVdd" in done.stderr
     assert not (tmp_path / "out").exists()
 
 

@@ -202,10 +202,12 @@ def values_file(path, rows):
     return path
 
 
-def held_out_rows():
-    """The held-out rows of the sign-off, its own and those of the locked limits, name to (bench, figure)."""
-    return {name: tuple(row["figure"].split(".")) for name, row in pending.configuration(CONFIGURATION).rows.items()
-            if row["figure"].startswith("heldout_")}
+def held_out_rows(path=CONFIGURATION):
+    """The held-out rows of the sign-off whose bench it holds, its own and those of the locked limits, name to
+    (bench, figure)."""
+    found = pending.configuration(path)
+    return {name: tuple(row["figure"].split(".")) for name, row in found.rows.items()
+            if row["figure"].startswith("heldout_") and row["figure"].split(".")[0] in found.benches}
 
 
 def all_rows(value="0.5"):
@@ -231,6 +233,36 @@ def test_summary_of_a_run_without_a_row_or_with_a_garbled_value_fails(tmp_path, 
                 for name, where, value in rows]
     with pytest.raises(heldout.FigureError, match=match):
         heldout.worst_of_run(values_file(tmp_path / "values.csv", rows), CONFIGURATION)
+
+
+def configuration_with(tmp_path, bench):
+    """A copy of the sign-off configuration, whose limits hold a held-out row of one more bench, given or not."""
+    (tmp_path / "signoff").mkdir(exist_ok=True)
+    (tmp_path / "signoff" / LIMITS.name).write_text(LIMITS.read_text() + f"""
+[[spec]]
+name = "nokit_heldout_current"
+figure = "heldout_nokit.current_error_pct_of_peak"
+max = 2
+""")
+    text = CONFIGURATION.read_text()
+    if bench:
+        text += '\n[[bench]]\nname = "heldout_nokit"\ncommand = "true"\n'
+    path = tmp_path / "signoff" / CONFIGURATION.name
+    path.write_text(text)
+    return path
+
+
+def test_summary_leaves_out_a_row_whose_bench_is_not_built(tmp_path):
+    path = configuration_with(tmp_path, bench=False)
+    worst = heldout.worst_of_run(values_file(tmp_path / "values.csv", all_rows()), path)
+    assert {cell for cell, _ in worst} == set(kits.CELLS)
+
+
+def test_summary_of_a_bench_of_no_cell_of_the_table_fails(tmp_path):
+    path = configuration_with(tmp_path, bench=True)
+    rows = all_rows() + [("nokit_heldout_current", "tt_3v30_12c", "0.5")]
+    with pytest.raises(heldout.FigureError, match="heldout_nokit judge no cell of the cell table"):
+        heldout.worst_of_run(values_file(tmp_path / "values.csv", rows), path)
 
 
 def test_written_summary_reads_back_in_figure_order(tmp_path):

@@ -61,6 +61,17 @@ def test_cell_by_either_name_and_unknown_cell():
         kits.cell("nokit")
 
 
+def test_every_output_only_pad_has_a_three_state_twin_in_the_table():
+    twins = {cell.short: kits.twin(cell) for cell in kits.CELLS.values() if cell.output and not cell.enable}
+    assert {short: twin.short for short, twin in twins.items()} == {
+        "out4ma": "triout4ma", "out16ma": "triout16ma", "out30ma": "triout30ma"}
+    for twin in twins.values():
+        assert kits.CELLS[twin.name] is twin
+        assert (twin.model_type, twin.enable, twin.twin) == ("3-state", True, None)
+    with pytest.raises(kits.KitError, match="sg13g2_IOPadTriOut4mA has no disabled twin"):
+        kits.twin(kits.cell("triout4ma"))
+
+
 def test_ports_through_an_include(kit, tmp_path):
     top = tmp_path / "cells.spice"
     top.write_text(f'* cells\n.include "{kit.netlist}"\n')

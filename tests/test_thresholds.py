@@ -88,7 +88,7 @@ RAMP = (0.4, 0.8, 200e-6)
 
 
 @pytest.mark.ngspice
-@pytest.mark.parametrize("name", ["sg13g2_IOPadIn", "sg13g2_IOPadInOut30mA"])
+@pytest.mark.parametrize("name", [cell.name for cell in kits.CELLS.values() if cell.receiver])
 def test_thresholds_against_a_slow_transient_ramp(tmp_path, name):
     # Ramp the pad at 2 mV/us up and back down, because the receiver lags a faster ramp by far more than
     # the allowance. Half a millivolt is a third of the 1.65 mV between Vinl and Vinh at typ, so an

@@ -144,10 +144,15 @@ SUMMARY_FIELDS = ["cell", "figure", "value", "corner", "run"]
 def worst_of_run(values, configuration):
     """The worst value of each held-out figure of each cell over its corners, with the corner, from a sign-off's
     values.csv and the sign-off configuration, with the limits that it includes, which names the figure of each
-    row. A held-out row that has no value, or a value that is not a number, fails."""
-    rows = {name: row["figure"].split(".") for name, row in pending.configuration(configuration).rows.items()
-            if row["figure"].startswith("heldout_")}
+    row. Only the rows whose bench the configuration holds are read, since the specification also holds rows of
+    cells that are not built yet. A held-out row that has no value, or a value that is not a number, fails."""
+    found = pending.configuration(configuration)
+    rows = {name: row["figure"].split(".") for name, row in found.rows.items()
+            if row["figure"].startswith("heldout_") and row["figure"].split(".")[0] in found.benches}
     cells = {cell.short: cell.name for cell in CELLS.values()}
+    strangers = sorted({bench for bench, _ in rows.values() if bench.removeprefix("heldout_") not in cells})
+    if strangers:
+        raise FigureError(f"{configuration}: {', '.join(strangers)} judge no cell of the cell table")
     worst = {}
     with open(values, newline="") as handle:
         for record in csv.DictReader(handle):

@@ -1,4 +1,4 @@
-from dataclasses import dataclass
+from dataclasses import dataclass, field
 
 import numpy as np
 
@@ -204,15 +204,32 @@ def _single(vectors, what):
     return float(current[0])
 
 
+def document_currents(document, cell, column, written):
+    """The written sink and source currents against the drive strength document's at the column's condition, and
+    a sentence for each kind of current of which the document has no row for the cell. A row that lacks the
+    condition fails."""
+    points, absent = [], []
+    for kind, heading in drive.HEADINGS.items():
+        if cell not in document[kind]:
+            absent.append(f"The drive strength document has no row for {cell} under {heading.replace('-', ' ')}, so "
+                          f"the {kind} current is not compared.")
+            continue
+        points.append(Point(f"{kind} current", written[kind],
+                            drive.current(document, kind, cell, DOCUMENT_CONDITIONS[column])))
+    return points, absent
+
+
 @dataclass
 class Result:
-    """The kit comparison of one cell and column, and the direct runs that check one point of each kind."""
+    """The kit comparison of one cell and column, and the direct runs that check one point of each kind. absent
+    says of which kinds of current the drive strength document has no row for the cell."""
 
     currents: list
     delays: list
     direct_currents: list
     direct_delays: list
     library: str
+    absent: list = field(default_factory=list)
 
     @property
     def points(self):
@@ -222,15 +239,14 @@ class Result:
 def run(cell, column, model, condition, pool, folder, kit, header=None, netlist=None):
     """Compare one column of a written model with the kit's drive strength document and with the kit's Liberty file
     at the column's condition. The kit pad is run too, at the drive currents and into the smallest and the largest
-    load of the Liberty table, to check one point of each kind against a direct run."""
+    load of the Liberty table, to check one point of each kind against a direct run. Where the document has no
+    row for the cell, its currents are left out, Result.absent says so, and the Liberty comparison still runs."""
     netlist = netlist or kit.netlist
     document = drive.read(kit.document)
     library = liberty.library_for(kit.liberty, condition)
     found = timing(library, cell.name, condition)
     written = currents(model, column)
-    name = DOCUMENT_CONDITIONS[column]
-    current_points = [Point(f"{kind} current", written[kind], drive.current(document, kind, cell.name, name))
-                      for kind in ("sink", "source")]
+    current_points, absent = document_currents(document, cell.name, column, written)
     loads = [CapacitiveLoad(value) for value in found.loads]
     edges = playback.switchings(cell, model, column)
     text = measure.libraries(kit, condition.process, folder, header, netlist)
@@ -255,7 +271,7 @@ def run(cell, column, model, condition, pool, folder, kit, header=None, netlist=
                 direct_delays.append(Point(f"{edge} delay into {load.name} against the kit pad", model_delay,
                                            delay(direct[load][edge], found, edge,
                                                  f"the kit pad run into {load.name} {edge}")))
-    return Result(current_points, delay_points, direct_currents, direct_delays, library.path.name)
+    return Result(current_points, delay_points, direct_currents, direct_delays, library.path.name, absent)
 
 
 def _value(point):
@@ -269,7 +285,7 @@ def report(cell, column, condition, result):
     lines = [f"{cell.name}, column {column} ({condition.label()}), against the kit's drive strength document at "
              f"{DOCUMENT_CONDITIONS[column]} and {result.library}.",
              "Delays run from c2p's input threshold to the pad's output threshold, at the Liberty file's thresholds, "
-             "with the table read at the input slew of the benches' c2p ramp.", "",
+             "with the table read at the input slew of the benches' c2p ramp.", *result.absent, "",
              f"{'point':36}{'model':>10}{'kit':>10}{'':4}{'error %':>9}"]
     for point in result.points:
         lines.append(f"{point.name:36}{_value(point)}{point.error:9.2f}")
