@@ -105,6 +105,7 @@ def test_build_outside_the_domain_exits_two(kit, tmp_path, monkeypatch, capsys, 
     assert f"is outside the fit domain {DOMAIN}" in capsys.readouterr().err
 
 
+@pytest.mark.slow(8)
 @pytest.mark.ngspice
 def test_failed_run_exits_two_and_keeps_the_cache(kit, tmp_path, monkeypatch):
     root = broken_kit(kit, tmp_path / "pdk")
@@ -143,16 +144,18 @@ def test_build_without_a_cell_builds_every_cell(monkeypatch):
     assert built == [(list(kits.CELLS), True), (["in"], False)]
 
 
+@pytest.mark.slow(5)
 def test_second_output_folder_simulates_nothing(kit, tmp_path):
     cache = tmp_path / "cache"
     first = inbisfit("build", "in", "--out", str(tmp_path / "first"), "--cache", str(cache), "--jobs", "1",
                      "--no-surrogate")
     assert first.returncode == 0, first.stderr
-    assert f"{tmp_path / 'first'}: 12 runs simulated, 0 from the cache" in first.stderr
+    # at each of the 3 columns a DC sweep, an AC run and the transfer's coarse and fine sweeps up and down
+    assert f"{tmp_path / 'first'}: 18 runs simulated, 0 from the cache" in first.stderr
     second = inbisfit("build", "in", "--out", str(tmp_path / "second"), "--cache", str(cache), "--jobs", "1",
                       "--no-surrogate")
     assert second.returncode == 0, second.stderr
-    assert f"{tmp_path / 'second'}: 0 runs simulated, 12 from the cache" in second.stderr
+    assert f"{tmp_path / 'second'}: 0 runs simulated, 18 from the cache" in second.stderr
     models = [[line for line in (tmp_path / name / "models" / "sg13g2_iopadin.ibs").read_text().splitlines()
                if not line.startswith("[Date]")] for name in ("first", "second")]
     assert models[0] == models[1]
