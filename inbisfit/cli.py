@@ -12,14 +12,14 @@ from .request import TEMPERATURES, TOLERANCE, RequestError, write_model
 from .simulate.measure import MeasurementError
 from .simulate.ngspice import NgspiceError
 from .simulate.runner import FolderError, Pool, SimulationError, prepare_folder
-from .studies import cost, diode, model as model_study
+from .studies import cost, diode, model as model_study, windows
 from .surrogate import SurrogateError, heldout
 from .verify.playback import PlaybackError
 from .verify.waveform import FigureError
 
 FAILURES = (BuildError, ExtractionError, FigureError, KitError, MeasurementError, NgspiceError, RequestError,
             SimulationError, SurrogateError, cost.CostError, diode.StudyError, heldout.FigureError,
-            model_study.StudyError, PlaybackError, ReadError)
+            model_study.StudyError, PlaybackError, ReadError, windows.StudyError)
 
 
 def _build(arguments):
@@ -68,6 +68,9 @@ def _study(arguments):
         problems += [f"{len(unmeasured)} runs of the sweep that did not complete"] if unmeasured else []
     elif arguments.topic == "model":
         lines, problems = model_study.study(Path(arguments.out), arguments.jobs)
+    elif arguments.topic == "windows":
+        pool = Pool(Kit(), folder / "run", arguments.jobs, arguments.cache)
+        lines, problems = windows.study(pool, folder / "windows", [cell for cell in CELLS.values() if cell.output])
     else:
         lines, missed = cost.benchmark(folder / "cost")
         problems = [verdict.line() for verdict in missed]
@@ -138,17 +141,20 @@ def parser():
     two.add_argument("files", nargs="+")
     two.set_defaults(run=_check)
     three = commands.add_parser("study", help="run a study of the method and write its report")
-    three.add_argument("topic", choices=["diode", "cost", "model"],
+    three.add_argument("topic", choices=["diode", "cost", "model", "windows"],
                        help="diode: the effect of the diode transit time on the captures and the open line; "
                             "cost: the simulation cost benchmark on two cores; "
                             "model: the model command against the build's models, the surrogate and the kit pad, "
-                            "and its speed, from the build in OUT")
+                            "and its speed, from the build in OUT; "
+                            "windows: the last movement of each driver's captures and playback loads at the slow and "
+                            "the fast corner of the domain against its windows")
     three.add_argument("--out", default="build", help="output folder; the report goes to OUT/study (default: build)")
     three.add_argument("--jobs", type=worker_count, default=None,
-                       help="worker processes of the diode study and of the model study's playback "
+                       help="worker processes of the diode and windows studies and of the model study's playback "
                             "(default: the cores this process may use)")
     three.add_argument("--cache", default=None,
-                       help="run cache of the diode study (default: $INBISFIT_CACHE or ~/.cache/inbisfit)")
+                       help="run cache of the diode and windows studies "
+                            "(default: $INBISFIT_CACHE or ~/.cache/inbisfit)")
     three.set_defaults(run=_study)
     return top
 

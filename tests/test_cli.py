@@ -189,7 +189,7 @@ def test_output_that_is_no_folder_exits_one_before_any_run(tmp_path, where, reas
     assert list(cache.iterdir()) == []
 
 
-@pytest.mark.parametrize("topic", ["diode", "cost"])
+@pytest.mark.parametrize("topic", ["diode", "cost", "windows"])
 def test_study_into_a_file_exits_one_before_any_run(monkeypatch, tmp_path, capsys, topic):
     plain = tmp_path / "plain"
     plain.write_text("")
@@ -231,3 +231,13 @@ def test_cost_study_exits_one_on_a_missed_goal(monkeypatch, tmp_path, capsys):
         monkeypatch.setattr(cli.cost, "benchmark", lambda folder: (["report"], misses))
         assert cli.main(["study", "cost", "--out", str(tmp_path)]) == status
     assert "goal missed: V-t ratio fresh / loop with load = 1.190" in capsys.readouterr().err
+
+
+def test_windows_study_exits_one_on_a_window_before_its_last_movement(monkeypatch, tmp_path, capsys):
+    monkeypatch.setattr(cli, "Pool", lambda *arguments: None)
+    monkeypatch.setattr(cli, "Kit", lambda: None)
+    for problems, status in (([], 0), (["sg13g2_IOPadOut4mA capture window ends early"], 1)):
+        monkeypatch.setattr(cli.windows, "study", lambda pool, folder, cells: (["report"], problems))
+        assert cli.main(["study", "windows", "--out", str(tmp_path)]) == status
+        assert (tmp_path / "study" / "windows.txt").read_text() == "report\n"
+    assert "the windows study is not met: sg13g2_IOPadOut4mA capture window ends early" in capsys.readouterr().err
