@@ -30,6 +30,7 @@ class Cell:
     capture_maximum_step: float | None = None
     load_steps: int | None = None
     path_steps: int | None = None
+    playback_maximum_step: float | None = None
 
     @property
     def receiver(self):
@@ -44,7 +45,9 @@ class Cell:
 # the pad moves longest. A capture ends where the pad has settled into the 50 ohm fixtures, 2 to 3.4 ns after its
 # last movement. The open line and the playback loads hold the staircase of the open line. The captures of the 4 mA
 # pads take a maximum step of 5 ps, because their swing into the fixtures is 0.3 V at max and a 10 ps step puts the
-# foot of Out4mA's edges 0.18% of that off.
+# foot of Out4mA's edges 0.18% of that off. InOut16mA's playback takes a maximum step of 12 ps, because with the
+# playback's 15 ps, and with 10 ps, its falling edge into the open line at max stops with "timestep too small" at the
+# iovdd source while the pad settles, 17.6 ns after the stimulus.
 # The capacitive loads of the kit bench hold the pad's threshold crossing into the largest load of the kit's Liberty
 # table at min, with half of that again as a margin. The path into the In pad holds the latest of the far ends'
 # threshold crossings and the In pad's p2c crossing in either path at min, with half of that again as a margin.
@@ -62,7 +65,8 @@ CELLS = {
         Cell("sg13g2_IOPadTriOut16mA", "3-state", True, True, 700, 2000, load_steps=700, path_steps=2700),
         Cell("sg13g2_IOPadTriOut30mA", "3-state", True, True, 1000, 2000, load_steps=1000, path_steps=1700),
         Cell("sg13g2_IOPadInOut4mA", "I/O", True, True, 600, 10000, None, 5e-12, 1400, 8400),
-        Cell("sg13g2_IOPadInOut16mA", "I/O", True, True, 700, 2000, load_steps=800, path_steps=2700),
+        Cell("sg13g2_IOPadInOut16mA", "I/O", True, True, 700, 2000, load_steps=800, path_steps=2700,
+             playback_maximum_step=12e-12),
         Cell("sg13g2_IOPadInOut30mA", "I/O", True, True, 1000, 2000, load_steps=700, path_steps=1700),
         Cell("sg13g2_IOPadIn", "Input", False, False, None, 2000),
     )

@@ -484,3 +484,9 @@ def test_movement_takes_the_worst_end_of_the_worst_case(order):
     value, case = playback.worst(comparisons)["movement_pct_of_swing"]
     assert value == pytest.approx(0.101) and case.load == "open50"
     assert playback.moving(comparisons) == ["open50 rising at the far end moves 0.101% of its swing"]
+
+
+def test_playback_takes_the_maximum_step_of_its_cell():
+    assert kits.cell("inout16ma").playback_maximum_step == 12e-12
+    assert playback.analysis(kits.cell("inout16ma")) == "tran 1e-11 2.05e-08 0 1.2e-11"
+    assert playback.analysis(kits.cell("inout30ma")) == "tran 1e-11 2.05e-08 0 1.5e-11"

@@ -73,7 +73,7 @@ def loads(cell):
 
 
 def analysis(cell):
-    return measure.analysis(cell, "playback", MAXIMUM_STEP)
+    return measure.analysis(cell, "playback", cell.playback_maximum_step or MAXIMUM_STEP)
 
 
 @dataclass
