@@ -110,6 +110,40 @@ def test_a_bench_refuses_a_cell_of_no_table(monkeypatch, kind):
         refusal(monkeypatch, kind, ADDED.name)
 
 
+def pending_problems(cells, path=CONFIGURATION):
+    """What the pending check says of a list that holds every binding row of the given cells."""
+    found = pending.configuration(path)
+    benches = {f"{kind}_{cell.short}" for cell in cells for kind in benches_of(cell)}
+    listed = [name for name, row in found.rows.items()
+              if row["figure"].split(".")[0] in benches and not row.get("stretch")]
+    text = "".join(f"{found.name}:spec:{name}  open\n" for name in listed)
+    return listed, pending.problems(found, text)
+
+
+def test_pending_check_holds_every_cell_of_the_table_to_its_benches():
+    listed, problems = pending_problems(CELLS)
+    assert {name.split("_")[0] for name in listed} == {cell.short for cell in CELLS}
+    assert len(problems) == len(listed)
+    assert all("stands on the list, but its bench" in problem for problem in problems)
+
+
+def test_pending_list_holds_no_binding_row_of_a_cell_of_the_table():
+    listed = {line.split()[0] for line in (ROOT / "signoff" / "pending").read_text().splitlines() if line.strip()}
+    found = pending.configuration(CONFIGURATION)
+    binding = {f"{found.name}:spec:{name}" for cell in CELLS for name in pending_problems([cell])[0]}
+    assert listed & binding == set()
+    assert not [key for key in listed if key.startswith("inbisfit:cell:")]
+
+
+def test_model_command_takes_every_cell_of_the_table(monkeypatch):
+    written = []
+    monkeypatch.setitem(kits.CELLS, ADDED.name, ADDED)
+    monkeypatch.setattr(cli, "write_model", lambda cell, *arguments: written.append(cell) or ("model.ibs", 0.0))
+    for cell in CELLS + [ADDED]:
+        assert cli.main(["model", cell.short, "--supply", "3.3", "--temperature", "25"]) == 0
+    assert written == CELLS + [ADDED]
+
+
 def test_build_takes_every_cell_of_the_table(monkeypatch):
     built = []
     monkeypatch.setitem(kits.CELLS, ADDED.name, ADDED)
