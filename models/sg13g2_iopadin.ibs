@@ -1,7 +1,7 @@
 [IBIS Ver]      5.0
 [File Name]     sg13g2_iopadin.ibs
 [File Rev]      1.0
-[Date]          2026-12-23
+[Date]          2026-12-24
 [Source] inbisfit 0.1.0 from ngspice-45 runs of ihp-sg13g2 [Unreleased] -
          2024-10-14, sg13g2_io.spi sha256 c2cfa1222680
 [Notes]
@@ -16,11 +16,13 @@
          Package parasitics are not modelled yet and are zero.
          The clamps are the pad sweep, split at Vcc into the ground clamp below
            and the power clamp above.
-         Vinl and Vinh are read at p2c, loaded with 10 fF, in DC sweeps of the
-           pad up and down in 1 mV steps with the driver disabled. Vinl is the
-           pad voltage below which p2c stays under 10% of vdd, and Vinh the one
-           above which it stays over 90%. [Model Spec] gives them for each
-           column.
+         Vinl and Vinh are read at p2c, loaded with 10 fF, with the driver
+           disabled, in DC sweeps of the pad up and down over its whole range in
+           50 mV steps and then in 1 mV steps, on the points of a full 1 mV
+           sweep, over the switching region that those show and 10 mV either
+           side of it. Vinl is the pad voltage below which p2c stays under 10%
+           of vdd, and Vinh the one above which it stays over 90%. [Model Spec]
+           gives them for each column.
          Made by: inbisfit build sg13g2_IOPadIn
 [Disclaimer] This model is simulated from the open kit netlist with ngspice. It
          is provided as is and carries no warranty of any kind.

@@ -1,7 +1,7 @@
 [IBIS Ver]      5.0
 [File Name]     sg13g2_iopadinout30ma.ibs
 [File Rev]      1.0
-[Date]          2026-12-23
+[Date]          2026-12-24
 [Source] inbisfit 0.1.0 from ngspice-45 runs of ihp-sg13g2 [Unreleased] -
          2024-10-14, sg13g2_io.spi sha256 c2cfa1222680
 [Notes]
@@ -20,11 +20,13 @@
            clamp below and the power clamp above. The pulldown and pullup are
            the low and high sweeps less it, point by point from -1.2 V to Vcc +
            1.2 V, before the tables are extended.
-         Vinl and Vinh are read at p2c, loaded with 10 fF, in DC sweeps of the
-           pad up and down in 1 mV steps with the driver disabled. Vinl is the
-           pad voltage below which p2c stays under 10% of vdd, and Vinh the one
-           above which it stays over 90%. [Model Spec] gives them for each
-           column.
+         Vinl and Vinh are read at p2c, loaded with 10 fF, with the driver
+           disabled, in DC sweeps of the pad up and down over its whole range in
+           50 mV steps and then in 1 mV steps, on the points of a full 1 mV
+           sweep, over the switching region that those show and 10 mV either
+           side of it. Vinl is the pad voltage below which p2c stays under 10%
+           of vdd, and Vinh the one above which it stays over 90%. [Model Spec]
+           gives them for each column.
          C_comp is the mean of the low, high and disabled states. In fF, for
            typ, min and max:
          low: 309.4, 321.3, 301.6.

@@ -1,7 +1,7 @@
 [IBIS Ver]      5.0
 [File Name]     sg13g2_iopadout16ma.ibs
 [File Rev]      1.0
-[Date]          2026-12-23
+[Date]          2026-12-24
 [Source] inbisfit 0.1.0 from ngspice-45 runs of ihp-sg13g2 [Unreleased] -
          2024-10-14, sg13g2_io.spi sha256 c2cfa1222680
 [Notes]
