@@ -109,6 +109,78 @@ The voltage error is taken every 10 ps over the whole run at both ends of the li
      - 99.7%
      - 98.2%
      - 99.7%
+   * - TriOut4mA
+     - typ
+     - 98.5%
+     - 99.6%
+     - 97.7%
+     - 98.9%
+   * - TriOut4mA
+     - min
+     - 96.9%
+     - 99.1%
+     - 95.0%
+     - 97.7%
+   * - TriOut4mA
+     - max
+     - 99.2%
+     - 99.8%
+     - 98.8%
+     - 99.5%
+   * - TriOut30mA
+     - typ
+     - 97.6%
+     - 99.5%
+     - 97.4%
+     - 99.5%
+   * - TriOut30mA
+     - min
+     - 95.8%
+     - 99.5%
+     - 95.8%
+     - 99.5%
+   * - TriOut30mA
+     - max
+     - 98.2%
+     - 99.7%
+     - 98.2%
+     - 99.7%
+   * - InOut4mA
+     - typ
+     - 98.5%
+     - 99.6%
+     - 97.7%
+     - 98.9%
+   * - InOut4mA
+     - min
+     - 96.8%
+     - 99.1%
+     - 94.9%
+     - 97.6%
+   * - InOut4mA
+     - max
+     - 99.2%
+     - 99.8%
+     - 98.7%
+     - 99.4%
+   * - InOut16mA
+     - typ
+     - 98.4%
+     - 99.8%
+     - 97.6%
+     - 99.8%
+   * - InOut16mA
+     - min
+     - 96.9%
+     - 100.0%
+     - 94.1%
+     - 100.0%
+   * - InOut16mA
+     - max
+     - 98.7%
+     - 99.8%
+     - 98.5%
+     - 99.8%
    * - In
      - typ
      - 99.5%
@@ -128,9 +200,9 @@ The voltage error is taken every 10 ps over the whole run at both ends of the li
      - 99.0%
      - 99.6%
 
-Most of the error lies on the edges, where a time shift of a few ps is a large voltage difference. The drivers of 16 and 30 mA are worst on falling edges into the 65 ohm line, where the model falls up to 2.5% of the delay early. Out4mA on the open line climbs in steps of 0.1 to 0.6 V, and the error of each later step is counted against the first, so that its worst voltage error reaches 35.2% of that step, 106 mV. At the midpoint of its whole swing its model crosses within 0.068 of the bound. The In pad's model, C_comp and the clamps, meets the pad within 0.084 of the bound, and its worst error, about 10% of the step, lies at the source end, where the reflection from the pad returns.
+Most of the error lies on the edges, where a time shift of a few ps is a large voltage difference. The drivers of 16 and 30 mA are worst on falling edges into the 65 ohm line, where the model falls up to 2.5% of the delay early. Out4mA on the open line climbs in steps of 0.1 to 0.6 V, and the error of each later step is counted against the first, so that its worst voltage error reaches 35.2% of that step, 106 mV. At the midpoint of its whole swing its model crosses within 0.068 of the bound. The In pad's model, C_comp and the clamps, meets the pad within 0.084 of the bound, and its worst error, about 10% of the step, lies at the source end, where the reflection from the pad returns. TriOut4mA and InOut4mA follow Out4mA, with worst voltage errors of 36.2% and 36.7% of the first step at the near end of the open line at max, and TriOut30mA and InOut16mA follow the pads of their output stages, worst on the falling edge into the 65 ohm line.
 
-The figures come from the run of .ci/run at commit 04bb834 that the method manual's section Results names. The text reports and PNG histograms of that run lie in its build/playback/ and are not committed.
+The figures of the first six cells come from the run of .ci/run at commit 04bb834, and those of TriOut4mA, TriOut30mA, InOut4mA and InOut16mA from inbisfit build and signoff at 55ef9f6, the runs that the method manual's section Results names. The run at 55ef9f6 gives the figures of the first six cells to the last digit of the table too. The text reports and PNG histograms of each run lie in its build/playback/ and are not committed.
 
 Diode workaround
 ----------------
@@ -258,7 +330,7 @@ Where the runs complete, the transit time changes no gated figure measurably, up
 Held-out conditions
 -------------------
 
-The benches heldout_CELL compare the surrogate of each cell with the kit pad simulated directly at the nine held-out corners of the locked limits, three at each process corner. The method manual, section Surrogate, gives the training set, the fit, the bench and its figures. The figures below come from the run of .ci/run at 04bb834, whose build trained the surrogates.
+The benches heldout_CELL compare the surrogate of each cell with the kit pad simulated directly at the nine held-out corners of the locked limits, three at each process corner. The method manual, section Surrogate, gives the training set, the fit, the bench and its figures. The figures below come from the run of inbisfit build and signoff at 55ef9f6, pinned to cores 2 and 3, whose build trained the surrogates. For the first six cells that run gives every figure of the tables to the last digit of the run of .ci/run at 04bb834.
 
 Results
 ~~~~~~~
@@ -477,6 +549,184 @@ sg13g2_IOPadInOut30mA
      - 4.026
      - 0.000
 
+sg13g2_IOPadTriOut4mA
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - bound
+     - surrogate
+     - at
+     - linear
+     - nearest
+     - round trip
+   * - current, % of peak
+     - 2
+     - 1.296
+     - ff_3v59_100c
+     - 2.080
+     - 11.511
+     - 0.000
+   * - crossing, share of the time bound
+     - 1
+     - 0.161
+     - ss_3v00_m2c
+     - 1.209
+     - 26.388
+     - 0.004
+   * - level, % of swing
+     - 5
+     - 1.309
+     - tt_3v06_m33c
+     - 13.814
+     - 71.180
+     - 0.263
+   * - C_comp, %
+     - 5
+     - 0.037
+     - ss_3v00_m2c
+     - 0.082
+     - 2.398
+     - 0.000
+
+sg13g2_IOPadTriOut30mA
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - bound
+     - surrogate
+     - at
+     - linear
+     - nearest
+     - round trip
+   * - current, % of peak
+     - 2
+     - 1.454
+     - ff_3v59_100c
+     - 1.869
+     - 11.511
+     - 0.000
+   * - crossing, share of the time bound
+     - 1
+     - 0.343
+     - ss_3v11_m39c
+     - 1.020
+     - 5.886
+     - 0.002
+   * - level, % of swing
+     - 5
+     - 1.152
+     - ss_3v11_m39c
+     - 5.716
+     - 30.029
+     - 0.168
+   * - C_comp, %
+     - 5
+     - 0.069
+     - ss_3v36_16c
+     - 0.067
+     - 1.235
+     - 0.000
+
+sg13g2_IOPadInOut4mA
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - bound
+     - surrogate
+     - at
+     - linear
+     - nearest
+     - round trip
+   * - current, % of peak
+     - 2
+     - 1.290
+     - ff_3v59_100c
+     - 2.075
+     - 11.511
+     - 0.000
+   * - crossing, share of the time bound
+     - 1
+     - 0.160
+     - ss_3v00_m2c
+     - 1.209
+     - 26.583
+     - 0.002
+   * - level, % of swing
+     - 5
+     - 1.258
+     - tt_3v06_m33c
+     - 13.733
+     - 71.007
+     - 0.226
+   * - C_comp, %
+     - 5
+     - 0.037
+     - ff_3v16_m30c
+     - 0.064
+     - 2.115
+     - 0.000
+   * - Vinl and Vinh, %
+     - 5
+     - 0.090
+     - ff_3v36_57c
+     - 0.147
+     - 4.026
+     - 0.000
+
+sg13g2_IOPadInOut16mA
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - bound
+     - surrogate
+     - at
+     - linear
+     - nearest
+     - round trip
+   * - current, % of peak
+     - 2
+     - 1.586
+     - ff_3v59_100c
+     - 1.844
+     - 11.511
+     - 0.000
+   * - crossing, share of the time bound
+     - 1
+     - 0.351
+     - ss_3v11_m39c
+     - 1.102
+     - 8.181
+     - 0.004
+   * - level, % of swing
+     - 5
+     - 1.996
+     - ss_3v11_m39c
+     - 8.285
+     - 27.881
+     - 0.171
+   * - C_comp, %
+     - 5
+     - 0.032
+     - tt_3v03_66c
+     - 0.029
+     - 1.495
+     - 0.000
+   * - Vinl and Vinh, %
+     - 5
+     - 0.090
+     - ff_3v36_57c
+     - 0.147
+     - 4.026
+     - 0.000
+
 sg13g2_IOPadIn
 
 .. list-table::
@@ -511,7 +761,7 @@ sg13g2_IOPadIn
      - 4.026
      - 0.000
 
-Every figure of the surrogate lies within its bound at every corner. The worst share of a bound is the current, at most 0.80 of it, and each cell's worst current lies on its power clamp. For the four pads with a 16 mA or 30 mA output stage it is the power clamp at ff_3v59_100c, 0.835 V to 0.86 V above Vcc near the clamp's knee. The worst waveform figures are 0.38 of the crossing bound and 0.40 of the level bound. The linear baseline misses the level bound for all five output cells, the crossing bound for all but Out30mA, and the current bound for Out4mA and In. The nearest baseline misses the current, crossing and level bounds for every cell and meets only those of C_comp and the thresholds. The round trip stays within 0.28% of the swing and 0.007 of the crossing bound, so nearly all of the surrogate's error lies in the fit.
+Every figure of the surrogate lies within its bound at every corner. The worst share of a bound is the current, at most 0.80 of it, and each cell's worst current lies on its power clamp. For the four pads with a 16 mA or 30 mA output stage it is the power clamp at ff_3v59_100c, 0.835 V to 0.86 V above Vcc near the clamp's knee. The worst waveform figures are 0.38 of the crossing bound and 0.40 of the level bound. The linear baseline misses the level bound for all five output cells, the crossing bound for all but Out30mA, and the current bound for Out4mA and In. The nearest baseline misses the current, crossing and level bounds for every cell and meets only those of C_comp and the thresholds. The round trip stays within 0.28% of the swing and 0.007 of the crossing bound, so nearly all of the surrogate's error lies in the fit. TriOut4mA, TriOut30mA, InOut4mA and InOut16mA lie within the same figures. Their worst share of a bound is the current, at most 0.79 of it for InOut16mA, on the power clamp at ff_3v59_100c, and their waveform figures reach 0.35 of the crossing bound and 0.40 of the level bound. The linear baseline misses their crossing and level bounds and, for the two 4 mA pads, their current bound. The nearest baseline misses their current, crossing and level bounds.
 
 Change with the capture windows
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -661,6 +911,66 @@ The build chooses the size of each training set by leave-one-out, as the method 
      - 12
      - 0.42
      - 0.73
+   * - sg13g2_IOPadTriOut4mA
+     - tt
+     - 15
+     - 0.59
+     - 0.51
+   * - sg13g2_IOPadTriOut4mA
+     - ss
+     - 18
+     - 1.55
+     - 0.53
+   * - sg13g2_IOPadTriOut4mA
+     - ff
+     - 12
+     - 0.43
+     - 0.65
+   * - sg13g2_IOPadTriOut30mA
+     - tt
+     - 12
+     - 0.97
+     - 0.42
+   * - sg13g2_IOPadTriOut30mA
+     - ss
+     - 12
+     - 0.67
+     - 0.46
+   * - sg13g2_IOPadTriOut30mA
+     - ff
+     - 12
+     - 0.42
+     - 0.73
+   * - sg13g2_IOPadInOut4mA
+     - tt
+     - 15
+     - 0.59
+     - 0.51
+   * - sg13g2_IOPadInOut4mA
+     - ss
+     - 18
+     - 1.54
+     - 0.53
+   * - sg13g2_IOPadInOut4mA
+     - ff
+     - 12
+     - 0.44
+     - 0.64
+   * - sg13g2_IOPadInOut16mA
+     - tt
+     - 12
+     - 0.92
+     - 0.41
+   * - sg13g2_IOPadInOut16mA
+     - ss
+     - 12
+     - 0.79
+     - 0.44
+   * - sg13g2_IOPadInOut16mA
+     - ff
+     - 12
+     - 0.43
+     - 0.79
    * - sg13g2_IOPadIn
      - tt
      - 12
@@ -677,7 +987,7 @@ The build chooses the size of each training set by leave-one-out, as the method 
      - 0.34
      - 0.36
 
-At tt, and at ss for every cell but In, leave-one-out is the more pessimistic of the two. At ss its worst cases are the middles of the domain's edges, left out, where the fit must reach the edge from the inside, while the held-out conditions are predicted with those middles in the training set. At tt its worst case is the middle of the 3.6 V edge for Out30mA, a point of the hypercube at 3.113 V and 91.9 C for Out4mA, and one at 3.106 V and 98.6 C for the other cells. At ff it is the lesser for every cell, 0.34 to 0.47 against 0.36 to 0.80, because the worst held-out figure there is a power clamp near its knee at ff_3v59_100c, where the fit errs more than at any training condition left out. Leave-one-out therefore sets the size of a training set but does not bound the held-out figures, and the held-out rows stay the gate.
+At tt, and at ss for every cell but In, leave-one-out is the more pessimistic of the two. At ss its worst cases are the middles of the domain's edges, left out, where the fit must reach the edge from the inside, while the held-out conditions are predicted with those middles in the training set. At tt its worst case is the middle of the 3.6 V edge for Out30mA, a point of the hypercube at 3.113 V and 91.9 C for Out4mA and TriOut4mA, the middle of the 3.0 V edge for InOut4mA, and a point at 3.106 V and 98.6 C for the other cells. At ff it is the lesser for every cell, 0.34 to 0.47 against 0.36 to 0.80, because the worst held-out figure there is a power clamp near its knee at ff_3v59_100c, where the fit errs more than at any training condition left out. Leave-one-out therefore sets the size of a training set but does not bound the held-out figures, and the held-out rows stay the gate.
 
 What the held-out conditions changed
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -835,7 +1145,7 @@ The predicted model plays back as well as the simulated one, and its worst volta
 Kit tables
 ----------
 
-The kit benches compare each driver's model with the kit's drive strength document and its Liberty file at the same condition, as the method manual describes in its section Kit tables. The figures below come from the kit benches of .ci/run at 5e0e5f7 on a clean clone. Every median lies between 5.95% and 9.74%, against the specification's bound of 25%. Each table gives the median, the errors of the sink and source currents, the worst point and the worst of the model's delays against the runs of the kit pad into the smallest and the largest load.
+The kit benches compare each driver's model with the kit's drive strength document and its Liberty file at the same condition, as the method manual describes in its section Kit tables. The figures below come from the kit benches of .ci/run at 5e0e5f7 on a clean clone, and those of TriOut4mA, TriOut30mA, InOut4mA and InOut16mA from the kit benches of inbisfit build and signoff at 55ef9f6, which gives the tables of the first five drivers to the last digit too. The drive strength document has a row for each of the nine drivers. Every median lies between 5.95% and 9.74%, against the specification's bound of 25%. Each table gives the median, the errors of the sink and source currents, the worst point and the worst of the model's delays against the runs of the kit pad into the smallest and the largest load.
 
 Out4mA
 ~~~~~~
@@ -992,14 +1302,138 @@ InOut30mA
      - 17.16%, falling delay into 1 pF
      - 6.39%, falling delay into 1 pF
 
+TriOut4mA
+~~~~~~~~~
+
+.. list-table::
+   :header-rows: 1
+
+   * - column
+     - median
+     - sink
+     - source
+     - worst point
+     - model against the kit pad, worst delay
+   * - typ
+     - 6.70%
+     - 0.05%
+     - 0.21%
+     - 13.20%, falling delay into 1 pF
+     - 1.25%, falling delay into 1 pF
+   * - min
+     - 7.20%
+     - 2.89%
+     - 2.56%
+     - 12.80%, falling delay into 1 pF
+     - 0.95%, rising delay into 1 pF
+   * - max
+     - 6.67%
+     - 0.56%
+     - 2.26%
+     - 13.60%, falling delay into 1 pF
+     - 1.74%, falling delay into 1 pF
+
+TriOut30mA
+~~~~~~~~~~
+
+.. list-table::
+   :header-rows: 1
+
+   * - column
+     - median
+     - sink
+     - source
+     - worst point
+     - model against the kit pad, worst delay
+   * - typ
+     - 8.89%
+     - 0.05%
+     - 0.21%
+     - 17.70%, falling delay into 1 pF
+     - 6.71%, falling delay into 1 pF
+   * - min
+     - 9.61%
+     - 2.00%
+     - 2.26%
+     - 16.59%, falling delay into 1 pF
+     - 6.27%, falling delay into 1 pF
+   * - max
+     - 8.55%
+     - 1.10%
+     - 1.85%
+     - 18.31%, falling delay into 1 pF
+     - 6.44%, falling delay into 1 pF
+
+InOut4mA
+~~~~~~~~
+
+.. list-table::
+   :header-rows: 1
+
+   * - column
+     - median
+     - sink
+     - source
+     - worst point
+     - model against the kit pad, worst delay
+   * - typ
+     - 6.15%
+     - 0.05%
+     - 0.21%
+     - 12.24%, falling delay into 1 pF
+     - 1.27%, falling delay into 1 pF
+   * - min
+     - 6.58%
+     - 2.89%
+     - 2.56%
+     - 11.74%, falling delay into 1 pF
+     - 1.02%, rising delay into 1 pF
+   * - max
+     - 6.16%
+     - 0.56%
+     - 2.26%
+     - 12.75%, falling delay into 1 pF
+     - 1.76%, falling delay into 1 pF
+
+InOut16mA
+~~~~~~~~~
+
+.. list-table::
+   :header-rows: 1
+
+   * - column
+     - median
+     - sink
+     - source
+     - worst point
+     - model against the kit pad, worst delay
+   * - typ
+     - 8.21%
+     - 0.05%
+     - 0.21%
+     - 14.61%, falling delay into 1 pF
+     - 3.10%, falling delay into 1 pF
+   * - min
+     - 8.66%
+     - 1.78%
+     - 2.56%
+     - 13.49%, falling delay into 1 pF
+     - 2.96%, falling delay into 1 pF
+   * - max
+     - 7.95%
+     - 0.97%
+     - 1.88%
+     - 15.63%, falling delay into 1 pF
+     - 3.05%, falling delay into 1 pF
+
 The currents agree within 2.89%, the largest at min. The document gives its currents to 0.1 mA, which is 2.2% of Out4mA's 2.3 mA at SLOW.
 
-Most of each delay error lies between the kit's Liberty and its own netlist. The kit pad is faster than the Liberty table at every load, as design review finding R33 found. Out16mA at typ falls into 1 pF in 1.302 ns by the table, 1.137 ns in the kit pad and 1.094 ns in the model. The model lies within 3.7% of the kit pad at the largest load of every table and within 6.7% at the smallest, where InOut30mA at typ falls 6.67% ahead of the kit pad. No row bounds that figure, and design review finding R89 keeps it open. Most loads of the Liberty tables lie above the max_capacitance that the same files give the pad, 4.21 pF for Out16mA at typ, and the comparison takes every load of the table.
+Most of each delay error lies between the kit's Liberty and its own netlist. The kit pad is faster than the Liberty table at every load, as design review finding R33 found. Out16mA at typ falls into 1 pF in 1.302 ns by the table, 1.137 ns in the kit pad and 1.094 ns in the model. The model lies within 3.7% of the kit pad at the largest load of every table and within 6.8% at the smallest, where TriOut30mA at typ falls 6.71% ahead of the kit pad and InOut30mA 6.67%. No row bounds that figure, and design review finding R89 keeps it open. Most loads of the Liberty tables lie above the max_capacitance that the same files give the pad, 4.21 pF for Out16mA at typ, and the comparison takes every load of the table.
 
 Timed paths
 -----------
 
-The path benches time each driver through a 50 ohm, 2 ns line into the In pad, the played-back models against the kit's pads, as the method manual describes in its section Timed paths. The figures below come from the path benches of .ci/run at ebfcd6f on a clean clone, and the text reports of that run lie in its build/path/, which is not committed. Every error lies within 0.711% of the transistor path's delay, against the specification's bound of 10%. Each table gives, for each column and edge, the level at which both paths were timed, the delays of both paths from the c2p stimulus, the error in % of the transistor path's delay, and the In pad's own delay from the threshold to p2c at half of vdd, which no row bounds.
+The path benches time each driver through a 50 ohm, 2 ns line into the In pad, the played-back models against the kit's pads, as the method manual describes in its section Timed paths. The figures below come from the path benches of .ci/run at ebfcd6f on a clean clone, and those of TriOut4mA, TriOut30mA, InOut4mA and InOut16mA from the path benches of inbisfit build and signoff at 55ef9f6, which gives the tables of the first five drivers to the last digit too. The text reports of each run lie in its build/path/, which is not committed. Every error lies within 0.716% of the transistor path's delay, against the specification's bound of 10%. Each table gives, for each column and edge, the level at which both paths were timed, the delays of both paths from the c2p stimulus, the error in % of the transistor path's delay, and the In pad's own delay from the threshold to p2c at half of vdd, which no row bounds.
 
 Out4mA
 ~~~~~~
@@ -1282,9 +1716,233 @@ InOut30mA
      - 314 ps
 
 
-The worst errors lie on the falling edges at min, where the models of Out30mA and InOut30mA reach Vinl 60 and 63 ps ahead of the transistor path, 0.690% and 0.711% of its delay and 0.895% and 0.919% of the delay less the line's 2 ns. On the strong drivers at max the line is most of the delay, so that 0.136% of Out30mA's rising path is 0.422% of the rest.
+TriOut4mA
+~~~~~~~~~
 
-Three edges were moved off the threshold. Out30mA and InOut30mA at typ falling have their first plateau 3.68% and 3.67% of the step past Vinl. Out4mA at max rising has its first plateau 1.15% of the step past Vinh, so both paths were timed halfway up its first edge. At Vinh itself that model crosses 47 ps ahead, 1.6% of the delay, on the tail that arrives into the plateau. Out16mA and TriOut16mA at min falling have their plateau 5.11% and 5.10% of the step past Vinl, just outside the margin, and were timed at Vinl with errors of 0.312% and 0.408%. The model's plateau lies within 0.31% of the step of the transistor's everywhere, and that far short of it on InOut30mA at max falling.
+.. list-table::
+   :header-rows: 1
 
-The In pad's own delay takes 175 ps to 3.80 ns on the rising edges. On the falling edges it takes 1.17 to 7.18 ns, but for the 16 mA and 30 mA drivers at max, where it takes 314 to 374 ps. The delay of Out4mA at max rising, 3.80 ns, runs to the next step of the staircase, because its far end rests 7 mV past Vinh, crosses it three times in all, and the In pad switches p2c only when the next step arrives. The In pad's delay on a reflecting line therefore depends on the driver and the net, and a user takes it from a path like this one and not from a single figure.
+   * - column
+     - edge
+     - timed at
+     - transistor path
+     - model path
+     - error
+     - In pad's delay
+   * - typ
+     - rising
+     - Vinh, 0.5897 V
+     - 6.9213 ns
+     - 6.9330 ns
+     - 0.169%
+     - 944 ps
+   * - typ
+     - falling
+     - Vinl, 0.5880 V
+     - 30.9859 ns
+     - 30.9885 ns
+     - 0.008%
+     - 4493 ps
+   * - min
+     - rising
+     - Vinh, 0.5613 V
+     - 11.6636 ns
+     - 11.6858 ns
+     - 0.190%
+     - 2888 ps
+   * - min
+     - falling
+     - Vinl, 0.5600 V
+     - 48.1882 ns
+     - 48.1183 ns
+     - 0.145%
+     - 7190 ps
+   * - max
+     - rising
+     - 0.3110 V, moved off Vinh
+     - 2.6189 ns
+     - 2.6222 ns
+     - 0.129%
+     - 3794 ps
+   * - max
+     - falling
+     - Vinl, 0.6128 V
+     - 22.5230 ns
+     - 22.5593 ns
+     - 0.161%
+     - 1171 ps
+
+TriOut30mA
+~~~~~~~~~~
+
+.. list-table::
+   :header-rows: 1
+
+   * - column
+     - edge
+     - timed at
+     - transistor path
+     - model path
+     - error
+     - In pad's delay
+   * - typ
+     - rising
+     - Vinh, 0.5897 V
+     - 3.4399 ns
+     - 3.4406 ns
+     - 0.022%
+     - 318 ps
+   * - typ
+     - falling
+     - 1.8923 V, moved off Vinl
+     - 3.5228 ns
+     - 3.5237 ns
+     - 0.025%
+     - 2718 ps
+   * - min
+     - rising
+     - Vinh, 0.5613 V
+     - 4.6328 ns
+     - 4.6338 ns
+     - 0.021%
+     - 641 ps
+   * - min
+     - falling
+     - Vinl, 0.5600 V
+     - 8.8632 ns
+     - 8.7997 ns
+     - 0.716%
+     - 1548 ps
+   * - max
+     - rising
+     - Vinh, 0.6148 V
+     - 2.9736 ns
+     - 2.9767 ns
+     - 0.104%
+     - 177 ps
+   * - max
+     - falling
+     - Vinl, 0.6128 V
+     - 3.2964 ns
+     - 3.2974 ns
+     - 0.032%
+     - 314 ps
+
+InOut4mA
+~~~~~~~~
+
+.. list-table::
+   :header-rows: 1
+
+   * - column
+     - edge
+     - timed at
+     - transistor path
+     - model path
+     - error
+     - In pad's delay
+   * - typ
+     - rising
+     - Vinh, 0.5897 V
+     - 6.9235 ns
+     - 6.9356 ns
+     - 0.175%
+     - 945 ps
+   * - typ
+     - falling
+     - Vinl, 0.5880 V
+     - 31.0003 ns
+     - 31.0028 ns
+     - 0.008%
+     - 4494 ps
+   * - min
+     - rising
+     - Vinh, 0.5613 V
+     - 11.6671 ns
+     - 11.6902 ns
+     - 0.198%
+     - 2889 ps
+   * - min
+     - falling
+     - Vinl, 0.5600 V
+     - 48.2101 ns
+     - 48.1407 ns
+     - 0.144%
+     - 7190 ps
+   * - max
+     - rising
+     - 0.3110 V, moved off Vinh
+     - 2.6196 ns
+     - 2.6230 ns
+     - 0.129%
+     - 3793 ps
+   * - max
+     - falling
+     - Vinl, 0.6128 V
+     - 22.5329 ns
+     - 22.5699 ns
+     - 0.164%
+     - 1172 ps
+
+InOut16mA
+~~~~~~~~~
+
+.. list-table::
+   :header-rows: 1
+
+   * - column
+     - edge
+     - timed at
+     - transistor path
+     - model path
+     - error
+     - In pad's delay
+   * - typ
+     - rising
+     - Vinh, 0.5897 V
+     - 3.2570 ns
+     - 3.2579 ns
+     - 0.030%
+     - 325 ps
+   * - typ
+     - falling
+     - Vinl, 0.5880 V
+     - 7.5122 ns
+     - 7.4933 ns
+     - 0.251%
+     - 3035 ps
+   * - min
+     - rising
+     - Vinh, 0.5613 V
+     - 4.3874 ns
+     - 4.3882 ns
+     - 0.020%
+     - 990 ps
+   * - min
+     - falling
+     - Vinl, 0.5600 V
+     - 12.9304 ns
+     - 12.8792 ns
+     - 0.396%
+     - 4064 ps
+   * - max
+     - rising
+     - Vinh, 0.6148 V
+     - 2.8231 ns
+     - 2.8255 ns
+     - 0.085%
+     - 178 ps
+   * - max
+     - falling
+     - Vinl, 0.6128 V
+     - 6.6087 ns
+     - 6.6084 ns
+     - 0.005%
+     - 364 ps
+
+The worst errors lie on the falling edges at min, where the models of Out30mA and InOut30mA reach Vinl 60 and 63 ps ahead of the transistor path, 0.690% and 0.711% of its delay and 0.895% and 0.919% of the delay less the line's 2 ns. On the strong drivers at max the line is most of the delay, so that 0.136% of Out30mA's rising path is 0.422% of the rest. TriOut30mA at min falling has the same output stage and the largest error, 0.716% of its delay and 0.925% of the rest.
+
+Three edges were moved off the threshold. Out30mA and InOut30mA at typ falling have their first plateau 3.68% and 3.67% of the step past Vinl. Out4mA at max rising has its first plateau 1.15% of the step past Vinh, so both paths were timed halfway up its first edge, and so were TriOut4mA and InOut4mA, whose plateaus lie 1.15% past it too. TriOut30mA at typ falling has its first plateau 3.67% of the step past Vinl and was moved as well. At Vinh itself that model crosses 47 ps ahead, 1.6% of the delay, on the tail that arrives into the plateau. Out16mA, TriOut16mA and InOut16mA at min falling have their plateau 5.11%, 5.10% and 5.10% of the step past Vinl, just outside the margin, and were timed at Vinl with errors of 0.312%, 0.408% and 0.396%. The model's plateau lies within 0.31% of the step of the transistor's everywhere, and that far short of it on InOut30mA at max falling.
+
+The In pad's own delay takes 175 ps to 3.80 ns on the rising edges. On the falling edges it takes 1.17 to 7.19 ns, but for the 16 mA and 30 mA drivers at max, where it takes 314 to 374 ps. The delay of Out4mA at max rising, 3.80 ns, runs to the next step of the staircase, because its far end rests 7 mV past Vinh, crosses it three times in all, and the In pad switches p2c only when the next step arrives. The In pad's delay on a reflecting line therefore depends on the driver and the net, and a user takes it from a path like this one and not from a single figure.
 

@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-This table records each finding on the plan, the fix and what covers it. The findings R1 to R10 come from the review of the first plan. S1 to S3 are the cases of the second review of the plan, each run here as the shortest simulation that shows it. F1 to F5 come from the review of the changed plan, which took the fix of S1 into the design. R11 to R16 come from the review of the plan after the first landing, and R17 from the review after the six cells. R18 to R21 come from the diode study and from one fresh reviewer's reading of the plan that it changed. R22 to R30 come from building playback and from one fresh reviewer's reading of its changed plan. R31 to R33 come from the review after playback, which timed the build, tried the command line as a new user would and ran the kit pad against the kit's Liberty. R34 to R37 come from building the surrogate, R38 to R54 from one fresh reviewer's reading of its changed plan, and R55 from timing its build in .ci/run. R56 to R60 come from building the model command. R61 to R70 come from the review after the surrogate, which timed the build and its transients, R71 to R73 from setting the windows and timing the build, and R74 to R84 from one fresh reviewer's reading of the changed plan. R85 to R89 come from building the comparison with the kit's tables, and R90 to R93 from one fresh reviewer's reading of that change. R94 to R102 come from one fresh reviewer's reading of the timed paths.
+This table records each finding on the plan, the fix and what covers it. The findings R1 to R10 come from the review of the first plan. S1 to S3 are the cases of the second review of the plan, each run here as the shortest simulation that shows it. F1 to F5 come from the review of the changed plan, which took the fix of S1 into the design. R11 to R16 come from the review of the plan after the first landing, and R17 from the review after the six cells. R18 to R21 come from the diode study and from one fresh reviewer's reading of the plan that it changed. R22 to R30 come from building playback and from one fresh reviewer's reading of its changed plan. R31 to R33 come from the review after playback, which timed the build, tried the command line as a new user would and ran the kit pad against the kit's Liberty. R34 to R37 come from building the surrogate, R38 to R54 from one fresh reviewer's reading of its changed plan, and R55 from timing its build in .ci/run. R56 to R60 come from building the model command. R61 to R70 come from the review after the surrogate, which timed the build and its transients, R71 to R73 from setting the windows and timing the build, and R74 to R84 from one fresh reviewer's reading of the changed plan. R85 to R89 come from building the comparison with the kit's tables, and R90 to R93 from one fresh reviewer's reading of that change. R94 to R102 come from one fresh reviewer's reading of the timed paths. R118 to R120 come from building TriOut4mA, TriOut30mA, InOut4mA and InOut16mA, numbered after R117 of the plan's own review.
 
 A finding is covered when its test or run exists and passes. An open finding names the part whose build covers it and stands on ``signoff/pending`` until then.
 
@@ -745,3 +745,33 @@ R94 to R102 come from one fresh reviewer, who read the path bench with its requi
      - low
      - The delays of both paths to the threshold and the error without the line are reported.
      - test_path (test_delays_and_receiver_delay_against_a_hand_calculation and test_plateau_within_the_margin_moves_the_timing_level).
+
+Review of the other four drivers
+--------------------------------
+
+R118 to R120 were found while TriOut4mA, TriOut30mA, InOut4mA and InOut16mA were built and signed off, in runs of the build's own code at commit 55ef9f6 on cores 2 and 3.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 27 25
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - R118
+     - InOut16mA's transistor pad falling into the open 50 ohm line at max, ff, 3.6 V, -40 C, stops with "timestep too small" at the iovdd source while the pad settles, 17.6 ns after the stimulus with the playback's maximum step of 15 ps and 16.3 ns after it with 10 ps, so its playback bench fails at max. With 12 ps and with 20 ps the run completes. Its other 17 playback runs, and the 54 runs of the other three new drivers, complete with 15 ps.
+     - high
+     - The cell record carries a playback maximum step, 12 ps for InOut16mA, and every other cell keeps 15 ps, so no figure of another cell changes. All 18 playback runs of InOut16mA complete with 12 ps.
+     - test_playback (test_playback_takes_the_maximum_step_of_its_cell), and playback_inout16ma at typ, min and max in the sign-off at 55ef9f6, worst 0.236 of the crossing bound.
+   * - R119
+     - The capture, playback, load and path windows of the four new drivers were copies of those of the pads with their output stages, and no tool measured a last movement, so the method manual's table of last movements could not be made again for a new cell, nor its margins checked.
+     - medium
+     - ``inbisfit study windows`` runs each driver's captures over 20 ns and its playback loads as the playback bench runs them, at ss, 3.0 V, 125 C and ff, 3.6 V, -40 C, gives the last movement of each kind with its run, and fails where a window ends before it. Its figures for the first six cells equal the manual's within 0.01 ns for the captures and 0.05 ns for playback. The load and path windows are held to the latest crossing at min by the tests of the kit and path benches.
+     - test_windows (the last movement just past the limit, a run still moving at its end, garbled waveforms, the latest of two in both orders, a window of 169 and 170 steps against a movement until 1.199 ns), test_agreement and test_path (the window tests over every driver of the table), and the study at 55ef9f6.
+   * - R120
+     - The first windows study ran the open line of ``decks/line.sp``, a T element, as the diode study does. TriOut30mA falling at max stopped with "timestep too small" at the iovdd source 19.2 ns after the stimulus, the case of R14 with the pad at the near end of the line. The diode study runs only Out16mA and Out30mA, where T completes.
+     - low
+     - The windows study runs the playback bench's own loads, LTRA lines, which complete at both corners for every driver and are the runs that the playback window must hold.
+     - The windows study at 55ef9f6, with every playback run of the nine drivers complete.

@@ -162,6 +162,26 @@ Each kind of transient of each cell has its own window, a count of 10 ps print s
      - 2,000 steps
      - 6.18 ns
      - 14.5 ns
+   * - TriOut4mA
+     - 600 steps, 5 ps maximum step
+     - 10,000 steps
+     - 2.61 ns
+     - 49.0 ns
+   * - TriOut30mA
+     - 1,000 steps
+     - 2,000 steps
+     - 6.17 ns
+     - 14.5 ns
+   * - InOut4mA
+     - 600 steps, 5 ps maximum step
+     - 10,000 steps
+     - 2.61 ns
+     - 49.0 ns
+   * - InOut16mA
+     - 700 steps
+     - 2,000 steps
+     - 4.25 ns
+     - 15.6 ns
    * - In
      - none
      - 2,000 steps
@@ -170,11 +190,13 @@ Each kind of transient of each cell has its own window, a count of 10 ps print s
 
 The last movement is the latest time after the stimulus at which the pad, or the far end of the open 50 ohm line of playback, still moved by more than 0.1% of its swing over 200 ps. It was measured at the four corners of the domain at each process corner with the windows of commit b8e02f7, 20 ns and 100 ns for Out4mA. The latest was at ss, 3.0 V, 125 C in every case but the falling far end of Out30mA and InOut30mA on the open line, which moved longest at ff, 3.6 V, -40 C. A 30 mA pad settles into the fixtures more slowly than a 16 mA pad. At the end of its new window every capture of those runs was within 0.001% of its swing of the level that it reached at the end of its earlier window.
 
-Out4mA's captures take a maximum step of 5 ps, because the pad swings only 0.30 V into the fixtures at max and a 10 ps step put the foot of its edges 0.18% of that swing off a run at a 2 ps maximum step. Every other transient takes the print step as its maximum step, except playback, which takes 15 ps. No window has a fine span of breakpoints. Each breakpoint costs about 4.5 time points, so a comb pays only where its span is under a fifth of the window, and no kind of run has a short movement in a long window.
+The windows of TriOut4mA, TriOut30mA, InOut4mA and InOut16mA were set from ``inbisfit study windows`` at commit 55ef9f6, on cores 2 and 3 of this machine. The study runs every capture of each driver over 20 ns and its playback loads over the cell's window, as the playback bench runs them, at ss, 3.0 V, 125 C and at ff, 3.6 V, -40 C, and gives the last movement of each kind with the run that moved longest. A window that ends before that movement fails the study. The latest capture was at ss, 3.0 V, 125 C for every driver, rising into 50 ohm to iovss. The latest playback run was the far end of the open line rising at ss, 3.0 V, 125 C, but for the falling far end of the 30 mA pads at ff, 3.6 V, -40 C. For the first six cells the study gives the last movements of the table within 0.01 ns for the captures and 0.05 ns for playback. The capture margins of the new windows lie from 2.25 to 3.33 ns. TriOut4mA and InOut4mA take 600 steps against Out4mA's 500, because their captures move 0.09 ns longer and 500 steps would leave a margin of 1.89 ns.
+
+The captures of the 4 mA pads take a maximum step of 5 ps, because Out4mA swings only 0.30 V into the fixtures at max and a 10 ps step put the foot of its edges 0.18% of that swing off a run at a 2 ps maximum step. Every other transient takes the print step as its maximum step, except playback, which takes 15 ps, and 12 ps for InOut16mA. With 15 ps and with 10 ps InOut16mA's falling edge into the open line at max stops with "timestep too small" at the iovdd source while the pad settles, 17.6 ns and 16.3 ns after the stimulus, and with 12 ps and 20 ps it completes. Each of its other 17 playback runs completes with 15 ps. No window has a fine span of breakpoints. Each breakpoint costs about 4.5 time points, so a comb pays only where its span is under a fifth of the window, and no kind of run has a short movement in a long window.
 
 A transient whose waveform is written or judged over its window still moves too much when its range over the last 200 ps exceeds 0.1% of its swing from its first value to its last. A capture or a run of the diode study that moves too much fails with a message that names the cell, the condition and the run, and never gives a short waveform. The playback bench gives the movement of both ends of each transistor run as the figure movement_pct_of_swing, the worst over its cases, which the project rows CELL_playback_movement bound at 0.1%. It still gives its crossing figures, so that a slower pad, such as the planted fault with the doubled NMOS length, fails its crossing row and its movement row rather than leaving the bench without figures. With the capture window of Out4mA shortened to 301 steps at ss, 3.0 V, 125 C, the rising edge into 50 ohm to iovss moves 0.105% of its swing over the last 200 ps and fails. With 302 steps it moves 0.0995% and passes.
 
-test_windows runs every capture of each driver at its min and max columns twice, with the build's window and at a 2 ps maximum step over 20 ns. Every 10 to 90% crossing of the build's run must lie within 0.05 of the time bound of the second run, and every level before the 10% and after the 90% crossing, with the end level, within 0.1% of the swing. The worst figures were these.
+test_windows runs every capture of each driver at its min and max columns twice, with the build's window and at a 2 ps maximum step over 20 ns. Every 10 to 90% crossing of the build's run must lie within 0.05 of the time bound of the second run, and every level before the 10% and after the 90% crossing, with the end level, within 0.1% of the swing. The worst figures were these, those of TriOut4mA, TriOut30mA, InOut4mA and InOut16mA from the tests at 55ef9f6 on cores 2 and 3.
 
 .. list-table::
    :header-rows: 1
@@ -197,6 +219,18 @@ test_windows runs every capture of each driver at its min and max columns twice,
    * - InOut30mA
      - 0.0105 (max, rising into 50 ohm to iovdd)
      - 0.045 (max, rising into 50 ohm to iovdd)
+   * - TriOut4mA
+     - 0.0075 (max, rising into 50 ohm to iovdd)
+     - 0.056 (max, falling into 50 ohm to iovdd)
+   * - TriOut30mA
+     - 0.0098 (max, rising into 50 ohm to iovdd)
+     - 0.045 (max, rising into 50 ohm to iovdd)
+   * - InOut4mA
+     - 0.0088 (max, falling into 50 ohm to iovss)
+     - 0.053 (max, falling into 50 ohm to iovdd)
+   * - InOut16mA
+     - 0.0235 (max, falling into 50 ohm to iovss)
+     - 0.072 (max, rising into 50 ohm to iovdd)
 
 The pool is a concurrent.futures process pool started with spawn. ``--jobs`` sets its size, and the default is the number of cores that the process may use, which taskset or a container may set below the machine's. The argument parser refuses a count below one with exit status 2.
 
@@ -660,12 +694,14 @@ Each run lasts 0.5 ns plus the cell's path window. The window holds the latest c
 
    * - cell
      - path window
-   * - Out4mA
+   * - Out4mA, TriOut4mA and InOut4mA
      - 8,400 steps
-   * - Out16mA and TriOut16mA
+   * - Out16mA, TriOut16mA and InOut16mA
      - 2,700 steps
-   * - Out30mA and InOut30mA
+   * - Out30mA, TriOut30mA and InOut30mA
      - 1,700 steps
+
+The windows of TriOut4mA, TriOut30mA, InOut4mA and InOut16mA are those of the pads with their output stages. With the sample models of 55ef9f6 their latest crossings at min came 55.38 ns, 10.41 ns, 55.40 ns and 16.99 ns after the stimulus, and the windows hold 1.508, 1.585, 1.507 and 1.559 times that.
 
 Timing
 ~~~~~~
@@ -771,7 +807,7 @@ Delays
 
 The played-back model drives each load of the Liberty table of its cell, a capacitor from the pad to ground, on both edges, with the behavioural deck of section Playback. The delay runs from the instant at which the c2p ramp crosses the library's input threshold to the pad's first crossing of the output threshold. Each threshold is a share of the rails of its pin, which the voltage_map of the pin's related power and ground pins gives, because the files' output_voltage groups give 3.3 V at every condition. The kit's delay is the table of cell_rise or cell_fall of the positive unate arc from c2p, read at the slew of the benches' c2p ramp, its time between the library's slew thresholds divided by slew_derate_from_library. With the kit's slew thresholds of 10 and 90% and a derate of 1, the ramp of 100 ps has a slew of 0.08 ns, which lies between the tables' first two slews. A threshold that a run does not reach within its window fails the bench.
 
-A run into a capacitive load lasts 0.5 ns plus the cell's window of that kind, 1,400 steps of 10 ps for Out4mA, 1,000 for Out30mA, 800 for Out16mA and 700 for TriOut16mA and InOut30mA. Each window, counted from the start of the waveform tables 0.5 ns before the stimulus, holds the latest crossing at min, the kit pad's or the model's into the largest load of the cell's table, with half of that time again as a margin. In the kit benches of .ci/run at 5e0e5f7 the latest were 8.31 ns after the stimulus for Out4mA, 5.64 ns for Out30mA, 4.78 ns for Out16mA, 4.04 ns for TriOut16mA and 3.89 ns for InOut30mA. Every run into a capacitive load has a maximum step of 10 ps, and the pad leaks 1 Gohm to ground beside the load, which the behavioural deck's operating point needs.
+A run into a capacitive load lasts 0.5 ns plus the cell's window of that kind, 1,400 steps of 10 ps for Out4mA, TriOut4mA and InOut4mA, 1,000 for Out30mA and TriOut30mA, 800 for Out16mA and InOut16mA, and 700 for TriOut16mA and InOut30mA. Each window, counted from the start of the waveform tables 0.5 ns before the stimulus, holds the latest crossing at min, the kit pad's or the model's into the largest load of the cell's table, with half of that time again as a margin. In the kit benches of .ci/run at 5e0e5f7 the latest were 8.31 ns after the stimulus for Out4mA, 5.64 ns for Out30mA, 4.78 ns for Out16mA, 4.04 ns for TriOut16mA and 3.89 ns for InOut30mA. In test_agreement with the sample models of 55ef9f6 the model's latest crossings at min came 8.90 ns after the start of the tables for TriOut4mA, 8.91 ns for InOut4mA, 4.53 ns for InOut16mA and 4.39 ns for TriOut30mA, whose window of 1,000 steps, taken from Out30mA, holds more than the 6.58 ns that the rule asks. Every run into a capacitive load has a maximum step of 10 ps, and the pad leaks 1 Gohm to ground beside the load, which the behavioural deck's operating point needs.
 
 Figures
 ~~~~~~~
@@ -918,7 +954,7 @@ At its end .ci/run prints the list with the 'tool:' rows apart from the rest, so
 Results
 -------
 
-The figures below come from one run of ``.ci/run`` on a clean clone of main at commit 04bb834, on cores 0 and 1 of this machine. That run wrote the sample models in ``models/``. Its DC figures and its I-V tables equal those of the earlier runs at 5158f8d and b8e02f7, because the capture windows change only the transients. The tests and the model benches give the same figures on a rerun, because every run is deterministic.
+The figures of the first six cells below come from one run of ``.ci/run`` on a clean clone of main at commit 04bb834, on cores 0 and 1 of this machine. Those of TriOut4mA, TriOut30mA, InOut4mA and InOut16mA come from ``inbisfit build --jobs 2`` and ``signoff run signoff/sg13g2_io.toml`` at commit 55ef9f6, on cores 2 and 3 with an empty cache, which gives every figure of the first six cells below to the last digit too. That build wrote the sample models in ``models/``, whose tables equal those of 04bb834. Its DC figures and its I-V tables equal those of the earlier runs at 5158f8d and b8e02f7, because the capture windows change only the transients. The tests and the model benches give the same figures on a rerun, because every run is deterministic.
 
 The bench figures are errors in %, each the worst of its bench at that corner, and the names leave out the suffixes _error_pct_of_peak and _error_pct. The benches' reference runs include the diode copy, like the build's runs. Their figures are DC figures, which the transit time of a diode does not change.
 
@@ -949,6 +985,22 @@ The bench figures are errors in %, each the worst of its bench at that corner, a
      - 0.73
      - 0.58
      - 0.47
+   * - TriOut4mA total_current
+     - 0.71
+     - 0.57
+     - 0.50
+   * - TriOut30mA total_current
+     - 0.73
+     - 0.58
+     - 0.47
+   * - InOut4mA total_current
+     - 0.71
+     - 0.57
+     - 0.50
+   * - InOut16mA total_current
+     - 0.72
+     - 0.58
+     - 0.47
    * - In total_current
      - 0.55
      - 0.42
@@ -966,6 +1018,14 @@ The bench figures are errors in %, each the worst of its bench at that corner, a
      - 0.98
      - 4.62
    * - InOut30mA threshold
+     - 0.049
+     - 0.062
+     - 0.041
+   * - InOut4mA threshold
+     - 0.049
+     - 0.062
+     - 0.041
+   * - InOut16mA threshold
      - 0.049
      - 0.062
      - 0.041
@@ -1003,6 +1063,22 @@ The written values are read from the sample models.
      - 30.014 mA
      - 17.748 mA
      - 45.494 mA
+   * - TriOut4mA pulldown at Vcc
+     - 4.002 mA
+     - 2.366 mA
+     - 6.066 mA
+   * - TriOut30mA pulldown at Vcc
+     - 30.014 mA
+     - 17.748 mA
+     - 45.494 mA
+   * - InOut4mA pulldown at Vcc
+     - 4.002 mA
+     - 2.366 mA
+     - 6.066 mA
+   * - InOut16mA pulldown at Vcc
+     - 16.007 mA
+     - 9.466 mA
+     - 24.263 mA
    * - Out4mA C_comp
      - 140.7 fF
      - 149.4 fF
@@ -1023,20 +1099,36 @@ The written values are read from the sample models.
      - 352.1 fF
      - 366.2 fF
      - 343.6 fF
+   * - TriOut4mA C_comp
+     - 133.7 fF
+     - 142.3 fF
+     - 127.5 fF
+   * - TriOut30mA C_comp
+     - 333.2 fF
+     - 347.6 fF
+     - 324.2 fF
+   * - InOut4mA C_comp
+     - 152.6 fF
+     - 160.9 fF
+     - 146.8 fF
+   * - InOut16mA C_comp
+     - 244.7 fF
+     - 255.6 fF
+     - 237.7 fF
    * - In C_comp
      - 120.8 fF
      - 128.0 fF
      - 115.5 fF
-   * - Vinl of In and InOut30mA
+   * - Vinl of In and the I/O pads
      - 0.58804 V
      - 0.56001 V
      - 0.61280 V
-   * - Vinh of In and InOut30mA
+   * - Vinh of In and the I/O pads
      - 0.58969 V
      - 0.56135 V
      - 0.61479 V
 
-The worst state of TriOut16mA and InOut30mA is the disabled one in every column. Its clamps rise steeply past the rails, and the bench takes them half a step off the written rows. The three output-only pads give total-current figures within 0.01 of each other at each corner. Their output stages differ only in the number of equal output transistors, 2, 8 and 15 NMOS fingers of 4.4 um, and the cause of the near match has not been studied. The kit's drive strength document gives 4.0, 16.0 and 30.0 mA of sink current at its NOM condition for the pads of those strengths, and test_kit_document compares the written typ pulldown at Vcc of each driver with it. The document doesn't state NOM's supply and temperature, and the project takes it as the typ column. The clamp extraction misses the specification's 2% at max for all three output-only pads and stands on the pending list with its figures. The In pad and the receiver of InOut30mA give the same thresholds to the last digit.
+The worst state of every pad with a disabled state is the disabled one in every column. Its clamps rise steeply past the rails, and the bench takes them half a step off the written rows. The three output-only pads give total-current figures within 0.01 of each other at each corner. Their output stages differ only in the number of equal output transistors, 2, 8 and 15 NMOS fingers of 4.4 um, and the cause of the near match has not been studied. The kit's drive strength document gives 4.0, 16.0 and 30.0 mA of sink current at its NOM condition for the pads of those strengths, and test_kit_document compares the written typ pulldown at Vcc of each driver with it. The document doesn't state NOM's supply and temperature, and the project takes it as the typ column. The clamp extraction misses the specification's 2% at max for all three output-only pads and stands on the pending list with its figures. The In pad and the receivers of the three I/O pads give the same thresholds to the last digit.
 
 The playback benches give these figures. The crossing figure is the worst ratio to its bound, and the voltage figure is in % of the first step.
 
@@ -1067,6 +1159,22 @@ The playback benches give these figures. The crossing figure is the worst ratio 
      - 0.476
      - 0.370
      - 0.457
+   * - TriOut4mA crossing_error_ratio
+     - 0.288
+     - 0.335
+     - 0.208
+   * - TriOut30mA crossing_error_ratio
+     - 0.476
+     - 0.371
+     - 0.458
+   * - InOut4mA crossing_error_ratio
+     - 0.288
+     - 0.332
+     - 0.212
+   * - InOut16mA crossing_error_ratio
+     - 0.189
+     - 0.171
+     - 0.236
    * - In crossing_error_ratio
      - 0.076
      - 0.084
@@ -1091,15 +1199,31 @@ The playback benches give these figures. The crossing figure is the worst ratio 
      - 7.53
      - 6.95
      - 7.22
+   * - TriOut4mA voltage_error_pct_of_step
+     - 32.94
+     - 27.52
+     - 36.19
+   * - TriOut30mA voltage_error_pct_of_step
+     - 7.54
+     - 6.95
+     - 7.24
+   * - InOut4mA voltage_error_pct_of_step
+     - 34.09
+     - 28.43
+     - 36.73
+   * - InOut16mA voltage_error_pct_of_step
+     - 6.22
+     - 5.05
+     - 7.01
    * - In voltage_error_pct_of_step
      - 10.07
      - 10.80
      - 9.50
 
-Every crossing lies within 0.51 of its bound. The worst is the falling edge of Out30mA and InOut30mA into the 65 ohm line, where the model crosses 2.5% of the delay early. The voltage figure misses its stretch bound of 5% everywhere but at min for Out16mA, and the pending list gives each miss. Out4mA climbs the open line in steps of 0.1 to 0.6 V, and its figure counts the error of every later step against the first. The accuracy manual gives the histograms. At the end of its window the kit pad moves at most 0.015% of its swing over 200 ps at either end of a playback load (TriOut16mA at min), against the bound of 0.1% of the rows CELL_playback_movement.
+Every crossing lies within 0.51 of its bound. The worst is the falling edge of Out30mA and InOut30mA into the 65 ohm line, where the model crosses 2.5% of the delay early. The voltage figure misses its stretch bound of 5% everywhere but at min for Out16mA, and the pending list gives each miss. The 4 mA pads climb the open line in steps of 0.1 to 0.6 V, and their figure counts the error of every later step against the first. The accuracy manual gives the histograms. At the end of its window the kit pad moves at most 0.015% of its swing over 200 ps at either end of a playback load (TriOut16mA and InOut16mA at min), against the bound of 0.1% of the rows CELL_playback_movement.
 
 Three kinds of figure of the file that the sign-off does not simulate again are checked by a second calculation in the tests.
 
 * C_comp at typ was measured again from the charge of a 10 mV step at the pad from its held level, less the state's conductive current (test_c_comp_charge, which prints both). For Out16mA held low and TriOut16mA held low it gave 206.15 fF against 203.82 fF from the admittance, for TriOut16mA held high 301.70 fF against 304.79 fF, disabled 168.84 fF against 168.68 fF, and for the In pad 120.84 fF against 120.79 fF.
-* The end level of each of the four waveforms in each column of each sample model with a driver was compared with the point where the written I-V tables of its state meet its fixture's load line (test_load_line, by a bisection of its own, which prints the worst). The worst difference was 0.073% of the swing for Out4mA, 0.070% for Out16mA, 0.097% for Out30mA, 0.111% for TriOut16mA and 0.126% for InOut30mA.
+* The end level of each of the four waveforms in each column of each sample model with a driver was compared with the point where the written I-V tables of its state meet its fixture's load line (test_load_line, by a bisection of its own, which prints the worst). The worst difference was 0.073% of the swing for Out4mA, 0.070% for Out16mA, 0.097% for Out30mA, 0.122% for TriOut4mA, 0.111% for TriOut16mA, 0.126% for TriOut30mA, 0.123% for InOut4mA, 0.111% for InOut16mA and 0.126% for InOut30mA.
 * Vinl and Vinh at typ were read again from a slow transient ramp, as given under Input thresholds (test_thresholds).

@@ -171,6 +171,117 @@ At ebfcd6f, which adds the path benches, .ci/run took 1091 s on cores 0 and 1 fr
 
 The fits use 60 CPU s in 37 s on 2 workers, within the goal of their wall time times the number of workers. Their worker processes start with OPENBLAS_NUM_THREADS, OMP_NUM_THREADS and MKL_NUM_THREADS set to 1. The effect shows where the cores outnumber the workers. ``inbisfit build --jobs 2`` from a warm cache on cores 4 to 7 spent 201 CPU s fitting at b8e02f7, in a build of 74 s, and 64 CPU s in 38 s at abd221c, in a build of 41 s.
 
+Ten cells
+~~~~~~~~~
+
+The figures below come from ``inbisfit build --out build --jobs 2`` with an empty cache and then ``signoff run signoff/sg13g2_io.toml``, both at commit 55ef9f6 and pinned to cores 2 and 3 of this machine, while other runs used its other cores. The build simulated the ten cells at 390 cell conditions in 3984 runs.
+
+.. list-table::
+   :header-rows: 1
+
+   * - cell
+     - DC sweep, CPU s
+     - capture, CPU s
+     - AC, CPU s
+     - transfer, CPU s
+     - all, CPU s
+   * - Out4mA
+     - 7.2
+     - 49.7
+     - 4.1
+     - 0.0
+     - 61.0
+   * - Out16mA
+     - 8.6
+     - 57.4
+     - 3.6
+     - 0.0
+     - 69.5
+   * - Out30mA
+     - 14.2
+     - 113.1
+     - 3.4
+     - 0.0
+     - 130.7
+   * - TriOut4mA
+     - 13.4
+     - 89.7
+     - 4.0
+     - 0.0
+     - 107.2
+   * - TriOut16mA
+     - 15.5
+     - 84.1
+     - 3.7
+     - 0.0
+     - 103.2
+   * - TriOut30mA
+     - 22.7
+     - 126.0
+     - 4.5
+     - 0.0
+     - 153.2
+   * - InOut4mA
+     - 16.3
+     - 97.6
+     - 5.1
+     - 12.2
+     - 131.1
+   * - InOut16mA
+     - 18.1
+     - 98.8
+     - 3.7
+     - 12.1
+     - 132.8
+   * - InOut30mA
+     - 25.8
+     - 143.4
+     - 4.9
+     - 18.8
+     - 192.8
+   * - In
+     - 1.8
+     - 0.0
+     - 2.2
+     - 2.6
+     - 6.6
+   * - all
+     - 143.5
+     - 859.8
+     - 39.2
+     - 45.7
+     - 1088.2
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - value
+     - budget on 2 cores
+   * - wall time of the build
+     - 626 s
+     -
+   * - CPU time of the fits
+     - 121 s, in 67 s
+     -
+   * - wall time of the sign-off
+     - 515 s
+     -
+   * - its spec check, every bench of the ten cells
+     - 466 s
+     -
+   * - its seven fault entries
+     - 49 s
+     -
+   * - build and sign-off of six cells, section Budgets of the architecture
+     - 422 s and about 330 s
+     -
+   * - what the four cells add to the build and the sign-off
+     - 204 s and 185 s, 6.5 minutes
+     - about 10 minutes for the five buffers
+
+The four cells add 524 CPU s of the 1088 s. A pad with a disabled state spends 1.6 to 1.9 times the DC time of the output-only pad with its output stage, because it sweeps three states, the enabled ones over the disabled range. Its captures take 1.5 to 1.8 times as long at the same number of training conditions. TriOut4mA and InOut4mA run 600 capture steps against Out4mA's 500, and the rest of the difference has not been studied. The windowed transfer costs 12.1 to 18.8 CPU s for each I/O pad, against the 159 s of InOut30mA's full 1 mV transfer that the architecture gives. The four cells fit within the plan's 10 minutes for the five buffers, with 3.5 minutes left for the analog pad. .ci/run itself was not run for this figure, so its install and test steps are not in it, and the tests grew by the capture tests of the four drivers against a run at a 2 ps step.
+
 Model command
 -------------
 
