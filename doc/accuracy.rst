@@ -997,7 +997,7 @@ The held-out conditions were simulated while the surrogate was developed, so the
 Models at a user's condition
 ----------------------------
 
-``inbisfit study model`` judges the models that ``inbisfit model`` writes, as the method manual describes in its section Models at a user's condition. The figures below come from the study of .ci/run at 04bb834, on the surrogates and models of its own build.
+``inbisfit study model`` judges the models that ``inbisfit model`` writes, as the method manual describes in its section Models at a user's condition. The figures below come from the study of .ci/run at 04bb834, on the surrogates and models of its own build, and the rows of TriOut4mA, TriOut30mA, InOut4mA and InOut16mA from the study on the build of inbisfit build and signoff at 55ef9f6, which gives every other figure of this section to the last digit too.
 
 Build's columns and held-out corners
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -1049,6 +1049,34 @@ The first three figures of each cell are the worst shares of the held-out bounds
      - 0.985
      - 0.978
      - 0.933
+   * - sg13g2_IOPadTriOut4mA
+     - 0.422
+     - 0.112
+     - 0.417
+     - 0.987
+     - 0.989
+     - 0.967
+   * - sg13g2_IOPadTriOut30mA
+     - 0.211
+     - 0.117
+     - 0.095
+     - 0.988
+     - 0.980
+     - 0.934
+   * - sg13g2_IOPadInOut4mA
+     - 0.422
+     - 0.112
+     - 0.417
+     - 0.980
+     - 0.990
+     - 0.971
+   * - sg13g2_IOPadInOut16mA
+     - 0.379
+     - 0.118
+     - 0.397
+     - 0.979
+     - 0.961
+     - 0.983
    * - sg13g2_IOPadIn
      - 0.440
      - 0.104
@@ -1057,7 +1085,7 @@ The first three figures of each cell are the worst shares of the held-out bounds
      - 0.798
      - 0.982
 
-At the build's columns, which are training conditions, a model differs from the simulated one by at most 0.44 of a held-out bound. A quadratic fit does not pass through its training conditions, and a Gaussian process passes through them only up to its white noise. At the held-out corners a written model stays within the writer's tolerance of the prediction, which the writer uses up to 99% of when it chooses rows. The 54 models of the study's grid were all written.
+At the build's columns, which are training conditions, a model differs from the simulated one by at most 0.44 of a held-out bound. A quadratic fit does not pass through its training conditions, and a Gaussian process passes through them only up to its white noise. At the held-out corners a written model stays within the writer's tolerance of the prediction, which the writer uses up to 99% of when it chooses rows. The 90 models of the study's grid, nine of each cell, were all written.
 
 New condition
 ~~~~~~~~~~~~~

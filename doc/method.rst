@@ -1,7 +1,7 @@
 The inbisfit method
 ===================
 
-inbisfit turns ngspice runs of the sg13g2_io transistor netlist into IBIS 5.0 models. It follows the Teraspeed measurement process ("Measurement Based IBIS Modeling Process", pages 5, 7 and 9) with a simulated fixture in place of the bench. This manual describes the method as built. It covers the six first cells at the three IBIS columns.
+inbisfit turns ngspice runs of the sg13g2_io transistor netlist into IBIS 5.0 models. It follows the Teraspeed measurement process ("Measurement Based IBIS Modeling Process", pages 5, 7 and 9) with a simulated fixture in place of the bench. This manual describes the method as built. It covers ten cells of sg13g2_io at the three IBIS columns.
 
 .. list-table::
    :header-rows: 1
@@ -18,8 +18,20 @@ inbisfit turns ngspice runs of the sg13g2_io transistor netlist into IBIS 5.0 mo
    * - sg13g2_IOPadOut30mA
      - Output
      - the driven sweeps, by the line method
+   * - sg13g2_IOPadTriOut4mA
+     - 3-state
+     - the sweep with c2p_en low
    * - sg13g2_IOPadTriOut16mA
      - 3-state
+     - the sweep with c2p_en low
+   * - sg13g2_IOPadTriOut30mA
+     - 3-state
+     - the sweep with c2p_en low
+   * - sg13g2_IOPadInOut4mA
+     - I/O
+     - the sweep with c2p_en low
+   * - sg13g2_IOPadInOut16mA
+     - I/O
      - the sweep with c2p_en low
    * - sg13g2_IOPadInOut30mA
      - I/O
@@ -274,10 +286,10 @@ Current is positive into the pad.
      - DC sweep in 25 mV steps
      - -1.2 V to Vcc + 1.2 V
    * - disabled state
-     - c2p_en low (TriOut16mA, InOut30mA), or the In pad
+     - c2p_en low (TriOut and InOut pads), or the In pad
      - DC sweep in 25 mV steps
      - -1.2 V to Vcc + 1.2 V
-   * - p2c transfer (InOut30mA with c2p_en low, In)
+   * - p2c transfer (InOut pads with c2p_en low, In)
      - c2p low
      - DC sweeps up and down in 50 mV steps, then in 1 mV steps over a window of the switching region (section Input thresholds), p2c loaded with 10 fF
      - 0 V to Vcc
@@ -522,7 +534,7 @@ The bench heldout_CELL runs ``benches/heldout.py`` with the cell's name at the n
      - C_comp, the mean over the states, in %
      - 5
    * - threshold_error_pct
-     - the worse of Vinl and Vinh in %, for InOut30mA and In
+     - the worse of Vinl and Vinh in %, for the InOut pads and In
      - 5
 
 Beside each figure the bench prints three figures that are not gated, under the names linear_FIGURE, nearest_FIGURE and round_trip_FIGURE. The first two are baselines. Both work on the surrogate's representation, so that they differ from it only in how they carry values from the training conditions to the corner. The linear baseline blends the vectors of the three training conditions of the Delaunay triangle around the corner, on the scaled coordinates, with its barycentric weights. The nearest baseline takes the vectors of the nearest training condition. The round trip is the direct column through the representation and back, the floor under every prediction. A part of these figures that can't be taken is printed as a line of text with its reason.
@@ -866,7 +878,7 @@ Sign-off
      - the written clamps of an output-only pad against a direct sweep of its disabled twin (TriOut4mA, TriOut16mA or TriOut30mA), in % of the twin's peak
      - 2, reported only
    * - threshold_error_pct
-     - the worse of Vinl and Vinh of [Model Spec] in the corner's column against a direct p2c transfer, in %, for InOut30mA and In. vinl_error_pct and vinh_error_pct give each.
+     - the worse of Vinl and Vinh of [Model Spec] in the corner's column against a direct p2c transfer, in %, for the InOut pads and In. vinl_error_pct and vinh_error_pct give each.
      - reported only
 
 The direct sweep lies half a step off the build's grid, so that the written table is judged between its rows too. The bench sums the written tables without the extraction code. A driven state's point is taken in % of that state's peak in its own region, below 0 V, from 0 to Vcc or above Vcc, so that the large currents past the rails don't hide an error of the drive current. A clamp-only state is taken in % of its peak over the sweep. A current that is not finite or a region with no current fails the bench. The bench also refuses a file whose column lies at another condition than the corner. The direct p2c transfer also lies half a step off the build's grid. The bench reads its thresholds with the extraction's own function, which test_thresholds checks against a slow ramp.

@@ -280,7 +280,7 @@ The figures below come from ``inbisfit build --out build --jobs 2`` with an empt
      - 204 s and 185 s, 6.5 minutes
      - about 10 minutes for the five buffers
 
-The four cells add 524 CPU s of the 1088 s. A pad with a disabled state spends 1.6 to 1.9 times the DC time of the output-only pad with its output stage, because it sweeps three states, the enabled ones over the disabled range. Its captures take 1.5 to 1.8 times as long at the same number of training conditions. TriOut4mA and InOut4mA run 600 capture steps against Out4mA's 500, and the rest of the difference has not been studied. The windowed transfer costs 12.1 to 18.8 CPU s for each I/O pad, against the 159 s of InOut30mA's full 1 mV transfer that the architecture gives. The four cells fit within the plan's 10 minutes for the five buffers, with 3.5 minutes left for the analog pad. .ci/run itself was not run for this figure, so its install and test steps are not in it, and the tests grew by the capture tests of the four drivers against a run at a 2 ps step.
+The four cells add 524 CPU s of the 1088 s. A pad with a disabled state spends 1.6 to 1.9 times the DC time of the output-only pad with its output stage, because it sweeps three states, the enabled ones over the disabled range. Its captures take 1.5 to 1.8 times as long at the same number of training conditions. TriOut4mA and InOut4mA run 600 capture steps against Out4mA's 500, and the rest of the difference has not been studied. The windowed transfer costs 12.1 to 18.8 CPU s for each I/O pad, against the 159 s of InOut30mA's full 1 mV transfer that the architecture gives. The four cells fit within the plan's 10 minutes for the five buffers, with 3.5 minutes left for the analog pad. The tests of the same commit, ``python -m pytest -q -n 2 --dist loadgroup`` on cores 2 and 3 with an empty run cache, ran 1127 tests in 347 s, with the capture tests of the four drivers against a run at a 2 ps step among them. ``inbisfit study model`` on that build took 39 s. .ci/run itself was not run for these figures, so its install step is not in them. The steps measured add up to 1527 s, within the 60 minutes that CI may take on 2 cores.
 
 Model command
 -------------
