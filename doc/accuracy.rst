@@ -761,7 +761,7 @@ sg13g2_IOPadIn
      - 4.026
      - 0.000
 
-Every figure of the surrogate lies within its bound at every corner. The worst share of a bound is the current, at most 0.80 of it, and each cell's worst current lies on its power clamp. For the four pads with a 16 mA or 30 mA output stage it is the power clamp at ff_3v59_100c, 0.835 V to 0.86 V above Vcc near the clamp's knee. The worst waveform figures are 0.38 of the crossing bound and 0.40 of the level bound. The linear baseline misses the level bound for all five output cells, the crossing bound for all but Out30mA, and the current bound for Out4mA and In. The nearest baseline misses the current, crossing and level bounds for every cell and meets only those of C_comp and the thresholds. The round trip stays within 0.28% of the swing and 0.007 of the crossing bound, so nearly all of the surrogate's error lies in the fit. TriOut4mA, TriOut30mA, InOut4mA and InOut16mA lie within the same figures. Their worst share of a bound is the current, at most 0.79 of it for InOut16mA, on the power clamp at ff_3v59_100c, and their waveform figures reach 0.35 of the crossing bound and 0.40 of the level bound. The linear baseline misses their crossing and level bounds and, for the two 4 mA pads, their current bound. The nearest baseline misses their current, crossing and level bounds.
+Every figure of the surrogate lies within its bound at every corner. The worst share of a bound is the current, at most 0.80 of it, and each cell's worst current lies on its power clamp. For Out16mA, Out30mA, TriOut16mA and InOut30mA it is the power clamp at ff_3v59_100c, 0.835 V to 0.86 V above Vcc near the clamp's knee. The worst waveform figures are 0.38 of the crossing bound and 0.40 of the level bound. The linear baseline misses the level bound for the first five output cells, the crossing bound for all but Out30mA, and the current bound for Out4mA and In. The nearest baseline misses the current, crossing and level bounds for every cell and meets only those of C_comp and the thresholds. The round trip stays within 0.28% of the swing and 0.007 of the crossing bound, so nearly all of the surrogate's error lies in the fit. TriOut4mA, TriOut30mA, InOut4mA and InOut16mA lie within the same figures. Their worst share of a bound is the current, at most 0.79 of it for InOut16mA, on the power clamp at ff_3v59_100c, and their waveform figures reach 0.35 of the crossing bound and 0.40 of the level bound. The linear baseline misses their crossing and level bounds and, for the two 4 mA pads, their current bound. The nearest baseline misses their current, crossing and level bounds.
 
 Change with the capture windows
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~

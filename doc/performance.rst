@@ -176,6 +176,8 @@ Ten cells
 
 The figures below come from ``inbisfit build --out build --jobs 2`` with an empty cache and then ``signoff run signoff/sg13g2_io.toml``, both at commit 55ef9f6 and pinned to cores 2 and 3 of this machine, while other runs used its other cores. The build simulated the ten cells at 390 cell conditions in 3984 runs.
 
+A second sign-off of the same build, after the pending list had lost the rows of the four cells, gave every value of the first to the last digit, SIGNOFF OPEN with only the rows of the analog pad, the package, the pairs and the component open, and took 534 s.
+
 .. list-table::
    :header-rows: 1
 
