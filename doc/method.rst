@@ -966,7 +966,7 @@ At its end .ci/run prints the list with the 'tool:' rows apart from the rest, so
 Results
 -------
 
-The figures of the first six cells below come from one run of ``.ci/run`` on a clean clone of main at commit 04bb834, on cores 0 and 1 of this machine. Those of TriOut4mA, TriOut30mA, InOut4mA and InOut16mA come from ``inbisfit build --jobs 2`` and ``signoff run signoff/sg13g2_io.toml`` at commit 55ef9f6, on cores 2 and 3 with an empty cache, which gives every figure of the first six cells below to the last digit too. That build wrote the sample models in ``models/``, whose tables equal those of 04bb834. Its DC figures and its I-V tables equal those of the earlier runs at 5158f8d and b8e02f7, because the capture windows change only the transients. The tests and the model benches give the same figures on a rerun, because every run is deterministic.
+The figures of the first six cells below come from one run of ``.ci/run`` on a clean clone of main at commit 04bb834, on cores 0 and 1 of this machine. Those of TriOut4mA, TriOut30mA, InOut4mA and InOut16mA come from ``inbisfit build --jobs 2`` and ``signoff run signoff/sg13g2_io.toml`` at commit 55ef9f6, on cores 2 and 3 with an empty cache, which gives every figure of the first six cells below to the last digit too, but for TriOut16mA's playback crossing ratio at min, 0.170 against 0.171. That build wrote the sample models in ``models/``, whose tables equal those of 04bb834. Its DC figures and its I-V tables equal those of the earlier runs at 5158f8d and b8e02f7, because the capture windows change only the transients. The tests and the model benches give the same figures on a rerun, because every run is deterministic.
 
 The bench figures are errors in %, each the worst of its bench at that corner, and the names leave out the suffixes _error_pct_of_peak and _error_pct. The benches' reference runs include the diode copy, like the build's runs. Their figures are DC figures, which the transit time of a diode does not change.
 
