@@ -48,18 +48,18 @@ def test_unknown_cell_exits_two(kit, tmp_path):
     assert "Traceback" not in done.stderr
 
 
-def test_reference_cell_is_no_model_and_exits_two(kit, tmp_path):
-    done = inbisfit("build", "sg13g2_IOPadTriOut4mA", "--out", str(tmp_path / "out"),
+def test_supply_pad_is_no_model_and_exits_two(kit, tmp_path):
+    done = inbisfit("build", "sg13g2_IOPadIOVdd", "--out", str(tmp_path / "out"),
                     "--cache", str(tmp_path / "cache"))
     assert done.returncode == 2
-    assert "inbisfit: unknown cell sg13g2_IOPadTriOut4mA" in done.stderr
+    assert "inbisfit: unknown cell sg13g2_IOPadIOVdd" in done.stderr
 
 
 def test_every_cell_is_looked_up_before_a_build(kit, tmp_path):
-    done = inbisfit("build", "out16ma", "sg13g2_IOPadTriOut4mA", "--out", str(tmp_path / "out"),
+    done = inbisfit("build", "out16ma", "sg13g2_IOPadIOVdd", "--out", str(tmp_path / "out"),
                     "--cache", str(tmp_path / "cache"))
     assert done.returncode == 2
-    assert "inbisfit: unknown cell sg13g2_IOPadTriOut4mA" in done.stderr
+    assert "inbisfit: unknown cell sg13g2_IOPadIOVdd" in done.stderr
     assert not (tmp_path / "out").exists()
 
 
@@ -189,7 +189,7 @@ def test_output_that_is_no_folder_exits_one_before_any_run(tmp_path, where, reas
     assert list(cache.iterdir()) == []
 
 
-@pytest.mark.parametrize("topic", ["diode", "cost"])
+@pytest.mark.parametrize("topic", ["diode", "cost", "windows"])
 def test_study_into_a_file_exits_one_before_any_run(monkeypatch, tmp_path, capsys, topic):
     plain = tmp_path / "plain"
     plain.write_text("")
@@ -231,3 +231,13 @@ def test_cost_study_exits_one_on_a_missed_goal(monkeypatch, tmp_path, capsys):
         monkeypatch.setattr(cli.cost, "benchmark", lambda folder: (["report"], misses))
         assert cli.main(["study", "cost", "--out", str(tmp_path)]) == status
     assert "goal missed: V-t ratio fresh / loop with load = 1.190" in capsys.readouterr().err
+
+
+def test_windows_study_exits_one_on_a_window_before_its_last_movement(monkeypatch, tmp_path, capsys):
+    monkeypatch.setattr(cli, "Pool", lambda *arguments: None)
+    monkeypatch.setattr(cli, "Kit", lambda: None)
+    for problems, status in (([], 0), (["sg13g2_IOPadOut4mA capture window ends early"], 1)):
+        monkeypatch.setattr(cli.windows, "study", lambda pool, folder, cells: (["report"], problems))
+        assert cli.main(["study", "windows", "--out", str(tmp_path)]) == status
+        assert (tmp_path / "study" / "windows.txt").read_text() == "report\n"
+    assert "the windows study is not met: sg13g2_IOPadOut4mA capture window ends early" in capsys.readouterr().err

@@ -2,11 +2,11 @@
 
 inbisfit builds IBIS models of the IHP SG13G2 I/O pads (library sg13g2_io of the ihp-sg13g2 kit) from ngspice runs of the kit's transistor netlist. It simulates each pad the way the Teraspeed measurement process measures a part on the bench, turns the runs into the IBIS tables, writes a checked IBIS 5.0 file with typ, min and max columns, and reads it back with its own checker and with a peer parser.
 
-This release builds seven cells at the three IBIS columns: sg13g2_IOPadOut4mA, sg13g2_IOPadOut16mA and sg13g2_IOPadOut30mA (Output), sg13g2_IOPadTriOut16mA (3-state), sg13g2_IOPadInOut30mA (I/O), sg13g2_IOPadIn (Input) and sg13g2_IOPadAnalog (Terminator, its padres port open). The sign-off plays each model back in ngspice as a behavioural driver and compares it with the kit pad in lines that the model was not built from. The build also fits a surrogate of each cell over supply and temperature at each process corner, and the sign-off compares its predictions with the kit pad simulated at nine held-out conditions. `inbisfit model` writes a model from the surrogate at a supply and temperature of the user's choice. The sign-off also compares each driver's model with the kit's own drive strength document and Liberty tables. `inbisfit component` writes a chip's pad ring as one IBIS component with the package of each pin and its pseudo-differential pairs of two output pads, from the package engineer's pin table and the chip's Verilog, and the sign-off plays each pair back into a coupled pair of lines against two kit pads. The other four buffers of sg13g2_io and coupled package matrices are not built yet, and their rows of the specification are listed in signoff/pending.
+This release builds all eleven buffers of sg13g2_io at the three IBIS columns: sg13g2_IOPadOut4mA, sg13g2_IOPadOut16mA and sg13g2_IOPadOut30mA (Output), sg13g2_IOPadTriOut4mA, sg13g2_IOPadTriOut16mA and sg13g2_IOPadTriOut30mA (3-state), sg13g2_IOPadInOut4mA, sg13g2_IOPadInOut16mA and sg13g2_IOPadInOut30mA (I/O), sg13g2_IOPadIn (Input) and sg13g2_IOPadAnalog (Terminator, its padres port open). The sign-off plays each model back in ngspice as a behavioural driver and compares it with the kit pad in lines that the model was not built from. The build also fits a surrogate of each cell over supply and temperature at each process corner, and the sign-off compares its predictions with the kit pad simulated at nine held-out conditions. `inbisfit model` writes a model from the surrogate at a supply and temperature of the user's choice. The sign-off also compares each driver's model with the kit's own drive strength document and Liberty tables. `inbisfit component` writes a chip's pad ring as one IBIS component with the package of each pin and its pseudo-differential pairs of two output pads, from the package engineer's pin table and the chip's Verilog, and the sign-off plays each pair back into a coupled pair of lines against two kit pads. Coupled package matrices are not built yet, and signoff/pending lists them.
 
 ## On a fresh machine
 
-Build and check the models of all seven cells:
+Build and check the models of all eleven cells:
 
     python3 -m venv build/venv && . build/venv/bin/activate && pip install -e ".[test]"
     inbisfit build
@@ -58,8 +58,8 @@ A request whose typ, min or max column lies outside iovdd 3.0 to 3.6 V or -40 to
 
 `inbisfit component PINS.csv --name NAME --manufacturer TEXT` writes the chip's pad ring as one IBIS file, BUILD/components/NAME.ibs, with [Component], [Manufacturer], [Package], [Pin] with R_pin, L_pin and C_pin on every row, [Pin Mapping] and one [Model] for each pad cell of the table. Without a condition the models are the build's three columns, as BUILD/models holds them. With `--supply` and `--temperature` they are predicted by the surrogate exactly as `inbisfit model` writes them, and the file's name gets the typ condition as a model's does, such as NAME_3p3v_85c.ibs.
 
-    inbisfit component tests/cases/component/ring_pins.csv --name ring_chip --manufacturer "inbisfit sample" \
-        --verilog tests/cases/component/ring_chip.v --top ring_chip --supply 3.3 --temperature 85
+    inbisfit component tests/cases/component/sample_pins.csv --name sample_chip --manufacturer "inbisfit sample" \
+        --verilog tests/cases/component/sample_chip.v --top sample_chip --supply 3.3 --temperature 85
 
 | option | meaning | default |
 |---|---|---|
@@ -85,7 +85,7 @@ The pin table is CSV with a header and one row a pin.
 
 The package values are the package engineer's, written as given, and the file's [Notes] say so. [Package] gives their mean, least and greatest over the pins of pad cells as typ, min and max. [Pin Mapping] ties every pad's pulldown and ground clamp to the iovss bus and its pullup and power clamp to iovdd, and the vdd and vss pins to buses of their own. A pair is two pins of one Output or 3-state cell driven by complementary edges, because sg13g2_io has no differential buffer, and [Diff Pin] gives it with vdiff 0 and the three tdelay columns as the table writes them. Each pin keeps its own R_pin, L_pin and C_pin, without coupling. With `--verilog`, Yosys reads the kit's Verilog of sg13g2_io as a library and the chip, and every pad instance of the top module must sit on the port bit of one pin of the same cell, with as many supply pins on each net as the chip has supply pads. A missing or garbled table or column, a value that is no number, negative or not finite, a repeated pin, a field over its IBIS 5.0 length, an unknown cell, a tdelay without inv_pin or an inv_pin without all three tdelay columns, a pair on an In, InOut or analog pin, on two unlike cells or with a pin missing, a pin in two pairs, a cell that the build has no model or surrogate for, a Verilog file that Yosys refuses, a pad without a pin and a pin without a pad end the command with one line and exit status 2, and nothing is written. The file passes the project's checker and the peer reader before it is written. The peer reader skips [Pin Mapping] and [Diff Pin], so the project's checker is the only reader of those sections.
 
-The sample pin table and chip in tests/cases/component hold every pad cell of sg13g2_io, the four supply pads, an NC pin, buses of both bit orders and a pair of Out4mA and of Out30mA. Their package values are an example, and the method manual, section Component, says where they come from. The command refuses the sample until the five other buffers are built, and the ring table and chip beside it, which the example above writes, hold only cells that this release builds. doc/performance.rst gives the time that the command takes, and doc/accuracy.rst the figures of the package benches.
+The sample pin table and chip in tests/cases/component hold every pad cell of sg13g2_io, the four supply pads, an NC pin, buses of both bit orders and a pair of Out4mA and of Out30mA. Their package values are an example, and the method manual, section Component, says where they come from. The ring table and chip beside them are a smaller case that the tests use. doc/performance.rst gives the time that the command takes, and doc/accuracy.rst the figures of the package benches.
 
 The vectors of every run are kept in the run cache, the folder that `--cache` or $INBISFIT_CACHE names (default ~/.cache/inbisfit). A later build at the same conditions reads them from there, into any output folder, and simulates only the runs whose deck, files or conditions changed.
 
