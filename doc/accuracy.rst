@@ -220,7 +220,7 @@ The voltage error is taken every 10 ps over the whole run at both ends of the li
 
 Most of the error lies on the edges, where a time shift of a few ps is a large voltage difference. The drivers of 16 and 30 mA are worst on falling edges into the 65 ohm line, where the model falls up to 2.5% of the delay early. Out4mA on the open line climbs in steps of 0.1 to 0.6 V, and the error of each later step is counted against the first, so that its worst voltage error reaches 35.2% of that step, 106 mV. At the midpoint of its whole swing its model crosses within 0.068 of the bound. The In pad's model, C_comp and the clamps, meets the pad within 0.084 of the bound, and its worst error, about 10% of the step, lies at the source end, where the reflection from the pad returns. TriOut4mA and InOut4mA follow Out4mA, with worst voltage errors of 36.2% and 36.7% of the first step at the near end of the open line at max, and TriOut30mA and InOut16mA follow the pads of their output stages, worst on the falling edge into the 65 ohm line.
 
-The figures of the first six cells come from the run of .ci/run at commit 04bb834, and those of TriOut4mA, TriOut30mA, InOut4mA and InOut16mA from inbisfit build and signoff at 55ef9f6, the runs that the method manual's section Results names. The analog pad's come from the build and sign-off at 68ab440 that the same section names. The run at 55ef9f6 gives the figures of the first six cells to the last digit of the table too. The text reports and PNG histograms of each run lie in its build/playback/ and are not committed.
+The figures of the first six cells come from the run of .ci/run at commit 04bb834, and those of the five other cells from the build and sign-off at 655bf01, the runs that the method manual's section Results names. The run at 655bf01 gives the figures of the first six cells to the last digit of the table too. The text reports and PNG histograms of each run lie in its build/playback/ and are not committed.
 
 Diode workaround
 ----------------
@@ -348,7 +348,7 @@ Where the runs complete, the transit time changes no gated figure measurably, up
 Held-out conditions
 -------------------
 
-The benches heldout_CELL compare the surrogate of each cell with the kit pad simulated directly at the nine held-out corners of the locked limits, three at each process corner. The method manual, section Surrogate, gives the training set, the fit, the bench and its figures. The figures below come from the run of inbisfit build and signoff at 55ef9f6, pinned to cores 2 and 3, whose build trained the surrogates. For the first six cells that run gives every figure of the tables to the last digit of the run of .ci/run at 04bb834.
+The benches heldout_CELL compare the surrogate of each cell with the kit pad simulated directly at the nine held-out corners of the locked limits, three at each process corner. The method manual, section Surrogate, gives the training set, the fit, the bench and its figures. The figures below come from the run of build and sign-off at 655bf01, pinned to cores 0 and 1, whose build trained the surrogates. For the first six cells that run gives every figure of the tables to the last digit of the run of .ci/run at 04bb834.
 
 Results
 ~~~~~~~

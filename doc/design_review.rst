@@ -899,8 +899,8 @@ R123 to R127 were found when the component was first signed off whole, on branch
    * - R124
      - The bench component_sample must write the whole sample, so component_checker and component_reader can't pass on a branch without the five other buffers, and the project's pending check refuses both rows on the list because their bench exists.
      - medium
-     - Both rows stand on the list with the figures of the trial merge, 0 checker messages and 0 peer reader errors on 32 pins and 11 models, until drivers and analog merge, and the pending check's two messages stand until then.
-     - test_component (test_sample_table_matches_its_chip, a strict xfail while the cell table lacks cells of the sample), the sign-off of the trial merge.
+     - Both rows stood on the list with the figures of the trial merge, 0 checker messages and 0 peer reader errors on 32 pins and 11 models, until drivers and analog were merged, and left it then.
+     - test_component (test_sample_table_matches_its_chip, a strict xfail while the cell table lacks cells of the sample), the rows component_checker and component_reader in the build and sign-off at 655bf01.
    * - R125
      - The README's example wrote the sample component, which the command refuses with exit status 2 on this release.
      - low

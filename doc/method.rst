@@ -1113,7 +1113,7 @@ The package values of the sample are an example, written for it and measured now
      - 3.7 nH
      - 0.61 pF
 
-The sample holds the five buffers that this release does not build yet, so the command and the bench component_sample refuse it until they are built, while the package benches cut it down as described above. A user's table replaces the sample's values with the package engineer's. The corner pins share the largest package, and pin 1, the first of them, feeds the package benches. An ideal step into it rings with a period of 2 pi sqrt(3.7 nH x 0.61 pF) = 298.5 ps.
+The bench component_sample writes the whole sample, and the package and pair benches cut it down as described above. A user's table replaces the sample's values with the package engineer's. The corner pins share the largest package, and pin 1, the first of them, feeds the package benches. An ideal step into it rings with a period of 2 pi sqrt(3.7 nH x 0.61 pF) = 298.5 ps.
 
 Sign-off
 --------
@@ -1234,9 +1234,9 @@ At its end .ci/run prints the list with the 'tool:' rows apart from the rest, so
 Results
 -------
 
-The figures of the first six cells below come from one run of ``.ci/run`` on a clean clone of main at commit 04bb834, on cores 0 and 1 of this machine. Those of TriOut4mA, TriOut30mA, InOut4mA and InOut16mA come from ``inbisfit build --jobs 2`` and ``signoff run signoff/sg13g2_io.toml`` at commit 55ef9f6, on cores 2 and 3 with an empty cache, which gives every figure of the first six cells below to the last digit too, but for TriOut16mA's playback crossing ratio at min, 0.170 against 0.171. That build wrote the sample models in ``models/``, whose tables equal those of 04bb834. Its DC figures and its I-V tables equal those of the earlier runs at 5158f8d and b8e02f7, because the capture windows change only the transients. The tests and the model benches give the same figures on a rerun, because every run is deterministic.
+The figures of the first six cells below come from one run of ``.ci/run`` on a clean clone of main at commit 04bb834, on cores 0 and 1 of this machine. Those of TriOut4mA, TriOut30mA, InOut4mA, InOut16mA and the analog pad come from ``inbisfit build --jobs 2`` of all eleven cells with an empty cache and ``signoff run signoff/sg13g2_io.toml`` at commit 655bf01, on cores 0 and 1 without the tests, which ended with SIGNOFF PASS. That run gives every figure of the first six cells below to the last digit too, but for TriOut16mA's playback crossing ratio at min, 0.170 against 0.171, and every value of its sign-off equals that of the same row in the runs of the branches at 55ef9f6 and 68ab440 and of .ci/run at 2ddcf48. That build wrote the sample models in ``models/``, whose tables of the first six cells equal those of 04bb834. Its DC figures and its I-V tables equal those of the earlier runs at 5158f8d and b8e02f7, because the capture windows change only the transients. The tests and the model benches give the same figures on a rerun, because every run is deterministic.
 
-The rows of the analog pad come from a build and sign-off at 68ab440 on the same cores, without the tests, in which every row of the first six cells gave the figure of 2ddcf48. The bench figures are errors in %, each the worst of its bench at that corner, and the names leave out the suffixes _error_pct_of_peak and _error_pct. The benches' reference runs include the diode copy, like the build's runs. Their figures are DC figures, which the transit time of a diode does not change.
+The bench figures are errors in %, each the worst of its bench at that corner, and the names leave out the suffixes _error_pct_of_peak and _error_pct. The benches' reference runs include the diode copy, like the build's runs. Their figures are DC figures, which the transit time of a diode does not change.
 
 .. list-table::
    :header-rows: 1
