@@ -32,6 +32,17 @@ def folder(bench):
     return Path(os.environ["SIGNOFF_DIR"])
 
 
+def cut_component(bench, cut, pins, cell, place, kind):
+    """Write the component of the pin table pins cut down by cut for cell, and give the cut table and the text of
+    the written file."""
+    try:
+        table = cut(pins, cell, place / f"{cell.short}_{kind}_pins.csv")
+        path, _ = component.write_component(table, f"{cell.short}_{kind}", MANUFACTURER, ROOT / "build", place)
+    except (component.ComponentError, kits.KitError) as error:
+        raise SystemExit(f"{bench}: {error}") from None
+    return table, path, path.read_text(encoding="ascii", errors="replace")
+
+
 def sample(target, options, bench):
     """Write the component of the pin table and chip into target with the component command's own function, from
     the models of the build in build/."""

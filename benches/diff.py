@@ -7,7 +7,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 
-from component import MANUFACTURER, arguments, folder  # noqa: E402
+from component import arguments, cut_component, folder  # noqa: E402
 from inbisfit import component as components, kit as kits  # noqa: E402
 from inbisfit.simulate.runner import Pool, SimulationError  # noqa: E402
 from inbisfit.verify import differential, package, playback  # noqa: E402
@@ -36,13 +36,8 @@ def main():
     condition = corner(BENCH)
     column = os.environ["SIGNOFF_CORNER"]
     place = folder(BENCH)
-    # Write the pair's own component, since the sample's other pads are cells that the build may not model yet.
-    try:
-        table = components.pair_table(options.pins, cell, place / f"{cell.short}_pair_pins.csv")
-        path, _ = components.write_component(table, f"{cell.short}_pair", MANUFACTURER, ROOT / "build", place)
-    except (components.ComponentError, kits.KitError) as error:
-        raise SystemExit(f"{BENCH}: {error}") from None
-    text = path.read_text(encoding="ascii", errors="replace")
+    # Write the pair's own component, so that the bench needs no model of the sample's other cells.
+    table, path, text = cut_component(BENCH, components.pair_table, options.pins, cell, place, "pair")
     try:
         pair = differential.written_pair(text, cell.name.lower())
     except differential.DifferentialError as error:

@@ -7,7 +7,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 
-from component import MANUFACTURER, arguments, folder  # noqa: E402
+from component import arguments, cut_component, folder  # noqa: E402
 from inbisfit import component as components, kit as kits  # noqa: E402
 from inbisfit.simulate.runner import Pool, SimulationError  # noqa: E402
 from inbisfit.verify import package, playback  # noqa: E402
@@ -22,13 +22,9 @@ def main():
     condition = corner(BENCH)
     column = os.environ["SIGNOFF_CORNER"]
     place = folder(BENCH)
-    # Write the component of the largest package and the cell alone, so that the sample's other cells need no model.
-    try:
-        table = components.package_table(options.pins, cell, place / f"{cell.short}_package_pins.csv")
-        path, _ = components.write_component(table, f"{cell.short}_package", MANUFACTURER, ROOT / "build", place)
-    except (components.ComponentError, kits.KitError) as error:
-        raise SystemExit(f"{BENCH}: {error}") from None
-    text = path.read_text(encoding="ascii", errors="replace")
+    # Write the component of the largest package and the cell alone, so that the bench needs no model of the
+    # sample's other cells.
+    table, path, text = cut_component(BENCH, components.package_table, options.pins, cell, place, "package")
     try:
         pin, written = package.largest(text)
     except package.PackageError as error:

@@ -2098,12 +2098,12 @@ The hand calculation of the package runs in every package bench. An ideal step o
    * - R_pin doubled
      - first peak 1.99034, 0.48% of the step off
 
-The component bench needs the models of every cell of the sample, so it runs only where all eleven buffers are built. In a sign-off of a trial merge of component at 9bc45c3 with drivers at d8f2ae5 and analog at 66aa3fe, not kept on any branch, the sample component of 32 pins and 11 models gave 0 checker messages and 0 peer reader errors, and the package benches gave the figures above to the last printed digit.
+The component bench writes the whole sample, whose models need all eleven buffers. In the build and sign-off at 655bf01 the sample component of 32 pins and 11 models gave 0 checker messages and 0 peer reader errors, and the package benches gave the figures above to the last printed digit.
 
 Differential pairs
 ------------------
 
-The diff benches play the sample's pair of each driver back against two kit pads into the coupled pair of 1 ns, odd mode 50 ohm and even mode 60 ohm, each pin behind its own package, as the method manual gives in its section Differential pairs. The figures below come from a whole run of ``signoff run signoff/sg13g2_io.toml`` at commit ea2dc61 on cores 6 and 7 of this machine, after ``inbisfit build --jobs 2`` of that commit with an empty cache. ``signoff sim`` of both benches at each corner gave the same figures. The Out4mA pair has a tdelay of 0, and the Out30mA pair launches its non-inverting pin 150, 200 and 120 ps ahead at typ, min and max. The crossing ratio is the worst of both loads and edges, and the kit's delays span all four cases. The common mode is gated on the load to Vcc / 2, and its change on the 100 ohm load is reported only.
+The diff benches play the sample's pair of each driver back against two kit pads into the coupled pair of 1 ns, odd mode 50 ohm and even mode 60 ohm, each pin behind its own package, as the method manual gives in its section Differential pairs. The figures below come from a whole run of ``signoff run signoff/sg13g2_io.toml`` at commit ea2dc61 on cores 6 and 7 of this machine, after ``inbisfit build --jobs 2`` of that commit with an empty cache. ``signoff sim`` of both benches at each corner gave the same figures. The build and sign-off at 655bf01 gave them to the last printed digit too. The Out4mA pair has a tdelay of 0, and the Out30mA pair launches its non-inverting pin 150, 200 and 120 ps ahead at typ, min and max. The crossing ratio is the worst of both loads and edges, and the kit's delays span all four cases. The common mode is gated on the load to Vcc / 2, and its change on the 100 ohm load is reported only.
 
 .. list-table::
    :header-rows: 1

@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-This table records each finding on the plan, the fix and what covers it. The findings R1 to R10 come from the review of the first plan. S1 to S3 are the cases of the second review of the plan, each run here as the shortest simulation that shows it. F1 to F5 come from the review of the changed plan, which took the fix of S1 into the design. R11 to R16 come from the review of the plan after the first landing, and R17 from the review after the six cells. R18 to R21 come from the diode study and from one fresh reviewer's reading of the plan that it changed. R22 to R30 come from building playback and from one fresh reviewer's reading of its changed plan. R31 to R33 come from the review after playback, which timed the build, tried the command line as a new user would and ran the kit pad against the kit's Liberty. R34 to R37 come from building the surrogate, R38 to R54 from one fresh reviewer's reading of its changed plan, and R55 from timing its build in .ci/run. R56 to R60 come from building the model command. R61 to R70 come from the review after the surrogate, which timed the build and its transients, R71 to R73 from setting the windows and timing the build, and R74 to R84 from one fresh reviewer's reading of the changed plan. R85 to R89 come from building the comparison with the kit's tables, and R90 to R93 from one fresh reviewer's reading of that change. R94 to R102 come from one fresh reviewer's reading of the timed paths. R103 to R107 come from building and timing the project again after the kit and path benches, and R108 to R117 from one fresh reviewer's reading of the plan for the next release. R118 to R122 were found while the differential pairs and their benches were built, and R123 to R127 when the component was first signed off whole. R128 to R130 come from building TriOut4mA, TriOut30mA, InOut4mA and InOut16mA.
+This table records each finding on the plan, the fix and what covers it. The findings R1 to R10 come from the review of the first plan. S1 to S3 are the cases of the second review of the plan, each run here as the shortest simulation that shows it. F1 to F5 come from the review of the changed plan, which took the fix of S1 into the design. R11 to R16 come from the review of the plan after the first landing, and R17 from the review after the six cells. R18 to R21 come from the diode study and from one fresh reviewer's reading of the plan that it changed. R22 to R30 come from building playback and from one fresh reviewer's reading of its changed plan. R31 to R33 come from the review after playback, which timed the build, tried the command line as a new user would and ran the kit pad against the kit's Liberty. R34 to R37 come from building the surrogate, R38 to R54 from one fresh reviewer's reading of its changed plan, and R55 from timing its build in .ci/run. R56 to R60 come from building the model command. R61 to R70 come from the review after the surrogate, which timed the build and its transients, R71 to R73 from setting the windows and timing the build, and R74 to R84 from one fresh reviewer's reading of the changed plan. R85 to R89 come from building the comparison with the kit's tables, and R90 to R93 from one fresh reviewer's reading of that change. R94 to R102 come from one fresh reviewer's reading of the timed paths. R103 to R107 come from building and timing the project again after the kit and path benches, and R108 to R117 from one fresh reviewer's reading of the plan for the next release. R118 to R122 were found while the differential pairs and their benches were built, and R123 to R127 when the component was first signed off whole. R128 to R130 come from building TriOut4mA, TriOut30mA, InOut4mA and InOut16mA. R131 to R133 come from merging the five other cells, the component and the pairs into one build.
 
 A finding is covered when its test or run exists and passes. An open finding names the part whose build covers it and stands on ``signoff/pending`` until then.
 
@@ -946,3 +946,33 @@ R128 to R130 were found while TriOut4mA, TriOut30mA, InOut4mA and InOut16mA were
      - low
      - The windows study runs the playback bench's own loads, LTRA lines, which complete at both corners for every driver and are the runs that the playback window must hold.
      - The windows study at 55ef9f6, with every playback run of the nine drivers complete.
+
+Review of the merge
+-------------------
+
+R131 to R133 were found when the branches of the analog pad, the four other drivers, the component and the pairs were merged into one build of the eleven cells at 655bf01.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 27 25
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - R131
+     - The pairs pair pin 1 of the sample, its largest package, with pin 2. The package benches' cut of the sample kept pin 1 without pin 2, so the table reader refused the cut with "the pair of 1 and 2 has no row for 2" and every package bench would have stopped.
+     - serious
+     - The cut keeps the row that a kept row pairs with.
+     - test_component (test_package_table_keeps_the_largest_package_the_first_pin_of_the_cell_its_pair_and_the_supply_rows), the package rows in the build and sign-off at 655bf01.
+   * - R132
+     - The test that the sign-off configuration covers every cell read a cell from every bench and stopped on component_sample, which has none.
+     - minor
+     - The test judges the benches of the kinds that each cell or each driver has, and leaves the package, pair and component benches to their own tests.
+     - test_cells (test_sign_off_configuration_covers_every_cell_of_the_table and the two tests of a cell added to and left out of the table).
+   * - R133
+     - The refusal of a pair on an analog pin was tested with a pair of the analog pad and the In pad, which became a pair of unlike cells once the analog pad was a cell of the table, so the Model_type rule was no longer reached.
+     - minor
+     - The case pairs two analog pins.
+     - test_component (test_command_with_a_bad_table_prints_one_line_exits_two_and_writes_nothing, the case of two analog pins).

@@ -1,7 +1,7 @@
 The inbisfit method
 ===================
 
-inbisfit turns ngspice runs of the sg13g2_io transistor netlist into IBIS 5.0 models. It follows the Teraspeed measurement process ("Measurement Based IBIS Modeling Process", pages 5, 7 and 9) with a simulated fixture in place of the bench. This manual describes the method as built. It covers ten cells of sg13g2_io at the three IBIS columns.
+inbisfit turns ngspice runs of the sg13g2_io transistor netlist into IBIS 5.0 models. It follows the Teraspeed measurement process ("Measurement Based IBIS Modeling Process", pages 5, 7 and 9) with a simulated fixture in place of the bench. This manual describes the method as built. It covers the eleven cells of sg13g2_io at the three IBIS columns.
 
 .. list-table::
    :header-rows: 1
@@ -1118,7 +1118,7 @@ The bench component_sample writes the whole sample, and the package and pair ben
 Sign-off
 --------
 
-``signoff/sg13g2_io.toml`` includes the locked limits, names the verbatim netlist copy ``build/netlist/sg13g2_io.spi`` and holds three command benches for each of the six cells and two more for each of the five drivers, the three package benches, the two diff benches, the component bench, the project's own rows and the planted faults. The bench model_CELL runs ``benches/model.py``, the bench playback_CELL runs ``benches/playback.py``, the bench heldout_CELL runs ``benches/heldout.py``, the bench kit_CELL runs ``benches/kit.py`` and the bench path_CELL runs ``benches/path.py``, each with the cell's name. Sections Playback, Surrogate, Kit tables and Timed paths give the figures of the last four. The heldout benches run at the nine held-out corners and the others at the typ, min and max corners. Each bench includes $SIGNOFF_HEADER and $SIGNOFF_NETLIST in its decks, with the diode copy ahead of them, and uses an empty cache under $SIGNOFF_DIR.
+``signoff/sg13g2_io.toml`` includes the locked limits, names the verbatim netlist copy ``build/netlist/sg13g2_io.spi`` and holds three command benches for each of the eleven cells and two more for each of the nine drivers, the three package benches, the two diff benches, the component bench, the project's own rows and the planted faults. The bench model_CELL runs ``benches/model.py``, the bench playback_CELL runs ``benches/playback.py``, the bench heldout_CELL runs ``benches/heldout.py``, the bench kit_CELL runs ``benches/kit.py`` and the bench path_CELL runs ``benches/path.py``, each with the cell's name. Sections Playback, Surrogate, Kit tables and Timed paths give the figures of the last four. The heldout benches run at the nine held-out corners and the others at the typ, min and max corners. Each bench includes $SIGNOFF_HEADER and $SIGNOFF_NETLIST in its decks, with the diode copy ahead of them, and uses an empty cache under $SIGNOFF_DIR.
 
 .. list-table::
    :header-rows: 1

@@ -365,7 +365,7 @@ The goal of a ratio of 100 is missed, and signoff/pending lists it. The capture 
 Component command
 -----------------
 
-The component command was timed as a user runs it, in a new Python process pinned to cores 4 and 5 of this machine while nothing else ran there, on the sample pin table and chip of ``tests/cases/component`` with ``--verilog``. The sample needs all eleven buffers, so it was timed in a trial merge of component at 9bc45c3 with drivers at d8f2ae5 and analog at 66aa3fe, not kept on any branch, after a build of its eleven cells with their surrogates. The held-out figures that a model at a condition quotes were written there from that trial's own sign-off. The ring table and chip of ``tests/cases/component``, whose six cells this branch builds, were timed at a042015 in the same way. The command's own time is what it prints, from reading the table to the file written, and the wall time is that of the whole process. Each figure is the median of the runs in the last column.
+The component command was timed as a user runs it, in a new Python process pinned to cores 4 and 5 of this machine while .ci/run used cores 0 and 1, on the pin tables and chips of ``tests/cases/component`` with ``--verilog``. It read the build of all eleven cells at 655bf01 and the held-out summary that this build's sign-off gave. The command's own time is what it prints, from reading the table to the file written, and the wall time is that of the whole process. Each figure is the median of the runs in the last column.
 
 .. list-table::
    :header-rows: 1
@@ -379,25 +379,25 @@ The component command was timed as a user runs it, in a new Python process pinne
    * - sample
      - the build's columns
      - 32 and 11
-     - 0.479 s
-     - 0.78 s
-     - 3
+     - 0.545 s
+     - 0.79 s
+     - 5, from 0.66 to 1.05 s
    * - sample
      - ``--supply 3.3 --temperature 85``
      - 32 and 11
-     - 2.757 s
-     - 3.17 s
-     - 5, from 2.82 to 4.37 s
+     - 2.218 s
+     - 2.43 s
+     - 5, from 2.36 to 2.91 s
    * - ring
      - ``--supply 3.3 --temperature 85``
      - 11 and 6
-     - 1.292 s
-     - 1.58 s
-     - 3, from 1.52 to 2.00 s
+     - 1.438 s
+     - 1.72 s
+     - 3, from 1.68 to 1.84 s
 
-At a condition each model is predicted and checked as ``inbisfit model`` does it, which adds 2.28 s to the sample's own time, about 0.21 s a model. The whole file is then checked once more before it is written.
+At a condition each model is predicted and checked as ``inbisfit model`` does it, which adds 1.67 s to the sample's own time, about 0.15 s a model. The whole file is then checked once more before it is written.
 
-The package and component benches of the whole sign-off run at a042015 on cores 4 and 5 took the wall times below, from the start of each bench's command to its last output. signoff ran two benches at a time, and the whole run took 346 s, of which the specification's benches took 287 s.
+The package, pair and component benches of the build and sign-off at 655bf01 on cores 0 and 1 took the wall times below, from the first file that each wrote to its last. signoff ran two benches at a time.
 
 .. list-table::
    :header-rows: 1
@@ -407,16 +407,28 @@ The package and component benches of the whole sign-off run at a042015 on cores 
      - min
      - max
    * - package_out4ma
-     - 12.0 s
+     - 11.1 s
+     - 10.6 s
      - 11.2 s
-     - 12.0 s
    * - package_out30ma
-     - 7.3 s
-     - 7.8 s
+     - 6.7 s
      - 7.2 s
+     - 7.0 s
    * - package_in
-     - 1.4 s
+     - 1.2 s
      - 1.3 s
-     - 1.5 s
+     - 1.2 s
+   * - diff_out4ma
+     - 2.0 s
+     - 1.9 s
+     - 1.8 s
+   * - diff_out30ma
+     - 4.2 s
+     - 4.1 s
+     - 4.3 s
+   * - component_sample
+     - 1.1 s
+     -
+     -
 
-The nine package runs took 61.7 s together, about 31 s of the run's wall time on two cores. On this branch the bench component_sample refuses the sample within 0.2 s, and in the sign-off of the trial merge it wrote the sample component and read it back in 1.0 s, where the package runs took 60.7 s together.
+The sixteen runs took 76.9 s together, about 38 s of the run's wall time on two cores.

@@ -91,14 +91,7 @@ def _word(text, what, length, where):
 
 
 def _value(text, name, where):
-    _word(text, name, write.PIN_VALUE_LENGTH, where)
-    value = number_value(text)
-    if value is None:
-        reason = "uses M or meg, which IBIS reads as milli and SPICE as mega" if MEGA.fullmatch(text) else \
-            "is no number with an IBIS scale suffix"
-        raise ComponentError(f"{where}: {name} {text} {reason}")
-    if not math.isfinite(value):
-        raise ComponentError(f"{where}: {name} {text} is not finite")
+    value = _number(text, name, where)
     if value < 0:
         raise ComponentError(f"{where}: {name} {text} is negative")
     return value
@@ -192,7 +185,7 @@ def read_pins(path, kit=None):
     return rows
 
 
-def _delay(text, name, where):
+def _number(text, name, where):
     _word(text, name, write.PIN_VALUE_LENGTH, where)
     value = number_value(text)
     if value is None:
@@ -221,7 +214,7 @@ def _pair_fields(given, where):
         raise ComponentError(f"{where}: the pair of {given['pin']} and {inv_pin} leaves {blank[0]} blank; a pair "
                              f"gives {', '.join(delays)}")
     texts = tuple(given[name] for name in delays)
-    return inv_pin, texts, tuple(_delay(text, name, where) for text, name in zip(texts, delays))
+    return inv_pin, texts, tuple(_number(text, name, where) for text, name in zip(texts, delays))
 
 
 def _pairs(rows, path):
