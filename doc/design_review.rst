@@ -825,7 +825,7 @@ R103 to R107 come from building the project again from clean clones at d408b9e w
      - The plan's fallback of a CI sample of cells would fail the locked rows of every cell left out, because no accuracy row may stand on the list once its bench exists.
      - minor
      - Every locked cell is built in CI, and cost is cut inside cells.
-     - The budget of .ci/run on 2 cores in the performance manual.
+     - The performance manual's section Eleven cells, with .ci/run at 7ad849c building and signing off all eleven cells in 1605 s on 2 cores.
    * - R116
      - The plan for the buffers on the core supply played back into capacitances and RC wires instead of the 40 and 65 ohm and open lines of the brief.
      - minor

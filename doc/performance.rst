@@ -306,6 +306,41 @@ A second sign-off of the same build, after the pending list had lost the rows of
 
 The four cells add 524 CPU s of the 1088 s. A pad with a disabled state spends 1.6 to 1.9 times the DC time of the output-only pad with its output stage, because it sweeps three states, the enabled ones over the disabled range. Its captures take 1.5 to 1.8 times as long at the same number of training conditions. TriOut4mA and InOut4mA run 600 capture steps against Out4mA's 500, and the rest of the difference has not been studied. The windowed transfer costs 12.1 to 18.8 CPU s for each I/O pad, against the 159 s of InOut30mA's full 1 mV transfer that the architecture gives. The four cells fit within the plan's 10 minutes for the five buffers, with 3.5 minutes left for the analog pad. The tests of the same commit, ``python -m pytest -q -n 2 --dist loadgroup`` on cores 2 and 3 with an empty run cache, ran 1127 tests in 347 s, with the capture tests of the four drivers against a run at a 2 ps step among them. ``inbisfit study model`` on that build took 39 s. .ci/run itself was not run for these figures, so its install step is not in them. The steps measured add up to 1527 s, within the 60 minutes that CI may take on 2 cores.
 
+Eleven cells
+~~~~~~~~~~~~
+
+At 7ad849c, with all eleven cells, the component, the package benches and the pairs, .ci/run took 1605 s on cores 0 and 1 from a clean clone with an empty HOME and ended with SIGNOFF PASS, while other tests and a sign-off used cores 2 to 7 for part of that time. The table compares it with .ci/run at 2ddcf48 on the same cores, with the six first cells, and with the plan of the architecture's section Budgets.
+
+.. list-table::
+   :header-rows: 1
+
+   * - step
+     - 2ddcf48
+     - 7ad849c
+     - added
+   * - tests
+     - 231 s, 993 tests
+     - 362 s, 1447 tests
+     - 131 s
+   * - build
+     - 304 s, 513 CPU s of ngspice
+     - 612 s, 1070 CPU s of ngspice
+     - 308 s
+   * - the sign-off's spec check
+     - 278 s
+     - 523 s
+     - 245 s
+   * - the fault entries
+     - 49 s
+     - 46 s
+     - -3 s
+   * - .ci/run in all
+     - 925 s
+     - 1605 s
+     - 680 s
+
+The build and the spec check grew by 553 s. Of that, the package, pair and component benches take about 38 s of wall time, as section Component command gives, so the five other buffers add about 515 s, 8.6 minutes, against the plan's 10 minutes, and the component with its benches adds well within the plan's 5 minutes. The tests grew by the tests of the five cells, the component and the pairs. The whole run lies within the 60 minutes of the budget, with 33 minutes left.
+
 Tests
 -----
 
@@ -331,7 +366,7 @@ Both runs below took the whole test suite with an empty run cache on cores 2 and
 
 The goal is missed, and signoff/pending lists the miss. The tests need about 424 CPU s, so two cores can't finish them in under 212 s however they are shared. The capture tests against a 2 ps run over 20 ns take 230 to 260 CPU s of that, and the build's windows can only be judged against such a run.
 
-In the run of .ci/run at 2ddcf48 below, the same tests took 230.8 s on cores 0 and 1, while three other builds and test runs used cores 2 to 7 and the load average of the machine's 8 cores stood near 8.
+In the run of .ci/run at 2ddcf48 in section Training set, the same tests took 230.8 s on cores 0 and 1, while three other builds and test runs used cores 2 to 7 and the load average of the machine's 8 cores stood near 8. In the run at 7ad849c in section Eleven cells, 1447 tests took 362.2 s on the same cores.
 
 Model command
 -------------
