@@ -250,19 +250,14 @@ def _pairs(rows, path):
         paired[row.pin] = paired[other.pin] = row
 
 
-def pair_table(path, cell, target):
-    """Write to target the pin table path cut down to the first pair on two pins of cell, with the rows of both
-    pins and every POWER and GND row as the table writes them, and give target. No other row is read, so the cells
-    of the other rows need no model."""
-    path = Path(path)
-    try:
-        lines = path.read_bytes().decode("ascii").splitlines()
-    except (OSError, UnicodeDecodeError) as error:
-        raise ComponentError(f"{path}: the pin table can't be read: {error}") from None
-    rows = [(line, fields) for line, fields in zip(lines, csv.reader(lines)) if any(field.strip() for field in fields)]
+def _raw_table(path, lines, cell):
+    """The header line and the rows of a pin table's lines as (number, line, fields) without blank rows, a reader
+    of a row's field by column name, blank where the column is absent, whether a row is of cell, and the columns."""
+    rows = [(number, line, fields) for number, (line, fields) in enumerate(zip(lines, csv.reader(lines)), 1)
+            if any(field.strip() for field in fields)]
     if not rows:
         raise ComponentError(f"{path}: the pin table is empty")
-    (header, names), *rows = rows
+    (_, header, names), *rows = rows
     columns = {name.strip().lower(): index for index, name in enumerate(names)}
 
     def field(fields, name):
@@ -275,15 +270,28 @@ def pair_table(path, cell, target):
         except kits.KitError:
             return False
 
-    pins = {field(fields, "pin"): (line, fields) for line, fields in rows}
-    for line, fields in rows:
+    return header, rows, field, of_cell, columns
+
+
+def pair_table(path, cell, target):
+    """Write to target the pin table path cut down to the first pair on two pins of cell, with the rows of both
+    pins and every POWER and GND row as the table writes them, and give target. No other row is read, so the cells
+    of the other rows need no model."""
+    path = Path(path)
+    try:
+        lines = path.read_bytes().decode("ascii").splitlines()
+    except (OSError, UnicodeDecodeError) as error:
+        raise ComponentError(f"{path}: the pin table can't be read: {error}") from None
+    header, rows, field, of_cell, _ = _raw_table(path, lines, cell)
+    pins = {field(fields, "pin"): (line, fields) for _, line, fields in rows}
+    for _, line, fields in rows:
         inv_pin = field(fields, "inv_pin")
         if inv_pin and of_cell(fields) and inv_pin in pins and of_cell(pins[inv_pin][1]):
             chosen = {field(fields, "pin"), inv_pin}
             break
     else:
         raise ComponentError(f"{path}: the pin table has no pair on two pins of {cell.name}")
-    kept = [line for line, fields in rows
+    kept = [line for _, line, fields in rows
             if field(fields, "pin") in chosen or field(fields, "cell").upper() in SUPPLY_NETS.values()]
     Path(target).write_text("\n".join([header, *kept]) + "\n", encoding="ascii")
     return Path(target)
@@ -440,26 +448,10 @@ def package_table(path, cell, target):
         raise ComponentError(f"{path}: no such pin table") from None
     except (OSError, UnicodeDecodeError) as error:
         raise ComponentError(f"{path}: the pin table can't be read: {error}") from None
-    rows = [(number, line, fields) for number, (line, fields) in enumerate(zip(lines, csv.reader(lines)), 1)
-            if any(field.strip() for field in fields)]
-    if not rows:
-        raise ComponentError(f"{path}: the pin table is empty")
-    (_, header, names), *rows = rows
-    columns = {name.strip().lower(): index for index, name in enumerate(names)}
+    header, rows, field, of_cell, columns = _raw_table(path, lines, cell)
     missing = [name for name in ("pin", "cell", "L_pin") if name.lower() not in columns]
     if missing:
         raise ComponentError(f"{path}: the pin table has no column {', '.join(missing)}")
-
-    def field(fields, name):
-        index = columns[name.lower()]
-        return fields[index].strip() if index < len(fields) else ""
-
-    def of_cell(fields):
-        try:
-            return kits.cell(field(fields, "cell")) is cell
-        except kits.KitError:
-            return False
-
     largest, inductance = None, -math.inf
     for number, line, fields in rows:
         value = number_value(field(fields, "L_pin"))
@@ -470,9 +462,9 @@ def package_table(path, cell, target):
     first = next((number for number, line, fields in rows if of_cell(fields)), None)
     if first is None:
         raise ComponentError(f"{path}: the pin table has no pin of {cell.name}")
-    chosen = {number for number in (largest, first)}
+    chosen = {largest, first}
     partners = {field(fields, "inv_pin") for number, line, fields in rows
-                if number in chosen and "inv_pin" in columns and field(fields, "inv_pin")}
+                if number in chosen and field(fields, "inv_pin")}
     kept = [line for number, line, fields in rows
             if number in chosen or field(fields, "pin") in partners
             or field(fields, "cell").upper() in SUPPLY_NETS.values()]
