@@ -313,7 +313,7 @@ Both driven states are swept over the same range, which is wider than the Terasp
 
 All four captures share one time reference, the 50% point of the c2p ramp. Each waveform table starts 0.5 ns before it and has the cell's capture window as its length, so the relative timing of the four tables is kept.
 
-C_comp is the imaginary part of the pad admittance over 2 pi f, averaged over the points where it lies within 2% of its median over the sweep. Fewer than three such points fail the measurement. The pad is held at 0 V in the low and disabled states and at Vcc in the high state. The written C_comp of each column is the mean over the states, and [Notes] gives each state's value where there is more than one.
+C_comp is the imaginary part of the pad admittance over 2 pi f, averaged over the points where it lies within 2% of its median over the sweep. Fewer than three such points fail the measurement. The pad is held at 0 V in the low and disabled states and at Vcc in the high state. The written C_comp of each column is the mean over the states, and [Notes] gives each state's value where there is more than one. The kit's pad netlist holds no layout parasitics, so C_comp leaves out the capacitance of the pad metal and of the pad net's wiring.
 
 Extraction
 ----------
@@ -350,7 +350,7 @@ Input thresholds
 
 Vinl and Vinh of a pad with a receiver come from its p2c transfer, with the driver disabled. Vinl is the pad voltage below which p2c stays under 10% of vdd, and Vinh the one above which it stays over 90%. Each is the crossing interpolated linearly between the sweep points, and the worse of the sweeps up and down, the lower for Vinl and the higher for Vinh. A sweep in which p2c does not run from under 10% to over 90% of vdd fails the extraction, and so does an inverting receiver. Vinl lies below Vinh with no hysteresis too. The receivers of both pads have none, and their thresholds are 1.65 mV apart at typ.
 
-The transfer is taken in two parts, because 1 mV sweeps of the whole range hold 3,000 to 3,600 points each way and an I/O pad's netlist holds its whole output stage, while the thresholds lie within 60 mV of 0.59 V at every condition of the domain.
+The transfer is taken in two parts, because 1 mV sweeps of the whole range hold 3,000 to 3,600 points each way and an I/O pad's netlist holds its whole output stage, while each receiver switches over a span of a few millivolts.
 
 * A coarse sweep of the pad from 0 V to Vcc and one back down, each in 50 mV steps, must each show one switching region. A point is low where p2c lies under 10% of vdd and high where it lies at or over 90%, as the extraction reads them. In the order of the pad voltage the sweep must start with a low point and end with a high one, or it has no switching region. The region lies between the last of the low points at the bottom of the sweep and the first of the high points at its top, and it must hold no low or high point of its own, or the sweep switches more than once, as a glitch over 10% below the edge or under 90% above it would. Either fails the measurement, naming the cell, the condition and the sweep. So does a coarse sweep that is not finite, has fewer than three points or stops more than one coarse step short of its end.
 * The window holds the regions of both coarse sweeps, from the lower of their low ends to the higher of their high ends, and 10 mV more on each side, within 0 V and Vcc. Each of its ends is then moved outward onto the grid of the full 1 mV sweep of its own direction, the bottom of the sweep plus whole millivolts for the sweep up and its top less whole millivolts for the sweep down. The grids of the two directions differ where Vcc is no whole millivolt, as at training conditions and held-out corners, and both are moved with the offset of a bench's sweep. A window end off its grid would shift every fine point, and the interpolated thresholds with them by up to 1 mV.

@@ -1,6 +1,6 @@
 # inbisfit
 
-inbisfit builds IBIS models of the IHP SG13G2 I/O pads (library sg13g2_io of the ihp-sg13g2 kit) from ngspice runs of the kit's transistor netlist. It simulates each pad the way the Teraspeed measurement process measures a part on the bench, turns the runs into the IBIS tables, writes a checked IBIS 5.0 file with typ, min and max columns, and reads it back with its own checker and with a peer parser.
+inbisfit builds IBIS models of the IHP SG13G2 I/O pads (library sg13g2_io of the ihp-sg13g2 kit) from ngspice runs of the kit's transistor netlist. That netlist holds no layout parasitics, so C_comp and the waveforms leave out the capacitance of the pad metal and its wiring. It simulates each pad the way the Teraspeed measurement process measures a part on the bench, turns the runs into the IBIS tables, writes a checked IBIS 5.0 file with typ, min and max columns, and reads it back with its own checker and with a peer parser.
 
 This release builds all eleven buffers of sg13g2_io at the three IBIS columns: sg13g2_IOPadOut4mA, sg13g2_IOPadOut16mA and sg13g2_IOPadOut30mA (Output), sg13g2_IOPadTriOut4mA, sg13g2_IOPadTriOut16mA and sg13g2_IOPadTriOut30mA (3-state), sg13g2_IOPadInOut4mA, sg13g2_IOPadInOut16mA and sg13g2_IOPadInOut30mA (I/O), sg13g2_IOPadIn (Input) and sg13g2_IOPadAnalog (Terminator, its padres port open). The sign-off plays each model back in ngspice as a behavioural driver and compares it with the kit pad in lines that the model was not built from. The build also fits a surrogate of each cell over supply and temperature at each process corner, and the sign-off compares its predictions with the kit pad simulated at nine held-out conditions. `inbisfit model` writes a model from the surrogate at a supply and temperature of the user's choice. The sign-off also compares each driver's model with the kit's own drive strength document and Liberty tables. `inbisfit component` writes a chip's pad ring as one IBIS component with the package of each pin and its pseudo-differential pairs of two output pads, from the package engineer's pin table and the chip's Verilog, and the sign-off plays each pair back into a coupled pair of lines against two kit pads. Coupled package matrices are not built yet, and signoff/pending lists them.
 
